@@ -1,0 +1,141 @@
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def read_waveforms(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasurementError(f"{path}: fewer than two rows of data")
+    names = lines[0].split()
+    if names[0] != "time":
+        raise MeasurementError(f"{path}: the first column is {names[0]!r}, not time")
+    if len(set(names)) != len(names):
+        raise MeasurementError(f"{path}: a column name repeats")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(names):
+            raise MeasurementError(f"{path}:{number}: {len(words)} columns, the header has {len(names)}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path}: a value is not finite")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise MeasurementError(f"{path}: time does not increase")
+    return {name: table[:, column] for column, name in enumerate(names)}
+
+
+def _checked(time, signal):
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape:
+        raise MeasurementError("time and signal differ in shape")
+    if len(time) < 2:
+        raise MeasurementError("fewer than two samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasurementError("a sample is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time does not increase")
+    return time, signal
+
+
+def rising_edges(time, signal, threshold, hysteresis=0.1):
+    """Times at which the signal rises through threshold, interpolated between samples.
+
+    An edge counts only once the signal has been below threshold - hysteresis since the last one,
+    so ringing near the threshold is not taken for a second edge.
+    """
+    time, signal = _checked(time, signal)
+    low = threshold - hysteresis
+    edges, armed = [], signal[0] < low
+    for index in range(1, len(signal)):
+        if signal[index] < low:
+            armed = True
+        elif armed and signal[index - 1] < threshold <= signal[index]:
+            share = (threshold - signal[index - 1]) / (signal[index] - signal[index - 1])
+            edges.append(time[index - 1] + share * (time[index] - time[index - 1]))
+            armed = False
+    return np.array(edges)
+
+
+def mean_period(edges, count):
+    """Mean period over the last count cycles of an edge list."""
+    edges = np.asarray(edges, dtype=float)
+    if count < 1:
+        raise MeasurementError("a period needs at least one cycle")
+    if len(edges) < count + 1:
+        raise MeasurementError(f"{len(edges)} edges, {count + 1} needed")
+    last = edges[-count - 1:]
+    if np.any(np.diff(last) <= 0):
+        raise MeasurementError("edges are not in order")
+    return (last[-1] - last[0]) / count
+
+
+def phase_errors(reference, divided, start, stop):
+    """Offset of each reference edge from the nearest divided edge, reference minus divided.
+
+    A positive offset means that the reference lags. Reference edges closer than half a
+    reference period to either end of the record are left out, since their partner may lie
+    outside it.
+    """
+    reference, divided = np.asarray(reference, dtype=float), np.asarray(divided, dtype=float)
+    if len(reference) < 2 or len(divided) < 1:
+        raise MeasurementError(f"{len(reference)} reference and {len(divided)} divided edges")
+    half = 0.5 * float(np.median(np.diff(reference)))
+    if half <= 0:
+        raise MeasurementError("reference edges are not in order")
+    kept = reference[(reference - half >= start) & (reference + half <= stop)]
+    if len(kept) == 0:
+        raise MeasurementError("no reference edge lies inside the record")
+    nearest = np.abs(kept[:, None] - divided[None, :]).argmin(axis=1)
+    return kept, kept - divided[nearest]
+
+
+def last(values, count):
+    values = np.asarray(values)
+    if len(values) < count:
+        raise MeasurementError(f"{len(values)} cycles, {count} needed")
+    return values[-count:]
+
+
+def largest_offset(offsets):
+    """The largest magnitude among the offsets."""
+    offsets = np.asarray(offsets, dtype=float)
+    if len(offsets) == 0 or not np.all(np.isfinite(offsets)):
+        raise MeasurementError("no offsets, or one that is not finite")
+    return float(np.max(np.abs(offsets)))
+
+
+def sample(time, signal, at):
+    time, signal = _checked(time, signal)
+    at = np.asarray(at, dtype=float)
+    if np.any(at < time[0]) or np.any(at > time[-1]):
+        raise MeasurementError("a sample time lies outside the record")
+    return np.interp(at, time, signal)
+
+
+def mean_power(time, current, volts, start, stop):
+    """Mean of volts times current between start and stop, with the current drawn from the supply taken as positive."""
+    time, current = _checked(time, current)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasurementError(f"window {start:g} to {stop:g} s lies outside the record")
+    if not (math.isfinite(volts) and volts > 0):
+        raise MeasurementError(f"supply of {volts} V")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, current)
+    charge = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points))
+    return volts * charge / (stop - start)

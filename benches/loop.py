@@ -1,0 +1,255 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import edges
+from edges import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+RATIO = 11
+REFERENCE_HZ = 50e6
+TARGET_HZ = RATIO * REFERENCE_HZ
+PHASE_STEP = 2e-9
+DURATION = 2.5e-6
+STEPS_PER_CYCLE = 50
+LOCK_CYCLES = 20
+BANDWIDTH_HZ = 1.8e6
+LOOP_RESISTANCE = 20e3
+PUMP_UNIT = 5e-6
+BANDS = 8
+WINDOW_MARGIN = 0.30
+TUNING_POINTS = 7
+TUNING_STAIR = 40e-9
+TUNING_SETTLE = 12e-9
+TUNING_CYCLES = 8
+FIRST_EDGE_RUN = 45e-9
+FIRST_EDGE_REFERENCE = 40e-9
+FILTER_NODE = "xpll.xfilter.vc1"
+DETECTOR_REFERENCE_HALF = ("xpll.xpfd.xref.a", "xpll.xpfd.xref.b")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def search_band(frequency_of, target):
+    """Band as the sequencer picks it: binary search from the MSB, then the nearer of b and b + 1."""
+    band = 0
+    for bit in (4, 2, 1):
+        if frequency_of(band | bit) <= target:
+            band |= bit
+    if band + 1 < BANDS and abs(frequency_of(band + 1) - target) < abs(frequency_of(band) - target):
+        band += 1
+    return band
+
+
+def pump_code(ratio, gain_hz_per_volt, bandwidth=BANDWIDTH_HZ, resistance=LOOP_RESISTANCE):
+    """Pump code that holds the bandwidth: Icp = 2 pi N bw / (R Kvco), with Icp = (4 + code) x 5 uA."""
+    current = 2 * math.pi * ratio * bandwidth / (resistance * gain_hz_per_volt)
+    return min(7, max(0, round(current / PUMP_UNIT) - 4))
+
+
+def lock_voltage(volts, hertz, target):
+    """Control voltage at which a band's tuning curve meets the target, and the gain there in Hz/V."""
+    volts, hertz = np.asarray(volts, dtype=float), np.asarray(hertz, dtype=float)
+    if np.any(np.diff(hertz) <= 0):
+        raise MeasurementError("the tuning curve does not rise with the control voltage")
+    if not hertz[0] <= target <= hertz[-1]:
+        raise MeasurementError(f"the band spans {hertz[0] / 1e6:.1f} to {hertz[-1] / 1e6:.1f} MHz "
+                               f"and misses {target / 1e6:.1f} MHz")
+    at_lock = float(np.interp(target, hertz, volts))
+    return at_lock, float(np.interp(at_lock, volts, np.gradient(hertz, volts)))
+
+
+class Bench:
+    def __init__(self):
+        try:
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+        except KeyError as missing:
+            raise SimulationError(f"{missing} is not set, so the bench must run under signoff") from None
+        self.step = 1 / (TARGET_HZ * STEPS_PER_CYCLE)
+        self.threshold = self.vdd / 2
+        self.hysteresis = 0.1 * self.vdd
+        self.cpu = {}
+
+    def deck(self, name, band, icp, ref_delay, body, control):
+        settings = [RATIO >> bit & 1 for bit in range(4)] + [band >> bit & 1 for bit in range(3)] + [icp >> bit & 1 for bit in range(3)]
+        ties = " ".join("vdd" if bit else "0" for bit in settings)
+        lines = [
+            f"topaz-loop loop bench: {name}",
+            f'.include "{self.header}"',
+            f'.include "{self.netlist}"',
+            f'.include "{ROOT / "circuits" / "pll.spice"}"',
+            "",
+            "vsupply vdd 0 {vdd}",
+            "vref_supply vdd_ref 0 {vdd}",
+            "",
+            "* reference inverter, which rises about 50 ps after the pulse delay",
+            f"vpulse pulse 0 pulse({{vdd}} 0 {ref_delay:.6e} 100p 100p {0.5 / REFERENCE_HZ - 100e-12:.6e} {1 / REFERENCE_HZ:.6e})",
+            "xmp ref pulse vdd_ref vdd_ref sg13_lv_pmos w=2u l=0.13u",
+            "xmn ref pulse 0 0 sg13_lv_nmos w=1u l=0.13u",
+            "",
+            "* divider reset held over the first oscillator edges and released at 5 ns",
+            "vreset_pulse reset_pulse 0 pwl(0 0 4.95n 0 5.05n {vdd})",
+            "xmp_reset div_reset reset_pulse vdd_ref vdd_ref sg13_lv_pmos w=1u l=0.13u",
+            "xmn_reset div_reset reset_pulse 0 0 sg13_lv_nmos w=0.5u l=0.13u",
+            "",
+            "* N = 11, preset low",
+            f"xpll vdd 0 ref {ties} 0 div_reset clk_out div_out pll",
+            "cload clk_out 0 100f",
+            *body,
+            "",
+            "* The held tspc and detector nodes float in the operating point, which then fails",
+            "* at some bands and corners. 1 Gohm on every node settles it and leaks at most",
+            "* 1.2 nA, under a picosecond of static phase error on the filter.",
+            ".options method=trap rshunt=1e9",
+            "",
+            ".control",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            *control,
+            "rusage everything",
+            ".endc",
+            ".end",
+        ]
+        path = self.folder / f"{name}.spice"
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
+    def simulate(self, deck):
+        log = deck.with_suffix(".log")
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with open(log, "w") as out:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=out, stderr=subprocess.STDOUT)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu[deck.stem] = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+        text = log.read_text(errors="replace")
+        fault = re.search(r"(?m)^\s*(Error|ERROR|Fatal|FATAL)\b.*|simulation\(s\) aborted|Timestep too small"
+                          r"|Unable to open.*|no such vector.*|Message: .*failed to.*|IC on non-existent node.*"
+                          r"|Warning: (upper|lower) limit.*|Warning from checkvalid.*", text)
+        if done.returncode != 0 or fault:
+            raise SimulationError(f"{deck.name}: {fault[0].strip() if fault else f'ngspice exit {done.returncode}'}; see {log}")
+        print(f"{deck.name}: {self.cpu[deck.stem]:.1f} s CPU", file=sys.stderr)
+
+    def edges_of(self, waves, name):
+        return edges.rising_edges(waves["time"], waves[name], self.threshold, self.hysteresis)
+
+    # oscillator
+
+    def tuning(self, name, band, points):
+        """Oscillator frequency at each of the points, with vctrl forced to a staircase in one run."""
+        stairs = []
+        for index, volts in enumerate(points):
+            stairs += [f"{index * TUNING_STAIR + (100e-12 if index else 0):.6e} {volts:.6f}", f"{(index + 1) * TUNING_STAIR:.6e} {volts:.6f}"]
+        body = [f"vforce xpll.vctrl 0 pwl({' '.join(stairs)})"]
+        stop = len(points) * TUNING_STAIR
+        control = [f"tran {self.step:.6e} {stop:.6e} 0 {self.step:.6e}", f"wrdata {name}_waves.txt v(xpll.vco_div)"]
+        self.simulate(self.deck(name, band, 4, 2 * stop, body, control))
+        waves = edges.read_waveforms(self.folder / f"{name}_waves.txt")
+        found = self.edges_of(waves, "v(xpll.vco_div)")
+        hertz = []
+        for index in range(len(points)):
+            inside = found[(found > index * TUNING_STAIR + TUNING_SETTLE) & (found <= (index + 1) * TUNING_STAIR)]
+            if len(inside) < TUNING_CYCLES + 1:
+                raise MeasurementError(f"{name}: {len(inside)} oscillator edges at {points[index]:.3f} V, {TUNING_CYCLES + 1} needed")
+            hertz.append(1 / edges.mean_period(inside, len(inside) - 1))
+        return np.array(hertz)
+
+    # loop
+
+    def closed_loop(self, name, band, icp, start_volts, ref_delay, stop):
+        # The operating point leaves the reference half of the detector at a mid-rail
+        # balance that resolves to set, so it is started precharged, as preset leaves it.
+        body = [f".ic v(xpll.vctrl)={start_volts:.6f} v({FILTER_NODE})={start_volts:.6f}",
+                f".ic {' '.join(f'v({node})={{vdd}}' for node in DETECTOR_REFERENCE_HALF)}"]
+        control = [f"tran {self.step:.6e} {stop:.6e} 0 {self.step:.6e}",
+                   f"wrdata {name}_waves.txt v(ref) v(div_out) v(xpll.vctrl) i(vsupply)"]
+        self.simulate(self.deck(name, band, icp, ref_delay, body, control))
+        return edges.read_waveforms(self.folder / f"{name}_waves.txt")
+
+
+def main():
+    bench = Bench()
+    window = np.linspace(WINDOW_MARGIN, bench.vdd - WINDOW_MARGIN, TUNING_POINTS)
+
+    # band search at vdd/2
+    found = {}
+
+    def frequency_of(band):
+        if band not in found:
+            found[band] = bench.tuning(f"band{band}", band, [bench.vdd / 2])[0]
+            print(f"band {band}: {found[band] / 1e6:.2f} MHz at vdd/2", file=sys.stderr)
+        return found[band]
+
+    band = search_band(frequency_of, TARGET_HZ)
+
+    # tuning curve, lock voltage, pump code
+    curve = bench.tuning("tuning", band, window)
+    predicted, gain = lock_voltage(window, curve, TARGET_HZ)
+    icp = pump_code(RATIO, gain)
+    (bench.folder / "tuning.txt").write_text(
+        "# vctrl_v frequency_mhz\n" + "".join(f"{volts:.4f} {hertz / 1e6:.3f}\n" for volts, hertz in zip(window, curve)))
+
+    # first divider edge, and the delay of the reference inverter
+    waves = bench.closed_loop("first_edge", band, icp, predicted, FIRST_EDGE_REFERENCE, FIRST_EDGE_RUN)
+    divided = bench.edges_of(waves, "v(div_out)")
+    reference = bench.edges_of(waves, "v(ref)")
+    if len(divided) == 0 or divided[0] >= FIRST_EDGE_REFERENCE or len(reference) == 0:
+        raise MeasurementError(f"no divider edge before {FIRST_EDGE_REFERENCE * 1e9:.0f} ns, or no reference edge, in the first-edge run")
+    inverter_delay = reference[0] - FIRST_EDGE_REFERENCE
+    ref_delay = divided[0] + PHASE_STEP - inverter_delay
+
+    # whole loop
+    waves = bench.closed_loop("loop", band, icp, predicted, ref_delay, DURATION)
+    time = waves["time"]
+    reference = bench.edges_of(waves, "v(ref)")
+    divided = bench.edges_of(waves, "v(div_out)")
+    # the first reference edge pairs with the first divider edge, so only the end of the record is cut
+    cycles, offsets = edges.phase_errors(reference, divided, -math.inf, time[-1])
+    if len(cycles) < LOCK_CYCLES + 1:
+        raise MeasurementError(f"{len(cycles)} reference cycles, {LOCK_CYCLES + 1} needed")
+    lock_error = edges.largest_offset(edges.last(offsets, LOCK_CYCLES))
+    start, stop = cycles[-LOCK_CYCLES - 1], cycles[-1]
+    power = edges.mean_power(time, -waves["i(vsupply)"], bench.vdd, start, stop)
+    grid = np.linspace(start, stop, 1001)
+    final = float(np.mean(edges.sample(time, waves["v(xpll.vctrl)"], grid)))
+
+    # records for the plot
+    vctrl_at_cycles = edges.sample(time, waves["v(xpll.vctrl)"], cycles)
+    (bench.folder / "phase_error.txt").write_text(
+        "# time_s phase_error_ps vctrl_v\n" + "".join(f"{at:.6e} {error * 1e12:.2f} {volts:.5f}\n"
+                                                        for at, error, volts in zip(cycles, offsets, vctrl_at_cycles)))
+    trace = np.arange(0, time[-1], 1e-9)
+    (bench.folder / "vctrl.txt").write_text(
+        "# time_s vctrl_v\n" + "".join(f"{at:.6e} {volts:.5f}\n" for at, volts in zip(trace, edges.sample(time, waves["v(xpll.vctrl)"], trace))))
+
+    print(f"lock_error_ps = {lock_error * 1e12:.2f}")
+    print(f"power_mw = {power * 1e3:.4f}")
+    print(f"band = {band}")
+    print(f"icp = {icp}")
+    print(f"kvco_mhz_per_v = {gain / 1e6:.2f}")
+    print(f"vctrl_predicted_v = {predicted:.4f}")
+    print(f"vctrl_final_v = {final:.4f}")
+    print(f"step_ps = {offsets[0] * 1e12:.1f}")
+    print(f"loop_cpu_s = {bench.cpu['loop']:.1f}")
+    print(f"cpu_s = {sum(bench.cpu.values()):.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, MeasurementError, OSError) as error:
+        print(f"loop bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,184 @@
+detector range: sign of the net charge per reference cycle from -2 pi to 2 pi and at 7 percent frequency offset
+.include ../circuits/pfd.spice
+.include ../circuits/charge_pump.spice
+.include ../circuits/loop_filter.spice
+.include ../circuits/bias.spice
+
+.param vstart=0.6
+vsupply vdd 0 {vdd}
+xbias vdd 0 iref iref_vco bias
+xvco_in iref_vco iref_vco vdd vdd sg13_lv_pmos w=4u l=2u
+
+* reference and divided clock through two inverters, 100 ps source edges;
+* div is high for 3 ns, the narrowest pulse of the divider
+.subckt drive in out vdd vss
+xp1 mid in vdd vdd sg13_lv_pmos w=2u l=0.13u
+xn1 mid in vss vss sg13_lv_nmos w=1u l=0.13u
+xp2 out mid vdd vdd sg13_lv_pmos w=2u l=0.13u
+xn2 out mid vss vss sg13_lv_nmos w=1u l=0.13u
+.ends drive
+vref_src ref_src 0 pulse(0 {vdd} 2n 100p 100p 9.9n 20n)
+vdiv_src div_src 0 pulse(0 {vdd} 2n 100p 100p 2.9n 20n)
+xdref ref_src ref vdd 0 drive
+xddiv div_src div vdd 0 drive
+
+* pump code 0, the smallest swing of vctrl over a long run; preset low
+vhigh high 0 {vdd}
+xdicp0 high icp0 vdd 0 drive_inv
+xdicp1 high icp1 vdd 0 drive_inv
+xdicp2 high icp2 vdd 0 drive_inv
+xdpreset high preset vdd 0 drive_inv
+.subckt drive_inv in out vdd vss
+xp out in vdd vdd sg13_lv_pmos w=1u l=0.13u
+xn out in vss vss sg13_lv_nmos w=0.5u l=0.13u
+.ends drive_inv
+
+xpfd vdd 0 ref div up upb dn dnb pfd
+xdut vdd 0 up upb dn dnb pump_out icp0 icp1 icp2 preset iref charge_pump
+vsense pump_out vctrl 0
+xfilter vctrl 0 loop_filter
+
+* wire loads of the ports, as in the top level
+cw_ref ref 0 10f
+cw_div div 0 12f
+cw_up up 0 2f
+cw_upb upb 0 2f
+cw_dn dn 0 2f
+cw_dnb dnb 0 2f
+cw_iref iref 0 10f
+cw_vctrl vctrl 0 15f
+
+.ic v(xpfd.xref.a)={vdd} v(xpfd.xref.b)={vdd} v(xpfd.xdiv.a)={vdd} v(xpfd.xdiv.b)={vdd}
+.ic v(vctrl)={vstart} v(xfilter.vc1)={vstart}
+
+.options method=trap
+.control
+op
+let supply = v(vdd)
+set supply = "$&supply"
+let half = supply/2
+set half = "$&half"
+set wrong = 0
+set skipped = 0
+set doubled = 0
+set pos_end = 0
+set neg_end = 0
+set pos_charge = 0
+set neg_charge = 0
+
+* static phase: div lags ref by phase_ns, the later source starts later.
+* Each case gives the charge of the second cycle of the leading input, and
+* the count of the leading side's output edges in that cycle (one, or zero
+* for a skipped cycle).
+foreach phase -19.95 -19.9 -19.8 -19.5 -19 -15 -10 -5 -2 -0.5 -0.1 0 0.1 0.5 2 5 10 15 19 19.5 19.8 19.9 19.95
+  alterparam vstart = $half
+  reset
+  let tref = 2e-9
+  let tdiv = 2e-9 + $phase*1e-9
+  if $phase lt 0
+    let tref = 2e-9 - $phase*1e-9
+    let tdiv = 2e-9
+  end
+  alter @vref_src[pulse] = [ 0 $supply $&tref 100p 100p 9.9n 20n ]
+  alter @vdiv_src[pulse] = [ 0 $supply $&tdiv 100p 100p 2.9n 20n ]
+  let tlead = tref + 20e-9
+  if $phase lt 0
+    let tlead = tdiv + 20e-9
+  end
+  set tlead = "$&tlead"
+  let tstop = tlead + 20e-9
+  set tstop = "$&tstop"
+  tran 10p $tstop
+
+  let from = $tlead - 0.5e-9
+  let to = $tlead + 19.5e-9
+  meas tran charge integ i(vsense) from=$&from to=$&to
+  let charge_fc = charge*1e15
+
+  let lead_out = v(up)
+  if $phase lt 0
+    let lead_out = v(dn)
+  end
+  let high = lead_out gt $supply/2
+  let n = length(high)
+  let t1 = time[1,n-1]
+  let window = (t1 gt ($tlead - 0.1e-9)) * (t1 lt ($tlead + 19e-9))
+  let rises = ((high[1,n-1] - high[0,n-2]) gt 0.5) * window
+  let edges = mean(rises)*length(rises)
+
+  let bad_sign = 0
+  if $phase gt 0
+    let bad_sign = charge_fc le 0
+  end
+  if $phase lt 0
+    let bad_sign = charge_fc ge 0
+  end
+  let bad_skip = edges lt 0.5
+  let bad_double = edges gt 1.5
+  let wrong = $wrong + bad_sign
+  let skipped = $skipped + bad_skip
+  let doubled = $doubled + bad_double
+  set wrong = "$&wrong"
+  set skipped = "$&skipped"
+  set doubled = "$&doubled"
+
+  let good = (bad_sign + bad_skip + bad_double) lt 0.5
+  if good
+    if $phase gt $pos_end
+      set pos_end = $phase
+      set pos_charge = "$&charge_fc"
+    end
+    if $phase lt $neg_end
+      set neg_end = $phase
+      set neg_charge = "$&charge_fc"
+    end
+  end
+  echo "phase_ns = $phase"
+  echo "charge_fc = $&charge_fc"
+  echo "lead_edges = $&edges"
+end
+
+* frequency offset: div at 0.93 and 1.07 times the reference for 16
+* reference cycles, from the end of the window it drives vctrl away from.
+* Every cycle must carry the charge of the frequency error's sign.
+set freq_wrong = 0
+foreach ratio 0.93 1.07
+  if $ratio lt 1
+    let vs = 0.3
+  else
+    let vs = $supply - 0.3
+  end
+  set vs = "$&vs"
+  alterparam vstart = $vs
+  reset
+  let period = 20e-9/$ratio
+  alter @vref_src[pulse] = [ 0 $supply 2n 100p 100p 9.9n 20n ]
+  alter @vdiv_src[pulse] = [ 0 $supply 2n 100p 100p 2.9n $&period ]
+  tran 10p 322n
+  foreach cycle 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let from = 1.5e-9 + $cycle*20e-9
+    let to = from + 20e-9
+    meas tran cycle_charge integ i(vsense) from=$&from to=$&to
+    let cycle_fc = cycle_charge*1e15
+    let bad = cycle_fc le 0
+    if $ratio gt 1
+      let bad = cycle_fc ge 0
+    end
+    let freq_wrong = $freq_wrong + bad
+    set freq_wrong = "$&freq_wrong"
+    echo "ratio = $ratio"
+    echo "cycle_charge_fc = $&cycle_fc"
+  end
+end
+
+echo "wrong_sign_cases = $wrong"
+echo "wrong_sign_cycles_freq = $freq_wrong"
+echo "skipped_cases = $skipped"
+echo "double_pulse_cases = $doubled"
+echo "range_pos_ns = $pos_end"
+echo "range_neg_ns = $neg_end"
+echo "charge_pos_end_fc = $pos_charge"
+echo "charge_neg_end_fc = $neg_charge"
+rusage everything
+.endc
+.end

@@ -1,0 +1,139 @@
+pump currents of every code at the ends and middle of the control window
+.include ../circuits/charge_pump.spice
+.include ../circuits/bias.spice
+
+vsupply vdd 0 {vdd}
+xbias vdd 0 iref iref_vco bias
+xvco_in iref_vco iref_vco vdd vdd sg13_lv_pmos w=4u l=2u
+
+* logic inputs through inverters, each source holds the complement
+.subckt drive in out vdd vss
+xp out in vdd vdd sg13_lv_pmos w=2u l=0.13u
+xn out in vss vss sg13_lv_nmos w=1u l=0.13u
+.ends drive
+vup_n up_n 0 0
+vupb_n upb_n 0 0
+vdn_n dn_n 0 0
+vdnb_n dnb_n 0 0
+vicp0_n icp0_n 0 0
+vicp1_n icp1_n 0 0
+vicp2_n icp2_n 0 0
+vpreset_n preset_n 0 {vdd}
+xdup up_n up vdd 0 drive
+xdupb upb_n upb vdd 0 drive
+xddn dn_n dn vdd 0 drive
+xddnb dnb_n dnb vdd 0 drive
+xdicp0 icp0_n icp0 vdd 0 drive
+xdicp1 icp1_n icp1 vdd 0 drive
+xdicp2 icp2_n icp2 vdd 0 drive
+xdpreset preset_n preset vdd 0 drive
+
+* control voltage held by the bench; its current is the pump output
+vhold vctrl 0 0.6
+xdut vdd 0 up upb dn dnb vctrl icp0 icp1 icp2 preset iref charge_pump
+
+* wire loads of the ports
+cw_up up 0 2f
+cw_upb upb 0 2f
+cw_dn dn 0 2f
+cw_dnb dnb 0 2f
+cw_iref iref 0 10f
+
+.control
+op
+let supply = v(vdd)
+set supply = "$&supply"
+let vlo = 0.3
+let vmid = supply/2
+let vhi = supply - 0.3
+set vlo = "$&vlo"
+set vmid = "$&vmid"
+set vhi = "$&vhi"
+set worst = 0
+set step_worst = 0
+
+foreach code 0 1 2 3 4 5 6 7
+  let b0 = $code % 2
+  let b1 = floor($code/2) % 2
+  let b2 = floor($code/4) % 2
+  let n0 = $supply*(1 - b0)
+  let n1 = $supply*(1 - b1)
+  let n2 = $supply*(1 - b2)
+  alter vicp0_n dc = $&n0
+  alter vicp1_n dc = $&n1
+  alter vicp2_n dc = $&n2
+  foreach k 0 1 2
+    if $k = 0
+      set point = lo
+      alter vhold dc = $vlo
+    end
+    if $k = 1
+      set point = mid
+      alter vhold dc = $vmid
+    end
+    if $k = 2
+      set point = hi
+      alter vhold dc = $vhi
+    end
+
+    * up on, down to the dump node
+    alter vup_n dc = 0
+    alter vupb_n dc = $supply
+    alter vdn_n dc = $supply
+    alter vdnb_n dc = 0
+    op
+    let iup = vhold#branch*1e6
+    set iup = "$&iup"
+
+    * down on, up to the dump node
+    alter vup_n dc = $supply
+    alter vupb_n dc = 0
+    alter vdn_n dc = 0
+    alter vdnb_n dc = $supply
+    op
+    let idn = -vhold#branch*1e6
+    let iup = $iup
+    let mismatch = 200*abs(iup - idn)/(iup + idn)
+    let worst = $worst
+    if mismatch gt worst
+      let worst = mismatch
+    end
+    set worst = "$&worst"
+    * each code's mean current against (4 + code)/4 times code 0's at
+    * the same point: the table's steps, whatever the unit current is
+    let imean = (iup + idn)/2
+    if $code = 0
+      if $k = 0
+        set base_lo = "$&imean"
+      end
+      if $k = 1
+        set base_mid = "$&imean"
+      end
+      if $k = 2
+        set base_hi = "$&imean"
+      end
+    end
+    if $k = 0
+      let base = $base_lo
+    end
+    if $k = 1
+      let base = $base_mid
+    end
+    if $k = 2
+      let base = $base_hi
+    end
+    let step_error = 100*abs(imean*4/((4 + $code)*base) - 1)
+    let step_worst = $step_worst
+    if step_error gt step_worst
+      let step_worst = step_error
+    end
+    set step_worst = "$&step_worst"
+    echo "icp_up_c{$code}_{$point}_ua = $&iup"
+    echo "icp_dn_c{$code}_{$point}_ua = $&idn"
+  end
+end
+echo "icp_mismatch_pct = $worst"
+echo "icp_step_error_pct = $step_worst"
+rusage everything
+.endc
+.end

@@ -1,0 +1,181 @@
+.subckt charge_pump vdd vss up upb dn dnb vctrl icp0 icp1 icp2 preset iref
+
+* control inverters
+xipp presetb preset vdd vdd sg13_lv_pmos w=1u l=0.13u   $ drives eight gates
+xipn presetb preset vss vss sg13_lv_nmos w=0.5u l=0.13u
+xi0p icp0b icp0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u     $ static, minimum
+xi0n icp0b icp0 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xi1p icp1b icp1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xi1n icp1b icp1 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xi2p icp2b icp2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xi2n icp2b icp2 vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* units: a 5 ua source or sink is one mirror device behind its own switch,
+* so every leg and both reference diodes carry the same switch drop
+
+* reference diode at iref
+xsd psd vss vdd vdd sg13_lv_pmos w=2u l=0.13u           $ always on, same drop as a leg switch
+xpd iref iref psd vdd sg13_lv_pmos w=4u l=2u            $ unit source, 2 um for output resistance
+
+* up source, 4 fixed units and 1, 2, 4 switched
+xsu4 psu4 vss vdd vdd sg13_lv_pmos w=2u l=0.13u m=4     $ always on
+xpu4 sp iref psu4 vdd sg13_lv_pmos w=4u l=2u m=4        $ unit source
+xsu0 psu0 icp0b vdd vdd sg13_lv_pmos w=2u l=0.13u       $ unit switch
+xpu0 sp iref psu0 vdd sg13_lv_pmos w=4u l=2u            $ unit source
+xsu1 psu1 icp1b vdd vdd sg13_lv_pmos w=2u l=0.13u m=2   $ unit switch
+xpu1 sp iref psu1 vdd sg13_lv_pmos w=4u l=2u m=2        $ unit source
+xsu2 psu2 icp2b vdd vdd sg13_lv_pmos w=2u l=0.13u m=4   $ unit switch
+xpu2 sp iref psu2 vdd sg13_lv_pmos w=4u l=2u m=4        $ unit source
+
+* sink reference, one unit from the source mirror
+xsnb psnb vss vdd vdd sg13_lv_pmos w=2u l=0.13u         $ always on
+xpnb nd iref psnb vdd sg13_lv_pmos w=4u l=2u            $ unit source
+xnd nd nd nsd vss sg13_lv_nmos w=4.06u l=6u             $ unit sink, 1.5 % wide for the lower drain voltage of the diode
+xsnd nsd vdd vss vss sg13_lv_nmos w=1u l=0.13u          $ always on, same drop as a leg switch
+
+* down sink, 4 fixed units and 1, 2, 4 switched
+xnd4 sn nd nsd4 vss sg13_lv_nmos w=4u l=6u m=4          $ unit sink
+xsd4 nsd4 vdd vss vss sg13_lv_nmos w=1u l=0.13u m=4     $ always on
+xnd0 sn nd nsd0 vss sg13_lv_nmos w=4u l=6u              $ unit sink
+xsd0 nsd0 icp0 vss vss sg13_lv_nmos w=1u l=0.13u        $ unit switch
+xnd1 sn nd nsd1 vss sg13_lv_nmos w=4u l=6u m=2          $ unit sink
+xsd1 nsd1 icp1 vss vss sg13_lv_nmos w=1u l=0.13u m=2    $ unit switch
+xnd2 sn nd nsd2 vss sg13_lv_nmos w=4u l=6u m=4          $ unit sink
+xsd2 nsd2 icp2 vss vss sg13_lv_nmos w=1u l=0.13u m=4    $ unit switch
+
+* switch drivers
+* Every switch gate is driven by a strong inverter, so both gates of a pair
+* swing fast and cross near mid-supply and the steering instant does not
+* move with vctrl. xg1 is a little weaker than the mirror-image xg3 to
+* cancel the charge of the faster pmos edge.
+xg1 g1 upb preset vdd vss charge_pump_nor2 wp=1.3u wn=0.5u      $ trimmed for zero static phase error at tt
+xgu1p gu g1 vdd vdd sg13_lv_pmos w=4u l=0.13u           $ drives the 6 um switch in about 20 ps
+xgu1n gu g1 vss vss sg13_lv_nmos w=2u l=0.13u
+xg2 g2 up presetb vdd vss charge_pump_nand2 wp=1u wn=1u         $ balanced edges
+xgd1p gd g2 vdd vdd sg13_lv_pmos w=4u l=0.13u           $ matches xgu1p
+xgd1n gd g2 vss vss sg13_lv_nmos w=2u l=0.13u
+xg3 g3 dn presetb vdd vss charge_pump_nand2 wp=1u wn=1u         $ balanced edges
+xgo1p go g3 vdd vdd sg13_lv_pmos w=4u l=0.13u           $ matches xgu1p
+xgo1n go g3 vss vss sg13_lv_nmos w=2u l=0.13u
+xg4 g4 dnb preset vdd vss charge_pump_nor2 wp=1.3u wn=0.5u      $ matches xg1
+xgdd1p gdd g4 vdd vdd sg13_lv_pmos w=4u l=0.13u         $ matches xgu1p
+xgdd1n gdd g4 vss vss sg13_lv_nmos w=2u l=0.13u
+
+* steering
+xuo sp gu vctrl vdd sg13_lv_pmos w=6u l=0.13u           $ 2x the nmos switch for equal strength
+xud sp gd dump vdd sg13_lv_pmos w=6u l=0.13u            $ matches xuo
+xdo sn go vctrl vss sg13_lv_nmos w=3u l=0.13u           $ keeps the sink in saturation at vctrl = 0.3 v
+xdd sn gdd dump vss sg13_lv_nmos w=3u l=0.13u           $ matches xdo
+
+* preset gate
+xpgn dump preset vctrl vss sg13_lv_nmos w=20u l=0.13u   $ under 1.2 kohm at mid-rail, ss and -40 c
+xpgp dump presetb vctrl vdd sg13_lv_pmos w=40u l=0.13u
+
+* half-supply divider
+xrm1 vdd mid vss rppd w=1u l=389u                       $ 100 kohm a side, 6 ua
+xrm2 mid vss vss rppd w=1u l=389u                       $ matches xrm1
+
+* buffer input and feedback select
+* Under preset the buffer follows mid and senses vctrl across the preset
+* gate, so the gate's drop under the c1 current is inside the loop.
+xmvn vctrl presetb bin vss sg13_lv_nmos w=0.5u l=0.13u  $ only gate current
+xmvp vctrl preset bin vdd sg13_lv_pmos w=1u l=0.13u
+xmmn mid preset bin vss sg13_lv_nmos w=0.5u l=0.13u
+xmmp mid presetb bin vdd sg13_lv_pmos w=1u l=0.13u
+xfdn dump presetb bfb vss sg13_lv_nmos w=0.5u l=0.13u
+xfdp dump preset bfb vdd sg13_lv_pmos w=1u l=0.13u
+xfvn vctrl preset bfb vss sg13_lv_nmos w=0.5u l=0.13u
+xfvp vctrl presetb bfb vdd sg13_lv_pmos w=1u l=0.13u
+
+* dump buffer
+xbuf bin bfb dump iref nd vdd vss charge_pump_buffer
+xcd dump vss cap_cmim w=15u l=15u                       $ 340 ff, absorbs the steering edges
+
+* wire loads
+cw_presetb presetb vss 4f
+cw_icp0b icp0b vss 1f
+cw_icp1b icp1b vss 1f
+cw_icp2b icp2b vss 1f
+cw_psd psd vss 1f
+cw_psu4 psu4 vss 1f
+cw_psu0 psu0 vss 1f
+cw_psu1 psu1 vss 1f
+cw_psu2 psu2 vss 1f
+cw_psnb psnb vss 1f
+cw_nd nd vss 6f
+cw_nsd nsd vss 1f
+cw_nsd4 nsd4 vss 1f
+cw_nsd0 nsd0 vss 1f
+cw_nsd1 nsd1 vss 1f
+cw_nsd2 nsd2 vss 1f
+cw_sp sp vss 4f
+cw_sn sn vss 4f
+cw_g1 g1 vss 1f
+cw_g2 g2 vss 1f
+cw_g3 g3 vss 1f
+cw_g4 g4 vss 1f
+cw_gu gu vss 1f
+cw_gd gd vss 1f
+cw_go go vss 1f
+cw_gdd gdd vss 1f
+cw_dump dump vss 5f
+cw_mid mid vss 2f
+cw_bin bin vss 1f
+cw_bfb bfb vss 1f
+
+.ends charge_pump
+
+* two-stage buffer: complementary input pairs into x, pmos common source out
+.subckt charge_pump_buffer inp inn out pbias nbias vdd vss
+
+* nmos pair
+xtn tn nbias tnw vss sg13_lv_nmos w=4u l=6u m=4         $ four sink units, 20 ua
+xtnw tnw vdd vss vss sg13_lv_nmos w=1u l=0.13u m=4      $ same drop as the sink units
+xn1 pm inn tn vss sg13_lv_nmos w=4u l=0.5u              $ weak inversion for gm
+xn2 x inp tn vss sg13_lv_nmos w=4u l=0.5u               $ matches xn1
+xpm1 pm pm vdd vdd sg13_lv_pmos w=4u l=1u               $ density of xo, so pm sits at x
+xpm2 x pm vdd vdd sg13_lv_pmos w=4u l=1u                $ matches xpm1
+
+* pmos pair
+xtpw tpw vss vdd vdd sg13_lv_pmos w=2u l=0.13u m=4      $ same drop as the source units
+xtp tp pbias tpw vdd sg13_lv_pmos w=4u l=2u m=4         $ four source units, 20 ua
+xp1 nm inn tp vdd sg13_lv_pmos w=8u l=0.5u              $ weak inversion for gm
+xp2 x inp tp vdd sg13_lv_pmos w=8u l=0.5u               $ matches xp1
+xnm1 nm nm vss vss sg13_lv_nmos w=2u l=1u               $ short, keeps x in range at vctrl = 0.3 v
+xnm2 x nm vss vss sg13_lv_nmos w=2u l=1u                $ matches xnm1
+
+* output stage
+xo out x vdd vdd sg13_lv_pmos w=12u l=1u                $ sets x near pm for low systematic offset
+xol out nbias ol vss sg13_lv_nmos w=4u l=6u m=6         $ six sink units, 30 ua
+xolw ol vdd vss vss sg13_lv_nmos w=1u l=0.13u m=6       $ same drop as the sink units
+xrz out z vss rppd w=1u l=30u                           $ 7.8 kohm, zero under the output pole
+xcc z x cap_cmim w=36u l=36u                            $ 1.9 pf miller, stable up to 1.5 pf of load
+
+* wire loads
+cw_tn tn vss 1f
+cw_tnw tnw vss 1f
+cw_pm pm vss 2f
+cw_x x vss 3f
+cw_tpw tpw vss 1f
+cw_tp tp vss 1f
+cw_nm nm vss 2f
+cw_ol ol vss 1f
+cw_z z vss 2f
+
+.ends charge_pump_buffer
+
+.subckt charge_pump_nand2 y a b vdd vss wp=1u wn=1u
+xp1 y a vdd vdd sg13_lv_pmos w={wp} l=0.13u
+xp2 y b vdd vdd sg13_lv_pmos w={wp} l=0.13u
+xn1 y a mid vss sg13_lv_nmos w={wn} l=0.13u
+xn2 mid b vss vss sg13_lv_nmos w={wn} l=0.13u
+cw_mid mid vss 1f
+.ends charge_pump_nand2
+
+.subckt charge_pump_nor2 y a b vdd vss wp=1u wn=1u
+xp1 y a mid vdd sg13_lv_pmos w={wp} l=0.13u
+xp2 mid b vdd vdd sg13_lv_pmos w={wp} l=0.13u
+xn1 y a vss vss sg13_lv_nmos w={wn} l=0.13u
+xn2 y b vss vss sg13_lv_nmos w={wn} l=0.13u
+cw_mid mid vss 1f
+.ends charge_pump_nor2

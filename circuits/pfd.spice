@@ -1,0 +1,120 @@
+.subckt pfd vdd vss ref div up upb dn dnb
+
+xref vdd vss ref rst_ref rst_div up upb pfd_half
+xdiv vdd vss div rst_div rst_ref dn dnb pfd_half
+
+* wire loads
+cw_rst_ref rst_ref vss 2f
+cw_rst_div rst_div vss 2f
+
+.ends pfd
+
+* one side of the detector: a is precharged while the input is low, b is
+* discharged by the input edge while a is high, and the clear stack pulls a
+* low once both sides are set. rst is the rc-delayed reset drive, which sets
+* the minimum output width.
+*
+* skip guard: an edge that finds its side still set (phase near 2 pi) is
+* stored by the tspc flop, which opens a second precharge path of a until
+* in_late, so the side sets again once the clear releases. the edge that
+* sets its side stores 0, so it can never set the side twice.
+.subckt pfd_half vdd vss in rst rst_other out outb
+
+* delayed input, end of the guard window
+xd1p late1 in vdd vdd sg13_lv_pmos w=0.5u l=0.13u     $ minimum, only drives the rc
+xd1n late1 in vss vss sg13_lv_nmos w=0.3u l=0.13u
+xrd late1 late2 vss rppd w=1u l=48u                   $ window of about 400 ps, longer than the clear, tracks the reset rc
+xcd late2 vss cap_cmim w=2u l=2u
+xd2p late3 late2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ minimum inverters square the rc edge
+xd2n late3 late2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xd3p late4 late3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xd3n late4 late3 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xd4p in_late late4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xd4n in_late late4 vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* set delayed for the flop's hold time
+xs1p set_d1 set vdd vdd sg13_lv_pmos w=0.3u l=0.13u   $ minimum, delay only
+xs1n set_d1 set vss vss sg13_lv_nmos w=0.15u l=0.13u
+xs2p set_d set_d1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xs2n set_d set_d1 vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* tspc flop, pendb = not set_d at the input edge
+xf1 fn1 set_d vdd vdd sg13_lv_pmos w=0.5u l=0.13u     $ first stage, x = not set_d while the input is low
+xf2 fx in fn1 vdd sg13_lv_pmos w=0.5u l=0.13u
+xf3 fx set_d vss vss sg13_lv_nmos w=0.3u l=0.13u
+xf4 fy in vdd vdd sg13_lv_pmos w=0.5u l=0.13u         $ second stage, precharged while the input is low
+xf5 fy fx fn2 vss sg13_lv_nmos w=0.6u l=0.13u         $ two-high stack, sized for a fast evaluate
+xf6 fn2 in vss vss sg13_lv_nmos w=0.6u l=0.13u
+xf7 pendb fy vdd vdd sg13_lv_pmos w=0.5u l=0.13u      $ third stage, pendb = not fy
+xf8 pendb in fn3 vss sg13_lv_nmos w=0.6u l=0.13u
+xf9 fn3 fy vss vss sg13_lv_nmos w=0.6u l=0.13u
+
+* precharge of a
+xm1 pre in vdd vdd sg13_lv_pmos w=1u l=0.13u          $ precharge while the input is low
+xmx guard in_late vdd vdd sg13_lv_pmos w=2u l=0.13u   $ guard path, two in series, twice xm1
+xmg pre pendb guard vdd sg13_lv_pmos w=2u l=0.13u     $ open only for an edge that found its side set
+xm2 a rst_drive pre vdd sg13_lv_pmos w=1u l=0.13u     $ off while set, so it never fights the clear stack
+
+* clear stack
+xm10 a rst clear vss sg13_lv_nmos w=1u l=0.13u        $ discharges a well inside the reset width
+xm11 clear rst_other vss vss sg13_lv_nmos w=1u l=0.13u $ matches xm10
+
+* keeper on a
+xka1p a_keep a vdd vdd sg13_lv_pmos w=0.3u l=0.13u    $ minimum sense inverter
+xka1n a_keep a vss vss sg13_lv_nmos w=0.15u l=0.13u
+xka2p a a_keep vdd vdd sg13_lv_pmos w=0.15u l=1u      $ weak, long, loses to precharge and clear
+xka2n a a_keep vss vss sg13_lv_nmos w=0.15u l=1u
+
+* evaluate b
+xm4 b a vdd vdd sg13_lv_pmos w=1u l=0.13u             $ restores b as soon as a is cleared
+xm5 b a eval vss sg13_lv_nmos w=1u l=0.13u            $ two-high stack, sized for a fast set
+xm6 eval in vss vss sg13_lv_nmos w=1u l=0.13u
+
+* keeper on b
+xkbp b set vdd vdd sg13_lv_pmos w=0.15u l=1u          $ weak, holds b through a 20 ns wait at 125 c
+xkbn b set vss vss sg13_lv_nmos w=0.15u l=1u
+
+* reset drive
+xr1p rst_drive b vdd vdd sg13_lv_pmos w=2u l=0.13u    $ strong, so the rc and not the gate sets the delay
+xr1n rst_drive b vss vss sg13_lv_nmos w=1u l=0.13u
+xrr rst_drive rst vss rppd w=1u l=19u                 $ about 5 kohm, sets the reset width
+xcr rst vss cap_cmim w=1.14u l=1.14u                  $ minimum cmim, the clear gates add the rest
+
+* output drivers
+* outb goes through a transmission gate with the delay of the last inverter,
+* so out and outb cross together.
+xi1p set b vdd vdd sg13_lv_pmos w=0.5u l=0.13u        $ small, b is dynamic
+xi1n set b vss vss sg13_lv_nmos w=0.25u l=0.13u
+xi2p set_b set vdd vdd sg13_lv_pmos w=2u l=0.13u      $ taper about 4
+xi2n set_b set vss vss sg13_lv_nmos w=1u l=0.13u
+xi3p out set_b vdd vdd sg13_lv_pmos w=3u l=0.13u      $ drives the pump gates and wire
+xi3n out set_b vss vss sg13_lv_nmos w=1.5u l=0.13u
+xtgn set_b vdd outb vss sg13_lv_nmos w=0.6u l=0.13u   $ sized for zero skew of outb against out at tt
+xtgp set_b vss outb vdd sg13_lv_pmos w=1.2u l=0.13u
+
+* wire loads
+cw_late1 late1 vss 1f
+cw_late2 late2 vss 1f
+cw_late3 late3 vss 1f
+cw_late4 late4 vss 1f
+cw_in_late in_late vss 1f
+cw_set_d1 set_d1 vss 1f
+cw_set_d set_d vss 1f
+cw_fn1 fn1 vss 1f
+cw_fx fx vss 1f
+cw_fy fy vss 1f
+cw_fn2 fn2 vss 1f
+cw_fn3 fn3 vss 1f
+cw_pendb pendb vss 1f
+cw_guard guard vss 1f
+cw_pre pre vss 1f
+cw_a a vss 1f
+cw_clear clear vss 1f
+cw_a_keep a_keep vss 1f
+cw_b b vss 1f
+cw_eval eval vss 1f
+cw_set set vss 1f
+cw_set_b set_b vss 2f
+cw_rst_drive rst_drive vss 1f
+
+.ends pfd_half

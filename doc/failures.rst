@@ -1,0 +1,243 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. Figures name the run that
+showed them.
+
+Bias
+----
+
+The first reference put the rppd between vdd and the drain of an NMOS
+reference device, with 0.75 vdd across it, and drove that device's gate from
+an amplifier with a PMOS input pair and an NMOS mirror load. The load drains
+sat at 0.19 to 0.32 V, where sg13_lv_nmos has little output resistance, so
+the amplifier gain fell to about 4 and the loop gain to 29 dB. The reference
+node then sat 11 mV below its target, 1.3 % of iref (operating-point and
+loop-gain hand run, fast corner at 125 °C and 1.14 V, schematic). The
+reference was turned over: a PMOS device now feeds the rppd to vss with vdd/2
+across it, and the amplifier has an NMOS input pair with PMOS loads. Its
+first sizing, with 2u/8u loads, left the diode side at 0.37 V at the slow
+corner, the input pair left saturation and the error grew to 42 mV (same
+hand run, slow). Loads of 10u/4u in weak inversion fixed it, and the loop
+gain is now 45 to 53 dB with 58 to 67° of margin at every corner and
+crossing.
+
+The first start-up device was a PMOS from pg to n1 with its gate on the
+reference node, which is low only while the reference carries no current.
+During the supply ramp the amplifier output followed vdd to only about 0.55 of
+it through the Miller capacitor, so the reference device conducted before the
+beta multiplier ran, and the start-up device turned off early. The core then
+started late on its own, 0.59 µs after vdd reached 90 % (bias_ref by hand,
+tt, schematic). It was replaced by a latch that senses the core current
+itself. Without a capacitor on h, that latch read the core as running while
+vdd rose, because h followed vdd through the drain capacitance of xm15. The
+amplifier then regulated on leakage alone, with iref 13 % low for 2 µs and a
+start-up time of 2.9 µs (bias_ref by hand, tt, schematic). A 150 fF cap_cmim
+now holds h low until the core current lifts it.
+
+The sinks do not stay in saturation 0.3 V below the consumer's input at the
+slow corner. There the drain is at 0.145 V against a saturation voltage of
+0.185 V, and the current is 12 % below its value at the consumer's input, 7
+points of it from output conductance (drain sweep of iref_vco by hand, slow,
+schematic). Twice the sink width lowered the saturation voltage only to
+0.166 V and raised the output conductance, and four times the width still
+gave 0.158 V, because in weak inversion at 125 °C it stays near 4.6 kT/q.
+This stands unmet. The sink current stays within 3 % of its value at the
+consumer's input down to 0.33 V at the slow corner and 0.36 V at slow with
+-40 °C.
+
+iref does not follow vdd/R alone. iref_ratio runs from 0.974 at the slow
+corner with -40 °C to 1.036 at the fast corner (signoff sim bias_ref, every
+corner, schematic). The residue is the output conductance of the sinks, 21
+to 32 % per volt, because the consumer's input moves from 0.44 V at slow to
+0.60 V at fast while the master device sits at its own gate voltage. Longer
+devices help little here (6.5 % against 8 % over 0.3 V for 16 µm against
+8 µm), so the copy of the reference current is set 2.5 % low to center the
+spread at the typical corner.
+
+Voltage-controlled oscillator
+-----------------------------
+
+The first ring was sized with single-finger devices up to 168 µm wide. A
+single-finger sg13_lv_pmos wider than about 15 µm carries far less current
+than its width implies: at the same bias, 168 µm in one finger gave 27.7 µA
+where 16 fingers of 10.5 µm gave 1.90 mA (operating point by hand, tt,
+schematic), and the ring crawled at about 50 MHz. Every wide device is now
+split with ng, and no finger in the block is wider than 7 µm.
+
+The first tuning stage used 4u/1u and 8u/1u devices on a sum node of 4u/1u
+mirror units. The sum node sat at 0.54 V, which left the NMOS 70 mV of
+drain-source voltage at vctrl = 0.9 V, and the tuning current stopped rising
+there (DC sweep of vctrl by hand, tt, schematic, with a stand-in for the bias
+block). Wider mirror units raised the sum node, and narrower tuning devices
+(2u/1u and 4u/1u) take more gate-source voltage, so each keeps at least 0.14 V
+of drain-source voltage at its end of the window at tt, slow and fast.
+
+The band legs were first switched by NMOS devices with their gates on the band
+inputs. Their sources sit on the ring bias diode, 0.63 V at the slow corner,
+so with body effect they had little gate drive, the legs left saturation, and
+band 7 tuned over 6 % of its frequency instead of about 20 % (hand transient,
+slow, schematic, stand-in bias). PMOS switches driven through small inverters
+now keep the leg drains within 0.04 V of the diode.
+
+With the ring inverters at twice the minimum length, like the starving
+devices, the ring compressed at high current. Band 7 at the slow corner tuned
+over 12 % against 20 % for band 0, and the top of band 7 at slow stood only
+1.64 times above the bottom of band 0 at fast, against the 1.57 that
+350 to 550 MHz needs before any crossing (hand transients with vctrl from 0.3
+to 0.9 V, tt, slow and fast, schematic, stand-in bias). The inverters are now
+at minimum length, which gave 1.77 in the same runs. The starving devices,
+which set the current and carry its flicker noise, stay at twice the minimum
+length.
+
+The first band mirror had a base leg of 4 units. Bands 0 and 1 then overlapped
+by 19 % at tt and 15 % at slow (hand transients, schematic, stand-in bias),
+because the binary step is largest between the lowest bands while the
+multiplicative span is the same share of every band. A base of 5 units gave
+31 % at tt and 23 % at slow, but ss at -40 °C, where the ring is 7 to 9 %
+slower than at 125 °C for the same current, then reached only 561 MHz at the
+top of band 7, while band 0 at the fast corner started at 329 MHz (signoff sim
+vco, tt, slow with temp=-40 and fast, schematic). The base is now 4.5 units
+and the tuning resistors have 20 segments instead of the reference's 24, so
+the span grew by about a fifth and the range by about 8 %. The least margins
+are now 8.2 % at the fast corner (321.3 MHz) and 7.4 % at ss with -40 °C
+(591.0 MHz), and the least overlap is 26.1 % at ff with 125 °C and 1.14 V
+(signoff sim vco at every corner and the two temperature crossings, and hand
+runs of the same deck with the passives swapped, schematic).
+
+Kvco does not meet the 0.27 times the frequency per volt that the loop budget
+of the topaz-loop architecture assumes. The tuning current joins the unit
+current ahead of the band mirror, as the architecture intends, so Kvco scales
+with frequency, and Kvco/N, which is 50 MHz times Kvco/f, varies by only 15 %
+over the eight bands at tt. With three binary legs, however, the overlap of
+bands 0 and 1 is 1 - 1/(B·s) for a base of B units and a relative span s.
+A 16 % span needs a base of 9 units for 30 % overlap, and the eight bands then
+cover only about 2:1 in current, or 1.9:1 in frequency. Covering
+350 to 550 MHz at every corner and crossing needs at least 2.3:1 at tt, and
+the design has 2.72:1 (281 to 765 MHz). The span is therefore about 29 % of
+band 0's lowest frequency, and Kvco at vdd/2 is 0.38 to 0.44 times the
+frequency per volt at tt, 143 to 267 MHz/V (hand runs of the vco deck with
+vctrl at vdd/2 ± 50 mV, tt, slow and fast, schematic). The pump table must use
+lower codes than the loop budget assumed.
+
+Detector, charge pump and filter
+--------------------------------
+
+The skip guard of the detector first held a second precharge path of node a
+open until the input, delayed through 48 µm of rppd, rose about 400 ps after
+its edge. The reset released a about 310 ps after the lagging input's edge
+(hand run of the spe deck's netlist, tt, schematic). For the lagging side,
+whose own edge starts the reset, that path was still open when the reset
+released, so a charged again while the input was high. In the nominal run a
+rose to 0.62 V and fell back; in sample 10 of the mismatch run it rose to
+0.78 V, b was discharged a second time, and the side set again and held up
+high for about 17 ns: 678 fC in the measured cycle where about 2 fC was due
+(signoff sim spe, tt, samples 10, schematic). The spe deck's secant between
+that charge and the true one read -0.01 to 0.04 ps and passed.
+
+The first fix shortened the rppd to 8 µm, so that the guard window closed
+about 60 ps before the reset released a, and a stayed below 0.1 V in the same
+sample. The guard then saved no edge that landed early in the reset, and
+pfd_range found skipped cycles at ±19.9 and ±19.95 ns at tt and fast and from
+±19.8 ns at slow (signoff sim pfd_range, every corner, schematic). No single
+window length serves both sides: the side that starts the reset needs the
+window closed before the release, and the side whose edge lands in the reset
+needs it open after.
+
+The guard now tells the two apart. A tspc flop clocked by the input stores
+whether the side was still set when the edge came, which is true only for an
+edge that lands on a set side near 2 pi, and the second precharge path opens
+only then, for the 400 ps window of the original rppd. With it, pfd_range
+shows one pulse of the leading side at every offset from -19.95 to 19.95 ns
+at tt, slow and fast, and the spe runs show one up and one dn pulse in every
+measured cycle at tt and over ten mismatch samples (signoff sim pfd_range,
+every corner, and signoff sim spe, tt with samples 10, schematic). The spe
+deck now counts those pulses, with rows ``spe_pulses`` and
+``spe_pulses_mismatch``, so a double pulse can no longer pass as a small
+static phase error.
+
+Divider and output buffer
+-------------------------
+
+The first divider put the clocked PMOS of each first stage at the supply end
+of its pull-up network. A pull-up branch that turned on while ck was high then
+shared the charge of the node between the clocked device and the network with
+x, which rose from 0 to about 0.5 V. During a long ck high that discharged y,
+and stage 2 came out 0 where the count needed 1. The divider counted 6 at
+n = 7 and 300 MHz at tt with 125 °C, at slow and at fast, and still 7 at
+1.4 GHz, where ck high is too short for the leak to matter (scratch deck of
+the divider alone on a PULSE clock through two inverters, schematic). The clocked
+PMOS now sits next to x in every first stage, so no network node reaches x
+while ck is high. The divider then divides correctly at 100 and 300 MHz at
+the fast corner with 125 °C (same scratch deck), and up to 1.67 GHz at the
+slow corner (signoff sim divider_speed, slow, schematic).
+
+The first divider_speed deck held the oscillator, the bias block, a whole
+divider on the oscillator's divider tap and the two dividers under test in
+one netlist. Its operating point did not converge at tt: gmin stepping and
+source stepping failed and the bias nodes went to nan (signoff sim
+divider_speed, tt, schematic). The tspc nodes that hold their value float in
+the operating point, and the divider on the tap is clocked at the mid-rail
+balance point of the ring. One Tohm from every node to ground (rshunt) did
+not help and made the oscillator's own run fail. The deck now reads one of
+two netlists through .if: the oscillator run loads the tap with the divider's
+clock buffer, which is all of the divider that the tap sees, and the divider
+runs hold only the test clock and the dividers.
+
+The divider runs of that deck then failed their operating point at the slow
+corner with -40 °C, with gmin and source stepping both failing (signoff sim
+divider_speed, slow at -40 °C, schematic). With the clock low the output node
+of every tspc stage is held by nothing, and at -40 °C its leakage no longer
+fixes it. The
+divider netlist of the deck now carries rshunt of 1 Tohm, and converges by gmin
+stepping there and at every corner. Any deck that holds the divider at a cold
+corner can meet the same failure.
+
+The first output buffer (PMOS 1.8 µm over NMOS 1 µm, then 8 µm over 4.4 µm)
+gave 47.9 % at the output at tt against 50.3 % at the oscillator tap, 48.2 %
+at slow and 48.0 % at fast (scratch deck of the oscillator, bias and buffer,
+band 3, vctrl = vdd/2, schematic). The second stage pulled the 100 fF up more
+slowly than down, and the first-stage threshold sat above vdd/2. With 2 µm
+over 1.25 µm and 12 µm over 4 µm the same point gives 50.0, 50.6 and 49.8 %.
+
+Closed loop
+-----------
+
+The operating point of the whole loop failed at some bands and corners
+(bench loop, schematic): the held nodes of the tspc divider and of the
+precharge detector float there. The loop bench now sets rshunt to 1 Gohm,
+which leaks at most 1.2 nA into the filter, under a picosecond of static
+phase error. The operating point also left the reference half of the
+detector at a mid-rail balance that resolved to set, so the run began with
+an up pulse that no reference edge had started; the bench starts both of its
+dynamic nodes at vdd, as preset leaves them.
+
+Reference spur
+--------------
+
+The spur bench first started the detector from its operating point. That
+point leaves both halves of the precharge detector near mid-rail (node a at
+0.73 V and node b at 0.62 V at tt), so the first up and dn pulses came
+280 ps late and left 0.45 fC of extra charge on the filter. The filter spreads
+that charge with a time constant near one reference cycle, and with two
+settling cycles the ripple at vdd/2 read 26.8 µV where ten cycles give
+23.5 µV (hand runs of the spur deck, tt, schematic). The deck now sets the
+dynamic nodes of both halves to vdd with .ic, and two settling cycles then
+come within 1.3 % of the settled value. Any transient that starts the
+detector from its operating point meets the same late first pulse.
+
+With the default tolerances and a 20 ps step limit, the 50 MHz component
+at a fixed offset of 0 ps read 195 µV where reltol = 1e-5 with a 10 ps limit
+gives 237 µV. A 50 ps limit scattered it between 32 and 150 µV from cycle to
+cycle, and reltol = 1e-4 with a 20 ps limit by about 3 % (hand runs, tt,
+schematic). With a 10 ps limit the default tolerances give 23.8 µV at lock
+against 24.0 µV from the tight run, and the deck uses that limit.
+
+The second run of each point was first placed with the nominal code 7
+current of 55 µA and a least move of 2 ps. Near lock the net charge per
+cycle moves by 74 to 132 µA times the offset over the corners, so the runs
+landed up to 21 ps apart. At vdd - 0.30 V the least move pointed away from
+the lock and the interpolation failed (signoff sim spur, tt, schematic). The
+second run now uses the charge slope of the point before and moves at least
+5 ps toward the lock, and the first run starts from the lock offset
+extrapolated from the points before.

@@ -1,0 +1,196 @@
+from pathlib import Path
+
+import pytest
+
+import bands
+import vco_post
+
+CASES = Path(__file__).resolve().parent / "cases"
+KNOWN = CASES / "vco_table_known.txt"
+
+# the band edges written into vco_table_known.txt
+LOW = [300, 340, 380, 420, 460, 500, 545, 575]
+HIGH = [360, 400, 440, 500, 520, 560, 595, 635]
+
+
+def known():
+    return bands.curves(*bands.read_table(KNOWN))
+
+
+def edited(tmp_path, change):
+    lines = KNOWN.read_text().splitlines()
+    path = tmp_path / "vco_table.txt"
+    path.write_text("\n".join(change(lines)) + "\n")
+    return path
+
+
+def replace_row(lines, start, row):
+    return [row if line.startswith(start) else line for line in lines]
+
+
+def synthetic(low, high):
+    def point(band, vctrl, f):
+        return bands.Point(band, vctrl, f, 1.0)
+
+    return bands.Curves(
+        1.2,
+        {band: point(band, 0.3, f) for band, f in enumerate(low)},
+        {band: point(band, 0.6, (f + g) / 2) for band, (f, g) in enumerate(zip(low, high))},
+        {band: point(band, 0.9, f) for band, f in enumerate(high)},
+        None,
+    )
+
+
+# known answers
+
+def test_band_edges():
+    result = known()
+    for band in bands.BANDS:
+        assert result.low[band].f_mhz == pytest.approx(LOW[band], rel=1e-6)
+        assert result.high[band].f_mhz == pytest.approx(HIGH[band], rel=1e-6)
+    assert result.band7_at_vdd.f_mhz == pytest.approx(700, rel=1e-6)
+
+
+def test_kvco():
+    result = known()
+    assert result.kvco_mhz_per_v(3) == pytest.approx(80 / 0.6, rel=1e-6)
+    assert result.kvco_mhz_per_v(6) == pytest.approx(50 / 0.6, rel=1e-6)
+
+
+def test_overlap_uses_narrower_span():
+    # bands 5 and 6 overlap by 15 MHz, band 6 spans 50 MHz and band 5 spans 60 MHz
+    assert bands.overlap_pct(known()) == pytest.approx(30.0, rel=1e-6)
+
+
+def test_power_at_nearest_point():
+    point = bands.nearest(known(), 550)
+    assert (point.band, point.vctrl) == (6, 0.3)
+    assert point.f_mhz == pytest.approx(545, rel=1e-6)
+    assert point.power_mw == pytest.approx(1.2 * 1.545, rel=1e-6)
+
+
+def test_post_prints_figures(tmp_path, monkeypatch, capsys):
+    (tmp_path / "vco_table.txt").write_text(KNOWN.read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert vco_post.main() == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["f_low_mhz"]) == pytest.approx(300, abs=0.01)
+    assert float(figures["f_high_mhz"]) == pytest.approx(635, abs=0.01)
+    assert float(figures["overlap_pct"]) == pytest.approx(30, abs=0.01)
+    assert float(figures["vco_power_mw"]) == pytest.approx(1.854, abs=0.001)
+    assert float(figures["band7_vdd_mhz"]) == pytest.approx(700, abs=0.01)
+
+
+# worst and nearest picked in either order
+
+def test_least_overlap_first_pair():
+    low = [300, 350, 380, 420, 460, 500, 540, 580]
+    high = [360, 410, 440, 480, 520, 560, 600, 640]
+    assert bands.overlap_pct(synthetic(low, high)) == pytest.approx(100 * 10 / 60)
+
+
+def test_least_overlap_last_pair():
+    low = [300, 340, 380, 420, 460, 500, 540, 590]
+    high = [360, 400, 440, 480, 520, 560, 600, 650]
+    assert bands.overlap_pct(synthetic(low, high)) == pytest.approx(100 * 10 / 60)
+
+
+def test_nearest_from_below_and_above():
+    low = [300, 340, 380, 420, 460, 500, 540, 580]
+    high = [360, 400, 440, 480, 520, 549, 600, 640]
+    assert bands.nearest(synthetic(low, high), 550).f_mhz == 549
+    high[5] = 530
+    low[6] = 552
+    assert bands.nearest(synthetic(low, high), 550).f_mhz == 552
+
+
+# malformed input must raise
+
+def test_missing_file(tmp_path):
+    with pytest.raises(OSError):
+        bands.read_table(tmp_path / "vco_table.txt")
+
+
+def test_missing_row():
+    with pytest.raises(ValueError, match="no mid point for band 3"):
+        bands.curves(*bands.read_table(CASES / "vco_table_missing_row.txt"))
+
+
+def test_failed_measure():
+    with pytest.raises(ValueError, match="6 fields"):
+        bands.read_table(CASES / "vco_table_failed_measure.txt")
+
+
+def test_no_vdd_line():
+    with pytest.raises(ValueError, match="vdd"):
+        bands.read_table(CASES / "vco_table_no_vdd.txt")
+
+
+def test_garbled_number(tmp_path):
+    path = edited(tmp_path, lambda lines: [line.replace("-1.460000e-03", "-1.46oe-03") for line in lines])
+    with pytest.raises(ValueError, match="not a number"):
+        bands.read_table(path)
+
+
+def test_not_finite(tmp_path):
+    path = edited(tmp_path, lambda lines: [line.replace("-1.460000e-03", "nan") for line in lines])
+    with pytest.raises(ValueError, match="not finite"):
+        bands.read_table(path)
+
+
+def test_repeated_row(tmp_path):
+    path = edited(tmp_path, lambda lines: lines + [lines[5]])
+    with pytest.raises(ValueError, match="repeated"):
+        bands.curves(*bands.read_table(path))
+
+
+def test_unsettled(tmp_path):
+    # first half 1 % longer than the second
+    row = "2 0.6 1.000000e-08 1.735365854e-08 2.463414634e-08 -1.410000e-03 4.065041e-11"
+    path = edited(tmp_path, lambda lines: replace_row(lines, "2 0.6 ", row))
+    with pytest.raises(ValueError, match="not settled"):
+        bands.curves(*bands.read_table(path))
+
+
+def test_coarse_step(tmp_path):
+    row = "2 0.6 1.000000e-08 1.731707317e-08 2.463414634e-08 -1.410000e-03 6.0e-11"
+    path = edited(tmp_path, lambda lines: replace_row(lines, "2 0.6 ", row))
+    with pytest.raises(ValueError, match="steps a cycle"):
+        bands.curves(*bands.read_table(path))
+
+
+def test_crossings_swapped(tmp_path):
+    row = "2 0.6 1.000000e-08 2.463414634e-08 1.731707317e-08 -1.410000e-03 4.065041e-11"
+    path = edited(tmp_path, lambda lines: replace_row(lines, "2 0.6 ", row))
+    with pytest.raises(ValueError, match="out of order"):
+        bands.curves(*bands.read_table(path))
+
+
+def test_supply_current_sign(tmp_path):
+    path = edited(tmp_path, lambda lines: [line.replace("-1.410000e-03", "1.410000e-03") for line in lines])
+    with pytest.raises(ValueError, match="wrong sign"):
+        bands.curves(*bands.read_table(path))
+
+
+def test_band_falling_with_vctrl(tmp_path):
+    # band 4 with its low and high frequencies swapped
+    def swap(lines):
+        low = next(line for line in lines if line.startswith("4 0.3 "))
+        high = next(line for line in lines if line.startswith("4 0.9 "))
+        lines = replace_row(lines, "4 0.3 ", "4 0.3 " + high[len("4 0.9 "):])
+        return replace_row(lines, "4 0.9 ", "4 0.9 " + low[len("4 0.3 "):])
+
+    with pytest.raises(ValueError, match="does not rise"):
+        bands.curves(*bands.read_table(edited(tmp_path, swap)))
+
+
+def test_post_fails_without_table(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert vco_post.main() == 1
+
+
+def test_post_fails_without_band7_at_vdd(tmp_path, monkeypatch):
+    lines = [line for line in KNOWN.read_text().splitlines() if not line.startswith("7 1.2 ")]
+    (tmp_path / "vco_table.txt").write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert vco_post.main() == 1

@@ -1,0 +1,84 @@
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import duty_post
+
+CASES = Path(__file__).parent / "cases"
+
+
+def trapezoid(time, frequency, duty, swing, edge=50e-12):
+    period = 1 / frequency
+    corners, levels = [], []
+    for k in range(-1, int(time[-1] * frequency) + 2):
+        rise, fall = k * period, (k + duty / 100) * period
+        corners += [rise - edge / 2, rise + edge / 2, fall - edge / 2, fall + edge / 2]
+        levels += [0, swing, swing, 0]
+    return np.interp(time, corners, levels)
+
+
+def write_run(folder, duty=lambda band, point: 50.0, vdd=1.2):
+    """Band b at point p runs at 300 + 50 b + 20 p MHz, so bands 1 to 5 reach 350 to 550 MHz."""
+    time = np.arange(0, 24e-9, 10e-12)
+    for band in range(8):
+        for point in range(3):
+            frequency = (300 + 50 * band + 20 * point) * 1e6
+            columns = [time, trapezoid(time, frequency, duty(band, point), vdd), trapezoid(time, frequency, 50.5, vdd),
+                       np.full_like(time, 0.3 + 0.3 * point), np.full_like(time, -1e-4), np.full_like(time, vdd)]
+            lines = [" time v(clk_out) v(vco_buf) v(vctrl) i(vbuffer) v(buffer_vdd)"]
+            lines += [" ".join(f"{value:.10e}" for value in row) for row in zip(*columns)]
+            (folder / f"duty_band{band}_point{point}.txt").write_text("\n".join(lines) + "\n")
+
+
+def figures(text, name):
+    return [float(line.split("=")[1]) for line in text.splitlines() if line.startswith(name + " =")]
+
+
+def test_judges_only_bands_in_range(tmp_path, capsys):
+    write_run(tmp_path, lambda band, point: {(0, 1): 40.0, (3, 1): 44.0, (6, 2): 58.0}.get((band, point), 50.0))
+    duty_post.main(["duty_post", str(tmp_path)])
+    out = capsys.readouterr().out
+    errors = figures(out, "duty_error_pct")
+    assert len(errors) == 15
+    assert max(errors) == pytest.approx(6.0, abs=0.05)
+    assert sorted(errors)[-2] == pytest.approx(0.0, abs=0.05)
+    assert figures(out, "tap_duty_error_pct") == pytest.approx([0.5] * 15, abs=0.05)
+
+
+def test_departure_below_and_above_fifty_alike(tmp_path, capsys):
+    write_run(tmp_path, lambda band, point: 53.0 if band == 2 else 47.5)
+    duty_post.main(["duty_post", str(tmp_path)])
+    errors = figures(capsys.readouterr().out, "duty_error_pct")
+    assert max(errors) == pytest.approx(3.0, abs=0.05)
+    assert min(errors) == pytest.approx(2.5, abs=0.05)
+
+
+def test_power_at_the_point_nearest_550_mhz(tmp_path, capsys):
+    write_run(tmp_path)
+    duty_post.main(["duty_post", str(tmp_path)])
+    out = capsys.readouterr().out
+    assert figures(out, "buffer_power_mw") == pytest.approx([0.12], rel=1e-3)
+    assert figures(out, "buffer_power_at_mhz") == pytest.approx([550.0], rel=1e-3)
+
+
+def test_missing_point_fails(tmp_path):
+    write_run(tmp_path)
+    (tmp_path / "duty_band4_point2.txt").unlink()
+    with pytest.raises(SystemExit, match="duty_band4_point2"):
+        duty_post.main(["duty_post", str(tmp_path)])
+
+
+def test_garbled_point_fails(tmp_path):
+    write_run(tmp_path)
+    shutil.copy(CASES / "duty_garbled.txt", tmp_path / "duty_band0_point0.txt")
+    with pytest.raises(SystemExit, match="not a number"):
+        duty_post.main(["duty_post", str(tmp_path)])
+
+
+def test_no_band_in_range_fails(tmp_path, monkeypatch):
+    write_run(tmp_path)
+    monkeypatch.setattr(duty_post, "LOW", 5e9)
+    with pytest.raises(SystemExit, match="no band"):
+        duty_post.main(["duty_post", str(tmp_path)])
