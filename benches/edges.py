@@ -1,7 +1,8 @@
 import math
-from pathlib import Path
 
 import numpy as np
+
+import wrdata
 
 
 class MeasurementError(ValueError):
@@ -9,34 +10,10 @@ class MeasurementError(ValueError):
 
 
 def read_waveforms(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by name."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise MeasurementError(f"{path}: fewer than two rows of data")
-    names = lines[0].split()
-    if names[0] != "time":
-        raise MeasurementError(f"{path}: the first column is {names[0]!r}, not time")
-    if len(set(names)) != len(names):
-        raise MeasurementError(f"{path}: a column name repeats")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(names):
-            raise MeasurementError(f"{path}:{number}: {len(words)} columns, the header has {len(names)}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise MeasurementError(f"{path}: a value is not finite")
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise MeasurementError(f"{path}: time does not increase")
-    return {name: table[:, column] for column, name in enumerate(names)}
+    try:
+        return wrdata.read(path)
+    except wrdata.WaveformError as error:
+        raise MeasurementError(str(error)) from None
 
 
 def _checked(time, signal):

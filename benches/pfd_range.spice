@@ -68,9 +68,14 @@ set neg_charge = 0
 
 * static phase: div lags ref by phase_ns, the later source starts later.
 * Each case gives the charge of the second cycle of the leading input, and
-* the count of the leading side's output edges in that cycle (one, or zero
-* for a skipped cycle).
-foreach phase -19.95 -19.9 -19.8 -19.5 -19 -15 -10 -5 -2 -0.5 -0.1 0 0.1 0.5 2 5 10 15 19 19.5 19.8 19.9 19.95
+* the count of the leading side's output edges in that cycle. A skipped
+* cycle carries less than half the charge that the phase calls for at the
+* slope of the +-10 ns cases, which run first. Near 2 pi the leading output
+* can stay high from one cycle into the next, so it is judged by charge and
+* not by its edges; two edges are a double pulse.
+set slope_pos = 0
+set slope_neg = 0
+foreach phase 10 -10 -19.95 -19.9 -19.8 -19.5 -19 -15 -5 -2 -0.5 -0.1 0 0.1 0.5 2 5 15 19 19.5 19.8 19.9 19.95
   alterparam vstart = $half
   reset
   let tref = 2e-9
@@ -113,7 +118,22 @@ foreach phase -19.95 -19.9 -19.8 -19.5 -19 -15 -10 -5 -2 -0.5 -0.1 0 0.1 0.5 2 5
   if $phase lt 0
     let bad_sign = charge_fc ge 0
   end
-  let bad_skip = edges lt 0.5
+  if $phase = 10
+    let slope = charge_fc/10
+    set slope_pos = "$&slope"
+  end
+  if $phase = -10
+    let slope = -charge_fc/10
+    set slope_neg = "$&slope"
+  end
+  let expected = 0
+  if $phase gt 0
+    let expected = ($slope_pos)*($phase)
+  end
+  if $phase lt 0
+    let expected = -($slope_neg)*($phase)
+  end
+  let bad_skip = abs(charge_fc) lt 0.5*expected
   let bad_double = edges gt 1.5
   let wrong = $wrong + bad_sign
   let skipped = $skipped + bad_skip

@@ -5,39 +5,10 @@ from pathlib import Path
 
 import numpy as np
 
+from wrdata import column, read as read_table
+
 SAMPLES = 4096
 LEAST_POINTS = 50
-
-
-def read_table(path):
-    """The columns of an ngspice wrdata file (wr_singlescale and wr_vecnames set), by name."""
-    lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
-    if not lines:
-        raise ValueError(f"{path}: empty")
-    names = lines[0].split()
-    if names[0] != "time" or len(names) < 2 or len(set(names)) != len(names):
-        raise ValueError(f"{path}: the first line is no header of time and named vectors: {lines[0].strip()}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise ValueError(f"{path}:{number}: {len(fields)} fields where the header has {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise ValueError(f"{path}:{number}: not a number in: {line.strip()}") from None
-    if len(rows) < 2:
-        raise ValueError(f"{path}: fewer than two time points")
-    data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) < 0) or not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: time runs backwards or a value is not finite")
-    return {name: data[:, index] for index, name in enumerate(names)}
-
-
-def column(table, name, path=""):
-    if name not in table:
-        raise ValueError(f"{path}: no column {name} (only {', '.join(table)})")
-    return table[name]
 
 
 def _check_window(time, period, start, cycles):

@@ -49,10 +49,10 @@ set vc_points = ( 0.3 "$&half" "$&vc_high" )
 echo "vdd $vdd_now" > vco_table.txt
 echo "band vctrl t_first t_middle t_last i_vco step" >> vco_table.txt
 
-* Each run counts out_div from rise 3 to rise 9, after start-up. Its stop
-* time and step come from the period measured just before, which is never
-* shorter than the next one's within a band. vco_post.py checks the steps a
-* cycle and the settling.
+* Each run counts out_div from rise 3 to rise 9, after start-up, and stops
+* after 9.5 periods of 200 MHz, so a band slower than the one before it is
+* still measured. The step comes from the period measured just before, and
+* vco_post.py checks the steps a cycle and the settling.
 set band_period = 5e-9
 set short_period = 2.17e-9
 foreach band 0 1 2 3 4 5 6 7 8
@@ -63,7 +63,6 @@ foreach band 0 1 2 3 4 5 6 7 8
   else
     set code = $band
     set points = ( $vc_points )
-    set period = $band_period
   end
   let b0 = $code % 2
   let b1 = floor($code/2) % 2
@@ -80,7 +79,7 @@ foreach band 0 1 2 3 4 5 6 7 8
 
   foreach vc $points
     let step = $short_period/50
-    let stop = 2e-9 + 9.5*$period
+    let stop = 2e-9 + 9.5*5e-9
     set step = "$&step"
     set stop = "$&stop"
     alter vtune dc = $vc
@@ -89,8 +88,21 @@ foreach band 0 1 2 3 4 5 6 7 8
     meas tran t_middle when v(out_div)=$half rise=6
     meas tran t_last when v(out_div)=$half rise=9
     meas tran i_vco avg i(vvco) from=t_first to=t_last
-    echo "$code $vc $&t_first $&t_middle $&t_last $&i_vco $step" >> vco_table.txt
     let period = (t_last - t_first)/6
+
+    * a band faster than the estimate runs again with a step from its own period
+    if period lt 55*$step
+      let step = period/62.5
+      set step = "$&step"
+      tran $step $stop 0 $step
+      meas tran t_first when v(out_div)=$half rise=3
+      meas tran t_middle when v(out_div)=$half rise=6
+      meas tran t_last when v(out_div)=$half rise=9
+      meas tran i_vco avg i(vvco) from=t_first to=t_last
+      let period = (t_last - t_first)/6
+    end
+
+    echo "$code $vc $&t_first $&t_middle $&t_last $&i_vco $step" >> vco_table.txt
     let short = period/1.25
     set period = "$&period"
     set short_period = "$&short"

@@ -14,10 +14,10 @@ cw_rst_div rst_div vss 2f
 * low once both sides are set. rst is the rc-delayed reset drive, which sets
 * the minimum output width.
 *
-* skip guard: an edge that finds its side still set (phase near 2 pi) is
-* stored by the tspc flop, which opens a second precharge path of a until
-* in_late, so the side sets again once the clear releases. the edge that
-* sets its side stores 0, so it can never set the side twice.
+* skip guard: an edge that finds its side still set (phase near 2 pi) keeps
+* fy high, which holds a second precharge path of a open until in_late, so
+* the side sets again once the clear releases. the edge that sets its side
+* discharges fy and closes that path, so it can never set the side twice.
 .subckt pfd_half vdd vss in rst rst_other out outb
 
 * delayed input, end of the guard window
@@ -32,22 +32,24 @@ xd3n late4 late3 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xd4p in_late late4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xd4n in_late late4 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* set delayed for the flop's hold time
+* set delayed for the sampler's hold time
 xs1p set_d1 set vdd vdd sg13_lv_pmos w=0.3u l=0.13u   $ minimum, delay only
 xs1n set_d1 set vss vss sg13_lv_nmos w=0.15u l=0.13u
 xs2p set_d set_d1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xs2n set_d set_d1 vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* tspc flop, pendb = not set_d at the input edge
-xf1 fn1 set_d vdd vdd sg13_lv_pmos w=0.5u l=0.13u     $ first stage, x = not set_d while the input is low
+* set_d sampled at the input edge, first two stages of a tspc flop
+xf1 fn1 set_d vdd vdd sg13_lv_pmos w=0.5u l=0.13u     $ x = not set_d while the input is low
 xf2 fx in fn1 vdd sg13_lv_pmos w=0.5u l=0.13u
 xf3 fx set_d vss vss sg13_lv_nmos w=0.3u l=0.13u
-xf4 fy in vdd vdd sg13_lv_pmos w=0.5u l=0.13u         $ second stage, precharged while the input is low
+xf4 fy in vdd vdd sg13_lv_pmos w=0.5u l=0.13u         $ precharged while the input is low
 xf5 fy fx fn2 vss sg13_lv_nmos w=0.6u l=0.13u         $ two-high stack, sized for a fast evaluate
 xf6 fn2 in vss vss sg13_lv_nmos w=0.6u l=0.13u
-xf7 pendb fy vdd vdd sg13_lv_pmos w=0.5u l=0.13u      $ third stage, pendb = not fy
-xf8 pendb in fn3 vss sg13_lv_nmos w=0.6u l=0.13u
-xf9 fn3 fy vss vss sg13_lv_nmos w=0.6u l=0.13u
+
+* pendb is static, because a third tspc stage floats while the input is low and
+* the loop's operating point then failed at the fast corner
+xf7 pendb fy vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xf8 pendb fy vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * precharge of a
 xm1 pre in vdd vdd sg13_lv_pmos w=1u l=0.13u          $ precharge while the input is low
@@ -104,7 +106,6 @@ cw_fn1 fn1 vss 1f
 cw_fx fx vss 1f
 cw_fy fy vss 1f
 cw_fn2 fn2 vss 1f
-cw_fn3 fn3 vss 1f
 cw_pendb pendb vss 1f
 cw_guard guard vss 1f
 cw_pre pre vss 1f

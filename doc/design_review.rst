@@ -25,8 +25,9 @@ every ``signoff run``. A row or part that is not built yet stands in
      - After the search, b and b + 1 are each counted for 64 cycles and the
        nearer is kept. cal_fail comes from a 512-cycle lock timeout. Overlap is
        designed at 30 % typical and 20 % at every corner.
-     - Rows ``band_overlap``, ``range_low``, ``range_high`` (bench vco). The
-       loop bench picks its band by the same rule. The model self-check with the
+     - Rows ``band_overlap``, ``range_low``, ``range_high`` (bench vco), and
+       the planted fault ``vco_band2_switch_inverted``, which must fail
+       ``range_low``. The loop bench picks its band by the same rule. The model self-check with the
        target swept across one band step is pending (``model``).
    * - Bias noise reaches the ring unfiltered. A 5 uA reference mirrored 100 to
        500 times gives -73 to -86 dBc/Hz at 1 MHz.
@@ -111,7 +112,8 @@ every ``signoff run``. A row or part that is not built yet stands in
        +-7 % with the narrowest div_out pulse, at every corner.
      - Rows ``pfd_wrong_sign``, ``pfd_wrong_sign_frequency``,
        ``pfd_skipped_cycles`` and ``pfd_double_pulses`` (bench pfd_range) at
-       every corner.
+       every corner, and the planted fault ``pfd_guard_short``, which must
+       fail ``pfd_skipped_cycles``.
        Feeding the measured transfer to the model is pending (``model``).
    * - No sign-off configuration checks the drawn detector and pump, so a
        swapped steering gate or a coupling that moves the static phase error

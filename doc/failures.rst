@@ -120,6 +120,16 @@ frequency per volt at tt, 143 to 267 MHz/V (hand runs of the vco deck with
 vctrl at vdd/2 ± 50 mV, tt, slow and fast, schematic). The pump table must use
 lower codes than the loop budget assumed.
 
+The first vco deck took the stop time of each run from the period measured
+just before, on the assumption that every band is faster than the one below
+it. With the planted fault that inverts the band2 switch, band 4 is slower
+than band 3, the run stopped before the ninth edge, and the bench gave no
+figure, so range_low could not fail (signoff run, faults, tt, schematic).
+Every run now lasts 9.5 periods of 200 MHz. The fault then made band 0 as
+fast as band 4, whose run had too coarse a step (47.9 steps a cycle, signoff
+sim vco on a patched copy, tt, schematic), so a band faster than its
+estimate now runs again with a step from its own period.
+
 Detector, charge pump and filter
 --------------------------------
 
@@ -144,10 +154,15 @@ window length serves both sides: the side that starts the reset needs the
 window closed before the release, and the side whose edge lands in the reset
 needs it open after.
 
-The guard now tells the two apart. A tspc flop clocked by the input stores
-whether the side was still set when the edge came, which is true only for an
-edge that lands on a set side near 2 pi, and the second precharge path opens
-only then, for the 400 ps window of the original rppd. With it, pfd_range
+The guard now tells the two apart. The first two stages of a tspc flop,
+clocked by the input, store whether the side was still set when the edge
+came, which is true only for an edge that lands on a set side near 2π, and
+the second precharge path opens only then, for the 400 ps window of the
+original rppd. Its first version had the third tspc stage as well, whose
+output floats while the input is low. The loop bench's operating point then
+failed at the fast corner with gmin and source stepping (signoff run, fast,
+bench loop, band 4 tuning run, schematic). A static inverter now drives the
+guard device, and the same netlist converges. With it, pfd_range
 shows one pulse of the leading side at every offset from -19.95 to 19.95 ns
 at tt, slow and fast, and the spe runs show one up and one dn pulse in every
 measured cycle at tt and over ten mismatch samples (signoff sim pfd_range,
@@ -155,6 +170,16 @@ every corner, and signoff sim spe, tt with samples 10, schematic). The spe
 deck now counts those pulses, with rows ``spe_pulses`` and
 ``spe_pulses_mismatch``, so a double pulse can no longer pass as a small
 static phase error.
+
+The pfd_range deck first counted a skipped cycle where the leading output
+had no rising edge in the cycle. With the present guard at the slow corner
+the case of -19.5 ns showed no edge but carried the full charge of the
+cycle, -302 fC, because the output set again before it had fallen (signoff
+sim pfd_range, slow, schematic). A skipped cycle is now one that carries
+less than half the charge that its phase calls for at the slope of the
+±10 ns cases. The skips of the 8 µm guard carried 35 to 43 fC where about
+340 fC was due, and the planted fault ``pfd_guard_short`` puts that guard
+back in a copy of the detector.
 
 Divider and output buffer
 -------------------------

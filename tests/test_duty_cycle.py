@@ -106,7 +106,7 @@ def test_garbled_tables_raise(name):
 
 
 def test_missing_and_empty_tables_raise(tmp_path):
-    with pytest.raises(OSError):
+    with pytest.raises(ValueError, match="no such file"):
         duty_cycle.read_table(tmp_path / "absent.txt")
     (tmp_path / "empty.txt").write_text("")
     with pytest.raises(ValueError):
