@@ -8,24 +8,33 @@ VCO_DIR := build/signoff/topaz.sim.vco/spec/vco/tt
 
 all: test
 
+# python packages of the benches and tests, once per change of the list
+build/requirements.stamp: requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	mkdir -p build && touch $@
+
 # closed loop on transistors at the typical corner
-loop:
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt --samples 0
+# signoff sim exits 1 while a row of bench loop has no figure, and
+# model_agreement has none until the model exists (signoff/pending), so its
+# status is reported and the plot needs the run's own records
+loop: build/requirements.stamp
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt --samples 0 || \
+		echo "make loop: signoff sim reports a row of bench loop unmet or without a figure; see its lines above"
 	$(PYTHON) benches/plot_lock.py $(LOOP_DIR) doc/plots/lock_transient_tt.png
 
-tuning:
+tuning: build/requirements.stamp
 	$(SIGNOFF) sim $(CONFIG) vco --corner tt --samples 0
 	$(PYTHON) benches/plot_tuning.py $(VCO_DIR) doc/plots/tuning_tt.png
 
 # closed loop with any block on a behavioural stand-in (parameters in the deck)
-bringup:
+bringup: build/requirements.stamp
 	$(SIGNOFF) sim $(CONFIG) bringup --corner tt --samples 0
 
 # sum of W times L by block, until the layout gives the drawn area
 area:
 	$(PYTHON) benches/device_area.py
 
-unit:
+unit: build/requirements.stamp
 	$(PYTHON) -m pytest -q tests
 
 # whole sign-off; SIGNOFF OPEN passes, FAIL and ERROR stop the build

@@ -45,7 +45,7 @@ every ``signoff run``. A row or part that is not built yet stands in
        up and down current at the window ends and middle) and rows
        ``bias_tracking``, ``bias_startup_ramp`` and ``bias_startup_step``
        (bench bias_ref), all at every corner and at -40, 25 and 125 C where
-       the row says so; row ``band_overlap`` at every corner. Model bandwidth
+       the row says so, and row ``band_overlap`` at every corner. Model bandwidth
        rows are pending (``model``).
    * - The jitter budget was integrated as a brick wall. Through the exact
        closed-loop transfer the VCO alone gives 10.3 to 12.2 ps.
@@ -87,7 +87,8 @@ every ``signoff run``. A row or part that is not built yet stands in
        corner measures over 15 minutes of CPU.
      - CPU time of bench loop at every corner, printed by the bench as
        ``loop_cpu_s`` and ``cpu_s`` and recorded in the datasheet with the
-       slow corner's figure.
+       slow corner's figure and CI's wall time. The slow corner took 1130 s
+       in CI, so the split is due and pending (``loop_split``).
    * - Static phase error was not measured at the window ends.
      - minor
      - spe is measured at 0.30 V, vdd/2 and vdd - 0.30 V with each corner's vdd.
