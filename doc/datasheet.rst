@@ -198,7 +198,8 @@ picks band and pump code as the sequencer will, starts the transistor loop
 with vctrl at the predicted lock voltage and the reference 2 ns late, and
 runs 2.5 µs at 50 steps a VCO cycle. At tt it picks band 4 and code 2, and
 the 2 ns step settles within about 0.5 µs (doc/plots/lock_transient_tt.png,
-signoff run, tt, bench loop, schematic).
+signoff run, tt, bench loop, schematic). The table gives the loop bench's
+choice and result at each corner in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -230,21 +231,25 @@ signoff run, tt, bench loop, schematic).
      - 3.74 mW
 
 The loop bench's CPU time is recorded because the design review found the
-first plan's loop bench too long for CI. The
-closed-loop transient at the slow corner took 841 s of CPU in the first CI
-run of this release and 1130 s in the second, after the detector's guard
-drive changed and with another loop run sharing the machine (signoff run,
-slow, bench loop, figure loop_cpu_s). The whole bench, with its band and
-tuning runs, took 1030 s and 1339 s. The second figure is over the 15
-minutes at which the two-run split of the specification is to be taken, so
-the split is due. It needs a behavioural oscillator and divider fitted to
-their benches at each corner, which come with the model, and it stands in
-signoff/pending until then. Meanwhile the whole loop on transistors stays in
-CI, within the specification's 30 minutes a corner. The CI run of this release
-took ABOUT_CI minutes of wall time on 8 cores, over the 30 minutes that CI
-aims at. The three loop runs take about 24 minutes each under that load and
-the planted detector fault about 11 more, so the split will also bring CI
-back under its aim.
+first plan's loop bench too long for CI. The closed-loop transient at the
+slow corner took 841 s of CPU in the first CI run of this release, and
+1130 s and 1111 s in the two after the detector's guard drive changed
+(signoff run, slow, bench loop, figure loop_cpu_s). The whole bench, with
+its band and tuning runs, took 1030, 1339 and 1281 s. The later figures are
+over the 15 minutes at which the two-run split of the specification is to
+be taken, so the split is due. It needs a behavioural oscillator and divider
+fitted to their benches at each corner, which come with the model, and it
+stands in signoff/pending until then. Meanwhile the whole loop on
+transistors stays in CI, within the specification's 30 minutes a corner.
+The last CI run took 42 minutes of wall time on 8 cores, over the 30
+minutes that CI aims at. The three loop runs take 21 to 25 minutes each
+under that load and the two planted faults 11 more, so the split will also
+bring CI back under its aim.
+
+In some runs of the spe and pfd_range decks the operating point converged
+only by ngspice's transient fallback, which signoff notes. Both decks set the
+detector's dynamic nodes and the filter with .ic and judge the second
+reference cycle, so the first cycle absorbs what the operating point left.
 
 Oscillator gain and pump table
 ------------------------------

@@ -162,14 +162,13 @@ original rppd. Its first version had the third tspc stage as well, whose
 output floats while the input is low. The loop bench's operating point then
 failed at the fast corner with gmin and source stepping (signoff run, fast,
 bench loop, band 4 tuning run, schematic). A static inverter now drives the
-guard device, and the same netlist converges. With it, pfd_range
-shows one pulse of the leading side at every offset from -19.95 to 19.95 ns
-at tt, slow and fast, and the spe runs show one up and one dn pulse in every
-measured cycle at tt and over ten mismatch samples (signoff sim pfd_range,
-every corner, and signoff sim spe, tt with samples 10, schematic). The spe
-deck now counts those pulses, with rows ``spe_pulses`` and
-``spe_pulses_mismatch``, so a double pulse can no longer pass as a small
-static phase error.
+guard device, and the same netlist converges. With it, pfd_range finds no
+cycle of wrong sign, skipped or doubled from -19.95 to 19.95 ns and at ±7 %
+frequency at tt, slow and fast, and the spe runs show one up and one dn
+pulse in every measured cycle at every corner and over ten mismatch samples
+at tt (signoff run, benches pfd_range and spe, schematic). The spe deck now
+counts those pulses, with rows ``spe_pulses`` and ``spe_pulses_mismatch``,
+so a double pulse can no longer pass as a small static phase error.
 
 The pfd_range deck first counted a skipped cycle where the leading output
 had no rising edge in the cycle. With the present guard at the slow corner

@@ -84,5 +84,5 @@ on a behavioural stand-in) and `make area`.
 | circuits/ | one subcircuit a file, pll.spice connects them |
 | benches/ | ngspice decks, the loop bench and their measurement code |
 | signoff/ | topaz.toml, the locked topaz.limits.toml, pending |
-| tests/ | unit tests of the measurement code, cases/ |
+| tests/ | unit tests of the measurement code, their cases/, and faults/ with the planted test bugs |
 | doc/ | datasheet, design review, design failures, plots/ |
