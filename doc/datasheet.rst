@@ -241,8 +241,8 @@ be taken, so the split is due. It needs a behavioural oscillator and divider
 fitted to their benches at each corner, which come with the model, and it
 stands in signoff/pending until then. Meanwhile the whole loop on
 transistors stays in CI, within the specification's 30 minutes a corner.
-The last CI run took 42 minutes of wall time on 8 cores, over the 30
-minutes that CI aims at. The three loop runs take 21 to 25 minutes each
+The last two CI runs took 42 and 37 minutes of wall time on 8 cores, over
+the 30 minutes that CI aims at. The three loop runs take 21 to 25 minutes each
 under that load and the two planted faults 11 more, so the split will also
 bring CI back under its aim.
 
