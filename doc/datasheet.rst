@@ -233,18 +233,18 @@ choice and result at each corner in the same run.
 The loop bench's CPU time is recorded because the design review found the
 first plan's loop bench too long for CI. The closed-loop transient at the
 slow corner took 841 s of CPU in the first CI run of this release, and
-1130 s and 1111 s in the two after the detector's guard drive changed
+1130, 1111 and 944 s in the three after the detector's guard drive changed
 (signoff run, slow, bench loop, figure loop_cpu_s). The whole bench, with
-its band and tuning runs, took 1030, 1339 and 1281 s. The later figures are
-over the 15 minutes at which the two-run split of the specification is to
-be taken, so the split is due. It needs a behavioural oscillator and divider
-fitted to their benches at each corner, which come with the model, and it
-stands in signoff/pending until then. Meanwhile the whole loop on
-transistors stays in CI, within the specification's 30 minutes a corner.
-The last two CI runs took 42 and 37 minutes of wall time on 8 cores, over
-the 30 minutes that CI aims at. The three loop runs take 21 to 25 minutes each
-under that load and the two planted faults 11 more, so the split will also
-bring CI back under its aim.
+its band and tuning runs, took 1030, 1339, 1281 and 1139 s. The figure moves
+with the load on the machine, and the later ones are over the 15 minutes at
+which the two-run split of the specification is to be taken, so the split is
+due. It needs a behavioural oscillator and divider fitted to their benches
+at each corner, which come with the model, and it stands in signoff/pending
+until then. Meanwhile the whole loop on transistors stays in CI, within the
+specification's 30 minutes a corner. The last two CI runs took 42 and 37
+minutes of wall time on 8 cores, over the 30 minutes that CI aims at. The
+three loop runs take 19 to 25 minutes each and the two planted faults 11
+more, so the split will also bring CI back under its aim.
 
 In some runs of the spe and pfd_range decks the operating point converged
 only by ngspice's transient fallback, which signoff notes. Both decks set the

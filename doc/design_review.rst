@@ -87,8 +87,8 @@ every ``signoff run``. A row or part that is not built yet stands in
        corner measures over 15 minutes of CPU.
      - CPU time of bench loop at every corner, printed by the bench as
        ``loop_cpu_s`` and ``cpu_s`` and recorded in the datasheet with the
-       slow corner's figure and CI's wall time. The slow corner took 1130 s
-       in CI, so the split is due and pending (``loop_split``).
+       slow corner's figure and CI's wall time. The slow corner took 944 to
+       1130 s in CI, so the split is due and pending (``loop_split``).
    * - Static phase error was not measured at the window ends.
      - minor
      - spe is measured at 0.30 V, vdd/2 and vdd - 0.30 V with each corner's vdd.
