@@ -403,7 +403,7 @@ module tb;
     check(status[0] && !status[2] && (allow_lost || !status[3]),
           $sformatf("%s: status %b after lock", name, status[4:0]));
     if (report) begin
-      $display("%0t: N = %0d band %0d icp %0d, preset high %0d cycles, lock %0d cycles after preset fell, %0d cycles (%0.2f us) from calibration start",
+      $display("%0t: ratio %0d: band %0d icp %0d, preset high %0d cycles, lock %0d cycles after preset fell, %0d cycles (%0.2f us) from calibration start",
                $time, n, band, icp, high_cycles, locked_rise_cycle - preset_fall_cycle,
                locked_rise_cycle - start_cycle,
                (locked_rise_cycle - start_cycle) * RefPeriodNs / 1000.0);
