@@ -34,6 +34,29 @@ bringup: build/requirements.stamp
 area:
 	$(PYTHON) benches/device_area.py
 
+RTL := rtl/topaz_ctrl.sv rtl/topaz_gray_counter.sv rtl/topaz_phase_window.sv
+LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+# verilator lint, then synthesis to the kit's cells, which must leave no latch
+# the delay cells are linted against their simulation model
+.PHONY: lint
+lint:
+	verilator --lint-only -Wall --timescale 1ns/1ps --top-module topaz_ctrl $(RTL) \
+		-v tests/logic/sg13g2_dlygate4sd3_1.v
+	mkdir -p build/lint
+	yosys -q -l build/lint/synth.log -p "read_liberty -lib $(LIBERTY); \
+		read_slang -DSYNTHESIS --top topaz_ctrl $(RTL); \
+		synth -top topaz_ctrl -flatten; \
+		select -assert-none t:\$$dlatch t:\$$adlatch t:\$$_DLATCH*; \
+		dfflibmap -liberty $(LIBERTY); \
+		abc -liberty $(LIBERTY); \
+		opt_clean; \
+		select -assert-none t:sg13g2_dlh* t:sg13g2_dll*; \
+		select -assert-count 10 t:sg13g2_dlygate4sd3_1; \
+		check -assert; \
+		tee -o build/lint/stat.txt stat -liberty $(LIBERTY)"
+	@grep -A1 "Chip area" build/lint/stat.txt
+
 unit: build/requirements.stamp
 	$(PYTHON) -m pytest -q tests
 
