@@ -38,6 +38,8 @@ RTL := rtl/topaz_ctrl.sv rtl/topaz_gray_counter.sv rtl/topaz_phase_window.sv
 LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
 # verilator lint, then synthesis to the kit's cells, which must leave no latch
+# read_slang turns an incomplete always_comb into a logic loop rather than a
+# latch cell, so check -assert runs before abc, which would break the loop
 # the delay cells are linted against their simulation model
 .PHONY: lint
 lint:
@@ -47,6 +49,7 @@ lint:
 	yosys -q -l build/lint/synth.log -p "read_liberty -lib $(LIBERTY); \
 		read_slang -DSYNTHESIS --top topaz_ctrl $(RTL); \
 		synth -top topaz_ctrl -flatten; \
+		check -assert; \
 		select -assert-none t:\$$dlatch t:\$$adlatch t:\$$_DLATCH*; \
 		dfflibmap -liberty $(LIBERTY); \
 		abc -liberty $(LIBERTY); \
