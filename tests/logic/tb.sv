@@ -12,6 +12,7 @@ module tb;
   localparam real IntegralV    = 0.075;
   localparam real LockOffsetNs = 0.1;
   localparam int  BenchCycles  = 60000;
+  localparam int  MaxEdges     = 64;
   localparam int  PresetCycles = 32;
   localparam int  StepCycles   = 36;
   localparam int  CompareCycles = 68;
@@ -61,12 +62,12 @@ module tb;
   int failures = 0;
   int cycle = 0;
 
-  task automatic check(input bit condition, input string message);
+  function automatic void check(input bit condition, input string message);
     if (!condition) begin
       failures++;
       $display("%0t: FAIL %s", $time, message);
     end
-  endtask
+  endfunction
 
   // loop model
   // Every div_out edge leaves half a reference period after the crossing of
@@ -78,6 +79,7 @@ module tb;
   real vctrl_integral = VddHalf;
   real vctrl_forced = -1.0;
   bit  div_stopped = 1'b0;
+  int  extra_pulses = 0;
   real theta = 0.0;
   real ref_phase = 0.0;
   real phase_error = 0.0;
@@ -102,7 +104,7 @@ module tb;
     int  m;
 
     n = int'(ratio);
-    if (div_reset !== 1'b0 || ^{ratio, band, preset} === 1'bx) begin
+    if (div_reset !== 1'b0 || ^{ratio, band, preset} === 1'bx || n < 1) begin
       theta = 0.0;
       ref_phase = 0.0;
     end else begin
@@ -133,7 +135,7 @@ module tb;
       high_ns = 1.0e9 * (n / 2) / f_vco;
       theta_next = theta + f_div * RefPeriodNs * 1.0e-9;
       m = int'($floor(theta)) + 1;
-      while (m <= theta_next) begin
+      while (m <= theta_next && m - theta < MaxEdges) begin
         offset_ns = 1.0e9 * (m - theta) / f_div + RefPeriodNs / 2 + phase_offset_ns;
         if (!div_stopped) begin
           div_out <= #(offset_ns) 1'b1;
@@ -142,6 +144,13 @@ module tb;
         m++;
       end
       theta = theta_next;
+
+      // a divider that miscounts, one extra pulse between two locked edges
+      if (extra_pulses > 0 && !div_stopped) begin
+        div_out <= #(RefPeriodNs * 0.6) 1'b1;
+        div_out <= #(RefPeriodNs * 0.75) 1'b0;
+        extra_pulses--;
+      end
 
       if (ref_phase > 1000.0) begin
         ref_phase = ref_phase - 1000.0;
@@ -233,6 +242,38 @@ module tb;
   logic       cal_fail_last = 1'b0;
   logic [2:0] band_last = '0;
 
+  // every decision of the search from the counts that it saw
+  function automatic void check_search();
+    int kept;
+    int trial;
+    int distance_low;
+    int distance_high;
+    kept = 0;
+    for (int step = 0; step < 3; step++) begin
+      trial = kept | (4 >> step);
+      check(search_bands[step] == trial,
+            $sformatf("search step %0d counted band %0d, expected %0d", step, search_bands[step],
+                      trial));
+      if (search_counts[step] <= 32) begin
+        kept = trial;
+      end
+    end
+    check(search_bands[3] == kept,
+          $sformatf("compare counted band %0d first, search kept %0d", search_bands[3], kept));
+    if (kept == 7) begin
+      check(search_steps == 4, "band 7 compared with a band above it");
+      check(band == 3'd7, $sformatf("band %0d after a search that kept 7", band));
+    end else begin
+      check(search_steps == 5 && search_bands[4] == kept + 1,
+            $sformatf("compare counted %0d bands, the second %0d", search_steps, search_bands[4]));
+      distance_low = search_counts[3] > 64 ? search_counts[3] - 64 : 64 - search_counts[3];
+      distance_high = search_counts[4] > 64 ? search_counts[4] - 64 : 64 - search_counts[4];
+      check(band == 3'(distance_low <= distance_high ? kept : kept + 1),
+            $sformatf("band %0d kept with counts %0d and %0d of bands %0d and %0d", band,
+                      search_counts[3], search_counts[4], kept, kept + 1));
+    end
+  endfunction
+
   always @(negedge ref_clk) begin
     if (rst_n) begin
       check(!(locked && preset), "locked with preset high");
@@ -253,6 +294,9 @@ module tb;
       end
       if (!preset && preset_last) begin
         preset_fall_cycle = cycle;
+        if (search_steps >= 4) begin
+          check_search();
+        end
       end
       if (dut.step_done || dut.compare_done) begin
         if (search_steps < 8) begin
@@ -709,6 +753,54 @@ module tb;
     allow_cal_fail = 1'b0;
   endtask
 
+  task automatic case_exact_target();
+    bit seen;
+
+    // band 3 exactly on 450 MHz at vdd/2 counts 32, which is not too fast
+    set_bands(450.0e6 / 1.09 ** 3, 1.09);
+    write_register(AddrRatio, 8'd9);
+    wait_preset_fall(CalibrationCycles + 8, seen);
+    check(seen, "exact target: preset still high");
+    check(search_steps == 5 && search_bands[2] == 3 && search_counts[2] == 32,
+          $sformatf("exact target: band %0d counted %0d in the last search step",
+                    search_bands[2], search_counts[2]));
+    check(search_bands[3] == 3 && search_bands[4] == 4,
+          $sformatf("exact target: compared bands %0d and %0d, expected 3 and 4", search_bands[3],
+                    search_bands[4]));
+    check(band == 3'd3, $sformatf("exact target: band %0d, expected 3", band));
+    wait_locked(LockCycles, seen);
+    check(seen, "exact target: no lock");
+  endtask
+
+  task automatic case_extra_pulses();
+    bit seen;
+
+    // one extra div_out pulse moves the count difference by 1, two by 2
+    standard_bands();
+    write_register(AddrRatio, 8'd11);
+    expect_calibration(11, "extra pulses", 1'b0);
+    extra_pulses = 1;
+    hold_locked(100, "one extra pulse");
+    allow_lost = 1'b1;
+    extra_pulses = 1;
+    wait_lost(8, seen);
+    check(seen, "extra pulses: a second extra pulse not caught");
+    write_register(AddrStatus, 8'h08);
+
+    // div_out at twice the reference with every other edge on ref
+    write_register(AddrRatio, 8'd11);
+    allow_cal_fail = 1'b1;
+    wait_preset_fall(CalibrationCycles + 8, seen);
+    extra_pulses = TimeoutCycles + 100;
+    wait_cal_fail(TimeoutCycles + 4, seen);
+    check(seen, "extra pulses: cal_fail low");
+    check(locked_rise_cycle < preset_fall_cycle, "extra pulses: locked at twice the reference");
+    check(!dut.lost_q, "extra pulses: lost set without lock");
+    extra_pulses = 0;
+    allow_cal_fail = 1'b0;
+    allow_lost = 1'b0;
+  endtask
+
   task automatic case_overrides();
     bit seen;
     logic [7:0] value;
@@ -762,6 +854,8 @@ module tb;
     case_ratio_write_in_lock();
     case_phase_window();
     case_slow_div_out();
+    case_exact_target();
+    case_extra_pulses();
     case_overrides();
 
     check(count_checks > 100, $sformatf("only %0d window counts compared", count_checks));
