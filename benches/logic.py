@@ -50,6 +50,15 @@ def last_figure(output, name, bench):
     return int(found[-1])
 
 
+def assertion_failures(output):
+    return len(ASSERTION.findall(output))
+
+
+def lock_cycles(output):
+    """Cycles from calibration start to lock by N, the last calibration of each N."""
+    return {int(ratio): int(cycles) for ratio, cycles in LOCK_LINE.findall(output)}
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -62,12 +71,11 @@ def main():
 
     failures = last_figure(bench, "failures", "tb")
     unknown_outputs = last_figure(reset, "unknown_outputs", "tb_reset")
-    assertions = len(ASSERTION.findall(bench)) + len(ASSERTION.findall(reset))
+    assertions = assertion_failures(bench) + assertion_failures(reset)
 
     # for the record only, a bench that failed may have printed none
-    locks = dict(LOCK_LINE.findall(bench))
-    for ratio in sorted(locks, key=int):
-        print(f"lock_cycles_n{ratio} = {locks[ratio]}")
+    for ratio, cycles in sorted(lock_cycles(bench).items()):
+        print(f"lock_cycles_n{ratio} = {cycles}")
 
     print(f"assertion_failures = {assertions}")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -34,9 +34,8 @@ module topaz_ctrl (
   localparam logic [2:0] AddrPump    = 3'd3;
   localparam logic [2:0] AddrStatus  = 3'd4;
 
-  // Pump code by N and band, one octal digit a band with band 7 on the left.
-  // A flat vector rather than an array because Icarus takes no array
-  // parameters.
+  // pump code by N and band, one octal digit a band, band 7 leftmost
+  // it is a flat vector because Icarus takes no array parameters
   localparam logic [119:0] PumpTable = {
     24'o22222222,  // N = 11
     24'o22222222,  // N = 10

@@ -2,24 +2,24 @@
 
 module tb;
 
-  localparam real RefPeriodNs  = 20.0;
-  localparam real VddHalf      = 0.6;
-  localparam real CellRiseNs   = 0.39;
-  localparam real WindowNs     = 5 * CellRiseNs;
-  localparam real WindowStepNs = 0.1;
-  localparam real TuningPerV   = 0.4;
-  localparam real ProportionalV = 0.75;
-  localparam real IntegralV    = 0.075;
-  localparam real LockOffsetNs = 0.1;
-  localparam int  BenchCycles  = 60000;
-  localparam int  MaxEdges     = 64;
-  localparam int  PresetCycles = 32;
-  localparam int  StepCycles   = 36;
-  localparam int  CompareCycles = 68;
-  localparam int  CalibrationCycles = PresetCycles + 3 * StepCycles + 2 * CompareCycles;
-  localparam int  QualifyCycles = 192;
-  localparam int  LockCycles   = 512;
-  localparam int  TimeoutCycles = 512;
+  localparam real RefPeriodNs       = 20.0;
+  localparam real VddHalf           = 0.6;
+  localparam real CellRiseNs        = 0.39;
+  localparam real WindowNs          = 5 * CellRiseNs;
+  localparam real WindowStepNs      = 0.1;
+  localparam real TuningPerV        = 0.4;
+  localparam real ProportionalV     = 0.75;
+  localparam real IntegralV         = 0.075;
+  localparam real LockOffsetNs      = 0.1;
+  localparam int  BenchCycles       = 60000;
+  localparam int  MaxEdges          = 64;
+  localparam int  PresetCycles      = 32;
+  localparam int  SearchStepCycles  = 36;
+  localparam int  CompareStepCycles = 68;
+  localparam int  CalibrationCycles = PresetCycles + 3 * SearchStepCycles + 2 * CompareStepCycles;
+  localparam int  QualifyCycles     = 192;
+  localparam int  LockCycles        = 512;
+  localparam int  TimeoutCycles     = 512;
 
   localparam logic [2:0] AddrRatio   = 3'd0;
   localparam logic [2:0] AddrControl = 3'd1;
@@ -70,8 +70,8 @@ module tb;
   endfunction
 
   // loop model
-  // Every div_out edge leaves half a reference period after the crossing of
-  // the model's phase, so that a negative offset never asks for a negative
+  // every div_out edge leaves half a reference period after the model's phase
+  // crosses an integer, so that a negative offset never asks for a negative
   // delay. In lock the crossing sits mid-cycle and the edge on ref.
   real band_hz [8];
   real phase_offset_ns = LockOffsetNs;
@@ -433,7 +433,7 @@ module tb;
           $sformatf("%s: band %0d, nearest %0d", name, band, expected_band));
     check(icp == table_code(n, expected_band),
           $sformatf("%s: icp %0d, table %0d", name, icp, table_code(n, expected_band)));
-    check(high_cycles == CalibrationCycles || high_cycles == CalibrationCycles - CompareCycles,
+    check(high_cycles == CalibrationCycles || high_cycles == CalibrationCycles - CompareStepCycles,
           $sformatf("%s: preset high for %0d cycles", name, high_cycles));
     read_register(AddrStatus, status);
     check(status[1], $sformatf("%s: calibrated low after the search", name));
@@ -645,7 +645,7 @@ module tb;
 
     standard_bands();
     write_register(AddrRatio, 8'd8);
-    wait_cycles(PresetCycles + StepCycles + 10);
+    wait_cycles(PresetCycles + SearchStepCycles + 10);
     check(preset && !locked, "reset during calibration: not in the search");
     @(negedge ref_clk);
     rst_n = 1'b0;
@@ -801,6 +801,32 @@ module tb;
     allow_lost = 1'b0;
   endtask
 
+  task automatic case_forced_vctrl();
+    bit seen;
+    int calibrations_before;
+
+    // vctrl held at vdd in lock, then released, with relock_on_loss
+    standard_bands();
+    write_register(AddrRatio, 8'd10);
+    expect_calibration(10, "vctrl at vdd", 1'b0);
+    write_register(AddrControl, 8'h04);
+    calibrations_before = calibrations;
+    allow_lost = 1'b1;
+    vctrl_forced = 1.2;
+    wait_lost(16, seen);
+    check(seen, "vctrl at vdd: lost low");
+    wait_cycles(2);
+    check(preset && calibrations == calibrations_before + 1, "vctrl at vdd: no calibration after lost");
+    vctrl_forced = -1.0;
+    expect_calibration(10, "vctrl at vdd", 1'b0);
+    hold_locked(100, "vctrl at vdd");
+    check(calibrations == calibrations_before + 1,
+          $sformatf("vctrl at vdd: %0d calibrations", calibrations - calibrations_before));
+    write_register(AddrControl, 8'h00);
+    write_register(AddrStatus, 8'h08);
+    allow_lost = 1'b0;
+  endtask
+
   task automatic case_overrides();
     bit seen;
     logic [7:0] value;
@@ -856,6 +882,7 @@ module tb;
     case_slow_div_out();
     case_exact_target();
     case_extra_pulses();
+    case_forced_vctrl();
     case_overrides();
 
     check(count_checks > 100, $sformatf("only %0d window counts compared", count_checks));
