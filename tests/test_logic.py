@@ -13,24 +13,24 @@ def test_reads_the_last_figure():
 
 
 def test_counts_every_assertion_and_the_bench_failures():
-    output = (CASES / "logic_bench_known.log").read_text()
+    output = (CASES / "logic_bench_known.txt").read_text()
     assert logic.last_figure(output, "failures", "tb") == 1
     assert logic.assertion_failures(output) == 2
 
 
 def test_lock_cycles_by_ratio_keep_the_last_calibration():
-    output = (CASES / "logic_bench_known.log").read_text()
+    output = (CASES / "logic_bench_known.txt").read_text()
     assert logic.lock_cycles(output) == {7: 472, 11: 483}
 
 
 def test_garbled_figure_fails():
-    output = (CASES / "logic_bench_garbled.log").read_text()
+    output = (CASES / "logic_bench_garbled.txt").read_text()
     with pytest.raises(logic.SimulationError):
         logic.last_figure(output, "failures", "tb")
 
 
 def test_missing_figure_fails():
-    output = (CASES / "logic_bench_known.log").read_text()
+    output = (CASES / "logic_bench_known.txt").read_text()
     with pytest.raises(logic.SimulationError):
         logic.last_figure(output, "unknown_outputs", "tb_reset")
 
