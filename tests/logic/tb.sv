@@ -11,6 +11,7 @@ module tb;
   localparam real ProportionalV     = 0.75;
   localparam real IntegralV         = 0.075;
   localparam real LockOffsetNs      = 0.1;
+  localparam int  JitterSeed        = 2026;
   localparam int  BenchCycles       = 60000;
   localparam int  MaxEdges          = 64;
   localparam int  PresetCycles      = 32;
@@ -79,6 +80,8 @@ module tb;
   real vctrl_integral = VddHalf;
   real vctrl_forced = -1.0;
   bit  div_stopped = 1'b0;
+  int  jitter_ps = 0;
+  int  jitter_seed = JitterSeed;
   int  extra_pulses = 0;
   real theta = 0.0;
   real ref_phase = 0.0;
@@ -137,6 +140,9 @@ module tb;
       m = int'($floor(theta)) + 1;
       while (m <= theta_next && m - theta < MaxEdges) begin
         offset_ns = 1.0e9 * (m - theta) / f_div + RefPeriodNs / 2 + phase_offset_ns;
+        if (jitter_ps > 0) begin
+          offset_ns += $dist_uniform(jitter_seed, -jitter_ps, jitter_ps) / 1000.0;
+        end
         if (!div_stopped) begin
           div_out <= #(offset_ns) 1'b1;
           div_out <= #(offset_ns + high_ns) 1'b0;
@@ -827,6 +833,21 @@ module tb;
     allow_lost = 1'b0;
   endtask
 
+  task automatic case_jittered_lock();
+    bit seen;
+
+    // edges on ref within 200 ps, so the sampled count moves by 1 either way
+    standard_bands();
+    phase_offset_ns = 0.0;
+    jitter_ps = 200;
+    write_register(AddrRatio, 8'd11);
+    expect_calibration(11, "jittered lock", 1'b0);
+    hold_locked(1000, "jittered lock");
+    check(!dut.lost_q, "jittered lock: lost set");
+    jitter_ps = 0;
+    phase_offset_ns = LockOffsetNs;
+  endtask
+
   task automatic case_overrides();
     bit seen;
     logic [7:0] value;
@@ -868,6 +889,7 @@ module tb;
     rst_n = 1'b0;
     $display("%0t: phase window %0.2f ns, edges checked %0.2f ns inside and outside", $time,
              WindowNs, WindowStepNs);
+    $display("%0t: jitter seed %0d", $time, JitterSeed);
     standard_bands();
 
     case_every_ratio();
@@ -883,6 +905,7 @@ module tb;
     case_exact_target();
     case_extra_pulses();
     case_forced_vctrl();
+    case_jittered_lock();
     case_overrides();
 
     check(count_checks > 100, $sformatf("only %0d window counts compared", count_checks));
