@@ -237,7 +237,6 @@ module tb;
   int preset_rise_cycle = 0;
   int preset_fall_cycle = 0;
   int locked_rise_cycle = 0;
-  int locked_fall_cycle = 0;
   int lost_rise_cycle = 0;
   int search_bands [8];
   int search_counts [8];
@@ -316,9 +315,6 @@ module tb;
       end
       if (locked && !locked_last) begin
         locked_rise_cycle = cycle;
-      end
-      if (!locked && locked_last) begin
-        locked_fall_cycle = cycle;
       end
       if (dut.cal_fail_q && !cal_fail_last) begin
         check(allow_cal_fail, "cal_fail set");
