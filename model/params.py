@@ -1,0 +1,222 @@
+"""Reads and checks a model parameter file, and writes the tables that the
+SystemVerilog models read with $fscanf (one text file a block, see write_tables)."""
+
+import json
+import math
+from pathlib import Path
+
+BANDS = 8
+CODES = 8
+PUMP_POINTS = 3
+DETECTOR_POINTS = 4000
+VCO_POINTS = 64
+FINE_SPAN_S = 50e-12
+FINE_STEP_S = 5e-12
+
+
+class ParameterError(ValueError):
+    pass
+
+
+def _field(parent, key, where):
+    if not isinstance(parent, dict) or key not in parent:
+        raise ParameterError(f"missing field {where}{key}")
+    return parent[key]
+
+
+def _number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ParameterError(f"{where} is not a number")
+    if not math.isfinite(value):
+        raise ParameterError(f"{where} is not finite")
+    return float(value)
+
+
+def _numbers(values, where, length=None):
+    if not isinstance(values, list):
+        raise ParameterError(f"{where} is not a list")
+    if length is not None and len(values) != length:
+        raise ParameterError(f"{where} has {len(values)} values, expected {length}")
+    return [_number(value, f"{where}[{index}]") for index, value in enumerate(values)]
+
+
+def _ascending(values, where):
+    if any(b <= a for a, b in zip(values, values[1:])):
+        raise ParameterError(f"{where} is not ascending")
+
+
+def load(path):
+    path = Path(path)
+    try:
+        raw = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise ParameterError(f"{path}: {error}") from error
+    return check(raw)
+
+
+def check(raw):
+    params = {"corner": _field(raw, "corner", "")}
+    if not isinstance(params["corner"], str):
+        raise ParameterError("corner is not a string")
+    for key in ("vdd_v", "temp_c", "reference_hz"):
+        params[key] = _number(_field(raw, key, ""), key)
+    vdd = params["vdd_v"]
+    if vdd <= 0 or params["reference_hz"] <= 0:
+        raise ParameterError("vdd_v and reference_hz must be positive")
+
+    # oscillator
+    vco = _field(raw, "vco", "")
+    vctrl = _numbers(_field(vco, "vctrl_v", "vco."), "vco.vctrl_v")
+    if not 5 <= len(vctrl) <= VCO_POINTS:
+        raise ParameterError(f"vco.vctrl_v needs 5 to {VCO_POINTS} points")
+    _ascending(vctrl, "vco.vctrl_v")
+    if vctrl[0] > 0.30 + 1e-9 or vctrl[-1] < vdd - 1e-9:
+        raise ParameterError("vco.vctrl_v must run from 0.30 V or lower to vdd")
+    table = _field(vco, "frequency_hz", "vco.")
+    if not isinstance(table, list) or len(table) != BANDS:
+        raise ParameterError(f"vco.frequency_hz needs {BANDS} bands")
+    frequency = []
+    for band, row in enumerate(table):
+        values = _numbers(row, f"vco.frequency_hz[{band}]", len(vctrl))
+        _ascending(values, f"vco.frequency_hz[{band}]")
+        if values[0] <= 0:
+            raise ParameterError(f"vco.frequency_hz[{band}] must be positive")
+        frequency.append(values)
+    params["vco"] = {"vctrl_v": vctrl, "frequency_hz": frequency}
+
+    # pump
+    pump = _field(raw, "pump", "")
+    pump_vctrl = _numbers(_field(pump, "vctrl_v", "pump."), "pump.vctrl_v", PUMP_POINTS)
+    _ascending(pump_vctrl, "pump.vctrl_v")
+    params["pump"] = {"vctrl_v": pump_vctrl}
+    for side in ("up_a", "dn_a"):
+        rows = _field(pump, side, "pump.")
+        if not isinstance(rows, list) or len(rows) != PUMP_POINTS:
+            raise ParameterError(f"pump.{side} needs {PUMP_POINTS} rows")
+        values = [_numbers(row, f"pump.{side}[{index}]", CODES) for index, row in enumerate(rows)]
+        if any(value <= 0 for row in values for value in row):
+            raise ParameterError(f"pump.{side} must be positive")
+        params["pump"][side] = values
+
+    # detector and pump transfer
+    entries = _field(raw, "detector", "")
+    if not isinstance(entries, list) or not entries:
+        raise ParameterError("detector needs at least one entry")
+    detector = {}
+    period = 1.0 / params["reference_hz"]
+    for index, entry in enumerate(entries):
+        where = f"detector[{index}]"
+        code = _number(_field(entry, "code", where + "."), where + ".code")
+        if code != int(code) or not 0 <= code < CODES or int(code) in detector:
+            raise ParameterError(f"{where}.code is not a new code from 0 to 7")
+        offset = _numbers(_field(entry, "offset_s", where + "."), where + ".offset_s")
+        charge = _numbers(_field(entry, "charge_c", where + "."), where + ".charge_c", len(offset))
+        _ascending(offset, where + ".offset_s")
+        if offset[0] > -FINE_SPAN_S or offset[-1] < FINE_SPAN_S or max(-offset[0], offset[-1]) > period * (1 + 1e-9):
+            raise ParameterError(f"{where}.offset_s must cover +-50 ps and stay within +-2 pi")
+        fine = [value for value in offset if abs(value) <= FINE_SPAN_S + 1e-15]
+        gaps = [b - a for a, b in zip(fine, fine[1:])]
+        if fine[0] > -FINE_SPAN_S + FINE_STEP_S + 1e-15 or fine[-1] < FINE_SPAN_S - FINE_STEP_S - 1e-15 \
+                or any(gap > FINE_STEP_S * 1.001 for gap in gaps):
+            raise ParameterError(f"{where}.offset_s is coarser than 5 ps within +-50 ps")
+        detector[int(code)] = {
+            "vctrl_v": _number(_field(entry, "vctrl_v", where + "."), where + ".vctrl_v"),
+            "offset_s": offset,
+            "charge_c": charge,
+        }
+    params["detector"] = detector
+
+    # filter, divider, preset
+    loop_filter = _field(raw, "filter", "")
+    params["filter"] = {key: _number(_field(loop_filter, key, "filter."), "filter." + key)
+                        for key in ("r_ohm", "c1_f", "c2_f")}
+    if min(params["filter"].values()) <= 0:
+        raise ParameterError("filter values must be positive")
+    divider = _field(raw, "divider", "")
+    params["divider"] = {"delay_s": _number(_field(divider, "delay_s", "divider."), "divider.delay_s")}
+    if not 0 <= params["divider"]["delay_s"] < period / 4:
+        raise ParameterError("divider.delay_s out of range")
+    preset = _field(raw, "preset", "")
+    params["preset"] = {"vctrl_v": _number(_field(preset, "vctrl_v", "preset."), "preset.vctrl_v")}
+    if not 0 < params["preset"]["vctrl_v"] < vdd:
+        raise ParameterError("preset.vctrl_v out of range")
+    return params
+
+
+def interpolate(x, xs, ys):
+    """Piecewise-linear interpolation, held at the end values."""
+    if x <= xs[0]:
+        return ys[0]
+    if x >= xs[-1]:
+        return ys[-1]
+    for index in range(1, len(xs)):
+        if x <= xs[index]:
+            weight = (x - xs[index - 1]) / (xs[index] - xs[index - 1])
+            return ys[index - 1] + weight * (ys[index] - ys[index - 1])
+    raise AssertionError("unreachable")
+
+
+def mean_current(params, code, vctrl):
+    pump = params["pump"]
+    up = interpolate(vctrl, pump["vctrl_v"], [row[code] for row in pump["up_a"]])
+    dn = interpolate(vctrl, pump["vctrl_v"], [row[code] for row in pump["dn_a"]])
+    return 0.5 * (up + dn)
+
+
+def detector_entry(params, code):
+    """Transfer of one pump code. An unmeasured code takes the nearest measured
+    entry scaled by the ratio of the mean up and dn currents at vdd/2."""
+    detector = params["detector"]
+    if code in detector:
+        return dict(detector[code], code=code, measured=True)
+    nearest = min(detector, key=lambda measured: (abs(measured - code), measured))
+    half = params["vdd_v"] / 2
+    scale = mean_current(params, code, half) / mean_current(params, nearest, half)
+    entry = detector[nearest]
+    return {
+        "code": code,
+        "measured": False,
+        "vctrl_v": entry["vctrl_v"],
+        "offset_s": list(entry["offset_s"]),
+        "charge_c": [value * scale for value in entry["charge_c"]],
+    }
+
+
+def _line(values):
+    return " ".join(f"{value:.9e}" for value in values) + "\n"
+
+
+def write_tables(params, directory):
+    """Writes vco.txt, pump.txt, detector.txt and loop.txt into directory.
+    Each is plain numbers in the fixed order that the matching model reads."""
+    directory = Path(directory)
+    directory.mkdir(parents=True, exist_ok=True)
+    vco = params["vco"]
+    with open(directory / "vco.txt", "w") as out:
+        out.write(f"{len(vco['vctrl_v'])}\n")
+        out.write(_line(vco["vctrl_v"]))
+        for row in vco["frequency_hz"]:
+            out.write(_line(row))
+
+    pump = params["pump"]
+    with open(directory / "pump.txt", "w") as out:
+        out.write(_line(pump["vctrl_v"]))
+        for side in ("up_a", "dn_a"):
+            for row in pump[side]:
+                out.write(_line(row))
+
+    with open(directory / "detector.txt", "w") as out:
+        for code in range(CODES):
+            entry = detector_entry(params, code)
+            if len(entry["offset_s"]) > DETECTOR_POINTS:
+                raise ParameterError(f"detector table of code {code} exceeds {DETECTOR_POINTS} points")
+            out.write(f"{len(entry['offset_s'])}\n")
+            out.write(_line([entry["vctrl_v"]]))
+            out.write(_line(entry["offset_s"]))
+            out.write(_line(entry["charge_c"]))
+
+    with open(directory / "loop.txt", "w") as out:
+        out.write(_line([params["vdd_v"], params["reference_hz"], params["filter"]["r_ohm"],
+                         params["filter"]["c1_f"], params["filter"]["c2_f"],
+                         params["divider"]["delay_s"], params["preset"]["vctrl_v"]]))
+    return directory
