@@ -188,7 +188,9 @@ def _line(values):
 
 def write_tables(params, directory):
     """Writes vco.txt, pump.txt, detector.txt and loop.txt into directory.
-    Each is plain numbers in the fixed order that the matching model reads."""
+    Each is plain numbers in the fixed order that the matching model reads.
+    detector.txt holds every code, with the pump currents at the vctrl of its
+    transfer, so the model can scale the charge to the present currents."""
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
     vco = params["vco"]
@@ -211,7 +213,10 @@ def write_tables(params, directory):
             if len(entry["offset_s"]) > DETECTOR_POINTS:
                 raise ParameterError(f"detector table of code {code} exceeds {DETECTOR_POINTS} points")
             out.write(f"{len(entry['offset_s'])}\n")
-            out.write(_line([entry["vctrl_v"]]))
+            pump = params["pump"]
+            up = interpolate(entry["vctrl_v"], pump["vctrl_v"], [row[code] for row in pump["up_a"]])
+            dn = interpolate(entry["vctrl_v"], pump["vctrl_v"], [row[code] for row in pump["dn_a"]])
+            out.write(_line([entry["vctrl_v"], up, dn]))
             out.write(_line(entry["offset_s"]))
             out.write(_line(entry["charge_c"]))
 
