@@ -14,8 +14,11 @@ module tb;
   localparam int StatusCalFail = 2;
   localparam int StatusLost = 3;
   localparam int StatusBadRatio = 4;
-  localparam int FirstCountStart = 32;
-  localparam int FirstCountCycles = 32;
+  // preset cycles and settling cycles of the first search step, with one
+  // cycle of margin at each end of the count
+  localparam int FirstCountStart = 37;
+  localparam int FirstCountCycles = 30;
+  localparam int SearchCycles = 32;
 
   logic       ref_clk;
   logic       rst_n;
@@ -199,10 +202,10 @@ module tb;
       wait_cycles(FirstCountCycles);
     join_any
     disable fork;
-    measured = real'(vco_edges) / ratio;
-    settled = dut.vco.frequency_at(dut.loop_filter.preset_v, window_band) * FirstCountCycles * ReferenceNs * 1e-9 / ratio;
+    measured = real'(vco_edges) / ratio * SearchCycles / FirstCountCycles;
+    settled = dut.vco.frequency_at(dut.loop_filter.preset_v, window_band) * SearchCycles * ReferenceNs * 1e-9 / ratio;
     note($sformatf("first count: band %0d, %0.2f counts against %0.2f settled", window_band, measured, settled));
-    if (dut.band !== window_band) note("first count: band changed inside the window");
+    if (dut.band !== window_band) fail("first count: band changed inside the window");
     if (measured - settled > 0.5 || settled - measured > 0.5) fail("first count differs from the settled count");
   endtask
 

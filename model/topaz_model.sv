@@ -11,10 +11,11 @@ module topaz_model (
   output logic       clk_out
 );
 
-  // locked is a registered flag, so it is given one reference cycle and the
-  // phase window's delay to fall after a pair that shows the error
+  // locked is registered behind the phase window's two-flop synchroniser, so
+  // it can fall two reference edges after the pair that shows the error; the
+  // check is made after the third
   localparam real LockErrorSecond = 1e-9;
-  localparam real LockReactionNs = 25.0;
+  localparam int LockReactionCycles = 3;
 
   wire        div_out;
   wire  [3:0] ratio;
@@ -100,11 +101,12 @@ module topaz_model (
   initial lock_errors = 0;
 
   task automatic check_lock(input real offset_s);
-    #(LockReactionNs);
+    repeat (LockReactionCycles) @(posedge ref_clk);
+    #1;
     assert (!locked) else begin
       lock_errors++;
-      $display("%0.3f ns: assertion failed: locked high %0.1f ns after a phase error of %0.1f ps",
-               $realtime, LockReactionNs, offset_s * 1e12);
+      $display("%0.3f ns: assertion failed: locked high %0d reference cycles after a phase error of %0.1f ps",
+               $realtime, LockReactionCycles, offset_s * 1e12);
     end
   endtask
 
