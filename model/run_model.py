@@ -58,18 +58,26 @@ def run_case(binary, tables, name, plusargs):
     lines = (done.stdout + done.stderr).splitlines()
     log = Path(tables).parent / f"{name}.log"
     log.write_text("\n".join(lines) + "\n")
+    return parse_output(name, lines, done.returncode)
+
+
+def parse_output(name, lines, returncode):
     if any(line.startswith("watchdog") for line in lines):
-        raise ModelError(f"{name}: watchdog, see {log}")
-    if done.returncode != 0 or any("ERROR" in line or "FATAL" in line for line in lines):
-        raise ModelError(f"{name}: vvp failed with code {done.returncode}, see {log}")
+        raise ModelError(f"{name}: watchdog")
+    if returncode != 0 or any("ERROR" in line or "FATAL" in line for line in lines):
+        raise ModelError(f"{name}: vvp failed with code {returncode}")
     figures = {}
     for line in lines:
         match = FIGURE.match(line)
         if match and match.group(1) != "case":
             figures[match.group(1)] = match.group(2)
     if "failures" not in figures:
-        raise ModelError(f"{name}: no failures line, see {log}")
-    return {"name": name, "failures": int(figures.pop("failures")), "figures": figures, "lines": lines}
+        raise ModelError(f"{name}: no failures line")
+    try:
+        failures = int(figures.pop("failures"))
+    except ValueError as error:
+        raise ModelError(f"{name}: garbled failures line") from error
+    return {"name": name, "failures": failures, "figures": figures, "lines": lines}
 
 
 def band_at_half(params, band):

@@ -170,5 +170,5 @@ def test_tables_written(tmp_path):
     assert int(lines[0]) == 5 and len(lines) == 10
     detector = (tmp_path / "detector.txt").read_text().splitlines()
     assert len(detector) == 4 * 8
-    assert float(detector[1]) == pytest.approx(0.6)
+    assert [float(value) for value in detector[1].split()] == pytest.approx([0.6, 40e-6, 40e-6])
     assert int(detector[4]) == len(params["detector"][4]["offset_s"])
