@@ -57,9 +57,12 @@ module tb;
   bit    check_first_count;
   bit    record_pairs;
 
+  real ref_shift_ns;
+
   // reference, started at once or a set delay after the first div_out edge
   initial begin
     real step_ns;
+    ref_shift_ns = 0.0;
     ref_clk = 1'b0;
     cycles = 0;
     reference_on = 1'b0;
@@ -73,7 +76,8 @@ module tb;
       cycles++;
       #(ReferenceNs / 2);
       ref_clk = 1'b0;
-      #(ReferenceNs / 2);
+      #(ReferenceNs / 2 + ref_shift_ns);
+      ref_shift_ns = 0.0;
     end
   end
 
@@ -394,6 +398,17 @@ module tb;
     if (!seen) fail("no lock after the ratio write from the window top");
   endtask
 
+  // a reference edge moved late while locked, so that the lock assertion can be shown to fire
+  task automatic run_phase_jump;
+    bit seen;
+    real jump_ns;
+    if (!$value$plusargs("jump_ns=%f", jump_ns)) $fatal(1, "tb: phase_jump needs +jump_ns");
+    lock_first(8'd0, seen);
+    if (!seen) return;
+    ref_shift_ns = jump_ns;
+    wait_cycles(100);
+  endtask
+
   // open loop phase step: outputs of the logic held, as the transistor loop bench starts
   int band_value;
   int icp_value;
@@ -439,6 +454,7 @@ module tb;
     else if (case_name == "reset_lock") run_reset_during_lock();
     else if (case_name == "write_top") run_write_from_top();
     else if (case_name == "step") run_step();
+    else if (case_name == "phase_jump") run_phase_jump();
     else $fatal(1, "tb: unknown case %s", case_name);
     finish_case();
   end

@@ -106,3 +106,13 @@ def test_lock_case_picks_the_nearer_band(tmp_path):
     # band 3 runs 414.7 MHz and band 4 472.7 MHz at vdd/2, so band 4 is nearer 450 MHz
     assert record["figures"]["band"] == "4"
     assert float(record["figures"]["lock_rise_s"]) < 15e-6
+
+
+@pytest.mark.parametrize("jump_ns, fires", [(1.5, True), (0.6, False)])
+def test_lock_assertion(tmp_path, jump_ns, fires):
+    # a late reference edge inside the logic's 2 ns window keeps locked high
+    params, tables, binary = run_model.prepare(HAND_MADE, tmp_path)
+    record = run_model.run_case(binary, tables, "jump", ["+case=phase_jump", "+ratio=9", f"+jump_ns={jump_ns}"])
+    fired = any("assertion failed" in line for line in record["lines"])
+    assert fired == fires
+    assert (record["failures"] > 0) == fires
