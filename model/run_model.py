@@ -104,10 +104,11 @@ def case_list(params):
     for ratio in SWEEP_RATIOS:
         for index, scale in enumerate(sweep_scales(params, ratio)):
             cases.append((f"sweep_n{ratio}_{index}", ["+case=sweep", f"+ratio={ratio}", f"+frequency_scale={scale:.9f}"]))
-    cases.append(("no_band_high", ["+case=no_band", "+ratio=11", f"+frequency_scale={0.85 * 550e6 / top:.9f}"]))
-    cases.append(("no_band_low", ["+case=no_band", "+ratio=7", f"+frequency_scale={1.15 * 350e6 / bottom:.9f}"]))
+    reference = params["reference_hz"]
+    cases.append(("no_band_high", ["+case=no_band", "+ratio=11", f"+frequency_scale={0.85 * 11 * reference / top:.9f}"]))
+    cases.append(("no_band_low", ["+case=no_band", "+ratio=7", f"+frequency_scale={1.15 * 7 * reference / bottom:.9f}"]))
     for shortfall in SHORTFALLS:
-        scale = (1 - shortfall) * 11 * params["reference_hz"] / top
+        scale = (1 - shortfall) * 11 * reference / top
         cases.append((f"short_{shortfall * 100:g}pct".replace(".", "p"), ["+case=short", "+ratio=11", f"+frequency_scale={scale:.9f}"]))
     cases += [
         ("div_stop", ["+case=div_stop", "+ratio=9"]),
