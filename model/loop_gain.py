@@ -187,6 +187,12 @@ def main(argv=None):
     for ratio in range(7, 12):
         row = [table.get((ratio, band)) for band in range(model_params.BANDS)]
         print(f"n{ratio}: " + " ".join("-" if code is None else str(code) for code in row))
+
+    # as the logic's table holds it, band 7 first, with code 2 where no corner reaches the target
+    for ratio in reversed(range(7, 12)):
+        digits = "".join(str(2 if table.get((ratio, band)) is None else table[(ratio, band)])
+                         for band in reversed(range(model_params.BANDS)))
+        print(f"24'o{digits},  // N = {ratio}")
     return 0
 
 

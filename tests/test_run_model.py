@@ -91,6 +91,15 @@ def test_step_response(tmp_path):
     assert times[1] - times[0] == pytest.approx(20e-9, rel=1e-6)
 
 
+@pytest.mark.parametrize("vctrl", [0.30, 1.2])
+def test_acquisition_from_a_frequency_error(tmp_path, vctrl):
+    # band 5 runs about 12 % slow at 0.30 V and 21 % fast at vdd against 550 MHz
+    record = run_model.step_response(HAND_MADE, tmp_path, 11, 5, 2, vctrl, 2e-9, 4e-6)
+    offsets = record["offset_s"]
+    assert max(abs(value) for value in offsets) > 5e-9
+    assert all(abs(value) < 10e-12 for value in offsets[-20:])
+
+
 def test_garbled_table_raises(tmp_path):
     params, tables, binary = run_model.prepare(HAND_MADE, tmp_path)
     text = (tables / "vco.txt").read_text()
