@@ -1,5 +1,6 @@
 bias reference: output currents, start-up and tracking with vdd/r
 .include ../circuits/bias.spice
+.include stimulus.spice
 
 vsupply vsrc 0 pulse(0 {vdd} 100n 1u 1u 1 2)
 rsupply vsrc vdd 1

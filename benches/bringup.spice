@@ -11,6 +11,7 @@ topaz-loop bring-up: closed loop with each block on transistors or a behavioural
 .include ../circuits/loop_filter.spice
 .include ../circuits/charge_pump.spice
 .include ../circuits/pfd.spice
+.include stimulus.spice
 
 * stand-in characteristics at the plan's figures, and the transistor oscillator's band 4 at tt
 .param ratio=11 band={transistor_vco ? 4 : 6} icp=4

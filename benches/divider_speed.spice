@@ -4,6 +4,7 @@ divider_speed: division by 7 and 11 at 1.2 times band 7 with vctrl at vdd
 .include ../circuits/vco.spice
 .include ../circuits/divider.spice
 .include ../circuits/output_buffer.spice
+.include stimulus.spice
 
 .param tclk=1n stage=0
 

@@ -3,6 +3,7 @@ duty: oscillator through the output buffer into 100 fF, every band at three cont
 .include ../circuits/bias.spice
 .include ../circuits/vco.spice
 .include ../circuits/output_buffer.spice
+.include stimulus.spice
 
 * point 0, 1, 2: vctrl at 0.30 V, vdd/2 and vdd - 0.30 V
 .param point=1 bit0=0 bit1=0 bit2=0

@@ -2,6 +2,7 @@ preset pulls the loop filter from 1.1 V to vdd/2 within 32 reference cycles
 .include ../circuits/charge_pump.spice
 .include ../circuits/loop_filter.spice
 .include ../circuits/bias.spice
+.include stimulus.spice
 
 vsupply vdd 0 {vdd}
 xbias vdd 0 iref iref_vco bias
@@ -9,20 +10,16 @@ xvco_in iref_vco iref_vco vdd vdd sg13_lv_pmos w=4u l=2u
 
 * logic inputs through inverters, each source holds the complement:
 * detector idle, code 7 for the largest dump current, preset high from t = 0
-.subckt drive in out vdd vss
-xp out in vdd vdd sg13_lv_pmos w=2u l=0.13u
-xn out in vss vss sg13_lv_nmos w=1u l=0.13u
-.ends drive
 vhigh_n high_n 0 0
 vlow_n low_n 0 {vdd}
-xdup low_n up vdd 0 drive
-xdupb high_n upb vdd 0 drive
-xddn low_n dn vdd 0 drive
-xddnb high_n dnb vdd 0 drive
-xdicp0 high_n icp0 vdd 0 drive
-xdicp1 high_n icp1 vdd 0 drive
-xdicp2 high_n icp2 vdd 0 drive
-xdpreset high_n preset vdd 0 drive
+xdup low_n up vdd 0 level_driver
+xdupb high_n upb vdd 0 level_driver
+xddn low_n dn vdd 0 level_driver
+xddnb high_n dnb vdd 0 level_driver
+xdicp0 high_n icp0 vdd 0 level_driver
+xdicp1 high_n icp1 vdd 0 level_driver
+xdicp2 high_n icp2 vdd 0 level_driver
+xdpreset high_n preset vdd 0 level_driver
 
 xdut vdd 0 up upb dn dnb pump_out icp0 icp1 icp2 preset iref charge_pump
 vsense pump_out vctrl 0

@@ -1,16 +1,13 @@
 pump currents of every code at the ends and middle of the control window
 .include ../circuits/charge_pump.spice
 .include ../circuits/bias.spice
+.include stimulus.spice
 
 vsupply vdd 0 {vdd}
 xbias vdd 0 iref iref_vco bias
 xvco_in iref_vco iref_vco vdd vdd sg13_lv_pmos w=4u l=2u
 
 * logic inputs through inverters, each source holds the complement
-.subckt drive in out vdd vss
-xp out in vdd vdd sg13_lv_pmos w=2u l=0.13u
-xn out in vss vss sg13_lv_nmos w=1u l=0.13u
-.ends drive
 vup_n up_n 0 0
 vupb_n upb_n 0 0
 vdn_n dn_n 0 0
@@ -19,14 +16,14 @@ vicp0_n icp0_n 0 0
 vicp1_n icp1_n 0 0
 vicp2_n icp2_n 0 0
 vpreset_n preset_n 0 {vdd}
-xdup up_n up vdd 0 drive
-xdupb upb_n upb vdd 0 drive
-xddn dn_n dn vdd 0 drive
-xddnb dnb_n dnb vdd 0 drive
-xdicp0 icp0_n icp0 vdd 0 drive
-xdicp1 icp1_n icp1 vdd 0 drive
-xdicp2 icp2_n icp2 vdd 0 drive
-xdpreset preset_n preset vdd 0 drive
+xdup up_n up vdd 0 level_driver
+xdupb upb_n upb vdd 0 level_driver
+xddn dn_n dn vdd 0 level_driver
+xddnb dnb_n dnb vdd 0 level_driver
+xdicp0 icp0_n icp0 vdd 0 level_driver
+xdicp1 icp1_n icp1 vdd 0 level_driver
+xdicp2 icp2_n icp2 vdd 0 level_driver
+xdpreset preset_n preset vdd 0 level_driver
 
 * control voltage held by the bench; its current is the pump output
 vhold vctrl 0 0.6

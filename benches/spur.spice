@@ -5,6 +5,7 @@ spur: ripple of the locked pump on vctrl and the oscillator gain, for the refere
 .include ../circuits/charge_pump.spice
 .include ../circuits/loop_filter.spice
 .include ../circuits/vco.spice
+.include stimulus.spice
 
 * point 0, 1, 2: vctrl at 0.30 V, vdd/2 and vdd - 0.30 V
 * offset: delay of the divider edge after the reference edge

@@ -2,6 +2,7 @@ vco: band tuning curves at vctrl 0.30 V, vdd/2 and vdd - 0.30 V
 
 .include ../circuits/bias.spice
 .include ../circuits/vco.spice
+.include stimulus.spice
 
 * supplies, the oscillator on its own source for its power
 vdd vdd 0 {vdd}
