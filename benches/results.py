@@ -1,0 +1,294 @@
+#!/usr/bin/env python3
+"""Results tables of README.md and doc/datasheet.rst from a whole signoff run."""
+
+import argparse
+import csv
+import math
+import re
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+MODEL_BENCHES = {"model"}
+UNITS = {"us": "µs", "deg": "°", "ohm": "Ω"}
+
+# rows of the specification, in the order of the README
+SPECIFICATION = [
+    ("Lowest frequency of band 0", ["range_low"]),
+    ("Highest frequency of band 7", ["range_high"]),
+    ("Least band overlap", ["band_overlap"]),
+    ("Lock error, transistor loop at tt", ["lock_typical"]),
+    ("Lock error, transistor loop at every corner", ["lock_corners"]),
+    ("Power at 550 MHz", ["power"]),
+    ("Static phase error", ["static_phase_error"]),
+    ("Static phase error, mismatch", ["static_phase_error_mismatch"]),
+    ("Duty cycle error", ["duty_cycle"]),
+    ("Duty cycle error, mismatch", ["duty_cycle_mismatch"]),
+    ("Reference spur", ["reference_spur"]),
+    ("Lock time", ["lock_time"]),
+    ("Bandwidth", ["bandwidth_low", "bandwidth_high"]),
+    ("Phase margin", ["phase_margin"]),
+    ("Jitter, 10 kHz to 25 MHz", ["jitter"]),
+    ("Model against transistor loop", ["model_agreement"]),
+    ("Self-checking loop bench", ["self_check"]),
+    ("Logic bench and reset test", ["logic_bench", "logic_reset"]),
+    ("Flow slack", ["flow_setup_slack", "flow_hold_slack"]),
+    ("Flow violations", ["flow_violations"]),
+]
+
+# rows of the design review, the project's own
+OWN = [
+    ("Divider exact at 1.2 times band 7, N = 7 and 11", ["divider_speed_n7", "divider_speed_n11"]),
+    ("Divider output high time, N = 7 and 11", ["divider_high_time_n7", "divider_high_time_n11"]),
+    ("Divider dynamic nodes hold at 200 MHz", ["divider_hold_n7", "divider_hold_n11"]),
+    ("Pump code steps against (4 + code)/4 times code 0", ["pump_code_steps"]),
+    ("vctrl 32 cycles after preset, from 1.1 V", ["preset_settle"]),
+    ("Preset switch resistance", ["preset_switch"]),
+    ("Detector runs with other than one up and one dn pulse", ["spe_pulses", "spe_pulses_mismatch"]),
+    ("Detector cases of wrong sign, -1.5π to 1.5π", ["pfd_wrong_sign"]),
+    ("Detector cases of wrong sign near 2π", ["pfd_wrong_sign_wrap"]),
+    ("Detector cycles of wrong sign at ±7 % frequency", ["pfd_wrong_sign_frequency"]),
+    ("Detector skipped cycles, -1.5π to 1.5π", ["pfd_skipped_cycles"]),
+    ("Detector skipped cycles near 2π", ["pfd_skipped_cycles_wrap"]),
+    ("Detector double pulses, -1.5π to 1.5π", ["pfd_double_pulses"]),
+    ("Detector double pulses near 2π", ["pfd_double_pulses_wrap"]),
+    ("iref against 5 µA · (vdd/1.2 V) · (R at tt/R)", ["bias_tracking"]),
+    ("Bias start-up on a 1 µs ramp", ["bias_startup_ramp"]),
+    ("Bias start-up after a supply step", ["bias_startup_step"]),
+]
+
+MARKERS = {
+    ".md": ("<!-- results start -->", "<!-- results end -->"),
+    ".rst": (".. results start", ".. results end"),
+}
+
+
+@dataclass
+class Row:
+    name: str
+    figure: str
+    unit: str = ""
+    min: float = None
+    max: float = None
+    values: list = field(default_factory=list)
+
+    @property
+    def bench(self):
+        return self.figure.split(".")[0]
+
+    def margin(self, value):
+        return min([sign * (value - bar) for sign, bar in ((1, self.min), (-1, self.max)) if bar is not None], default=0)
+
+
+@dataclass
+class Line:
+    label: str
+    rows: list
+
+    @property
+    def measured(self):
+        return [(value, where, row) for row in self.rows for value, where, _ in row.values]
+
+    @property
+    def worst(self):
+        return min(self.measured, key=lambda item: item[2].margin(item[0]))
+
+    @property
+    def benches(self):
+        return list(dict.fromkeys(row.bench for row in self.rows))
+
+    @property
+    def source(self):
+        kinds = {"model" if row.bench in MODEL_BENCHES else netlist for row in self.rows for _, _, netlist in row.values}
+        return ", ".join(sorted(kinds))
+
+
+def read_rows(config, root="."):
+    """The [[spec]] rows of a configuration and the files it includes, by name."""
+    rows, todo = {}, [Path(root) / config]
+    while todo:
+        path = todo.pop(0)
+        try:
+            data = tomllib.loads(path.read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise ValueError(f"{path}: {error}") from None
+        included = data.get("include", [])
+        todo += [Path(root) / name for name in ([included] if isinstance(included, str) else included)]
+        for entry in data.get("spec", []):
+            try:
+                rows[entry["name"]] = Row(entry["name"], entry["figure"], entry.get("unit", ""), entry.get("min"), entry.get("max"))
+            except KeyError as error:
+                raise ValueError(f"{path}: a [[spec]] row without {error}") from None
+    return rows
+
+
+def read_pending(path):
+    """Rows of the specification on the pending list, as {row: reason}."""
+    pending = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"(\S+):spec:(\S+)\s+(.*)", line)
+        if match:
+            pending[match[2]] = match[3]
+    return pending
+
+
+def read_values(path, rows):
+    """Attach every line of values.csv to its row."""
+    with open(path, newline="") as stream:
+        table = list(csv.reader(stream))
+    if not table or table[0] != ["row", "where", "value", "unit", "netlist"]:
+        raise ValueError(f"{path}: no header row,where,value,unit,netlist")
+    for number, fields in enumerate(table[1:], 2):
+        if len(fields) != 5:
+            raise ValueError(f"{path}, line {number}: {len(fields)} fields")
+        name, where, text, unit, netlist = fields
+        try:
+            value = float(text)
+        except ValueError:
+            raise ValueError(f"{path}, line {number}: no number in '{text}'") from None
+        if name not in rows:
+            raise ValueError(f"{path}, line {number}: no row {name} in the configuration")
+        if not math.isfinite(value) or not where or not netlist:
+            raise ValueError(f"{path}, line {number}: incomplete line")
+        rows[name].values.append((value, where, netlist))
+
+
+def lines_of(table, rows, pending):
+    """The table's lines; a row with no value must be on the pending list."""
+    lines = []
+    for label, names in table:
+        missing = [name for name in names if name not in rows]
+        if missing:
+            raise ValueError(f"no row {', '.join(missing)} in the configuration")
+        unmeasured = [name for name in names if not rows[name].values and name not in pending]
+        if unmeasured:
+            raise ValueError(f"row {', '.join(unmeasured)} has no value in the run and is not pending")
+        lines.append(Line(label, [rows[name] for name in names]))
+    return lines
+
+
+def number(value):
+    if value == int(value) and abs(value) < 1e6 or abs(value) >= 1000:
+        return f"{value:.0f}"
+    return f"{value:.4g}"
+
+
+def unit_text(unit):
+    return UNITS.get(unit, unit)
+
+
+def with_unit(text, unit):
+    if not unit:
+        return text
+    return text + ("" if unit == "deg" else " ") + unit_text(unit)
+
+
+def limit(line):
+    low = next((row.min for row in line.rows if row.min is not None), None)
+    high = next((row.max for row in line.rows if row.max is not None), None)
+    unit = line.rows[0].unit
+    if low is not None and high is not None:
+        text = f"±{number(high)}" if low == -high else f"{number(low)} to {number(high)}"
+    elif high is not None:
+        text = f"≤ {number(high)}"
+    else:
+        text = f"≥ {number(low)}"
+    return with_unit(text, unit)
+
+
+def place(where):
+    """'slow temp=-40 sample 3' as 'slow, -40 °C, sample 3'."""
+    words = where.split()
+    parts, index = [words[0]], 1
+    while index < len(words):
+        word = words[index]
+        if word == "sample" and index + 1 < len(words):
+            parts.append(f"sample {words[index + 1]}")
+            index += 2
+            continue
+        name, _, value = word.partition("=")
+        parts.append({"temp": f"{value} °C", "vdd": f"{value} V"}.get(name, word))
+        index += 1
+    return ", ".join(parts)
+
+
+def cells(line):
+    if not line.measured:
+        return [line.label, limit(line), "not built", "", ", ".join(line.benches), ""]
+    value, where, row = line.worst
+    result = with_unit(number(value), row.unit)
+    if row.margin(value) < 0:
+        result += ", missed"
+    return [line.label, limit(line), result, place(where), ", ".join(line.benches), line.source]
+
+
+HEADER = ["Row", "Specification", "Result", "Worst at", "Bench", "From"]
+
+
+def run_name(config, rows):
+    measured = [(where, netlist, row) for row in rows.values() for _, where, netlist in row.values]
+    if not measured:
+        raise ValueError("the run has no value")
+    corners = list(dict.fromkeys(where.split()[0] for where, _, _ in measured))
+    netlists = sorted({netlist for _, netlist, row in measured if row.bench not in MODEL_BENCHES})
+    samples = {where.split("sample ")[1] for where, _, _ in measured if "sample " in where}
+    text = f"signoff run {config}, {' and '.join(netlists)} netlists, corners {', '.join(corners[:-1])} and {corners[-1]}" \
+        if len(corners) > 1 else f"signoff run {config}, {' and '.join(netlists)} netlists, corner {corners[0]}"
+    if samples:
+        text += f", {len(samples)} mismatch samples"
+    return text
+
+
+def markdown(lines, name):
+    text = [f"From `{name}`. Each result is the worst over the corners and samples of its rows.", ""]
+    text.append("| " + " | ".join(HEADER) + " |")
+    text.append("|" + "---|" * len(HEADER))
+    text += ["| " + " | ".join(cells(line)) + " |" for line in lines]
+    return text
+
+
+def restructured(lines, name):
+    text = [f"From ``{name}``. Each result is the worst over the corners and samples of its rows.", "",
+            ".. list-table::", "   :header-rows: 1", "   :widths: 34 16 16 14 10 10", ""]
+    for row in [HEADER] + [cells(line) for line in lines]:
+        text += [f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]]
+    return text
+
+
+def rewrite(path, table):
+    """Put the table between the file's two markers."""
+    path = Path(path)
+    start, end = MARKERS[path.suffix]
+    text = path.read_text().split("\n")
+    try:
+        first, last = text.index(start), text.index(end)
+    except ValueError:
+        raise ValueError(f"{path}: no lines '{start}' and '{end}'") from None
+    if last < first:
+        raise ValueError(f"{path}: '{end}' comes before '{start}'")
+    path.write_text("\n".join(text[:first + 1] + [""] + table + [""] + text[last:]))
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", default="build/signoff/topaz/spec", help="folder of values.csv")
+    parser.add_argument("--root", default=".", help="the project's root, where the configuration's paths start")
+    parser.add_argument("--config", default="signoff/topaz.toml")
+    parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--datasheet", default="doc/datasheet.rst")
+    args = parser.parse_args(argv[1:])
+    try:
+        rows = read_rows(args.config, args.root)
+        read_values(Path(args.run) / "values.csv", rows)
+        pending = read_pending(args.pending)
+        name = run_name(args.config, rows)
+        rewrite(args.readme, markdown(lines_of(SPECIFICATION, rows, pending), name))
+        rewrite(args.datasheet, restructured(lines_of(SPECIFICATION + OWN, rows, pending), name))
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"results: {error}") from None
+
+
+if __name__ == "__main__":
+    main(sys.argv)

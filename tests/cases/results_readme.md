@@ -1,0 +1,10 @@
+# project
+
+## Results
+
+<!-- results start -->
+| Row | old table |
+|---|---|
+<!-- results end -->
+
+## Use
