@@ -1,6 +1,7 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/topaz.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_DIR := build/signoff/topaz.sim.loop/spec/loop/tt
 VCO_DIR := build/signoff/topaz.sim.vco/spec/vco/tt
 
@@ -37,11 +38,14 @@ area:
 unit: build/requirements.stamp
 	$(PYTHON) -m pytest -q tests
 
-# whole sign-off; SIGNOFF OPEN passes, FAIL and ERROR stop the build
+# whole sign-off of every configuration; SIGNOFF OPEN passes, FAIL and ERROR
+# stop the build once every configuration has run
 signoff:
-	$(SIGNOFF) run $(CONFIG)
-	@echo "open rows (signoff/pending):"
-	@cat signoff/pending
+	@status=0; \
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	echo "open rows (signoff/pending):"; \
+	cat signoff/pending; \
+	exit $$status
 
 test: unit signoff
 
