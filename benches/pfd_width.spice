@@ -40,7 +40,7 @@ cw_iref iref 0 10f
 
 .options method=trap
 .control
-tran 1p 34n 0 5p
+tran 1p 25n 0 5p
 meas tran vdd_now find v(vdd) at=1n
 let half = vdd_now/2
 meas tran up_width trig v(up) val=$&half rise=2 targ v(up) val=$&half fall=2
