@@ -16,11 +16,18 @@ spur: ripple of the locked pump on vctrl and the oscillator gain, for the refere
 vdd vdd 0 {vdd}
 vss vss 0 0
 
+* The gain runs (gain = 1) hold vctrl from vforce and leave the clocks, the
+* detector and the pump out, since reset re-reads the netlist. The pump's
+* reference diode stands in for the pump on iref_cp, so the bias sees the
+* same load in both kinds of run.
+xbias vdd vss iref_cp iref_vco bias
+.if (gain == 0)
+
 * reference and divider output through inverters of the divider's output size
 * The divider output is high for 5 of 11 oscillator periods at 550 MHz, as
 * the divider drives it at n = 11.
-vref_drive ref_drive 0 pulse({vdd} {gain ? vdd : 0} 2n 100p 100p 9.9n 20n)
-vdiv_drive div_drive 0 pulse({vdd} {gain ? vdd : 0} {2n + offset} 100p 100p 8.99n 20n)
+vref_drive ref_drive 0 pulse({vdd} 0 2n 100p 100p 9.9n 20n)
+vdiv_drive div_drive 0 pulse({vdd} 0 {2n + offset} 100p 100p 8.99n 20n)
 xrefp ref ref_drive vdd vdd sg13_lv_pmos w=3u l=0.13u
 xrefn ref ref_drive vss vss sg13_lv_nmos w=1.5u l=0.13u
 xdivp div div_drive vdd vdd sg13_lv_pmos w=3u l=0.13u
@@ -29,11 +36,24 @@ xdivn div div_drive vss vss sg13_lv_nmos w=1.5u l=0.13u
 cref ref 0 10f
 cdiv div 0 10f
 
-* loop blocks, oscillator in band 7, pump at code 7 with preset low
+* detector and pump at code 7 with preset low
 * Code 0 gave 2 to 3 dB less ripple than code 7 at tt (hand run).
-xbias vdd vss iref_cp iref_vco bias
 xpfd vdd vss ref div up upb dn dnb pfd
 xcp vdd vss up upb dn dnb vctrl vdd vdd vdd vss iref_cp charge_pump
+
+* The detector's dynamic nodes are set to their precharged state because the
+* operating point leaves both halves near mid-rail, and the first pulse out
+* of that state is 280 ps late and carries about 0.45 fC of extra charge.
+.ic v(xpfd.xref.a)={vdd} v(xpfd.xref.b)={vdd} v(xpfd.xdiv.a)={vdd} v(xpfd.xdiv.b)={vdd}
+
+.else
+
+xcp_switch cp_switch vss vdd vdd sg13_lv_pmos w=2u l=0.13u
+xcp_diode iref_cp iref_cp cp_switch vdd sg13_lv_pmos w=4u l=2u
+
+.endif
+
+* filter and oscillator in band 7
 xlf vctrl vss loop_filter
 vband0 band0 0 {vdd}
 vband1 band1 0 {vdd}
@@ -55,12 +75,8 @@ cload_ck load_ck 0 30f
 vforce force 0 {level}
 rforce force vctrl {gain ? 1 : 1e12}
 
-* vctrl and c1 start at the control voltage, and one ring stage starts low.
-* The detector's dynamic nodes are set to their precharged state because the
-* operating point leaves both halves near mid-rail, and the first pulse out
-* of that state is 280 ps late and carries about 0.45 fC of extra charge.
+* vctrl and c1 start at the control voltage, and one ring stage starts low
 .ic v(vctrl)={level} v(xlf.vc1)={level} v(xvco.ring1)=0
-.ic v(xpfd.xref.a)={vdd} v(xpfd.xref.b)={vdd} v(xpfd.xdiv.a)={vdd} v(xpfd.xdiv.b)={vdd}
 
 .options method=trap noinit
 .save v(vdd) v(vctrl) v(xlf.vc1) v(force) v(vco_div)
