@@ -104,9 +104,9 @@ class Line:
         return ", ".join(sorted(kinds))
 
 
-def read_rows(config, root="."):
-    """The [[spec]] rows of a configuration and the files it includes, by name."""
-    rows, todo = {}, [Path(root) / config]
+def read_config(config, root="."):
+    """The [[spec]] rows by name and the corner names of a configuration and the files it includes."""
+    rows, corners, todo = {}, [], [Path(root) / config]
     while todo:
         path = todo.pop(0)
         try:
@@ -115,12 +115,13 @@ def read_rows(config, root="."):
             raise ValueError(f"{path}: {error}") from None
         included = data.get("include", [])
         todo += [Path(root) / name for name in ([included] if isinstance(included, str) else included)]
+        corners += [entry["name"] for entry in data.get("corner", []) if "name" in entry]
         for entry in data.get("spec", []):
             try:
                 rows[entry["name"]] = Row(entry["name"], entry["figure"], entry.get("unit", ""), entry.get("min"), entry.get("max"))
             except KeyError as error:
                 raise ValueError(f"{path}: a [[spec]] row without {error}") from None
-    return rows
+    return rows, corners
 
 
 def read_pending(path):
@@ -226,11 +227,12 @@ def cells(line):
 HEADER = ["Row", "Specification", "Result", "Worst at", "Bench", "From"]
 
 
-def run_name(config, rows):
+def run_name(config, rows, corners):
     measured = [(where, netlist, row) for row in rows.values() for _, where, netlist in row.values]
     if not measured:
         raise ValueError("the run has no value")
-    corners = list(dict.fromkeys(where.split()[0] for where, _, _ in measured))
+    ran = {where.split()[0] for where, _, _ in measured}
+    corners = [corner for corner in corners if corner in ran] + sorted(ran - set(corners))
     netlists = sorted({netlist for _, netlist, row in measured if row.bench not in MODEL_BENCHES})
     samples = {where.split("sample ")[1] for where, _, _ in measured if "sample " in where}
     text = f"signoff run {config}, {' and '.join(netlists)} netlists, corners {', '.join(corners[:-1])} and {corners[-1]}" \
@@ -280,10 +282,10 @@ def main(argv):
     parser.add_argument("--datasheet", default="doc/datasheet.rst")
     args = parser.parse_args(argv[1:])
     try:
-        rows = read_rows(args.config, args.root)
+        rows, corners = read_config(args.config, args.root)
         read_values(Path(args.run) / "values.csv", rows)
         pending = read_pending(args.pending)
-        name = run_name(args.config, rows)
+        name = run_name(args.config, rows, corners)
         rewrite(args.readme, markdown(lines_of(SPECIFICATION, rows, pending), name))
         rewrite(args.datasheet, restructured(lines_of(SPECIFICATION + OWN, rows, pending), name))
     except (OSError, ValueError) as error:

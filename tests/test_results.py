@@ -19,7 +19,7 @@ TABLE = [
 
 
 def table(values):
-    rows = results.read_rows(CONFIG, ROOT)
+    rows, _ = results.read_config(CONFIG, ROOT)
     results.read_values(CASES / values, rows)
     pending = results.read_pending(CASES / "results_pending")
     return {line.label: results.cells(line) for line in results.lines_of(TABLE, rows, pending)}, rows
@@ -43,7 +43,7 @@ def test_worst_in_either_order():
 
 
 def test_missed_row_is_marked():
-    rows = results.read_rows(CONFIG, ROOT)
+    rows, _ = results.read_config(CONFIG, ROOT)
     rows["range_low"].values = [(349.0, "tt", "schematic"), (352.5, "fast", "schematic")]
     line = results.Line("Lowest frequency of band 0", [rows["range_low"]])
     assert results.cells(line)[2:4] == ["352.5 MHz, missed", "fast"]
@@ -51,7 +51,7 @@ def test_missed_row_is_marked():
 
 def test_run_name():
     _, rows = table("results_values_known.csv")
-    assert results.run_name("signoff/topaz.toml", rows) == \
+    assert results.run_name("signoff/topaz.toml", rows, ["tt", "slow", "fast"]) == \
         "signoff run signoff/topaz.toml, schematic netlists, corners tt, slow and fast, 2 mismatch samples"
 
 
@@ -95,3 +95,23 @@ def test_rewrite_without_markers_fails(tmp_path):
     path.write_text("# project\n\n## Results\n")
     with pytest.raises(ValueError, match="results start"):
         results.rewrite(path, ["table"])
+
+
+def test_whole_run_of_the_project(tmp_path):
+    run = tmp_path / "spec"
+    run.mkdir()
+    shutil.copy(CASES / "results_values_whole_run.csv", run / "values.csv")
+    readme = tmp_path / "README.md"
+    datasheet = tmp_path / "datasheet.rst"
+    shutil.copy(CASES / "results_readme.md", readme)
+    shutil.copy(CASES / "results_datasheet.rst", datasheet)
+    results.main(["results.py", "--root", str(ROOT), "--run", str(run), "--pending", str(ROOT / "signoff" / "pending"),
+                  "--readme", str(readme), "--datasheet", str(datasheet)])
+    text = readme.read_text()
+    assert "From `signoff run signoff/topaz.toml, schematic netlists, corners tt, slow and fast, 5 mismatch samples`." in text
+    assert "| Lowest frequency of band 0 | ≤ 350 MHz | 321.3 MHz | fast | vco | schematic |" in text
+    assert "| Static phase error, mismatch | ±200 ps | -27.9 ps | tt, sample 9 | spe | schematic |" in text
+    assert "| Lock time | ≤ 15 µs | not built |  | model |  |" in text
+    text = datasheet.read_text()
+    assert "   * - Preset switch resistance\n     - ≤ 2500 Ω\n     - 840 Ω\n     - slow, -40 °C" in text
+    assert "   * - Detector skipped cycles near 2π\n     - ≤ 0\n     - 0\n     - tt" in text
