@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_DIR := build/signoff/topaz.sim.loop/spec/loop/tt
 VCO_DIR := build/signoff/topaz.sim.vco/spec/vco/tt
 
-.PHONY: all loop tuning bringup area unit signoff test clean
+.PHONY: all loop tuning bringup divider_search area results unit signoff test clean
 
 all: test
 
@@ -31,9 +31,17 @@ tuning: build/requirements.stamp
 bringup: build/requirements.stamp
 	$(SIGNOFF) sim $(CONFIG) bringup --corner tt --samples 0
 
+# highest clock that both dividers follow, at the typical corner
+divider_search:
+	$(SIGNOFF) sim $(CONFIG) divider_search --corner tt --samples 0
+
 # sum of W times L by block, until the layout gives the drawn area
 area:
 	$(PYTHON) benches/device_area.py
+
+# results tables of README.md and doc/datasheet.rst from the last signoff run
+results:
+	$(PYTHON) benches/results.py --run build/signoff/topaz/spec
 
 unit: build/requirements.stamp
 	$(PYTHON) -m pytest -q tests
