@@ -43,11 +43,15 @@ cload_ck load_ck 0 30f
 
 * Each point is written out for benches/duty_post.py, which measures after
 * 4 ns. The step for the next point is set from the period just measured, for
-* 50 steps a cycle at up to 1.3 times this frequency.
+* 50 steps a cycle at up to 1.3 times this frequency. Each band stops after
+* 4.5 periods of the band before at vctrl = 0.30 V, its slowest point, which
+* leaves duty_post.py two whole periods after 4 ns and one to spare. Band 0
+* stops at 20 ns.
 .control
 set wr_singlescale
 set wr_vecnames
 set step = 20p
+set stop = 20n
 foreach band 0 1 2 3 4 5 6 7
   let bits = $band
   let bit0 = bits % 2
@@ -59,14 +63,19 @@ foreach band 0 1 2 3 4 5 6 7
   foreach point 0 1 2
     alterparam point = $point
     reset
-    tran $step 20n 0 $step
+    tran $step $stop 0 $step
     set file = duty_band{$band}_point{$point}.txt
     wrdata $file v(clk_out) v(vco_buf) v(vctrl) i(vbuffer) v(buffer_vdd)
     let half = v(buffer_vdd)[0]/2
     meas tran period trig v(clk_out) val=$&half rise=2 targ v(clk_out) val=$&half rise=3
+    if $point = 0
+      let next_stop = 4e-9 + 4.5*period
+      set next_stop = "$&next_stop"
+    end
     let step = period/65
     set step = "$&step"
   end
+  set stop = $next_stop
 end
 rusage everything
 .endc
