@@ -59,7 +59,9 @@ set doubled = 0
 * the count of the leading side's output edges in that cycle. A skipped
 * cycle carries less than half the charge that the phase calls for at the
 * slope of the +-10 ns cases, which run first; two edges are a double
-* pulse. The cases within 1 ns of 2 pi are in benches/pfd_wrap.spice.
+* pulse. The cases within 1 ns of 2 pi are in benches/pfd_wrap.spice. The
+* largest step is 30 ps, at which no case's charge moved by more than
+* 0.5 fC from a run at 10 ps at tt, against 4.4 fC at +0.1 ns.
 alterparam vstart = $half
 reset
 set slope_pos = 0

@@ -64,7 +64,8 @@ set neg_charge = 0
 * benches/pfd_range.spice does. The +-10 ns cases run first and give the
 * charge slope. Near 2 pi the leading output can stay high from one cycle
 * into the next, so a skipped cycle is judged by charge and not by edges.
-* The step is held to 10 ps only around the edges, where the pulses are.
+* The largest step is 30 ps, at which no case's charge moved by more than
+* 0.5 % from a run at 10 ps at tt.
 set slope_pos = 0
 set slope_neg = 0
 foreach phase 10 -10 -19.95 -19.9 -19.8 -19.5 -19 19 19.5 19.8 19.9 19.95
