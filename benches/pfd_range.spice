@@ -61,7 +61,8 @@ set doubled = 0
 * slope of the +-10 ns cases, which run first; two edges are a double
 * pulse. The cases within 1 ns of 2 pi are in benches/pfd_wrap.spice. The
 * largest step is 30 ps, at which no case's charge moved by more than
-* 0.5 fC from a run at 10 ps at tt, against 4.4 fC at +0.1 ns.
+* 0.5 fC from a run at 10 ps at tt, against 4.4 fC at +0.1 ns, and no cycle
+* of the frequency runs below by more than 1.5 fC, against 27 fC or more.
 alterparam vstart = $half
 reset
 set slope_pos = 0
