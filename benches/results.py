@@ -172,7 +172,9 @@ def lines_of(table, rows, pending):
 def number(value):
     if value == int(value) and abs(value) < 1e6 or abs(value) >= 1000:
         return f"{value:.0f}"
-    return f"{value:.4g}"
+    if abs(value) >= 10:
+        return f"{value:.1f}"
+    return f"{value:.3g}"
 
 
 def unit_text(unit):
