@@ -1,10 +1,11 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/topaz.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_DIR := build/signoff/topaz.sim.loop/spec/loop/tt
 VCO_DIR := build/signoff/topaz.sim.vco/spec/vco/tt
 
-.PHONY: all loop tuning bringup area unit signoff test clean
+.PHONY: all loop tuning bringup divider_search area results unit signoff test clean
 
 all: test
 
@@ -29,6 +30,10 @@ tuning: build/requirements.stamp
 # closed loop with any block on a behavioural stand-in (parameters in the deck)
 bringup: build/requirements.stamp
 	$(SIGNOFF) sim $(CONFIG) bringup --corner tt --samples 0
+
+# highest clock that both dividers follow, at the typical corner
+divider_search:
+	$(SIGNOFF) sim $(CONFIG) divider_search --corner tt --samples 0
 
 # sum of W times L by block, until the layout gives the drawn area
 area:
@@ -60,14 +65,21 @@ lint:
 		tee -o build/lint/stat.txt stat -liberty $(LIBERTY)"
 	@grep -A1 "Chip area" build/lint/stat.txt
 
+# results tables of README.md and doc/datasheet.rst from the last signoff run
+results:
+	$(PYTHON) benches/results.py --run build/signoff/topaz/spec
+
 unit: build/requirements.stamp
 	$(PYTHON) -m pytest -q tests
 
-# whole sign-off; SIGNOFF OPEN passes, FAIL and ERROR stop the build
+# whole sign-off of every configuration; SIGNOFF OPEN passes, FAIL and ERROR
+# stop the build once every configuration has run
 signoff:
-	$(SIGNOFF) run $(CONFIG)
-	@echo "open rows (signoff/pending):"
-	@cat signoff/pending
+	@status=0; \
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	echo "open rows (signoff/pending):"; \
+	cat signoff/pending; \
+	exit $$status
 
 test: unit signoff
 
