@@ -105,10 +105,11 @@ def test_whole_run_of_the_project(tmp_path):
     datasheet = tmp_path / "datasheet.rst"
     shutil.copy(CASES / "results_readme.md", readme)
     shutil.copy(CASES / "results_datasheet.rst", datasheet)
-    results.main(["results.py", "--root", str(ROOT), "--run", str(run), "--pending", str(ROOT / "signoff" / "pending"),
+    results.main(["results.py", "--root", str(ROOT), "--run", str(run), "--config", "tests/cases/results_config.toml",
+                  "--pending", str(CASES / "results_pending.txt"),
                   "--readme", str(readme), "--datasheet", str(datasheet)])
     text = readme.read_text()
-    assert "From `signoff run signoff/topaz.toml, schematic netlists, corners tt, slow and fast, 5 mismatch samples`." in text
+    assert "From `signoff run tests/cases/results_config.toml, schematic netlists, corners tt, slow and fast, 5 mismatch samples`." in text
     assert "| Lowest frequency of band 0 | ≤ 350 MHz | 321.3 MHz | fast | vco | schematic |" in text
     assert "| Static phase error, mismatch | ±200 ps | -27.9 ps | tt, sample 9 | spe | schematic |" in text
     assert "| Lock time | ≤ 15 µs | not built |  | model |  |" in text
