@@ -4,7 +4,7 @@ CONFIG := signoff/topaz.toml
 LOOP_DIR := build/signoff/topaz.sim.loop/spec/loop/tt
 VCO_DIR := build/signoff/topaz.sim.vco/spec/vco/tt
 
-.PHONY: all loop tuning bringup area unit signoff test clean
+.PHONY: all loop tuning bringup area unit signoff test clean crossings
 
 all: test
 
@@ -59,6 +59,35 @@ lint:
 		check -assert; \
 		tee -o build/lint/stat.txt stat -liberty $(LIBERTY)"
 	@grep -A1 "Chip area" build/lint/stat.txt
+
+CROSSINGS_BENCHES ?= vco duty divider_speed bias_ref
+
+# each bench once at each crossing of benches/crossings.toml, outside CI
+# signoff sim empties its output folder, so every run gets a folder of its
+# own, and the target fails only after the summary
+crossings: build/requirements.stamp
+	@mkdir -p build/crossings
+	@failed=""; \
+	for bench in $(CROSSINGS_BENCHES); do \
+		for corner in cold_slow hot_fast_low slow_bcs fast_wcs; do \
+			run=build/crossings/$$bench.$$corner; \
+			echo "crossings: $$bench at $$corner"; \
+			rm -rf $$run; \
+			$(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
+				--out $$run > $$run.log 2>&1 || failed="$$failed $$bench.$$corner"; \
+		done; \
+	done; \
+	for bench in $(CROSSINGS_BENCHES); do \
+		for corner in cold_slow hot_fast_low slow_bcs fast_wcs; do \
+			run=build/crossings/$$bench.$$corner; \
+			echo; echo "## $$bench at $$corner"; \
+			grep "^$$bench $$corner" $$run.log || echo "no figures, see $$run.log"; \
+			if [ -f $$run/spec/table.md ]; then echo; cat $$run/spec/table.md; fi; \
+		done; \
+	done; \
+	echo; \
+	if [ -n "$$failed" ]; then echo "crossings: failed or missed a row:$$failed"; exit 1; fi; \
+	echo "crossings: every run finished and met its rows"
 
 unit: build/requirements.stamp
 	$(PYTHON) -m pytest -q tests
