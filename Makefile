@@ -73,7 +73,7 @@ crossings: build/requirements.stamp
 			run=build/crossings/$$bench.$$corner; \
 			echo "crossings: $$bench at $$corner"; \
 			rm -rf $$run; \
-			$(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
+			$(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --samples 0 -j 1 \
 				--out $$run > $$run.log 2>&1 || failed="$$failed $$bench.$$corner"; \
 		done; \
 	done; \
