@@ -7,6 +7,8 @@ VCO_DIR := build/signoff/topaz.sim.vco/spec/vco/tt
 
 .PHONY: all loop tuning bringup divider_search area results unit signoff test clean
 
+.PHONY: all loop tuning bringup area unit signoff test clean crossings
+
 all: test
 
 # python packages of the benches and tests, once per change of the list
@@ -68,6 +70,35 @@ lint:
 # results tables of README.md and doc/datasheet.rst from the last signoff run
 results:
 	$(PYTHON) benches/results.py --run build/signoff/topaz/spec
+
+CROSSINGS_BENCHES ?= vco duty divider_speed bias_ref
+
+# each bench once at each crossing of benches/crossings.toml, outside CI
+# signoff sim empties its output folder, so every run gets a folder of its
+# own, and the target fails only after the summary
+crossings: build/requirements.stamp
+	@mkdir -p build/crossings
+	@failed=""; \
+	for bench in $(CROSSINGS_BENCHES); do \
+		for corner in cold_slow hot_fast_low slow_bcs fast_wcs; do \
+			run=build/crossings/$$bench.$$corner; \
+			echo "crossings: $$bench at $$corner"; \
+			rm -rf $$run; \
+			$(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --samples 0 -j 1 \
+				--out $$run > $$run.log 2>&1 || failed="$$failed $$bench.$$corner"; \
+		done; \
+	done; \
+	for bench in $(CROSSINGS_BENCHES); do \
+		for corner in cold_slow hot_fast_low slow_bcs fast_wcs; do \
+			run=build/crossings/$$bench.$$corner; \
+			echo; echo "## $$bench at $$corner"; \
+			grep "^$$bench $$corner" $$run.log || echo "no figures, see $$run.log"; \
+			if [ -f $$run/spec/table.md ]; then echo; cat $$run/spec/table.md; fi; \
+		done; \
+	done; \
+	echo; \
+	if [ -n "$$failed" ]; then echo "crossings: failed or missed a row:$$failed"; exit 1; fi; \
+	echo "crossings: every run finished and met its rows"
 
 unit: build/requirements.stamp
 	$(PYTHON) -m pytest -q tests
