@@ -5,9 +5,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_DIR := build/signoff/topaz.sim.loop/spec/loop/tt
 VCO_DIR := build/signoff/topaz.sim.vco/spec/vco/tt
 
-.PHONY: all loop tuning bringup divider_search area results unit signoff test clean
+.PHONY: all loop tuning bringup divider_search area results unit signoff test clean crossings
 
-.PHONY: all loop tuning bringup area unit signoff test clean crossings
 
 all: test
 
