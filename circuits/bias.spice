@@ -62,10 +62,22 @@ xrr5 r4 r5 vss bias_rseg4
 xrr6 r5 vss vss bias_rseg4
 
 * output mirror
-xm11 ng pgr vdd vdd sg13_lv_pmos w=9.75u l=4u m=4     $ 2.5 % under xm10 for the higher drain voltage of the sinks
-xm12 ng ng vss vss sg13_lv_nmos w=10u l=8u m=4        $ long for flicker and output resistance
-xm13 iref_cp ng vss vss sg13_lv_nmos w=10u l=8u m=2   $ half of xm12
-xm14 iref_vco ng vss vss sg13_lv_nmos w=10u l=8u m=2  $ half of xm12
+* The sinks are cascoded and the master's drain is held at their drain
+* voltage, because the consumers' inputs move from 0.41 to 0.66 V over the
+* corners while a plain sink gains 21 to 32 % per volt.
+xm11 ngc pgr vdd vdd sg13_lv_pmos w=10.5u l=4u m=4    $ 5 % over xm10, so that half of it is 5 ua at tt
+xrc1 ngc rc1 vss rppd w=1u l=10u                      $ six segments, 0.16 v from cascode gate to ng
+xrc2 rc1 rc2 vss rppd w=1u l=10u
+xrc3 rc2 rc3 vss rppd w=1u l=10u
+xrc4 rc3 rc4 vss rppd w=1u l=10u
+xrc5 rc4 rc5 vss rppd w=1u l=10u
+xrc6 rc5 ng vss rppd w=1u l=10u
+xm12c ng ngc nm vss sg13_lv_nmos w=5u l=4u m=4        $ keeps 0.1 v of drain-source voltage at ff and 125 c
+xm12 nm ng vss vss sg13_lv_nmos w=5u l=16u m=4        $ narrow, so ng sits above nm by more than the cascode needs
+xm13c iref_cp ngc ncp vss sg13_lv_nmos w=5u l=4u m=2  $ half of xm12c
+xm13 ncp ng vss vss sg13_lv_nmos w=5u l=16u m=2       $ half of xm12
+xm14c iref_vco ngc nvco vss sg13_lv_nmos w=5u l=4u m=2
+xm14 nvco ng vss vss sg13_lv_nmos w=5u l=16u m=2
 
 * wire loads
 cw_n1 n1 vss 2f
@@ -96,5 +108,14 @@ cw_r2 r2 vss 1f
 cw_r3 r3 vss 1f
 cw_r4 r4 vss 1f
 cw_r5 r5 vss 1f
+cw_ngc ngc vss 3f
+cw_nm nm vss 2f
+cw_ncp ncp vss 2f
+cw_nvco nvco vss 2f
+cw_rc1 rc1 vss 1f
+cw_rc2 rc2 vss 1f
+cw_rc3 rc3 vss 1f
+cw_rc4 rc4 vss 1f
+cw_rc5 rc5 vss 1f
 
 .ends bias
