@@ -72,12 +72,12 @@ xrc3 rc2 rc3 vss rppd w=1u l=10u
 xrc4 rc3 rc4 vss rppd w=1u l=10u
 xrc5 rc4 rc5 vss rppd w=1u l=10u
 xrc6 rc5 ng vss rppd w=1u l=10u
-xm12c ng ngc nm vss sg13_lv_nmos w=5u l=4u m=4        $ keeps 0.1 v of drain-source voltage at ff and 125 c
-xm12 nm ng vss vss sg13_lv_nmos w=5u l=16u m=4        $ narrow, so ng sits above nm by more than the cascode needs
-xm13c iref_cp ngc ncp vss sg13_lv_nmos w=5u l=4u m=2  $ half of xm12c
-xm13 ncp ng vss vss sg13_lv_nmos w=5u l=16u m=2       $ half of xm12
-xm14c iref_vco ngc nvco vss sg13_lv_nmos w=5u l=4u m=2
-xm14 nvco ng vss vss sg13_lv_nmos w=5u l=16u m=2
+xm12c ng ngc nm vss sg13_lv_nmos w=2.5u l=2u m=4      $ keeps 0.1 v of drain-source voltage at ff and 125 c
+xm12 nm ng vss vss sg13_lv_nmos w=2.5u l=8u m=4       $ narrow, so ng sits above nm by more than the cascode needs
+xm13c iref_cp ngc ncp vss sg13_lv_nmos w=2.5u l=2u m=2  $ half of xm12c
+xm13 ncp ng vss vss sg13_lv_nmos w=2.5u l=8u m=2      $ half of xm12
+xm14c iref_vco ngc nvco vss sg13_lv_nmos w=2.5u l=2u m=2
+xm14 nvco ng vss vss sg13_lv_nmos w=2.5u l=8u m=2
 
 * wire loads
 cw_n1 n1 vss 2f
