@@ -62,18 +62,18 @@ xrr5 r4 r5 vss bias_rseg4
 xrr6 r5 vss vss bias_rseg4
 
 * output mirror
-* The sinks are cascoded and the master's drain is held at their drain
-* voltage, because the consumers' inputs move from 0.41 to 0.66 V over the
-* corners while a plain sink gains 21 to 32 % per volt.
+* the sinks are cascoded and the master's drain is held at theirs, because
+* the consumers' inputs move from 0.41 to 0.66 v over the corners while a
+* plain sink gains 21 to 32 % per volt
 xm11 ngc pgr vdd vdd sg13_lv_pmos w=10.5u l=4u m=4    $ 5 % over xm10, so that half of it is 5 ua at tt
-xrc1 ngc rc1 vss rppd w=1u l=10u                      $ six segments, 0.16 v from cascode gate to ng
+xrc1 ngc rc1 vss rppd w=1u l=10u                      $ six segments, cascode gate 0.16 v above ng
 xrc2 rc1 rc2 vss rppd w=1u l=10u
 xrc3 rc2 rc3 vss rppd w=1u l=10u
 xrc4 rc3 rc4 vss rppd w=1u l=10u
 xrc5 rc4 rc5 vss rppd w=1u l=10u
 xrc6 rc5 ng vss rppd w=1u l=10u
-xm12c ng ngc nm vss sg13_lv_nmos w=2.5u l=2u m=4      $ keeps 0.1 v of drain-source voltage at ff and 125 c
-xm12 nm ng vss vss sg13_lv_nmos w=2.5u l=8u m=4       $ narrow, so ng sits above nm by more than the cascode needs
+xm12c ng ngc nm vss sg13_lv_nmos w=2.5u l=2u m=4      $ over 0.1 v of drain-source voltage at ff and 125 c
+xm12 nm ng vss vss sg13_lv_nmos w=2.5u l=8u m=4       $ narrow for the gate voltage xm12c needs, small for the start-up
 xm13c iref_cp ngc ncp vss sg13_lv_nmos w=2.5u l=2u m=2  $ half of xm12c
 xm13 ncp ng vss vss sg13_lv_nmos w=2.5u l=8u m=2      $ half of xm12
 xm14c iref_vco ngc nvco vss sg13_lv_nmos w=2.5u l=2u m=2
