@@ -55,6 +55,69 @@ devices help little here (6.5 % against 8 % over 0.3 V for 16 µm against
 8 µm), so the copy of the reference current is set 2.5 % low to center the
 spread at the typical corner.
 
+That centring left too little margin. At the crossings iref_ratio reached
+1.0544 at ff with 1.26 V, wcs passives and -40 °C, and fell to 0.9594 at ss
+with 1.14 V, bcs passives and -40 °C (make crossings with bias_ref,
+schematic). Operating-point runs of the bias_ref netlist with a current probe
+in each branch of the mirror split the ratio into its factors. The reference
+device xm10 carried 1.891 times 5 µA within 0.15 % at every corner and
+crossing, and xm11 copied it within 0.3 %. The ratio of sink to master
+current moved from 0.516 to 0.566, which is the whole spread. The master sat
+at its own gate voltage, 0.18 to 0.32 V, while the consumer's input sat at
+0.41 to 0.66 V, and a DC sweep of the iref_cp drain in the same netlist gave
+21 to 32 % per volt between 0.4 and 0.6 V at every corner and crossing (hand
+runs, schematic).
+
+The sinks now have cascodes, and the master has one of its own on the same
+gate, ngc. The master current flows from ngc to the mirror gate ng through
+six rppd segments, which hold ngc 0.15 to 0.17 V above ng because that
+current follows vdd/R. The master's drain and the sinks' drains then sit at
+the same voltage, 0.19 to 0.27 V. The mirror devices are 2.5/8 µm, narrow
+enough that their gate voltage leaves the master's cascode at least 0.11 V of
+drain-source voltage at ff with 125 °C, where it is least. With 5/16 µm the
+gate charge lengthened the start-up after a supply step at the slow corner
+from 600 to 648 ns (signoff sim bias_ref, slow, schematic). Note that the
+mirror's gate area is now a quarter of the first design's, so its flicker
+noise is higher. That noise has not been measured, because the noise budget
+is not built yet. Since the copy no longer gains from the drain voltage,
+xm11 is 5 % wider than xm10. The same sweep now gives 0.9 to 4.7 % per volt
+between 0.4 and 0.6 V. The sink current stays within 1 % of its value at
+0.5 V down to 0.36 V at the slow corner and 0.23 V at ss with -40 °C, and
+within 3 % down to 0.30 and 0.19 V.
+
+.. list-table:: iref_ratio over -40, 25 and 125 °C, schematic
+   :header-rows: 1
+
+   * - Corner
+     - Before
+     - After
+   * - tt
+     - 1.0048 to 1.0113
+     - 0.9930 to 0.9977
+   * - slow
+     - 0.9744 to 0.9888
+     - 0.9902 to 0.9927
+   * - fast
+     - 1.0282 to 1.0356
+     - 0.9950 to 1.0028
+   * - cold_slow
+     - 0.9744 to 0.9888
+     - 0.9902 to 0.9927
+   * - hot_fast_low
+     - 1.0090 to 1.0194
+     - 0.9933 to 1.0012
+   * - slow_bcs
+     - 0.9594 to 0.9715
+     - 0.9875 to 0.9888
+   * - fast_wcs
+     - 1.0472 to 1.0544
+     - 0.9960 to 1.0051
+
+The corners come from signoff sim bias_ref and the crossings from make
+crossings with bias_ref, or from the same signoff sim at each crossing for
+the first design. The start-up after a step is at most 599 ns (slow_bcs at
+125 °C), against 600 ns for the first design at the slow corner.
+
 Voltage-controlled oscillator
 -----------------------------
 
