@@ -1,0 +1,283 @@
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+import wrdata
+from edges import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+REFERENCE_PERIOD_S = 20e-9
+REFERENCE_HIGH_S = 10e-9
+DIVIDER_HIGH_S = 3e-9
+SOURCE_EDGE_S = 100e-12
+FIRST_EDGE_S = 4e-9
+FINE_STEP_S = 1e-12
+COARSE_STEP_S = 50e-12
+FINE_BEFORE_S = 0.3e-9
+FINE_AFTER_S = 0.6e-9
+WINDOW_LEAD_S = 1e-9
+NEAR_ZERO_S = 50e-12
+FAR_FROM_S = 0.5e-9
+FAR_TO_S = 1e-9
+CURRENT = "i(vsense)"
+
+
+def cycle_edges(offsets_s, hold=1, settle=1):
+    """Reference and divider source edges, one pair a reference cycle.
+
+    The first offset is held for settle cycles more, and each offset for hold cycles.
+    Returns the edges and the index of the last cycle of each offset.
+    """
+    offsets_s = np.asarray(offsets_s, dtype=float)
+    if offsets_s.ndim != 1 or len(offsets_s) == 0 or not np.all(np.isfinite(offsets_s)):
+        raise MeasurementError("offsets must be a non-empty list of finite numbers")
+    if np.any(np.abs(offsets_s) >= REFERENCE_PERIOD_S - DIVIDER_HIGH_S - 2 * SOURCE_EDGE_S):
+        raise MeasurementError("an offset reaches the next reference cycle")
+    if hold < 1 or settle < 0:
+        raise MeasurementError("hold must be at least 1 and settle at least 0")
+
+    per_cycle = np.concatenate([np.full(settle, offsets_s[0]), np.repeat(offsets_s, hold)])
+    reference = FIRST_EDGE_S + np.maximum(0, -per_cycle[0]) + REFERENCE_PERIOD_S * np.arange(len(per_cycle))
+    divided = reference + per_cycle
+    if np.any(np.diff(divided) < DIVIDER_HIGH_S + 4 * SOURCE_EDGE_S):
+        raise MeasurementError("two offsets in a row move the divider edges closer than its high time")
+    measured = settle + hold * np.arange(1, len(offsets_s) + 1) - 1
+    return reference, divided, measured
+
+
+def pulse_train(edges_s, high_s, vdd):
+    """PWL points of a clock that rises at each edge and stays high for high_s."""
+    points = [(0.0, 0.0)]
+    for edge in edges_s:
+        points += [(edge, 0.0), (edge + SOURCE_EDGE_S, vdd),
+                   (edge + SOURCE_EDGE_S + high_s, vdd), (edge + 2 * SOURCE_EDGE_S + high_s, 0.0)]
+    return points
+
+
+def fine_grid(reference_s, divided_s):
+    """Time points 1 ps apart around every input edge and through the reset pulse."""
+    spans = []
+    for reference, divided in zip(reference_s, divided_s):
+        for edge in (reference, divided):
+            spans.append((edge - FINE_BEFORE_S, edge + FINE_AFTER_S))
+    spans.sort()
+    merged = [list(spans[0])]
+    for start, stop in spans[1:]:
+        if start <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], stop)
+        else:
+            merged.append([start, stop])
+    points = []
+    for start, stop in merged:
+        points.append(np.arange(start, stop, FINE_STEP_S))
+    return np.concatenate(points)
+
+
+def pwl(name, node, points):
+    words = [f"{time:.7e} {volts:.4g}" for time, volts in points]
+    lines = [f"{name} {node} 0 pwl("]
+    for first in range(0, len(words), 8):
+        lines.append("+ " + " ".join(words[first:first + 8]))
+    lines.append("+ )")
+    return lines
+
+
+def code_inputs(code):
+    """Pump code and preset as inverter inputs: an inverter fed from low drives its bit high."""
+    if not 0 <= code <= 7:
+        raise MeasurementError(f"pump code {code} is outside 0 to 7")
+    return ["low" if code >> bit & 1 else "high" for bit in range(3)]
+
+
+def deck(folder, header, netlist, vdd, code, offsets_s, vctrl_v, hold=1, settle=1, name="transfer"):
+    """Write the deck and return its path, the cycle windows and the output file."""
+    reference, divided, measured = cycle_edges(offsets_s, hold, settle)
+    grid = fine_grid(reference, divided)
+    lead = np.minimum(reference, divided)
+    starts = lead - WINDOW_LEAD_S
+    windows = np.stack([starts, starts + REFERENCE_PERIOD_S], axis=1)[measured]
+    stop = float(windows[-1, 1]) + 0.1e-9
+    bits = code_inputs(code)
+    output = f"{name}_waves.txt"
+
+    lines = [
+        f"topaz-loop detector and pump transfer: code {code}, vctrl {vctrl_v:.3f} V",
+        f'.include "{Path(header).resolve()}"',
+        f'.include "{Path(netlist).resolve()}"',
+        "",
+        "vsupply vdd 0 {vdd}",
+        "xbias vdd 0 iref iref_vco bias",
+        "xvco_in iref_vco iref_vco vdd vdd sg13_lv_pmos w=4u l=2u",
+        "",
+        "* reference and divided clock through two inverters, 100 ps source edges",
+        ".subckt transfer_drive in out vdd vss",
+        "xp1 mid in vdd vdd sg13_lv_pmos w=2u l=0.13u",
+        "xn1 mid in vss vss sg13_lv_nmos w=1u l=0.13u",
+        "xp2 out mid vdd vdd sg13_lv_pmos w=2u l=0.13u",
+        "xn2 out mid vss vss sg13_lv_nmos w=1u l=0.13u",
+        "cw_mid mid vss 1f",
+        ".ends transfer_drive",
+        *pwl("vref_src", "ref_src", pulse_train(reference, REFERENCE_HIGH_S - SOURCE_EDGE_S, vdd)),
+        *pwl("vdiv_src", "div_src", pulse_train(divided, DIVIDER_HIGH_S - SOURCE_EDGE_S, vdd)),
+        "xdref ref_src ref vdd 0 transfer_drive",
+        "xddiv div_src div vdd 0 transfer_drive",
+        "",
+        f"* pump code {code}, preset low",
+        ".subckt transfer_inverter in out vdd vss",
+        "xp out in vdd vdd sg13_lv_pmos w=1u l=0.13u",
+        "xn out in vss vss sg13_lv_nmos w=0.5u l=0.13u",
+        ".ends transfer_inverter",
+        "vhigh high 0 {vdd}",
+        "vlow low 0 0",
+        *(f"xdicp{bit} {source} icp{bit} vdd 0 transfer_inverter" for bit, source in enumerate(bits)),
+        "xdpreset high preset vdd 0 transfer_inverter",
+        "",
+        "xpfd vdd 0 ref div up upb dn dnb pfd",
+        "xdut vdd 0 up upb dn dnb pump_out icp0 icp1 icp2 preset iref charge_pump",
+        "vsense pump_out vctrl 0",
+        "xfilter vctrl 0 loop_filter",
+        "",
+        "* wire loads of the ports, as in the top level",
+        "cw_ref ref 0 10f",
+        "cw_div div 0 12f",
+        "cw_up up 0 2f",
+        "cw_upb upb 0 2f",
+        "cw_dn dn 0 2f",
+        "cw_dnb dnb 0 2f",
+        "cw_iref iref 0 10f",
+        "cw_icp0 icp0 0 10f",
+        "cw_icp1 icp1 0 10f",
+        "cw_icp2 icp2 0 10f",
+        "cw_preset preset 0 15f",
+        "cw_vctrl vctrl 0 15f",
+        "",
+        "* A source with a breakpoint every picosecond around the edges holds the time step",
+        "* to 1 ps there. Everywhere else the step may grow to 50 ps.",
+        *pwl("vgrid", "grid", [(time, 0.0) for time in grid]),
+        "rgrid grid 0 1meg",
+        "",
+        "* detector idle and armed, filter at the control voltage under test",
+        ".ic v(xpfd.xref.a)={vdd} v(xpfd.xref.b)={vdd} v(xpfd.xdiv.a)={vdd} v(xpfd.xdiv.b)={vdd}",
+        f".ic v(vctrl)={vctrl_v:.6f} v(xfilter.vc1)={vctrl_v:.6f}",
+        "",
+        ".options method=trap",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {COARSE_STEP_S:.3e} {stop:.6e} 0 {COARSE_STEP_S:.3e}",
+        f"wrdata {output} {CURRENT}",
+        "rusage everything",
+        ".endc",
+        ".end",
+    ]
+    folder = Path(folder)
+    path = folder / f"{name}.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path, windows, folder / output
+
+
+def simulate(path):
+    log = path.with_suffix(".log")
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    fault = re.search(r"(?m)^\s*(Error|ERROR|Fatal|FATAL)\b.*|simulation\(s\) aborted|Timestep too small"
+                      r"|Unable to open.*|no such vector.*|IC on non-existent node.*", text)
+    if done.returncode != 0 or fault:
+        raise MeasurementError(f"{path.name}: {fault[0].strip() if fault else f'ngspice exit {done.returncode}'}; see {log}")
+
+
+def window_charges(path, windows):
+    """Charge into the filter over each window, from the current column of a wrdata file."""
+    try:
+        table = wrdata.read(path)
+        current = wrdata.column(table, CURRENT, path)
+    except wrdata.WaveformError as error:
+        raise MeasurementError(str(error)) from None
+    time = table["time"]
+    windows = np.asarray(windows, dtype=float)
+    if windows.ndim != 2 or windows.shape[1] != 2 or np.any(windows[:, 1] <= windows[:, 0]):
+        raise MeasurementError("windows must be rows of start and stop")
+    if windows[:, 0].min() < time[0] or windows[:, 1].max() > time[-1]:
+        raise MeasurementError(f"{path}: a window lies outside the record, which ends at {time[-1]:.4e} s")
+
+    # trapezoid rule over the accepted points, as the trap integration itself assumes
+    cumulative = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))])
+    return np.interp(windows[:, 1], time, cumulative) - np.interp(windows[:, 0], time, cumulative)
+
+
+def measure_transfer(folder, header, netlist, vdd, code, offsets_s, vctrl_v, hold=1, settle=1, name="transfer"):
+    """Net charge into the filter per reference cycle at each offset (t_div - t_ref), in one transient.
+
+    Each offset is held for hold reference cycles and the last one counts. Positive charge raises vctrl.
+    """
+    path, windows, output = deck(folder, header, netlist, vdd, code, offsets_s, vctrl_v, hold, settle, name)
+    simulate(path)
+    return window_charges(output, windows)
+
+
+# slope fits
+
+def _checked_curve(offsets_s, charges_c):
+    offsets_s = np.asarray(offsets_s, dtype=float)
+    charges_c = np.asarray(charges_c, dtype=float)
+    if offsets_s.ndim != 1 or offsets_s.shape != charges_c.shape:
+        raise MeasurementError("offsets and charges differ in shape")
+    if not (np.all(np.isfinite(offsets_s)) and np.all(np.isfinite(charges_c))):
+        raise MeasurementError("an offset or charge is not finite")
+    return offsets_s, charges_c
+
+
+def line_slope(offsets_s, charges_c):
+    """Least-squares slope of charge against offset."""
+    if len(offsets_s) < 2 or np.ptp(offsets_s) == 0:
+        raise MeasurementError(f"{len(offsets_s)} distinct offsets, a slope needs two")
+    return float(np.polyfit(offsets_s, charges_c, 1)[0])
+
+
+def near_slope(offsets_s, charges_c, span_s=NEAR_ZERO_S):
+    """Slope through zero offset, fitted over every point within +-span_s."""
+    offsets_s, charges_c = _checked_curve(offsets_s, charges_c)
+    inside = np.abs(offsets_s) <= span_s * (1 + 1e-9)
+    if np.count_nonzero(inside & (offsets_s < 0)) < 2 or np.count_nonzero(inside & (offsets_s > 0)) < 2:
+        raise MeasurementError(f"fewer than two offsets on a side of zero within {span_s * 1e12:.0f} ps")
+    return line_slope(offsets_s[inside], charges_c[inside])
+
+
+def far_slope(offsets_s, charges_c, start_s=FAR_FROM_S, stop_s=FAR_TO_S):
+    """Slope at large offsets: the mean of the up side's and the dn side's own fits from start_s to stop_s.
+
+    Each side is fitted alone, so a step in the charge near zero does not enter.
+    """
+    offsets_s, charges_c = _checked_curve(offsets_s, charges_c)
+    slopes = []
+    for sign in (1, -1):
+        side = (sign * offsets_s >= start_s * (1 - 1e-9)) & (sign * offsets_s <= stop_s * (1 + 1e-9))
+        if np.count_nonzero(side) < 2:
+            raise MeasurementError(f"fewer than two offsets from {sign * start_s * 1e9:+.1f} to {sign * stop_s * 1e9:+.1f} ns")
+        slopes.append(line_slope(offsets_s[side], charges_c[side]))
+    if min(slopes) <= 0:
+        raise MeasurementError("the charge does not rise with offset at large offsets, so a sign is swapped")
+    return float(np.mean(slopes))
+
+
+def slope_ratio(offsets_s, charges_c):
+    """Slope within +-50 ps over the slope beyond 0.5 ns."""
+    return near_slope(offsets_s, charges_c) / far_slope(offsets_s, charges_c)
+
+
+def ratio_range(ratios):
+    """The least and the greatest of the slope ratios."""
+    ratios = np.asarray(list(ratios), dtype=float)
+    if len(ratios) == 0 or not np.all(np.isfinite(ratios)):
+        raise MeasurementError("no slope ratios, or one that is not finite")
+    return float(ratios.min()), float(ratios.max())
+
+
+def gain_offsets():
+    """Offsets of the gain check: every 5 ps within +-50 ps, then +-0.5 and +-1 ns."""
+    near = np.arange(-10, 11) * 5e-12
+    return np.concatenate([near, [-0.5e-9, 0.5e-9, -1e-9, 1e-9]])
