@@ -18,6 +18,8 @@ FINE_STEP_S = 1e-12
 COARSE_STEP_S = 50e-12
 FINE_BEFORE_S = 0.3e-9
 FINE_AFTER_S = 0.6e-9
+GRID_HZ = 200e9
+GATE_EDGE_S = 20e-12
 WINDOW_LEAD_S = 1e-9
 NEAR_ZERO_S = 50e-12
 FAR_FROM_S = 0.5e-9
@@ -57,8 +59,8 @@ def pulse_train(edges_s, high_s, vdd):
     return points
 
 
-def fine_grid(reference_s, divided_s):
-    """Time points 1 ps apart around every input edge and through the reset pulse."""
+def fine_spans(reference_s, divided_s):
+    """Spans around every input edge and through the reset pulse, merged where they overlap."""
     spans = []
     for reference, divided in zip(reference_s, divided_s):
         for edge in (reference, divided):
@@ -70,10 +72,14 @@ def fine_grid(reference_s, divided_s):
             merged[-1][1] = max(merged[-1][1], stop)
         else:
             merged.append([start, stop])
-    points = []
-    for start, stop in merged:
-        points.append(np.arange(start, stop, FINE_STEP_S))
-    return np.concatenate(points)
+    return np.array(merged)
+
+
+def gate_points(spans):
+    points = [(0.0, 0.0)]
+    for start, stop in spans:
+        points += [(start - GATE_EDGE_S, 0.0), (start, 1.0), (stop, 1.0), (stop + GATE_EDGE_S, 0.0)]
+    return points
 
 
 def pwl(name, node, points):
@@ -93,9 +99,9 @@ def code_inputs(code):
 
 
 def deck(folder, header, netlist, vdd, code, offsets_s, vctrl_v, hold=1, settle=1, name="transfer"):
-    """Write the deck and return its path, the cycle windows and the output file."""
+    """Write the deck and return its path, the cycle windows, the fine spans and the output file."""
     reference, divided, measured = cycle_edges(offsets_s, hold, settle)
-    grid = fine_grid(reference, divided)
+    spans = fine_spans(reference, divided)
     lead = np.minimum(reference, divided)
     starts = lead - WINDOW_LEAD_S
     windows = np.stack([starts, starts + REFERENCE_PERIOD_S], axis=1)[measured]
@@ -154,10 +160,12 @@ def deck(folder, header, netlist, vdd, code, offsets_s, vctrl_v, hold=1, settle=
         "cw_preset preset 0 15f",
         "cw_vctrl vctrl 0 15f",
         "",
-        "* A source with a breakpoint every picosecond around the edges holds the time step",
-        "* to 1 ps there. Everywhere else the step may grow to 50 ps.",
-        *pwl("vgrid", "grid", [(time, 0.0) for time in grid]),
-        "rgrid grid 0 1meg",
+        "* A sine on a capacitor of its own, gated on around the edges, holds the time step",
+        "* under 1 ps there through its truncation error. A breakpoint at every picosecond",
+        "* would cost four times the points, because ngspice cuts the step after each one.",
+        *pwl("vgate", "gate", gate_points(spans)),
+        f"bgrid grid 0 v=v(gate)*sin({2 * np.pi * GRID_HZ:.6e}*time)",
+        "cgrid grid 0 1p",
         "",
         "* detector idle and armed, filter at the control voltage under test",
         ".ic v(xpfd.xref.a)={vdd} v(xpfd.xref.b)={vdd} v(xpfd.xdiv.a)={vdd} v(xpfd.xdiv.b)={vdd}",
@@ -176,7 +184,7 @@ def deck(folder, header, netlist, vdd, code, offsets_s, vctrl_v, hold=1, settle=
     folder = Path(folder)
     path = folder / f"{name}.spice"
     path.write_text("\n".join(lines) + "\n")
-    return path, windows, folder / output
+    return path, windows, spans, folder / output
 
 
 def simulate(path):
@@ -190,14 +198,17 @@ def simulate(path):
         raise MeasurementError(f"{path.name}: {fault[0].strip() if fault else f'ngspice exit {done.returncode}'}; see {log}")
 
 
-def window_charges(path, windows):
-    """Charge into the filter over each window, from the current column of a wrdata file."""
+def read_current(path):
     try:
         table = wrdata.read(path)
-        current = wrdata.column(table, CURRENT, path)
+        return table["time"], wrdata.column(table, CURRENT, path)
     except wrdata.WaveformError as error:
         raise MeasurementError(str(error)) from None
-    time = table["time"]
+
+
+def window_charges(path, windows):
+    """Charge into the filter over each window, from the current column of a wrdata file."""
+    time, current = read_current(path)
     windows = np.asarray(windows, dtype=float)
     if windows.ndim != 2 or windows.shape[1] != 2 or np.any(windows[:, 1] <= windows[:, 0]):
         raise MeasurementError("windows must be rows of start and stop")
@@ -209,13 +220,28 @@ def window_charges(path, windows):
     return np.interp(windows[:, 1], time, cumulative) - np.interp(windows[:, 0], time, cumulative)
 
 
+def largest_step(path, spans):
+    """Longest time step that lies inside any of the spans."""
+    time, _ = read_current(path)
+    steps = np.diff(time)
+    inside = np.zeros(len(steps), dtype=bool)
+    for start, stop in spans:
+        inside |= (time[1:] > start) & (time[:-1] < stop)
+    if not np.any(inside):
+        raise MeasurementError(f"{path}: no time point inside the fine spans")
+    return float(steps[inside].max())
+
+
 def measure_transfer(folder, header, netlist, vdd, code, offsets_s, vctrl_v, hold=1, settle=1, name="transfer"):
     """Net charge into the filter per reference cycle at each offset (t_div - t_ref), in one transient.
 
     Each offset is held for hold reference cycles and the last one counts. Positive charge raises vctrl.
     """
-    path, windows, output = deck(folder, header, netlist, vdd, code, offsets_s, vctrl_v, hold, settle, name)
+    path, windows, spans, output = deck(folder, header, netlist, vdd, code, offsets_s, vctrl_v, hold, settle, name)
     simulate(path)
+    step = largest_step(output, spans)
+    if step > FINE_STEP_S * 1.001:
+        raise MeasurementError(f"{path.name}: a time step of {step * 1e12:.2f} ps near an edge, over {FINE_STEP_S * 1e12:.0f} ps")
     return window_charges(output, windows)
 
 
