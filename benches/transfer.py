@@ -25,6 +25,8 @@ NEAR_ZERO_S = 50e-12
 FAR_FROM_S = 0.5e-9
 FAR_TO_S = 1e-9
 CURRENT = "i(vsense)"
+OUTPUTS = ("v(up)", "v(dn)")
+SPAN_MARGIN_S = 50e-12
 
 
 def cycle_edges(offsets_s, hold=1, settle=1):
@@ -158,7 +160,7 @@ def deck(folder, header, netlist, vdd, code, offsets_s, vctrl_v, hold=1, settle=
         "cw_icp1 icp1 0 10f",
         "cw_icp2 icp2 0 10f",
         "cw_preset preset 0 15f",
-        "cw_vctrl vctrl 0 15f",
+        "cw_vctrl vctrl 0 25f",
         "",
         "* A sine on a capacitor of its own, gated on around the edges, holds the time step",
         "* under 1 ps there through its truncation error. A breakpoint at every picosecond",
@@ -176,7 +178,7 @@ def deck(folder, header, netlist, vdd, code, offsets_s, vctrl_v, hold=1, settle=
         "set wr_singlescale",
         "set wr_vecnames",
         f"tran {COARSE_STEP_S:.3e} {stop:.6e} 0 {COARSE_STEP_S:.3e}",
-        f"wrdata {output} {CURRENT}",
+        f"wrdata {output} {CURRENT} {' '.join(OUTPUTS)}",
         "rusage everything",
         ".endc",
         ".end",
@@ -198,12 +200,17 @@ def simulate(path):
         raise MeasurementError(f"{path.name}: {fault[0].strip() if fault else f'ngspice exit {done.returncode}'}; see {log}")
 
 
-def read_current(path):
+def read_columns(path, names):
     try:
         table = wrdata.read(path)
-        return table["time"], wrdata.column(table, CURRENT, path)
+        return table["time"], [wrdata.column(table, name, path) for name in names]
     except wrdata.WaveformError as error:
         raise MeasurementError(str(error)) from None
+
+
+def read_current(path):
+    time, (current,) = read_columns(path, [CURRENT])
+    return time, current
 
 
 def window_charges(path, windows):
@@ -232,6 +239,25 @@ def largest_step(path, spans):
     return float(steps[inside].max())
 
 
+def crossings(time, signal, level):
+    """Times at which the signal crosses level in either direction, interpolated."""
+    above = signal >= level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    share = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def edges_outside(time, signals, level, spans, margin=SPAN_MARGIN_S):
+    """Output edges that lie outside the fine spans or within margin of their ends."""
+    spans = np.asarray(spans, dtype=float)
+    outside = []
+    for signal in signals:
+        for at in crossings(time, signal, level):
+            if not np.any((at >= spans[:, 0] + margin) & (at <= spans[:, 1] - margin)):
+                outside.append(float(at))
+    return sorted(outside)
+
+
 def measure_transfer(folder, header, netlist, vdd, code, offsets_s, vctrl_v, hold=1, settle=1, name="transfer"):
     """Net charge into the filter per reference cycle at each offset (t_div - t_ref), in one transient.
 
@@ -242,6 +268,13 @@ def measure_transfer(folder, header, netlist, vdd, code, offsets_s, vctrl_v, hol
     step = largest_step(output, spans)
     if step > FINE_STEP_S * 1.001:
         raise MeasurementError(f"{path.name}: a time step of {step * 1e12:.2f} ps near an edge, over {FINE_STEP_S * 1e12:.0f} ps")
+
+    # an output edge past the fine span would be integrated at the coarse step
+    time, outputs = read_columns(output, OUTPUTS)
+    late = edges_outside(time, outputs, vdd / 2, spans)
+    if late:
+        raise MeasurementError(f"{path.name}: up or dn switches at {late[0] * 1e9:.3f} ns, "
+                               f"outside the fine spans or within {SPAN_MARGIN_S * 1e12:.0f} ps of their ends")
     return window_charges(output, windows)
 
 

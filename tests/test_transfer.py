@@ -166,3 +166,12 @@ def test_code_outside_range_fails():
 def test_largest_step_inside_spans():
     assert transfer.largest_step(CASES / "transfer_known.txt", [[2e-9, 3.0015e-9]]) == pytest.approx(0.5e-9, rel=1e-6)
     assert transfer.largest_step(CASES / "transfer_known.txt", [[2.0005e-9, 2.0008e-9]]) == pytest.approx(1e-12, rel=1e-3)
+
+
+def test_output_edges_inside_and_outside_the_spans():
+    time = np.arange(0, 3e-9, 1e-12)
+    pulse = np.clip(np.minimum((time - 1.0e-9) / 20e-12, (1.3e-9 - time) / 20e-12), 0, 1) * 1.2
+    assert transfer.crossings(time, pulse, 0.6) == pytest.approx([1.01e-9, 1.29e-9], abs=1e-15)
+    assert transfer.edges_outside(time, [pulse], 0.6, [[0.9e-9, 1.5e-9]]) == []
+    late = transfer.edges_outside(time, [pulse], 0.6, [[0.9e-9, 1.32e-9]])
+    assert late == pytest.approx([1.29e-9], abs=1e-15)
