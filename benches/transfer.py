@@ -15,10 +15,10 @@ DIVIDER_HIGH_S = 3e-9
 SOURCE_EDGE_S = 100e-12
 FIRST_EDGE_S = 4e-9
 FINE_STEP_S = 1e-12
-COARSE_STEP_S = 50e-12
-FINE_BEFORE_S = 0.3e-9
-FINE_AFTER_S = 0.6e-9
-GRID_HZ = 200e9
+COARSE_STEP_S = 200e-12
+FINE_BEFORE_S = 0.1e-9
+FINE_AFTER_S = 1.0e-9
+GRID_HZ = 220e9
 GATE_EDGE_S = 20e-12
 WINDOW_LEAD_S = 1e-9
 NEAR_ZERO_S = 50e-12
@@ -70,7 +70,7 @@ def fine_spans(reference_s, divided_s):
     spans.sort()
     merged = [list(spans[0])]
     for start, stop in spans[1:]:
-        if start <= merged[-1][1]:
+        if start <= merged[-1][1] + 4 * GATE_EDGE_S:
             merged[-1][1] = max(merged[-1][1], stop)
         else:
             merged.append([start, stop])
@@ -80,7 +80,7 @@ def fine_spans(reference_s, divided_s):
 def gate_points(spans):
     points = [(0.0, 0.0)]
     for start, stop in spans:
-        points += [(start - GATE_EDGE_S, 0.0), (start, 1.0), (stop, 1.0), (stop + GATE_EDGE_S, 0.0)]
+        points += [(start - 2 * GATE_EDGE_S, 0.0), (start - GATE_EDGE_S, 1.0), (stop + GATE_EDGE_S, 1.0), (stop + 2 * GATE_EDGE_S, 0.0)]
     return points
 
 
@@ -162,12 +162,15 @@ def deck(folder, header, netlist, vdd, code, offsets_s, vctrl_v, hold=1, settle=
         "cw_preset preset 0 15f",
         "cw_vctrl vctrl 0 25f",
         "",
-        "* A sine on a capacitor of its own, gated on around the edges, holds the time step",
-        "* under 1 ps there through its truncation error. A breakpoint at every picosecond",
-        "* would cost four times the points, because ngspice cuts the step after each one.",
+        "* A sine and a cosine, each on a capacitor of its own and gated on around the edges,",
+        "* hold the time step under 1 ps there through their truncation error. A breakpoint",
+        "* at every picosecond would cost four times the points, because ngspice cuts the",
+        "* step after each one.",
         *pwl("vgate", "gate", gate_points(spans)),
-        f"bgrid grid 0 v=v(gate)*sin({2 * np.pi * GRID_HZ:.6e}*time)",
-        "cgrid grid 0 1p",
+        f"bgrid_sin grid_sin 0 v=v(gate)*sin({2 * np.pi * GRID_HZ:.6e}*time)",
+        f"bgrid_cos grid_cos 0 v=v(gate)*cos({2 * np.pi * GRID_HZ:.6e}*time)",
+        "cgrid_sin grid_sin 0 1p",
+        "cgrid_cos grid_cos 0 1p",
         "",
         "* detector idle and armed, filter at the control voltage under test",
         ".ic v(xpfd.xref.a)={vdd} v(xpfd.xref.b)={vdd} v(xpfd.xdiv.a)={vdd} v(xpfd.xdiv.b)={vdd}",

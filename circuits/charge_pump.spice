@@ -44,22 +44,14 @@ xnd2 sn nd nsd2 vss sg13_lv_nmos w=4u l=6u m=4          $ unit sink
 xsd2 nsd2 icp2 vss vss sg13_lv_nmos w=1u l=0.13u m=4    $ unit switch
 
 * switch drivers
-* Every switch gate is driven by a strong inverter, so both gates of a pair
-* swing fast and cross near mid-supply and the steering instant does not
-* move with vctrl. xg1 is a little weaker than the mirror-image xg3 to
-* cancel the charge of the faster pmos edge.
-xg1 g1 upb preset vdd vss charge_pump_nor2 wp=1.3u wn=0.5u      $ trimmed for zero static phase error at tt
-xgu1p gu g1 vdd vdd sg13_lv_pmos w=4u l=0.13u           $ drives the 6 um switch in about 20 ps
-xgu1n gu g1 vss vss sg13_lv_nmos w=2u l=0.13u
-xg2 g2 up presetb vdd vss charge_pump_nand2 wp=1u wn=1u         $ balanced edges
-xgd1p gd g2 vdd vdd sg13_lv_pmos w=4u l=0.13u           $ matches xgu1p
-xgd1n gd g2 vss vss sg13_lv_nmos w=2u l=0.13u
-xg3 g3 dn presetb vdd vss charge_pump_nand2 wp=1u wn=1u         $ balanced edges
-xgo1p go g3 vdd vdd sg13_lv_pmos w=4u l=0.13u           $ matches xgu1p
-xgo1n go g3 vss vss sg13_lv_nmos w=2u l=0.13u
-xg4 g4 dnb preset vdd vss charge_pump_nor2 wp=1.3u wn=0.5u      $ matches xg1
-xgdd1p gdd g4 vdd vdd sg13_lv_pmos w=4u l=0.13u         $ matches xgu1p
-xgdd1n gdd g4 vss vss sg13_lv_nmos w=2u l=0.13u
+* One gate from the detector output to each switch gate. The vctrl and dump
+* switches of a side are driven from up and upb (dn and dnb), which cross
+* together, so the pair changes over at one instant and a short pulse passes
+* in full. preset sits on the static input, at the rail end of each stack.
+xgu gu up presetb vdd vss charge_pump_nand2 wp=2u wn=2u       $ pull-down matches the pull-up of xgd
+xgd gd upb preset vdd vss charge_pump_nor2 wp=4u wn=1u        $ stack twice as wide for the pmos
+xgo go dnb preset vdd vss charge_pump_nor2 wp=4u wn=1u        $ matches xgd
+xgdd gdd dn presetb vdd vss charge_pump_nand2 wp=2u wn=2u     $ matches xgu
 
 * steering
 xuo sp gu vctrl vdd sg13_lv_pmos w=6u l=0.13u           $ 2x the nmos switch for equal strength
@@ -89,7 +81,7 @@ xfvp vctrl presetb bfb vdd sg13_lv_pmos w=1u l=0.13u
 
 * dump buffer
 xbuf bin bfb dump iref nd vdd vss charge_pump_buffer
-xcd dump vss cap_cmim w=15u l=15u                       $ 340 ff, absorbs the steering edges
+xcd dump vss cap_cmim w=28u l=28u                       $ 1.2 pf, holds the dump node through a one-sided pulse
 
 * wire loads
 cw_presetb presetb vss 4f
@@ -110,10 +102,6 @@ cw_nsd1 nsd1 vss 1f
 cw_nsd2 nsd2 vss 1f
 cw_sp sp vss 4f
 cw_sn sn vss 4f
-cw_g1 g1 vss 1f
-cw_g2 g2 vss 1f
-cw_g3 g3 vss 1f
-cw_g4 g4 vss 1f
 cw_gu gu vss 1f
 cw_gd gd vss 1f
 cw_go go vss 1f

@@ -1,29 +1,43 @@
 .subckt pfd vdd vss ref div up upb dn dnb
 
-xref vdd vss ref rst_ref rst_div up upb pfd_half
-xdiv vdd vss div rst_div rst_ref dn dnb pfd_half
+xref vdd vss ref rst set_b_ref up upb pfd_half
+xdiv vdd vss div rst set_b_div dn dnb pfd_half
+
+* common reset
+* One reset, formed from both output drives, clears both sides through the
+* same device. The lagging output is then fully high when the clear starts,
+* and the two outputs end together whichever side came last. The loop
+* through both drivers, not the rc, now sets the output width.
+xr1p rst_mid set_b_ref vdd vdd sg13_lv_pmos w=3u l=0.13u  $ series pair, wide for a fast rise
+xr2p rst_drive set_b_div rst_mid vdd sg13_lv_pmos w=3u l=0.13u
+xr1n rst_drive set_b_ref vss vss sg13_lv_nmos w=1u l=0.13u
+xr2n rst_drive set_b_div vss vss sg13_lv_nmos w=1u l=0.13u
+xrr rst_drive rst vss rppd w=1u l=2u                   $ about 0.5 kohm, only filters the edge
+xcr rst vss cap_cmim w=1.14u l=1.14u                   $ minimum cmim
 
 * wire loads
-cw_rst_ref rst_ref vss 2f
-cw_rst_div rst_div vss 2f
+cw_set_b_ref set_b_ref vss 2f
+cw_set_b_div set_b_div vss 2f
+cw_rst_mid rst_mid vss 1f
+cw_rst_drive rst_drive vss 2f
+cw_rst rst vss 2f
 
 .ends pfd
 
 * one side of the detector: a is precharged while the input is low, b is
-* discharged by the input edge while a is high, and the clear stack pulls a
-* low once both sides are set. rst is the rc-delayed reset drive, which sets
-* the minimum output width.
+* discharged by the input edge while a is high, and the common reset rst
+* pulls a low once both sides are set.
 *
 * skip guard: an edge that finds its side still set (phase near 2 pi) keeps
 * fy high, which holds a second precharge path of a open until in_late, so
 * the side sets again once the clear releases. the edge that sets its side
 * discharges fy and closes that path, so it can never set the side twice.
-.subckt pfd_half vdd vss in rst rst_other out outb
+.subckt pfd_half vdd vss in rst set_b out outb
 
 * delayed input, end of the guard window
 xd1p late1 in vdd vdd sg13_lv_pmos w=0.5u l=0.13u     $ minimum, only drives the rc
 xd1n late1 in vss vss sg13_lv_nmos w=0.3u l=0.13u
-xrd late1 late2 vss rppd w=1u l=48u                   $ window of about 400 ps, longer than the clear, tracks the reset rc
+xrd late1 late2 vss rppd w=1u l=96u                   $ window of about 0.9 ns, open past the release of the reset
 xcd late2 vss cap_cmim w=2u l=2u
 xd2p late3 late2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ minimum inverters square the rc edge
 xd2n late3 late2 vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -55,11 +69,10 @@ xf8 pendb fy vss vss sg13_lv_nmos w=0.3u l=0.13u
 xm1 pre in vdd vdd sg13_lv_pmos w=1u l=0.13u          $ precharge while the input is low
 xmx guard in_late vdd vdd sg13_lv_pmos w=2u l=0.13u   $ guard path, two in series, twice xm1
 xmg pre pendb guard vdd sg13_lv_pmos w=2u l=0.13u     $ open only for an edge that found its side set
-xm2 a rst_drive pre vdd sg13_lv_pmos w=1u l=0.13u     $ off while set, so it never fights the clear stack
+xm2 a set_fast pre vdd sg13_lv_pmos w=1u l=0.13u      $ off while set, so it never fights the clear
 
-* clear stack
-xm10 a rst clear vss sg13_lv_nmos w=1u l=0.13u        $ discharges a well inside the reset width
-xm11 clear rst_other vss vss sg13_lv_nmos w=1u l=0.13u $ matches xm10
+* clear
+xm10 a rst vss vss sg13_lv_nmos w=1u l=0.13u          $ discharges a well inside the reset width
 
 * keeper on a
 xka1p a_keep a vdd vdd sg13_lv_pmos w=0.3u l=0.13u    $ minimum sense inverter
@@ -76,17 +89,15 @@ xm6 eval in vss vss sg13_lv_nmos w=1u l=0.13u
 xkbp b set vdd vdd sg13_lv_pmos w=0.15u l=1u          $ weak, holds b through a 20 ns wait at 125 c
 xkbn b set vss vss sg13_lv_nmos w=0.15u l=1u
 
-* reset drive
-xr1p rst_drive b vdd vdd sg13_lv_pmos w=2u l=0.13u    $ strong, so the rc and not the gate sets the delay
-xr1n rst_drive b vss vss sg13_lv_nmos w=1u l=0.13u
-xrr rst_drive rst vss rppd w=1u l=19u                 $ about 5 kohm, sets the reset width
-xcr rst vss cap_cmim w=1.14u l=1.14u                  $ minimum cmim, the clear gates add the rest
+* fast copy of set for the precharge path
+xsfp set_fast b vdd vdd sg13_lv_pmos w=2u l=0.13u     $ strong, keeps the slow edge of set off xm2
+xsfn set_fast b vss vss sg13_lv_nmos w=1u l=0.13u
 
 * output drivers
 * outb goes through a transmission gate with the delay of the last inverter,
 * so out and outb cross together.
-xi1p set b vdd vdd sg13_lv_pmos w=0.5u l=0.13u        $ small, b is dynamic
-xi1n set b vss vss sg13_lv_nmos w=0.25u l=0.13u
+xi1p set b vdd vdd sg13_lv_pmos w=1u l=0.13u          $ small, b is dynamic, but fast enough for the reset loop
+xi1n set b vss vss sg13_lv_nmos w=0.5u l=0.13u
 xi2p set_b set vdd vdd sg13_lv_pmos w=2u l=0.13u      $ taper about 4
 xi2n set_b set vss vss sg13_lv_nmos w=1u l=0.13u
 xi3p out set_b vdd vdd sg13_lv_pmos w=3u l=0.13u      $ drives the pump gates and wire
@@ -110,12 +121,10 @@ cw_pendb pendb vss 1f
 cw_guard guard vss 1f
 cw_pre pre vss 1f
 cw_a a vss 1f
-cw_clear clear vss 1f
 cw_a_keep a_keep vss 1f
 cw_b b vss 1f
 cw_eval eval vss 1f
 cw_set set vss 1f
-cw_set_b set_b vss 2f
-cw_rst_drive rst_drive vss 1f
+cw_set_fast set_fast vss 1f
 
 .ends pfd_half

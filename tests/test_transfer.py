@@ -175,3 +175,11 @@ def test_output_edges_inside_and_outside_the_spans():
     assert transfer.edges_outside(time, [pulse], 0.6, [[0.9e-9, 1.5e-9]]) == []
     late = transfer.edges_outside(time, [pulse], 0.6, [[0.9e-9, 1.32e-9]])
     assert late == pytest.approx([1.29e-9], abs=1e-15)
+
+
+def test_close_spans_merge_and_gate_times_rise():
+    spans = transfer.fine_spans([4e-9, 24e-9], [5.13e-9, 25.13e-9])
+    assert len(spans) == 2
+    assert spans[0] == pytest.approx([3.9e-9, 6.13e-9])
+    times = [time for time, _ in transfer.gate_points(spans)]
+    assert np.all(np.diff(times) > 0)
