@@ -180,6 +180,68 @@ less than half the charge that its phase calls for at the slope of the
 340 fC was due, and the planted fault ``pfd_guard_short`` puts that guard
 back in a copy of the detector.
 
+The first loop's detector and pump were not linear through zero offset. At
+tt and code 0 the net charge per reference cycle was -5.72, -4.52, -2.88,
+-0.16, 1.21, 2.89 and 4.25 fC at -100, -50, -20, 0, 20, 50 and 100 ps, so the
+slope within ±50 ps was 4.3 times the slope beyond 0.5 ns (hand run of the
+transfer deck of benches/transfer.py, tt, code 0, vctrl 0.6 V, time step
+under 1 ps around the edges, schematic). A loop locked inside that region has
+several times its design bandwidth. Three causes added up.
+
+The pump drove each dump switch through a nand2 and an inverter, and each
+vctrl switch through a nor2 and an inverter. The nor2's series pair of 1.3 µm
+PMOS devices raised its output in about 150 ps against 90 ps for the nand2
+path. On the up side the vctrl switch opened 55 ps after the dump switch
+closed, and a lagging up pulse of 177 ps reached xuo as a runt, whose gate fell
+only to 0.57 V, so its charge stayed on sp and went to the dump node. On the
+dn side both switches were on together for 55 ps and shared the sink current.
+Each switch gate is now driven by one gate from the detector: a nand2 from up
+(or dn) and a nor2 from upb (or dnb), with preset on the static input at the
+rail end of the stack. Since up and upb cross together, the two switches of a
+side change over at one instant. That alone brought the ratio to 3.1 (same
+hand run).
+
+Each side of the detector cleared node a through two series devices gated by
+both resets, in opposite stack positions, so the leading side cleared through
+its lower device and ended later. Up minus dn width exceeded the offset by up
+to 60 ps on one side and fell short by up to 50 ps on the other, changing over
+within about ±100 ps. A common reset formed from the two b nodes still let
+the leading side end 14 to 22 ps late, because it reached the lagging side
+while its set and set_b nodes were still switching (set reached 1.19 V and
+set_b 0.07 V, against 1.27 V and -0.01 V on the leading side), and the ratio
+stayed at 1.6. The common reset is now a nor2 of both set_b nodes, so each
+output drive has switched before the clear starts, and it clears both sides
+through one device each. Up minus dn width now follows the offset within 1
+to 6 ps. Through a long one-sided pulse the dump node also fell 10 to 15 mV
+on its 340 fF, and it now has 1.2 pF, within the buffer's 1.5 pF.
+
+With the common reset the loop through both output drivers sets the output
+width, 350 ps at zero offset at tt instead of 200 ps, and the reset releases
+about 680 ps after the lagging input's edge. The skip guard's window was
+therefore doubled to about 0.9 ns (96 µm of rppd), and the planted fault
+``pfd_guard_short`` was moved to the new line. The charges at tt and code 0 are
+now -2.08, -1.13, -0.50, -0.05, 0.37, 0.97 and 1.97 fC at the same offsets,
+a ratio of 1.16 (same hand run). Bench ``pfd_gain`` measures the ratio at
+code 2 and vdd/2 with rows ``pfd_gain_low`` and ``pfd_gain_high`` (0.8 to
+1.25). It gives 1.135 at tt, with 31.2 µA within ±50 ps against 27.5 µA
+beyond 0.5 ns (signoff sim pfd_gain, tt, schematic). The slope still falls
+slowly with the offset, because the dump node droops through a one-sided
+pulse. The measurement fails when a time step near an edge exceeds 1 ps or
+when an up or dn edge falls outside the finely stepped spans. Before that
+check, early comparisons integrated the end of the reset pulse at the coarse
+step, which moved single cycles by up to 0.6 fC, and at the slow corner the
+check found the outputs ending 1.0 ns after the lagging edge, so the spans
+now reach 1.3 ns past it.
+
+The wider output pulse carries more of the up and dn current mismatch, so the
+static phase error grew. Over codes 0, 1, 2, 3 and 7 at 0.3 V, vdd/2 and
+vdd - 0.3 V it spans -54 to 27 ps at tt, -24 to 128 ps at slow and -44 to
+21 ps at fast (signoff sim spe, every corner, schematic). The worst is code
+0 at vdd - 0.3 V at the slow corner, where the up source has the least
+headroom. This is within the ±200 ps of the specification, but a loop
+locked there sits about ten times further from zero than the first loop's
+10 ps.
+
 Divider and output buffer
 -------------------------
 
