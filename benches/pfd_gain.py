@@ -28,7 +28,8 @@ def main():
     start = cpu_seconds()
     for code in CODES:
         before = cpu_seconds()
-        charges = transfer.measure_transfer(folder, header, netlist, vdd, code, offsets, vdd / 2, name=f"code{code}")
+        charges = transfer.measure_transfer(folder, header, netlist, vdd, code, offsets, vdd / 2,
+                                            hold=transfer.gain_holds(offsets), name=f"code{code}")
         near = transfer.near_slope(offsets, charges)
         far = transfer.far_slope(offsets, charges)
         ratios.append(near / far)

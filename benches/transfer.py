@@ -32,7 +32,8 @@ SPAN_MARGIN_S = 50e-12
 def cycle_edges(offsets_s, hold=1, settle=1):
     """Reference and divider source edges, one pair a reference cycle.
 
-    The first offset is held for settle cycles more, and each offset for hold cycles.
+    The first offset is held for settle cycles more, and each offset for hold cycles
+    (one count for all, or one a point).
     Returns the edges and the index of the last cycle of each offset.
     """
     offsets_s = np.asarray(offsets_s, dtype=float)
@@ -40,15 +41,16 @@ def cycle_edges(offsets_s, hold=1, settle=1):
         raise MeasurementError("offsets must be a non-empty list of finite numbers")
     if np.any(np.abs(offsets_s) >= REFERENCE_PERIOD_S - DIVIDER_HIGH_S - 2 * SOURCE_EDGE_S):
         raise MeasurementError("an offset reaches the next reference cycle")
-    if hold < 1 or settle < 0:
-        raise MeasurementError("hold must be at least 1 and settle at least 0")
+    holds = np.broadcast_to(np.asarray(hold, dtype=int), offsets_s.shape)
+    if np.any(holds < 1) or settle < 0:
+        raise MeasurementError("every hold must be at least 1 and settle at least 0")
 
-    per_cycle = np.concatenate([np.full(settle, offsets_s[0]), np.repeat(offsets_s, hold)])
+    per_cycle = np.concatenate([np.full(settle, offsets_s[0]), np.repeat(offsets_s, holds)])
     reference = FIRST_EDGE_S + np.maximum(0, -per_cycle[0]) + REFERENCE_PERIOD_S * np.arange(len(per_cycle))
     divided = reference + per_cycle
     if np.any(np.diff(divided) < DIVIDER_HIGH_S + 4 * SOURCE_EDGE_S):
         raise MeasurementError("two offsets in a row move the divider edges closer than its high time")
-    measured = settle + hold * np.arange(1, len(offsets_s) + 1) - 1
+    measured = settle + np.cumsum(holds) - 1
     return reference, divided, measured
 
 
@@ -264,7 +266,8 @@ def edges_outside(time, signals, level, spans, margin=SPAN_MARGIN_S):
 def measure_transfer(folder, header, netlist, vdd, code, offsets_s, vctrl_v, hold=1, settle=1, name="transfer"):
     """Net charge into the filter per reference cycle at each offset (t_div - t_ref), in one transient.
 
-    Each offset is held for hold reference cycles and the last one counts. Positive charge raises vctrl.
+    Each offset is held for hold reference cycles (one count for all, or one a point) and the
+    last one counts. Positive charge raises vctrl.
     """
     path, windows, spans, output = deck(folder, header, netlist, vdd, code, offsets_s, vctrl_v, hold, settle, name)
     simulate(path)
@@ -343,3 +346,9 @@ def gain_offsets():
     """Offsets of the gain check: every 5 ps within +-50 ps, then +-0.5 and +-1 ns."""
     near = np.arange(-10, 11) * 5e-12
     return np.concatenate([near, [-0.5e-9, 0.5e-9, -1e-9, 1e-9]])
+
+
+def gain_holds(offsets_s):
+    """Cycles to hold each offset: two beyond 0.5 ns, since the dump node needs more than
+    one reference cycle to recover from a long one-sided pulse."""
+    return np.where(np.abs(np.asarray(offsets_s)) >= FAR_FROM_S * (1 - 1e-9), 2, 1)

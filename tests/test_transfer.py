@@ -180,6 +180,15 @@ def test_output_edges_inside_and_outside_the_spans():
 def test_close_spans_merge_and_gate_times_rise():
     spans = transfer.fine_spans([4e-9, 24e-9], [5.13e-9, 25.13e-9])
     assert len(spans) == 2
-    assert spans[0] == pytest.approx([3.9e-9, 6.13e-9])
+    assert spans[0] == pytest.approx([4e-9 - transfer.FINE_BEFORE_S, 5.13e-9 + transfer.FINE_AFTER_S])
     times = [time for time, _ in transfer.gate_points(spans)]
     assert np.all(np.diff(times) > 0)
+
+
+def test_hold_for_each_point():
+    offsets = [10e-12, 0.5e-9, -1e-9]
+    reference, divided, measured = transfer.cycle_edges(offsets, hold=transfer.gain_holds(offsets), settle=1)
+    assert list(transfer.gain_holds(offsets)) == [1, 2, 2]
+    assert list(measured) == [1, 3, 5]
+    assert divided[measured] - reference[measured] == pytest.approx(offsets)
+    assert divided[2] - reference[2] == pytest.approx(0.5e-9)
