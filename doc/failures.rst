@@ -233,6 +233,13 @@ step, which moved single cycles by up to 0.6 fC, and at the slow corner the
 check found the outputs ending 1.0 ns after the lagging edge, so the spans
 now reach 1.3 ns past it.
 
+A cycle's charge within ±50 ps matches a fresh run of that offset alone
+within 0.002 fC (20 and -50 ps, hand runs of the transfer deck, tt, code 2).
+After an offset of 0.5 ns or more it does not: the next cycle moved by up to
+0.7 fC, because the dump node takes longer than a reference cycle to recover
+from a long one-sided pulse. ``pfd_gain`` therefore holds each of those
+offsets for two cycles and measures the second.
+
 The wider output pulse carries more of the up and dn current mismatch, so the
 static phase error grew. Over codes 0, 1, 2, 3 and 7 at 0.3 V, vdd/2 and
 vdd - 0.3 V it spans -54 to 27 ps at tt, -24 to 128 ps at slow and -44 to
