@@ -7,7 +7,7 @@ xdiv vdd vss div rst set_b_div dn dnb pfd_half
 * One reset, formed from both output drives, clears both sides through the
 * same device. The lagging output is then fully high when the clear starts,
 * and the two outputs end together whichever side came last. The loop
-* through both drivers, not the rc, now sets the output width.
+* through both drivers, not the rc, sets the output width.
 xr1p rst_mid set_b_ref vdd vdd sg13_lv_pmos w=3u l=0.13u  $ series pair, wide for a fast rise
 xr2p rst_drive set_b_div rst_mid vdd sg13_lv_pmos w=3u l=0.13u
 xr1n rst_drive set_b_ref vss vss sg13_lv_nmos w=1u l=0.13u
