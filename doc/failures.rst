@@ -223,8 +223,10 @@ therefore doubled to about 0.9 ns (96 µm of rppd), and the planted fault
 now -2.08, -1.13, -0.50, -0.05, 0.37, 0.97 and 1.97 fC at the same offsets,
 a ratio of 1.16 (same hand run). Bench ``pfd_gain`` measures the ratio at
 code 2 and vdd/2 with rows ``pfd_gain_low`` and ``pfd_gain_high`` (0.8 to
-1.25). It gives 1.135 at tt, with 31.2 µA within ±50 ps against 27.5 µA
-beyond 0.5 ns (signoff sim pfd_gain, tt, schematic). The slope still falls
+1.25). It gives 1.106 at tt, with 31.2 µA within ±50 ps against 28.2 µA
+beyond 0.5 ns (signoff sim pfd_gain, tt, schematic). Before the far offsets
+were held for two cycles it gave 1.135 at tt, 1.144 at slow and 1.142 at
+fast (same bench, every corner). The slope still falls
 slowly with the offset, because the dump node droops through a one-sided
 pulse. The measurement fails when a time step near an edge exceeds 1 ps or
 when an up or dn edge falls outside the finely stepped spans. Before that
