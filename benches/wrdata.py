@@ -7,7 +7,7 @@ class WaveformError(ValueError):
     pass
 
 
-def read(path):
+def read(path, scale="time"):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by name."""
     path = Path(path)
     if not path.is_file():
@@ -16,8 +16,8 @@ def read(path):
     if len(lines) < 3:
         raise WaveformError(f"{path}: fewer than two rows of data")
     names = lines[0].split()
-    if names[0] != "time" or len(names) < 2:
-        raise WaveformError(f"{path}: the first line is no header of time and named vectors: {lines[0].strip()}")
+    if names[0] != scale or len(names) < 2:
+        raise WaveformError(f"{path}: the first line is no header of {scale} and named vectors: {lines[0].strip()}")
     if len(set(names)) != len(names):
         raise WaveformError(f"{path}: a column name repeats")
 
@@ -34,7 +34,7 @@ def read(path):
     if not np.all(np.isfinite(table)):
         raise WaveformError(f"{path}: a value is not finite")
     if np.any(np.diff(table[:, 0]) <= 0):
-        raise WaveformError(f"{path}: time does not increase")
+        raise WaveformError(f"{path}: {scale} does not increase")
     return {name: table[:, index] for index, name in enumerate(names)}
 
 

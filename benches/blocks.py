@@ -1,0 +1,615 @@
+import json
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import edges
+import wrdata
+from edges import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+BANDS = 8
+CODES = 8
+REFERENCE_HZ = 50e6
+WINDOW_MARGIN = 0.30
+TUNING_POINTS = 5
+
+# the slowest band at the slowest corner runs near 250 MHz at 0.30 V, so every
+# tuning window holds enough edges down to 200 MHz
+SLOWEST_HZ = 200e6
+TUNING_SETTLE = 5e-9
+TUNING_CYCLES = 3
+TUNING_STAIR = TUNING_SETTLE + (TUNING_CYCLES + 1) / SLOWEST_HZ
+STEPS_PER_CYCLE = 50
+BAND_STEP_MARGIN = 1.25
+FIRST_BAND_STEP = 1 / (1.25 * STEPS_PER_CYCLE * 480e6)
+
+DIVIDER_RATIO = 11
+DIVIDER_BAND = 4
+DIVIDER_RELEASE = 5e-9
+
+FILTER_FREQUENCIES = (1e4, 3e7, 5)
+FILTER_FIT_TOLERANCE = 0.02
+VCTRL_WIRE = 25e-15
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Runner:
+    """Writes decks around the corner's header and netlist and runs them one thread each."""
+
+    def __init__(self, folder=None, header=None, netlist=None, vdd=None):
+        try:
+            self.folder = Path(folder or os.environ["SIGNOFF_DIR"])
+            self.header = Path(header or os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(netlist or os.environ["SIGNOFF_NETLIST"])
+            self.vdd = float(vdd if vdd is not None else os.environ["SIGNOFF_VDD"])
+        except KeyError as missing:
+            raise SimulationError(f"{missing} is not set, so the bench must run under signoff") from None
+        self.corner = os.environ.get("SIGNOFF_CORNER", "")
+        self.temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+        self.cpu = {}
+
+    def write(self, name, title, body, control):
+        lines = [
+            f"topaz-loop block bench: {title}",
+            f'.include "{self.header}"',
+            f'.include "{self.netlist}"',
+            "",
+            "vsupply vdd 0 {vdd}",
+            *body,
+            "",
+            ".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            *control,
+            "rusage everything",
+            ".endc",
+            ".end",
+        ]
+        path = self.folder / f"{name}.spice"
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
+    def simulate(self, deck):
+        self.cpu[deck.stem] = simulate(deck)
+        return self.cpu[deck.stem]
+
+
+LOG_FAULTS = re.compile(
+    r"(?m)^\s*(Error|ERROR|Fatal|FATAL)\b.*|simulation\(s\) aborted|Timestep too small"
+    r"|Unable to open.*|no such vector.*|Message: .*failed to.*|IC on non-existent node.*"
+    r"|Warning: (upper|lower) limit.*|Warning from checkvalid.*|meas\w*.*failed.*|.*out of interval.*")
+
+
+def log_fault(text):
+    """The first line of an ngspice log that marks a failed run, or None."""
+    found = LOG_FAULTS.search(text)
+    return found[0].strip() if found else None
+
+
+def simulate(deck):
+    """Run one deck in its own folder, and return its CPU seconds; a failed run raises."""
+    deck = Path(deck)
+    log = deck.with_suffix(".log")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    fault = log_fault(log.read_text(errors="replace"))
+    if done.returncode != 0 or fault:
+        raise SimulationError(f"{deck.name}: {fault or f'ngspice exit {done.returncode}'}; see {log}")
+    print(f"{deck.name}: {cpu:.1f} s CPU", file=sys.stderr)
+    return cpu
+
+
+def bits(value, count):
+    return [value >> bit & 1 for bit in range(count)]
+
+
+def tuning_points(vdd, count=TUNING_POINTS):
+    return np.linspace(WINDOW_MARGIN, vdd, count)
+
+
+# oscillator tuning
+
+def staircase(points, stair):
+    pairs = []
+    for index, volts in enumerate(points):
+        pairs += [f"{index * stair + (100e-12 if index else 0):.6e} {volts:.6f}", f"{(index + 1) * stair:.6e} {volts:.6f}"]
+    return " ".join(pairs)
+
+
+def tuning_deck(runner, bands, points, name="tuning"):
+    body = [
+        "xbias vdd 0 iref_cp iref_vco bias",
+        "xcp_diode iref_cp iref_cp vdd vdd sg13_lv_pmos w=4u l=2u",
+        "",
+        "* control voltage staircase through a source resistance",
+        f"vtune tune 0 pwl({staircase(points, TUNING_STAIR)})",
+        "rtune tune vctrl 5k",
+        f"cw_vctrl vctrl 0 {VCTRL_WIRE:.3e}",
+        "vband0 band0 0 0",
+        "vband1 band1 0 0",
+        "vband2 band2 0 0",
+        "vpreset preset 0 0",
+        "xvco vdd 0 vctrl band0 band1 band2 preset iref_vco vco_buf vco_div vco",
+        "",
+        "* output buffer with its pin load, and the divider, both as in the top level",
+        "xbuffer vdd 0 vco_buf clk_out output_buffer",
+        "cload clk_out 0 100f",
+        "cw_vco_buf vco_buf 0 2f",
+        "cw_clk_out clk_out 0 5f",
+        "cw_vco_div vco_div 0 3f",
+        "",
+        "* The divider's clock buffer stands for the whole divider as the load. The",
+        "* whole divider would add half again to the cost of the longest run here.",
+        "xdiv_p1 div_ckb vco_div vdd vdd sg13_lv_pmos w=1u l=0.13u",
+        "xdiv_n1 div_ckb vco_div 0 0 sg13_lv_nmos w=0.5u l=0.13u",
+        "xdiv_p2 div_ck div_ckb vdd vdd sg13_lv_pmos w=4u l=0.13u",
+        "xdiv_n2 div_ck div_ckb 0 0 sg13_lv_nmos w=2u l=0.13u",
+        "cw_div_clk vco_div 0 1f",
+        "cw_div_ckb div_ckb 0 1f",
+        "cw_div_ck div_ck 0 5f",
+        "",
+        "* the operating point holds the ring at its metastable point",
+        ".ic v(xvco.ring1)=0",
+        ".options method=trap",
+    ]
+    stop = len(points) * TUNING_STAIR
+    control = [
+        "op",
+        "let supply = v(vdd)",
+        'set supply = "$&supply"',
+        "let half = supply/2",
+        'set half = "$&half"',
+        f"let step = {FIRST_BAND_STEP:.6e}",
+    ]
+    for band in bands:
+        levels = ["$supply" if bit else "0" for bit in bits(band, 3)]
+        control += [
+            "",
+            f"* band {band}",
+            *(f"alter vband{index} dc = {level}" for index, level in enumerate(levels)),
+            'set step = "$&step"',
+            f"tran $step {stop:.6e} 0 $step",
+            f"wrdata {name}_band{band}.txt v(vco_div)",
+            f"echo {band} $step >> {name}_steps.txt",
+            f"meas tran top_first when v(vco_div)=$half rise=1 from={stop - TUNING_STAIR + TUNING_SETTLE:.6e}",
+            f"meas tran top_last when v(vco_div)=$half rise={TUNING_CYCLES + 1} from={stop - TUNING_STAIR + TUNING_SETTLE:.6e}",
+            f"let step = (top_last - top_first)/({TUNING_CYCLES}*{BAND_STEP_MARGIN}*{STEPS_PER_CYCLE})",
+        ]
+    return runner.write(name, "oscillator tuning, every band", body, control)
+
+
+def read_steps(path):
+    steps = {}
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split()
+        try:
+            band, step = int(words[0]), float(words[1])
+        except (IndexError, ValueError):
+            raise MeasurementError(f"{path}:{number}: not a band and a step: {line!r}") from None
+        if len(words) != 2 or not (math.isfinite(step) and step > 0):
+            raise MeasurementError(f"{path}:{number}: not a band and a step: {line!r}")
+        steps[band] = step
+    return steps
+
+
+def stair_frequencies(time, signal, threshold, points, stair=TUNING_STAIR, settle=TUNING_SETTLE,
+                      cycles=TUNING_CYCLES, step=None):
+    """Mean frequency over every edge of each stair after its settling time."""
+    found = edges.rising_edges(time, signal, threshold, 0.1 * 2 * threshold)
+    hertz = []
+    for index, volts in enumerate(points):
+        inside = found[(found > index * stair + settle) & (found <= (index + 1) * stair)]
+        if len(inside) < cycles + 1:
+            raise MeasurementError(f"{len(inside)} oscillator edges at {volts:.3f} V, {cycles + 1} needed")
+        period = edges.mean_period(inside, len(inside) - 1)
+        if step is not None and period < 0.9 * STEPS_PER_CYCLE * step:
+            raise MeasurementError(f"{period * 1e12:.0f} ps period at {volts:.3f} V is under "
+                                   f"{0.9 * STEPS_PER_CYCLE:.0f} steps of {step * 1e12:.1f} ps")
+        hertz.append(1 / period)
+    return np.array(hertz)
+
+
+def tuning(runner, bands=range(BANDS), points=None, name="tuning"):
+    """Divider-input frequency of each band at each control voltage, every band in one run."""
+    points = tuning_points(runner.vdd) if points is None else np.asarray(points, dtype=float)
+    (runner.folder / f"{name}_steps.txt").unlink(missing_ok=True)
+    runner.simulate(tuning_deck(runner, list(bands), points, name))
+    steps = read_steps(runner.folder / f"{name}_steps.txt")
+    curves = {}
+    for band in bands:
+        if band not in steps:
+            raise MeasurementError(f"{name}: no time step recorded for band {band}")
+        waves = edges.read_waveforms(runner.folder / f"{name}_band{band}.txt")
+        try:
+            curves[band] = stair_frequencies(waves["time"], waves["v(vco_div)"], runner.vdd / 2, points, step=steps[band])
+        except MeasurementError as error:
+            raise MeasurementError(f"{name}, band {band}: {error}") from None
+        except KeyError:
+            raise MeasurementError(f"{name}, band {band}: no v(vco_div) column") from None
+    return points, curves
+
+
+# pump currents and the preset voltage
+
+DRIVE = [
+    ".subckt drive in out vdd vss",
+    "xp out in vdd vdd sg13_lv_pmos w=2u l=0.13u",
+    "xn out in vss vss sg13_lv_nmos w=1u l=0.13u",
+    ".ends drive",
+]
+
+
+def pump_deck(runner, points, name="pump"):
+    body = [
+        "xbias vdd 0 iref iref_vco bias",
+        "xvco_in iref_vco iref_vco vdd vdd sg13_lv_pmos w=4u l=2u",
+        "",
+        "* logic inputs through inverters, each source holds the complement",
+        *DRIVE,
+        *(f"v{port}_n {port}_n 0 0\nxd{port} {port}_n {port} vdd 0 drive" for port in
+          ("up", "upb", "dn", "dnb", "icp0", "icp1", "icp2")),
+        "vpreset_n preset_n 0 {vdd}",
+        "xdpreset preset_n preset vdd 0 drive",
+        "cw_up up 0 2f",
+        "cw_upb upb 0 2f",
+        "cw_dn dn 0 2f",
+        "cw_dnb dnb 0 2f",
+        "cw_iref iref 0 10f",
+        "",
+        "* vctrl held by the bench, its current is the pump output",
+        f"vhold vctrl 0 {points[0]:.6f}",
+        "xpump vdd 0 up upb dn dnb vctrl icp0 icp1 icp2 preset iref charge_pump",
+    ]
+    first, step = points[0], points[1] - points[0]
+    sweep = f"dc vhold {first:.6f} {points[-1] + 0.1 * step:.6f} {step:.6f}"
+    # every analysis starts a new plot, so values cross analyses as strings
+    control = [
+        "op",
+        "let supply = v(vdd)",
+        'set supply = "$&supply"',
+        f"echo vctrl {' '.join(f'{volts:.6f}' for volts in points)} > {name}_table.txt",
+    ]
+    for code in range(CODES):
+        control.append(f"* code {code}")
+        for index, bit in enumerate(bits(code, 3)):
+            control.append(f"alter vicp{index}_n dc = {'0' if bit else '$supply'}")
+        control += [
+            "alter vup_n dc = 0\nalter vupb_n dc = $supply\nalter vdn_n dc = $supply\nalter vdnb_n dc = 0",
+            sweep,
+            "let current = vhold#branch",
+            f"echo {code} up $&current >> {name}_table.txt",
+            "alter vup_n dc = $supply\nalter vupb_n dc = 0\nalter vdn_n dc = 0\nalter vdnb_n dc = $supply",
+            sweep,
+            "let current = -vhold#branch",
+            f"echo {code} dn $&current >> {name}_table.txt",
+        ]
+    return runner.write(name, "pump currents of every code", body, control)
+
+
+def read_pump_table(path, points):
+    """Up and down currents as [point][code] arrays, from rows of code, side and one current a point."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split()[:1] != ["vctrl"]:
+        raise MeasurementError(f"{path}: no vctrl line first")
+    try:
+        volts = [float(word) for word in lines[0].split()[1:]]
+    except ValueError:
+        raise MeasurementError(f"{path}:1: unreadable vctrl line") from None
+    if len(volts) != len(points) or not np.allclose(volts, points, atol=1e-5):
+        raise MeasurementError(f"{path}: vctrl points {volts} where {list(points)} were asked")
+    currents = {"up": np.full((len(points), CODES), np.nan), "dn": np.full((len(points), CODES), np.nan)}
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        try:
+            if len(words) != 2 + len(points) or words[1] not in currents:
+                raise ValueError
+            code = int(words[0])
+            values = [float(word) for word in words[2:]]
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: unreadable line {line!r}") from None
+        if not 0 <= code < CODES:
+            raise MeasurementError(f"{path}:{number}: code {code} out of range")
+        currents[words[1]][:, code] = values
+    up, down = currents["up"], currents["dn"]
+    if not (np.all(np.isfinite(up)) and np.all(np.isfinite(down))):
+        raise MeasurementError(f"{path}: a code or point is missing")
+    if np.any(up <= 0) or np.any(down <= 0):
+        raise MeasurementError(f"{path}: a pump current is not positive")
+    return up, down
+
+
+def pump(runner, name="pump"):
+    points = [WINDOW_MARGIN, runner.vdd / 2, runner.vdd - WINDOW_MARGIN]
+    runner.simulate(pump_deck(runner, points, name))
+    up, down = read_pump_table(runner.folder / f"{name}_table.txt", points)
+    return {"vctrl_v": points, "up_a": up.tolist(), "dn_a": down.tolist()}
+
+
+def preset_deck(runner, name="preset"):
+    body = [
+        "xbias vdd 0 iref iref_vco bias",
+        "xvco_in iref_vco iref_vco vdd vdd sg13_lv_pmos w=4u l=2u",
+        *DRIVE,
+        "vpreset_n preset_n 0 0",
+        "xdpreset preset_n preset vdd 0 drive",
+        *(f"v{port}_n {port}_n 0 {level}\nxd{port} {port}_n {port} vdd 0 drive" for port, level in
+          (("up", "{vdd}"), ("upb", "0"), ("dn", "{vdd}"), ("dnb", "0"))),
+        "vicp icp 0 0",
+        "xpump vdd 0 up upb dn dnb vctrl icp icp icp preset iref charge_pump",
+        "xfilter vctrl 0 loop_filter",
+        "cw_vctrl vctrl 0 25f",
+        "cw_preset preset 0 15f",
+    ]
+    control = ["op", f"echo preset $&v(vctrl) > {name}_table.txt"]
+    return runner.write(name, "control voltage that preset holds", body, control)
+
+
+def read_preset(path, vdd):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    words = path.read_text().split()
+    try:
+        if len(words) != 2 or words[0] != "preset":
+            raise ValueError
+        volts = float(words[1])
+    except ValueError:
+        raise MeasurementError(f"{path}: not a preset line") from None
+    if not 0 < volts < vdd:
+        raise MeasurementError(f"{path}: preset voltage {volts} V outside the supply")
+    return volts
+
+
+def preset(runner, name="preset"):
+    runner.simulate(preset_deck(runner, name))
+    return read_preset(runner.folder / f"{name}_table.txt", runner.vdd)
+
+
+# loop filter
+
+def filter_deck(runner, band, code, name="filter"):
+    body = [
+        "xbias vdd 0 iref_cp iref_vco bias",
+        "",
+        "* idle pump, code and band static, preset low",
+        *(f"v{port} {port} 0 {level}" for port, level in
+          (("up", "0"), ("upb", "{vdd}"), ("dn", "0"), ("dnb", "{vdd}"), ("preset", "0"))),
+        *(f"vicp{index} icp{index} 0 {'{vdd}' if bit else '0'}" for index, bit in enumerate(bits(code, 3))),
+        *(f"vband{index} band{index} 0 {'{vdd}' if bit else '0'}" for index, bit in enumerate(bits(band, 3))),
+        "xpump vdd 0 up upb dn dnb vctrl icp0 icp1 icp2 preset iref_cp charge_pump",
+        "xfilter vctrl 0 loop_filter",
+        "xvco vdd 0 vctrl band0 band1 band2 preset iref_vco vco_buf vco_div vco",
+        "cw_vco_buf vco_buf 0 2f",
+        "cw_vco_div vco_div 0 3f",
+        f"cw_vctrl vctrl 0 {VCTRL_WIRE:.3e}",
+        "",
+        "* small-signal drive at vdd/2",
+        "vac vctrl 0 dc {vdd/2} ac 1",
+    ]
+    start, stop, per_decade = FILTER_FREQUENCIES
+    control = [
+        f"ac dec {per_decade} {start:.3e} {stop:.3e}",
+        "let y_real = real(-i(vac))",
+        "let y_imag = imag(-i(vac))",
+        f"wrdata {name}_ac.txt y_real y_imag",
+    ]
+    return runner.write(name, "loop filter admittance with the pump output and oscillator input", body, control)
+
+
+def fit_filter(hertz, admittance):
+    """R, C1 and C2 of a shunt C2 beside R in series with C1, from the admittance at a node.
+
+    Y(1 + s R C1) = G (1 + s R C1) + s (C1 + C2) - s^2 R C1 C2 is linear in G, R C1,
+    C1 + C2 and R C1 C2, so a weighted least-squares solve gives all of them; the
+    small conductance G of the pump output is fitted and left out.
+    """
+    hertz = np.asarray(hertz, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if hertz.shape != admittance.shape or len(hertz) < 4:
+        raise MeasurementError("the admittance needs four or more frequencies")
+    if not (np.all(np.isfinite(hertz)) and np.all(np.isfinite(admittance))) or np.any(np.abs(admittance) == 0):
+        raise MeasurementError("an admittance is not finite or is zero")
+    omega = 2 * np.pi * hertz
+    weight = 1 / np.abs(admittance)
+    columns = np.stack([np.ones_like(admittance), -1j * omega * admittance, 1j * omega + 0 * admittance,
+                        -omega ** 2 + 0j * admittance], axis=1) * weight[:, None]
+    target = admittance * weight
+    matrix = np.concatenate([columns.real, columns.imag])
+    vector = np.concatenate([target.real, target.imag])
+    scale = np.max(np.abs(matrix), axis=0)
+    solution, *_ = np.linalg.lstsq(matrix / scale, vector, rcond=None)
+    conductance, time_constant, total, product = solution / scale
+    if time_constant <= 0 or product <= 0:
+        raise MeasurementError("the admittance fits no R in series with C1 beside C2")
+    c2 = product / time_constant
+    c1 = total - conductance * time_constant - c2
+    if c1 <= 0 or c2 <= 0:
+        raise MeasurementError("the admittance fits no R in series with C1 beside C2")
+    resistance = time_constant / c1
+    model = conductance + 1j * omega * c2 + 1 / (resistance + 1 / (1j * omega * c1))
+    misfit = float(np.max(np.abs(model - admittance) / np.abs(admittance)))
+    if misfit > FILTER_FIT_TOLERANCE:
+        raise MeasurementError(f"the filter fit misses the admittance by {misfit * 100:.1f} %")
+    return {"r_ohm": float(resistance), "c1_f": float(c1), "c2_f": float(c2)}
+
+
+def read_admittance(path):
+    try:
+        table = wrdata.read(path, scale="frequency")
+        return table["frequency"], wrdata.column(table, "y_real", path) + 1j * wrdata.column(table, "y_imag", path)
+    except wrdata.WaveformError as error:
+        raise MeasurementError(str(error)) from None
+
+
+def loop_filter(runner, band=DIVIDER_BAND, code=2, name="filter"):
+    runner.simulate(filter_deck(runner, band, code, name))
+    return fit_filter(*read_admittance(runner.folder / f"{name}_ac.txt"))
+
+
+# divider delay
+
+def divider_deck(runner, band, hertz, name="divider"):
+    ratio_ties = " ".join("vdd" if bit else "0" for bit in bits(DIVIDER_RATIO, 4))
+    body = [
+        "xbias vdd 0 iref_cp iref_vco bias",
+        "xcp_diode iref_cp iref_cp vdd vdd sg13_lv_pmos w=4u l=2u",
+        "vtune tune 0 {vdd/2}",
+        "rtune tune vctrl 5k",
+        f"cw_vctrl vctrl 0 {VCTRL_WIRE:.3e}",
+        *(f"vband{index} band{index} 0 {'{vdd}' if bit else '0'}" for index, bit in enumerate(bits(band, 3))),
+        "vpreset preset 0 0",
+        "xvco vdd 0 vctrl band0 band1 band2 preset iref_vco vco_buf vco_div vco",
+        "xbuffer vdd 0 vco_buf clk_out output_buffer",
+        "cload clk_out 0 100f",
+        "cw_vco_buf vco_buf 0 2f",
+        "cw_clk_out clk_out 0 5f",
+        "cw_vco_div vco_div 0 3f",
+        "",
+        "* divider reset held over the first edges and released at 5 ns",
+        "vreset_pulse reset_pulse 0 pwl(0 0 4.95n 0 5.05n {vdd})",
+        "xmp_reset div_reset reset_pulse vdd vdd sg13_lv_pmos w=1u l=0.13u",
+        "xmn_reset div_reset reset_pulse 0 0 sg13_lv_nmos w=0.5u l=0.13u",
+        "cw_div_reset div_reset 0 10f",
+        f"xdivider vdd 0 vco_div {ratio_ties} div_reset div_out divider",
+        "cw_div_out div_out 0 12f",
+        "",
+        "* detector as the divider's load, reference held low through an inverter",
+        "vref_n ref_n 0 {vdd}",
+        "xmp_ref ref ref_n vdd vdd sg13_lv_pmos w=2u l=0.13u",
+        "xmn_ref ref ref_n 0 0 sg13_lv_nmos w=1u l=0.13u",
+        "cw_ref ref 0 10f",
+        "xpfd vdd 0 ref div_out up upb dn dnb pfd",
+        *(f"cw_{port} {port} 0 2f" for port in ("up", "upb", "dn", "dnb")),
+        "",
+        ".ic v(xvco.ring1)=0",
+        ".ic v(xpfd.xref.a)={vdd} v(xpfd.xref.b)={vdd} v(xpfd.xdiv.a)={vdd} v(xpfd.xdiv.b)={vdd}",
+        "* held tspc and detector nodes float in the operating point",
+        ".options method=trap rshunt=1e9",
+    ]
+    # two output edges, sized from the band's own measured frequency
+    step = 1 / (BAND_STEP_MARGIN * STEPS_PER_CYCLE * hertz)
+    stop = DIVIDER_RELEASE + (DIVIDER_RATIO + 3) * BAND_STEP_MARGIN / hertz
+    control = [
+        f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
+        f"wrdata {name}_waves.txt v(vco_div) v(div_out)",
+    ]
+    return runner.write(name, "divider clock-to-output delay", body, control)
+
+
+def clock_to_output(clock, output, ratio=DIVIDER_RATIO):
+    """Median delay from each output rising edge's clock edge, the last one before it, to the output edge."""
+    clock, output = np.asarray(clock, dtype=float), np.asarray(output, dtype=float)
+    if len(output) < 2 or len(clock) < ratio + 1:
+        raise MeasurementError(f"{len(clock)} clock and {len(output)} output edges")
+    if np.any(np.diff(clock) <= 0) or np.any(np.diff(output) <= 0):
+        raise MeasurementError("edges are not in order")
+    spacing = np.diff(output)
+    period = float(np.median(np.diff(clock)))
+    if np.any(np.abs(spacing - ratio * period) > 0.5 * period):
+        raise MeasurementError(f"output edges are not {ratio} clock periods apart")
+    delays = []
+    for at in output:
+        before = clock[clock < at]
+        if len(before) == 0:
+            continue
+        delays.append(at - before[-1])
+    if not delays:
+        raise MeasurementError("no clock edge precedes an output edge")
+    return float(np.median(delays))
+
+
+def divider_delay(runner, hertz, band=DIVIDER_BAND, name="divider"):
+    """Clock-to-output delay with the band's frequency at vdd/2 given."""
+    runner.simulate(divider_deck(runner, band, hertz, name))
+    waves = edges.read_waveforms(runner.folder / f"{name}_waves.txt")
+    threshold = runner.vdd / 2
+    clock = edges.rising_edges(waves["time"], waves["v(vco_div)"], threshold, 0.1 * runner.vdd)
+    output = edges.rising_edges(waves["time"], waves["v(div_out)"], threshold, 0.1 * runner.vdd)
+    return clock_to_output(clock[clock > DIVIDER_RELEASE], output)
+
+
+# parameter file
+
+def parameters(runner, tuning_result, pump_result, detector, filter_result, delay, preset):
+    volts, curves = tuning_result
+    if sorted(curves) != list(range(BANDS)):
+        raise MeasurementError(f"bands {sorted(curves)} measured, every band needed")
+    return {
+        "corner": runner.corner,
+        "vdd_v": runner.vdd,
+        "temp_c": runner.temp,
+        "reference_hz": REFERENCE_HZ,
+        "vco": {"vctrl_v": [float(v) for v in volts],
+                "frequency_hz": [[float(f) for f in curves[band]] for band in range(BANDS)]},
+        "pump": pump_result,
+        "detector": detector,
+        "filter": filter_result,
+        "divider": {"delay_s": float(delay)},
+        "preset": {"vctrl_v": float(preset)},
+    }
+
+
+def write_parameters(path, values):
+    check_parameters(values)
+    Path(path).write_text(json.dumps(values, indent=1) + "\n")
+
+
+def check_parameters(values):
+    """Shape and sign of a parameter file; a wrong one raises before the model reads it."""
+    try:
+        vco, pump_values, filter_values = values["vco"], values["pump"], values["filter"]
+        volts = np.asarray(vco["vctrl_v"], dtype=float)
+        hertz = np.asarray(vco["frequency_hz"], dtype=float)
+        up, down = np.asarray(pump_values["up_a"], dtype=float), np.asarray(pump_values["dn_a"], dtype=float)
+        vdd = float(values["vdd_v"])
+        delay, preset = float(values["divider"]["delay_s"]), float(values["preset"]["vctrl_v"])
+        detector = values["detector"]
+        filter_parts = [float(filter_values[key]) for key in ("r_ohm", "c1_f", "c2_f")]
+    except (KeyError, TypeError, ValueError) as error:
+        raise MeasurementError(f"parameter file: missing or malformed {error}") from None
+    if len(volts) < 5 or np.any(np.diff(volts) <= 0) or volts[0] > WINDOW_MARGIN + 1e-9 or abs(volts[-1] - vdd) > 1e-6:
+        raise MeasurementError("parameter file: vco.vctrl_v needs 5 or more ascending points from 0.30 V to vdd")
+    if hertz.shape != (BANDS, len(volts)) or not np.all(hertz > 0):
+        raise MeasurementError("parameter file: vco.frequency_hz needs a positive value a band and point")
+    if up.shape != (3, CODES) or down.shape != (3, CODES) or np.any(up <= 0) or np.any(down <= 0):
+        raise MeasurementError("parameter file: pump currents need 3 points of 8 positive codes")
+    if not all(part > 0 for part in filter_parts) or not delay > 0 or not 0 < preset < vdd:
+        raise MeasurementError("parameter file: filter, divider delay or preset voltage out of range")
+    if not detector:
+        raise MeasurementError("parameter file: no detector entry")
+    for entry in detector:
+        try:
+            offsets = np.asarray(entry["offset_s"], dtype=float)
+            charges = np.asarray(entry["charge_c"], dtype=float)
+            int(entry["code"]), float(entry["vctrl_v"])
+        except (KeyError, TypeError, ValueError) as error:
+            raise MeasurementError(f"parameter file: detector entry missing or malformed {error}") from None
+        if offsets.shape != charges.shape or len(offsets) < 2 or np.any(np.diff(offsets) <= 0):
+            raise MeasurementError("parameter file: detector offsets must ascend, one charge each")
+        period = 1 / float(values["reference_hz"])
+        if offsets[0] > -0.9 * period or offsets[-1] < 0.9 * period:
+            raise MeasurementError("parameter file: detector table does not reach -2 pi and 2 pi")
+        fine = offsets[np.abs(offsets) <= 50e-12]
+        if len(fine) < 21 or np.max(np.diff(fine)) > 5e-12 + 1e-15:
+            raise MeasurementError("parameter file: detector table coarser than 5 ps within 50 ps")
