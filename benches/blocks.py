@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 import edges
+import transfer
 import wrdata
 from edges import MeasurementError
 
@@ -34,6 +35,11 @@ FIRST_BAND_STEP = 1 / (1.25 * STEPS_PER_CYCLE * 480e6)
 DIVIDER_RATIO = 11
 DIVIDER_BAND = 4
 DIVIDER_RELEASE = 5e-9
+
+DETECTOR_FINE = np.arange(-10, 11) * 5e-12
+# the transfer deck's divider pulse is 3 ns wide, so its offsets end near 0.83 of 2 pi
+DETECTOR_COARSE = np.array([0.1, 0.2, 0.5, 1, 2, 5, 10, 14, 16.5]) * 1e-9
+PUMP_TABLE = ROOT / "rtl" / "topaz_ctrl.sv"
 
 FILTER_FREQUENCIES = (1e4, 3e7, 5)
 FILTER_FIT_TOLERANCE = 0.02
@@ -386,6 +392,41 @@ def preset(runner, name="preset"):
     return read_preset(runner.folder / f"{name}_table.txt", runner.vdd)
 
 
+# detector and pump transfer
+
+def detector_offsets():
+    """Every 5 ps within 50 ps, and a coarse table out to nearly 2 pi either side."""
+    return np.concatenate([-DETECTOR_COARSE[::-1], DETECTOR_FINE, DETECTOR_COARSE])
+
+
+def table_codes(path=PUMP_TABLE):
+    """The pump codes that the logic's pump table holds, from its octal rows."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    text = path.read_text()
+    found = re.search(r"PumpTable\s*=\s*\{(.*?)\};", text, re.S)
+    if not found:
+        raise MeasurementError(f"{path}: no PumpTable")
+    rows = re.findall(r"24'o([0-7]{8})", found[1])
+    if len(rows) != 5:
+        raise MeasurementError(f"{path}: {len(rows)} rows of eight octal codes in PumpTable, 5 needed")
+    return sorted({int(digit) for row in rows for digit in row})
+
+
+def detector(runner, codes, name="detector"):
+    """Detector entries of the parameter file at vdd/2, one a code."""
+    offsets = detector_offsets()
+    entries = []
+    for code in codes:
+        charges = transfer.measure_transfer(runner.folder, runner.header, runner.netlist, runner.vdd, code,
+                                            offsets, runner.vdd / 2, name=f"{name}_code{code}")
+        entries.append({"code": int(code), "vctrl_v": runner.vdd / 2,
+                        "offset_s": [float(offset) for offset in offsets],
+                        "charge_c": [float(charge) for charge in charges]})
+    return entries
+
+
 # loop filter
 
 def filter_deck(runner, band, code, name="filter"):
@@ -549,6 +590,20 @@ def divider_delay(runner, hertz, band=DIVIDER_BAND, name="divider"):
     return clock_to_output(clock[clock > DIVIDER_RELEASE], output)
 
 
+# every block at one corner
+
+def measure(runner, codes):
+    """The values of a parameter file, from every block at the runner's corner."""
+    volts, curves = tuning(runner)
+    pump_values = pump(runner)
+    preset_volts = preset(runner)
+    filter_values = loop_filter(runner)
+    middle = float(np.interp(runner.vdd / 2, volts, curves[DIVIDER_BAND]))
+    delay = divider_delay(runner, middle)
+    entries = detector(runner, codes)
+    return parameters(runner, (volts, curves), pump_values, entries, filter_values, delay, preset_volts)
+
+
 # parameter file
 
 def parameters(runner, tuning_result, pump_result, detector, filter_result, delay, preset):
@@ -608,8 +663,8 @@ def check_parameters(values):
         if offsets.shape != charges.shape or len(offsets) < 2 or np.any(np.diff(offsets) <= 0):
             raise MeasurementError("parameter file: detector offsets must ascend, one charge each")
         period = 1 / float(values["reference_hz"])
-        if offsets[0] > -0.9 * period or offsets[-1] < 0.9 * period:
-            raise MeasurementError("parameter file: detector table does not reach -2 pi and 2 pi")
+        if offsets[0] > -0.8 * period or offsets[-1] < 0.8 * period or max(-offsets[0], offsets[-1]) > period:
+            raise MeasurementError("parameter file: detector table does not reach 0.8 of 2 pi either side, or passes 2 pi")
         fine = offsets[np.abs(offsets) <= 50e-12]
         if len(fine) < 21 or np.max(np.diff(fine)) > 5e-12 + 1e-15:
             raise MeasurementError("parameter file: detector table coarser than 5 ps within 50 ps")

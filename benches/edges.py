@@ -61,24 +61,40 @@ def mean_period(edges, count):
     return (last[-1] - last[0]) / count
 
 
-def phase_errors(reference, divided, start, stop):
-    """Offset of each reference edge from the nearest divided edge, reference minus divided.
+def paired_in_order(reference, divided, start=-math.inf):
+    """Offset of each reference edge from its divided edge, reference minus divided, paired as the detector pairs them.
 
-    A positive offset means that the reference lags. Reference edges closer than half a
-    reference period to either end of the record are left out, since their partner may lie
-    outside it.
+    The first reference edge after start pairs with the first divided edge after start, and
+    each later edge with the next of the other, so a slipped cycle shows as a full period.
+    The record ends with the shorter list.
     """
     reference, divided = np.asarray(reference, dtype=float), np.asarray(divided, dtype=float)
-    if len(reference) < 2 or len(divided) < 1:
-        raise MeasurementError(f"{len(reference)} reference and {len(divided)} divided edges")
-    half = 0.5 * float(np.median(np.diff(reference)))
-    if half <= 0:
-        raise MeasurementError("reference edges are not in order")
-    kept = reference[(reference - half >= start) & (reference + half <= stop)]
-    if len(kept) == 0:
-        raise MeasurementError("no reference edge lies inside the record")
-    nearest = np.abs(kept[:, None] - divided[None, :]).argmin(axis=1)
-    return kept, kept - divided[nearest]
+    reference, divided = reference[reference > start], divided[divided > start]
+    if len(reference) < 1 or len(divided) < 1:
+        raise MeasurementError(f"{len(reference)} reference and {len(divided)} divided edges after the start")
+    if np.any(np.diff(reference) <= 0) or np.any(np.diff(divided) <= 0):
+        raise MeasurementError("edges are not in order")
+    count = min(len(reference), len(divided))
+    return reference[:count], reference[:count] - divided[:count]
+
+
+def step_agreement(transistor, model, step, small):
+    """Largest difference of two phase-error records, pair by pair, as shares of step and of small.
+
+    The second share counts only from the pair at which the transistor record first falls
+    below small in magnitude. Records of unequal length are compared over the shorter one.
+    """
+    if transistor is None or model is None:
+        raise MeasurementError("a phase-error record is missing")
+    transistor, model = np.asarray(transistor, dtype=float), np.asarray(model, dtype=float)
+    count = min(len(transistor), len(model))
+    if count < 2 or not (np.all(np.isfinite(transistor[:count])) and np.all(np.isfinite(model[:count]))):
+        raise MeasurementError(f"records of {len(transistor)} and {len(model)} pairs, or a value that is not finite")
+    difference = np.abs(transistor[:count] - model[:count])
+    below = np.flatnonzero(np.abs(transistor[:count]) < small)
+    if len(below) == 0:
+        raise MeasurementError(f"the transistor phase error never falls below {small * 1e12:.0f} ps")
+    return float(difference.max() / step), float(difference[below[0]:].max() / small)
 
 
 def last(values, count):

@@ -57,24 +57,93 @@ def test_mean_period_needs_enough_edges():
 def test_reference_late_is_positive():
     reference = 2e-9 + 20e-9 * np.arange(10)
     divided = 20e-9 * np.arange(10)
-    times, offsets = edges.phase_errors(reference, divided, 0, 200e-9)
+    times, offsets = edges.paired_in_order(reference, divided)
     assert np.allclose(offsets, 2e-9)
-    assert np.allclose(times, reference[1:])
+    assert np.allclose(times, reference)
 
 
 def test_reference_early_is_negative():
     reference = 20e-9 * np.arange(1, 10)
     divided = reference + np.linspace(3e-9, 0.1e-9, 9)
-    _, offsets = edges.phase_errors(reference, divided, 0, 200e-9)
+    _, offsets = edges.paired_in_order(reference, divided)
     assert offsets[0] == pytest.approx(-3e-9)
     assert offsets[-1] == pytest.approx(-0.1e-9)
 
 
-def test_edges_near_the_ends_are_left_out():
+def test_long_start_is_not_wrapped():
+    # the reference starts 18 ns late, which nearest-edge pairing reads as -2 ns
+    divided = 20e-9 * np.arange(8)
+    reference = divided + np.linspace(18e-9, 0.5e-9, 8)
+    _, offsets = edges.paired_in_order(reference, divided)
+    assert offsets[0] == pytest.approx(18e-9)
+    assert np.all(offsets > 0)
+
+
+def test_slipped_cycle_shows_as_a_period():
+    # the divided clock gains one extra edge after the fifth, a slip of one cycle
+    reference = 1e-9 + 20e-9 * np.arange(12)
+    divided = 20e-9 * np.arange(12)
+    divided = np.sort(np.concatenate([divided, [90e-9]]))
+    _, offsets = edges.paired_in_order(reference, divided)
+    assert np.allclose(offsets[:5], 1e-9)
+    assert offsets[5] == pytest.approx(11e-9)
+    assert np.allclose(offsets[6:], 21e-9)
+    assert edges.largest_offset(edges.last(offsets, 5)) == pytest.approx(21e-9)
+
+
+def test_pairs_start_after_the_start_and_end_with_the_shorter_list():
     reference = 5e-9 + 20e-9 * np.arange(10)
-    divided = reference - 1e-9
-    times, _ = edges.phase_errors(reference, divided, 0, 190e-9)
-    assert times[0] == pytest.approx(25e-9) and times[-1] == pytest.approx(165e-9)
+    divided = np.concatenate([[-3e-9], reference[:7] - 1e-9])
+    times, offsets = edges.paired_in_order(reference, divided, start=0)
+    assert len(times) == 7 and times[0] == pytest.approx(5e-9)
+    assert np.allclose(offsets, 1e-9)
+
+
+def test_pairing_needs_edges_in_order():
+    with pytest.raises(MeasurementError):
+        edges.paired_in_order([1e-9, 3e-9], [])
+    with pytest.raises(MeasurementError):
+        edges.paired_in_order([3e-9, 1e-9], [0.5e-9, 2e-9])
+
+
+# step agreement
+
+def test_step_agreement_known_difference():
+    transistor = np.array([2000, 1500, 900, 400, 90, 40, 10, 0]) * 1e-12
+    model = np.array([2000, 1400, 1000, 380, 60, 55, 18, 2]) * 1e-12
+    step, small = edges.step_agreement(transistor, model, 2e-9, 100e-12)
+    assert step == pytest.approx(0.05)
+    # from the pair at 90 ps on, the largest difference is 30 ps
+    assert small == pytest.approx(0.30)
+
+
+def test_step_agreement_is_symmetric_and_catches_a_sign():
+    transistor = np.array([2000, 1000, 500, 80, 20, 5]) * 1e-12
+    model = transistor * 1.1
+    assert edges.step_agreement(transistor, model, 2e-9, 100e-12) == edges.step_agreement(model, transistor, 2e-9, 100e-12)
+    step, _ = edges.step_agreement(transistor, -transistor, 2e-9, 100e-12)
+    assert step == pytest.approx(2.0)
+
+
+def test_step_agreement_over_the_shorter_record():
+    transistor = np.array([2000, 1000, 90, 10]) * 1e-12
+    model = np.array([2000, 1000, 80, 20, 900, 900]) * 1e-12
+    step, small = edges.step_agreement(transistor, model, 2e-9, 100e-12)
+    assert step == pytest.approx(0.005)
+    assert small == pytest.approx(0.10)
+    assert edges.step_agreement(model, transistor, 2e-9, 100e-12)[0] == pytest.approx(0.005)
+
+
+def test_step_agreement_needs_both_records_and_a_settled_loop():
+    record = np.array([2000, 1000, 90, 10]) * 1e-12
+    with pytest.raises(MeasurementError):
+        edges.step_agreement(record, None, 2e-9, 100e-12)
+    with pytest.raises(MeasurementError):
+        edges.step_agreement(record, [], 2e-9, 100e-12)
+    with pytest.raises(MeasurementError):
+        edges.step_agreement([2e-9, 1e-9, 0.5e-9], [2e-9, 1e-9, 0.5e-9], 2e-9, 100e-12)
+    with pytest.raises(MeasurementError):
+        edges.step_agreement(record, [2e-9, np.nan, 0, 0], 2e-9, 100e-12)
 
 
 def test_largest_offset_in_both_orders():
@@ -137,7 +206,7 @@ def test_read_waveforms_and_measure():
     reference = edges.rising_edges(waves["time"], waves["v(ref)"], 0.6)
     divided = edges.rising_edges(waves["time"], waves["v(div)"], 0.6)
     assert np.allclose(reference, [3.5e-9, 13.5e-9, 23.5e-9, 33.5e-9])
-    _, offsets = edges.phase_errors(reference, divided, waves["time"][0], waves["time"][-1])
+    _, offsets = edges.paired_in_order(reference, divided)
     assert np.allclose(offsets, 2e-9)
     power = edges.mean_power(waves["time"], -waves["i(vsupply)"], 1.2, 5e-9, 35e-9)
     assert power == pytest.approx(1.2e-3)

@@ -1,0 +1,260 @@
+import copy
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import blocks
+from edges import MeasurementError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def clock(time, edges_at, volts=1.2, edge=50e-12, high=0.4e-9):
+    """Trapezoid pulses that cross volts/2 at each of edges_at."""
+    signal = np.zeros_like(time)
+    for at in edges_at:
+        rise = np.clip((time - at) / edge + 0.5, 0, 1)
+        fall = np.clip((at + high - time) / edge + 0.5, 0, 1)
+        signal = np.maximum(signal, np.minimum(rise, fall))
+    return volts * signal
+
+
+# ngspice logs
+
+def test_log_fault_lines():
+    assert blocks.log_fault("Note: all fine\nTotal analysis time = 3\n") is None
+    assert "Timestep too small" in blocks.log_fault("doAnalyses: TRAN:  Timestep too small\n")
+    assert blocks.log_fault("Error: &supply: no such variable.\n").startswith("Error")
+    assert "failed" in blocks.log_fault("meas tran top_last when v(vco_div)=0.6 rise=4 failed!\n")
+
+
+# oscillator tuning
+
+def test_staircase_holds_each_point_for_a_stair():
+    text = blocks.staircase([0.3, 0.6], 30e-9)
+    values = [float(word) for word in text.split()]
+    assert values == pytest.approx([0, 0.3, 30e-9, 0.3, 30.1e-9, 0.6, 60e-9, 0.6])
+
+
+def test_tuning_windows_hold_the_slowest_band():
+    # the slowest band at the slowest corner is near 250 MHz at 0.30 V
+    period = 1 / 200e6
+    assert blocks.TUNING_STAIR - blocks.TUNING_SETTLE >= (blocks.TUNING_CYCLES + 1) * period - 1e-15
+
+
+def test_stair_frequencies_known_answer():
+    stair, settle = 30e-9, 5e-9
+    time = np.arange(0, 3 * stair, 5e-12)
+    found = []
+    for index, hertz in enumerate([250e6, 400e6, 500e6]):
+        found += list(np.arange(index * stair + 0.3e-9, (index + 1) * stair - 0.5e-9, 1 / hertz))
+    signal = clock(time, found, high=0.9e-9)
+    result = blocks.stair_frequencies(time, signal, 0.6, [0.3, 0.6, 0.9], stair, settle, cycles=3, step=5e-12)
+    assert result == pytest.approx([250e6, 400e6, 500e6], rel=1e-4)
+
+
+def test_stair_frequencies_needs_enough_edges():
+    stair, settle = 30e-9, 5e-9
+    time = np.arange(0, stair, 5e-12)
+    signal = clock(time, np.arange(0.3e-9, stair, 1 / 150e6), high=2e-9)
+    with pytest.raises(MeasurementError):
+        blocks.stair_frequencies(time, signal, 0.6, [0.3], stair, settle, cycles=4)
+
+
+def test_stair_frequencies_refuses_a_coarse_step():
+    stair, settle = 30e-9, 5e-9
+    time = np.arange(0, stair, 5e-12)
+    signal = clock(time, np.arange(0.3e-9, stair, 1 / 500e6), high=0.9e-9)
+    with pytest.raises(MeasurementError):
+        blocks.stair_frequencies(time, signal, 0.6, [0.3], stair, settle, cycles=3, step=50e-12)
+
+
+def test_read_steps():
+    assert blocks.read_steps(CASES / "blocks_steps_known.txt") == {0: 3.3e-11, 1: 2.9e-11, 2: 2.6e-11}
+
+
+@pytest.mark.parametrize("name", ["blocks_steps_garbled.txt", "no_such_file.txt"])
+def test_read_steps_bad_input(name):
+    with pytest.raises(MeasurementError):
+        blocks.read_steps(CASES / name)
+
+
+# pump and preset
+
+def test_read_pump_table_known():
+    up, down = blocks.read_pump_table(CASES / "blocks_pump_known.txt", [0.3, 0.6, 0.9])
+    assert up.shape == (3, 8)
+    assert up[0, 0] == pytest.approx(20e-6)
+    assert up[2, 7] == pytest.approx(55e-6 * 1.02)
+    assert down[2, 7] == pytest.approx(55e-6 * 0.98)
+    assert down[1, 3] == pytest.approx(35e-6 * 0.99)
+
+
+@pytest.mark.parametrize("name", ["blocks_pump_missing_row.txt", "blocks_pump_garbled.txt", "no_such_file.txt"])
+def test_read_pump_table_bad_input(name):
+    with pytest.raises(MeasurementError):
+        blocks.read_pump_table(CASES / name, [0.3, 0.6, 0.9])
+
+
+def test_read_pump_table_other_points(tmp_path):
+    with pytest.raises(MeasurementError):
+        blocks.read_pump_table(CASES / "blocks_pump_known.txt", [0.3, 0.57, 0.84])
+
+
+def test_read_pump_table_sign(tmp_path):
+    path = tmp_path / "pump.txt"
+    path.write_text((CASES / "blocks_pump_known.txt").read_text().replace("0 dn 2.000000E-05", "0 dn -2.000000E-05"))
+    with pytest.raises(MeasurementError):
+        blocks.read_pump_table(path, [0.3, 0.6, 0.9])
+
+
+def test_read_preset():
+    assert blocks.read_preset(CASES / "blocks_preset_known.txt", 1.2) == pytest.approx(0.6025)
+    with pytest.raises(MeasurementError):
+        blocks.read_preset(CASES / "blocks_preset_known.txt", 0.5)
+    for name in ("blocks_preset_garbled.txt", "no_such_file.txt"):
+        with pytest.raises(MeasurementError):
+            blocks.read_preset(CASES / name, 1.2)
+
+
+# loop filter
+
+def admittance(hertz, resistance, c1, c2, conductance=0.0):
+    omega = 2j * np.pi * np.asarray(hertz)
+    return conductance + omega * c2 + 1 / (resistance + 1 / (omega * c1))
+
+
+def test_fit_filter_known_answer():
+    hertz = np.logspace(4, 7.5, 18)
+    result = blocks.fit_filter(hertz, admittance(hertz, 20e3, 20e-12, 1e-12))
+    assert result["r_ohm"] == pytest.approx(20e3, rel=1e-6)
+    assert result["c1_f"] == pytest.approx(20e-12, rel=1e-6)
+    assert result["c2_f"] == pytest.approx(1e-12, rel=1e-6)
+
+
+def test_fit_filter_tells_the_capacitors_apart():
+    hertz = np.logspace(4, 7.5, 18)
+    result = blocks.fit_filter(hertz, admittance(hertz, 10e3, 2e-12, 40e-12))
+    assert result["r_ohm"] == pytest.approx(10e3, rel=1e-6)
+    assert result["c1_f"] == pytest.approx(2e-12, rel=1e-6)
+    assert result["c2_f"] == pytest.approx(40e-12, rel=1e-6)
+
+
+def test_fit_filter_from_an_ngspice_file():
+    result = blocks.fit_filter(*blocks.read_admittance(CASES / "blocks_filter_ac.txt"))
+    assert result["r_ohm"] == pytest.approx(20e3, rel=1e-4)
+    assert result["c1_f"] == pytest.approx(20e-12, rel=1e-4)
+    assert result["c2_f"] == pytest.approx(1e-12, rel=1e-4)
+
+
+def test_fit_filter_refuses_a_plain_resistor():
+    hertz = np.logspace(4, 7.5, 18)
+    with pytest.raises(MeasurementError):
+        blocks.fit_filter(hertz, np.full(len(hertz), 1 / 20e3, dtype=complex))
+
+
+def test_fit_filter_bad_input():
+    hertz = np.logspace(4, 7.5, 18)
+    values = admittance(hertz, 20e3, 20e-12, 1e-12)
+    values[3] = np.nan
+    with pytest.raises(MeasurementError):
+        blocks.fit_filter(hertz, values)
+    with pytest.raises(MeasurementError):
+        blocks.fit_filter(hertz[:3], values[:3])
+    for name in ("blocks_filter_ac_garbled.txt", "no_such_file.txt"):
+        with pytest.raises(MeasurementError):
+            blocks.read_admittance(CASES / name)
+
+
+# divider delay
+
+def test_clock_to_output_known_delay():
+    clock_edges = 1e-9 + 2e-9 * np.arange(40)
+    output = clock_edges[[1, 12, 23, 34]] + 350e-12
+    assert blocks.clock_to_output(clock_edges, output) == pytest.approx(350e-12)
+
+
+def test_clock_to_output_takes_the_last_clock_edge_before_the_output():
+    clock_edges = 1e-9 + 2e-9 * np.arange(40)
+    output = clock_edges[[1, 12, 23, 34]] + 2.3e-9
+    assert blocks.clock_to_output(clock_edges, output) == pytest.approx(0.3e-9)
+    early = clock_edges[[1, 12, 23, 34]] - 0.35e-9
+    assert blocks.clock_to_output(clock_edges, early) == pytest.approx(1.65e-9)
+
+
+def test_clock_to_output_wrong_ratio_or_too_few_edges():
+    clock_edges = 1e-9 + 2e-9 * np.arange(40)
+    with pytest.raises(MeasurementError):
+        blocks.clock_to_output(clock_edges, clock_edges[[1, 6, 11]] + 300e-12)
+    with pytest.raises(MeasurementError):
+        blocks.clock_to_output(clock_edges, clock_edges[[1]] + 300e-12)
+    with pytest.raises(MeasurementError):
+        blocks.clock_to_output(clock_edges[::-1], clock_edges[[1, 12]] + 300e-12)
+
+
+# detector
+
+def test_detector_offsets():
+    offsets = blocks.detector_offsets()
+    assert np.all(np.diff(offsets) > 0)
+    fine = offsets[np.abs(offsets) <= 50e-12 + 1e-15]
+    assert len(fine) == 21 and np.max(np.diff(fine)) == pytest.approx(5e-12)
+    assert offsets[0] < -0.8 * 20e-9 and offsets[-1] > 0.8 * 20e-9
+
+
+def test_table_codes():
+    assert blocks.table_codes(CASES / "blocks_pump_table.sv") == [1, 2, 3]
+    for name in ("blocks_pump_table_short.sv", "no_such_file.sv"):
+        with pytest.raises(MeasurementError):
+            blocks.table_codes(CASES / name)
+
+
+# parameter file
+
+class Corner:
+    corner, vdd, temp = "tt", 1.2, 25.0
+
+
+def valid():
+    volts = np.linspace(0.3, 1.2, 5)
+    curves = {band: 300e6 * 1.1 ** band * (1 + 0.3 * (volts - 0.3)) for band in range(8)}
+    pump = {"vctrl_v": [0.3, 0.6, 0.9], "up_a": [[20e-6 + 5e-6 * code for code in range(8)]] * 3,
+            "dn_a": [[20e-6 + 5e-6 * code for code in range(8)]] * 3}
+    offsets = blocks.detector_offsets()
+    detector = [{"code": 2, "vctrl_v": 0.6, "offset_s": offsets.tolist(), "charge_c": (30e-6 * offsets).tolist()}]
+    filter_values = {"r_ohm": 20e3, "c1_f": 20e-12, "c2_f": 1e-12}
+    return blocks.parameters(Corner(), (volts, curves), pump, detector, filter_values, 400e-12, 0.6)
+
+
+def test_parameters_round_trip(tmp_path):
+    path = tmp_path / "parameters.json"
+    blocks.write_parameters(path, valid())
+    read = json.loads(path.read_text())
+    assert read["vco"]["frequency_hz"][7][0] == pytest.approx(300e6 * 1.1 ** 7)
+    assert read["vco"]["vctrl_v"][-1] == pytest.approx(1.2)
+    assert read["divider"]["delay_s"] == pytest.approx(400e-12)
+
+
+def test_parameters_need_every_band():
+    volts = np.linspace(0.3, 1.2, 5)
+    with pytest.raises(MeasurementError):
+        blocks.parameters(Corner(), (volts, {0: volts * 1e8}), {}, [], {}, 4e-10, 0.6)
+
+
+@pytest.mark.parametrize("change", [
+    lambda values: values["vco"].update(vctrl_v=values["vco"]["vctrl_v"][:-1]),
+    lambda values: values["vco"].update(vctrl_v=values["vco"]["vctrl_v"][::-1]),
+    lambda values: values["pump"]["up_a"].__setitem__(1, [-1e-6] * 8),
+    lambda values: values["detector"][0].update(offset_s=values["detector"][0]["offset_s"][::2]),
+    lambda values: values["detector"].clear(),
+    lambda values: values["filter"].pop("c2_f"),
+    lambda values: values["preset"].update(vctrl_v=1.5),
+])
+def test_bad_parameters_raise(tmp_path, change):
+    values = copy.deepcopy(valid())
+    change(values)
+    with pytest.raises(MeasurementError):
+        blocks.write_parameters(tmp_path / "parameters.json", values)
+    assert not (tmp_path / "parameters.json").exists()
