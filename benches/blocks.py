@@ -37,8 +37,10 @@ DIVIDER_BAND = 4
 DIVIDER_RELEASE = 5e-9
 
 DETECTOR_FINE = np.arange(-10, 11) * 5e-12
-# the transfer deck's divider pulse is 3 ns wide, so its offsets end near 0.83 of 2 pi
-DETECTOR_COARSE = np.array([0.1, 0.2, 0.5, 1, 2, 5, 10, 14, 16.5]) * 1e-9
+# Beyond 0.2 ns the transfer follows the pump current, so a few coarse points
+# serve, and each costs as much as a fine one. The transfer deck's divider pulse
+# is 3 ns wide, so its offsets end before 0.85 of 2 pi.
+DETECTOR_COARSE = np.array([0.2, 1, 5, 16]) * 1e-9
 PUMP_TABLE = ROOT / "rtl" / "topaz_ctrl.sv"
 
 FILTER_FREQUENCIES = (1e4, 3e7, 5)
@@ -594,13 +596,13 @@ def divider_delay(runner, hertz, band=DIVIDER_BAND, name="divider"):
 
 def measure(runner, codes):
     """The values of a parameter file, from every block at the runner's corner."""
+    entries = detector(runner, codes)
     volts, curves = tuning(runner)
     pump_values = pump(runner)
     preset_volts = preset(runner)
     filter_values = loop_filter(runner)
     middle = float(np.interp(runner.vdd / 2, volts, curves[DIVIDER_BAND]))
     delay = divider_delay(runner, middle)
-    entries = detector(runner, codes)
     return parameters(runner, (volts, curves), pump_values, entries, filter_values, delay, preset_volts)
 
 
