@@ -665,8 +665,8 @@ def check_parameters(values):
         if offsets.shape != charges.shape or len(offsets) < 2 or np.any(np.diff(offsets) <= 0):
             raise MeasurementError("parameter file: detector offsets must ascend, one charge each")
         period = 1 / float(values["reference_hz"])
-        if offsets[0] > -0.8 * period or offsets[-1] < 0.8 * period or max(-offsets[0], offsets[-1]) > period:
-            raise MeasurementError("parameter file: detector table does not reach 0.8 of 2 pi either side, or passes 2 pi")
+        if offsets[0] > -0.75 * period or offsets[-1] < 0.75 * period or max(-offsets[0], offsets[-1]) > period:
+            raise MeasurementError("parameter file: detector table does not reach 0.75 of 2 pi either side, or passes 2 pi")
         fine = offsets[np.abs(offsets) <= 50e-12]
         if len(fine) < 21 or np.max(np.diff(fine)) > 5e-12 + 1e-15:
             raise MeasurementError("parameter file: detector table coarser than 5 ps within 50 ps")

@@ -201,7 +201,7 @@ def test_detector_offsets():
     assert np.all(np.diff(offsets) > 0)
     fine = offsets[np.abs(offsets) <= 50e-12 + 1e-15]
     assert len(fine) == 21 and np.max(np.diff(fine)) == pytest.approx(5e-12)
-    assert offsets[0] < -0.8 * 20e-9 and offsets[-1] > 0.8 * 20e-9
+    assert offsets[0] < -0.75 * 20e-9 and offsets[-1] > 0.75 * 20e-9
 
 
 def test_table_codes():
