@@ -17,7 +17,7 @@ FIRST_EDGE_S = 4e-9
 FINE_STEP_S = 1e-12
 COARSE_STEP_S = 200e-12
 FINE_BEFORE_S = 0.1e-9
-FINE_AFTER_S = 0.8e-9
+FINE_AFTER_S = 1.0e-9
 GRID_HZ = 220e9
 GATE_EDGE_S = 20e-12
 WINDOW_LEAD_S = 1e-9
@@ -70,7 +70,7 @@ def fine_spans(reference_s, divided_s):
     spans.sort()
     merged = [list(spans[0])]
     for start, stop in spans[1:]:
-        if start <= merged[-1][1]:
+        if start <= merged[-1][1] + 4 * GATE_EDGE_S:
             merged[-1][1] = max(merged[-1][1], stop)
         else:
             merged.append([start, stop])
@@ -80,7 +80,7 @@ def fine_spans(reference_s, divided_s):
 def gate_points(spans):
     points = [(0.0, 0.0)]
     for start, stop in spans:
-        points += [(start - GATE_EDGE_S, 0.0), (start, 1.0), (stop, 1.0), (stop + GATE_EDGE_S, 0.0)]
+        points += [(start - 2 * GATE_EDGE_S, 0.0), (start - GATE_EDGE_S, 1.0), (stop + GATE_EDGE_S, 1.0), (stop + 2 * GATE_EDGE_S, 0.0)]
     return points
 
 
