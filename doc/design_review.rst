@@ -1,14 +1,19 @@
 Design review
 =============
 
-The faults below were found in the first version of the plan, before any
-circuit existed, and are recorded in the project's design review. A second
-reading of the plan added the last three cases. Each case held for the plan,
-the plan was changed for each, and no limit was eased.
+The plan was reviewed twice. The first review read the plan before any
+circuit existed. The second read the first transistor loop on its netlists,
+benches and CI records. Each failing case below held for the design it was
+found in, the design was changed for each, and no limit was eased.
 
 Rows named in the last column are rows of ``signoff/topaz.toml`` and run in
-every ``signoff run``. A row or part that is not built yet stands in
-``signoff/pending`` under the key given.
+every ``signoff run``. Model cases are the cases of ``model/tb.sv``, run by
+bench ``model`` at every corner. RTL cases are the cases of
+``tests/logic/tb.sv``, run by bench ``logic``. A row or part that is not built
+yet stands in ``signoff/pending`` under the key given.
+
+First review
+------------
 
 .. list-table::
    :header-rows: 1
@@ -25,28 +30,28 @@ every ``signoff run``. A row or part that is not built yet stands in
      - After the search, b and b + 1 are each counted for 64 cycles and the
        nearer is kept. cal_fail comes from a 512-cycle lock timeout. Overlap is
        designed at 30 % typical and 20 % at every corner.
-     - Rows ``band_overlap``, ``range_low``, ``range_high`` (bench vco), and
-       the planted fault ``vco_band2_switch_inverted``, which must fail
-       ``range_low``. The loop bench picks its band by the same rule. The model self-check with the
-       target swept across one band step is pending (``model``).
-   * - Bias noise reaches the ring unfiltered. A 5 uA reference mirrored 100 to
+     - Rows ``band_overlap``, ``range_low`` and ``range_high`` (bench vco),
+       and the planted fault ``vco_band2_switch_inverted``, which must fail
+       ``range_low``. Model cases ``sweep`` (the target swept across one band
+       step in 1 MHz steps at N = 7 and 11) and ``no_band``, row
+       ``self_check``.
+   * - Bias noise reaches the ring unfiltered. A 5 µA reference mirrored 100 to
        500 times gives -73 to -86 dBc/Hz at 1 MHz.
      - critical
      - The ring's unit current passes an RC filter with a corner of 30 kHz or
        lower, bypassed while preset is high. Band legs switch at their drains.
-     - Filter corner in the VCO netlist. The noise budget with bias noise as its
-       own source and row ``jitter`` are pending (``noise_budget``).
-   * - Bias currents follow mobility, so Icp*R moves by 3:1 over corners and
+     - Filter corner in the VCO netlist. The noise budget with bias noise as
+       its own source and row ``jitter`` are pending (``noise_budget``).
+   * - Bias currents follow mobility, so Icp·R moves by 3:1 over corners and
        the bands open gaps at the slow corner.
      - critical
      - A V/R reference forces a fraction of vdd across an rppd matched to the
        loop resistor. Pump, ring and V-to-I take their current from it.
-     - Row ``pump_code_steps`` (bench pump_codes, which prints every code's
-       up and down current at the window ends and middle) and rows
-       ``bias_tracking``, ``bias_startup_ramp`` and ``bias_startup_step``
-       (bench bias_ref), all at every corner and at -40, 25 and 125 C where
-       the row says so, and row ``band_overlap`` at every corner. Model bandwidth
-       rows are pending (``model``).
+     - Rows ``pump_code_steps`` (bench pump_codes), ``bias_tracking``,
+       ``bias_startup_ramp`` and ``bias_startup_step`` (bench bias_ref), and
+       ``band_overlap``, at every corner and at -40, 25 and 125 °C where the
+       row says so. Rows ``bandwidth_low``, ``bandwidth_high`` and
+       ``phase_margin`` (bench model) at every N and corner.
    * - The jitter budget was integrated as a brick wall. Through the exact
        closed-loop transfer the VCO alone gives 10.3 to 12.2 ps.
      - major
@@ -60,67 +65,145 @@ every ``signoff run``. A row or part that is not built yet stands in
      - The divider divides correctly at every corner up to 1.2 times band 7's
        frequency with vctrl at vdd there.
      - Rows ``divider_speed_n7`` and ``divider_speed_n11`` (bench
-       divider_speed) at every corner. The model case with vctrl forced to vdd
-       is pending (``model``).
+       divider_speed) at every corner. Model case ``vctrl_vdd``, in which the
+       loop recovers from vctrl forced to vdd.
    * - Lock detection by frequency alone declares lock on a loop railed 2 %
        short of the target.
      - major
      - Lock is judged on the running difference of div_out and reference cycle
-       counts.
-     - Pending (``logic``).
+       counts and on a phase window.
+     - Model cases ``short`` (bands that top out 2 %, 0.5 % and 0.3 % below
+       the target) and RTL case ``band_short``, rows ``self_check`` and
+       ``logic_bench``.
    * - Counts across the div_out crossing tear, freeze or wrap.
      - major
      - Free-running 8-bit Gray counter sampled through two flip-flops,
        saturating at 255.
-     - Pending (``logic``).
+     - RTL cases ``div_stopped``, ``slow_div_out`` (div_out at 20 MHz) and
+       ``saturation``, with an assertion that every window count matches the
+       true count within ±1, row ``logic_bench``. Model case ``div_stop``.
+       The planted fault ``gray_count_bit_order`` must fail ``logic_bench``.
    * - The search starts before vctrl settles after reset (first count 2.7 to
        3.9 counts off).
      - major
      - preset resets high and stays high through reset and search. Its gate is
-       2.5 kOhm or less. The first count starts 32 cycles after preset rises.
+       2.5 kΩ or less. The first count starts 32 cycles after preset rises.
      - Rows ``preset_settle`` and ``preset_switch`` (bench preset_settle) at
-       every corner, each at -40, 25 and 125 C, so ss at -40 C among them.
-       Model cases are pending (``model``).
+       every corner, each at -40, 25 and 125 °C. Model cases
+       ``reset_lock`` and ``write_top``, whose first count must
+       equal the settled count.
    * - The transistor loop bench was too long for CI.
      - major
-     - The loop runs 2.5 us. The two-run split is taken only once the slow
-       corner measures over 15 minutes of CPU.
-     - CPU time of bench loop at every corner, printed by the bench as
-       ``loop_cpu_s`` and ``cpu_s`` and recorded in the datasheet with the
-       slow corner's figure and CI's wall time. The slow corner took 944 to
-       1130 s in CI, so the split is due and pending (``loop_split``).
+     - The loop runs 2.5 µs. The two-run split of the specification is taken
+       only past 30 minutes a corner.
+     - Bench loop prints ``loop_cpu_s`` and ``cpu_s`` at every corner. The CI
+       row below records the last clean-clone run.
    * - Static phase error was not measured at the window ends.
      - minor
-     - spe is measured at 0.30 V, vdd/2 and vdd - 0.30 V with each corner's vdd.
+     - spe is measured at 0.30 V, vdd/2 and vdd - 0.30 V with each corner's
+       vdd.
      - Rows ``static_phase_error`` and ``static_phase_error_mismatch`` (bench
        spe), and ``spe_pulses`` and ``spe_pulses_mismatch``, which fail a run
        with other than one up and one dn pulse in the measured cycle.
    * - locked rises, and keeps returning, while the loop slips a cycle every
-       333 reference cycles 0.3 % short of its target. The count difference
-       moves by at most 1 in six windows, and after lost the flag rises again
-       192 cycles later.
+       333 reference cycles 0.3 % short of its target.
      - major
-     - locked may rise and stay high only while every div_out edge falls within
-       about 2 ns of the reference edge, sampled through delay cells. After
-       lost, locked stays low until a new calibration.
-     - Pending (``lock_phase_window``) with the logic and its self-check case of
-       a band 0.3 % short.
+     - locked may rise and stay high only while every div_out edge falls
+       within about 2 ns of the reference edge, sampled through kit delay
+       cells. After lost, locked stays low until a new calibration.
+     - RTL cases ``band_short`` and ``phase_window`` (edges just inside and
+       just outside the window), model case ``short`` at 0.3 %, rows
+       ``logic_bench`` and ``self_check``.
    * - The transistor detector is never tested at the large phase errors of
-       every start-up, so a wrong delay in the pull-up path near 2 pi goes
+       every start-up, so a wrong delay in the pull-up path near 2π goes
        unseen.
      - major
-     - A detector deck sweeps phase from -2 pi to 2 pi and frequency by
-       +-7 % with the narrowest div_out pulse, at every corner.
+     - A detector deck sweeps phase from -2π to 2π and frequency by ±7 % with
+       the narrowest div_out pulse, at every corner.
      - Rows ``pfd_wrong_sign``, ``pfd_wrong_sign_frequency``,
-       ``pfd_skipped_cycles`` and ``pfd_double_pulses`` (bench pfd_range) at
-       every corner, and the planted fault ``pfd_guard_short``, which must
-       fail ``pfd_skipped_cycles``.
-       Feeding the measured transfer to the model is pending (``model``).
+       ``pfd_skipped_cycles`` and ``pfd_double_pulses`` (bench pfd_range,
+       -1.5π to 1.5π and ±7 %) and their ``_wrap`` rows (bench pfd_wrap,
+       within 1 ns of ±2π) at every corner, and the planted fault
+       ``pfd_guard_short``, which must fail ``pfd_skipped_cycles_wrap``.
    * - No sign-off configuration checks the drawn detector and pump, so a
        swapped steering gate or a coupling that moves the static phase error
        ships unseen.
      - major
-     - A configuration of kind analog holds the drawn pfd and charge_pump with
+     - Configurations of kind analog hold the drawn pfd and charge_pump with
        DRC, LVS and a layout fault, and spe, spur and the loop run on their
        extracted netlists.
-     - Pending (``layout``).
+     - ``signoff/pfd.toml`` (row ``reset_width``, bench pfd_width) and
+       ``signoff/charge_pump.toml`` (row ``current_match``, bench pump_match)
+       run on the schematics. The layouts are pending (``layout``).
+
+Review of the first loop
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - At tt and code 0 the detector and pump's net charge per cycle moved
+       5.5 times faster than Icp within ±20 ps of zero offset, so the locked
+       loop had several times its design bandwidth.
+     - critical
+     - Each pump switch is driven by one gate from the detector's outputs, the
+       two halves share one reset formed from both output drives, and the dump
+       node holds 1.2 pF.
+     - Rows ``pfd_gain_low`` and ``pfd_gain_high`` (bench pfd_gain, slope
+       within ±50 ps over slope beyond 0.5 ns, 0.8 to 1.25) at every corner
+       and in the mismatch run. Rows ``bandwidth_high`` and ``phase_margin``
+       from the measured slope at the locked offset. The planted fault
+       ``filter_c2_cell_size`` must fail ``phase_margin``.
+   * - CI ran over its time, and spur and pfd_range runs reached signoff's
+       30-minute time-out on a loaded machine.
+     - major
+     - The locked rows list the longest benches first. Decks were shortened,
+       the cases near 2π were split into their own deck, and the guard fault
+       was aimed at it.
+     - The CI row below.
+   * - The loop bench paired each reference edge with the nearest divider
+       edge, so a slipped cycle was invisible.
+     - major
+     - Edges are paired in order, as the detector pairs them, in
+       ``lock_error_ps`` and in the model comparison.
+     - Unit test of ``paired_in_order`` on a record with one slip.
+   * - Bench windows were sized for 550 MHz, and the loop bench stopped at
+       N = 7 for a 290 MHz band at the slow corner.
+     - major
+     - Every measurement window is sized for the slowest band at the slowest
+       corner.
+     - Bench model measures every band at five control voltages at every
+       corner.
+   * - The 2 ns step comparison is blind to the small-signal gain, so a model
+       that misses the slope near zero passes it.
+     - major
+     - The detector transfer is sampled every 5 ps within ±50 ps with a time
+       step of 1 ps or less, and the loop bench also compares the records once
+       the phase error is under 100 ps.
+     - Row ``small_step_agreement`` (20 % of 100 ps) at every corner, and a
+       unit test of the slope fit on a curve with a known kink.
+   * - clk_out runs above 550 MHz during calibration.
+     - major
+     - clk_out is valid only while locked is high, and the datasheet gives the
+       highest frequency it reaches while calibrating.
+     - Model figure ``clk_out_max_mhz`` at every corner.
+   * - Static phase error was measured at a pump code that the loop never uses.
+     - minor
+     - spe runs codes 0, 1, 2, 3 and 7.
+     - Rows ``static_phase_error`` and ``static_phase_error_mismatch``.
+   * - Every accepted ratio write set the sticky lost.
+     - minor
+     - Every calibration start clears locked and disarms the window without
+       setting lost.
+     - RTL case ``ratio_write_in_lock`` and model case ``ratio_write``, which
+       require lost low and exactly one calibration.
+
+CI time
+-------
+
+{{CI}}

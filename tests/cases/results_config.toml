@@ -19,10 +19,21 @@ post = "python3 benches/duty_post.py"
 cell = ["vco", "bias", "output_buffer"]
 
 [[bench]]
+name = "model"
+command = "python3 benches/model.py"
+cell = ["pfd", "charge_pump", "loop_filter", "vco", "divider", "bias", "output_buffer"]
+minutes = 20
+
+[[bench]]
 name = "loop"
 command = "python3 benches/loop.py"
 cell = ["pfd", "charge_pump", "loop_filter", "vco", "divider", "bias", "output_buffer"]
 minutes = 60
+
+[[bench]]
+name = "logic"
+command = "python3 benches/logic.py"
+no_corners = "the RTL bench has no process corner"
 
 # design-review decks, with the project's own rows below
 
@@ -49,6 +60,11 @@ cell = ["pfd", "charge_pump", "loop_filter", "bias"]
 [[bench]]
 name = "pfd_wrap"
 deck = "benches/pfd_wrap.spice"
+cell = ["pfd", "charge_pump", "loop_filter", "bias"]
+
+[[bench]]
+name = "pfd_gain"
+command = "python3 benches/pfd_gain.py"
 cell = ["pfd", "charge_pump", "loop_filter", "bias"]
 
 [[bench]]
@@ -85,6 +101,13 @@ post = "python3 benches/spur_post.py"
 cell = ["pfd", "charge_pump", "loop_filter", "vco", "bias"]
 
 # rows of the design review, the project's own
+
+[[spec]]
+name = "small_step_agreement"
+about = "largest difference of the model's phase-step response from the transistor loop's once the loop's phase error is under 100 ps, as a share of 100 ps"
+figure = "loop.small_step_error_pct"
+max = 20
+unit = "%"
 
 [[spec]]
 name = "divider_speed_n7"
@@ -222,6 +245,36 @@ max = 0
 cell = "pfd"
 
 [[spec]]
+name = "pfd_gain_low"
+about = "least slope of the net charge per cycle within +-50 ps of zero offset over its slope beyond 0.5 ns, pump code 2 at vdd/2"
+figure = "pfd_gain.slope_ratio_min"
+min = 0.8
+cell = "pfd"
+
+[[spec]]
+name = "pfd_gain_high"
+about = "greatest slope of the net charge per cycle within +-50 ps of zero offset over its slope beyond 0.5 ns, pump code 2 at vdd/2"
+figure = "pfd_gain.slope_ratio_max"
+max = 1.25
+cell = "pfd"
+
+[[spec]]
+name = "pfd_gain_low_mismatch"
+about = "least slope of the net charge per cycle within +-50 ps of zero offset over its slope beyond 0.5 ns, mismatch run"
+figure = "pfd_gain.slope_ratio_min"
+min = 0.8
+cell = "pfd"
+samples = 10
+
+[[spec]]
+name = "pfd_gain_high_mismatch"
+about = "greatest slope of the net charge per cycle within +-50 ps of zero offset over its slope beyond 0.5 ns, mismatch run"
+figure = "pfd_gain.slope_ratio_max"
+max = 1.25
+cell = "pfd"
+samples = 10
+
+[[spec]]
 name = "bias_tracking"
 about = "iref over 5 uA times vdd/1.2 V times the rppd's resistance at tt over its own: Icp R and the ring current follow vdd alone"
 figure = "bias_ref.iref_ratio"
@@ -259,3 +312,13 @@ fails = "spec:range_low"
 name = "pfd_guard_short"
 patch = "tests/faults/pfd_guard_short.patch"
 fails = "spec:pfd_skipped_cycles_wrap"
+
+[[fault]]
+name = "gray_count_bit_order"
+patch = "tests/faults/gray_count_bit_order.patch"
+fails = "spec:logic_bench"
+
+[[fault]]
+name = "filter_c2_cell_size"
+patch = "tests/faults/filter_c2_cell_size.patch"
+fails = "spec:phase_margin"
