@@ -37,7 +37,7 @@ cw_rst rst vss 2f
 * delayed input, end of the guard window
 xd1p late1 in vdd vdd sg13_lv_pmos w=0.5u l=0.13u     $ minimum, only drives the rc
 xd1n late1 in vss vss sg13_lv_nmos w=0.3u l=0.13u
-xrd late1 late2 vss rppd w=1u l=96u                   $ window of about 0.9 ns, open past the release of the reset
+xrd late1 late2 vss rppd w=1u l=144u                  $ window of about 1.4 ns, open past the release of the reset at slow
 xcd late2 vss cap_cmim w=2u l=2u
 xd2p late3 late2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ minimum inverters square the rc edge
 xd2n late3 late2 vss vss sg13_lv_nmos w=0.3u l=0.13u
