@@ -305,6 +305,14 @@ After an offset of 0.5 ns or more it does not: the next cycle moved by up to
 from a long one-sided pulse. ``pfd_gain`` therefore holds each of those
 offsets for two cycles and measures the second.
 
+The guard window of about 0.9 ns was too short at the slow corner, where the
+common reset releases about 1 ns after the lagging edge. Two cases near 2π
+(±19.95 ns) were skipped there (signoff sim pfd_wrap, slow, schematic),
+while tt and fast passed. The guard rppd is now 144 µm, a window of about
+1.4 ns, and pfd_wrap finds no wrong, skipped or doubled case at tt, slow and
+fast, nor does pfd_range at slow (signoff sim, each corner, schematic). The
+planted fault ``pfd_guard_short`` still skips 8 cases at slow.
+
 The wider output pulse carries more of the up and dn current mismatch, so the
 static phase error grew. Over codes 0, 1, 2, 3 and 7 at 0.3 V, vdd/2 and
 vdd - 0.3 V it spans -54 to 27 ps at tt, -24 to 128 ps at slow and -44 to
