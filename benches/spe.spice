@@ -3,23 +3,18 @@ static phase error: ref-to-div offset of zero net charge per reference cycle, at
 .include ../circuits/charge_pump.spice
 .include ../circuits/loop_filter.spice
 .include ../circuits/bias.spice
+.include stimulus.spice
 
 .param vstart=0.6
 vsupply vdd 0 {vdd}
 xbias vdd 0 iref iref_vco bias
 xvco_in iref_vco iref_vco vdd vdd sg13_lv_pmos w=4u l=2u
 
-* reference and divided clock through two inverters, 100 ps source edges;
-* div is high for 3 ns, the narrowest pulse of the divider
-.subckt drive in out vdd vss
-xp1 mid in vdd vdd sg13_lv_pmos w=2u l=0.13u
-xn1 mid in vss vss sg13_lv_nmos w=1u l=0.13u
-xp2 out mid vdd vdd sg13_lv_pmos w=2u l=0.13u
-xn2 out mid vss vss sg13_lv_nmos w=1u l=0.13u
-.ends drive
+* reference and divided clock, 100 ps source edges; div is high for 3 ns,
+* the narrowest pulse of the divider
 vref_src ref_src 0 pulse(0 {vdd} 2n 100p 100p 9.9n 20n)
-xdref ref_src ref vdd 0 drive
-xddiv div_src div vdd 0 drive
+xdref ref_src ref vdd 0 clock_driver
+xddiv div_src div vdd 0 clock_driver
 
 * div: a settling cycle aligned, then cycles 20 ps early and 20 ps late
 vdiv_src div_src 0 pwl(0 0 2n 0 2.1n {vdd} 5n {vdd} 5.1n 0
@@ -27,18 +22,14 @@ vdiv_src div_src 0 pwl(0 0 2n 0 2.1n {vdd} 5n {vdd} 5.1n 0
 + 42.02n 0 42.12n {vdd} 45.02n {vdd} 45.12n 0)
 
 * pump code from the inverters' inputs, preset low
-.subckt drive_inv in out vdd vss
-xp out in vdd vdd sg13_lv_pmos w=1u l=0.13u
-xn out in vss vss sg13_lv_nmos w=0.5u l=0.13u
-.ends drive_inv
 vhigh high 0 {vdd}
 vicp0_n icp0_n 0 {vdd}
 vicp1_n icp1_n 0 {vdd}
 vicp2_n icp2_n 0 {vdd}
-xdicp0 icp0_n icp0 vdd 0 drive_inv
-xdicp1 icp1_n icp1 vdd 0 drive_inv
-xdicp2 icp2_n icp2 vdd 0 drive_inv
-xdpreset high preset vdd 0 drive_inv
+xdicp0 icp0_n icp0 vdd 0 small_level_driver
+xdicp1 icp1_n icp1 vdd 0 small_level_driver
+xdicp2 icp2_n icp2 vdd 0 small_level_driver
+xdpreset high preset vdd 0 small_level_driver
 
 xpfd vdd 0 ref div up upb dn dnb pfd
 xdut vdd 0 up upb dn dnb pump_out icp0 icp1 icp2 preset iref charge_pump
