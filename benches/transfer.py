@@ -15,10 +15,12 @@ DIVIDER_HIGH_S = 3e-9
 SOURCE_EDGE_S = 100e-12
 FIRST_EDGE_S = 4e-9
 FINE_STEP_S = 1e-12
-COARSE_STEP_S = 200e-12
-FINE_BEFORE_S = 0.1e-9
-FINE_AFTER_S = 1.3e-9
-GRID_HZ = 220e9
+COARSE_STEP_S = 500e-12
+FINE_BEFORE_S = 30e-12
+FINE_AFTER_S = 0.6e-9
+RESET_AFTER_S = 1.3e-9
+GRID_HZ = 150e9
+RESET_GRID_HZ = 30e9
 GATE_EDGE_S = 20e-12
 WINDOW_LEAD_S = 1e-9
 NEAR_ZERO_S = 50e-12
@@ -63,13 +65,8 @@ def pulse_train(edges_s, high_s, vdd):
     return points
 
 
-def fine_spans(reference_s, divided_s):
-    """Spans around every input edge and through the reset pulse, merged where they overlap."""
-    spans = []
-    for reference, divided in zip(reference_s, divided_s):
-        for edge in (reference, divided):
-            spans.append((edge - FINE_BEFORE_S, edge + FINE_AFTER_S))
-    spans.sort()
+def merged_spans(spans):
+    spans = sorted(spans)
     merged = [list(spans[0])]
     for start, stop in spans[1:]:
         if start <= merged[-1][1] + 4 * GATE_EDGE_S:
@@ -77,6 +74,18 @@ def fine_spans(reference_s, divided_s):
         else:
             merged.append([start, stop])
     return np.array(merged)
+
+
+def fine_spans(reference_s, divided_s):
+    """Spans from each input edge to the start of the output pulse it sets, merged where they overlap."""
+    edges = np.concatenate([reference_s, divided_s])
+    return merged_spans([(edge - FINE_BEFORE_S, edge + FINE_AFTER_S) for edge in edges])
+
+
+def reset_spans(reference_s, divided_s):
+    """Spans from the leading input edge of each cycle to past the end of the reset pulse."""
+    return merged_spans([(min(reference, divided) - FINE_BEFORE_S, max(reference, divided) + RESET_AFTER_S)
+                         for reference, divided in zip(reference_s, divided_s)])
 
 
 def gate_points(spans):
@@ -103,9 +112,14 @@ def code_inputs(code):
 
 
 def deck(folder, header, netlist, vdd, code, offsets_s, vctrl_v, hold=1, settle=1, name="transfer"):
-    """Write the deck and return its path, the cycle windows, the fine spans and the output file."""
+    """Write the deck and return its path, the cycle windows, the fine and reset spans and the output file.
+
+    Only the measured cycles get fine spans. The cycles before them set the state of the
+    dump node and the filter, which the reset step carries well enough.
+    """
     reference, divided, measured = cycle_edges(offsets_s, hold, settle)
-    spans = fine_spans(reference, divided)
+    fine = fine_spans(reference[measured], divided[measured])
+    reset = reset_spans(reference, divided)
     lead = np.minimum(reference, divided)
     starts = lead - WINDOW_LEAD_S
     windows = np.stack([starts, starts + REFERENCE_PERIOD_S], axis=1)[measured]
@@ -167,12 +181,17 @@ def deck(folder, header, netlist, vdd, code, offsets_s, vctrl_v, hold=1, settle=
         "* A sine and a cosine, each on a capacitor of its own and gated on around the edges,",
         "* hold the time step under 1 ps there through their truncation error. A breakpoint",
         "* at every picosecond would cost four times the points, because ngspice cuts the",
-        "* step after each one.",
-        *pwl("vgate", "gate", gate_points(spans)),
+        "* step after each one. A slower pair holds the step near 5 ps through the reset.",
+        *pwl("vgate", "gate", gate_points(fine)),
         f"bgrid_sin grid_sin 0 v=v(gate)*sin({2 * np.pi * GRID_HZ:.6e}*time)",
         f"bgrid_cos grid_cos 0 v=v(gate)*cos({2 * np.pi * GRID_HZ:.6e}*time)",
         "cgrid_sin grid_sin 0 1p",
         "cgrid_cos grid_cos 0 1p",
+        *pwl("vgate_reset", "gate_reset", gate_points(reset)),
+        f"breset_sin reset_sin 0 v=v(gate_reset)*sin({2 * np.pi * RESET_GRID_HZ:.6e}*time)",
+        f"breset_cos reset_cos 0 v=v(gate_reset)*cos({2 * np.pi * RESET_GRID_HZ:.6e}*time)",
+        "creset_sin reset_sin 0 1p",
+        "creset_cos reset_cos 0 1p",
         "",
         "* detector idle and armed, filter at the control voltage under test",
         ".ic v(xpfd.xref.a)={vdd} v(xpfd.xref.b)={vdd} v(xpfd.xdiv.a)={vdd} v(xpfd.xdiv.b)={vdd}",
@@ -191,7 +210,7 @@ def deck(folder, header, netlist, vdd, code, offsets_s, vctrl_v, hold=1, settle=
     folder = Path(folder)
     path = folder / f"{name}.spice"
     path.write_text("\n".join(lines) + "\n")
-    return path, windows, spans, folder / output
+    return path, windows, fine, reset, folder / output
 
 
 def simulate(path):
@@ -244,21 +263,33 @@ def largest_step(path, spans):
     return float(steps[inside].max())
 
 
-def crossings(time, signal, level):
-    """Times at which the signal crosses level in either direction, interpolated."""
+def crossings(time, signal, level, rising=None):
+    """Times at which the signal crosses level, interpolated: upward, downward or both (rising None)."""
     above = signal >= level
     index = np.nonzero(above[1:] != above[:-1])[0]
+    if rising is not None:
+        index = index[above[index + 1] == rising]
     share = (level - signal[index]) / (signal[index + 1] - signal[index])
     return time[index] + share * (time[index + 1] - time[index])
 
 
-def edges_outside(time, signals, level, spans, margin=SPAN_MARGIN_S):
-    """Output edges that lie outside the fine spans or within margin of their ends."""
+def inside(at, spans, margin=0.0):
     spans = np.asarray(spans, dtype=float)
+    return bool(np.any((at >= spans[:, 0] + margin) & (at <= spans[:, 1] - margin)))
+
+
+def edges_outside(time, signals, level, spans, margin=SPAN_MARGIN_S, rising=None, within=None):
+    """Output edges that lie outside the spans or within margin of their ends.
+
+    rising picks upward or downward edges (None for both), and within limits the check
+    to edges inside those windows.
+    """
     outside = []
     for signal in signals:
-        for at in crossings(time, signal, level):
-            if not np.any((at >= spans[:, 0] + margin) & (at <= spans[:, 1] - margin)):
+        for at in crossings(time, signal, level, rising):
+            if within is not None and not inside(at, within):
+                continue
+            if not inside(at, spans, margin):
                 outside.append(float(at))
     return sorted(outside)
 
@@ -269,18 +300,23 @@ def measure_transfer(folder, header, netlist, vdd, code, offsets_s, vctrl_v, hol
     Each offset is held for hold reference cycles (one count for all, or one a point) and the
     last one counts. Positive charge raises vctrl.
     """
-    path, windows, spans, output = deck(folder, header, netlist, vdd, code, offsets_s, vctrl_v, hold, settle, name)
+    path, windows, fine, reset, output = deck(folder, header, netlist, vdd, code, offsets_s, vctrl_v, hold, settle, name)
     simulate(path)
-    step = largest_step(output, spans)
+    step = largest_step(output, fine)
     if step > FINE_STEP_S * 1.001:
         raise MeasurementError(f"{path.name}: a time step of {step * 1e12:.2f} ps near an edge, over {FINE_STEP_S * 1e12:.0f} ps")
 
-    # an output edge past the fine span would be integrated at the coarse step
+    # a start of up or dn past the fine span, or an end past the reset span,
+    # would be integrated at a coarser step
     time, outputs = read_columns(output, OUTPUTS)
-    late = edges_outside(time, outputs, vdd / 2, spans)
+    late = edges_outside(time, outputs, vdd / 2, fine, rising=True, within=windows)
+    if late:
+        raise MeasurementError(f"{path.name}: up or dn rises at {late[0] * 1e9:.3f} ns, "
+                               f"outside the fine spans or within {SPAN_MARGIN_S * 1e12:.0f} ps of their ends")
+    late = edges_outside(time, outputs, vdd / 2, reset)
     if late:
         raise MeasurementError(f"{path.name}: up or dn switches at {late[0] * 1e9:.3f} ns, "
-                               f"outside the fine spans or within {SPAN_MARGIN_S * 1e12:.0f} ps of their ends")
+                               f"outside the reset spans or within {SPAN_MARGIN_S * 1e12:.0f} ps of their ends")
     return window_charges(output, windows)
 
 

@@ -151,7 +151,7 @@ def first_rise(deck_text, source):
 
 
 def test_deck_places_div_after_ref_for_positive_offset(tmp_path):
-    path, windows, spans, output = transfer.deck(tmp_path, "header.spice", "netlist.spice", 1.2, 2, [50e-12], 0.6, settle=0)
+    path, windows, fine, reset, output = transfer.deck(tmp_path, "header.spice", "netlist.spice", 1.2, 2, [50e-12], 0.6, settle=0)
     text = path.read_text()
     assert first_rise(text, "vdiv_src") - first_rise(text, "vref_src") == pytest.approx(50e-12, abs=1e-16)
     assert windows[0, 0] < first_rise(text, "vref_src") < windows[0, 1]
@@ -168,21 +168,74 @@ def test_largest_step_inside_spans():
     assert transfer.largest_step(CASES / "transfer_known.txt", [[2.0005e-9, 2.0008e-9]]) == pytest.approx(1e-12, rel=1e-3)
 
 
+def pulse(time, start, stop):
+    return np.clip(np.minimum((time - start) / 20e-12, (stop - time) / 20e-12), 0, 1) * 1.2
+
+
 def test_output_edges_inside_and_outside_the_spans():
     time = np.arange(0, 3e-9, 1e-12)
-    pulse = np.clip(np.minimum((time - 1.0e-9) / 20e-12, (1.3e-9 - time) / 20e-12), 0, 1) * 1.2
-    assert transfer.crossings(time, pulse, 0.6) == pytest.approx([1.01e-9, 1.29e-9], abs=1e-15)
-    assert transfer.edges_outside(time, [pulse], 0.6, [[0.9e-9, 1.5e-9]]) == []
-    late = transfer.edges_outside(time, [pulse], 0.6, [[0.9e-9, 1.32e-9]])
+    wave = pulse(time, 1.0e-9, 1.3e-9)
+    assert transfer.crossings(time, wave, 0.6) == pytest.approx([1.01e-9, 1.29e-9], abs=1e-15)
+    assert transfer.edges_outside(time, [wave], 0.6, [[0.9e-9, 1.5e-9]]) == []
+    late = transfer.edges_outside(time, [wave], 0.6, [[0.9e-9, 1.32e-9]])
     assert late == pytest.approx([1.29e-9], abs=1e-15)
 
 
+def test_rising_and_falling_edges_apart():
+    time = np.arange(0, 3e-9, 1e-12)
+    wave = pulse(time, 1.0e-9, 1.3e-9)
+    assert transfer.crossings(time, wave, 0.6, rising=True) == pytest.approx([1.01e-9], abs=1e-15)
+    assert transfer.crossings(time, wave, 0.6, rising=False) == pytest.approx([1.29e-9], abs=1e-15)
+
+    # a fine span that ends before the pulse does passes the rise and flags only the fall
+    spans = [[0.9e-9, 1.1e-9]]
+    assert transfer.edges_outside(time, [wave], 0.6, spans, rising=True) == []
+    assert transfer.edges_outside(time, [wave], 0.6, spans, rising=False) == pytest.approx([1.29e-9], abs=1e-15)
+    late = transfer.edges_outside(time, [wave], 0.6, [[0.9e-9, 1.05e-9]], rising=True)
+    assert late == pytest.approx([1.01e-9], abs=1e-15)
+
+
+def test_edges_outside_the_windows_are_left_out():
+    time = np.arange(0, 6e-9, 1e-12)
+    wave = pulse(time, 1.0e-9, 1.3e-9) + pulse(time, 4.0e-9, 4.3e-9)
+    spans = [[3.9e-9, 4.2e-9]]
+    assert transfer.edges_outside(time, [wave], 0.6, spans, rising=True, within=[[3e-9, 5e-9]]) == []
+    late = transfer.edges_outside(time, [wave], 0.6, spans, rising=True, within=[[0, 5e-9]])
+    assert late == pytest.approx([1.01e-9], abs=1e-15)
+
+
 def test_close_spans_merge_and_gate_times_rise():
-    spans = transfer.fine_spans([4e-9, 24e-9], [5.13e-9, 25.13e-9])
+    spans = transfer.fine_spans([4e-9, 24e-9], [4.3e-9, 24.3e-9])
     assert len(spans) == 2
-    assert spans[0] == pytest.approx([4e-9 - transfer.FINE_BEFORE_S, 5.13e-9 + transfer.FINE_AFTER_S])
+    assert spans[0] == pytest.approx([4e-9 - transfer.FINE_BEFORE_S, 4.3e-9 + transfer.FINE_AFTER_S])
     times = [time for time, _ in transfer.gate_points(spans)]
     assert np.all(np.diff(times) > 0)
+
+
+def test_far_edges_get_fine_spans_of_their_own():
+    spans = transfer.fine_spans([4e-9], [5e-9])
+    expected = [[4e-9 - transfer.FINE_BEFORE_S, 4e-9 + transfer.FINE_AFTER_S],
+                [5e-9 - transfer.FINE_BEFORE_S, 5e-9 + transfer.FINE_AFTER_S]]
+    assert np.allclose(spans, expected, rtol=0, atol=1e-16)
+
+
+def test_reset_span_runs_from_the_leading_to_past_the_lagging_edge():
+    for reference, divided in ((4e-9, 5e-9), (5e-9, 4e-9)):
+        spans = transfer.reset_spans([reference], [divided])
+        assert np.allclose(spans, [[4e-9 - transfer.FINE_BEFORE_S, 5e-9 + transfer.RESET_AFTER_S]], rtol=0, atol=1e-16)
+
+
+def test_fine_spans_only_in_measured_cycles(tmp_path):
+    offsets = [10e-12, 1e-9]
+    path, windows, fine, reset, output = transfer.deck(tmp_path, "header.spice", "netlist.spice", 1.2, 2, offsets, 0.6,
+                                                       hold=[1, 2], settle=1)
+    reference, divided, measured = transfer.cycle_edges(offsets, [1, 2], 1)
+    assert list(measured) == [1, 3]
+    assert len(reset) == 4
+    for cycle in range(4):
+        assert transfer.inside(reference[cycle], fine) == (cycle in measured)
+        assert transfer.inside(divided[cycle], fine) == (cycle in measured)
+        assert transfer.inside(reference[cycle], reset) and transfer.inside(divided[cycle], reset)
 
 
 def test_hold_for_each_point():
