@@ -114,8 +114,8 @@ def code_inputs(code):
 def deck(folder, header, netlist, vdd, code, offsets_s, vctrl_v, hold=1, settle=1, name="transfer"):
     """Write the deck and return its path, the cycle windows, the fine and reset spans and the output file.
 
-    Only the measured cycles get fine spans. The cycles before them set the state of the
-    dump node and the filter, which the reset step carries well enough.
+    Only the measured cycles get fine spans. The cycles before them only set the state of
+    the dump node and the filter, which the reset step carries to within a few aC.
     """
     reference, divided, measured = cycle_edges(offsets_s, hold, settle)
     fine = fine_spans(reference[measured], divided[measured])
