@@ -50,12 +50,17 @@ set vc_points = ( 0.3 "$&half" "$&vc_high" )
 echo "vdd $vdd_now" > vco_table.txt
 echo "band vctrl t_first t_middle t_last i_vco step" >> vco_table.txt
 
-* Each run counts out_div from rise 3 to rise 9, after start-up, and stops
-* after 9.5 periods of 200 MHz, so a band slower than the one before it is
-* still measured. The step comes from the period measured just before, and
-* vco_post.py checks the steps a cycle and the settling.
+* Each run counts out_div from rise 3 to rise 9, after start-up. A run
+* stops after 10 periods of the slowest point measured before it that is
+* known to be slower, so a band whose first point is slower than the band
+* before it finds no 9th rise and runs again to the full 49.5 ns. The step
+* comes from the period measured just before, and vco_post.py checks the
+* steps a cycle and the settling.
 set band_period = 5e-9
 set short_period = 2.17e-9
+set reference = 4.75e-9
+let full = 2e-9 + 10*4.75e-9
+set full = "$&full"
 foreach band 0 1 2 3 4 5 6 7 8
   * band 8 is band 7 with vctrl at vdd, for the divider's speed
   if $band = 8
@@ -80,39 +85,60 @@ foreach band 0 1 2 3 4 5 6 7 8
 
   foreach vc $points
     let step = $short_period/50
-    let stop = 2e-9 + 9.5*5e-9
+    let stop = 2e-9 + 10*$reference
     set step = "$&step"
     set stop = "$&stop"
     alter vtune dc = $vc
-    tran $step $stop 0 $step
-    meas tran t_first when v(out_div)=$half rise=3
-    meas tran t_middle when v(out_div)=$half rise=6
-    meas tran t_last when v(out_div)=$half rise=9
-    meas tran i_vco avg i(vvco) from=t_first to=t_last
-    let period = (t_last - t_first)/6
+    set attempt = 0
+    set measured = 0
 
-    * a band faster than the estimate runs again with a step from its own period
-    if period lt 55*$step
-      let step = period/62.5
-      set step = "$&step"
+    * a failed meas keeps its old value, so each crossing starts at 0
+    dowhile $measured = 0
       tran $step $stop 0 $step
+      let t_first = 0
+      let t_middle = 0
+      let t_last = 0
+      let i_vco = 0
       meas tran t_first when v(out_div)=$half rise=3
       meas tran t_middle when v(out_div)=$half rise=6
       meas tran t_last when v(out_div)=$half rise=9
       meas tran i_vco avg i(vvco) from=t_first to=t_last
       let period = (t_last - t_first)/6
+      let attempt = $attempt + 1
+      set attempt = "$&attempt"
+      set measured = 1
+
+      * too short: the full stop time, then the step from the own period
+      if t_last = 0
+        if $stop < $full
+          set stop = $full
+          set measured = 0
+        end
+      else
+        if period lt 55*$step
+          if $attempt < 3
+            let step = period/62.5
+            set step = "$&step"
+            set measured = 0
+          end
+        end
+      end
     end
 
     echo "$code $vc $&t_first $&t_middle $&t_last $&i_vco $step" >> vco_table.txt
-    let short = period/1.25
-    set period = "$&period"
-    set short_period = "$&short"
-    if $vc = 0.3
-      set band_period = $period
+    if t_last > 0
+      let short = period/1.25
+      set period = "$&period"
+      set short_period = "$&short"
+      set reference = $period
+      if $vc = 0.3
+        set band_period = $period
+      end
     end
   end
   let short = $band_period/1.5
   set short_period = "$&short"
+  set reference = $band_period
 end
 rusage everything
 .endc

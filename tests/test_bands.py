@@ -121,6 +121,14 @@ def test_failed_measure():
         bands.read_table(CASES / "vco_table_failed_measure.txt")
 
 
+def test_run_without_crossings(tmp_path):
+    # a run that found no 9th rise at the full stop time writes zeros
+    row = "2 0.6 0 0 0 0 4.065041e-11"
+    path = edited(tmp_path, lambda lines: replace_row(lines, "2 0.6 ", row))
+    with pytest.raises(ValueError, match="out of order"):
+        bands.curves(*bands.read_table(path))
+
+
 def test_no_vdd_line():
     with pytest.raises(ValueError, match="vdd"):
         bands.read_table(CASES / "vco_table_no_vdd.txt")

@@ -170,6 +170,15 @@ def test_garbled_gain_table_raises():
         spectrum.read_gain_table(CASES / "spur_gain_garbled.txt")
 
 
+def test_gain_run_without_crossings_raises(tmp_path):
+    lines = (CASES / "spur_gain_known.txt").read_text().splitlines()
+    lines[3] = "0 0 0.3250 0 0 2"
+    path = tmp_path / "gain_table.txt"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="no whole periods"):
+        spectrum.read_gain_table(path)
+
+
 def test_missing_gain_run_raises():
     rows, _ = spectrum.read_gain_table(CASES / "spur_gain_missing_run.txt")
     with pytest.raises(ValueError, match="two needed"):
