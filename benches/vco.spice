@@ -102,8 +102,6 @@ foreach band 0 1 2 3 4 5 6 7 8
       meas tran t_first when v(out_div)=$half rise=3
       meas tran t_middle when v(out_div)=$half rise=6
       meas tran t_last when v(out_div)=$half rise=9
-      meas tran i_vco avg i(vvco) from=t_first to=t_last
-      let period = (t_last - t_first)/6
       let attempt = $attempt + 1
       set attempt = "$&attempt"
       set measured = 1
@@ -115,6 +113,8 @@ foreach band 0 1 2 3 4 5 6 7 8
           set measured = 0
         end
       else
+        meas tran i_vco avg i(vvco) from=t_first to=t_last
+        let period = (t_last - t_first)/6
         if period lt 55*$step
           if $attempt < 3
             let step = period/62.5
