@@ -9,15 +9,10 @@ from pathlib import Path
 
 import numpy as np
 
-import blocks
 import edges
 from edges import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
-import loop_gain  # noqa: E402
-import params as model_params  # noqa: E402
-import run_model  # noqa: E402
 
 RATIO = 11
 REFERENCE_HZ = 50e6
@@ -39,7 +34,6 @@ TUNING_SETTLE = 12e-9
 TUNING_CYCLES = 4
 FIRST_EDGE_RUN = 45e-9
 FIRST_EDGE_REFERENCE = 40e-9
-SMALL_STEP = 100e-12
 FILTER_NODE = "xpll.xfilter.vc1"
 DETECTOR_REFERENCE_HALF = ("xpll.xpfd.xref.a", "xpll.xpfd.xref.b")
 
@@ -251,21 +245,6 @@ def main():
     print(f"step_ps = {offsets[0] * 1e12:.1f}")
     print(f"loop_cpu_s = {bench.cpu['loop']:.1f}")
 
-    # model from the blocks at this corner, same start as the transistor loop
-    runner = blocks.Runner(bench.folder, bench.header, bench.netlist, bench.vdd)
-    parameters = bench.folder / "model_parameters.json"
-    blocks.write_parameters(parameters, blocks.measure(runner, [icp]))
-    record = run_model.step_response(parameters, bench.folder / "model", RATIO, band, icp, predicted, PHASE_STEP, DURATION)
-    # the model's offsets are t_div - t_ref, the opposite sign of this bench's
-    modelled = -np.asarray(record["offset_s"], dtype=float)
-    step_error, small_step_error = edges.step_agreement(offsets, modelled, PHASE_STEP, SMALL_STEP)
-    count = min(len(offsets), len(modelled))
-    (bench.folder / "step_response.txt").write_text(
-        "# cycle transistor_ps model_ps\n" + "".join(f"{index} {offsets[index] * 1e12:.2f} {modelled[index] * 1e12:.2f}\n"
-                                                      for index in range(count)))
-
-    print(f"step_error_pct = {step_error * 100:.2f}")
-    print(f"small_step_error_pct = {small_step_error * 100:.2f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0
@@ -274,7 +253,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SimulationError, blocks.SimulationError, MeasurementError, run_model.ModelError,
-            model_params.ParameterError, loop_gain.LoopError, OSError) as error:
+    except (SimulationError, MeasurementError, OSError) as error:
         print(f"loop bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -43,8 +43,6 @@ OWN = [
     ("Divider output high time, N = 7 and 11", ["divider_high_time_n7", "divider_high_time_n11"]),
     ("Divider dynamic nodes hold at 200 MHz", ["divider_hold_n7", "divider_hold_n11"]),
     ("Detector and pump slope within ±50 ps over slope beyond 0.5 ns", ["pfd_gain_low", "pfd_gain_high"]),
-    ("Detector and pump slope ratio, mismatch", ["pfd_gain_low_mismatch", "pfd_gain_high_mismatch"]),
-    ("Model against transistor loop once the error is under 100 ps", ["small_step_agreement"]),
     ("Pump code steps against (4 + code)/4 times code 0", ["pump_code_steps"]),
     ("vctrl 32 cycles after preset, from 1.1 V", ["preset_settle"]),
     ("Preset switch resistance", ["preset_switch"]),

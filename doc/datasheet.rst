@@ -10,11 +10,13 @@ starved ring oscillator and a programmable TSPC divider. A V/R reference sets
 every current, so Icp·R and the ring current follow vdd and an rppd ratio
 rather than mobility.
 
-This release holds the seven analog blocks as schematics and the whole loop
-on transistors. The control logic, the real-number model, the noise budget
-and the layout are not built yet, so lock time, bandwidth, phase margin and
-jitter have no figure. Every figure below is from the schematic, with
-estimated wire loads.
+This release holds the seven analog blocks as schematics, the whole loop on
+transistors and the control logic topaz_ctrl with its RTL testbench. The
+real-number model of the loop around topaz_ctrl is built, but its bench is not
+yet part of the sign-off run, so lock time, bandwidth and phase margin have no
+signed-off figure. The noise budget, the logic's flow and the layout are not
+built yet. Every figure below is from the schematic, with estimated wire
+loads, unless it says model.
 
 Ports
 -----
@@ -95,100 +97,21 @@ Results
 -------
 
 Corners are tt (1.2 V, 25 °C), slow (ss, 1.14 V, 125 °C, worst-case passives)
-and fast (ff, 1.26 V, -40 °C, best-case passives). Mismatch runs use ten fixed
-seeds at tt. Each figure comes from ``signoff run
-signoff/topaz.toml`` on the schematic, and the bench is named in the table.
+and fast (ff, 1.26 V, -40 °C, best-case passives). Mismatch runs use ten
+samples at tt. The table is written by ``make results`` (benches/results.py)
+from the values of a whole sign-off run, which it names, and each figure is
+the worst over the corners and samples of its rows.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 46 20 16 18
+.. results start
 
-   * - Row (bench)
-     - Limit
-     - Worst
-     - Where
-   * - Lowest frequency of band 0 at vctrl = 0.30 V (vco)
-     - ≤ 350 MHz
-     - 321.3 MHz
-     - fast
-   * - Highest frequency of band 7 at vdd - 0.30 V (vco)
-     - ≥ 550 MHz
-     - 632.0 MHz
-     - slow
-   * - Least overlap of adjacent bands (vco)
-     - ≥ 10 %
-     - 27.7 %
-     - slow
-   * - Lock error over the last 20 cycles, transistor loop (loop)
-     - ≤ 200 ps
-     - 10.0 ps
-     - slow
-   * - Power at 550 MHz with buffer and 100 fF (loop)
-     - ≤ 20 mW
-     - 3.11 mW
-     - tt
-   * - Static phase error over the window (spe)
-     - ±200 ps
-     - -4.9 ps
-     - fast
-   * - Static phase error, mismatch (spe)
-     - ±200 ps
-     - -27.9 ps
-     - tt, sample 9
-   * - Duty cycle error (duty)
-     - ≤ 5 %
-     - 1.51 %
-     - slow
-   * - Duty cycle error, mismatch (duty)
-     - ≤ 5 %
-     - 1.05 %
-     - tt, sample 3
-   * - Reference spur (spur)
-     - ≤ -32 dBc
-     - -84.3 dBc
-     - fast
-   * - Divider exact at 1.2 times band 7 with vctrl at vdd, N = 7 and 11
-       (divider_speed)
-     - divides
-     - divides
-     - every corner
-   * - Divider output high time at that frequency (divider_speed)
-     - ≥ 2 cycles
-     - 3.03 cycles
-     - fast, N = 7
-   * - Pump code steps against (4 + code)/4 times code 0 (pump_codes)
-     - ≤ 4.5 %
-     - 0.97 %
-     - slow
-   * - vctrl 32 cycles after preset, from 1.1 V (preset_settle)
-     - ±20 mV of vdd/2
-     - 6.1 mV
-     - fast, 125 °C
-   * - Preset switch resistance (preset_settle)
-     - ≤ 2.5 kΩ
-     - 840 Ω
-     - slow, -40 °C
-   * - Detector runs with other than one up and one dn pulse (spe)
-     - 0
-     - 0
-     - every corner, and ten samples at tt
-   * - Detector cases of wrong sign, skipped or doubled cycles from -2π
-       to 2π and at ±7 % frequency (pfd_range)
-     - 0
-     - 0
-     - every corner
-   * - iref against 5 µA · (vdd/1.2 V) · (R at tt/R) (bias_ref)
-     - 0.95 to 1.05
-     - 1.036
-     - fast, -40 °C
-   * - Bias start-up after a supply step (bias_ref)
-     - ≤ 640 ns
-     - 600 ns
-     - slow, 125 °C
+.. results end
 
-The pump's up and down currents differ by at most 6.9 % over every code and
-the window (pump_codes, fast). The oscillator alone draws 2.70 mW at 550 MHz at tt
-(vco).
+The pump's largest up and down current difference over every code and the
+window is met on the schematic in ``signoff/charge_pump.toml`` (bench
+pump_match), and the detector's output width at zero offset in
+``signoff/pfd.toml`` (bench pfd_width). The latter is 492.9 ps at the slow
+corner against its 500 ps limit (signoff sim pfd_width, slow, schematic),
+because the common reset of the detector, described below, widened it.
 
 Closed loop
 -----------
@@ -230,22 +153,6 @@ choice and result at each corner in the same run.
      - 8.2 ps
      - 3.74 mW
 
-The loop bench's CPU time is recorded because the design review found the
-first plan's loop bench too long for CI. The closed-loop transient at the
-slow corner took 841 s of CPU in the first CI run of this release, and
-1130, 1111 and 944 s in the three after the detector's guard drive changed
-(signoff run, slow, bench loop, figure loop_cpu_s). The whole bench, with
-its band and tuning runs, took 1030, 1339, 1281 and 1139 s. The figure moves
-with the load on the machine, and the later ones are over the 15 minutes at
-which the two-run split of the specification is to be taken, so the split is
-due. It needs a behavioural oscillator and divider fitted to their benches
-at each corner, which come with the model, and it stands in signoff/pending
-until then. Meanwhile the whole loop on transistors stays in CI, within the
-specification's 30 minutes a corner. The last two CI runs took 42 and 37
-minutes of wall time on 8 cores, over the 30 minutes that CI aims at. The
-three loop runs take 19 to 25 minutes each and the two planted faults 11
-more, so the split will also bring CI back under its aim.
-
 In some runs of the spe and pfd_range decks the operating point converged
 only by ngspice's transient fallback, which signoff notes. Both decks set the
 detector's dynamic nodes and the filter with .ic and judge the second
@@ -261,23 +168,131 @@ design failures). The pump table must therefore use lower codes than the
 budget assumed. The loop bench picks code 2 (30 µA) at tt and slow and code
 1 at fast, where the budget expected code 4.
 
-Near zero offset the detector and pump deliver more charge per picosecond
-than Icp. Over ±0.1 ns the net charge moves by about 2.5 times Icp times the
-offset, and beyond 0.5 ns by Icp (signoff run, tt, bench pfd_range, code 0,
-schematic). The model must take this transfer from the bench.
+The first detector and pump delivered about 5 times Icp of charge per
+second of offset within ±20 ps of zero, which would have set the locked
+loop's bandwidth several times above its design. The pump's switches are now
+driven by one gate each from the detector outputs, both detector halves are
+cleared by one reset formed from both output drives, and the dump node holds
+1.2 pF (doc/failures.rst). The slope within ±50 ps over the slope beyond
+0.5 ns is 1.107 at tt, 1.118 at slow and 1.108 at fast at code 2 and vdd/2
+(signoff sim pfd_gain, each corner, schematic), within the project's 0.8 to
+1.25. The pump table holds code 2 at every N and band in this release.
+
+Control logic
+-------------
+
+topaz_ctrl runs on the reference clock. After reset, and after every accepted
+write of N, it holds preset high, waits 32 cycles, searches the band from its
+most significant bit with 32-cycle counts of div_out, compares the band it
+found with the next one over 64 cycles each, keeps the nearer, sets the pump
+code from its table and releases preset. locked rises once every div_out edge
+has fallen within about 2 ns of the reference edge, sampled through ten
+sg13g2_dlygate4sd3_1 cells, and the count difference has held within ±1 for
+six windows of 32 cycles. cal_fail is set if locked has not risen 512 cycles
+after preset fell. In the RTL testbench with a behavioural loop, preset is
+high for 276 cycles and locked rises 472 to 488 cycles after calibration
+starts (9.4 to 9.8 µs, bench logic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 78
+
+   * - Register
+     - Address
+     - Fields
+   * - ratio
+     - 0
+     - N (4 bits), 11 after reset. A write of 7 to 11 starts calibration.
+       Another value is refused, the old one kept and bad_ratio set.
+   * - control
+     - 1
+     - bit 0 band_override, bit 1 pump_override, bit 2 relock_on_loss
+   * - band
+     - 2
+     - band in use (read), override value (write)
+   * - pump
+     - 3
+     - pump code in use (read), override value (write)
+   * - status
+     - 4
+     - bit 0 locked, bit 1 calibrated, bit 2 cal_fail, bit 3 lost (sticky,
+       write 1 to clear), bit 4 bad_ratio (sticky, write 1 to clear)
+
+clk_out is not gated, so it is valid only while locked is high. During the
+search the ring runs up to a band step above the target. The model reached
+614 MHz at N = 11 while calibrating on a hand-made typical parameter file
+(model), and this figure waits for bench model at every corner. The
+synthesised logic takes 12,969 µm² of kit cells with 134 flip-flops
+(``make lint``, typical library).
+
+Crossings
+---------
+
+Each block's short bench ran once at the crossings of process, supply,
+temperature and passives that the specification's ranges allow (``make
+crossings``, schematic, outside CI). The bias and VCO figures are after the
+bias repair described in doc/failures.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - ss, 1.14 V, -40 °C, wcs
+     - ff, 1.14 V, 125 °C, bcs
+     - ss, 1.14 V, 125 °C, bcs
+     - ff, 1.26 V, -40 °C, wcs
+   * - Band 0 at 0.30 V (≤ 350 MHz)
+     - 227.9 MHz
+     - 299.1 MHz
+     - 286.4 MHz
+     - 278.7 MHz
+   * - Band 7 at vdd - 0.30 V (≥ 550 MHz)
+     - 591.0 MHz
+     - 815.6 MHz
+     - 702.1 MHz
+     - 818.7 MHz
+   * - Least band overlap (≥ 10 %)
+     - 29.3 %
+     - 26.1 %
+     - 26.6 %
+     - 38.6 %
+   * - Duty cycle error (≤ 5 %)
+     - 1.58 %
+     - 1.33 %
+     - 1.45 %
+     - 0.25 %
+   * - Divider exact at 1.2 times band 7, N = 7 and 11
+     - divides
+     - divides
+     - divides
+     - divides
+   * - iref ratio (0.95 to 1.05)
+     - 0.990 to 0.993
+     - 0.993 to 1.001
+     - 0.988 to 0.989
+     - 0.996 to 1.005
+
+The VCO, duty and divider figures ran on the bias before its repair. The
+repair moved the VCO's band edges by up to 3.6 % (band 0 at fast, 321.3 to
+309.6 MHz, signoff sim vco, schematic), and the VCO, duty and divider
+crossings were not run again. The detector, pump and model were not run at the crossings in this
+release.
 
 Area
 ----
 
 The layout is not drawn yet. The sum of W·L over every device is
-28,461 µm², of which cap_cmim is 22,449 µm² and the loop filter alone
+28,807 µm², of which cap_cmim is 23,007 µm² and the loop filter alone
 13,888 µm² (``make area``, schematic netlists). The drawn area will be larger by the spacing and routing.
 
 Not yet measured
 ----------------
 
-Lock time, bandwidth and phase margin wait for the real-number model, and
-jitter for the noise budget. Jitter will be an estimate from simulated
-sensitivities and device noise, because ngspice devices are silent in a
-transient. Static phase error and spur after extraction wait for the drawn
-detector and pump. signoff/pending lists each of these.
+Lock time, bandwidth, phase margin and the model's self-check wait for bench
+model in the sign-off run, and the model's agreement with the transistor loop
+for the loop bench's comparison. Jitter waits for the noise budget and will
+be an estimate from simulated sensitivities and device noise, because ngspice
+devices are silent in a transient. Static phase error and spur after
+extraction wait for the drawn detector and pump, and slack for the logic's
+flow. signoff/pending lists each of these with its reason.
