@@ -11,6 +11,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 MODEL_BENCHES = {"model"}
+# benches that simulate no netlist, and what they run instead
+SOURCE_BENCHES = {"logic": "RTL"}
 UNITS = {"us": "µs", "deg": "°", "ohm": "Ω"}
 
 # rows of the specification, in the order of the README
@@ -101,7 +103,8 @@ class Line:
 
     @property
     def source(self):
-        kinds = {"model" if row.bench in MODEL_BENCHES else netlist for row in self.rows for _, _, netlist in row.values}
+        kinds = {"model" if row.bench in MODEL_BENCHES else SOURCE_BENCHES.get(row.bench, netlist)
+                 for row in self.rows for _, _, netlist in row.values}
         return ", ".join(sorted(kinds))
 
 
@@ -236,7 +239,7 @@ def run_name(config, rows, corners):
         raise ValueError("the run has no value")
     ran = {where.split()[0] for where, _, _ in measured}
     corners = [corner for corner in corners if corner in ran] + sorted(ran - set(corners))
-    netlists = sorted({netlist for _, netlist, row in measured if row.bench not in MODEL_BENCHES})
+    netlists = sorted({netlist for _, netlist, row in measured if row.bench not in MODEL_BENCHES | SOURCE_BENCHES.keys()})
     samples = {where.split("sample ")[1] for where, _, _ in measured if "sample " in where}
     text = f"signoff run {config}, {' and '.join(netlists)} netlists, corners {', '.join(corners[:-1])} and {corners[-1]}" \
         if len(corners) > 1 else f"signoff run {config}, {' and '.join(netlists)} netlists, corner {corners[0]}"

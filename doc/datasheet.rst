@@ -100,9 +100,251 @@ Corners are tt (1.2 V, 25 °C), slow (ss, 1.14 V, 125 °C, worst-case passives)
 and fast (ff, 1.26 V, -40 °C, best-case passives). Mismatch runs use ten
 samples at tt. The table is written by ``make results`` (benches/results.py)
 from the values of a whole sign-off run, which it names, and each figure is
-the worst over the corners and samples of its rows.
+the worst over the corners and samples of its rows. The table now here is
+from the clean-clone CI run of this release on 8 cores.
 
 .. results start
+
+From ``signoff run signoff/topaz.toml, schematic netlists, corners tt, slow and fast, 10 mismatch samples``. Each result is the worst over the corners and samples of its rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 14 10 10
+
+   * - Row
+     - Specification
+     - Result
+     - Worst at
+     - Bench
+     - From
+   * - Lowest frequency of band 0
+     - ≤ 350 MHz
+     - 309.6 MHz
+     - fast
+     - vco
+     - schematic
+   * - Highest frequency of band 7
+     - ≥ 550 MHz
+     - 633.3 MHz
+     - slow
+     - vco
+     - schematic
+   * - Least band overlap
+     - ≥ 10 %
+     - 27.3 %
+     - slow
+     - vco
+     - schematic
+   * - Lock error, transistor loop at tt
+     - ≤ 200 ps
+     - 38.2 ps
+     - tt
+     - loop
+     - schematic
+   * - Lock error, transistor loop at every corner
+     - ≤ 200 ps
+     - 48.9 ps
+     - slow
+     - loop
+     - schematic
+   * - Power at 550 MHz
+     - ≤ 20 mW
+     - 3.11 mW
+     - tt
+     - loop
+     - schematic
+   * - Static phase error
+     - ±200 ps
+     - 43.2 ps
+     - slow
+     - spe
+     - schematic
+   * - Static phase error, mismatch
+     - ±200 ps
+     - 52.7 ps
+     - tt, sample 8
+     - spe
+     - schematic
+   * - Duty cycle error
+     - ≤ 5 %
+     - 1.52 %
+     - slow
+     - duty
+     - schematic
+   * - Duty cycle error, mismatch
+     - ≤ 5 %
+     - 1.28 %
+     - tt, sample 9
+     - duty
+     - schematic
+   * - Reference spur
+     - ≤ -32 dBc
+     - -81.4 dBc
+     - fast
+     - spur
+     - schematic
+   * - Lock time
+     - ≤ 15 µs
+     - not built
+     - 
+     - model
+     - 
+   * - Bandwidth
+     - 1.2 to 3 MHz
+     - not built
+     - 
+     - model
+     - 
+   * - Phase margin
+     - ≥ 50°
+     - not built
+     - 
+     - model
+     - 
+   * - Jitter, 10 kHz to 25 MHz
+     - ≤ 12 ps
+     - not built
+     - 
+     - model
+     - 
+   * - Model against transistor loop
+     - ≤ 20 %
+     - not built
+     - 
+     - loop
+     - 
+   * - Self-checking loop bench
+     - ≤ 0
+     - not built
+     - 
+     - model
+     - 
+   * - Logic bench and reset test
+     - ≤ 0
+     - 0
+     - tt
+     - logic
+     - RTL
+   * - Flow slack
+     - ≥ 0 ns
+     - not built
+     - 
+     - flow
+     - 
+   * - Flow violations
+     - ≤ 0
+     - not built
+     - 
+     - flow
+     - 
+   * - Divider exact at 1.2 times band 7, N = 7 and 11
+     - ≥ 1
+     - 1
+     - tt
+     - divider_speed
+     - schematic
+   * - Divider output high time, N = 7 and 11
+     - ≥ 2 cycles
+     - 3.03 cycles
+     - fast
+     - divider_speed
+     - schematic
+   * - Divider dynamic nodes hold at 200 MHz
+     - ≥ 1
+     - 1
+     - tt
+     - divider_speed
+     - schematic
+   * - Detector and pump slope within ±50 ps over slope beyond 0.5 ns
+     - 0.8 to 1.25
+     - 1.12
+     - slow
+     - pfd_gain
+     - schematic
+   * - Pump code steps against (4 + code)/4 times code 0
+     - ≤ 4.5 %
+     - 0.955 %
+     - slow
+     - pump_codes
+     - schematic
+   * - vctrl 32 cycles after preset, from 1.1 V
+     - ±20 mV
+     - 6.31 mV
+     - fast, 125 °C
+     - preset_settle
+     - schematic
+   * - Preset switch resistance
+     - ≤ 2500 Ω
+     - 838.9 Ω
+     - slow, -40 °C
+     - preset_settle
+     - schematic
+   * - Detector runs with other than one up and one dn pulse
+     - ≤ 0
+     - 0
+     - tt
+     - spe
+     - schematic
+   * - Detector cases of wrong sign, -1.5π to 1.5π
+     - ≤ 0
+     - 0
+     - tt
+     - pfd_range
+     - schematic
+   * - Detector cases of wrong sign near 2π
+     - ≤ 0
+     - 0
+     - tt
+     - pfd_wrap
+     - schematic
+   * - Detector cycles of wrong sign at ±7 % frequency
+     - ≤ 0
+     - 0
+     - tt
+     - pfd_range
+     - schematic
+   * - Detector skipped cycles, -1.5π to 1.5π
+     - ≤ 0
+     - 0
+     - tt
+     - pfd_range
+     - schematic
+   * - Detector skipped cycles near 2π
+     - ≤ 0
+     - 0
+     - tt
+     - pfd_wrap
+     - schematic
+   * - Detector double pulses, -1.5π to 1.5π
+     - ≤ 0
+     - 0
+     - tt
+     - pfd_range
+     - schematic
+   * - Detector double pulses near 2π
+     - ≤ 0
+     - 0
+     - tt
+     - pfd_wrap
+     - schematic
+   * - iref against 5 µA · (vdd/1.2 V) · (R at tt/R)
+     - 0.95 to 1.05
+     - 0.99
+     - slow, -40 °C
+     - bias_ref
+     - schematic
+   * - Bias start-up on a 1 µs ramp
+     - ≤ 640 ns
+     - 453.8 ns
+     - slow, -40 °C
+     - bias_ref
+     - schematic
+   * - Bias start-up after a supply step
+     - ≤ 640 ns
+     - 597.9 ns
+     - slow, -40 °C
+     - bias_ref
+     - schematic
 
 .. results end
 
@@ -119,10 +361,10 @@ Closed loop
 The loop bench runs N = 11. It measures the oscillator's bands at vdd/2,
 picks band and pump code as the sequencer will, starts the transistor loop
 with vctrl at the predicted lock voltage and the reference 2 ns late, and
-runs 2.5 µs at 50 steps a VCO cycle. At tt it picks band 4 and code 2, and
-the 2 ns step settles within about 0.5 µs (doc/plots/lock_transient_tt.png,
-signoff run, tt, bench loop, schematic). The table gives the loop bench's
-choice and result at each corner in the same run.
+runs 2.5 µs at 50 steps a VCO cycle. Reference and divider edges are paired
+in order, as the detector pairs them, so a slipped cycle would show as a
+full period. The table gives the loop bench's choice and result at each
+corner in the clean-clone CI run of this release (bench loop, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -137,21 +379,26 @@ choice and result at each corner in the same run.
    * - tt
      - 4
      - 2
-     - 222 MHz/V
-     - 5.2 ps
+     - 220 MHz/V
+     - 38.2 ps
      - 3.11 mW
    * - slow
      - 6
      - 2
-     - 194 MHz/V
-     - 10.0 ps
+     - 195 MHz/V
+     - 48.9 ps
      - 2.68 mW
    * - fast
      - 3
      - 1
-     - 252 MHz/V
-     - 8.2 ps
-     - 3.74 mW
+     - 253 MHz/V
+     - 28.0 ps
+     - 3.73 mW
+
+With the detector made linear the loop's gain near lock is no longer several
+times the design's, so the 2 ns step undershoots by about 280 ps and is still
+settling after 2.5 µs, where the first loop had settled to 5 to 10 ps
+(doc/plots/lock_transient_tt.png, same run, tt).
 
 In some runs of the spe and pfd_range decks the operating point converged
 only by ngspice's transient fallback, which signoff notes. Both decks set the

@@ -206,4 +206,51 @@ Review of the first loop
 CI time
 -------
 
-{{CI}}
+A whole sign-off run must fit about 180 CPU-minutes, so that CI finishes
+within its 120 minutes on a 2-core machine. Before this release a whole run of
+``signoff/topaz.toml`` on 8 cores shared with other simulations ended in
+SIGNOFF ERROR after 75 minutes, with the loop bench past its 60 minutes and
+spur past signoff's 30 at every corner. The single-run CPU figures below were
+measured with ``signoff sim`` on the same shared machine, so each is inflated
+by the load, by up to about 1.5 times.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Bench
+     - Before, CPU seconds a run
+     - Now, CPU seconds a run
+   * - pfd_range, -1.5π to 1.5π and ±7 %
+     - 917 to 954 (then also -2π to 2π)
+     - 235 to 266
+   * - pfd_wrap, near ±2π, and the guard fault's reruns
+     - 774 to 791 a fault run (all of pfd_range)
+     - 100 to 151, and 78 to 91 a fault run
+   * - spur
+     - 597 to 611, then time-out
+     - 557 at tt, 621 at slow
+   * - vco, and its fault's reruns
+     - 213 to 359
+     - 124 to 178
+   * - divider_speed
+     - 189 to 427
+     - 119 to 150
+   * - pfd_gain (new)
+     - 893 to 1126
+     - 390 to 459
+   * - model (new, not in the run yet)
+     - more than 1,200 at every corner
+     - not run again
+
+The clean-clone CI run of this release (``.ci/run`` with an empty HOME, 8
+cores, nothing else running) took 42 minutes of wall time and ended in
+SIGNOFF OPEN for every configuration. Its simulations took about 263
+CPU-minutes for the rows and 12 for the three planted faults, summed from the
+ngspice runs' elapsed times and the command benches' ``cpu_s``. The loop
+bench alone took 1975, 1897 and 2167 CPU-seconds at tt, slow and fast, of
+which the closed-loop transient took 1672, 1608 and 1818 (``loop_cpu_s``),
+each under the specification's 30 minutes a corner. The run is therefore
+over its budget of about 180 CPU-minutes and would not finish within CI's
+120 minutes on a 2-core machine. It stands in signoff/pending as
+``cpu_budget``.

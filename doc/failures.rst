@@ -298,6 +298,17 @@ step, which moved single cycles by up to 0.6 fC, and at the slow corner the
 check found the outputs ending 1.0 ns after the lagging edge, so the spans
 now reach 1.3 ns past it.
 
+Those 1.3 ns of 1 ps steps in every cycle cost 893 to 1090 s of CPU a run.
+The step is now held under 1 ps from 30 ps before each input edge of a
+measured cycle to 0.6 ns after it, which covers the start of up and dn
+(0.53 ns after the source edge at slow), and near 5 ps from the leading edge
+to 1.3 ns past the lagging one, through the common reset. The charges moved
+by at most 0.0026 fC at tt and 0.0010 fC at slow, the ratio by 0.0003, and
+the CPU fell to 390 s at tt (signoff sim pfd_gain, tt and slow, schematic).
+The ratio is 1.107 at tt, 1.118 at slow and 1.108 at fast (same bench, every
+corner). At about 6.5 CPU-minutes a run the bench is still too costly for its
+mismatch run, which waits in signoff/pending.
+
 A cycle's charge within ±50 ps matches a fresh run of that offset alone
 within 0.002 fC (20 and -50 ps, hand runs of the transfer deck, tt, code 2).
 After an offset of 0.5 ns or more it does not: the next cycle moved by up to
@@ -321,6 +332,24 @@ vdd - 0.3 V it spans -54 to 27 ps at tt, -24 to 128 ps at slow and -44 to
 headroom. This is within the ±200 ps of the specification, but a loop
 locked there sits about ten times further from zero than the first loop's
 10 ps.
+
+That spread came from a deck that measured the early and the late offset in
+two consecutive cycles of one transient. In mismatch sample 7 it gave
+-1090 ps at code 0 and 0.3 V, with the two charges 0.008 fC apart where the
+offsets called for about 0.8 fC, and at other points the late cycle carried
+less charge than the early one (signoff sim spe, tt, ten samples,
+schematic). A cycle's charge moves by about 1 fC from the cycle before while
+the dump node settles, which swamps a 40 ps difference at code 0. The deck
+went back to a fresh transient for each offset at code 4, which gives a worst
+of 52.7 ps over the ten samples and 43.2 ps over the corners (clean-clone CI
+run of this release, bench spe, schematic). The codes in use wait in signoff/pending until a deck of
+fresh transients for each code fits the CPU budget.
+
+Through the 2 ns step of the loop bench the loop with the linear detector
+undershoots to -283 ps at the slow corner and is still 49 ps off after
+2.5 µs, where the first loop had settled to 10 ps (loop waves of signoff sim
+loop, slow, schematic, paired in order), because its gain near lock is no
+longer several times the design's.
 
 Divider and output buffer
 -------------------------
