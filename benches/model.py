@@ -12,7 +12,7 @@ import loop_gain  # noqa: E402
 import params as model_params  # noqa: E402
 import run_model  # noqa: E402
 
-HEADLINE = ("lock_time_us", "bw_min_mhz", "bw_max_mhz", "pm_min_deg")
+HEADLINE = run_model.HEADLINE
 
 
 def cpu_seconds():
@@ -35,16 +35,7 @@ def main():
         if not row["measured"]:
             print(f"model: N = {ratio} uses code {row['icp']}, whose detector transfer is scaled from a measured code",
                   file=sys.stderr)
-        print(f"band_n{ratio} = {row['band']}")
-        print(f"icp_n{ratio} = {row['icp']}")
-        print(f"bw_n{ratio}_mhz = {row['bw_mhz']:.3f}")
-        print(f"pm_n{ratio}_deg = {row['pm_deg']:.2f}")
-        print(f"lock_time_n{ratio}_us = {row['lock_time_us']:.3f}")
-        print(f"kvco_n{ratio}_mhz_per_v = {row['kvco_mhz_per_v']:.1f}")
-    for key in (*HEADLINE, "clk_out_max_mhz"):
-        if key in result:
-            print(f"{key} = {result[key]:.3f}")
-    print(f"failed_cases = {result['failed_cases']}")
+    print("\n".join(run_model.figure_lines(result)))
     print(f"filter_r_kohm = {values['filter']['r_ohm'] / 1e3:.3f}")
     print(f"filter_c1_pf = {values['filter']['c1_f'] * 1e12:.3f}")
     print(f"filter_c2_pf = {values['filter']['c2_f'] * 1e12:.4f}")

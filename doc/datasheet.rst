@@ -468,7 +468,8 @@ starts (9.4 to 9.8 µs, bench logic).
 clk_out is not gated, so it is valid only while locked is high. During the
 search the ring runs up to a band step above the target. The model reached
 614 MHz at N = 11 while calibrating on a hand-made typical parameter file
-(model), and this figure waits for bench model at every corner. The
+(``python3 model/run_model.py tests/cases/model_tt.json``, model), and this
+figure waits for bench model at every corner. The
 synthesised logic takes 12,969 µm² of kit cells with 134 flip-flops
 (``make lint``, typical library).
 

@@ -205,6 +205,25 @@ def step_response(params_path, workdir, ratio, band, icp, vctrl_start_v, phase_s
     return {"time_s": times, "offset_s": offsets}
 
 
+HEADLINE = ("lock_time_us", "bw_min_mhz", "bw_max_mhz", "pm_min_deg")
+
+
+def figure_lines(result):
+    """The per-N records and the worst figures of a run, as name = number lines."""
+    lines = []
+    for ratio, row in result["per_ratio"].items():
+        lines += [f"band_n{ratio} = {row['band']}",
+                  f"icp_n{ratio} = {row['icp']}",
+                  f"bw_n{ratio}_mhz = {row['bw_mhz']:.3f}",
+                  f"pm_n{ratio}_deg = {row['pm_deg']:.2f}",
+                  f"lock_time_n{ratio}_us = {row['lock_time_us']:.3f}",
+                  f"kvco_n{ratio}_mhz_per_v = {row['kvco_mhz_per_v']:.1f}",
+                  f"slope_n{ratio}_ua = {row['slope_ua']:.2f}"]
+    lines += [f"{key} = {result[key]:.3f}" for key in (*HEADLINE, "clk_out_max_mhz") if key in result]
+    lines.append(f"failed_cases = {result['failed_cases']}")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="self-checking model cases and loop figures at one corner")
     parser.add_argument("params", help="model parameter file of the corner")
@@ -217,20 +236,9 @@ def main(argv=None):
         return 1
     for name in result["failed"]:
         print(f"failed case: {name}")
-    for ratio, row in result["per_ratio"].items():
-        print(f"band_n{ratio} = {row['band']}")
-        print(f"icp_n{ratio} = {row['icp']}")
-        print(f"bw_n{ratio}_mhz = {row['bw_mhz']:.3f}")
-        print(f"pm_n{ratio}_deg = {row['pm_deg']:.2f}")
-        print(f"lock_time_n{ratio}_us = {row['lock_time_us']:.3f}")
-        print(f"kvco_n{ratio}_mhz_per_v = {row['kvco_mhz_per_v']:.1f}")
-        print(f"slope_n{ratio}_ua = {row['slope_ua']:.2f}")
-    for key in ("lock_time_us", "bw_min_mhz", "bw_max_mhz", "pm_min_deg", "clk_out_max_mhz"):
-        if key in result:
-            print(f"{key} = {result[key]:.3f}")
+    print("\n".join(figure_lines(result)))
     print(f"cases = {result['cases']}")
     print(f"icarus_cpu_s = {result['icarus_cpu_s']:.1f}")
-    print(f"failed_cases = {result['failed_cases']}")
     return 0 if "lock_time_us" in result else 1
 
 
