@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_DIR := build/signoff/topaz.sim.loop/spec/loop/tt
 VCO_DIR := build/signoff/topaz.sim.vco/spec/vco/tt
 
-.PHONY: all loop tuning bringup divider_search area results unit signoff test clean crossings
+.PHONY: all loop tuning bringup divider_search pfd_gain_mismatch area results unit signoff test clean crossings
 
 
 all: test
@@ -35,6 +35,10 @@ bringup: build/requirements.stamp
 # highest clock that both dividers follow, at the typical corner
 divider_search:
 	$(SIGNOFF) sim $(CONFIG) divider_search --corner tt --samples 0
+
+# detector gain at code 2 over ten mismatch samples, outside CI for its cost
+pfd_gain_mismatch:
+	$(SIGNOFF) sim $(CONFIG) pfd_gain --corner tt --samples 10
 
 # sum of W times L by block, until the layout gives the drawn area
 area:

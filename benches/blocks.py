@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+import scipy.optimize
 
 import edges
 import transfer
@@ -38,9 +39,10 @@ DIVIDER_RELEASE = 5e-9
 
 DETECTOR_FINE = np.arange(-10, 11) * 5e-12
 # Beyond 0.2 ns the transfer follows the pump current, so a few coarse points
-# serve, and each costs as much as a fine one. The transfer deck's divider pulse
-# is 3 ns wide, so its offsets end before 0.85 of 2 pi.
-DETECTOR_COARSE = np.array([0.2, 1, 5, 16]) * 1e-9
+# at the reset span's step serve. 0.5 and 1 ns give the far slope of the gain
+# rows. The transfer deck's divider pulse is 3 ns wide, so its offsets end
+# before 0.85 of 2 pi.
+DETECTOR_COARSE = np.array([0.2, 0.5, 1, 5, 16]) * 1e-9
 PUMP_TABLE = ROOT / "rtl" / "topaz_ctrl.sv"
 
 FILTER_FREQUENCIES = (1e4, 3e7, 5)
@@ -401,8 +403,11 @@ def detector_offsets():
     return np.concatenate([-DETECTOR_COARSE[::-1], DETECTOR_FINE, DETECTOR_COARSE])
 
 
-def table_codes(path=PUMP_TABLE):
-    """The pump codes that the logic's pump table holds, from its octal rows."""
+def pump_table(path=PUMP_TABLE):
+    """The logic's pump table as {N: [code of band 0, ..., code of band 7]}.
+
+    The rows run from N = 11 down to N = 7, and each row's leftmost octal digit is band 7.
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such file")
@@ -413,7 +418,12 @@ def table_codes(path=PUMP_TABLE):
     rows = re.findall(r"24'o([0-7]{8})", found[1])
     if len(rows) != 5:
         raise MeasurementError(f"{path}: {len(rows)} rows of eight octal codes in PumpTable, 5 needed")
-    return sorted({int(digit) for row in rows for digit in row})
+    return {11 - index: [int(digit) for digit in reversed(row)] for index, row in enumerate(rows)}
+
+
+def table_codes(path=PUMP_TABLE):
+    """The pump codes that the logic's pump table holds."""
+    return sorted({code for row in pump_table(path).values() for code in row})
 
 
 def detector(runner, codes, name="detector"):
@@ -422,7 +432,8 @@ def detector(runner, codes, name="detector"):
     entries = []
     for code in codes:
         charges = transfer.measure_transfer(runner.folder, runner.header, runner.netlist, runner.vdd, code,
-                                            offsets, runner.vdd / 2, name=f"{name}_code{code}")
+                                            offsets, runner.vdd / 2, hold=transfer.gain_holds(offsets),
+                                            name=f"{name}_code{code}", fine_within=transfer.NEAR_ZERO_S)
         entries.append({"code": int(code), "vctrl_v": runner.vdd / 2,
                         "offset_s": [float(offset) for offset in offsets],
                         "charge_c": [float(charge) for charge in charges]})
@@ -490,8 +501,26 @@ def fit_filter(hertz, admittance):
     if c1 <= 0 or c2 <= 0:
         raise MeasurementError("the admittance fits no R in series with C1 beside C2")
     resistance = time_constant / c1
-    model = conductance + 1j * omega * c2 + 1 / (resistance + 1 / (1j * omega * c1))
-    misfit = float(np.max(np.abs(model - admittance) / np.abs(admittance)))
+
+    # The linear solve weighs the high frequencies by |1 + s R C1|, so its relative
+    # error peaks near the loop bandwidth. A direct fit of the relative error, started
+    # from it, spreads the error over the sweep.
+    def model(values):
+        conductance, resistance, c1, c2 = values
+        return conductance + 1j * omega * c2 + 1 / (resistance + 1 / (1j * omega * c1))
+
+    start = np.array([conductance, resistance, c1, c2])
+    scale = np.array([np.abs(admittance).min(), resistance, c1, c2])
+
+    def relative_error(share):
+        error = (model(start + share * scale) - admittance) / np.abs(admittance)
+        return np.concatenate([error.real, error.imag])
+
+    refined = start + scipy.optimize.least_squares(relative_error, np.zeros(4)).x * scale
+    conductance, resistance, c1, c2 = refined
+    if min(resistance, c1, c2) <= 0:
+        raise MeasurementError("the admittance fits no R in series with C1 beside C2")
+    misfit = float(np.max(np.abs(model(refined) - admittance) / np.abs(admittance)))
     if misfit > FILTER_FIT_TOLERANCE:
         raise MeasurementError(f"the filter fit misses the admittance by {misfit * 100:.1f} %")
     return {"r_ohm": float(resistance), "c1_f": float(c1), "c2_f": float(c2)}
@@ -594,10 +623,13 @@ def divider_delay(runner, hertz, band=DIVIDER_BAND, name="divider"):
 
 # every block at one corner
 
-def measure(runner, codes):
-    """The values of a parameter file, from every block at the runner's corner."""
+def measure(runner, codes, tuning_result=None):
+    """The values of a parameter file, from every block at the runner's corner.
+
+    tuning_result, the points and curves of tuning(), is measured here when not given.
+    """
     entries = detector(runner, codes)
-    volts, curves = tuning(runner)
+    volts, curves = tuning(runner) if tuning_result is None else tuning_result
     pump_values = pump(runner)
     preset_volts = preset(runner)
     filter_values = loop_filter(runner)

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import math
 import os
 import re
 import resource
@@ -9,29 +8,25 @@ from pathlib import Path
 
 import numpy as np
 
+import blocks
 import edges
 from edges import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import loop_gain  # noqa: E402
+import params as model_params  # noqa: E402
+import run_model  # noqa: E402
 
 RATIO = 11
 REFERENCE_HZ = 50e6
 TARGET_HZ = RATIO * REFERENCE_HZ
 PHASE_STEP = 2e-9
+SMALL_STEP = 100e-12
 DURATION = 2.5e-6
 STEPS_PER_CYCLE = 50
 LOCK_CYCLES = 20
-BANDWIDTH_HZ = 1.8e6
-LOOP_RESISTANCE = 20e3
-PUMP_UNIT = 5e-6
 BANDS = 8
-WINDOW_MARGIN = 0.30
-TUNING_POINTS = 7
-TUNING_STAIR = 40e-9
-TUNING_SETTLE = 12e-9
-# five edges in the 28 ns after settling hold down to 180 MHz, below the
-# slowest band at the slowest corner
-TUNING_CYCLES = 4
 FIRST_EDGE_RUN = 45e-9
 FIRST_EDGE_REFERENCE = 40e-9
 FILTER_NODE = "xpll.xfilter.vc1"
@@ -51,12 +46,6 @@ def search_band(frequency_of, target):
     if band + 1 < BANDS and abs(frequency_of(band + 1) - target) < abs(frequency_of(band) - target):
         band += 1
     return band
-
-
-def pump_code(ratio, gain_hz_per_volt, bandwidth=BANDWIDTH_HZ, resistance=LOOP_RESISTANCE):
-    """Pump code that holds the bandwidth: Icp = 2 pi N bw / (R Kvco), with Icp = (4 + code) x 5 uA."""
-    current = 2 * math.pi * ratio * bandwidth / (resistance * gain_hz_per_volt)
-    return min(7, max(0, round(current / PUMP_UNIT) - 4))
 
 
 def lock_voltage(volts, hertz, target):
@@ -147,27 +136,6 @@ class Bench:
     def edges_of(self, waves, name):
         return edges.rising_edges(waves["time"], waves[name], self.threshold, self.hysteresis)
 
-    # oscillator
-
-    def tuning(self, name, band, points):
-        """Oscillator frequency at each of the points, with vctrl forced to a staircase in one run."""
-        stairs = []
-        for index, volts in enumerate(points):
-            stairs += [f"{index * TUNING_STAIR + (100e-12 if index else 0):.6e} {volts:.6f}", f"{(index + 1) * TUNING_STAIR:.6e} {volts:.6f}"]
-        body = [f"vforce xpll.vctrl 0 pwl({' '.join(stairs)})"]
-        stop = len(points) * TUNING_STAIR
-        control = [f"tran {self.step:.6e} {stop:.6e} 0 {self.step:.6e}", f"wrdata {name}_waves.txt v(xpll.vco_div)"]
-        self.simulate(self.deck(name, band, 4, 2 * stop, body, control))
-        waves = edges.read_waveforms(self.folder / f"{name}_waves.txt")
-        found = self.edges_of(waves, "v(xpll.vco_div)")
-        hertz = []
-        for index in range(len(points)):
-            inside = found[(found > index * TUNING_STAIR + TUNING_SETTLE) & (found <= (index + 1) * TUNING_STAIR)]
-            if len(inside) < TUNING_CYCLES + 1:
-                raise MeasurementError(f"{name}: {len(inside)} oscillator edges at {points[index]:.3f} V, {TUNING_CYCLES + 1} needed")
-            hertz.append(1 / edges.mean_period(inside, len(inside) - 1))
-        return np.array(hertz)
-
     # loop
 
     def closed_loop(self, name, band, icp, start_volts, ref_delay, stop):
@@ -183,25 +151,15 @@ class Bench:
 
 def main():
     bench = Bench()
-    window = np.linspace(WINDOW_MARGIN, bench.vdd - WINDOW_MARGIN, TUNING_POINTS)
+    runner = blocks.Runner(bench.folder, bench.header, bench.netlist, bench.vdd)
 
-    # band search at vdd/2
-    found = {}
-
-    def frequency_of(band):
-        if band not in found:
-            found[band] = bench.tuning(f"band{band}", band, [bench.vdd / 2])[0]
-            print(f"band {band}: {found[band] / 1e6:.2f} MHz at vdd/2", file=sys.stderr)
-        return found[band]
-
-    band = search_band(frequency_of, TARGET_HZ)
-
-    # tuning curve, lock voltage, pump code
-    curve = bench.tuning("tuning", band, window)
-    predicted, gain = lock_voltage(window, curve, TARGET_HZ)
-    icp = pump_code(RATIO, gain)
+    # band and pump code as the sequencer picks them
+    volts, curves = blocks.tuning(runner)
+    band = search_band(lambda band: float(np.interp(bench.vdd / 2, volts, curves[band])), TARGET_HZ)
+    predicted, gain = lock_voltage(volts, curves[band], TARGET_HZ)
+    icp = blocks.pump_table()[RATIO][band]
     (bench.folder / "tuning.txt").write_text(
-        "# vctrl_v frequency_mhz\n" + "".join(f"{volts:.4f} {hertz / 1e6:.3f}\n" for volts, hertz in zip(window, curve)))
+        "# vctrl_v frequency_mhz\n" + "".join(f"{volts:.4f} {hertz / 1e6:.3f}\n" for volts, hertz in zip(volts, curves[band])))
 
     # first divider edge, and the delay of the reference inverter
     waves = bench.closed_loop("first_edge", band, icp, predicted, FIRST_EDGE_REFERENCE, FIRST_EDGE_RUN)
@@ -245,6 +203,20 @@ def main():
     print(f"step_ps = {offsets[0] * 1e12:.1f}")
     print(f"loop_cpu_s = {bench.cpu['loop']:.1f}")
 
+    # model from the blocks at this corner, started as the transistor loop
+    parameters = bench.folder / "model_parameters.json"
+    blocks.write_parameters(parameters, blocks.measure(runner, [icp], (volts, curves)))
+    record = run_model.step_response(parameters, bench.folder / "model", RATIO, band, icp, predicted, PHASE_STEP, DURATION)
+    # the model's offsets are t_div - t_ref, the opposite sign of this bench's
+    modelled = -np.asarray(record["offset_s"], dtype=float)
+    step_error, small_step_error = edges.step_agreement(offsets, modelled, PHASE_STEP, SMALL_STEP)
+    count = min(len(offsets), len(modelled))
+    (bench.folder / "step_response.txt").write_text(
+        "# cycle transistor_ps model_ps\n" + "".join(f"{index} {offsets[index] * 1e12:.2f} {modelled[index] * 1e12:.2f}\n"
+                                                      for index in range(count)))
+
+    print(f"step_error_pct = {step_error * 100:.2f}")
+    print(f"small_step_error_pct = {small_step_error * 100:.2f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0
@@ -253,6 +225,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SimulationError, MeasurementError, OSError) as error:
+    except (SimulationError, blocks.SimulationError, MeasurementError, run_model.ModelError,
+            model_params.ParameterError, loop_gain.LoopError, OSError) as error:
         print(f"loop bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 import blocks
+import transfer
 from edges import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -36,6 +37,13 @@ def main():
             print(f"model: N = {ratio} uses code {row['icp']}, whose detector transfer is scaled from a measured code",
                   file=sys.stderr)
     print("\n".join(run_model.figure_lines(result)))
+    ratios = []
+    for entry in values["detector"]:
+        ratios.append(transfer.slope_ratio(entry["offset_s"], entry["charge_c"]))
+        print(f"slope_ratio_code{entry['code']} = {ratios[-1]:.4f}")
+    least, greatest = transfer.ratio_range(ratios)
+    print(f"slope_ratio_min = {least:.4f}")
+    print(f"slope_ratio_max = {greatest:.4f}")
     print(f"filter_r_kohm = {values['filter']['r_ohm'] / 1e3:.3f}")
     print(f"filter_c1_pf = {values['filter']['c1_f'] * 1e12:.3f}")
     print(f"filter_c2_pf = {values['filter']['c2_f'] * 1e12:.4f}")

@@ -29,7 +29,8 @@ def main():
     for code in CODES:
         before = cpu_seconds()
         charges = transfer.measure_transfer(folder, header, netlist, vdd, code, offsets, vdd / 2,
-                                            hold=transfer.gain_holds(offsets), name=f"code{code}")
+                                            hold=transfer.gain_holds(offsets), name=f"code{code}",
+                                            fine_within=transfer.NEAR_ZERO_S)
         near = transfer.near_slope(offsets, charges)
         far = transfer.far_slope(offsets, charges)
         ratios.append(near / far)

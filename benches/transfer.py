@@ -83,9 +83,19 @@ def fine_spans(reference_s, divided_s):
 
 
 def reset_spans(reference_s, divided_s):
-    """Spans from the leading input edge of each cycle to past the end of the reset pulse."""
-    return merged_spans([(min(reference, divided) - FINE_BEFORE_S, max(reference, divided) + RESET_AFTER_S)
-                         for reference, divided in zip(reference_s, divided_s)])
+    """Spans from the leading input edge of each cycle to past the end of the reset pulse.
+
+    Edges further apart than the reset span get a span each, since nothing switches
+    between them while one output is held on.
+    """
+    spans = []
+    for reference, divided in zip(reference_s, divided_s):
+        lead, lag = min(reference, divided), max(reference, divided)
+        if lag - lead <= RESET_AFTER_S:
+            spans.append((lead - FINE_BEFORE_S, lag + RESET_AFTER_S))
+        else:
+            spans += [(lead - FINE_BEFORE_S, lead + RESET_AFTER_S), (lag - FINE_BEFORE_S, lag + RESET_AFTER_S)]
+    return merged_spans(spans)
 
 
 def gate_points(spans):
@@ -111,14 +121,27 @@ def code_inputs(code):
     return ["low" if code >> bit & 1 else "high" for bit in range(3)]
 
 
-def deck(folder, header, netlist, vdd, code, offsets_s, vctrl_v, hold=1, settle=1, name="transfer"):
+def fine_cycles(offsets_s, measured, fine_within):
+    """Measured cycles whose offset lies within fine_within (every measured cycle for None)."""
+    if fine_within is None:
+        return np.asarray(measured)
+    offsets_s = np.asarray(offsets_s, dtype=float)
+    near = np.abs(offsets_s) <= fine_within * (1 + 1e-9)
+    if not np.any(near):
+        raise MeasurementError(f"no offset within {fine_within * 1e12:.0f} ps, so no cycle gets the fine step")
+    return np.asarray(measured)[near]
+
+
+def deck(folder, header, netlist, vdd, code, offsets_s, vctrl_v, hold=1, settle=1, name="transfer", fine_within=None):
     """Write the deck and return its path, the cycle windows, the fine and reset spans and the output file.
 
-    Only the measured cycles get fine spans. The cycles before them only set the state of
-    the dump node and the filter, which the reset step carries to within a few aC.
+    Only the measured cycles get fine spans, and of those only the ones whose offset lies
+    within fine_within when it is given. The cycles before them only set the state of the
+    dump node and the filter, which the reset step carries to within a few aC.
     """
     reference, divided, measured = cycle_edges(offsets_s, hold, settle)
-    fine = fine_spans(reference[measured], divided[measured])
+    finer = fine_cycles(offsets_s, measured, fine_within)
+    fine = fine_spans(reference[finer], divided[finer])
     reset = reset_spans(reference, divided)
     lead = np.minimum(reference, divided)
     starts = lead - WINDOW_LEAD_S
@@ -213,6 +236,14 @@ def deck(folder, header, netlist, vdd, code, offsets_s, vctrl_v, hold=1, settle=
     return path, windows, fine, reset, folder / output
 
 
+def fine_windows(offsets_s, windows, fine_within):
+    """Windows of the cycles that get the fine step."""
+    windows = np.asarray(windows, dtype=float)
+    if fine_within is None:
+        return windows
+    return windows[np.abs(np.asarray(offsets_s, dtype=float)) <= fine_within * (1 + 1e-9)]
+
+
 def simulate(path):
     log = path.with_suffix(".log")
     with open(log, "w") as out:
@@ -294,13 +325,16 @@ def edges_outside(time, signals, level, spans, margin=SPAN_MARGIN_S, rising=None
     return sorted(outside)
 
 
-def measure_transfer(folder, header, netlist, vdd, code, offsets_s, vctrl_v, hold=1, settle=1, name="transfer"):
+def measure_transfer(folder, header, netlist, vdd, code, offsets_s, vctrl_v, hold=1, settle=1, name="transfer",
+                     fine_within=None):
     """Net charge into the filter per reference cycle at each offset (t_div - t_ref), in one transient.
 
     Each offset is held for hold reference cycles (one count for all, or one a point) and the
-    last one counts. Positive charge raises vctrl.
+    last one counts. Positive charge raises vctrl. With fine_within, only offsets within it
+    get the 1 ps step, and the rest the reset span's.
     """
-    path, windows, fine, reset, output = deck(folder, header, netlist, vdd, code, offsets_s, vctrl_v, hold, settle, name)
+    path, windows, fine, reset, output = deck(folder, header, netlist, vdd, code, offsets_s, vctrl_v, hold, settle, name,
+                                              fine_within)
     simulate(path)
     step = largest_step(output, fine)
     if step > FINE_STEP_S * 1.001:
@@ -309,7 +343,7 @@ def measure_transfer(folder, header, netlist, vdd, code, offsets_s, vctrl_v, hol
     # a start of up or dn past the fine span, or an end past the reset span,
     # would be integrated at a coarser step
     time, outputs = read_columns(output, OUTPUTS)
-    late = edges_outside(time, outputs, vdd / 2, fine, rising=True, within=windows)
+    late = edges_outside(time, outputs, vdd / 2, fine, rising=True, within=fine_windows(offsets_s, windows, fine_within))
     if late:
         raise MeasurementError(f"{path.name}: up or dn rises at {late[0] * 1e9:.3f} ns, "
                                f"outside the fine spans or within {SPAN_MARGIN_S * 1e12:.0f} ps of their ends")

@@ -134,6 +134,22 @@ def test_fit_filter_known_answer():
     assert result["c2_f"] == pytest.approx(1e-12, rel=1e-6)
 
 
+def test_fit_filter_spreads_the_error_of_a_distributed_resistor():
+    # r as an eight-section ladder with 0.5 pF along it, which the three elements
+    # cannot describe exactly
+    hertz = np.logspace(4, 7.5, 18)
+    omega = 2j * np.pi * hertz
+    branch = 1 / (omega * 20e-12)
+    for _ in range(8):
+        branch = 20e3 / 8 + 1 / (omega * 0.5e-12 / 8 + 1 / branch)
+    measured = omega * 1e-12 + 1 / branch
+    result = blocks.fit_filter(hertz, measured)
+    fitted = admittance(hertz, result["r_ohm"], result["c1_f"], result["c2_f"])
+    assert np.max(np.abs(fitted - measured) / np.abs(measured)) < 0.02
+    assert result["r_ohm"] == pytest.approx(20e3, rel=0.05)
+    assert result["c1_f"] == pytest.approx(20e-12, rel=0.05)
+
+
 def test_fit_filter_tells_the_capacitors_apart():
     hertz = np.logspace(4, 7.5, 18)
     result = blocks.fit_filter(hertz, admittance(hertz, 10e3, 2e-12, 40e-12))
@@ -202,6 +218,18 @@ def test_detector_offsets():
     fine = offsets[np.abs(offsets) <= 50e-12 + 1e-15]
     assert len(fine) == 21 and np.max(np.diff(fine)) == pytest.approx(5e-12)
     assert offsets[0] < -0.75 * 20e-9 and offsets[-1] > 0.75 * 20e-9
+
+
+def test_pump_table_rows_and_band_order():
+    table = blocks.pump_table(CASES / "blocks_pump_table.sv")
+    assert sorted(table) == [7, 8, 9, 10, 11]
+    assert table[11] == [3] * 8
+    assert table[9] == [1, 2, 2, 2, 2, 2, 2, 1]
+    assert table[10] == [2] * 8
+    asymmetric = CASES / "blocks_pump_table_bands.sv"
+    table = blocks.pump_table(asymmetric)
+    assert table[7] == [0, 1, 2, 3, 4, 5, 6, 7]
+    assert table[11] == [7, 6, 5, 4, 3, 2, 1, 0]
 
 
 def test_table_codes():

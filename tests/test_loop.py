@@ -46,26 +46,6 @@ def test_search_counts_every_band_from_the_msb():
 
 # pump code
 
-def test_pump_code_of_the_plan():
-    # N = 9, Kvco for 40 uA at 1.8 MHz and 20 kOhm: code 4
-    gain = 2 * math.pi * 9 * 1.8e6 / (20e3 * 40e-6)
-    assert loop.pump_code(9, gain) == 4
-
-
-def test_pump_code_follows_gain_inversely():
-    gain = 2 * math.pi * 9 * 1.8e6 / (20e3 * 40e-6)
-    assert loop.pump_code(9, gain * 2) == 0     # 20 uA
-    assert loop.pump_code(9, gain * 8 / 11) == 7  # 55 uA
-
-
-def test_pump_code_clamps_to_the_table():
-    gain = 2 * math.pi * 9 * 1.8e6 / (20e3 * 40e-6)
-    assert loop.pump_code(9, gain * 10) == 0
-    assert loop.pump_code(9, gain / 10) == 7
-
-
-# lock voltage and gain
-
 def test_lock_voltage_of_a_straight_curve():
     volts = np.linspace(0.3, 0.9, 7)
     hertz = 500e6 + 200e6 * (volts - 0.6)

@@ -245,3 +245,27 @@ def test_hold_for_each_point():
     assert list(measured) == [1, 3, 5]
     assert divided[measured] - reference[measured] == pytest.approx(offsets)
     assert divided[2] - reference[2] == pytest.approx(0.5e-9)
+
+
+def test_far_apart_edges_get_reset_spans_of_their_own():
+    for reference, divided in ((4e-9, 9e-9), (9e-9, 4e-9)):
+        spans = transfer.reset_spans([reference], [divided])
+        expected = [[4e-9 - transfer.FINE_BEFORE_S, 4e-9 + transfer.RESET_AFTER_S],
+                    [9e-9 - transfer.FINE_BEFORE_S, 9e-9 + transfer.RESET_AFTER_S]]
+        assert np.allclose(spans, expected, rtol=0, atol=1e-16)
+
+
+def test_fine_step_only_within_the_near_offsets(tmp_path):
+    offsets = [-1e-9, 20e-12, 1e-9]
+    path, windows, fine, reset, output = transfer.deck(tmp_path, "header.spice", "netlist.spice", 1.2, 2, offsets, 0.6,
+                                                       settle=0, fine_within=50e-12)
+    reference, divided, measured = transfer.cycle_edges(offsets, 1, 0)
+    assert [transfer.inside(reference[cycle], fine) for cycle in range(3)] == [False, True, False]
+    assert [transfer.inside(divided[cycle], fine) for cycle in range(3)] == [False, True, False]
+    assert len(transfer.fine_windows(offsets, windows, 50e-12)) == 1
+    assert len(transfer.fine_windows(offsets, windows, None)) == 3
+
+
+def test_no_offset_within_the_fine_span_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        transfer.deck(tmp_path, "header.spice", "netlist.spice", 1.2, 2, [-1e-9, 1e-9], 0.6, settle=0, fine_within=50e-12)
