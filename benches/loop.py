@@ -27,6 +27,11 @@ DURATION = 2.5e-6
 STEPS_PER_CYCLE = 50
 LOCK_CYCLES = 20
 BANDS = 8
+TUNING_STAIR = 40e-9
+TUNING_SETTLE = 12e-9
+# five edges in the 28 ns after settling hold down to 180 MHz, below the
+# slowest band at the slowest corner
+TUNING_CYCLES = 4
 FIRST_EDGE_RUN = 45e-9
 FIRST_EDGE_REFERENCE = 40e-9
 FILTER_NODE = "xpll.xfilter.vc1"
@@ -136,6 +141,27 @@ class Bench:
     def edges_of(self, waves, name):
         return edges.rising_edges(waves["time"], waves[name], self.threshold, self.hysteresis)
 
+    # oscillator in the loop
+
+    def tuning(self, name, band, points):
+        """Oscillator frequency at each of the points, with vctrl forced to a staircase in one run."""
+        stairs = []
+        for index, volts in enumerate(points):
+            stairs += [f"{index * TUNING_STAIR + (100e-12 if index else 0):.6e} {volts:.6f}", f"{(index + 1) * TUNING_STAIR:.6e} {volts:.6f}"]
+        body = [f"vforce xpll.vctrl 0 pwl({' '.join(stairs)})"]
+        stop = len(points) * TUNING_STAIR
+        control = [f"tran {self.step:.6e} {stop:.6e} 0 {self.step:.6e}", f"wrdata {name}_waves.txt v(xpll.vco_div)"]
+        self.simulate(self.deck(name, band, 4, 2 * stop, body, control))
+        waves = edges.read_waveforms(self.folder / f"{name}_waves.txt")
+        found = self.edges_of(waves, "v(xpll.vco_div)")
+        hertz = []
+        for index in range(len(points)):
+            inside = found[(found > index * TUNING_STAIR + TUNING_SETTLE) & (found <= (index + 1) * TUNING_STAIR)]
+            if len(inside) < TUNING_CYCLES + 1:
+                raise MeasurementError(f"{name}: {len(inside)} oscillator edges at {points[index]:.3f} V, {TUNING_CYCLES + 1} needed")
+            hertz.append(1 / edges.mean_period(inside, len(inside) - 1))
+        return np.array(hertz)
+
     # loop
 
     def closed_loop(self, name, band, icp, start_volts, ref_delay, stop):
@@ -156,10 +182,19 @@ def main():
     # band and pump code as the sequencer picks them
     volts, curves = blocks.tuning(runner)
     band = search_band(lambda band: float(np.interp(bench.vdd / 2, volts, curves[band])), TARGET_HZ)
-    predicted, gain = lock_voltage(volts, curves[band], TARGET_HZ)
     icp = blocks.pump_table()[RATIO][band]
+
+    # The oscillator runs about 0.4 % slower in the loop than alone at the same
+    # vctrl (tt), which would start the loop off its target. The band in use is
+    # measured again in the whole loop, and the lock voltage and the model take
+    # that curve.
+    alone = curves[band]
+    curves = dict(curves)
+    curves[band] = bench.tuning("in_loop", band, volts)
+    predicted, gain = lock_voltage(volts, curves[band], TARGET_HZ)
     (bench.folder / "tuning.txt").write_text(
-        "# vctrl_v frequency_mhz\n" + "".join(f"{volts:.4f} {hertz / 1e6:.3f}\n" for volts, hertz in zip(volts, curves[band])))
+        "# vctrl_v frequency_mhz frequency_alone_mhz\n" + "".join(
+            f"{point:.4f} {hertz / 1e6:.3f} {single / 1e6:.3f}\n" for point, hertz, single in zip(volts, curves[band], alone)))
 
     # first divider edge, and the delay of the reference inverter
     waves = bench.closed_loop("first_edge", band, icp, predicted, FIRST_EDGE_REFERENCE, FIRST_EDGE_RUN)
@@ -198,6 +233,7 @@ def main():
     print(f"band = {band}")
     print(f"icp = {icp}")
     print(f"kvco_mhz_per_v = {gain / 1e6:.2f}")
+    print(f"in_loop_shift_pct = {100 * (np.interp(predicted, volts, curves[band]) / np.interp(predicted, volts, alone) - 1):.3f}")
     print(f"vctrl_predicted_v = {predicted:.4f}")
     print(f"vctrl_final_v = {final:.4f}")
     print(f"step_ps = {offsets[0] * 1e12:.1f}")

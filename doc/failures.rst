@@ -342,8 +342,12 @@ schematic). A cycle's charge moves by about 1 fC from the cycle before while
 the dump node settles, which swamps a 40 ps difference at code 0. The deck
 went back to a fresh transient for each offset at code 4, which gives a worst
 of 52.7 ps over the ten samples and 43.2 ps over the corners (clean-clone CI
-run of this release, bench spe, schematic). The codes in use wait in signoff/pending until a deck of
-fresh transients for each code fits the CPU budget.
+run of the previous release, bench spe, schematic). The deck now runs codes
+0, 2 and 7 with a fresh transient for each offset, and holds its step near
+5 ps only from the leading edge to 1.3 ns after the lagging one. A window
+that ended 1.0 ns after the lagging edge missed the last fall of up or dn at
+the slow corner by 13 ps. The 9 cases cost 151 CPU-seconds at tt against
+212 s for the 3 cases of the code 4 deck (signoff sim spe, tt, schematic).
 
 Through the 2 ns step of the loop bench the loop with the linear detector
 undershoots to -283 ps at the slow corner and is still 49 ps off after
