@@ -5,9 +5,6 @@ duty: oscillator through the output buffer into 100 fF, every band at three cont
 .include ../circuits/output_buffer.spice
 .include stimulus.spice
 
-* point 0, 1, 2: vctrl at 0.30 V, vdd/2 and vdd - 0.30 V
-.param point=1 bit0=0 bit1=0 bit2=0
-
 vdd vdd 0 {vdd}
 vss vss 0 0
 vbuffer buffer_vdd 0 {vdd}
@@ -16,11 +13,12 @@ xbias vdd vss iref_cp iref_vco bias
 xcp_mirror iref_cp iref_cp vdd vdd sg13_lv_pmos w=2u l=2u
 
 * control voltage through a source resistance, band bits static, preset low
-vtune tune 0 {point == 0 ? 0.3 : (point == 1 ? vdd/2 : vdd - 0.3)}
+* the control block sets vtune and the band sources for each point
+vtune tune 0 0.3
 rtune tune vctrl 5k
-vband0 band0 0 {bit0*vdd}
-vband1 band1 0 {bit1*vdd}
-vband2 band2 0 {bit2*vdd}
+vband0 band0 0 0
+vband1 band1 0 0
+vband2 band2 0 0
 vpreset preset 0 0
 xvco vdd vss vctrl band0 band1 band2 preset iref_vco vco_buf vco_div vco
 cw_vco_buf vco_buf 0 2f
@@ -41,41 +39,72 @@ cload_ck load_ck 0 30f
 * start the ring from a defined state rather than its balance point
 .ic v(vco_buf)=0
 
-* Each point is written out for benches/duty_post.py, which measures after
-* 4 ns. The step for the next point is set from the period just measured, for
-* 50 steps a cycle at up to 1.3 times this frequency. Each band stops after
-* 4.5 periods of the band before at vctrl = 0.30 V, its slowest point, which
-* leaves duty_post.py two whole periods after 4 ns and one to spare. Band 0
-* stops at 20 ns.
+* The plain Newton solve of the operating point fails here and costs 100
+* iterations before gmin stepping takes over, so gmin stepping starts at once.
+.option noopiter
+
+* Every point starts from its own operating point, because after a step of
+* vctrl the band mirror and ring bias settle for about 25 ns, and a start from
+* the operating point settles within the two periods that duty_post.py skips.
+* A point runs for 3.6 periods of the same point one band lower, which is
+* slower, so one whole period is left to measure. Band 0 takes the point
+* before, and 4 ns for its first point. The step is a 50th of that period and
+* at most 40 ps. At tt every duty cycle then lay within 0.06 percentage points
+* of a run at 100 steps a period.
 .control
 set wr_singlescale
 set wr_vecnames
-set step = 20p
-set stop = 20n
+let supply = @vdd[dc]
+set supply = "$&supply"
+let half = supply/2
+set half = "$&half"
+set period0 = 4n
 foreach band 0 1 2 3 4 5 6 7
+
+  * band bits
   let bits = $band
-  let bit0 = bits % 2
-  let bit1 = floor(bits/2) % 2
-  let bit2 = floor(bits/4) % 2
-  alterparam bit0 = $&bit0
-  alterparam bit1 = $&bit1
-  alterparam bit2 = $&bit2
+  let level = $supply*(bits % 2)
+  alter vband0 dc = $&level
+  let level = $supply*(floor(bits/2) % 2)
+  alter vband1 dc = $&level
+  let level = $supply*(floor(bits/4) % 2)
+  alter vband2 dc = $&level
+
+  * point 0, 1, 2: vctrl at 0.30 V, vdd/2 and vdd - 0.30 V
   foreach point 0 1 2
-    alterparam point = $point
-    reset
-    tran $step $stop 0 $step
-    set file = duty_band{$band}_point{$point}.txt
-    wrdata $file v(clk_out) v(vco_buf) v(vctrl) i(vbuffer) v(buffer_vdd)
-    let half = v(buffer_vdd)[0]/2
-    meas tran period trig v(clk_out) val=$&half rise=2 targ v(clk_out) val=$&half rise=3
+    let level = 0.3 + $point*($supply/2 - 0.3)
+    alter vtune dc = $&level
+
+    * period bound and step
     if $point = 0
-      let next_stop = 4e-9 + 4.5*period
-      set next_stop = "$&next_stop"
+      let bound = $period0
     end
-    let step = period/65
-    set step = "$&step"
+    if $point = 1
+      let bound = $period1
+    end
+    if $point = 2
+      let bound = $period2
+    end
+    let step = bound/50
+    if step > 40e-12
+      let step = 40e-12
+    end
+    let stop = 3.6*bound
+    tran $&step $&stop 0 $&step
+    wrdata duty_band{$band}_point{$point}.txt v(clk_out) v(vco_buf) v(vctrl) i(vbuffer) v(buffer_vdd)
+
+    * bound for the next band, and for the next point of band 0
+    meas tran period trig v(clk_out) val=$half rise=3 targ v(clk_out) val=$half rise=4
+    set period{$point} = "$&period"
+    if $band = 0
+      if $point = 0
+        set period1 = "$&period"
+      end
+      if $point = 1
+        set period2 = "$&period"
+      end
+    end
   end
-  set stop = $next_stop
 end
 rusage everything
 .endc

@@ -13,26 +13,28 @@ def crossings(time, value, level, rising):
     return time[index] + (level - before) * (time[index + 1] - time[index]) / (after - before)
 
 
-def whole_periods(time, value, level, start, periods):
-    """Rising and falling crossings of the whole periods after start.
+def whole_periods(time, value, level, start, periods, skip=0):
+    """Rising and falling crossings of the whole periods after start, less the first skip periods.
 
     A period runs from a rising crossing to the next, and holds exactly one
-    falling crossing. At least the given number of periods must be there.
+    falling crossing. At least the given number of periods must be left.
     """
     keep = time >= start
     rises = crossings(time[keep], value[keep], level, True)
     falls = crossings(time[keep], value[keep], level, False)
-    if len(rises) < periods + 1:
-        raise ValueError(f"{max(len(rises) - 1, 0)} whole periods after {start:g} s, {periods} needed")
+    if len(rises) < skip + periods + 1:
+        raise ValueError(f"{max(len(rises) - 1, 0)} whole periods after {start:g} s, "
+                         f"{skip} to skip and {periods} to measure")
+    rises = rises[skip:]
     falls = falls[(falls > rises[0]) & (falls < rises[-1])]
     if len(falls) != len(rises) - 1 or np.any(falls < rises[:-1]) or np.any(falls > rises[1:]):
         raise ValueError("rising and falling crossings do not alternate")
     return rises, falls
 
 
-def duty_cycle(time, value, level, start=0.0, periods=3):
-    """Mean frequency in Hz and duty cycle in percent over the whole periods after start."""
-    rises, falls = whole_periods(time, value, level, start, periods)
+def duty_cycle(time, value, level, start=0.0, periods=3, skip=0):
+    """Mean frequency in Hz and duty cycle in percent over the whole periods after start and skip."""
+    rises, falls = whole_periods(time, value, level, start, periods, skip)
     span = rises[-1] - rises[0]
     return (len(rises) - 1) / span, 100 * np.sum(falls - rises[:-1]) / span
 

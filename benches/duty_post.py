@@ -10,8 +10,8 @@ import duty_cycle
 BANDS = range(8)
 POINTS = range(3)
 LOW, HIGH = 350e6, 550e6
-SETTLE = 4e-9
-PERIODS = 2
+SKIP = 2
+PERIODS = 1
 
 
 def measure(path):
@@ -20,9 +20,10 @@ def measure(path):
     supply = duty_cycle.column(table, "v(buffer_vdd)", path)
     level = supply.mean() / 2
     output = duty_cycle.column(table, "v(clk_out)", path)
-    frequency, duty = duty_cycle.duty_cycle(time, output, level, SETTLE, PERIODS)
-    _, tap_duty = duty_cycle.duty_cycle(time, duty_cycle.column(table, "v(vco_buf)", path), level, SETTLE, PERIODS)
-    rises, _ = duty_cycle.whole_periods(time, output, level, SETTLE, PERIODS)
+    frequency, duty = duty_cycle.duty_cycle(time, output, level, 0.0, PERIODS, SKIP)
+    tap = duty_cycle.column(table, "v(vco_buf)", path)
+    _, tap_duty = duty_cycle.duty_cycle(time, tap, level, 0.0, PERIODS, SKIP)
+    rises, _ = duty_cycle.whole_periods(time, output, level, 0.0, PERIODS, SKIP)
     power = duty_cycle.mean_power(time, duty_cycle.column(table, "i(vbuffer)", path), supply, rises[0], rises[-1])
     vctrl = duty_cycle.column(table, "v(vctrl)", path)[-1]
     return {"frequency": frequency, "duty": duty, "tap_duty": tap_duty, "power": power, "vctrl": vctrl}

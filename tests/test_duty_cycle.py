@@ -47,6 +47,23 @@ def test_start_skips_the_settling():
     assert duty == pytest.approx(50, abs=0.05)
 
 
+def test_skip_drops_the_first_periods():
+    time, value = clock(400e6, 50)
+    _, early = clock(400e6, 40)
+    value = np.where(time < 2 / 400e6, early, value)
+    assert duty_cycle.duty_cycle(time, value, 0.6, periods=1)[1] < 49
+    frequency, duty = duty_cycle.duty_cycle(time, value, 0.6, periods=1, skip=2)
+    assert frequency == pytest.approx(400e6, rel=1e-3)
+    assert duty == pytest.approx(50, abs=0.05)
+
+
+def test_too_few_periods_after_the_skip_raise():
+    time, value = clock(400e6, 50, periods=3)
+    assert duty_cycle.duty_cycle(time, value, 0.6, periods=1, skip=1)[1] == pytest.approx(50, abs=0.05)
+    with pytest.raises(ValueError, match="2 to skip and 1 to measure"):
+        duty_cycle.duty_cycle(time, value, 0.6, periods=1, skip=2)
+
+
 def test_too_few_periods_raise():
     time, value = clock(400e6, 50, periods=3)
     with pytest.raises(ValueError, match="whole periods"):

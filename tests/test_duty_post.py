@@ -9,23 +9,26 @@ import duty_post
 CASES = Path(__file__).parent / "cases"
 
 
-def trapezoid(time, frequency, duty, swing, edge=50e-12):
+def trapezoid(time, frequency, duty, swing, edge=50e-12, early_duty=None):
+    """A clock that first rises a quarter period after t = 0, its first two periods at early_duty if given."""
     period = 1 / frequency
     corners, levels = [], []
     for k in range(-1, int(time[-1] * frequency) + 2):
-        rise, fall = k * period, (k + duty / 100) * period
+        high = early_duty if early_duty is not None and k < 2 else duty
+        rise, fall = (k + 0.25) * period, (k + 0.25 + high / 100) * period
         corners += [rise - edge / 2, rise + edge / 2, fall - edge / 2, fall + edge / 2]
         levels += [0, swing, swing, 0]
     return np.interp(time, corners, levels)
 
 
-def write_run(folder, duty=lambda band, point: 50.0, vdd=1.2):
-    """Band b at point p runs at 300 + 50 b + 20 p MHz, so bands 1 to 5 reach 350 to 550 MHz."""
-    time = np.arange(0, 24e-9, 10e-12)
+def write_run(folder, duty=lambda band, point: 50.0, vdd=1.2, stop=24e-9, early_duty=None):
+    """Band b at point p runs at 295 + 50 b + 20 p MHz, so bands 1 to 5 reach 350 to 550 MHz."""
+    time = np.arange(0, stop, 10e-12)
     for band in range(8):
         for point in range(3):
-            frequency = (300 + 50 * band + 20 * point) * 1e6
-            columns = [time, trapezoid(time, frequency, duty(band, point), vdd), trapezoid(time, frequency, 50.5, vdd),
+            frequency = (295 + 50 * band + 20 * point) * 1e6
+            output = trapezoid(time, frequency, duty(band, point), vdd, early_duty=early_duty)
+            columns = [time, output, trapezoid(time, frequency, 50.5, vdd),
                        np.full_like(time, 0.3 + 0.3 * point), np.full_like(time, -1e-4), np.full_like(time, vdd)]
             lines = [" time v(clk_out) v(vco_buf) v(vctrl) i(vbuffer) v(buffer_vdd)"]
             lines += [" ".join(f"{value:.10e}" for value in row) for row in zip(*columns)]
@@ -55,12 +58,25 @@ def test_departure_below_and_above_fifty_alike(tmp_path, capsys):
     assert min(errors) == pytest.approx(2.5, abs=0.05)
 
 
+def test_first_two_periods_are_skipped(tmp_path, capsys):
+    write_run(tmp_path, stop=3.6 / 295e6, early_duty=40.0)
+    duty_post.main(["duty_post", str(tmp_path)])
+    out = capsys.readouterr().out
+    assert figures(out, "duty_error_pct") == pytest.approx([0.0] * 15, abs=0.05)
+
+
+def test_run_without_a_period_after_the_skipped_fails(tmp_path):
+    write_run(tmp_path, stop=2.9 / 295e6)
+    with pytest.raises(SystemExit, match="duty_band0_point0.*2 to skip and 1 to measure"):
+        duty_post.main(["duty_post", str(tmp_path)])
+
+
 def test_power_at_the_point_nearest_550_mhz(tmp_path, capsys):
     write_run(tmp_path)
     duty_post.main(["duty_post", str(tmp_path)])
     out = capsys.readouterr().out
     assert figures(out, "buffer_power_mw") == pytest.approx([0.12], rel=1e-3)
-    assert figures(out, "buffer_power_at_mhz") == pytest.approx([550.0], rel=1e-3)
+    assert figures(out, "buffer_power_at_mhz") == pytest.approx([545.0], rel=1e-3)
 
 
 def test_missing_point_fails(tmp_path):
