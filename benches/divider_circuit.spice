@@ -1,11 +1,11 @@
-.param tclk=1n stage=0
+.param tclk=1n stage=0 ratio=0
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 
 * The oscillator runs alone first (stage 0), then the dividers alone on the
-* test clock (stage 1). reset re-reads the netlist, so each run holds only its
-* own devices.
+* test clock (stage 1), both or only the one that ratio names. reset re-reads
+* the netlist, so each run holds only its own devices.
 .if (stage == 0)
 
 * oscillator at band 7, vctrl at vdd, loaded as in the loop
@@ -49,9 +49,13 @@ cw_clk clk 0 3f
 vreset reset 0 pwl(0 {vdd} {4.3*tclk} {vdd} {4.3*tclk + 50p} 0)
 
 * dividers under test, n = 7 (0111) and n = 11 (1011)
+.if (ratio != 11)
 xdiv7 vdd vss clk vdd vdd vdd vss reset div7 divider
-xdiv11 vdd vss clk vdd vdd vss vdd reset div11 divider
 cdiv7 div7 0 15f
+.endif
+.if (ratio != 7)
+xdiv11 vdd vss clk vdd vdd vss vdd reset div11 divider
 cdiv11 div11 0 15f
+.endif
 
 .endif

@@ -8,6 +8,11 @@ divider_speed: division by 7 and 11 at 1.2 times band 7 with vctrl at vdd
 
 .include divider_circuit.spice
 
+* The plain Newton solve of the dividers' operating point fails, and so do
+* both gmin stepping runs after it, until source stepping converges after
+* about 3,000 iterations. Gmin stepping from the start converges in about 200.
+.option noopiter
+
 .control
 * band 7 frequency
 tran 16p 40n 0 16p
@@ -23,28 +28,34 @@ set f_test = "$&f_test_mhz"
 * Trial 0 checks the test frequency over ten output periods, and trial 1
 * checks 200 MHz, below any start-up band, for the held tspc nodes, over
 * three. The search for the highest frequency is make divider_search.
+* Each ratio runs alone, for three clock cycles past the rising edge that
+* ends its last period. The clock edges set the time points, so the step
+* limit is a 25th of a cycle at the test frequency and a 10th at 200 MHz.
 foreach trial 0 1
   if $trial = 0
     set f_now = $f_test
     set periods = 10
+    set steps = 25
   else
     set f_now = 200
     set periods = 3
+    set steps = 10
   end
 
-  let tclk = 1/($f_now*1e6)
-  let tstep = tclk/50
-  let release = 4.3*tclk
-  let tstop = (6 + 11*($periods + 1))*tclk
-  set tclk = "$&tclk"
-  set release = "$&release"
-  alterparam tclk = $tclk
-  alterparam stage = 1
-  reset
-  tran $&tstep $&tstop 0 $&tstep
-
-  * A failed measure leaves its sentinel of 0 in place, which fails the checks below.
   foreach ratio 7 11
+    let tclk = 1/($f_now*1e6)
+    let tstep = tclk/$steps
+    let release = 4.3*tclk
+    let tstop = (9 + $ratio*$periods)*tclk
+    set tclk = "$&tclk"
+    set release = "$&release"
+    alterparam tclk = $tclk
+    alterparam stage = 1
+    alterparam ratio = $ratio
+    reset
+    tran $&tstep $&tstop 0 $&tstep
+
+    * A failed measure leaves its sentinel of 0 in place, which fails the checks below.
     let ok = 1
     let high_min = 1000
     let tclk = $tclk
