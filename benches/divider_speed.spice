@@ -28,8 +28,8 @@ set f_test = "$&f_test_mhz"
 * Trial 0 checks the test frequency over ten output periods, and trial 1
 * checks 200 MHz, below any start-up band, for the held tspc nodes, over
 * three. The search for the highest frequency is make divider_search.
-* Each ratio runs alone, for three clock cycles past the rising edge that
-* ends its last period. The clock edges set the time points, so the step
+* Each ratio runs alone, until about three clock cycles after the rising edge
+* that ends its last period. The clock edges set the time points, so the step
 * limit is a 25th of a cycle at the test frequency and a 10th at 200 MHz.
 foreach trial 0 1
   if $trial = 0

@@ -43,14 +43,14 @@ cload_ck load_ck 0 30f
 * iterations before gmin stepping takes over, so gmin stepping starts at once.
 .option noopiter
 
-* Every point starts from its own operating point, because after a step of
-* vctrl the band mirror and ring bias settle for about 25 ns, and a start from
-* the operating point settles within the two periods that duty_post.py skips.
-* A point runs for 3.6 periods of the same point one band lower, which is
-* slower, so one whole period is left to measure. Band 0 takes the point
-* before, and 4 ns for its first point. The step is a 50th of that period and
-* at most 40 ps. At tt every duty cycle then lay within 0.06 percentage points
-* of a run at 100 steps a period.
+* Every point starts from its own operating point. After a step of vctrl or of
+* the band, the band mirror and ring bias left the duty cycle 0.15 to 0.35
+* points off three periods later, while a start from the operating point
+* settles within the two periods that duty_post.py skips. A point runs for 3.4 periods of the same point one band
+* lower, which is slower, so one whole period is left to measure. Band 0 takes
+* the point before, and 5 ns for its first point. The step is a 50th of that
+* period and at most 40 ps. At tt every duty cycle then lay within 0.06
+* percentage points of a run at 100 steps a period.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -58,7 +58,7 @@ let supply = @vdd[dc]
 set supply = "$&supply"
 let half = supply/2
 set half = "$&half"
-set period0 = 4n
+set period0 = 5n
 foreach band 0 1 2 3 4 5 6 7
 
   * band bits
@@ -89,7 +89,7 @@ foreach band 0 1 2 3 4 5 6 7
     if step > 40e-12
       let step = 40e-12
     end
-    let stop = 3.6*bound
+    let stop = 3.4*bound
     tran $&step $&stop 0 $&step
     wrdata duty_band{$band}_point{$point}.txt v(clk_out) v(vco_buf) v(vctrl) i(vbuffer) v(buffer_vdd)
 
