@@ -46,11 +46,12 @@ cload_ck load_ck 0 30f
 * Every point starts from its own operating point. After a step of vctrl or of
 * the band, the band mirror and ring bias left the duty cycle 0.15 to 0.35
 * points off three periods later, while a start from the operating point
-* settles within the two periods that duty_post.py skips. A point runs for 3.4 periods of the same point one band
-* lower, which is slower, so one whole period is left to measure. Band 0 takes
-* the point before, and 5 ns for its first point. The step is a 50th of that
-* period and at most 40 ps. At tt every duty cycle then lay within 0.06
-* percentage points of a run at 100 steps a period.
+* settles within the two periods that duty_post.py skips. A point runs for 3.4
+* periods of the same point one band lower, which is slower, so one whole
+* period is left to measure. Band 0 takes the point before, and 5 ns for its
+* first point. The step is a 50th of that period and at most 40 ps. At tt
+* every duty cycle then lay within 0.06 percentage points of a run at 100
+* steps a period.
 .control
 set wr_singlescale
 set wr_vecnames
