@@ -49,8 +49,9 @@ cload_ck load_ck 0 30f
 * settles within the two periods that duty_post.py skips. A point runs for 3.4
 * periods of the same point one band lower, which is slower, so one whole
 * period is left to measure. Band 0 takes the point before, and 5 ns for its
-* first point. The step is a 50th of that period and at most 40 ps. At tt
-* every duty cycle then lay within 0.06 percentage points of a run at 100
+* first point. The step is a 65th of that period and at most 30 ps, because
+* at a 50th and 40 ps the duty cycle at fast read up to 0.16 points high. At
+* tt and fast every duty cycle then lay within 0.06 points of a run at 100
 * steps a period.
 .control
 set wr_singlescale
@@ -86,9 +87,9 @@ foreach band 0 1 2 3 4 5 6 7
     if $point = 2
       let bound = $period2
     end
-    let step = bound/50
-    if step > 40e-12
-      let step = 40e-12
+    let step = bound/65
+    if step > 30e-12
+      let step = 30e-12
     end
     let stop = 3.4*bound
     tran $&step $&stop 0 $&step
