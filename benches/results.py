@@ -10,7 +10,10 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-MODEL_BENCHES = {"model"}
+# figures of the real-number model; the model bench's other figures are block
+# measurements on the netlists
+MODEL_FIGURES = {"model.lock_time_us", "model.bw_min_mhz", "model.bw_max_mhz", "model.pm_min_deg",
+                 "model.jitter_ps", "model.failed_cases"}
 # benches that simulate no netlist, and what they run instead
 SOURCE_BENCHES = {"logic": "RTL"}
 UNITS = {"us": "µs", "deg": "°", "ohm": "Ω"}
@@ -41,6 +44,7 @@ SPECIFICATION = [
 
 # rows of the design review, the project's own
 OWN = [
+    ("Model against transistor loop once the phase error is under 100 ps", ["small_step_agreement"]),
     ("Divider exact at 1.2 times band 7, N = 7 and 11", ["divider_speed_n7", "divider_speed_n11"]),
     ("Divider output high time, N = 7 and 11", ["divider_high_time_n7", "divider_high_time_n11"]),
     ("Divider dynamic nodes hold at 200 MHz", ["divider_hold_n7", "divider_hold_n11"]),
@@ -103,7 +107,7 @@ class Line:
 
     @property
     def source(self):
-        kinds = {"model" if row.bench in MODEL_BENCHES else SOURCE_BENCHES.get(row.bench, netlist)
+        kinds = {"model" if row.figure in MODEL_FIGURES else SOURCE_BENCHES.get(row.bench, netlist)
                  for row in self.rows for _, _, netlist in row.values}
         return ", ".join(sorted(kinds))
 
@@ -239,7 +243,7 @@ def run_name(config, rows, corners):
         raise ValueError("the run has no value")
     ran = {where.split()[0] for where, _, _ in measured}
     corners = [corner for corner in corners if corner in ran] + sorted(ran - set(corners))
-    netlists = sorted({netlist for _, netlist, row in measured if row.bench not in MODEL_BENCHES | SOURCE_BENCHES.keys()})
+    netlists = sorted({netlist for _, netlist, row in measured if row.figure not in MODEL_FIGURES and row.bench not in SOURCE_BENCHES})
     samples = {where.split("sample ")[1] for where, _, _ in measured if "sample " in where}
     text = f"signoff run {config}, {' and '.join(netlists)} netlists, corners {', '.join(corners[:-1])} and {corners[-1]}" \
         if len(corners) > 1 else f"signoff run {config}, {' and '.join(netlists)} netlists, corner {corners[0]}"

@@ -116,3 +116,10 @@ def test_whole_run_of_the_project(tmp_path):
     text = datasheet.read_text()
     assert "   * - Preset switch resistance\n     - ≤ 2500 Ω\n     - 840 Ω\n     - slow, -40 °C" in text
     assert "   * - Detector skipped cycles near 2π\n     - ≤ 0\n     - 0\n     - tt" in text
+
+
+def test_model_bench_block_figures_are_schematic():
+    gain = results.Row("pfd_gain_low", "model.slope_ratio_min", "", 0.8, None, [(1.1, "tt", "schematic")])
+    margin = results.Row("phase_margin", "model.pm_min_deg", "deg", 50, None, [(57.0, "tt", "schematic")])
+    assert results.Line("gain", [gain]).source == "schematic"
+    assert results.Line("margin", [margin]).source == "model"
