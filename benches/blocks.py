@@ -45,7 +45,9 @@ DETECTOR_FINE = np.arange(-10, 11) * 5e-12
 DETECTOR_COARSE = np.array([0.2, 0.5, 1, 5, 16]) * 1e-9
 PUMP_TABLE = ROOT / "rtl" / "topaz_ctrl.sv"
 
-FILTER_FREQUENCIES = (1e4, 3e7, 5)
+# to twice the c2 pole, above which the rppd's own capacitance shows at cold
+# and the loop gain is far below one
+FILTER_FREQUENCIES = (1e4, 1.6e7, 5)
 FILTER_FIT_TOLERANCE = 0.02
 VCTRL_WIRE = 25e-15
 
