@@ -428,14 +428,31 @@ def table_codes(path=PUMP_TABLE):
     return sorted({code for row in pump_table(path).values() for code in row})
 
 
+def detector_plan(offsets):
+    """Order and holds of the transfer run: every point within 50 ps first, from the
+    most negative, then the coarse points, each held for two cycles.
+
+    A cycle's charge follows the dump node's state from the cycle before, so a 5 ps
+    point right after a coarse one read about 0.3 fC high. Steps of 5 ps leave the
+    dump node near its state, and a coarse point gets a cycle of its own first.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    near = np.abs(offsets) <= transfer.NEAR_ZERO_S * (1 + 1e-9)
+    order = np.concatenate([np.flatnonzero(near)[np.argsort(offsets[near], kind="stable")],
+                            np.flatnonzero(~near)[np.argsort(offsets[~near], kind="stable")]])
+    return order, np.where(near[order], 1, 2)
+
+
 def detector(runner, codes, name="detector"):
     """Detector entries of the parameter file at vdd/2, one a code."""
     offsets = detector_offsets()
+    order, holds = detector_plan(offsets)
     entries = []
     for code in codes:
-        charges = transfer.measure_transfer(runner.folder, runner.header, runner.netlist, runner.vdd, code,
-                                            offsets, runner.vdd / 2, hold=transfer.gain_holds(offsets),
-                                            name=f"{name}_code{code}", fine_within=transfer.NEAR_ZERO_S)
+        charges = np.empty(len(offsets))
+        charges[order] = transfer.measure_transfer(runner.folder, runner.header, runner.netlist, runner.vdd, code,
+                                                   offsets[order], runner.vdd / 2, hold=holds, settle=2,
+                                                   name=f"{name}_code{code}", fine_within=transfer.NEAR_ZERO_S)
         entries.append({"code": int(code), "vctrl_v": runner.vdd / 2,
                         "offset_s": [float(offset) for offset in offsets],
                         "charge_c": [float(charge) for charge in charges]})

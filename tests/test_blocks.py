@@ -232,6 +232,16 @@ def test_pump_table_rows_and_band_order():
     assert table[11] == [7, 6, 5, 4, 3, 2, 1, 0]
 
 
+def test_detector_plan_runs_the_near_points_first():
+    offsets = np.array([-1e-9, -50e-12, 0.0, 200e-12, 50e-12, -200e-12])
+    order, holds = blocks.detector_plan(offsets)
+    assert list(offsets[order]) == [-50e-12, 0.0, 50e-12, -1e-9, -200e-12, 200e-12]
+    assert list(holds) == [1, 1, 1, 2, 2, 2]
+    order, holds = blocks.detector_plan(blocks.detector_offsets())
+    assert sorted(order) == list(range(len(blocks.detector_offsets())))
+    assert np.all(np.diff(blocks.detector_offsets()[order][:21]) == pytest.approx(5e-12))
+
+
 def test_table_codes():
     assert blocks.table_codes(CASES / "blocks_pump_table.sv") == [1, 2, 3]
     for name in ("blocks_pump_table_short.sv", "no_such_file.sv"):
