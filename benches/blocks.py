@@ -429,18 +429,22 @@ def table_codes(path=PUMP_TABLE):
 
 
 def detector_plan(offsets):
-    """Order and holds of the transfer run: every point within 50 ps first, from the
-    most negative, then the coarse points, each held for two cycles.
+    """Order and holds of the transfer run: the coarse points from the most negative,
+    each held for two cycles, then every point within 50 ps from the most negative,
+    the first of them held for three.
 
     A cycle's charge follows the dump node's state from the cycle before, so a 5 ps
     point right after a coarse one read about 0.3 fC high. Steps of 5 ps leave the
-    dump node near its state, and a coarse point gets a cycle of its own first.
+    dump node near its state. The coarse points come first because a large negative
+    offset after a near one would put its divider edge inside the near one's window.
     """
     offsets = np.asarray(offsets, dtype=float)
     near = np.abs(offsets) <= transfer.NEAR_ZERO_S * (1 + 1e-9)
-    order = np.concatenate([np.flatnonzero(near)[np.argsort(offsets[near], kind="stable")],
-                            np.flatnonzero(~near)[np.argsort(offsets[~near], kind="stable")]])
-    return order, np.where(near[order], 1, 2)
+    order = np.concatenate([np.flatnonzero(~near)[np.argsort(offsets[~near], kind="stable")],
+                            np.flatnonzero(near)[np.argsort(offsets[near], kind="stable")]])
+    holds = np.where(near[order], 1, 2)
+    holds[np.count_nonzero(~near)] = 3
+    return order, holds
 
 
 def detector(runner, codes, name="detector"):
@@ -451,7 +455,7 @@ def detector(runner, codes, name="detector"):
     for code in codes:
         charges = np.empty(len(offsets))
         charges[order] = transfer.measure_transfer(runner.folder, runner.header, runner.netlist, runner.vdd, code,
-                                                   offsets[order], runner.vdd / 2, hold=holds, settle=2,
+                                                   offsets[order], runner.vdd / 2, hold=holds,
                                                    name=f"{name}_code{code}", fine_within=transfer.NEAR_ZERO_S)
         entries.append({"code": int(code), "vctrl_v": runner.vdd / 2,
                         "offset_s": [float(offset) for offset in offsets],

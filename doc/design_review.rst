@@ -154,11 +154,13 @@ Review of the first loop
      - Each pump switch is driven by one gate from the detector's outputs, the
        two halves share one reset formed from both output drives, and the dump
        node holds 1.2 pF.
-     - Rows ``pfd_gain_low`` and ``pfd_gain_high`` (bench pfd_gain, slope
+     - Rows ``pfd_gain_low`` and ``pfd_gain_high`` (bench model, slope
        within ±50 ps over slope beyond 0.5 ns, 0.8 to 1.25) at every corner
-       and in the mismatch run. Rows ``bandwidth_high`` and ``phase_margin``
-       from the measured slope at the locked offset. The planted fault
-       ``filter_c2_cell_size`` must fail ``phase_margin``.
+       for every code of the pump table, and ``make pfd_gain_mismatch`` for
+       the mismatch run outside CI. Rows ``bandwidth_high`` and
+       ``phase_margin`` from the measured slope at the locked offset. The
+       planted fault ``filter_c2_c1_cell`` (c2 drawn with the c1 cell) must
+       fail ``phase_margin``.
    * - CI ran over its time, and spur and pfd_range runs reached signoff's
        30-minute time-out on a loaded machine.
      - major
@@ -194,7 +196,8 @@ Review of the first loop
      - Model figure ``clk_out_max_mhz`` at every corner.
    * - Static phase error was measured at a pump code that the loop never uses.
      - minor
-     - spe runs codes 0, 1, 2, 3 and 7.
+     - spe runs codes 0 and 7 and code 2, the only code of the pump table,
+       each at 0.30 V, vdd/2 and vdd - 0.30 V.
      - Rows ``static_phase_error`` and ``static_phase_error_mismatch``.
    * - Every accepted ratio write set the sticky lost.
      - minor

@@ -440,3 +440,35 @@ the lock and the interpolation failed (signoff sim spur, tt, schematic). The
 second run now uses the charge slope of the point before and moves at least
 5 ps toward the lock, and the first run starts from the lock offset
 extrapolated from the points before.
+
+Model
+-----
+
+The first fit of R, C1 and C2 to the admittance Y of the filter node solved
+the admittance equation multiplied through by 1 + sRC1, which weighs the high
+frequencies by |1 + sRC1|. Its relative error peaked at 2.0 % near 1.8 MHz at the fast
+corner, over the bench's 2 % check, and bench model stopped there (signoff
+sim model, fast, schematic). The linear solution now starts a least-squares
+fit of the relative error itself, which gave 1.3 % on the same record. At
+the crossing of ss, -40 °C and worst-case passives the refined fit still
+missed by 2.5 % at 30 MHz, where the rppd's own capacitance shows (make
+crossings, model, schematic). Below 12 MHz it was within 0.6 %, so the sweep
+now ends at 16 MHz, twice the c2 pole, where the loop gain is far below one.
+
+The detector transfer was first measured in ascending order of offset, so
+the -50 ps point followed the -200 ps one. Its charge read about 0.3 fC beyond
+the line through its neighbours, and the excess decayed over the next four
+points (signoff sim loop, tt, schematic), because a cycle's charge depends on
+the state that the cycle before left on the dump node. The points within
+50 ps now run first, in 5 ps steps, and each coarse point is held for a cycle
+before the one that counts.
+
+The loop bench's first comparison took the oscillator curve from the
+oscillator alone. At the same vctrl it ran about 0.4 % faster than in the
+whole loop, so the transistor loop started about 1.6 MHz below its target
+while the model started on it. The 2 ns step then undershot to -563 ps on
+transistors and to -312 ps in the model, and step_error_pct read 14.0 %
+(signoff sim loop, tt, schematic). With that curve scaled to the loop's own
+lock point the same records gave 2.7 % (model rerun on the run's
+parameters). The loop bench now measures the band in use again in the whole
+loop, and the lock voltage and the model take that curve.

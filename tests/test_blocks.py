@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 import blocks
+import transfer
 from edges import MeasurementError
 
 CASES = Path(__file__).parent / "cases"
@@ -232,14 +233,20 @@ def test_pump_table_rows_and_band_order():
     assert table[11] == [7, 6, 5, 4, 3, 2, 1, 0]
 
 
-def test_detector_plan_runs_the_near_points_first():
+def test_detector_plan_runs_the_near_points_last():
     offsets = np.array([-1e-9, -50e-12, 0.0, 200e-12, 50e-12, -200e-12])
     order, holds = blocks.detector_plan(offsets)
-    assert list(offsets[order]) == [-50e-12, 0.0, 50e-12, -1e-9, -200e-12, 200e-12]
-    assert list(holds) == [1, 1, 1, 2, 2, 2]
-    order, holds = blocks.detector_plan(blocks.detector_offsets())
-    assert sorted(order) == list(range(len(blocks.detector_offsets())))
-    assert np.all(np.diff(blocks.detector_offsets()[order][:21]) == pytest.approx(5e-12))
+    assert list(offsets[order]) == [-1e-9, -200e-12, 200e-12, -50e-12, 0.0, 50e-12]
+    assert list(holds) == [2, 2, 2, 3, 1, 1]
+    offsets = blocks.detector_offsets()
+    order, holds = blocks.detector_plan(offsets)
+    assert sorted(order) == list(range(len(offsets)))
+    assert np.all(np.diff(offsets[order][-21:]) == pytest.approx(5e-12))
+    # no divider edge of one cycle inside the window of the cycle before
+    reference, divided, measured = transfer.cycle_edges(offsets[order], holds)
+    lead = np.minimum(reference, divided)
+    assert np.all(np.maximum(reference, divided)[:-1] < lead[:-1] + 19e-9)
+    assert np.all(np.minimum(reference, divided)[1:] > lead[:-1] + 19e-9)
 
 
 def test_table_codes():
