@@ -16,9 +16,9 @@ build/requirements.stamp: requirements.txt
 	mkdir -p build && touch $@
 
 # closed loop on transistors at the typical corner
-# signoff sim exits 1 while a row of bench loop has no figure, and
-# model_agreement has none until the loop bench runs the model (signoff/pending),
-# so its status is reported and the plot needs the run's own records
+# signoff sim exits 1 while a row of bench loop is missed, as
+# small_step_agreement is (signoff/pending), so its status is reported and the
+# plot needs the run's own records
 loop: build/requirements.stamp
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt --samples 0 || \
 		echo "make loop: signoff sim reports a row of bench loop unmet or without a figure; see its lines above"

@@ -429,21 +429,20 @@ def table_codes(path=PUMP_TABLE):
 
 
 def detector_plan(offsets):
-    """Order and holds of the transfer run: the coarse points from the most negative,
-    each held for two cycles, then every point within 50 ps from the most negative,
-    the first of them held for three.
+    """Order and holds of the transfer run: every offset from the most negative, each
+    coarse point held for two cycles and the first point within 50 ps for four.
 
-    A cycle's charge follows the dump node's state from the cycle before, so a 5 ps
-    point right after a coarse one read about 0.3 fC high. Steps of 5 ps leave the
-    dump node near its state. The coarse points come first because a large negative
-    offset after a near one would put its divider edge inside the near one's window.
+    A cycle's charge follows the dump node's state from the cycles before. The -50 ps
+    point read about 0.3 fC high right after the -200 ps one, the excess falling to
+    about half in each following cycle, and after a 16 ns point it was still 0.3 fC
+    off six cycles later. The order stays ascending because a large step down in
+    offset would put a divider edge inside the window of the cycle before.
     """
     offsets = np.asarray(offsets, dtype=float)
-    near = np.abs(offsets) <= transfer.NEAR_ZERO_S * (1 + 1e-9)
-    order = np.concatenate([np.flatnonzero(~near)[np.argsort(offsets[~near], kind="stable")],
-                            np.flatnonzero(near)[np.argsort(offsets[near], kind="stable")]])
-    holds = np.where(near[order], 1, 2)
-    holds[np.count_nonzero(~near)] = 3
+    order = np.argsort(offsets, kind="stable")
+    near = np.abs(offsets[order]) <= transfer.NEAR_ZERO_S * (1 + 1e-9)
+    holds = np.where(near, 1, 2)
+    holds[np.argmax(near)] = 4
     return order, holds
 
 

@@ -22,9 +22,13 @@ def main(folder, output):
     folder, output = Path(folder).resolve(), Path(output)
     cycle_time, error_ps, _ = columns(folder / "phase_error.txt", 3)
     time, vctrl = columns(folder / "vctrl.txt", 2)
+    cycles, _, model_ps = columns(folder / "step_response.txt", 3)
+    count = min(len(cycles), len(cycle_time))
 
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
-    upper.plot(cycle_time * 1e6, error_ps, ".-", markersize=3, linewidth=0.8)
+    upper.plot(cycle_time * 1e6, error_ps, ".-", markersize=3, linewidth=0.8, label="transistors")
+    upper.plot(cycle_time[:count] * 1e6, model_ps[:count], linewidth=0.8, label="model")
+    upper.legend(fontsize=8)
     upper.axhline(0, color="0.6", linewidth=0.6)
     upper.set_ylabel("phase error (ps)\nreference minus divider")
     upper.grid(True, linewidth=0.3)
@@ -32,7 +36,7 @@ def main(folder, output):
     lower.set_ylabel("vctrl (V)")
     lower.set_xlabel("time (us)")
     lower.grid(True, linewidth=0.3)
-    figure.suptitle(f"Closed loop on transistors at {folder.name}, N = 11, reference 2 ns late (schematic)", fontsize=10)
+    figure.suptitle(f"Closed loop at {folder.name}, N = 11, reference 2 ns late (schematic and model)", fontsize=10)
     figure.tight_layout()
 
     output.parent.mkdir(parents=True, exist_ok=True)

@@ -11,12 +11,12 @@ every current, so Icp·R and the ring current follow vdd and an rppd ratio
 rather than mobility.
 
 This release holds the seven analog blocks as schematics, the whole loop on
-transistors and the control logic topaz_ctrl with its RTL testbench. The
-real-number model of the loop around topaz_ctrl is built, but its bench is not
-yet part of the sign-off run, so lock time, bandwidth and phase margin have no
-signed-off figure. The noise budget, the logic's flow and the layout are not
-built yet. Every figure below is from the schematic, with estimated wire
-loads, unless it says model.
+transistors, the control logic topaz_ctrl with its RTL testbench, and a
+real-number model of the loop around topaz_ctrl whose parameters come from
+the blocks at each corner. Lock time, bandwidth and phase margin are model
+figures. The noise budget, the logic's flow and the layout are not built
+yet. Every figure below is from the schematic, with estimated wire loads,
+unless it says model.
 
 Ports
 -----
@@ -91,7 +91,7 @@ only and are not compared with the ones below.
      - Beta multiplier driving a V/R reference, iref = k·vdd/R
    * - Calibration
      - None
-     - Band search and pump table in the logic (not built yet)
+     - Band search and pump table in the logic, clocked by the reference
 
 Results
 -------

@@ -455,13 +455,15 @@ missed by 2.5 % at 30 MHz, where the rppd's own capacitance shows (make
 crossings, model, schematic). Below 12 MHz it was within 0.6 %, so the sweep
 now ends at 16 MHz, twice the c2 pole, where the loop gain is far below one.
 
-The detector transfer was first measured in ascending order of offset, so
-the -50 ps point followed the -200 ps one. Its charge read about 0.3 fC beyond
-the line through its neighbours, and the excess decayed over the next four
-points (signoff sim loop, tt, schematic), because a cycle's charge depends on
-the state that the cycle before left on the dump node. The points within
-50 ps now run first, in 5 ps steps, and each coarse point is held for a cycle
-before the one that counts.
+In the first detector transfer of the model the -50 ps point followed the
+-200 ps one directly. Its charge read about 0.3 fC beyond the line through its
+neighbours, and the excess fell to about half in each of the next points
+(signoff sim loop, tt, schematic), because a cycle's charge depends on the
+state that the cycles before left on the dump node. Running the coarse points
+first did not help: six cycles after a 16 ns point the charge was still
+0.3 fC off (hand run of the transfer deck, tt, schematic). The run stays in
+ascending order, each coarse point is held for two cycles and the -50 ps
+point for four.
 
 The loop bench's first comparison took the oscillator curve from the
 oscillator alone. At the same vctrl it ran about 0.4 % faster than in the

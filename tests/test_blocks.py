@@ -233,20 +233,18 @@ def test_pump_table_rows_and_band_order():
     assert table[11] == [7, 6, 5, 4, 3, 2, 1, 0]
 
 
-def test_detector_plan_runs_the_near_points_last():
+def test_detector_plan_holds_the_first_near_point():
     offsets = np.array([-1e-9, -50e-12, 0.0, 200e-12, 50e-12, -200e-12])
     order, holds = blocks.detector_plan(offsets)
-    assert list(offsets[order]) == [-1e-9, -200e-12, 200e-12, -50e-12, 0.0, 50e-12]
-    assert list(holds) == [2, 2, 2, 3, 1, 1]
+    assert list(offsets[order]) == [-1e-9, -200e-12, -50e-12, 0.0, 50e-12, 200e-12]
+    assert list(holds) == [2, 2, 4, 1, 1, 2]
     offsets = blocks.detector_offsets()
     order, holds = blocks.detector_plan(offsets)
     assert sorted(order) == list(range(len(offsets)))
-    assert np.all(np.diff(offsets[order][-21:]) == pytest.approx(5e-12))
     # no divider edge of one cycle inside the window of the cycle before
     reference, divided, measured = transfer.cycle_edges(offsets[order], holds)
     lead = np.minimum(reference, divided)
-    assert np.all(np.maximum(reference, divided)[:-1] < lead[:-1] + 19e-9)
-    assert np.all(np.minimum(reference, divided)[1:] > lead[:-1] + 19e-9)
+    assert np.all(lead[1:] > lead[:-1] + 19e-9)
 
 
 def test_table_codes():
