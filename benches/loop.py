@@ -23,7 +23,9 @@ REFERENCE_HZ = 50e6
 TARGET_HZ = RATIO * REFERENCE_HZ
 PHASE_STEP = 2e-9
 SMALL_STEP = 100e-12
-DURATION = 2.5e-6
+# 2.0 us holds the fast corner's closed loop, the longest, near 25 CPU-minutes
+# where 2.5 us took 31 on a loaded machine, over the 30 that keep it whole
+DURATION = 2.0e-6
 STEPS_PER_CYCLE = 50
 LOCK_CYCLES = 20
 BANDS = 8

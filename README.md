@@ -81,7 +81,7 @@ signoff/pending. On a fresh machine two commands do the rest, and each
 installs the Python packages of requirements.txt first:
 
 ```
-make loop     # the whole transistor loop locking at tt, about 20 minutes, plot in doc/plots/
+make loop     # the whole transistor loop locking at tt beside the model, about 40 minutes, plot in doc/plots/
 make test     # unit tests, lint of the logic, signoff run on every configuration in signoff/, then the pending list
 ```
 
@@ -91,7 +91,8 @@ synthesis of topaz_ctrl that must leave no latch), `make crossings` (the
 blocks' short benches at the crossings of process, supply, temperature and
 passives, outside CI), `make results` (the results tables from the last whole
 run), `make bringup` (the loop with any block on a behavioural stand-in),
-`make divider_search` and `make area`.
+`make pfd_gain_mismatch` (the detector's gain near zero over ten mismatch
+samples, outside CI), `make divider_search` and `make area`.
 
 ## Files
 
