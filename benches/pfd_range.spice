@@ -17,6 +17,19 @@ vdiv_src div_src 0 pulse(0 {vdd} 2n 100p 100p 2.9n 20n)
 xdref ref_src ref vdd 0 clock_driver
 xddiv div_src div vdd 0 clock_driver
 
+* A sine and a cosine on capacitors of their own, gated on from 50 ps before
+* each rising source edge to 1.35 ns after it, hold the time step near 30 ps
+* there through their truncation error. That covers both outputs and the
+* pump until the reset releases, 1 ns after the lagging edge at slow. Between
+* the windows the step may grow to 1 ns.
+vgate_ref gate_ref 0 pulse(0 1 1.95n 20p 20p 1.4n 20n)
+vgate_div gate_div 0 pulse(0 1 1.95n 20p 20p 1.4n 20n)
+bgate gate 0 v=min(1, v(gate_ref) + v(gate_div))
+bgrid_sin grid_sin 0 v=v(gate)*sin(2.513e10*time)
+bgrid_cos grid_cos 0 v=v(gate)*cos(2.513e10*time)
+cgrid_sin grid_sin 0 1p
+cgrid_cos grid_cos 0 1p
+
 * pump code 0, the smallest swing of vctrl over a long run; preset low
 vhigh high 0 {vdd}
 xdicp0 high icp0 vdd 0 small_level_driver
@@ -76,6 +89,10 @@ foreach phase 10 -10 -15 -5 -2 -0.5 -0.1 0 0.1 0.5 2 5 15
   end
   alter @vref_src[pulse] = [ 0 $supply $&tref 100p 100p 9.9n 20n ]
   alter @vdiv_src[pulse] = [ 0 $supply $&tdiv 100p 100p 2.9n 20n ]
+  let gate_start = tref - 50e-12
+  alter @vgate_ref[pulse] = [ 0 1 $&gate_start 20p 20p 1.4n 20n ]
+  let gate_start = tdiv - 50e-12
+  alter @vgate_div[pulse] = [ 0 1 $&gate_start 20p 20p 1.4n 20n ]
   let tlead = tref + 20e-9
   if $phase lt 0
     let tlead = tdiv + 20e-9
@@ -83,7 +100,7 @@ foreach phase 10 -10 -15 -5 -2 -0.5 -0.1 0 0.1 0.5 2 5 15
   set tlead = "$&tlead"
   let tstop = tlead + 20e-9
   set tstop = "$&tstop"
-  tran 10p $tstop 0 30p
+  tran 10p $tstop 0 1n
 
   let from = $tlead - 0.5e-9
   let to = $tlead + 19.5e-9
@@ -154,7 +171,8 @@ foreach ratio 0.93 1.07
   let period = 20e-9/$ratio
   alter @vref_src[pulse] = [ 0 $supply 2n 100p 100p 9.9n 20n ]
   alter @vdiv_src[pulse] = [ 0 $supply 2n 100p 100p 2.9n $&period ]
-  tran 10p 322n 0 30p
+  alter @vgate_div[pulse] = [ 0 1 1.95n 20p 20p 1.4n $&period ]
+  tran 10p 322n 0 1n
   foreach cycle 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let from = 1.5e-9 + $cycle*20e-9
     let to = from + 20e-9

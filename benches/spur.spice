@@ -36,6 +36,17 @@ xdivn div div_drive vss vss sg13_lv_nmos w=1.5u l=0.13u
 cref ref 0 10f
 cdiv div 0 10f
 
+* A sine and a cosine on capacitors of their own, gated on from 60 ps before
+* the rising edges until the pump has switched off, hold the time step near
+* 10 ps there through their truncation error. The pulses end 0.95 ns after
+* the lagging edge at slow. Elsewhere only the filter and the oscillator
+* move, and the step may grow to 60 ps.
+vgate gate 0 pulse(0 1 {2n - 60p + min(offset, 0)} 20p 20p {1.4n + abs(offset)} 20n)
+bgrid_sin grid_sin 0 v=v(gate)*sin(7.54e10*time)
+bgrid_cos grid_cos 0 v=v(gate)*cos(7.54e10*time)
+cgrid_sin grid_sin 0 1p
+cgrid_cos grid_cos 0 1p
+
 * detector and pump at code 7 with preset low
 * Code 0 gave 2 to 3 dB less ripple than code 7 at tt (hand run).
 xpfd vdd vss ref div up upb dn dnb pfd
@@ -121,7 +132,7 @@ foreach point 0 1 2
   alterparam point = $point
   alterparam offset = $guess
   reset
-  tran 5p $stop 0 10p
+  tran 5p $stop 0 60p
   let level = v(force)[0]
   wrdata spur_p{$point}_a.txt v(vctrl) v(xlf.vc1)
   echo "$point $&level $guess spur_p{$point}_a.txt" >> spur_runs.txt
@@ -147,7 +158,7 @@ foreach point 0 1 2
 
   alterparam offset = $offset_b
   reset
-  tran 5p $stop 0 10p
+  tran 5p $stop 0 60p
   let level = v(force)[0]
   wrdata spur_p{$point}_b.txt v(vctrl) v(xlf.vc1)
   echo "$point $&level $offset_b spur_p{$point}_b.txt" >> spur_runs.txt

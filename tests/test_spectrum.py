@@ -20,6 +20,15 @@ def uneven_time(cycles, start=0.0, seed=3):
     return time[time <= start + cycles * PERIOD]
 
 
+def gated_time(cycles, fine=8e-12, coarse=100e-12, before=60e-12, after=1.6e-9):
+    """Time points at the fine step from before each period's start to after it, and coarse elsewhere."""
+    edges = PERIOD * np.arange(cycles + 1)
+    spans = [np.arange(edge - before, edge + after, fine) for edge in edges]
+    spans += [np.arange(edge + after, edge + PERIOD - before, coarse) for edge in edges[:-1]]
+    time = np.unique(np.concatenate(spans))
+    return time[(time >= 0) & (time <= cycles * PERIOD)]
+
+
 def kick(time, height=1e-3, tau=8e-9):
     """A periodic dip that recovers exponentially, the shape the pump leaves on vctrl."""
     return -height * np.exp(-(time % PERIOD) / tau)
@@ -47,6 +56,16 @@ def test_drift_of_either_sign_leaves_a_shaped_ripple():
     time = uneven_time(6)
     for ramp in (-4e3, 0.0, 4e3):
         amplitudes, drift = spectrum.harmonics(time, 0.9 + kick(time) + ramp * time, PERIOD, 2 * PERIOD, 3)
+        assert drift == pytest.approx(ramp, abs=5.0)
+        for order in (1, 2):
+            assert amplitudes[order] == pytest.approx(kick_harmonic(order), rel=2e-3)
+
+
+def test_ripple_on_a_gated_step():
+    time = gated_time(6)
+    assert np.diff(time).max() > 90e-12
+    for ramp in (-4e3, 4e3):
+        amplitudes, drift = spectrum.harmonics(time, 0.6 + kick(time) + ramp * time, PERIOD, 2 * PERIOD, 3)
         assert drift == pytest.approx(ramp, abs=5.0)
         for order in (1, 2):
             assert amplitudes[order] == pytest.approx(kick_harmonic(order), rel=2e-3)
