@@ -100,7 +100,9 @@ rforce force vctrl {gain ? 1 : 1e12}
 * two measured cycles start 9 ns after the first pulse, since the filter
 * starts at the control voltage, and two more settling cycles moved the
 * locked ripple by under 1 % at tt. The ripple is tens of microvolts, and
-* a 20 ps step limit moved it by 1.4 dB, all of it inside the pump pulse.
+* a 20 ps step limit moved it by 1.4 dB, all of it inside the pump pulse,
+* so the step is held near 10 ps only there. Every spur then stayed within
+* 0.1 dB of a run at a 10 ps limit throughout, at tt and slow.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -183,8 +185,9 @@ end
 
 * gain runs: every band at 25 mV either side of each point, out_div counted
 * from its 2nd to its 6th rise. Step and stop time come from the periods
-* measured before, as in the oscillator bench. A failed meas keeps its old
-* value, so both crossings start at 0 and a missing one fails the post.
+* measured before, as in the oscillator bench. The stop leaves at least 0.6
+* periods after the 6th rise at tt, slow and fast. A failed meas keeps its
+* old value, so both crossings start at 0 and a missing one fails the post.
 alterparam gain = 1
 alterparam point = 0
 reset
@@ -209,7 +212,7 @@ foreach band 0 1 2 3 4 5 6 7
       alter vforce dc = $level
       let value = $short_period/55
       set step = "$&value"
-      let value = 2e-9 + 6.5*$long_period
+      let value = 1e-9 + 6*$long_period
       set tstop = "$&value"
       tran $step $tstop 0 $step
       let t_first = 0
