@@ -18,7 +18,7 @@ xdref ref_src ref vdd 0 clock_driver
 xddiv div_src div vdd 0 clock_driver
 
 * A sine and a cosine on capacitors of their own, gated on from 50 ps before
-* each rising source edge to 1.35 ns after it, hold the time step near 30 ps
+* each rising source edge to 1.4 ns after it, hold the time step near 30 ps
 * there through their truncation error. That covers both outputs and the
 * pump until the reset releases, 1 ns after the lagging edge at slow. Between
 * the windows the step may grow to 1 ns.
@@ -72,10 +72,11 @@ set doubled = 0
 * the count of the leading side's output edges in that cycle. A skipped
 * cycle carries less than half the charge that the phase calls for at the
 * slope of the +-10 ns cases, which run first; two edges are a double
-* pulse. The cases within 1 ns of 2 pi are in benches/pfd_wrap.spice. The
-* largest step is 30 ps, at which no case's charge moved by more than
-* 0.5 fC from a run at 10 ps at tt, against 4.4 fC at +0.1 ns, and no cycle
-* of the frequency runs below by more than 1.5 fC, against 27 fC or more.
+* pulse. The cases within 1 ns of 2 pi are in benches/pfd_wrap.spice. With
+* the windows of fine steps above, no case's charge moved by more than
+* 0.3 fC from a run with a 10 ps limit throughout at tt, against 1.9 fC at
+* +0.1 ns, and no cycle of the frequency runs below by more than 0.4 fC,
+* against 27 fC or more.
 alterparam vstart = $half
 reset
 set slope_pos = 0
