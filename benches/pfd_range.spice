@@ -74,9 +74,9 @@ set doubled = 0
 * slope of the +-10 ns cases, which run first; two edges are a double
 * pulse. The cases within 1 ns of 2 pi are in benches/pfd_wrap.spice. With
 * the windows of fine steps above, no case's charge moved by more than
-* 0.3 fC from a run with a 10 ps limit throughout at tt, against 1.9 fC at
-* +0.1 ns, and no cycle of the frequency runs below by more than 0.4 fC,
-* against 27 fC or more.
+* 0.3 fC at tt and 0.6 fC at fast from a run with a 10 ps limit throughout,
+* against 1.9 fC or more at +-0.1 ns, and no cycle of the frequency runs
+* below by more than 0.6 fC, against 27 fC or more.
 alterparam vstart = $half
 reset
 set slope_pos = 0
