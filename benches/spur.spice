@@ -102,17 +102,11 @@ rforce force vctrl {gain ? 1 : 1e12}
 * locked ripple by under 1 % at tt. The ripple is tens of microvolts, and
 * a 20 ps step limit moved it by 1.4 dB, all of it inside the pump pulse,
 * so the step is held near 10 ps only there. Every spur then stayed within
-* 0.1 dB of a run at a 10 ps limit throughout, at tt and slow.
+* 0.1 dB of a run at a 10 ps limit throughout at tt and slow, and within
+* 0.4 dB at fast.
 .control
 set wr_singlescale
 set wr_vecnames
-op
-let value = v(vdd)
-set vdd_now = "$&value"
-let value = $vdd_now/2
-set half = "$&value"
-let value = $vdd_now - 0.3
-set high = "$&value"
 
 * windows, filter caps for the charge count, first charge slope
 set period = 20e-9
@@ -191,6 +185,17 @@ end
 alterparam gain = 1
 alterparam point = 0
 reset
+
+* The supply is read here, because a plain operating point of the pump
+* runs' netlist fails at the fast corner with the step sources in it, while
+* their transients converge from the .ic.
+op
+let value = v(vdd)
+set vdd_now = "$&value"
+let value = $vdd_now/2
+set half = "$&value"
+let value = $vdd_now - 0.3
+set high = "$&value"
 set delta = 0.025
 echo "delta $delta" > gain_table.txt
 echo "band point vctrl t_first t_last periods" >> gain_table.txt
