@@ -36,6 +36,17 @@ xdivn div div_drive vss vss sg13_lv_nmos w=1.5u l=0.13u
 cref ref 0 10f
 cdiv div 0 10f
 
+* A sine and a cosine on capacitors of their own, gated on from 60 ps before
+* the rising edges until the pump has switched off, hold the time step near
+* 10 ps there through their truncation error. The pulses end 0.95 ns after
+* the lagging edge at slow. Elsewhere only the filter and the oscillator
+* move, and the step may grow to 60 ps.
+vgate gate 0 pulse(0 1 {2n - 60p + min(offset, 0)} 20p 20p {1.4n + abs(offset)} 20n)
+bgrid_sin grid_sin 0 v=v(gate)*sin(7.54e10*time)
+bgrid_cos grid_cos 0 v=v(gate)*cos(7.54e10*time)
+cgrid_sin grid_sin 0 1p
+cgrid_cos grid_cos 0 1p
+
 * detector and pump at code 7 with preset low
 * Code 0 gave 2 to 3 dB less ripple than code 7 at tt (hand run).
 xpfd vdd vss ref div up upb dn dnb pfd
@@ -89,17 +100,13 @@ rforce force vctrl {gain ? 1 : 1e12}
 * two measured cycles start 9 ns after the first pulse, since the filter
 * starts at the control voltage, and two more settling cycles moved the
 * locked ripple by under 1 % at tt. The ripple is tens of microvolts, and
-* a 20 ps step limit moved it by 1.4 dB, all of it inside the pump pulse.
+* a 20 ps step limit moved it by 1.4 dB, all of it inside the pump pulse,
+* so the step is held near 10 ps only there. Every spur then stayed within
+* 0.1 dB of a run at a 10 ps limit throughout at tt and slow, and within
+* 0.4 dB at fast.
 .control
 set wr_singlescale
 set wr_vecnames
-op
-let value = v(vdd)
-set vdd_now = "$&value"
-let value = $vdd_now/2
-set half = "$&value"
-let value = $vdd_now - 0.3
-set high = "$&value"
 
 * windows, filter caps for the charge count, first charge slope
 set period = 20e-9
@@ -121,7 +128,7 @@ foreach point 0 1 2
   alterparam point = $point
   alterparam offset = $guess
   reset
-  tran 5p $stop 0 10p
+  tran 5p $stop 0 60p
   let level = v(force)[0]
   wrdata spur_p{$point}_a.txt v(vctrl) v(xlf.vc1)
   echo "$point $&level $guess spur_p{$point}_a.txt" >> spur_runs.txt
@@ -147,7 +154,7 @@ foreach point 0 1 2
 
   alterparam offset = $offset_b
   reset
-  tran 5p $stop 0 10p
+  tran 5p $stop 0 60p
   let level = v(force)[0]
   wrdata spur_p{$point}_b.txt v(vctrl) v(xlf.vc1)
   echo "$point $&level $offset_b spur_p{$point}_b.txt" >> spur_runs.txt
@@ -172,11 +179,23 @@ end
 
 * gain runs: every band at 25 mV either side of each point, out_div counted
 * from its 2nd to its 6th rise. Step and stop time come from the periods
-* measured before, as in the oscillator bench. A failed meas keeps its old
-* value, so both crossings start at 0 and a missing one fails the post.
+* measured before, as in the oscillator bench. The stop leaves at least 0.6
+* periods after the 6th rise at tt, slow and fast. A failed meas keeps its
+* old value, so both crossings start at 0 and a missing one fails the post.
 alterparam gain = 1
 alterparam point = 0
 reset
+
+* The supply is read here, because a plain operating point of the pump
+* runs' netlist fails at the fast corner with the step sources in it, while
+* their transients converge from the .ic.
+op
+let value = v(vdd)
+set vdd_now = "$&value"
+let value = $vdd_now/2
+set half = "$&value"
+let value = $vdd_now - 0.3
+set high = "$&value"
 set delta = 0.025
 echo "delta $delta" > gain_table.txt
 echo "band point vctrl t_first t_last periods" >> gain_table.txt
@@ -198,7 +217,7 @@ foreach band 0 1 2 3 4 5 6 7
       alter vforce dc = $level
       let value = $short_period/55
       set step = "$&value"
-      let value = 2e-9 + 6.5*$long_period
+      let value = 1e-9 + 6*$long_period
       set tstop = "$&value"
       tran $step $tstop 0 $step
       let t_first = 0
