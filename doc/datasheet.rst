@@ -358,12 +358,16 @@ because the common reset of the detector, described below, widened it.
 Closed loop
 -----------
 
-The loop bench runs N = 11. It measures the oscillator's bands at vdd/2,
-picks band and pump code as the sequencer will, starts the transistor loop
-with vctrl at the predicted lock voltage and the reference 2 ns late, and
-runs 2.5 µs at 50 steps a VCO cycle. Reference and divider edges are paired
-in order, as the detector pairs them, so a slipped cycle would show as a
-full period. The table gives the loop bench's choice and result at each
+The loop bench runs N = 11. It measures every band of the oscillator alone,
+picks band and pump code as the sequencer will, measures the band in use
+again inside the whole loop, starts the transistor loop with vctrl at the
+lock voltage that curve predicts and the reference 2 ns late, and runs
+2.0 µs at 50 steps a VCO cycle. The run is 2.0 µs rather than the 2.5 µs of
+the first loop because the fast corner's closed loop took 31 CPU-minutes for
+2.5 µs on a loaded machine (signoff sim loop, fast, schematic), over the
+30 minutes a corner for which the whole transistor loop stays in CI.
+Reference and divider edges are paired in order, as the detector pairs them,
+so a slipped cycle would show as a full period. The table gives the loop bench's choice and result at each
 corner in the clean-clone CI run of this release (bench loop, schematic).
 
 .. list-table::

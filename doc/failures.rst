@@ -432,6 +432,14 @@ cycle, and reltol = 1e-4 with a 20 ps limit by about 3 % (hand runs, tt,
 schematic). With a 10 ps limit the default tolerances give 23.8 µV at lock
 against 24.0 µV from the tight run, and the deck uses that limit.
 
+With sources added to gate a fine time step around the edges, the spur
+deck's plain operating point failed gmin and source stepping at the fast
+corner and sat in ngspice's transient fallback for more than 19 minutes (hand
+run, fast, schematic). The old deck had converged there only through dynamic
+gmin stepping. The supply is now read in the gain runs' netlist, which holds
+neither the detector nor the gating sources, and the transient's own
+operating point from the deck's initial conditions converges.
+
 The second run of each point was first placed with the nominal code 7
 current of 55 µA and a least move of 2 ps. Near lock the net charge per
 cycle moves by 74 to 132 µA times the offset over the corners, so the runs
@@ -474,3 +482,18 @@ transistors and to -312 ps in the model, and step_error_pct read 14.0 %
 lock point the same records gave 2.7 % (model rerun on the run's
 parameters). The loop bench now measures the band in use again in the whole
 loop, and the lock voltage and the model take that curve.
+
+The second comparison of the project's own, the largest difference once the
+transistor phase error is under 100 ps, stays far over its 20 % of 100 ps.
+It read 131 % at tt with the detector before its repair (previous release),
+280 % at tt with the oscillator alone, and 240 % at slow and 78 % at fast
+with the band in use measured in the loop (signoff sim loop, schematic, run
+for 2.5 µs). Two causes show in the records. The transistor loop settles 45
+to 50 ps off zero and drifts toward zero over microseconds, where the model
+settles to within a few picoseconds, because the transfer deck drives both
+detector inputs through matched inverters while in the loop the reference
+comes from one inverter and div_out from the divider. At slow the transistor
+loop also answers the first cycles more slowly than the model, and the lock
+voltage of the five-point curve is 7 mV off the loop's own. The model needs
+the detector's transfer with the loop's own drive on both inputs, and a finer
+oscillator curve near the lock point, which are not built yet.
