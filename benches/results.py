@@ -14,6 +14,8 @@ from pathlib import Path
 # measurements on the netlists
 MODEL_FIGURES = {"model.lock_time_us", "model.bw_min_mhz", "model.bw_max_mhz", "model.pm_min_deg",
                  "model.jitter_ps", "model.failed_cases"}
+# comparisons of the model with the transistor loop
+COMPARISON_FIGURES = {"loop.step_error_pct", "loop.small_step_error_pct"}
 # benches that simulate no netlist, and what they run instead
 SOURCE_BENCHES = {"logic": "RTL"}
 UNITS = {"us": "µs", "deg": "°", "ohm": "Ω"}
@@ -107,8 +109,15 @@ class Line:
 
     @property
     def source(self):
-        kinds = {"model" if row.figure in MODEL_FIGURES else SOURCE_BENCHES.get(row.bench, netlist)
-                 for row in self.rows for _, _, netlist in row.values}
+        kinds = set()
+        for row in self.rows:
+            for _, _, netlist in row.values:
+                if row.figure in MODEL_FIGURES:
+                    kinds.add("model")
+                elif row.figure in COMPARISON_FIGURES:
+                    kinds |= {"model", netlist}
+                else:
+                    kinds.add(SOURCE_BENCHES.get(row.bench, netlist))
         return ", ".join(sorted(kinds))
 
 

@@ -137,14 +137,14 @@ From ``signoff run signoff/topaz.toml, schematic netlists, corners tt, slow and 
      - schematic
    * - Lock error, transistor loop at tt
      - ≤ 200 ps
-     - 38.2 ps
+     - 50.8 ps
      - tt
      - loop
      - schematic
    * - Lock error, transistor loop at every corner
      - ≤ 200 ps
-     - 48.9 ps
-     - slow
+     - 50.8 ps
+     - tt
      - loop
      - schematic
    * - Power at 550 MHz
@@ -155,52 +155,52 @@ From ``signoff run signoff/topaz.toml, schematic netlists, corners tt, slow and 
      - schematic
    * - Static phase error
      - ±200 ps
-     - 43.2 ps
-     - slow
+     - -49.5 ps
+     - fast
      - spe
      - schematic
    * - Static phase error, mismatch
      - ±200 ps
-     - 52.7 ps
-     - tt, sample 8
+     - -78.4 ps
+     - tt, sample 2
      - spe
      - schematic
    * - Duty cycle error
      - ≤ 5 %
-     - 1.52 %
+     - 1.5 %
      - slow
      - duty
      - schematic
    * - Duty cycle error, mismatch
      - ≤ 5 %
-     - 1.28 %
+     - 1.31 %
      - tt, sample 9
      - duty
      - schematic
    * - Reference spur
      - ≤ -32 dBc
-     - -81.4 dBc
+     - -81.7 dBc
      - fast
      - spur
      - schematic
    * - Lock time
      - ≤ 15 µs
-     - not built
-     - 
+     - 10.2 µs
+     - tt
      - model
-     - 
+     - model
    * - Bandwidth
      - 1.2 to 3 MHz
-     - not built
-     - 
+     - 1.31 MHz
+     - slow
      - model
-     - 
+     - model
    * - Phase margin
      - ≥ 50°
-     - not built
-     - 
+     - 56.6°
+     - fast
      - model
-     - 
+     - model
    * - Jitter, 10 kHz to 25 MHz
      - ≤ 12 ps
      - not built
@@ -209,16 +209,16 @@ From ``signoff run signoff/topaz.toml, schematic netlists, corners tt, slow and 
      - 
    * - Model against transistor loop
      - ≤ 20 %
-     - not built
-     - 
+     - 14.8 %
+     - slow
      - loop
-     - 
+     - model, schematic
    * - Self-checking loop bench
      - ≤ 0
-     - not built
-     - 
+     - 0
+     - tt
      - model
-     - 
+     - model
    * - Logic bench and reset test
      - ≤ 0
      - 0
@@ -237,6 +237,12 @@ From ``signoff run signoff/topaz.toml, schematic netlists, corners tt, slow and 
      - 
      - flow
      - 
+   * - Model against transistor loop once the phase error is under 100 ps
+     - ≤ 20 %
+     - 234.6 %, missed
+     - slow
+     - loop
+     - model, schematic
    * - Divider exact at 1.2 times band 7, N = 7 and 11
      - ≥ 1
      - 1
@@ -257,9 +263,9 @@ From ``signoff run signoff/topaz.toml, schematic netlists, corners tt, slow and 
      - schematic
    * - Detector and pump slope within ±50 ps over slope beyond 0.5 ns
      - 0.8 to 1.25
-     - 1.12
+     - 1.01
      - slow
-     - pfd_gain
+     - model
      - schematic
    * - Pump code steps against (4 + code)/4 times code 0
      - ≤ 4.5 %
@@ -367,12 +373,15 @@ the first loop because the fast corner's closed loop took 31 CPU-minutes for
 2.5 µs on a loaded machine (signoff sim loop, fast, schematic), over the
 30 minutes a corner for which the whole transistor loop stays in CI.
 Reference and divider edges are paired in order, as the detector pairs them,
-so a slipped cycle would show as a full period. The table gives the loop bench's choice and result at each
-corner in the clean-clone CI run of this release (bench loop, schematic).
+so a slipped cycle would show as a full period. The model then runs from the same start, with parameters
+that the loop bench measures itself at that corner, and the two records of
+phase error per reference cycle are compared. The table is from the
+clean-clone CI run of this release (bench loop, schematic, and model for the
+comparison).
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 12 12 20 20 20
+   :widths: 10 8 8 14 12 12 16 20
 
    * - Corner
      - Band
@@ -380,34 +389,112 @@ corner in the clean-clone CI run of this release (bench loop, schematic).
      - Kvco at lock
      - Lock error
      - Power
+     - Model difference, share of the 2 ns step
+     - Model difference once under 100 ps, share of 100 ps
    * - tt
      - 4
      - 2
-     - 220 MHz/V
-     - 38.2 ps
+     - 206 MHz/V
+     - 50.8 ps
      - 3.11 mW
+     - 8.3 %
+     - 137 %
    * - slow
      - 6
      - 2
-     - 195 MHz/V
-     - 48.9 ps
+     - 183 MHz/V
+     - 50.1 ps
      - 2.68 mW
+     - 14.8 %
+     - 235 %
    * - fast
      - 3
-     - 1
-     - 253 MHz/V
-     - 28.0 ps
-     - 3.73 mW
+     - 2
+     - 241 MHz/V
+     - 27.8 ps
+     - 3.74 mW
+     - 3.8 %
+     - 76 %
 
-With the detector made linear the loop's gain near lock is no longer several
-times the design's, so the 2 ns step undershoots by about 280 ps and is still
-settling after 2.5 µs, where the first loop had settled to 5 to 10 ps
-(doc/plots/lock_transient_tt.png, same run, tt).
+The 2 ns step undershoots by a few hundred picoseconds and the transistor
+loop then settles about 50 ps off zero at tt and slow, drifting slowly
+toward zero (doc/plots/lock_transient_tt.png, same run, tt, with the model's
+record). The model settles to within a few picoseconds, which is most of the
+second comparison's miss. The oscillator in the loop runs 0.3 to 0.7 % slower
+than alone at the same vctrl, which the loop bench's second measurement of
+the band in use takes into account (see the design failures).
 
 In some runs of the spe and pfd_range decks the operating point converged
 only by ngspice's transient fallback, which signoff notes. Both decks set the
 detector's dynamic nodes and the filter with .ic and judge the second
 reference cycle, so the first cycle absorbs what the operating point left.
+
+Model
+-----
+
+The model in model/ runs the synthesisable topaz_ctrl in Icarus around
+real-number models of the analog blocks. The oscillator is a table of
+frequency against vctrl for each band, the pump holds its up and down
+currents for each code, the detector and pump are their measured charge per
+reference cycle against offset, the filter is updated exactly between events
+from R, C1 and C2, and the divider adds its measured delay. An assertion
+fails a case if locked is high while the phase error exceeds 1 ns.
+
+Bench model measures every one of these at its corner on the schematic
+netlists. Every band is measured at five control voltages from 0.30 V to vdd,
+and the pump's currents for every code at 0.30 V, vdd/2 and vdd - 0.30 V. The
+detector transfer is taken at vdd/2 every 5 ps within ±50 ps with a time step
+under 1 ps there, and at ±0.2, 0.5, 1, 5 and 16 ns. R, C1 and C2 come from
+the filter node's admittance up to 16 MHz, and the bench also measures the
+divider's delay and the voltage that preset holds. The bench then runs the
+140 self-checking cases and takes bandwidth and phase margin for each N at
+the band and code that the logic picks, from the detector's slope within
+±50 ps, Kvco at the lock point and the half-period sampling delay. Lock time
+is the later of the rise of locked and the time after which the phase error
+stays within 200 ps, counted from reset with the band search. The table is
+from the clean-clone CI run of this release (bench model, model, with block
+figures from the schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 14 12 10 14 20
+
+   * - Corner
+     - Bandwidth over N
+     - Least phase margin
+     - Lock time
+     - Failed cases
+     - Detector slope ratio
+     - Highest clk_out while calibrating
+   * - tt
+     - 1.91 to 1.97 MHz
+     - 58.1°
+     - 10.15 µs
+     - 0
+     - 1.031
+     - 639 MHz
+   * - slow
+     - 1.32 to 1.75 MHz
+     - 58.8°
+     - 10.15 µs
+     - 0
+     - 1.005
+     - 577 MHz
+   * - fast
+     - 2.15 to 2.37 MHz
+     - 56.6°
+     - 10.01 µs
+     - 0
+     - 1.029
+     - 629 MHz
+
+The least bandwidth is at N = 7 at the slow corner, where band 1 runs with
+the least Kvco (100 MHz/V). The lock time is set mostly by the logic's
+sequence of preset, search, b and b + 1 comparison and six qualifying
+windows of 32 cycles, which the RTL testbench alone puts at 9.4 to 9.8 µs. The planted fault
+filter_c2_c1_cell draws c2 with the c1 cell, about 5 pF, and the model then
+gives 31° of phase margin at the slow corner (signoff sim model, slow, on the
+patched copy), so phase_margin fails at every corner under it.
 
 Oscillator gain and pump table
 ------------------------------
@@ -416,8 +503,11 @@ Kvco at vdd/2 is 0.38 to 0.44 times the frequency per volt at tt, against the
 0.27 that the loop budget assumed, because three binary band legs need a
 tuning span of about 29 % of band 0's frequency to keep 30 % overlap (see the
 design failures). The pump table must therefore use lower codes than the
-budget assumed. The loop bench picks code 2 (30 µA) at tt and slow and code
-1 at fast, where the budget expected code 4.
+budget assumed. It holds code 2 (30 µA) at every N and band, where the budget
+expected code 4, and with it the model gives 1.32 to 2.37 MHz and at least
+56.6° over every N and corner (see Model). The architecture's aim of 1.5 MHz
+at the slow corner is missed at N = 7 (1.32 MHz) and would need code 3 in
+band 1, which would put N = 7 at tt near 2.3 MHz.
 
 The first detector and pump delivered about 5 times Icp of charge per
 second of offset within ±20 ps of zero, which would have set the locked
@@ -425,9 +515,9 @@ loop's bandwidth several times above its design. The pump's switches are now
 driven by one gate each from the detector outputs, both detector halves are
 cleared by one reset formed from both output drives, and the dump node holds
 1.2 pF (doc/failures.rst). The slope within ±50 ps over the slope beyond
-0.5 ns is 1.107 at tt, 1.118 at slow and 1.108 at fast at code 2 and vdd/2
-(signoff sim pfd_gain, each corner, schematic), within the project's 0.8 to
-1.25. The pump table holds code 2 at every N and band in this release.
+0.5 ns is 1.031 at tt, 1.005 at slow and 1.029 at fast at code 2 and vdd/2
+(clean-clone CI run of this release, bench model, schematic), within the
+project's 0.8 to 1.25.
 
 Control logic
 -------------
@@ -471,19 +561,25 @@ starts (9.4 to 9.8 µs, bench logic).
 
 clk_out is not gated, so it is valid only while locked is high. During the
 search the ring runs up to a band step above the target. The model reached
-614 MHz at N = 11 while calibrating on a hand-made typical parameter file
-(``python3 model/run_model.py tests/cases/model_tt.json``, model), and this
-figure waits for bench model at every corner. The
+577 to 639 MHz over the corners while calibrating (clean-clone CI run of this
+release, bench model, model) and 543 to 648 MHz at the crossings. The
 synthesised logic takes 12,969 µm² of kit cells with 134 flip-flops
 (``make lint``, typical library).
 
 Crossings
 ---------
 
-Each block's short bench ran once at the crossings of process, supply,
-temperature and passives that the specification's ranges allow (``make
-crossings``, schematic, outside CI). The bias and VCO figures are after the
-bias repair described in doc/failures.rst.
+Each block's short bench and bench model ran once at the crossings of
+process, supply, temperature and passives that the specification's ranges
+allow (``make crossings`` with the benches vco, duty, divider_speed,
+bias_ref, pump_codes, preset_settle, pfd_wrap and model, schematic, outside
+CI). Every row held at every crossing. The make target still reports the
+model runs as missed, because jitter has no figure until the noise budget
+exists. preset_settle runs its own -40, 25 and 125 °C at each crossing, and
+the table gives its worst. The duty and divider figures ran on their decks
+before the CPU cut described in the design review, which moved the duty
+error by less than 0.02 points and the divider's high time by about 0.003
+cycles at tt and slow.
 
 .. list-table::
    :header-rows: 1
@@ -495,25 +591,25 @@ bias repair described in doc/failures.rst.
      - ss, 1.14 V, 125 °C, bcs
      - ff, 1.26 V, -40 °C, wcs
    * - Band 0 at 0.30 V (≤ 350 MHz)
-     - 227.9 MHz
-     - 299.1 MHz
-     - 286.4 MHz
-     - 278.7 MHz
+     - 231.1 MHz
+     - 294.4 MHz
+     - 290.4 MHz
+     - 264.4 MHz
    * - Band 7 at vdd - 0.30 V (≥ 550 MHz)
-     - 591.0 MHz
-     - 815.6 MHz
-     - 702.1 MHz
-     - 818.7 MHz
+     - 596.5 MHz
+     - 807.6 MHz
+     - 707.7 MHz
+     - 791.3 MHz
    * - Least band overlap (≥ 10 %)
-     - 29.3 %
-     - 26.1 %
-     - 26.6 %
-     - 38.6 %
+     - 28.0 %
+     - 27.4 %
+     - 25.4 %
+     - 42.3 %
    * - Duty cycle error (≤ 5 %)
-     - 1.58 %
-     - 1.33 %
-     - 1.45 %
-     - 0.25 %
+     - 1.59 %
+     - 1.32 %
+     - 1.48 %
+     - 0.27 %
    * - Divider exact at 1.2 times band 7, N = 7 and 11
      - divides
      - divides
@@ -524,12 +620,51 @@ bias repair described in doc/failures.rst.
      - 0.993 to 1.001
      - 0.988 to 0.989
      - 0.996 to 1.005
-
-The VCO, duty and divider figures ran on the bias before its repair. The
-repair moved the VCO's band edges by up to 3.6 % (band 0 at fast, 321.3 to
-309.6 MHz, signoff sim vco, schematic), and the VCO, duty and divider
-crossings were not run again. The detector, pump and model were not run at the crossings in this
-release.
+   * - Pump code steps (≤ 4.5 %)
+     - 0.89 %
+     - 1.11 %
+     - 1.25 %
+     - 0.69 %
+   * - vctrl 32 cycles after preset (±20 mV)
+     - 2.9 mV
+     - 5.0 mV
+     - 1.5 mV
+     - 7.7 mV
+   * - Detector near 2π: wrong sign, skipped or doubled
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Detector slope within ±50 ps over beyond 0.5 ns (0.8 to 1.25)
+     - 0.959
+     - 1.074
+     - 1.057
+     - 1.012
+   * - Lock time, model (≤ 15 µs)
+     - 10.23 µs
+     - 10.03 µs
+     - 10.15 µs
+     - 10.13 µs
+   * - Bandwidth, model (1.2 to 3 MHz)
+     - 1.70 to 1.82 MHz
+     - 1.77 to 2.19 MHz
+     - 1.35 to 1.73 MHz
+     - 1.70 to 2.18 MHz
+   * - Phase margin, model (≥ 50°)
+     - 58.5°
+     - 57.2°
+     - 57.7°
+     - 56.3°
+   * - Failed model cases (0)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Highest clk_out while calibrating, model
+     - 543 MHz
+     - 572 MHz
+     - 611 MHz
+     - 648 MHz
 
 Area
 ----
@@ -541,10 +676,10 @@ The layout is not drawn yet. The sum of W·L over every device is
 Not yet measured
 ----------------
 
-Lock time, bandwidth, phase margin and the model's self-check wait for bench
-model in the sign-off run, and the model's agreement with the transistor loop
-for the loop bench's comparison. Jitter waits for the noise budget and will
-be an estimate from simulated sensitivities and device noise, because ngspice
-devices are silent in a transient. Static phase error and spur after
-extraction wait for the drawn detector and pump, and slack for the logic's
-flow. signoff/pending lists each of these with its reason.
+Jitter waits for the noise budget and will be an estimate from simulated
+sensitivities and device noise, because ngspice devices are silent in a
+transient. The model's agreement with the transistor loop once the phase
+error is under 100 ps misses its 20 % by far (see the design failures).
+Static phase error and spur after extraction wait for the drawn detector and
+pump, and slack for the logic's flow. signoff/pending lists each of these
+with its reason.

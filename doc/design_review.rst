@@ -94,8 +94,9 @@ First review
        equal the settled count.
    * - The transistor loop bench was too long for CI.
      - major
-     - The loop runs 2.5 µs. The two-run split of the specification is taken
-       only past 30 minutes a corner.
+     - The loop runs 2.0 µs, cut from 2.5 µs when the fast corner's closed
+       loop reached 31 CPU-minutes on a loaded machine. The two-run split of
+       the specification is taken only past 30 minutes a corner.
      - Bench loop prints ``loop_cpu_s`` and ``cpu_s`` at every corner. The CI
        row below records the last clean-clone run.
    * - Static phase error was not measured at the window ends.
@@ -210,50 +211,93 @@ CI time
 -------
 
 A whole sign-off run must fit about 180 CPU-minutes, so that CI finishes
-within its 120 minutes on a 2-core machine. Before this release a whole run of
-``signoff/topaz.toml`` on 8 cores shared with other simulations ended in
-SIGNOFF ERROR after 75 minutes, with the loop bench past its 60 minutes and
-spur past signoff's 30 at every corner. The single-run CPU figures below were
-measured with ``signoff sim`` on the same shared machine, so each is inflated
-by the load, by up to about 1.5 times.
+within its 120 minutes on a 2-core machine. The table compares the
+clean-clone CI runs of the previous release and of this one (``.ci/run``
+with an empty HOME on 8 cores), summed from the ngspice runs' elapsed times
+and the command benches' ``cpu_s``. Each run shared the machine with the
+others of its sign-off, so its figures carry that load.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 36 36
+   :widths: 40 12 24 24
 
    * - Bench
-     - Before, CPU seconds a run
-     - Now, CPU seconds a run
-   * - pfd_range, -1.5π to 1.5π and ±7 %
-     - 917 to 954 (then also -2π to 2π)
-     - 235 to 266
-   * - pfd_wrap, near ±2π, and the guard fault's reruns
-     - 774 to 791 a fault run (all of pfd_range)
-     - 100 to 151, and 78 to 91 a fault run
+     - Runs
+     - Previous release, CPU-minutes
+     - This release, CPU-minutes
+   * - loop, with the model comparison in this release
+     - 3
+     - 100.7
+     - 106.9
+   * - spe, codes 0, 2 and 7 in this release where code 4 before
+     - 13
+     - 45.1
+     - 35.8
+   * - model (new)
+     - 3
+     - 
+     - 34.7
    * - spur
-     - 597 to 611, then time-out
-     - 557 at tt, 621 at slow
-   * - vco, and its fault's reruns
-     - 213 to 359
-     - 124 to 178
+     - 3
+     - 27.3
+     - 16.7
+   * - duty
+     - 13
+     - 17.5
+     - 9.8
+   * - pfd_gain, whose rows bench model now gives
+     - 3
+     - 17.5
+     - 
+   * - pfd_range
+     - 3
+     - 15.8
+     - 8.2
    * - divider_speed
-     - 189 to 427
-     - 119 to 150
-   * - pfd_gain (new)
-     - 893 to 1126
-     - 390 to 459
-   * - model (new, not in the run yet)
-     - more than 1,200 at every corner
-     - not run again
+     - 3
+     - 8.5
+     - 4.3
+   * - pfd_wrap
+     - 3
+     - 7.0
+     - 7.5
+   * - vco
+     - 3
+     - 6.2
+     - 7.1
+   * - bias_ref, pump_codes, preset_settle and logic
+     - 22
+     - 3.4
+     - 3.9
+   * - fault filter_c2_c1_cell (new), bench model
+     - 3
+     - 
+     - 30.6
+   * - faults vco_band2_switch_inverted, pfd_guard_short and
+       gray_count_bit_order
+     - 7
+     - 12.6
+     - 13.3
+   * - configurations pfd and charge_pump
+     - 6
+     - 1.8
+     - 1.6
+   * - Total
+     - 
+     - 263
+     - 280
 
-The clean-clone CI run of this release (``.ci/run`` with an empty HOME, 8
-cores, nothing else running) took 42 minutes of wall time and ended in
-SIGNOFF OPEN for every configuration. Its simulations took about 263
-CPU-minutes for the rows and 12 for the three planted faults, summed from the
-ngspice runs' elapsed times and the command benches' ``cpu_s``. The loop
-bench alone took 1975, 1897 and 2167 CPU-seconds at tt, slow and fast, of
-which the closed-loop transient took 1672, 1608 and 1818 (``loop_cpu_s``),
-each under the specification's 30 minutes a corner. The run is therefore
-over its budget of about 180 CPU-minutes and would not finish within CI's
-120 minutes on a 2-core machine. It stands in signoff/pending as
-``cpu_budget``.
+The run of this release took 60 minutes of wall time on 8 cores, with
+nothing else running, and ended in SIGNOFF OPEN for every configuration with
+every planted fault caught. The decks of spe, spur, duty, pfd_range and
+divider_speed now step finely only around the clock edges, each with every
+case it had, which saved about 39 CPU-minutes, and pfd_gain's 17.5 went into
+bench model. Bench model and its planted fault added 65, and the loop bench
+6 with its comparison and a run cut to 2.0 µs, so the whole run is about
+280 CPU-minutes. That is over the budget of about 180 and would not finish
+within CI's 120 minutes on a 2-core machine, so it stands in signoff/pending
+as ``cpu_budget``. The loop bench took 2132, 2003 and 2278 CPU-seconds at
+tt, slow and fast, of which the closed-loop transient of 2.0 µs took 1351,
+1274 and 1475 (``loop_cpu_s``). Bench model takes 600 to 720 CPU-seconds a
+corner, of which the detector transfer is about 420 and the tuning of every
+band about 170, and its fault reruns it at every corner.

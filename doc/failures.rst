@@ -488,7 +488,8 @@ transistor phase error is under 100 ps, stays far over its 20 % of 100 ps.
 It read 131 % at tt with the detector before its repair (previous release),
 280 % at tt with the oscillator alone, and 240 % at slow and 78 % at fast
 with the band in use measured in the loop (signoff sim loop, schematic, run
-for 2.5 µs). Two causes show in the records. The transistor loop settles 45
+for 2.5 µs), and 137, 235 and 76 % at tt, slow and fast in the clean-clone
+CI run of this release (2.0 µs runs). Two causes show in the records. The transistor loop settles 45
 to 50 ps off zero and drifts toward zero over microseconds, where the model
 settles to within a few picoseconds, because the transfer deck drives both
 detector inputs through matched inverters while in the loop the reference

@@ -123,3 +123,8 @@ def test_model_bench_block_figures_are_schematic():
     margin = results.Row("phase_margin", "model.pm_min_deg", "deg", 50, None, [(57.0, "tt", "schematic")])
     assert results.Line("gain", [gain]).source == "schematic"
     assert results.Line("margin", [margin]).source == "model"
+
+
+def test_model_comparison_names_both():
+    agreement = results.Row("model_agreement", "loop.step_error_pct", "%", None, 20, [(14.8, "slow", "schematic")])
+    assert results.Line("agreement", [agreement]).source == "model, schematic"

@@ -47,20 +47,20 @@ From `signoff run signoff/topaz.toml, schematic netlists, corners tt, slow and f
 | Lowest frequency of band 0 | ≤ 350 MHz | 309.6 MHz | fast | vco | schematic |
 | Highest frequency of band 7 | ≥ 550 MHz | 633.3 MHz | slow | vco | schematic |
 | Least band overlap | ≥ 10 % | 27.3 % | slow | vco | schematic |
-| Lock error, transistor loop at tt | ≤ 200 ps | 38.2 ps | tt | loop | schematic |
-| Lock error, transistor loop at every corner | ≤ 200 ps | 48.9 ps | slow | loop | schematic |
+| Lock error, transistor loop at tt | ≤ 200 ps | 50.8 ps | tt | loop | schematic |
+| Lock error, transistor loop at every corner | ≤ 200 ps | 50.8 ps | tt | loop | schematic |
 | Power at 550 MHz | ≤ 20 mW | 3.11 mW | tt | loop | schematic |
-| Static phase error | ±200 ps | 43.2 ps | slow | spe | schematic |
-| Static phase error, mismatch | ±200 ps | 52.7 ps | tt, sample 8 | spe | schematic |
-| Duty cycle error | ≤ 5 % | 1.52 % | slow | duty | schematic |
-| Duty cycle error, mismatch | ≤ 5 % | 1.28 % | tt, sample 9 | duty | schematic |
-| Reference spur | ≤ -32 dBc | -81.4 dBc | fast | spur | schematic |
-| Lock time | ≤ 15 µs | not built |  | model |  |
-| Bandwidth | 1.2 to 3 MHz | not built |  | model |  |
-| Phase margin | ≥ 50° | not built |  | model |  |
+| Static phase error | ±200 ps | -49.5 ps | fast | spe | schematic |
+| Static phase error, mismatch | ±200 ps | -78.4 ps | tt, sample 2 | spe | schematic |
+| Duty cycle error | ≤ 5 % | 1.5 % | slow | duty | schematic |
+| Duty cycle error, mismatch | ≤ 5 % | 1.31 % | tt, sample 9 | duty | schematic |
+| Reference spur | ≤ -32 dBc | -81.7 dBc | fast | spur | schematic |
+| Lock time | ≤ 15 µs | 10.2 µs | tt | model | model |
+| Bandwidth | 1.2 to 3 MHz | 1.31 MHz | slow | model | model |
+| Phase margin | ≥ 50° | 56.6° | fast | model | model |
 | Jitter, 10 kHz to 25 MHz | ≤ 12 ps | not built |  | model |  |
-| Model against transistor loop | ≤ 20 % | not built |  | loop |  |
-| Self-checking loop bench | ≤ 0 | not built |  | model |  |
+| Model against transistor loop | ≤ 20 % | 14.8 % | slow | loop | model, schematic |
+| Self-checking loop bench | ≤ 0 | 0 | tt | model | model |
 | Logic bench and reset test | ≤ 0 | 0 | tt | logic | RTL |
 | Flow slack | ≥ 0 ns | not built |  | flow |  |
 | Flow violations | ≤ 0 | not built |  | flow |  |
