@@ -416,9 +416,3 @@ def gain_offsets():
     """Offsets of the gain check: every 5 ps within +-50 ps, then +-0.5 and +-1 ns."""
     near = np.arange(-10, 11) * 5e-12
     return np.concatenate([near, [-0.5e-9, 0.5e-9, -1e-9, 1e-9]])
-
-
-def gain_holds(offsets_s):
-    """Cycles to hold each offset: two beyond 0.5 ns, since the dump node needs more than
-    one reference cycle to recover from a long one-sided pulse."""
-    return np.where(np.abs(np.asarray(offsets_s)) >= FAR_FROM_S * (1 - 1e-9), 2, 1)
