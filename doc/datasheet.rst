@@ -517,9 +517,11 @@ cleared by one reset formed from both output drives, and the dump node holds
 1.2 pF (doc/failures.rst). The slope within ±50 ps over the slope beyond
 0.5 ns is 1.031 at tt, 1.005 at slow and 1.029 at fast at code 2 and vdd/2
 (clean-clone CI run of this release, bench model, schematic), within the
-project's 0.8 to 1.25. Over ten mismatch samples at tt it is 1.090 to 1.098
-(``make pfd_gain_mismatch``, code 2, schematic, outside CI for its
-50 CPU-minutes).
+project's 0.8 to 1.25. The run of pfd_gain, which holds fewer coarse points
+before its far ones, gives 1.093 at tt (signoff sim pfd_gain, tt,
+schematic), and the design failures explain the difference. Over ten
+mismatch samples at tt pfd_gain gives 1.090 to 1.098 (``make
+pfd_gain_mismatch``, code 2, schematic, outside CI for its 50 CPU-minutes).
 
 Control logic
 -------------

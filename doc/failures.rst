@@ -473,6 +473,16 @@ first did not help: six cycles after a 16 ns point the charge was still
 ascending order, each coarse point is held for two cycles and the -50 ps
 point for four.
 
+The far slope still depends on the points before it. In the model's run the
+-1 ns point follows the -5 ns one and reads -31.7 fC, where pfd_gain, whose
+run starts at -1 ns, reads -28.8 fC. The far slope on the dn side is then
+32.2 µA against 27.8 µA, and the slope ratio reads 1.031 at tt in bench model
+and 1.093 in pfd_gain (clean-clone CI run of this release, bench model, and
+signoff sim pfd_gain, tt, schematic). Both are within 0.8 to 1.25, and the
+near slope that sets the bandwidth agrees within 1.2 % (30.8 and 30.5 µA).
+Holding each coarse point until the dump node has recovered is not done
+yet, so the gain rows of bench model read low by about 6 %.
+
 The loop bench's first comparison took the oscillator curve from the
 oscillator alone. At the same vctrl it ran about 0.4 % faster than in the
 whole loop, so the transistor loop started about 1.6 MHz below its target
@@ -489,12 +499,13 @@ It read 131 % at tt with the detector before its repair (previous release),
 280 % at tt with the oscillator alone, and 240 % at slow and 78 % at fast
 with the band in use measured in the loop (signoff sim loop, schematic, run
 for 2.5 µs), and 137, 235 and 76 % at tt, slow and fast in the clean-clone
-CI run of this release (2.0 µs runs). Two causes show in the records. The transistor loop settles 45
-to 50 ps off zero and drifts toward zero over microseconds, where the model
-settles to within a few picoseconds, because the transfer deck drives both
-detector inputs through matched inverters while in the loop the reference
-comes from one inverter and div_out from the divider. At slow the transistor
-loop also answers the first cycles more slowly than the model, and the lock
-voltage of the five-point curve is 7 mV off the loop's own. The model needs
-the detector's transfer with the loop's own drive on both inputs, and a finer
-oscillator curve near the lock point, which are not built yet.
+CI run of this release (2.0 µs runs). Two differences show in the records.
+The transistor loop settles 45 to 50 ps off zero and drifts toward zero over
+microseconds, where the model settles to within a few picoseconds. The
+transfer deck drives both detector inputs through matched inverters, while
+in the loop the reference comes from one inverter and div_out from the
+divider, which is the likely cause but was not tested. At slow the
+transistor loop also answers the first cycles more slowly than the model,
+and the lock voltage of the five-point curve is 7 mV off the loop's own. The
+next steps are the detector's transfer with the loop's own drive on both
+inputs and a finer oscillator curve near the lock point.
