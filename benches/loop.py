@@ -186,8 +186,8 @@ def main():
     band = search_band(lambda band: float(np.interp(bench.vdd / 2, volts, curves[band])), TARGET_HZ)
     icp = blocks.pump_table()[RATIO][band]
 
-    # The oscillator runs about 0.4 % slower in the loop than alone at the same
-    # vctrl (tt), which would start the loop off its target. The band in use is
+    # The oscillator runs 0.3 to 0.7 % slower in the loop than alone at the same
+    # vctrl, which would start the loop off its target. The band in use is
     # measured again in the whole loop, and the lock voltage and the model take
     # that curve.
     alone = curves[band]
