@@ -446,16 +446,23 @@ def detector_plan(offsets):
     return order, holds
 
 
+def planned_transfer(folder, header, netlist, vdd, code, offsets, name):
+    """Charge per cycle at vdd/2 at each offset, in the order and holds of detector_plan."""
+    offsets = np.asarray(offsets, dtype=float)
+    order, holds = detector_plan(offsets)
+    charges = np.empty(len(offsets))
+    charges[order] = transfer.measure_transfer(folder, header, netlist, vdd, code, offsets[order], vdd / 2,
+                                               hold=holds, name=name, fine_within=transfer.NEAR_ZERO_S)
+    return charges
+
+
 def detector(runner, codes, name="detector"):
     """Detector entries of the parameter file at vdd/2, one a code."""
     offsets = detector_offsets()
-    order, holds = detector_plan(offsets)
     entries = []
     for code in codes:
-        charges = np.empty(len(offsets))
-        charges[order] = transfer.measure_transfer(runner.folder, runner.header, runner.netlist, runner.vdd, code,
-                                                   offsets[order], runner.vdd / 2, hold=holds,
-                                                   name=f"{name}_code{code}", fine_within=transfer.NEAR_ZERO_S)
+        charges = planned_transfer(runner.folder, runner.header, runner.netlist, runner.vdd, code, offsets,
+                                   f"{name}_code{code}")
         entries.append({"code": int(code), "vctrl_v": runner.vdd / 2,
                         "offset_s": [float(offset) for offset in offsets],
                         "charge_c": [float(charge) for charge in charges]})

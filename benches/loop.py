@@ -147,22 +147,16 @@ class Bench:
 
     def tuning(self, name, band, points):
         """Oscillator frequency at each of the points, with vctrl forced to a staircase in one run."""
-        stairs = []
-        for index, volts in enumerate(points):
-            stairs += [f"{index * TUNING_STAIR + (100e-12 if index else 0):.6e} {volts:.6f}", f"{(index + 1) * TUNING_STAIR:.6e} {volts:.6f}"]
-        body = [f"vforce xpll.vctrl 0 pwl({' '.join(stairs)})"]
+        body = [f"vforce xpll.vctrl 0 pwl({blocks.staircase(points, TUNING_STAIR)})"]
         stop = len(points) * TUNING_STAIR
         control = [f"tran {self.step:.6e} {stop:.6e} 0 {self.step:.6e}", f"wrdata {name}_waves.txt v(xpll.vco_div)"]
         self.simulate(self.deck(name, band, 4, 2 * stop, body, control))
         waves = edges.read_waveforms(self.folder / f"{name}_waves.txt")
-        found = self.edges_of(waves, "v(xpll.vco_div)")
-        hertz = []
-        for index in range(len(points)):
-            inside = found[(found > index * TUNING_STAIR + TUNING_SETTLE) & (found <= (index + 1) * TUNING_STAIR)]
-            if len(inside) < TUNING_CYCLES + 1:
-                raise MeasurementError(f"{name}: {len(inside)} oscillator edges at {points[index]:.3f} V, {TUNING_CYCLES + 1} needed")
-            hertz.append(1 / edges.mean_period(inside, len(inside) - 1))
-        return np.array(hertz)
+        try:
+            return blocks.stair_frequencies(waves["time"], waves["v(xpll.vco_div)"], self.threshold, points,
+                                            stair=TUNING_STAIR, settle=TUNING_SETTLE, cycles=TUNING_CYCLES)
+        except MeasurementError as error:
+            raise MeasurementError(f"{name}: {error}") from None
 
     # loop
 

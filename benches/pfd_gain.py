@@ -4,8 +4,6 @@ import resource
 import sys
 from pathlib import Path
 
-import numpy as np
-
 import blocks
 import transfer
 
@@ -27,14 +25,11 @@ def main():
         raise SystemExit(f"{missing} is not set, so the bench must run under signoff")
 
     offsets = transfer.gain_offsets()
-    order, holds = blocks.detector_plan(offsets)
     ratios = []
     start = cpu_seconds()
     for code in CODES:
         before = cpu_seconds()
-        charges = np.empty(len(offsets))
-        charges[order] = transfer.measure_transfer(folder, header, netlist, vdd, code, offsets[order], vdd / 2,
-                                                   hold=holds, name=f"code{code}", fine_within=transfer.NEAR_ZERO_S)
+        charges = blocks.planned_transfer(folder, header, netlist, vdd, code, offsets, f"code{code}")
         near = transfer.near_slope(offsets, charges)
         far = transfer.far_slope(offsets, charges)
         ratios.append(near / far)

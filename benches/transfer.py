@@ -121,15 +121,15 @@ def code_inputs(code):
     return ["low" if code >> bit & 1 else "high" for bit in range(3)]
 
 
-def fine_cycles(offsets_s, measured, fine_within):
-    """Measured cycles whose offset lies within fine_within (every measured cycle for None)."""
-    if fine_within is None:
-        return np.asarray(measured)
+def near_offsets(offsets_s, fine_within):
+    """Mask of the offsets that get the fine step: those within fine_within, or all for None."""
     offsets_s = np.asarray(offsets_s, dtype=float)
+    if fine_within is None:
+        return np.ones(len(offsets_s), dtype=bool)
     near = np.abs(offsets_s) <= fine_within * (1 + 1e-9)
     if not np.any(near):
         raise MeasurementError(f"no offset within {fine_within * 1e12:.0f} ps, so no cycle gets the fine step")
-    return np.asarray(measured)[near]
+    return near
 
 
 def deck(folder, header, netlist, vdd, code, offsets_s, vctrl_v, hold=1, settle=1, name="transfer", fine_within=None):
@@ -140,7 +140,7 @@ def deck(folder, header, netlist, vdd, code, offsets_s, vctrl_v, hold=1, settle=
     dump node and the filter, which the reset step carries to within a few aC.
     """
     reference, divided, measured = cycle_edges(offsets_s, hold, settle)
-    finer = fine_cycles(offsets_s, measured, fine_within)
+    finer = measured[near_offsets(offsets_s, fine_within)]
     fine = fine_spans(reference[finer], divided[finer])
     reset = reset_spans(reference, divided)
     lead = np.minimum(reference, divided)
@@ -234,14 +234,6 @@ def deck(folder, header, netlist, vdd, code, offsets_s, vctrl_v, hold=1, settle=
     path = folder / f"{name}.spice"
     path.write_text("\n".join(lines) + "\n")
     return path, windows, fine, reset, folder / output
-
-
-def fine_windows(offsets_s, windows, fine_within):
-    """Windows of the cycles that get the fine step."""
-    windows = np.asarray(windows, dtype=float)
-    if fine_within is None:
-        return windows
-    return windows[np.abs(np.asarray(offsets_s, dtype=float)) <= fine_within * (1 + 1e-9)]
 
 
 def simulate(path):
@@ -343,7 +335,7 @@ def measure_transfer(folder, header, netlist, vdd, code, offsets_s, vctrl_v, hol
     # a start of up or dn past the fine span, or an end past the reset span,
     # would be integrated at a coarser step
     time, outputs = read_columns(output, OUTPUTS)
-    late = edges_outside(time, outputs, vdd / 2, fine, rising=True, within=fine_windows(offsets_s, windows, fine_within))
+    late = edges_outside(time, outputs, vdd / 2, fine, rising=True, within=windows[near_offsets(offsets_s, fine_within)])
     if late:
         raise MeasurementError(f"{path.name}: up or dn rises at {late[0] * 1e9:.3f} ns, "
                                f"outside the fine spans or within {SPAN_MARGIN_S * 1e12:.0f} ps of their ends")

@@ -261,8 +261,8 @@ def test_fine_step_only_within_the_near_offsets(tmp_path):
     reference, divided, measured = transfer.cycle_edges(offsets, 1, 0)
     assert [transfer.inside(reference[cycle], fine) for cycle in range(3)] == [False, True, False]
     assert [transfer.inside(divided[cycle], fine) for cycle in range(3)] == [False, True, False]
-    assert len(transfer.fine_windows(offsets, windows, 50e-12)) == 1
-    assert len(transfer.fine_windows(offsets, windows, None)) == 3
+    assert list(transfer.near_offsets(offsets, 50e-12)) == [False, True, False]
+    assert list(transfer.near_offsets(offsets, None)) == [True, True, True]
 
 
 def test_no_offset_within_the_fine_span_fails(tmp_path):
