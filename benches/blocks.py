@@ -539,13 +539,13 @@ def fit_filter(hertz, admittance):
         return conductance + 1j * omega * c2 + 1 / (resistance + 1 / (1j * omega * c1))
 
     start = np.array([conductance, resistance, c1, c2])
-    scale = np.array([np.abs(admittance).min(), resistance, c1, c2])
+    unit = np.array([np.abs(admittance).min(), resistance, c1, c2])
 
     def relative_error(share):
-        error = (model(start + share * scale) - admittance) / np.abs(admittance)
+        error = (model(start + share * unit) - admittance) / np.abs(admittance)
         return np.concatenate([error.real, error.imag])
 
-    refined = start + scipy.optimize.least_squares(relative_error, np.zeros(4)).x * scale
+    refined = start + scipy.optimize.least_squares(relative_error, np.zeros(4)).x * unit
     conductance, resistance, c1, c2 = refined
     if min(resistance, c1, c2) <= 0:
         raise MeasurementError("the admittance fits no R in series with C1 beside C2")
