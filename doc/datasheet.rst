@@ -421,8 +421,9 @@ loop then settles about 50 ps off zero at tt and slow, drifting slowly
 toward zero (doc/plots/lock_transient_tt.png, same run, tt, with the model's
 record). The model settles to within a few picoseconds, which is most of the
 second comparison's miss. The oscillator in the loop runs 0.3 to 0.7 % slower
-than alone at the same vctrl, which the loop bench's second measurement of
-the band in use takes into account (see the design failures).
+than alone at the same vctrl (same run, ``in_loop_shift_pct``), which the
+loop bench's second measurement of the band in use takes into account (see
+the design failures).
 
 In some runs of the spe and pfd_range decks the operating point converged
 only by ngspice's transient fallback, which signoff notes. Both decks set the
@@ -507,7 +508,8 @@ budget assumed. It holds code 2 (30 µA) at every N and band, where the budget
 expected code 4, and with it the model gives 1.32 to 2.37 MHz and at least
 56.6° over every N and corner (see Model). The architecture's aim of 1.5 MHz
 at the slow corner is missed at N = 7 (1.32 MHz) and would need code 3 in
-band 1, which would put N = 7 at tt near 2.3 MHz.
+band 1, which by the ratio of the pump currents would put N = 7 at tt near
+2.3 MHz (not simulated).
 
 The first detector and pump delivered about 5 times Icp of charge per
 second of offset within ±20 ps of zero, which would have set the locked

@@ -468,8 +468,11 @@ In the first detector transfer of the model the -50 ps point followed the
 neighbours, and the excess fell to about half in each of the next points
 (signoff sim loop, tt, schematic), because a cycle's charge depends on the
 state that the cycles before left on the dump node. Running the coarse points
-first did not help: six cycles after a 16 ns point the charge was still
-0.3 fC off (hand run of the transfer deck, tt, schematic). The run stays in
+first did not help. With the near points last, the first step from +50 ps to
+-16 ns put a divider edge inside the window of the cycle before, which the
+deck's own edge check refused, and with the coarse points first the charge
+was still 0.3 fC off six cycles after a 16 ns point (hand runs of the
+transfer deck, tt, schematic). The run stays in
 ascending order, each coarse point is held for two cycles and the -50 ps
 point for four.
 
