@@ -468,7 +468,7 @@ In the first detector transfer of the model the -50 ps point followed the
 neighbours, and the excess fell to about half in each of the next points
 (signoff sim loop, tt, schematic), because a cycle's charge depends on the
 state that the cycles before left on the dump node. Running the coarse points
-first did not help. With the near points last, the first step from +50 ps to
+first did not help. With the near points first, the step from +50 ps to
 -16 ns put a divider edge inside the window of the cycle before, which the
 deck's own edge check refused, and with the coarse points first the charge
 was still 0.3 fC off six cycles after a 16 ns point (hand runs of the
