@@ -467,14 +467,13 @@ In the first detector transfer of the model the -50 ps point followed the
 -200 ps one directly. Its charge read about 0.3 fC beyond the line through its
 neighbours, and the excess fell to about half in each of the next points
 (signoff sim loop, tt, schematic), because a cycle's charge depends on the
-state that the cycles before left on the dump node. Running the coarse points
-first did not help. With the near points first, the step from +50 ps to
--16 ns put a divider edge inside the window of the cycle before, which the
-deck's own edge check refused, and with the coarse points first the charge
-was still 0.3 fC off six cycles after a 16 ns point (hand runs of the
-transfer deck, tt, schematic). The run stays in
-ascending order, each coarse point is held for two cycles and the -50 ps
-point for four.
+state that the cycles before left on the dump node. Two other orders failed
+in hand runs of the transfer deck (tt, schematic). With the near points
+first, the step from +50 ps to -16 ns put a divider edge inside the window of
+the cycle before, which the deck's own edge check refused. With the coarse
+points first, the charge was still 0.3 fC off six cycles after the 16 ns
+point. The run stays in ascending order, each coarse point is held for two
+cycles and the -50 ps point for four.
 
 The far slope still depends on the points before it. In the model's run the
 -1 ns point follows the -5 ns one and reads -31.7 fC, where pfd_gain, whose
