@@ -23,9 +23,9 @@ REFERENCE_HZ = 50e6
 TARGET_HZ = RATIO * REFERENCE_HZ
 PHASE_STEP = 2e-9
 SMALL_STEP = 100e-12
-# 2.0 us holds the fast corner's closed loop, the longest, near 25 CPU-minutes
-# where 2.5 us took 31 on a loaded machine, over the 30 that keep it whole
-DURATION = 2.0e-6
+# By 1.1 us the error after the step is within about 60 ps of zero at every corner,
+# and the last 20 cycles from there give the lock error.
+DURATION = 1.5e-6
 STEPS_PER_CYCLE = 50
 LOCK_CYCLES = 20
 BANDS = 8

@@ -511,3 +511,22 @@ transistor loop also answers the first cycles more slowly than the model,
 and the lock voltage of the five-point curve is 7 mV off the loop's own. The
 next steps are the detector's transfer with the loop's own drive on both
 inputs and a finer oscillator curve near the lock point.
+
+Three of those suspects were then measured, and none accounts for the offset.
+In the loop waves at tt the reference and div_out rise in 84 and 88 ps (10 to
+90 %), so the two inputs are driven alike. The oscillator alone draws 1.4 pA
+from vctrl at the lock voltage, and its frequency at fixed vctrl moves by
+1e-5 over 1.8 µs, both far below the 1.2 fC a cycle that a 40 ps offset
+needs. The transfer deck at the loop's own 36 ps step keeps its zero near
+8 ps, with the charge of single cycles scattered by up to 0.7 fC. A fourth
+attempt gave the loop a 5 ps step from 150 ps before every reference edge to
+past the reset, and the model the detector transfer at the lock voltage
+rather than at vdd/2. The transistor loop still settled 45 ps off zero at tt,
+and the row read 190, 264 and 83 % at tt, slow and fast, with step_error_pct
+at 11.1, 17.2 and 4.2 % (signoff sim loop, each corner, schematic, 1.5 µs
+runs). The closed-loop transient cost 34 % more, so both changes were
+dropped. At slow the transistor error also rests for seven to twenty cycles
+at a time (-122 ps, then -83 ps, then -48 ps) and moves between these in a
+few cycles, which points at a state of the detector or the pump's dump
+buffer that the transfer deck, run at a fixed vctrl, never reaches. That was
+not tested, so the row stays unmet with its four attempts.
