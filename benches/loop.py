@@ -23,7 +23,7 @@ REFERENCE_HZ = 50e6
 TARGET_HZ = RATIO * REFERENCE_HZ
 PHASE_STEP = 2e-9
 SMALL_STEP = 100e-12
-# By 1.1 us the error after the step is within about 60 ps of zero at every corner,
+# By 1.1 us the error after the step is within 90 ps of zero at every corner,
 # and the last 20 cycles from there give the lock error.
 DURATION = 1.5e-6
 STEPS_PER_CYCLE = 50

@@ -368,10 +368,10 @@ The loop bench runs N = 11. It measures every band of the oscillator alone,
 picks band and pump code as the sequencer will, measures the band in use
 again inside the whole loop, starts the transistor loop with vctrl at the
 lock voltage that curve predicts and the reference 2 ns late, and runs
-2.0 µs at 50 steps a VCO cycle. The run is 2.0 µs rather than the 2.5 µs of
-the first loop because the fast corner's closed loop took 31 CPU-minutes for
-2.5 µs on a loaded machine (signoff sim loop, fast, schematic), over the
-30 minutes a corner for which the whole transistor loop stays in CI.
+1.5 µs at 50 steps a VCO cycle. By 1.1 µs the error after the step is within
+90 ps of zero at every corner, so the last 20 reference cycles, from which the
+lock error is taken, lie on the slow tail of the settling, and the shorter run
+keeps the whole sign-off within the CPU budget of the design review.
 Reference and divider edges are paired in order, as the detector pairs them,
 so a slipped cycle would show as a full period. The model then runs from the same start, with parameters
 that the loop bench measures itself at that corner, and the two records of

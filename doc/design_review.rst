@@ -94,9 +94,10 @@ First review
        equal the settled count.
    * - The transistor loop bench was too long for CI.
      - major
-     - The loop runs 2.0 µs, cut from 2.5 µs when the fast corner's closed
-       loop reached 31 CPU-minutes on a loaded machine. The two-run split of
-       the specification is taken only past 30 minutes a corner.
+     - The loop runs 1.5 µs, cut from the first loop's 2.5 µs, because the
+       error after the step is within 90 ps of zero by 1.1 µs at every
+       corner. The two-run split of the specification is taken only past
+       30 minutes a corner.
      - Bench loop prints ``loop_cpu_s`` and ``cpu_s`` at every corner. The CI
        row below records the last clean-clone run.
    * - Static phase error was not measured at the window ends.

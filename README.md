@@ -81,7 +81,7 @@ signoff/pending. On a fresh machine two commands do the rest, and each
 installs the Python packages of requirements.txt first:
 
 ```
-make loop     # the whole transistor loop locking at tt beside the model, about 40 minutes, plot in doc/plots/
+make loop     # the whole transistor loop locking at tt beside the model, about 15 minutes, plot in doc/plots/
 make test     # unit tests, lint of the logic, signoff run on every configuration in signoff/, then the pending list
 ```
 
