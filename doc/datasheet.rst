@@ -101,7 +101,7 @@ and fast (ff, 1.26 V, -40 °C, best-case passives). Mismatch runs use ten
 samples at tt. The table is written by ``make results`` (benches/results.py)
 from the values of a whole sign-off run, which it names, and each figure is
 the worst over the corners and samples of its rows. The table now here is
-from the clean-clone CI run of this release on 8 cores.
+from the clean-clone CI run of this release, held to 2 cores.
 
 .. results start
 
@@ -137,14 +137,14 @@ From ``signoff run signoff/topaz.toml, schematic netlists, corners tt, slow and 
      - schematic
    * - Lock error, transistor loop at tt
      - ≤ 200 ps
-     - 50.8 ps
+     - 56.9 ps
      - tt
      - loop
      - schematic
    * - Lock error, transistor loop at every corner
      - ≤ 200 ps
-     - 50.8 ps
-     - tt
+     - 81.8 ps
+     - slow
      - loop
      - schematic
    * - Power at 550 MHz
@@ -395,7 +395,7 @@ comparison).
      - 4
      - 2
      - 206 MHz/V
-     - 50.8 ps
+     - 56.9 ps
      - 3.11 mW
      - 8.3 %
      - 137 %
@@ -403,7 +403,7 @@ comparison).
      - 6
      - 2
      - 183 MHz/V
-     - 50.1 ps
+     - 81.8 ps
      - 2.68 mW
      - 14.8 %
      - 235 %
@@ -411,15 +411,16 @@ comparison).
      - 3
      - 2
      - 241 MHz/V
-     - 27.8 ps
+     - 26.0 ps
      - 3.74 mW
      - 3.8 %
      - 76 %
 
 The 2 ns step undershoots by a few hundred picoseconds and the transistor
 loop then settles about 50 ps off zero at tt and slow, drifting slowly
-toward zero (doc/plots/lock_transient_tt.png, same run, tt, with the model's
-record). The model settles to within a few picoseconds, which is most of the
+toward zero, so the lock error at slow reads 82 ps over the cycles from
+1.1 µs where the earlier 2.0 µs run read 50 ps over those from 1.6 µs
+(doc/plots/lock_transient_tt.png, same run, tt, with the model's record). The model settles to within a few picoseconds, which is most of the
 second comparison's miss. The oscillator in the loop runs 0.3 to 0.7 % slower
 than alone at the same vctrl (same run, ``in_loop_shift_pct``), which the
 loop bench's second measurement of the band in use takes into account (see
@@ -685,7 +686,8 @@ Not yet measured
 Jitter waits for the noise budget and will be an estimate from simulated
 sensitivities and device noise, because ngspice devices are silent in a
 transient. The model's agreement with the transistor loop once the phase
-error is under 100 ps misses its 20 % by far (see the design failures).
+error is under 100 ps misses its 20 % by far after four recorded attempts,
+and its row carries them as out of reach (see the design failures).
 Static phase error and spur after extraction wait for the drawn detector and
 pump, and slack for the logic's flow. signoff/pending lists each of these
 with its reason.

@@ -212,11 +212,22 @@ CI time
 -------
 
 A whole sign-off run must fit about 180 CPU-minutes, so that CI finishes
-within its 120 minutes on a 2-core machine. The table compares the
-clean-clone CI runs of the previous release and of this one (``.ci/run``
-with an empty HOME on 8 cores), summed from the ngspice runs' elapsed times
-and the command benches' ``cpu_s``. Each run shared the machine with the
-others of its sign-off, so its figures carry that load.
+within its 120 minutes on a 2-core machine. CPU time on this machine grows
+with the number of busy cores. The loop bench's in-loop staircase at tt took
+56 CPU-seconds with one other run beside it and 86 to 94 with seven, and its
+closed-loop transient of 2.0 µs at tt took 556 CPU-seconds with one to three
+other runs beside it, against 1351 in the previous release's CI run on 8 busy cores. The
+previous release's 280 CPU-minutes, summed from a run that kept all 8 cores
+busy, therefore overstated what 2 cores need.
+
+This release's run was held to 2 cores by ``taskset -c 0,1`` around
+``.ci/run`` on a clean clone with an empty HOME, so signoff ran two benches
+at a time, as it does on a 2-core machine. It exited 0 in 78 minutes of wall
+time and 139 CPU-minutes (user and system time of the whole ``.ci/run``),
+with every configuration in SIGNOFF OPEN and every planted fault caught. The
+table sums each bench from the ngspice runs' elapsed times and the command
+benches' ``cpu_s``, 138 minutes in all. The previous release's column is its
+clean-clone CI run on 8 cores, with that load in its figures.
 
 .. list-table::
    :header-rows: 1
@@ -224,81 +235,72 @@ others of its sign-off, so its figures carry that load.
 
    * - Bench
      - Runs
-     - Previous release, CPU-minutes
-     - This release, CPU-minutes
-   * - loop, with the model comparison in this release
+     - Previous release, 8 cores, CPU-minutes
+     - This release, 2 cores, CPU-minutes
+   * - loop, with the model comparison, 1.5 µs in this release
      - 3
-     - 100.7
      - 106.9
-   * - spe, codes 0, 2 and 7 in this release where code 4 before
+     - 49.0
+   * - spe
      - 13
-     - 45.1
      - 35.8
-   * - model (new)
+     - 16.2
+   * - model
      - 3
-     - 
      - 34.7
+     - 18.6
+   * - fault filter_c2_c1_cell, bench model
+     - 3
+     - 30.6
+     - 17.7
    * - spur
      - 3
-     - 27.3
      - 16.7
+     - 9.1
    * - duty
      - 13
-     - 17.5
      - 9.8
-   * - pfd_gain, whose rows bench model now gives
-     - 3
-     - 17.5
-     - 
+     - 4.8
    * - pfd_range
      - 3
-     - 15.8
      - 8.2
-   * - divider_speed
-     - 3
-     - 8.5
-     - 4.3
+     - 4.0
    * - pfd_wrap
      - 3
-     - 7.0
      - 7.5
+     - 3.7
    * - vco
      - 3
-     - 6.2
      - 7.1
+     - 2.9
+   * - divider_speed
+     - 3
+     - 4.3
+     - 2.5
    * - bias_ref, pump_codes, preset_settle and logic
      - 22
-     - 3.4
      - 3.9
-   * - fault filter_c2_c1_cell (new), bench model
-     - 3
-     - 
-     - 30.6
+     - 1.9
    * - faults vco_band2_switch_inverted, pfd_guard_short and
        gray_count_bit_order
      - 7
-     - 12.6
      - 13.3
+     - 6.9
    * - configurations pfd and charge_pump
      - 6
-     - 1.8
      - 1.6
+     - 1.0
    * - Total
      - 
-     - 263
      - 280
+     - 138
 
-The run of this release took 60 minutes of wall time on 8 cores, with
-nothing else running, and ended in SIGNOFF OPEN for every configuration with
-every planted fault caught. The decks of spe, spur, duty, pfd_range and
-divider_speed now step finely only around the clock edges, each with every
-case it had, which saved about 39 CPU-minutes, and pfd_gain's 17.5 went into
-bench model. Bench model and its planted fault added 65, and the loop bench
-6 with its comparison and a run cut to 2.0 µs, so the whole run is about
-280 CPU-minutes. That is over the budget of about 180 and would not finish
-within CI's 120 minutes on a 2-core machine, so it stands in signoff/pending
-as ``cpu_budget``. The loop bench took 2132, 2003 and 2278 CPU-seconds at
-tt, slow and fast, of which the closed-loop transient of 2.0 µs took 1351,
-1274 and 1475 (``loop_cpu_s``). Bench model takes 600 to 720 CPU-seconds a
-corner, of which the detector transfer is about 420 and the tuning of every
-band about 170, and its fault reruns it at every corner.
+The loop bench took 971, 919 and 1053 CPU-seconds at tt, slow and fast, of
+which the closed-loop transient of 1.5 µs took 529, 493 and 597
+(``loop_cpu_s``). It is the only run over 10 minutes, and stays within the
+30 minutes a corner for which the specification keeps the whole transistor
+loop in CI, under its own guard of 60 minutes. Its 2.0 µs run of the
+previous release would have added about 9 CPU-minutes. Bench model took 363
+to 383 CPU-seconds a corner, of which ngspice took 323 to 344, and its fault
+reruns it at every corner. The longest mismatch run of spe took 85 seconds,
+and each spur run 164 to 197.

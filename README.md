@@ -34,7 +34,7 @@ The table below is written by `make results` (benches/results.py) from
 spec/values.csv of a whole `signoff run signoff/topaz.toml` and names that
 run. Each figure is the worst over the corners tt, slow and fast, and the
 mismatch run where the row has one. The table now here is from the
-clean-clone CI run of this release on 8 cores. Rows without a figure wait for the noise
+clean-clone CI run of this release, held to 2 cores. Rows without a figure wait for the noise
 budget, the flow or the layout, and stand in signoff/pending with every other
 open item.
 
@@ -47,8 +47,8 @@ From `signoff run signoff/topaz.toml, schematic netlists, corners tt, slow and f
 | Lowest frequency of band 0 | ≤ 350 MHz | 309.6 MHz | fast | vco | schematic |
 | Highest frequency of band 7 | ≥ 550 MHz | 633.3 MHz | slow | vco | schematic |
 | Least band overlap | ≥ 10 % | 27.3 % | slow | vco | schematic |
-| Lock error, transistor loop at tt | ≤ 200 ps | 50.8 ps | tt | loop | schematic |
-| Lock error, transistor loop at every corner | ≤ 200 ps | 50.8 ps | tt | loop | schematic |
+| Lock error, transistor loop at tt | ≤ 200 ps | 56.9 ps | tt | loop | schematic |
+| Lock error, transistor loop at every corner | ≤ 200 ps | 81.8 ps | slow | loop | schematic |
 | Power at 550 MHz | ≤ 20 mW | 3.11 mW | tt | loop | schematic |
 | Static phase error | ±200 ps | -49.5 ps | fast | spe | schematic |
 | Static phase error, mismatch | ±200 ps | -78.4 ps | tt, sample 2 | spe | schematic |
