@@ -530,3 +530,14 @@ at a time (-122 ps, then -83 ps, then -48 ps) and moves between these in a
 few cycles, which points at a state of the detector or the pump's dump
 buffer that the transfer deck, run at a fixed vctrl, never reaches. That was
 not tested, so the row stays unmet with its four attempts.
+
+The detector was then measured inside the whole loop. With vctrl held at
+0.6511 V, about 2 mV under the lock voltage, the oscillator runs slow and the
+offset sweeps about 15 ps a reference cycle, so one 600 ns run at tt gives the
+net charge per cycle from +110 to -308 ps of reference minus divider (hand
+run of the loop deck with vctrl forced, schematic). It crosses zero near
+-30 ps, where the transfer deck puts it at -8.5 ps, and single cycles scatter
+by about 0.5 fC. The loop's own conditions thus account for about 20 of the
+45 ps. They do not account for the undershoot, which is -221 ps on
+transistors and -317 ps in the model at tt, so the model with this transfer
+near zero would still miss the row by far.
