@@ -227,7 +227,11 @@ time and 139 CPU-minutes (user and system time of the whole ``.ci/run``),
 with every configuration in SIGNOFF OPEN and every planted fault caught. The
 table sums each bench from the ngspice runs' elapsed times and the command
 benches' ``cpu_s``, 138 minutes in all. The previous release's column is its
-clean-clone CI run on 8 cores, with that load in its figures.
+clean-clone CI run on 8 cores, with that load in its figures. A second
+clean-clone run of this release on all 8 cores, with nothing else running,
+exited 0 in 36 minutes of wall time and 173 CPU-minutes, with spec/values.csv
+identical to the 2-core run's. The loop bench, at 20 to 21 CPU-minutes a
+corner there, sets that wall time, which stays above CI's aim of 30 minutes.
 
 .. list-table::
    :header-rows: 1
