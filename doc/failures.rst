@@ -454,7 +454,7 @@ Model
 
 The first fit of R, C1 and C2 to the admittance Y of the filter node solved
 the admittance equation multiplied through by 1 + sRC1, which weighs the high
-frequencies by |1 + sRC1|. Its relative error peaked at 2.0 % near 1.8 MHz at the fast
+frequencies by the magnitude of 1 + sRC1. Its relative error peaked at 2.0 % near 1.8 MHz at the fast
 corner, over the bench's 2 % check, and bench model stopped there (signoff
 sim model, fast, schematic). The linear solution now starts a least-squares
 fit of the relative error itself, which gave 1.3 % on the same record. At
