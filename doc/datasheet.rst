@@ -369,7 +369,8 @@ picks band and pump code as the sequencer will, measures the band in use
 again inside the whole loop, starts the transistor loop with vctrl at the
 lock voltage that curve predicts and the reference 2 ns late, and runs
 1.5 µs at 50 steps a VCO cycle. By 1.1 µs the error after the step is within
-90 ps of zero at every corner, so the last 20 reference cycles, from which the
+90 ps of zero at every corner (clean-clone CI run of this release, bench
+loop, schematic), so the last 20 reference cycles, from which the
 lock error is taken, lie on the slow tail of the settling, and the shorter run
 keeps the whole sign-off within the CPU budget of the design review.
 Reference and divider edges are paired in order, as the detector pairs them,
@@ -419,7 +420,8 @@ comparison).
 The 2 ns step undershoots by a few hundred picoseconds and the transistor
 loop then settles about 50 ps off zero at tt and slow, drifting slowly
 toward zero, so the lock error at slow reads 82 ps over the cycles from
-1.1 µs where the earlier 2.0 µs run read 50 ps over those from 1.6 µs
+1.1 µs where the 2.0 µs run of the previous release's CI read 50 ps over
+those from 1.6 µs
 (doc/plots/lock_transient_tt.png, same run, tt, with the model's record). The model settles to within a few picoseconds, which is most of the
 second comparison's miss. The oscillator in the loop runs 0.3 to 0.7 % slower
 than alone at the same vctrl (same run, ``in_loop_shift_pct``), which the

@@ -216,8 +216,9 @@ within its 120 minutes on a 2-core machine. CPU time on this machine grows
 with the number of busy cores. The loop bench's in-loop staircase at tt took
 56 CPU-seconds with one other run beside it and 86 to 94 with seven, and its
 closed-loop transient of 2.0 µs at tt took 556 CPU-seconds with one to three
-other runs beside it, against 1351 in the previous release's CI run on 8 busy cores. The
-previous release's 280 CPU-minutes, summed from a run that kept all 8 cores
+other runs beside it, against 1351 in the previous release's CI run on 8 busy
+cores (signoff sim loop, tt, schematic, previous release's code, and seven
+hand copies of its in-loop deck run at once). The previous release's 280 CPU-minutes, summed from a run that kept all 8 cores
 busy, therefore overstated what 2 cores need.
 
 This release's run was held to 2 cores by ``taskset -c 0,1`` around

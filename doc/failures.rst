@@ -514,17 +514,21 @@ inputs and a finer oscillator curve near the lock point.
 
 Three of those suspects were then measured, and none accounts for the offset.
 In the loop waves at tt the reference and div_out rise in 84 and 88 ps (10 to
-90 %), so the two inputs are driven alike. The oscillator alone draws 1.4 pA
-from vctrl at the lock voltage, and its frequency at fixed vctrl moves by
-1e-5 over 1.8 µs, both far below the 1.2 fC a cycle that a 40 ps offset
-needs. The transfer deck at the loop's own 36 ps step keeps its zero near
-8 ps, with the charge of single cycles scattered by up to 0.7 fC. A fourth
+90 %), so the two inputs are driven alike (signoff sim loop, tt, schematic).
+The oscillator alone draws 1.4 pA from vctrl at the lock voltage, and its
+frequency at fixed vctrl moves by 1e-5 over 1.8 µs, both far below the 1.2 fC
+a cycle that a 40 ps offset needs (hand runs of the tuning deck with vctrl
+held, band 4, tt, schematic). The transfer deck at the loop's own 36 ps step
+keeps its zero near -8 ps of reference minus divider, with the charge of
+single cycles scattered by up to 0.7 fC (hand run, code 2, vctrl 0.659 V, tt,
+schematic). A fourth
 attempt gave the loop a 5 ps step from 150 ps before every reference edge to
 past the reset, and the model the detector transfer at the lock voltage
 rather than at vdd/2. The transistor loop still settled 45 ps off zero at tt,
 and the row read 190, 264 and 83 % at tt, slow and fast, with step_error_pct
 at 11.1, 17.2 and 4.2 % (signoff sim loop, each corner, schematic, 1.5 µs
-runs). The closed-loop transient cost 34 % more, so both changes were
+runs). The closed-loop transient of 1.5 µs took 744 CPU-seconds at tt, more
+than the 556 of a 2.0 µs run without the grid, so both changes were
 dropped. At slow the transistor error also rests for seven to twenty cycles
 at a time (-122 ps, then -83 ps, then -48 ps) and moves between these in a
 few cycles, which points at a state of the detector or the pump's dump
