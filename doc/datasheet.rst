@@ -688,8 +688,8 @@ Not yet measured
 Jitter waits for the noise budget and will be an estimate from simulated
 sensitivities and device noise, because ngspice devices are silent in a
 transient. The model's agreement with the transistor loop once the phase
-error is under 100 ps misses its 20 % by far after four recorded attempts,
-and its row carries them as out of reach (see the design failures).
+error is under 100 ps misses its 20 % by far after four recorded attempts
+(see the design failures).
 Static phase error and spur after extraction wait for the drawn detector and
 pump, and slack for the logic's flow. signoff/pending lists each of these
 with its reason.
