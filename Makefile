@@ -5,10 +5,19 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_DIR := build/signoff/topaz.sim.loop/spec/loop/tt
 VCO_DIR := build/signoff/topaz.sim.vco/spec/vco/tt
 
-.PHONY: all loop tuning bringup divider_search pfd_gain_mismatch area results unit signoff test clean crossings
+.PHONY: all layout loop tuning bringup divider_search pfd_gain_mismatch area results unit signoff test clean crossings
 
 
 all: test
+
+# drawn blocks, rebuilt every time because a fault's build step patches a
+# script in a copy whose files may keep their old times
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+DRAWN := pfd charge_pump
+
+layout:
+	@mkdir -p build/gds
+	for block in $(DRAWN); do $(KLAYOUT_PYTHON) layout/$$block.py build/gds/$$block.gds || exit 1; done
 
 # python packages of the benches and tests, once per change of the list
 build/requirements.stamp: requirements.txt
@@ -19,25 +28,25 @@ build/requirements.stamp: requirements.txt
 # signoff sim exits 1 while a row of bench loop is missed, as
 # small_step_agreement is (signoff/pending), so its status is reported and the
 # plot needs the run's own records
-loop: build/requirements.stamp
+loop: build/requirements.stamp layout
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt --samples 0 || \
 		echo "make loop: signoff sim reports a row of bench loop unmet or without a figure; see its lines above"
 	$(PYTHON) benches/plot_lock.py $(LOOP_DIR) doc/plots/lock_transient_tt.png
 
-tuning: build/requirements.stamp
+tuning: build/requirements.stamp layout
 	$(SIGNOFF) sim $(CONFIG) vco --corner tt --samples 0
 	$(PYTHON) benches/plot_tuning.py $(VCO_DIR) doc/plots/tuning_tt.png
 
 # closed loop with any block on a behavioural stand-in (parameters in the deck)
-bringup: build/requirements.stamp
+bringup: build/requirements.stamp layout
 	$(SIGNOFF) sim $(CONFIG) bringup --corner tt --samples 0
 
 # highest clock that both dividers follow, at the typical corner
-divider_search:
+divider_search: layout
 	$(SIGNOFF) sim $(CONFIG) divider_search --corner tt --samples 0
 
 # detector gain at code 2 over ten mismatch samples, outside CI for its cost
-pfd_gain_mismatch:
+pfd_gain_mismatch: layout
 	$(SIGNOFF) sim $(CONFIG) pfd_gain --corner tt --samples 10
 
 # sum of W times L by block, until the layout gives the drawn area
@@ -115,7 +124,7 @@ signoff:
 	cat signoff/pending; \
 	exit $$status
 
-test: unit lint signoff
+test: unit lint layout signoff
 
 clean:
 	rm -rf build
