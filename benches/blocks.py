@@ -11,6 +11,7 @@ import numpy as np
 import scipy.optimize
 
 import edges
+import inner_nodes
 import transfer
 import wrdata
 from edges import MeasurementError
@@ -604,7 +605,7 @@ def divider_deck(runner, band, hertz, name="divider"):
         *(f"cw_{port} {port} 0 2f" for port in ("up", "upb", "dn", "dnb")),
         "",
         ".ic v(xvco.ring1)=0",
-        ".ic v(xpfd.xref.a)={vdd} v(xpfd.xref.b)={vdd} v(xpfd.xdiv.a)={vdd} v(xpfd.xdiv.b)={vdd}",
+        inner_nodes.armed_detector(runner.netlist, "xpfd"),
         "* held tspc and detector nodes float in the operating point",
         ".options method=trap rshunt=1e9",
     ]

@@ -10,6 +10,7 @@ import numpy as np
 
 import blocks
 import edges
+import inner_nodes
 from edges import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -37,7 +38,7 @@ TUNING_CYCLES = 4
 FIRST_EDGE_RUN = 45e-9
 FIRST_EDGE_REFERENCE = 40e-9
 FILTER_NODE = "xpll.xfilter.vc1"
-DETECTOR_REFERENCE_HALF = ("xpll.xpfd.xref.a", "xpll.xpfd.xref.b")
+DETECTOR = "xpll.xpfd"
 
 
 class SimulationError(RuntimeError):
@@ -164,7 +165,7 @@ class Bench:
         # The operating point leaves the reference half of the detector at a mid-rail
         # balance that resolves to set, so it is started precharged, as preset leaves it.
         body = [f".ic v(xpll.vctrl)={start_volts:.6f} v({FILTER_NODE})={start_volts:.6f}",
-                f".ic {' '.join(f'v({node})={{vdd}}' for node in DETECTOR_REFERENCE_HALF)}"]
+                inner_nodes.armed_detector(self.netlist, DETECTOR, halves=("xref",))]
         control = [f"tran {self.step:.6e} {stop:.6e} 0 {self.step:.6e}",
                    f"wrdata {name}_waves.txt v(ref) v(div_out) v(xpll.vctrl) i(vsupply)"]
         self.simulate(self.deck(name, band, icp, ref_delay, body, control))

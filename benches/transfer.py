@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
+import inner_nodes
 import wrdata
 from edges import MeasurementError
 
@@ -217,7 +218,7 @@ def deck(folder, header, netlist, vdd, code, offsets_s, vctrl_v, hold=1, settle=
         "creset_cos reset_cos 0 1p",
         "",
         "* detector idle and armed, filter at the control voltage under test",
-        ".ic v(xpfd.xref.a)={vdd} v(xpfd.xref.b)={vdd} v(xpfd.xdiv.a)={vdd} v(xpfd.xdiv.b)={vdd}",
+        inner_nodes.armed_detector(netlist, "xpfd"),
         f".ic v(vctrl)={vctrl_v:.6f} v(xfilter.vc1)={vctrl_v:.6f}",
         "",
         ".options method=trap",

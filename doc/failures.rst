@@ -545,3 +545,22 @@ by about 0.5 fC. The loop's own conditions thus account for about 20 of the
 45 ps. They do not account for the undershoot, which is -221 ps on
 transistors and -317 ps in the model at tt, so the model with this transfer
 near zero would still miss the row by far.
+
+Extracted netlists
+------------------
+
+The benches that write their own decks (loop, model and pfd_gain) started the
+detector with initial conditions on the hierarchical names of its inner nodes,
+such as xpfd.xref.a. An extracted detector is flat, where that net is named
+xref_a, and signoff renames inner nodes only in plain decks. On a detector
+flattened by hand from the schematic, with the same net names as an
+extraction, ngspice reported an initial condition on a non-existent node and
+stopped with an .ic syntax error (pfd_gain's code 2 deck by hand, tt,
+flattened schematic). The benches now take each name from the body of
+.subckt pfd in the bench's netlist: xref.a where the body instantiates
+pfd_half, and xref_a where the net appears in the body itself. A netlist with
+neither form, with both, or with no pfd fails the bench. The hand run of
+pfd_gain on the flattened detector then gave the figures of the schematic
+exactly, a near slope of 30.482 µA, a far slope of 27.899 µA and a ratio of
+1.0926 (pfd_gain by hand, tt, flattened schematic, against signoff sim
+pfd_gain, tt, schematic).

@@ -151,7 +151,7 @@ def first_rise(deck_text, source):
 
 
 def test_deck_places_div_after_ref_for_positive_offset(tmp_path):
-    path, windows, fine, reset, output = transfer.deck(tmp_path, "header.spice", "netlist.spice", 1.2, 2, [50e-12], 0.6, settle=0)
+    path, windows, fine, reset, output = transfer.deck(tmp_path, "header.spice", CASES / "detector_schematic.spice", 1.2, 2, [50e-12], 0.6, settle=0)
     text = path.read_text()
     assert first_rise(text, "vdiv_src") - first_rise(text, "vref_src") == pytest.approx(50e-12, abs=1e-16)
     assert windows[0, 0] < first_rise(text, "vref_src") < windows[0, 1]
@@ -227,7 +227,7 @@ def test_reset_span_runs_from_the_leading_to_past_the_lagging_edge():
 
 def test_fine_spans_only_in_measured_cycles(tmp_path):
     offsets = [10e-12, 1e-9]
-    path, windows, fine, reset, output = transfer.deck(tmp_path, "header.spice", "netlist.spice", 1.2, 2, offsets, 0.6,
+    path, windows, fine, reset, output = transfer.deck(tmp_path, "header.spice", CASES / "detector_schematic.spice", 1.2, 2, offsets, 0.6,
                                                        hold=[1, 2], settle=1)
     reference, divided, measured = transfer.cycle_edges(offsets, [1, 2], 1)
     assert list(measured) == [1, 3]
@@ -256,7 +256,7 @@ def test_far_apart_edges_get_reset_spans_of_their_own():
 
 def test_fine_step_only_within_the_near_offsets(tmp_path):
     offsets = [-1e-9, 20e-12, 1e-9]
-    path, windows, fine, reset, output = transfer.deck(tmp_path, "header.spice", "netlist.spice", 1.2, 2, offsets, 0.6,
+    path, windows, fine, reset, output = transfer.deck(tmp_path, "header.spice", CASES / "detector_schematic.spice", 1.2, 2, offsets, 0.6,
                                                        settle=0, fine_within=50e-12)
     reference, divided, measured = transfer.cycle_edges(offsets, 1, 0)
     assert [transfer.inside(reference[cycle], fine) for cycle in range(3)] == [False, True, False]
@@ -267,4 +267,4 @@ def test_fine_step_only_within_the_near_offsets(tmp_path):
 
 def test_no_offset_within_the_fine_span_fails(tmp_path):
     with pytest.raises(MeasurementError):
-        transfer.deck(tmp_path, "header.spice", "netlist.spice", 1.2, 2, [-1e-9, 1e-9], 0.6, settle=0, fine_within=50e-12)
+        transfer.deck(tmp_path, "header.spice", CASES / "detector_schematic.spice", 1.2, 2, [-1e-9, 1e-9], 0.6, settle=0, fine_within=50e-12)
