@@ -83,33 +83,6 @@ xfvp vctrl presetb bfb vdd sg13_lv_pmos w=1u l=0.13u
 xbuf bin bfb dump iref nd vdd vss charge_pump_buffer
 xcd dump vss cap_cmim w=28u l=28u                       $ 1.2 pf, holds the dump node through a one-sided pulse
 
-* wire loads
-cw_presetb presetb vss 4f
-cw_icp0b icp0b vss 1f
-cw_icp1b icp1b vss 1f
-cw_icp2b icp2b vss 1f
-cw_psd psd vss 1f
-cw_psu4 psu4 vss 1f
-cw_psu0 psu0 vss 1f
-cw_psu1 psu1 vss 1f
-cw_psu2 psu2 vss 1f
-cw_psnb psnb vss 1f
-cw_nd nd vss 6f
-cw_nsd nsd vss 1f
-cw_nsd4 nsd4 vss 1f
-cw_nsd0 nsd0 vss 1f
-cw_nsd1 nsd1 vss 1f
-cw_nsd2 nsd2 vss 1f
-cw_sp sp vss 4f
-cw_sn sn vss 4f
-cw_gu gu vss 1f
-cw_gd gd vss 1f
-cw_go go vss 1f
-cw_gdd gdd vss 1f
-cw_dump dump vss 5f
-cw_mid mid vss 2f
-cw_bin bin vss 1f
-cw_bfb bfb vss 1f
 
 .ends charge_pump
 
@@ -139,16 +112,6 @@ xolw ol vdd vss vss sg13_lv_nmos w=1u l=0.13u m=6       $ same drop as the sink 
 xrz out z vss rppd w=1u l=30u                           $ 7.8 kohm, zero under the output pole
 xcc z x cap_cmim w=36u l=36u                            $ 1.9 pf miller, stable up to 1.5 pf of load
 
-* wire loads
-cw_tn tn vss 1f
-cw_tnw tnw vss 1f
-cw_pm pm vss 2f
-cw_x x vss 3f
-cw_tpw tpw vss 1f
-cw_tp tp vss 1f
-cw_nm nm vss 2f
-cw_ol ol vss 1f
-cw_z z vss 2f
 
 .ends charge_pump_buffer
 
@@ -157,7 +120,6 @@ xp1 y a vdd vdd sg13_lv_pmos w={wp} l=0.13u
 xp2 y b vdd vdd sg13_lv_pmos w={wp} l=0.13u
 xn1 y a mid vss sg13_lv_nmos w={wn} l=0.13u
 xn2 mid b vss vss sg13_lv_nmos w={wn} l=0.13u
-cw_mid mid vss 1f
 .ends charge_pump_nand2
 
 .subckt charge_pump_nor2 y a b vdd vss wp=1u wn=1u
@@ -165,5 +127,4 @@ xp1 y a mid vdd sg13_lv_pmos w={wp} l=0.13u
 xp2 mid b vdd vdd sg13_lv_pmos w={wp} l=0.13u
 xn1 y a vss vss sg13_lv_nmos w={wn} l=0.13u
 xn2 y b vss vss sg13_lv_nmos w={wn} l=0.13u
-cw_mid mid vss 1f
 .ends charge_pump_nor2

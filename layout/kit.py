@@ -70,3 +70,50 @@ class Drawing:
     def write(self, path):
         Path(path).parent.mkdir(parents=True, exist_ok=True)
         self.layout.write(str(path))
+
+
+# metal stack bottom up, and the cut above each metal
+STACK = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1"]
+CUTS = {"metal1": "via1", "metal2": "via2", "metal3": "via3", "metal4": "via4", "metal5": "topvia1"}
+CUT_SIZE = {"via1": RULES["V1_a"], "via2": RULES["Vn_a"], "via3": RULES["Vn_a"], "via4": RULES["Vn_a"],
+            "topvia1": RULES["TV1_a"]}
+
+
+def wire(drawing, layer, x1, y1, x2, y2, width):
+    """Straight wire between two points on one axis, its ends flush with the points."""
+    half = width / 2
+    if y1 == y2:
+        drawing.box(layer, min(x1, x2), y1 - half, max(x1, x2), y1 + half)
+    else:
+        drawing.box(layer, x1 - half, min(y1, y2), x1 + half, max(y1, y2))
+
+
+def cut(drawing, name, x, y):
+    half = CUT_SIZE[name] / 2
+    drawing.box(name, x - half, y - half, x + half, y + half)
+
+
+def via_stack(drawing, x, y, bottom, top, pad=0.4):
+    """Cuts from metal bottom to metal top at one point, with square pads on the metals between."""
+    lower, upper = STACK.index(bottom), STACK.index(top)
+    for index in range(lower, upper):
+        cut(drawing, CUTS[STACK[index]], x, y)
+    for index in range(lower + 1, upper):
+        drawing.box(STACK[index], x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+
+
+def ntap(drawing, x, y, width, height):
+    """N+ tap by hand (Activ, contacts, Metal1 and no pSD), to be placed inside NWell."""
+    drawing.box("activ", x, y, x + width, y + height)
+    size, space, enclosure = RULES["Cnt_a"], RULES["Cnt_b"], RULES["Cnt_c"]
+    columns = max(1, int((width - 2 * enclosure + space) // (size + space)))
+    rows = max(1, int((height - 2 * enclosure + space) // (size + space)))
+    left = x + (width - columns * size - (columns - 1) * space) / 2
+    bottom = y + (height - rows * size - (rows - 1) * space) / 2
+    for column in range(columns):
+        for row in range(rows):
+            x0, y0 = left + column * (size + space), bottom + row * (size + space)
+            drawing.box("cont", x0, y0, x0 + size, y0 + size)
+    drawing.box("metal1", left - RULES["M1_c1"], bottom - RULES["M1_c1"],
+                left + columns * size + (columns - 1) * space + RULES["M1_c1"],
+                bottom + rows * size + (rows - 1) * space + RULES["M1_c1"])
