@@ -399,6 +399,29 @@ band 3, vctrl = vdd/2, schematic). The second stage pulled the 100 fF up more
 slowly than down, and the first-stage threshold sat above vdd/2. With 2 µm
 over 1.25 µm and 12 µm over 4 µm the same point gives 50.0, 50.6 and 49.8 %.
 
+Charge pump layout
+------------------
+
+The first drawing left icp0b, icp1b and icp2b open at the control inverters'
+NMOS devices (signoff run charge_pump, lvs). At w = 0.15 µm the kit's PCell
+draws a dog-bone device whose Metal1 strips stop 20 nm short of its Activ, and
+the script brought each strip out from the Activ edge. Each strip is now
+brought out from its middle, so it overlaps the PCell's own Metal1.
+
+Substrate and well ties at the ends of 90 µm rows left most devices more
+than the 20 µm of LU.a and LU.b from a tie (27 places in the same run, drc).
+A tie strip now runs along the gate channels of the sink array, between the
+sink switches and the logic, and between the source units and their switches,
+each strapped to its rail track every 8 µm.
+
+The rppd divider and zero resistor are folded. LVS counts each bend as 2 w
+plus the poly space, and with 32.4 µm stripes it read xrm1 at 412.78 µm
+against 389 µm (same run, lvs). The stripes are now 30.42 µm for xrm1 and
+xrm2 and 13.91 µm for xrz, which LVS reads as 389.02 and 30.00 µm. The kit's
+rppd model counts a bend as 2 w/1.85 plus the poly space, so the extracted
+xrm1 and xrm2 simulate 2.6 % low and xrz 3.1 % low. The divider ratio is
+unchanged, and the buffer's zero moves up by 3 %.
+
 Closed loop
 -----------
 

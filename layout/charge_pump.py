@@ -143,23 +143,26 @@ class Channel:
         """Tracks from start up; returns the pad line of the row above."""
         self.below, self.above = below, above
         present = {stub.net for stub in below + above}
-        self.order = [net for net in self.order if net in present]
-        self.y = {}
+        groups = [entry if isinstance(entry, tuple) else (entry,) for entry in self.order]
+        groups = [tuple(net for net in group if net in present) for group in groups]
+        groups = [group for group in groups if group]
+        self.y, rank = {}, {}
         y = start + CLEAR
-        for index, net in enumerate(self.order):
+        for index, group in enumerate(groups):
             if index:
-                y += self.width(self.order[index - 1]) / 2 + TRACK_SPACE + self.width(net) / 2
-            self.y[net] = y
-        missing = {stub.net for stub in below + above} - set(self.order)
+                y += max(map(self.width, groups[index - 1])) / 2 + TRACK_SPACE + max(map(self.width, group)) / 2
+            for net in group:
+                self.y[net], rank[net] = y, index
+        self.groups = groups
+        missing = present - set(self.y)
         if missing:
             raise SystemExit(f"channel {self.order}: no track for {sorted(missing)}")
-        rank = {net: index for index, net in enumerate(self.order)}
         for low in below:
             for high in above:
                 if abs(low.x - high.x) < WIDTH + SPACE and low.net != high.net and rank[low.net] >= rank[high.net]:
                     raise SystemExit(f"channel {self.order}: {low.net} at {low.x:.2f} must sit below "
                                      f"{high.net} at {high.x:.2f}")
-        return y + CLEAR
+        return y + max(map(self.width, groups[-1])) / 2 + CLEAR
 
     def draw(self, drawing, trunks):
         d = drawing
@@ -190,6 +193,11 @@ class Channel:
                 left, right = (left + right) / 2 - 0.4, (left + right) / 2 + 0.4
             box(d, "metal3", left, right, track - self.width(net) / 2, track + self.width(net) / 2)
             self.extent[net] = (left, right)
+        for group in self.groups:
+            spans = sorted(self.extent[net] + (net,) for net in group)
+            for (_, right, net), (left, _, other) in zip(spans, spans[1:]):
+                if left - right < SPACE:
+                    raise SystemExit(f"channel {self.order}: {net} and {other} overlap on one track")
 
 
     def draw_tie(self, d):
@@ -233,7 +241,7 @@ class Trunks(dict):
         super().__init__()
         self.channels = {}
         for channel in channels:
-            for net in channel.order:
+            for net in channel.y:
                 self.channels.setdefault(net, []).append(channel)
         spans = []
         for net, members in sorted(self.channels.items(), key=lambda item: (item[0] not in fixed, item[0])):
@@ -446,16 +454,16 @@ CHANNELS = [
     ["vss", "nsd", "nsd4", "nsd0", "nsd1", "nsd2", "xbuf.tnw", "xbuf.ol", "nd", "sn", "xbuf.tn", "dump"],
     ["vss", "nd"],
     ["dump", "xbuf.tn", "sn", "nd", "xbuf.ol", "xbuf.tnw", "nsd2", "nsd1", "nsd0", "nsd4", "nsd", "vss"],
-    ["vss", "vdd", "icp0", "icp1", "icp2", "preset", "presetb", "up", "upb", "dn", "dnb", "go", "gdd",
-     "bfb", "bin", "xbuf.nm"],
-    # vctrl runs between mid and vdd, away from the switch drives
-    ["vss", "icp0b", "icp1b", "icp2b", "presetb", "go", "gd", "xgo.mid", "xgdd.mid", "gdd", "xgu.mid", "gu",
-     "xgd.mid", "xbuf.tn", "xbuf.pm", "xbuf.nm", "xbuf.x", "sn", "dump", "bfb", "bin", "mid", "vctrl", "vdd",
-     "sp", "xbuf.tp"],
-    ["preset", "presetb", "dnb", "dn", "gu", "gd", "bfb", "bin", "xbuf.pm", "xbuf.x", "icp0", "icp1", "vdd",
-     "icp2", "up", "iref", "upb"],
-    ["psd", "psu4", "psu0", "psu1", "psu2", "psnb", "xbuf.tpw", "iref", "sp", "nd", "xbuf.tp", "vdd"],
-    ["vss", "vdd", "icp0b", "icp1b", "icp2b", "mid", "dump", "xbuf.x", "xbuf.z"],
+    ["vss", "vdd", "icp0", "icp1", "icp2", ("preset", "xbuf.nm"), ("bin", "dnb"), "presetb", ("bfb", "dn"),
+     ("up", "go"), ("upb", "gdd")],
+    # vctrl runs between dump and vdd, away from the switch drives
+    ["vss", ("icp0b", "gd", "xgdd.mid"), ("icp2b", "xbuf.x"), ("bfb", "gdd"), ("icp1b", "xgu.mid"),
+     ("presetb", "xbuf.tn"), ("mid", "go", "xbuf.pm"), ("gu", "xgo.mid"), "sn", ("bin", "xbuf.nm"), "xgd.mid",
+     "sp", "dump", ("vctrl", "xbuf.tp"), "vdd"],
+    [("preset", "xbuf.x"), ("bfb", "icp0", "dn"), ("bin", "dnb"), ("presetb", "xbuf.pm"), "icp1", "gu", "icp2",
+     "up", "upb", "gd", "vdd", "iref"],
+    ["psd", "psu0", "psnb", "psu4", "psu1", "psu2", "xbuf.tpw", "iref", "nd", "sp", "xbuf.tp", "vdd"],
+    ["vss", "vdd", "icp0b", ("mid", "xbuf.x"), "icp1b", "icp2b", "dump", "xbuf.z"],
 ]
 
 TIES = {0: "ptap", 2: "ptap", 4: "ptap", 6: "ntap", 7: "ntap"}
@@ -521,5 +529,30 @@ def draw(path):
     return d
 
 
+def picture(gds, png, width=1000):
+    """The drawn cell in the kit's layer colours."""
+    import klayout.lay as lay
+    from kit import KLAYOUT_TECH
+    view = lay.LayoutView()
+    view.load_layout(str(gds))
+    view.load_layer_props(str(KLAYOUT_TECH / "tech" / "sg13g2.lyp"))
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.zoom_fit()
+    box = view.box()
+    height = round(width * box.height() / box.width())
+    Path(png).parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(png), width, height)
+
+
 if __name__ == "__main__":
-    draw(sys.argv[1] if len(sys.argv) > 1 else "build/gds/charge_pump.gds")
+    import argparse
+    parser = argparse.ArgumentParser()
+    parser.add_argument("gds", nargs="?", default="build/gds/charge_pump.gds")
+    parser.add_argument("--png", help="also write a picture of the layout")
+    arguments = parser.parse_args()
+    draw(arguments.gds)
+    if arguments.png:
+        picture(arguments.gds, arguments.png)
