@@ -419,7 +419,7 @@ plus the poly space, and with 32.4 µm stripes it read xrm1 at 412.78 µm
 against 389 µm (same run, lvs). The stripes are now 30.42 µm for xrm1 and
 xrm2 and 13.91 µm for xrz, which LVS reads as 389.02 and 30.00 µm. The kit's
 rppd model counts a bend as 2 w/1.85 plus the poly space, so the extracted
-xrm1 and xrm2 simulate 2.6 % low and xrz 3.1 % low. The divider ratio is
+xrm1 and xrm2 simulate 2.6 % low and xrz 3.0 % low. The divider ratio is
 unchanged, and the buffer's zero moves up by 3 %.
 
 Closed loop

@@ -100,7 +100,6 @@ class Row:
         self.top = self.bottom + self.height()
         for kind, x, cell, width, height, l, nets in self.items:
             y0 = yr if self.gates_below else yr - height
-            far = yr - sign * height
             if kind == "tap":
                 if self.kind == "pmos":
                     ntap(d, x, y0, width, height)

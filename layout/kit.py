@@ -79,15 +79,6 @@ CUT_SIZE = {"via1": RULES["V1_a"], "via2": RULES["Vn_a"], "via3": RULES["Vn_a"],
             "topvia1": RULES["TV1_a"]}
 
 
-def wire(drawing, layer, x1, y1, x2, y2, width):
-    """Straight wire between two points on one axis, its ends flush with the points."""
-    half = width / 2
-    if y1 == y2:
-        drawing.box(layer, min(x1, x2), y1 - half, max(x1, x2), y1 + half)
-    else:
-        drawing.box(layer, x1 - half, min(y1, y2), x1 + half, max(y1, y2))
-
-
 def cut(drawing, name, x, y):
     half = CUT_SIZE[name] / 2
     drawing.box(name, x - half, y - half, x + half, y + half)
