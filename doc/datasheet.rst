@@ -14,9 +14,10 @@ This release holds the seven analog blocks as schematics, the whole loop on
 transistors, the control logic topaz_ctrl with its RTL testbench, and a
 real-number model of the loop around topaz_ctrl whose parameters come from
 the blocks at each corner. Lock time, bandwidth and phase margin are model
-figures. The noise budget, the logic's flow and the layout are not built
-yet. Every figure below is from the schematic, with estimated wire loads,
-unless it says model.
+figures. topaz_ctrl is also placed and routed by the kit's stock OpenROAD
+flow. The noise budget and the analog layout are not built yet. Every figure
+below is from the schematic, with estimated wire loads, unless it says model
+or routed.
 
 Ports
 -----
@@ -575,6 +576,79 @@ release, bench model, model) and 543 to 648 MHz at the crossings. The
 synthesised logic takes 12,969 µm² of kit cells with 134 flip-flops
 (``make lint``, typical library).
 
+The flow script (flow/run_flow.py, bench flow) takes the RTL through the
+kit's stock OpenROAD flow for ihp-sg13g2 on one core, from Yosys with
+read_slang to detailed routing, fill and extraction. It optimises and repairs
+at the slow and fast libraries together, and then times the routed block with
+its extracted parasitics in one OpenROAD session for each library. The
+constraints are in flow/topaz_ctrl.sdc.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Constraint
+     - Value
+   * - ref
+     - 50 MHz, uncertainty 0.2 ns for setup and 0.05 ns for hold
+   * - div (div_out)
+     - 167 MHz, above 1.2 times band 7 at vctrl = vdd over N = 7 (162 MHz
+       at the fast corner, bench divider_speed, schematic)
+   * - Register port, rst_n and outputs
+     - input and output delay 0 ns (min) to 6 ns (max) on ref, buf_4 drive,
+       10 fF load
+   * - div to ref (Gray count, window samples)
+     - data path within one div period, no hold check
+   * - ref to div (rst_n at the Gray counter)
+     - data path within one ref period, no hold check
+   * - Derate
+     - 5 % early and late on cells and nets
+
+The two delay lines of the phase window are kept through synthesis, sizing
+and repair. The clock tree feeds each line like any other sink and does not
+balance the registers against it, so the late flip-flop of the window is
+clocked 2.9 ns after the early one at the slow library and 1.3 ns after it at
+the fast one (late derate, routed, run below).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Routed topaz_ctrl
+     - Result
+     - Worst at
+   * - Setup slack
+     - 2.428 ns
+     - slow
+   * - Hold slack
+     - 0.067 ns
+     - fast
+   * - DRC, antenna and unrouted nets
+     - 0
+     -
+   * - Die
+     - 235.9 × 235.9 µm (55,660 µm²)
+     -
+   * - Core
+     - 200.6 × 196.6 µm (39,438 µm²)
+     -
+   * - Cells without fill
+     - 1,214 (18,090 µm², 46 % of the core)
+     -
+   * - Flow time on one core
+     - 200 s wall, 204 s CPU
+     -
+
+These are from ``signoff sim signoff/topaz.toml flow --corner tt --samples
+0`` on one core of this machine (routed, extracted by the flow). The worst
+setup path is div_out through its delay line to the early flip-flop, against
+the 6 ns bound of the crossing. The worst hold path is the release of rst_n
+at the window's late flip-flop, whose clock comes through its delay line, at
+the fast library. Of the cells, 134 are flip-flops, 59 are clock buffers and
+inverters, and 126 come from repair: 31 port buffers, 55 buffers for fanout
+and wire length and 40 hold delay cells. The same flow took 263 s of wall
+time in an earlier run with an 8 ns div period.
+
 Crossings
 ---------
 
@@ -691,5 +765,4 @@ transient. The model's agreement with the transistor loop once the phase
 error is under 100 ps misses its 20 % by far after four recorded attempts
 (see the design failures).
 Static phase error and spur after extraction wait for the drawn detector and
-pump, and slack for the logic's flow. signoff/pending lists each of these
-with its reason.
+pump. signoff/pending lists each of these with its reason.

@@ -564,3 +564,28 @@ pfd_gain on the flattened detector then gave the figures of the schematic
 exactly, a near slope of 30.482 µA, a far slope of 27.899 µA and a ratio of
 1.0926 (pfd_gain by hand, tt, flattened schematic, against signoff sim
 pfd_gain, tt, schematic).
+
+Logic flow
+----------
+
+The first run of the stock flow stopped at the link of the synthesised
+netlist with the bare message "stoi" (flow script, synthesis to floorplan).
+Yosys carries the RTL's dont_touch = "true" on the ten delay cells into the
+netlist, and OpenROAD reads that attribute as an integer. A Yosys step at
+canonicalisation now rewrites the value to "1", so the cells arrive at the
+floorplan already marked dont_touch.
+
+With the delay cells dont_touch, the clock tree builder stopped with
+ODB-0370 when it tried to connect the first cell of each line to a leaf
+buffer (flow script, clock tree stage). The mark is now lifted on the cells
+alone for the tree, and put back before timing repair, which runs after the
+tree with the lines kept. The nets inside the lines stay dont_touch
+throughout.
+
+The tree builder then took the lines' latency as insertion delay of their
+first cells and put 26 buf_8 cells, 2.4 ns at the slow corner, ahead of every
+register of ref to match it. That moved the whole phase window by the delay
+of a line and left a ref latency of 2.9 ns, so hold repair padded every input
+by 3 to 4 ns (flow script, routed, slow library). The tree is now built with
+-no_insertion_delay, which gives a ref latency of about 0.5 ns at slow, with
+the delay line seen only by the flip-flop that it clocks.

@@ -10,9 +10,9 @@ pump's bootstrapping, the single-band VCO becomes an eight-band starved ring
 that covers every corner, and every current comes from a V/R reference, so
 Icp·R follows vdd and an rppd ratio rather than mobility. This release holds
 the analog blocks as schematics, the whole loop on transistors, the control
-logic topaz_ctrl and a real-number model of the loop around it. The noise
-budget, the logic's flow and the layout come next, and signoff/pending lists
-them.
+logic topaz_ctrl, routed by the kit's stock OpenROAD flow, and a
+real-number model of the loop around it. The noise budget and the layout come
+next, and signoff/pending lists them.
 
 ```
              +-----+  up,upb  +-------------+  vctrl  +------------+ out_buf +---------------+
