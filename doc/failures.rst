@@ -422,6 +422,31 @@ rppd model counts a bend as 2 w/1.85 plus the poly space, so the extracted
 xrm1 and xrm2 simulate 2.6 % low and xrz 3.0 % low. The divider ratio is
 unchanged, and the buffer's zero moves up by 3 %.
 
+With the drawn pump, spe at tt read -121.0 to -31.3 ps over its codes and
+control voltages (-55.5 ps at code 2 and 0.6 V), against -43.6 to +25.0 ps
+with the schematic pump (signoff sim spe, tt, extracted and schematic). The
+offset was a fixed excess of up charge, 1 to 3 fC a cycle and rising with
+vctrl. The trunk router had put the Metal4 trunk of sp at the median of its
+stubs, between the trunks of upb and gd, which coupled 2.42 fF from gd and
+2.24 fF from upb onto sp, while no drive coupled more than 0.3 fF onto sn. sp
+floats between the turn-off of xud and the turn-on of xuo, so the rising edge
+of gd charges it and xuo passes that charge to vctrl, while the opposite edge
+at the end of the pulse arrives after xuo is off and goes to the dump node.
+Removing only those couplings from the extracted netlist moved code 2 at
+0.6 V from -55.5 to -18.3 ps, and removing all wiring capacitance gave
+-3.5 ps against 4.7 ps for the schematic (hand runs of the spe deck, tt). The
+up trunk also ran beside icp2, which loaded up with 8.8 fF against 3.4 fF on
+dn. The sp trunk is now placed at the steering switches, away from every
+drive, and the up drive trunks are spaced 1 um apart clear of icp2. The
+couplings of drives onto sp and sn are now below 0.3 fF, up and upb carry
+5.1 and 4.8 fF, and dn and dnb 3.4 and 3.1 fF (signoff extract
+charge_pump). spe then read -13.7 to +22.2 ps at tt (-3.6 ps at code 2 and
+0.6 V, hand runs of the spe deck, extracted), -18.8 to +36.2 ps at slow and
+-27.8 to +14.1 ps at fast (signoff sim spe, extracted), against -42.7 to
++39.9 ps and -51.8 to +18.0 ps for the schematic at slow and fast (signoff
+sim spe, schematic). At 0.3 V the extracted pump still sits 10 to 30 ps above
+the schematic at tt and fast, with no drive coupling left to explain it.
+
 Closed loop
 -----------
 

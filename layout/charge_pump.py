@@ -507,7 +507,12 @@ def draw(path):
         up = [stub for stub in row.stubs if stub.direction > 0]
         start = yr + row.offsets()[1]
 
-    trunks = Trunks(channels, {"vdd": [-3.0, 95.0], "vss": [-4.5, 96.5]})
+    # sp is kept at the steering switches and away from the up drives, because
+    # it floats while both switches of its side are off and a drive edge
+    # coupled onto it then reaches vctrl. The up drives sit 1 um apart and
+    # clear of icp2, so their port and gate loads match those of the dn drives.
+    trunks = Trunks(channels, {"vdd": [-3.0, 95.0], "vss": [-4.5, 96.5], "sp": [11.5],
+                               "gu": [24.0], "upb": [25.0], "gd": [26.0], "up": [27.0]})
     for channel in channels:
         channel.draw(d, trunks)
     trunks.draw(d)
