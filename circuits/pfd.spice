@@ -15,12 +15,6 @@ xr2n rst_drive set_b_div vss vss sg13_lv_nmos w=1u l=0.13u
 xrr rst_drive rst vss rppd w=1u l=2u                   $ about 0.5 kohm, only filters the edge
 xcr rst vss cap_cmim w=1.14u l=1.14u                   $ minimum cmim
 
-* wire loads
-cw_set_b_ref set_b_ref vss 2f
-cw_set_b_div set_b_div vss 2f
-cw_rst_mid rst_mid vss 1f
-cw_rst_drive rst_drive vss 2f
-cw_rst rst vss 2f
 
 .ends pfd
 
@@ -105,26 +99,5 @@ xi3n out set_b vss vss sg13_lv_nmos w=1.5u l=0.13u
 xtgn set_b vdd outb vss sg13_lv_nmos w=0.6u l=0.13u   $ sized for zero skew of outb against out at tt
 xtgp set_b vss outb vdd sg13_lv_pmos w=1.2u l=0.13u
 
-* wire loads
-cw_late1 late1 vss 1f
-cw_late2 late2 vss 1f
-cw_late3 late3 vss 1f
-cw_late4 late4 vss 1f
-cw_in_late in_late vss 1f
-cw_set_d1 set_d1 vss 1f
-cw_set_d set_d vss 1f
-cw_fn1 fn1 vss 1f
-cw_fx fx vss 1f
-cw_fy fy vss 1f
-cw_fn2 fn2 vss 1f
-cw_pendb pendb vss 1f
-cw_guard guard vss 1f
-cw_pre pre vss 1f
-cw_a a vss 1f
-cw_a_keep a_keep vss 1f
-cw_b b vss 1f
-cw_eval eval vss 1f
-cw_set set vss 1f
-cw_set_fast set_fast vss 1f
 
 .ends pfd_half
