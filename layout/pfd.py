@@ -12,77 +12,73 @@ from kit import RULES, Drawing, on_grid, render  # noqa: E402
 # devices of one half, pfd_half, in placement order from the common reset outward:
 # name, kind, w, l (um), drain, gate, source; the drain takes the strip nearer the reset
 HALF = [
-    ("ptap",),
     ("xm10", "nmos", 1.0, 0.13, "a", "rst", "vss"),
-    ("xi1n", "nmos", 0.5, 0.13, "set", "b", "vss"),
-    ("xi2n", "nmos", 1.0, 0.13, "set_b", "set", "vss"),
-    ("xi3n", "nmos", 1.5, 0.13, "out", "set_b", "vss"),
-    ("xtgn", "nmos", 0.6, 0.13, "set_b", "vdd", "outb"),
-    ("ntap",),
-    ("xtgp", "pmos", 1.2, 0.13, "set_b", "vss", "outb"),
-    ("xi3p", "pmos", 3.0, 0.13, "out", "set_b", "vdd"),
-    ("xi2p", "pmos", 2.0, 0.13, "set_b", "set", "vdd"),
-    ("xi1p", "pmos", 1.0, 0.13, "set", "b", "vdd"),
-    ("xm4", "pmos", 1.0, 0.13, "b", "a", "vdd"),
-    ("xkbp", "pmos", 0.15, 1.0, "b", "set", "vdd"),
-    ("xsfp", "pmos", 2.0, 0.13, "set_fast", "b", "vdd"),
-    ("ntap",),
-    ("xm2", "pmos", 1.0, 0.13, "a", "set_fast", "pre"),
-    ("xm1", "pmos", 1.0, 0.13, "pre", "in", "vdd"),
-    ("xmg", "pmos", 2.0, 0.13, "pre", "pendb", "guard"),
-    ("xmx", "pmos", 2.0, 0.13, "guard", "in_late", "vdd"),
-    ("xka2p", "pmos", 0.15, 1.0, "a", "a_keep", "vdd"),
-    ("xka1p", "pmos", 0.3, 0.13, "a_keep", "a", "vdd"),
-    ("ntap",),
-    ("ptap",),
-    ("xka1n", "nmos", 0.15, 0.13, "a_keep", "a", "vss"),
     ("xka2n", "nmos", 0.15, 1.0, "a", "a_keep", "vss"),
-    ("xkbn", "nmos", 0.15, 1.0, "b", "set", "vss"),
-    ("xsfn", "nmos", 1.0, 0.13, "set_fast", "b", "vss"),
+    ("xka1n", "nmos", 0.15, 0.13, "a_keep", "a", "vss"),
+    ("xka1p", "pmos", 0.3, 0.13, "a_keep", "a", "vdd"),
+    ("xka2p", "pmos", 0.15, 1.0, "a", "a_keep", "vdd"),
+    ("xm2", "pmos", 1.0, 0.13, "a", "set_fast", "pre"),
+    ("xm4", "pmos", 1.0, 0.13, "b", "a", "vdd"),
     ("xm5", "nmos", 1.0, 0.13, "b", "a", "eval"),
     ("xm6", "nmos", 1.0, 0.13, "eval", "in", "vss"),
     ("ptap",),
-    ("xf8", "nmos", 0.3, 0.13, "pendb", "fy", "vss"),
-    ("xf5", "nmos", 0.6, 0.13, "fy", "fx", "fn2"),
-    ("xf6", "nmos", 0.6, 0.13, "fn2", "in", "vss"),
-    ("xf3", "nmos", 0.3, 0.13, "fx", "set_d", "vss"),
+    ("xsfn", "nmos", 1.0, 0.13, "set_fast", "b", "vss"),
+    ("xkbn", "nmos", 0.15, 1.0, "b", "set", "vss"),
+    ("xi1n", "nmos", 0.5, 0.13, "set", "b", "vss"),
+    ("xi1p", "pmos", 1.0, 0.13, "set", "b", "vdd"),
+    ("xkbp", "pmos", 0.15, 1.0, "b", "set", "vdd"),
+    ("xsfp", "pmos", 2.0, 0.13, "set_fast", "b", "vdd"),
+    ("xs1p", "pmos", 0.3, 0.13, "set_d1", "set", "vdd"),
+    ("xi2p", "pmos", 2.0, 0.13, "set_b", "set", "vdd"),
+    ("xi2n", "nmos", 1.0, 0.13, "set_b", "set", "vss"),
+    ("xs1n", "nmos", 0.15, 0.13, "set_d1", "set", "vss"),
+    ("xi3n", "nmos", 1.5, 0.13, "out", "set_b", "vss"),
+    ("xtgn", "nmos", 0.6, 0.13, "set_b", "vdd", "outb"),
+    ("xtgp", "pmos", 1.2, 0.13, "set_b", "vss", "outb"),
+    ("xi3p", "pmos", 3.0, 0.13, "out", "set_b", "vdd"),
     ("ptap",),
     ("ntap",),
+    ("xm1", "pmos", 1.0, 0.13, "pre", "in", "vdd"),
+    ("xmg", "pmos", 2.0, 0.13, "pre", "pendb", "guard"),
+    ("xmx", "pmos", 2.0, 0.13, "guard", "in_late", "vdd"),
     ("xf7", "pmos", 0.5, 0.13, "pendb", "fy", "vdd"),
     ("xf4", "pmos", 0.5, 0.13, "fy", "in", "vdd"),
     ("xf2", "pmos", 0.5, 0.13, "fx", "in", "fn1"),
     ("xf1", "pmos", 0.5, 0.13, "fn1", "set_d", "vdd"),
     ("xs2p", "pmos", 0.3, 0.13, "set_d", "set_d1", "vdd"),
-    ("xs1p", "pmos", 0.3, 0.13, "set_d1", "set", "vdd"),
     ("ntap",),
-    ("xd4p", "pmos", 0.5, 0.13, "in_late", "late4", "vdd"),
-    ("xd3p", "pmos", 0.5, 0.13, "late4", "late3", "vdd"),
-    ("xd2p", "pmos", 0.5, 0.13, "late3", "late2", "vdd"),
-    ("xd1p", "pmos", 0.5, 0.13, "late1", "in", "vdd"),
-    ("ntap",),
-    ("ptap",),
     ("xs2n", "nmos", 0.15, 0.13, "set_d", "set_d1", "vss"),
-    ("xs1n", "nmos", 0.15, 0.13, "set_d1", "set", "vss"),
+    ("xf3", "nmos", 0.3, 0.13, "fx", "set_d", "vss"),
+    ("xf5", "nmos", 0.6, 0.13, "fy", "fx", "fn2"),
+    ("xf6", "nmos", 0.6, 0.13, "fn2", "in", "vss"),
+    ("xf8", "nmos", 0.3, 0.13, "pendb", "fy", "vss"),
+    ("ptap",),
     ("xd4n", "nmos", 0.3, 0.13, "in_late", "late4", "vss"),
     ("xd3n", "nmos", 0.3, 0.13, "late4", "late3", "vss"),
     ("xd2n", "nmos", 0.3, 0.13, "late3", "late2", "vss"),
     ("xd1n", "nmos", 0.3, 0.13, "late1", "in", "vss"),
-    ("ptap",),
+    ("xd1p", "pmos", 0.5, 0.13, "late1", "in", "vdd"),
+    ("xd2p", "pmos", 0.5, 0.13, "late3", "late2", "vdd"),
+    ("xd3p", "pmos", 0.5, 0.13, "late4", "late3", "vdd"),
+    ("xd4p", "pmos", 0.5, 0.13, "in_late", "late4", "vdd"),
+    ("ntap",),
     ("xcd", "cmim", 2.0, 2.0, "late2", "vss"),
 ]
 
 # guard resistor xrd, folded under the channel: w, l of the schematic, bends
 GUARD = ("xrd", 1.0, 144.0, 3, "late1", "late2")
+BEND = 2.18        # length that extraction counts for each bend of a 1 um rppd
 
 # common reset, left to right, between the two halves; xcr is drawn 5 nm larger than the
 # schematic's 1.14 um, which is 1.2996 um2 and under the 1.3 um2 of MIM.f, and stays inside LVS's 1 %
 RESET = [
+    ("xrr", "rppd", 1.0, 2.0, "rst", "rst_drive"),
+    ("ptap",),
     ("xr2n", "nmos", 1.0, 0.13, "rst_drive", "set_b_div", "vss"),
     ("xr2p", "pmos", 3.0, 0.13, "rst_drive", "set_b_div", "rst_mid"),
     ("ntap",),
     ("xr1p", "pmos", 3.0, 0.13, "rst_mid", "set_b_ref", "vdd"),
     ("xr1n", "nmos", 1.0, 0.13, "rst_drive", "set_b_ref", "vss"),
-    ("xrr", "rppd", 1.0, 2.0, "rst_drive", "rst"),
     ("xcr", "cmim", 1.145, 1.145, "rst", "vss"),
 ]
 
@@ -93,15 +89,23 @@ HALF_PORTS = {
 }
 TOP_PORTS = ["vdd", "vss", "ref", "div", "up", "upb", "dn", "dnb"]
 
-# channel rows from the devices down; nets of the two halves share a row, one on each side
+# channel rows from the devices down; nets on one row lie side by side, and the two halves
+# use the same rows on their own sides. The reset loop keeps the upper rows, where its stubs
+# are shortest, and quiet rows lie between the loop's successive stages (set_b, b, set), whose
+# coupling would otherwise act twice as they switch in opposite directions.
 ROWS = [
+    ["set_b_ref", "set_b_div", "pendb", "late4"],
+    ["pre", "in_late"],
+    ["rst", "b", "out", "fy", "late3"],
+    ["eval", "set_d1"],
+    ["rst_drive", "a", "set", "guard", "fx", "late2"],
+    ["rst_mid", "set_fast", "outb", "fn1", "fn2", "late1"],
+    ["in"],
+    ["a_keep", "set_d"],
     ["vdd"],
-    ["a"], ["b"], ["set"], ["set_b_ref", "set_b_div"], ["rst"], ["rst_drive"], ["rst_mid"],
-    ["out"], ["outb"], ["set_fast"], ["pre"], ["guard"], ["a_keep"], ["eval"], ["in"],
-    ["pendb"], ["fy"], ["fx"], ["fn2"], ["fn1"], ["set_d"], ["set_d1"],
-    ["in_late"], ["late4"], ["late3"], ["late2"], ["late1"],
     ["vss"],
 ]
+
 
 # inner nets that benches start or probe, labelled in the top cell
 PROBED = ["xref_a", "xref_b", "xdiv_a", "xdiv_b"]
@@ -111,11 +115,11 @@ SUPPLY_WIDTH = 0.48
 SIGNAL_WIDTH = 0.24
 M1_STUB = 0.22
 M3_STUB = 0.24
-GAP_SAME = 0.4     # between devices of one well
+GAP_SAME = 0.3     # between devices of one well
 GAP_WELL = 0.7     # across an NWell edge
 TAP = 0.78
 CHANNEL_TOP = -0.7
-ROW_SPACE = RULES["Mn_b"] + 0.07   # clears the Metal2 pads of the vias on a row
+ROW_SPACE = 0.4    # Mn.b with room for the Metal2 pads of the vias, and less coupling
 WELL_TOP = max(entry[2] for entry in HALF + RESET if len(entry) > 1 and entry[1] == "pmos")
 
 
@@ -239,6 +243,11 @@ class Row:
         for left, right in self.wells:
             self.side.box("nwell", left - margin, -margin, right + margin, WELL_TOP + margin)
 
+        # a band over the row joins the wells, so that a few ntaps hold every PMOS body
+        if len(self.wells) > 1:
+            self.side.box("nwell", self.wells[0][0] - margin, WELL_TOP + margin - 0.01,
+                          self.wells[-1][1] + margin, WELL_TOP + margin + RULES["NW_a"])
+
     def place(self, entry):
         if entry[0] in ("ptap", "ntap"):
             self.tap(entry[0])
@@ -333,7 +342,8 @@ def guard_resistor(drawing, channel, sign, x_end, rename):
     """The guard rppd folded under the channel, its contacts at the outer end."""
     name, w, l, bends, near, far = GUARD
     side = Side(drawing, sign)
-    instance = side.device("rppd", 0.0, 0.0, 1, w=f"{w}u", l=f"{l / (bends + 1):.3f}u", b=bends)
+    stripe = on_grid((l - bends * BEND) / (bends + 1))
+    instance = side.device("rppd", 0.0, 0.0, 1, w=f"{w}u", l=f"{stripe:.3f}u", b=bends)
     bounds = instance.dbbox()
     edge = bounds.right if sign > 0 else bounds.left
     move(instance, side.x(x_end) - edge, channel.bottom - 0.6 - bounds.top)
@@ -379,6 +389,10 @@ def build():
             half.place(entry)
         half.close()
         guard_resistor(drawing, channel, sign, half.cursor + 0.6, rename)
+
+    # one NWell band over the whole row, so that every ntap serves every PMOS
+    reach = max(abs(box.left) for box in [drawing.top.dbbox_per_layer(drawing.layers["nwell"])])
+    drawing.box("nwell", -reach, WELL_TOP + RULES["NW_c"] - 0.01, reach, WELL_TOP + RULES["NW_c"] + RULES["NW_a"])
 
     channel.draw()
     for net in TOP_PORTS:
