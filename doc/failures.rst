@@ -545,3 +545,27 @@ by about 0.5 fC. The loop's own conditions thus account for about 20 of the
 45 ps. They do not account for the undershoot, which is -221 ps on
 transistors and -317 ps in the model at tt, so the model with this transfer
 near zero would still miss the row by far.
+
+Detector layout
+---------------
+
+The first drawing of the detector placed each half as a run of PMOS and a run
+of NMOS and gave every net a Metal2 row of its own, 29 rows in all. The
+reset loop's nets then ran up to 62 µm (set, from xi1 to xs1) beside their
+own next stages, and the block carried 373 fF of wiring, with a reset width
+of 994 ps at slow (signoff run signoff/pfd.toml, extracted). Each half is now
+placed as a chain from the common reset (xm10 and the keeper of a, then b,
+set and the drivers of set_b), one NWell band over the row lets PMOS and NMOS
+alternate, nets share ten rows, and quiet rows separate set_b, b and set,
+which switch in opposite directions. The same run gives 264 fF and 437, 619
+and 310 ps at tt, slow and fast, so the slow corner still waits for the
+shorter reset loop of the schematic.
+
+The schematic's minimum cmim for xcr, 1.14 µm square, is 1.2996 µm² and fails
+MIM.f, which asks for 1.3 µm². It is drawn 1.145 µm square, 0.4 % over the
+schematic and inside the 1 % that LVS allows.
+
+The guard rppd xrd, folded in four stripes of 36 µm, was extracted at
+150.54 µm against the schematic's 144 µm, because extraction counts 2.18 µm
+(two widths and the poly space) for each of the three bends, and LVS failed.
+The stripes are now 34.365 µm, so that the extracted length is 144 µm.
