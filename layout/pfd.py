@@ -73,7 +73,6 @@ BEND = 2.18        # length that extraction counts for each bend of a 1 um rppd
 # schematic's 1.14 um, which is 1.2996 um2 and under the 1.3 um2 of MIM.f, and stays inside LVS's 1 %
 RESET = [
     ("xrr", "rppd", 1.0, 2.0, "rst", "rst_drive"),
-    ("ptap",),
     ("xr2n", "nmos", 1.0, 0.13, "rst_drive", "set_b_div", "vss"),
     ("xr2p", "pmos", 3.0, 0.13, "rst_drive", "set_b_div", "rst_mid"),
     ("ntap",),
@@ -92,16 +91,17 @@ TOP_PORTS = ["vdd", "vss", "ref", "div", "up", "upb", "dn", "dnb"]
 # channel rows from the devices down; nets on one row lie side by side, and the two halves
 # use the same rows on their own sides. The reset loop keeps the upper rows, where its stubs
 # are shortest, and quiet rows lie between the loop's successive stages (set_b, b, set), whose
-# coupling would otherwise act twice as they switch in opposite directions.
+# coupling would otherwise act twice as they switch in opposite directions. pre runs beside
+# the whole chain, so it keeps a low row, away from every net of the loop.
 ROWS = [
     ["set_b_ref", "set_b_div", "pendb", "late4"],
-    ["pre", "in_late"],
+    ["in_late"],
     ["rst", "b", "out", "fy", "late3"],
     ["eval", "set_d1"],
     ["rst_drive", "a", "set", "guard", "fx", "late2"],
     ["rst_mid", "set_fast", "outb", "fn1", "fn2", "late1"],
     ["in"],
-    ["a_keep", "set_d"],
+    ["a_keep", "set_d", "pre"],
     ["vdd"],
     ["vss"],
 ]
@@ -112,7 +112,7 @@ PROBED = ["xref_a", "xref_b", "xdiv_a", "xdiv_b"]
 LABEL_TEXT = "{net}"
 
 SUPPLY_WIDTH = 0.48
-SIGNAL_WIDTH = 0.24
+SIGNAL_WIDTH = 0.2
 M1_STUB = 0.22
 M3_STUB = 0.24
 GAP_SAME = 0.3     # between devices of one well
@@ -174,6 +174,7 @@ class Channel:
         self.taps.setdefault(net, []).append((self.row_of[row], layer, x, y))
 
     def draw(self):
+        self.check()
         for net, taps in self.taps.items():
             row = taps[0][0]
             y_row = self.row_y[row]
@@ -186,6 +187,17 @@ class Channel:
                     self.drawing.via(x, y_row, "metal2", "metal3")
             low, high = self.span(net)
             self.drawing.wire("metal2", low - 0.2, y_row, high + 0.2, y_row, self.row_width[row])
+
+    def check(self):
+        # nets that share a row must leave Metal2 space between their ends
+        by_row = {}
+        for net in self.taps:
+            by_row.setdefault(self.taps[net][0][0], []).append((*self.span(net), net))
+        for row, spans in by_row.items():
+            spans.sort()
+            for (_, high, net), (low, _, other) in zip(spans, spans[1:]):
+                if low - high < 0.4 + RULES["Mn_b"]:
+                    raise ValueError(f"{net} and {other} overlap on channel row {row}")
 
     def span(self, net):
         xs = [tap[2] for tap in self.taps[net]]
