@@ -8,8 +8,8 @@ xdiv vdd vss div rst set_b_div dn dnb pfd_half
 * same device. The lagging output is then fully high when the clear starts,
 * and the two outputs end together whichever side came last. The loop
 * through both drivers, not the rc, sets the output width.
-xr1p rst_mid set_b_ref vdd vdd sg13_lv_pmos w=3u l=0.13u  $ series pair, wide for a fast rise
-xr2p rst_drive set_b_div rst_mid vdd sg13_lv_pmos w=3u l=0.13u
+xr1p rst_mid set_b_ref vdd vdd sg13_lv_pmos w=4u l=0.13u  $ series pair, wide for a fast rise
+xr2p rst_drive set_b_div rst_mid vdd sg13_lv_pmos w=4u l=0.13u
 xr1n rst_drive set_b_ref vss vss sg13_lv_nmos w=1u l=0.13u
 xr2n rst_drive set_b_div vss vss sg13_lv_nmos w=1u l=0.13u
 xrr rst_drive rst vss rppd w=1u l=2u                   $ about 0.5 kohm, only filters the edge
@@ -81,7 +81,7 @@ xka2p a a_keep vdd vdd sg13_lv_pmos w=0.15u l=1u      $ weak, long, loses to pre
 xka2n a a_keep vss vss sg13_lv_nmos w=0.15u l=1u
 
 * evaluate b
-xm4 b a vdd vdd sg13_lv_pmos w=1u l=0.13u             $ restores b as soon as a is cleared
+xm4 b a vdd vdd sg13_lv_pmos w=1.5u l=0.13u           $ restores b as soon as a is cleared, in the reset loop
 xm5 b a eval vss sg13_lv_nmos w=1u l=0.13u            $ two-high stack, sized for a fast set
 xm6 eval in vss vss sg13_lv_nmos w=1u l=0.13u
 
@@ -90,15 +90,15 @@ xkbp b set vdd vdd sg13_lv_pmos w=0.15u l=1u          $ weak, holds b through a 
 xkbn b set vss vss sg13_lv_nmos w=0.15u l=1u
 
 * fast copy of set for the precharge path
-xsfp set_fast b vdd vdd sg13_lv_pmos w=2u l=0.13u     $ strong, keeps the slow edge of set off xm2
-xsfn set_fast b vss vss sg13_lv_nmos w=1u l=0.13u
+xsfp set_fast b vdd vdd sg13_lv_pmos w=1u l=0.13u     $ drives xm2 alone, kept light on b
+xsfn set_fast b vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * output drivers
 * outb goes through a transmission gate with the delay of the last inverter,
 * so out and outb cross together.
-xi1p set b vdd vdd sg13_lv_pmos w=1u l=0.13u          $ small, b is dynamic, but fast enough for the reset loop
-xi1n set b vss vss sg13_lv_nmos w=0.5u l=0.13u
-xi2p set_b set vdd vdd sg13_lv_pmos w=2u l=0.13u      $ taper about 4
+xi1p set b vdd vdd sg13_lv_pmos w=1u l=0.13u          $ small, b is dynamic
+xi1n set b vss vss sg13_lv_nmos w=1u l=0.13u          $ as wide as xi1p, the fall of set is in the reset loop
+xi2p set_b set vdd vdd sg13_lv_pmos w=3u l=0.13u      $ strong pull-up, the rise of set_b ends the pulse
 xi2n set_b set vss vss sg13_lv_nmos w=1u l=0.13u
 xi3p out set_b vdd vdd sg13_lv_pmos w=3u l=0.13u      $ drives the pump gates and wire
 xi3n out set_b vss vss sg13_lv_nmos w=1.5u l=0.13u

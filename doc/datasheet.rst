@@ -357,9 +357,10 @@ From ``signoff run signoff/topaz.toml, schematic netlists, corners tt, slow and 
 The pump's largest up and down current difference over every code and the
 window is met on the schematic in ``signoff/charge_pump.toml`` (bench
 pump_match), and the detector's output width at zero offset in
-``signoff/pfd.toml`` (bench pfd_width). The latter is 492.9 ps at the slow
-corner against its 500 ps limit (signoff sim pfd_width, slow, schematic),
-because the common reset of the detector, described below, widened it.
+``signoff/pfd.toml`` (bench pfd_width). The latter is 358.2 ps at the slow
+corner, 252.8 ps at tt and 183.4 ps at fast against its 100 to 500 ps
+(signoff sim pfd_width, each corner, schematic), and the reset loop was sized
+so that 5 fF more on its nets still leaves it within the limit at slow.
 
 Closed loop
 -----------
@@ -523,10 +524,12 @@ cleared by one reset formed from both output drives, and the dump node holds
 0.5 ns is 1.031 at tt, 1.005 at slow and 1.029 at fast at code 2 and vdd/2
 (clean-clone CI run of this release, bench model, schematic), within the
 project's 0.8 to 1.25. The run of pfd_gain, which holds fewer coarse points
-before its far ones, gives 1.093 at tt (signoff sim pfd_gain, tt,
-schematic), and the design failures explain the difference. Over ten
-mismatch samples at tt pfd_gain gives 1.090 to 1.098 (``make
-pfd_gain_mismatch``, code 2, schematic, outside CI for its 50 CPU-minutes).
+before its far ones, gives 1.174 at tt, 1.207 at slow and 1.172 at fast with
+the shortened reset loop (signoff sim pfd_gain, each corner, schematic), and
+the design failures explain the difference. The figures of the model bench
+above predate that change. Over ten mismatch samples at tt, before it,
+pfd_gain gave 1.090 to 1.098 (``make pfd_gain_mismatch``, code 2, schematic,
+outside CI for its 50 CPU-minutes), and that run was not repeated.
 
 Control logic
 -------------

@@ -355,6 +355,41 @@ undershoots to -283 ps at the slow corner and is still 49 ps off after
 loop, slow, schematic, paired in order), because its gain near lock is no
 longer several times the design's.
 
+The common reset left the output width at 493 ps at the slow corner, 354 ps
+at tt and 256 ps at fast (signoff sim pfd_width, every corner, schematic),
+7 ps inside the 500 ps limit at slow. With the loads of rst, rst_drive,
+rst_mid and both set_b nodes raised by 4 fF it was 553 ps at slow, so the
+drawn wiring of the reset loop would fail the limit. The width is set by the
+loop through both output drivers, and at slow its two slowest stages were the
+fall of set through the 0.5 µm NMOS of xi1 (117 ps) and the rise of set_b
+through the 2 µm PMOS of xi2 (105 ps) (hand runs of the pfd_width deck, slow,
+schematic). The loop was shortened by sizing alone, with no device added or
+removed: xi1n 1 µm, xi2p 3 µm, xm4 1.5 µm, the series pair xr1p and xr2p
+4 µm, and xsfp and xsfn halved to 1 µm and 0.5 µm to take load off b. The
+width is now 358 ps at slow, 253 ps at tt and 183 ps at fast (signoff sim
+pfd_width, every corner, schematic). With 3 and 5 fF added to the same nets
+it is 396 and 419 ps at slow, and 205 ps at fast with 3 fF (hand runs of the
+pfd_width deck, schematic).
+
+A first sizing with xi1n 1.5 µm, xi2p 4 µm and xm4 3 µm gave 321 ps at slow
+and 166 ps at fast, but its heavier b and set nodes delayed the rise of up
+after the reference edge by 55 ps at tt (hand runs of the pfd_width deck,
+schematic). pfd_gain then found an up edge past its fine span at slow and
+gave a slope ratio of 1.204 at tt (signoff sim pfd_gain, schematic).
+
+The slope ratio rises as the pulse shortens. With the present sizing
+pfd_gain gives 1.174 at tt, 1.207 at slow and 1.172 at fast, against 1.093,
+1.124 and 1.090 before (signoff sim pfd_gain, each corner, schematic), inside
+the 0.8 to 1.25 of the gain rows with 0.043 left at slow. About a third of
+the rise is in the detector, whose up minus dn width now grows by 1.04 ps for
+each picosecond of offset within ±100 ps, against 1.02 before (hand runs of
+the pfd_width deck with offsets, tt, code 0, schematic). The rest is in the
+pump's charge per picosecond at the end of a shorter pulse, which was not
+measured apart. pfd_range and pfd_wrap find no wrong, skipped or doubled case
+at tt, slow and fast, and static phase error spans -34.4 to 23.3 ps at tt,
+against -40.5 to 27.1 ps before (signoff sim pfd_range, pfd_wrap and spe,
+schematic).
+
 Divider and output buffer
 -------------------------
 
