@@ -357,10 +357,11 @@ From ``signoff run signoff/topaz.toml, schematic netlists, corners tt, slow and 
 The pump's largest up and down current difference over every code and the
 window is met on the schematic in ``signoff/charge_pump.toml`` (bench
 pump_match), and the detector's output width at zero offset in
-``signoff/pfd.toml`` (bench pfd_width). The latter is 358.2 ps at the slow
-corner, 252.8 ps at tt and 183.4 ps at fast against its 100 to 500 ps
-(signoff sim pfd_width, each corner, schematic), and the reset loop was sized
-so that 5 fF more on its nets still leaves it within the limit at slow.
+``signoff/pfd.toml`` (bench pfd_width) on the drawn detector. The latter is
+422.2 ps at the slow corner, 297.6 ps at tt and 212.2 ps at fast against its
+100 to 500 ps (signoff run signoff/pfd.toml, extracted), and 315.7, 226.2
+and 164.1 ps on the schematic without wire loads (signoff sim pfd_width
+--schematic, each corner).
 
 Closed loop
 -----------

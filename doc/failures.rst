@@ -596,6 +596,29 @@ which switch in opposite directions. The same run gives 264 fF and 437, 619
 and 310 ps at tt, slow and fast, so the slow corner still waits for the
 shorter reset loop of the schematic.
 
+Per-net sums of the extracted wiring showed the loop's nets at 71.5 fF in
+all (set_b_ref and set_b_div 10.1 and 10.2 fF, set 7.4, b 7.1 and a 6.5 fF
+in each half, rst, rst_drive and rst_mid 4.5, 4.7 and 3.1 fF), and removing
+the wiring of one group at a time from that netlist showed b and set to cost
+about 6.5 ps a femtofarad at slow against 3 to 3.5 for set_b and a (hand runs
+of the pfd_width deck on the extracted netlist, slow). The long net pre ran in
+the row between set_b and b and gave them 2.7 and 1.9 fF. pre now keeps a low
+row, the signal rows are 0.2 µm wide, and the common reset has lost its ptap,
+which brought the loop to 63.4 fF and the width to 421, 596 and 299 ps at tt,
+slow and fast (signoff run signoff/pfd.toml, extracted). A chain that started
+with xm10 and the drivers of set_b, to shorten set_b, stretched a over 30 µm
+and gave 613 ps at slow (signoff sim pfd_width, slow, extracted), and was
+dropped. Without its ntap the common reset failed LU.a, because the PMOS next to it
+were then more than 20 µm from a well tie, so that tap stays.
+
+With the shorter reset loop of the schematic the drawn detector gives 297.6,
+422.2 and 212.2 ps at tt, slow and fast (signoff run signoff/pfd.toml,
+extracted), against 226.2, 315.7 and 164.1 ps on the schematic without wire
+loads (signoff sim pfd_width --schematic, each corner) and 253, 358 and
+183 ps with the former estimated loads. The drawing thus still adds 18 % at
+slow over the estimate, more than the 10 % aimed at, but leaves 78 ps to the
+limit at slow and 112 ps above the lower one at fast.
+
 The schematic's minimum cmim for xcr, 1.14 µm square, is 1.2996 µm² and fails
 MIM.f, which asks for 1.3 µm². It is drawn 1.145 µm square, 0.4 % over the
 schematic and inside the 1 % that LVS allows.
@@ -604,6 +627,18 @@ The guard rppd xrd, folded in four stripes of 36 µm, was extracted at
 150.54 µm against the schematic's 144 µm, because extraction counts 2.18 µm
 (two widths and the poly space) for each of the three bends, and LVS failed.
 The stripes are now 34.365 µm, so that the extracted length is 144 µm.
+
+The first layout fault drew the guard rppd of the ref half 8 µm long. LVS
+compares the resistor's length and failed on it, so LVS alone would have
+caught that slip, and it was not a test of the detector's benches. The
+layout fault now places the common reset past the outer end of the ref half,
+which puts 25.0 fF of wiring on rst and 24.5 and 25.7 fF on set_b_ref and
+set_b_div. DRC and LVS pass, and reset_width reads 411.2, 581.0 and 293.3 ps
+at tt, slow and fast, so the row fails at slow (signoff run signoff/pfd.toml,
+extracted, on a copy with the patch applied). Its first form left no well tie
+near the PMOS in the middle and no ptap near the moved NMOS, and failed LU.a
+and LU.b, so an ntap is left in the middle and a ptap goes with the moved
+reset.
 
 Extracted netlists
 ------------------
@@ -623,3 +658,4 @@ pfd_gain on the flattened detector then gave the figures of the schematic
 exactly, a near slope of 30.482 µA, a far slope of 27.899 µA and a ratio of
 1.0926 (pfd_gain by hand, tt, flattened schematic, against signoff sim
 pfd_gain, tt, schematic).
+
