@@ -361,7 +361,9 @@ pump_match), and the detector's output width at zero offset in
 422.2 ps at the slow corner, 297.6 ps at tt and 212.2 ps at fast against its
 100 to 500 ps (signoff run signoff/pfd.toml, extracted), and 315.7, 226.2
 and 164.1 ps on the schematic without wire loads (signoff sim pfd_width
---schematic, each corner).
+--schematic, each corner). On the drawn detector pfd_gain gives a slope ratio
+of 1.121, 1.147 and 1.122 at tt, slow and fast, and static phase error spans
+-39.9 to 26.1 ps at tt (signoff sim pfd_gain and spe, extracted).
 
 Closed loop
 -----------

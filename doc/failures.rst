@@ -619,6 +619,16 @@ loads (signoff sim pfd_width --schematic, each corner) and 253, 358 and
 slow over the estimate, more than the 10 % aimed at, but leaves 78 ps to the
 limit at slow and 112 ps above the lower one at fast.
 
+On the drawn detector pfd_gain stopped at slow, because dn rose 642 ps after
+the divider's source edge, past the fine span of 0.6 ns and its 50 ps margin
+(signoff sim pfd_gain, slow, extracted). The span now reaches 0.75 ns past
+each input edge. The slope ratio is then 1.121 at tt, 1.147 at slow and
+1.122 at fast, and a run takes 141 to 147 CPU-seconds against 115 to 121
+with the shorter span (signoff sim pfd_gain, each corner, extracted). On the
+same netlist pfd_range and pfd_wrap find no wrong, skipped or doubled case at
+tt, slow and fast, and static phase error spans -39.9 to 26.1 ps at tt
+(signoff sim pfd_range, pfd_wrap and spe, extracted).
+
 The schematic's minimum cmim for xcr, 1.14 µm square, is 1.2996 µm² and fails
 MIM.f, which asks for 1.3 µm². It is drawn 1.145 µm square, 0.4 % over the
 schematic and inside the 1 % that LVS allows.
