@@ -355,6 +355,41 @@ undershoots to -283 ps at the slow corner and is still 49 ps off after
 loop, slow, schematic, paired in order), because its gain near lock is no
 longer several times the design's.
 
+The common reset left the output width at 493 ps at the slow corner, 354 ps
+at tt and 256 ps at fast (signoff sim pfd_width, every corner, schematic),
+7 ps inside the 500 ps limit at slow. With the loads of rst, rst_drive,
+rst_mid and both set_b nodes raised by 4 fF it was 553 ps at slow, so the
+drawn wiring of the reset loop would fail the limit. The width is set by the
+loop through both output drivers, and at slow its two slowest stages were the
+fall of set through the 0.5 µm NMOS of xi1 (117 ps) and the rise of set_b
+through the 2 µm PMOS of xi2 (105 ps) (hand runs of the pfd_width deck, slow,
+schematic). The loop was shortened by sizing alone, with no device added or
+removed: xi1n 1 µm, xi2p 3 µm, xm4 1.5 µm, the series pair xr1p and xr2p
+4 µm, and xsfp and xsfn halved to 1 µm and 0.5 µm to take load off b. The
+width is now 358 ps at slow, 253 ps at tt and 183 ps at fast (signoff sim
+pfd_width, every corner, schematic). With 3 and 5 fF added to the same nets
+it is 396 and 419 ps at slow, and 205 ps at fast with 3 fF (hand runs of the
+pfd_width deck, schematic).
+
+A first sizing with xi1n 1.5 µm, xi2p 4 µm and xm4 3 µm gave 321 ps at slow
+and 166 ps at fast, but its heavier b and set nodes delayed the rise of up
+after the reference edge by 55 ps at tt (hand runs of the pfd_width deck,
+schematic). pfd_gain then found an up edge past its fine span at slow and
+gave a slope ratio of 1.204 at tt (signoff sim pfd_gain, schematic).
+
+The slope ratio rises as the pulse shortens. With the present sizing
+pfd_gain gives 1.174 at tt, 1.207 at slow and 1.172 at fast, against 1.093,
+1.124 and 1.090 before (signoff sim pfd_gain, each corner, schematic), inside
+the 0.8 to 1.25 of the gain rows with 0.043 left at slow. About a third of
+the rise is in the detector, whose up minus dn width now grows by 1.04 ps for
+each picosecond of offset within ±100 ps, against 1.02 before (hand runs of
+the pfd_width deck with offsets, tt, code 0, schematic). The rest is in the
+pump's charge per picosecond at the end of a shorter pulse, which was not
+measured apart. pfd_range and pfd_wrap find no wrong, skipped or doubled case
+at tt, slow and fast, and static phase error spans -34.4 to 23.3 ps at tt,
+against -40.5 to 27.1 ps before (signoff sim pfd_range, pfd_wrap and spe,
+schematic).
+
 Divider and output buffer
 -------------------------
 
@@ -593,6 +628,75 @@ by about 0.5 fC. The loop's own conditions thus account for about 20 of the
 45 ps. They do not account for the undershoot, which is -221 ps on
 transistors and -317 ps in the model at tt, so the model with this transfer
 near zero would still miss the row by far.
+
+Detector layout
+---------------
+
+The first drawing of the detector placed each half as a run of PMOS and a run
+of NMOS and gave every net a Metal2 row of its own, 29 rows in all. The
+reset loop's nets then ran up to 62 µm (set, from xi1 to xs1) beside their
+own next stages, and the block carried 373 fF of wiring, with a reset width
+of 994 ps at slow (signoff run signoff/pfd.toml, extracted). Each half is now
+placed as a chain from the common reset (xm10 and the keeper of a, then b,
+set and the drivers of set_b), one NWell band over the row lets PMOS and NMOS
+alternate, nets share ten rows, and quiet rows separate set_b, b and set,
+which switch in opposite directions. The same run gives 264 fF and 437, 619
+and 310 ps at tt, slow and fast, so the slow corner still waits for the
+shorter reset loop of the schematic.
+
+Per-net sums of the extracted wiring showed the loop's nets at 71.5 fF in
+all (set_b_ref and set_b_div 10.1 and 10.2 fF, set 7.4, b 7.1 and a 6.5 fF
+in each half, rst, rst_drive and rst_mid 4.5, 4.7 and 3.1 fF), and removing
+the wiring of one group at a time from that netlist showed b and set to cost
+about 6.5 ps a femtofarad at slow against 3 to 3.5 for set_b and a (hand runs
+of the pfd_width deck on the extracted netlist, slow). The long net pre ran in
+the row between set_b and b and gave them 2.7 and 1.9 fF. pre now keeps a low
+row, the signal rows are 0.2 µm wide, and the common reset has lost its ptap,
+which brought the loop to 63.4 fF and the width to 421, 596 and 299 ps at tt,
+slow and fast (signoff run signoff/pfd.toml, extracted). A chain that started
+with xm10 and the drivers of set_b, to shorten set_b, stretched a over 30 µm
+and gave 613 ps at slow (signoff sim pfd_width, slow, extracted), and was
+dropped. Without its ntap the common reset failed LU.a, because the PMOS next to it
+were then more than 20 µm from a well tie, so that tap stays.
+
+With the shorter reset loop of the schematic the drawn detector gives 297.6,
+422.2 and 212.2 ps at tt, slow and fast (signoff run signoff/pfd.toml,
+extracted), against 226.2, 315.7 and 164.1 ps on the schematic without wire
+loads (signoff sim pfd_width --schematic, each corner) and 253, 358 and
+183 ps with the former estimated loads. The drawing thus still adds 18 % at
+slow over the estimate, more than the 10 % aimed at, but leaves 78 ps to the
+limit at slow and 112 ps above the lower one at fast.
+
+On the drawn detector pfd_gain stopped at slow, because dn rose 642 ps after
+the divider's source edge, past the fine span of 0.6 ns and its 50 ps margin
+(signoff sim pfd_gain, slow, extracted). The span now reaches 0.75 ns past
+each input edge. The slope ratio is then 1.121 at tt, 1.147 at slow and
+1.122 at fast, and a run takes 141 to 147 CPU-seconds against 115 to 121
+with the shorter span (signoff sim pfd_gain, each corner, extracted). On the
+same netlist pfd_range and pfd_wrap find no wrong, skipped or doubled case at
+tt, slow and fast, and static phase error spans -39.9 to 26.1 ps at tt
+(signoff sim pfd_range, pfd_wrap and spe, extracted).
+
+The schematic's minimum cmim for xcr, 1.14 µm square, is 1.2996 µm² and fails
+MIM.f, which asks for 1.3 µm². It is drawn 1.145 µm square, 0.4 % over the
+schematic and inside the 1 % that LVS allows.
+
+The guard rppd xrd, folded in four stripes of 36 µm, was extracted at
+150.54 µm against the schematic's 144 µm, because extraction counts 2.18 µm
+(two widths and the poly space) for each of the three bends, and LVS failed.
+The stripes are now 34.365 µm, so that the extracted length is 144 µm.
+
+The first layout fault drew the guard rppd of the ref half 8 µm long. LVS
+compares the resistor's length and failed on it, so LVS alone would have
+caught that slip, and it was not a test of the detector's benches. The
+layout fault now places the common reset past the outer end of the ref half,
+which puts 25.0 fF of wiring on rst and 24.5 and 25.7 fF on set_b_ref and
+set_b_div. DRC and LVS pass, and reset_width reads 411.2, 581.0 and 293.3 ps
+at tt, slow and fast, so the row fails at slow (signoff run signoff/pfd.toml,
+extracted, on a copy with the patch applied). Its first form left no well tie
+near the PMOS in the middle and no ptap near the moved NMOS, and failed LU.a
+and LU.b, so an ntap is left in the middle and a ptap goes with the moved
+reset.
 
 Extracted netlists
 ------------------

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from kit import RULES, Drawing, db, cut, ntap, via_stack  # noqa: E402
+from kit import RULES, Drawing, db  # noqa: E402
 
 WIDTH = RULES["Mn_a"]
 SPACE = RULES["Mn_b"]
@@ -53,7 +53,7 @@ def shape_centres(drawing, cell, layer):
 def landing(drawing, x, y):
     """Metal1 under a via1 on a 0.16 um strip."""
     drawing.box("metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
-    cut(drawing, "via1", x, y)
+    drawing.cut("via1", x, y)
 
 
 class Row:
@@ -102,7 +102,7 @@ class Row:
             y0 = yr if self.gates_below else yr - height
             if kind == "tap":
                 if self.kind == "pmos":
-                    ntap(d, x, y0, width, height)
+                    d.ntap(x, y0, width, height)
                 else:
                     d.device("ptap1", x, y0, w="1u", l="1u")
                 centre = x + width / 2
@@ -125,7 +125,7 @@ class Row:
                 box(d, "cont", gx - 0.08, gx + 0.08, yr + sign * CONTACT_NEAR, yr + sign * CONTACT_FAR)
             box(d, "metal1", gates[0] - BAR_SIDE, gates[-1] + BAR_SIDE, yr + sign * BAR_NEAR, yr + sign * BAR_FAR)
             middle = gates[len(gates) // 2]
-            cut(d, "via1", middle, gate_line)
+            d.cut("via1", middle, gate_line)
             self.stubs.append(Stub(middle, gate_line, gate, sign))
 
 
@@ -172,7 +172,7 @@ class Channel:
             box(d, "metal2", stub.x - WIDTH / 2, stub.x + WIDTH / 2, stub.y - stub.direction * END, end)
             # a cut closer than the via space to one already on this track is left out, the bridge below joins them
             if all(abs(stub.x - x) >= RULES["Vn_a"] + RULES["Vn_b"] or y != track for x, y in cuts):
-                cut(d, "via2", stub.x, track)
+                d.cut("via2", stub.x, track)
                 cuts.append((stub.x, track))
         # same net from both sides closer than the Metal2 space: join them on the track
         for low in self.below:
@@ -221,13 +221,13 @@ class Channel:
                 if all(abs(x - other) >= 0.5 for other in stubs):
                     break
             track = self.y[rail]
-            cut(d, "via1", x, y)
+            d.cut("via1", x, y)
             # at least 0.75 um long for the Metal2 area rule
             direction = 1 if track > y else -1
             far = track + direction * END
             near = min(y - direction * END, far - direction * 0.75, key=lambda value: direction * value)
             box(d, "metal2", x - WIDTH / 2, x + WIDTH / 2, near, far)
-            cut(d, "via2", x, track)
+            d.cut("via2", x, track)
             ties.append((x, rail))
             target += 8.0
         return ties
@@ -272,7 +272,7 @@ class Trunks(dict):
                 half = self.widths[net] / 2
                 box(drawing, "metal4", x - half, x + half, min(ys) - END, max(ys) + END)
                 for y in ys:
-                    cut(drawing, "via3", x, y)
+                    drawing.cut("via3", x, y)
 
 
 class Passives:
@@ -313,10 +313,10 @@ class Passives:
             top_x, bottom_x = x + 0.25 * size, x + 0.75 * size
             box(d, "topmetal1", top_x - 0.82, top_x + 0.82, pad_line - 0.63, y + 2.0)
             box(d, "metal5", top_x - 0.31, top_x + 0.31, pad_line - 0.31, pad_line + 0.31)
-            cut(d, "topvia1", top_x, pad_line)
+            d.cut("topvia1", top_x, pad_line)
             box(d, "metal5", bottom_x - 0.31, bottom_x + 0.31, pad_line - 0.31, y - 0.5)
             for centre, net in ((top_x, nets[0]), (bottom_x, nets[1])):
-                via_stack(d, centre, pad_line, "metal2", "metal5")
+                d.via_stack(centre, pad_line, "metal2", "metal5")
                 self.stubs.append(Stub(centre, pad_line, net, -1, via1=False))
 
 
