@@ -534,26 +534,31 @@ def fit_filter(hertz, admittance):
 
     # The linear solve weighs the high frequencies by |1 + s R C1|, so its relative
     # error peaks near the loop bandwidth. A direct fit of the relative error, started
-    # from it, spreads the error over the sweep.
+    # from it, spreads the error over the sweep. That fit also takes the capacitance
+    # from vctrl to the dump node, which the pump's buffer holds at vctrl with a lag:
+    # above a few MHz it shows as a negative conductance that R, C1 and C2 cannot
+    # describe.
     def model(values):
-        conductance, resistance, c1, c2 = values
-        return conductance + 1j * omega * c2 + 1 / (resistance + 1 / (1j * omega * c1))
+        conductance, resistance, c1, c2, coupling, lag = values
+        buffered = 1j * omega * coupling * (1j * omega * lag) / (1 + 1j * omega * lag)
+        return conductance + 1j * omega * c2 + 1 / (resistance + 1 / (1j * omega * c1)) + buffered
 
-    start = np.array([conductance, resistance, c1, c2])
-    unit = np.array([np.abs(admittance).min(), resistance, c1, c2])
+    start = np.array([conductance, resistance, c1, c2, 0.0, 1 / omega.max()])
+    unit = np.array([np.abs(admittance).min(), resistance, c1, c2, c2, 1 / omega.max()])
 
     def relative_error(share):
         error = (model(start + share * unit) - admittance) / np.abs(admittance)
         return np.concatenate([error.real, error.imag])
 
-    refined = start + scipy.optimize.least_squares(relative_error, np.zeros(4)).x * unit
-    conductance, resistance, c1, c2 = refined
+    refined = start + scipy.optimize.least_squares(relative_error, np.zeros(6)).x * unit
+    conductance, resistance, c1, c2, coupling, lag = refined
     if min(resistance, c1, c2) <= 0:
         raise MeasurementError("the admittance fits no R in series with C1 beside C2")
     misfit = float(np.max(np.abs(model(refined) - admittance) / np.abs(admittance)))
     if misfit > FILTER_FIT_TOLERANCE:
         raise MeasurementError(f"the filter fit misses the admittance by {misfit * 100:.1f} %")
-    return {"r_ohm": float(resistance), "c1_f": float(c1), "c2_f": float(c2)}
+    return {"r_ohm": float(resistance), "c1_f": float(c1), "c2_f": float(c2),
+            "dump_coupling_f": float(coupling), "buffer_lag_s": float(lag)}
 
 
 def read_admittance(path):

@@ -125,8 +125,9 @@ First review
      - Rows ``pfd_wrong_sign``, ``pfd_wrong_sign_frequency``,
        ``pfd_skipped_cycles`` and ``pfd_double_pulses`` (bench pfd_range,
        -1.5π to 1.5π and ±7 %) and their ``_wrap`` rows (bench pfd_wrap,
-       within 1 ns of ±2π) at every corner, and the planted fault
-       ``pfd_guard_short``, which must fail ``pfd_skipped_cycles_wrap``.
+       within 1 ns of ±2π) at every corner, on the drawn detector. LVS of
+       the drawn detector compares the guard rppd's length, so a guard drawn
+       short fails ``signoff/pfd.toml`` at once.
    * - No sign-off configuration checks the drawn detector and pump, so a
        swapped steering gate or a coupling that moves the static phase error
        ships unseen.
@@ -136,7 +137,9 @@ First review
        extracted netlists.
      - ``signoff/pfd.toml`` (row ``reset_width``, bench pfd_width) and
        ``signoff/charge_pump.toml`` (row ``current_match``, bench pump_match)
-       run on the schematics. The layouts are pending (``layout``).
+       with DRC, LVS and extraction, and every row of ``signoff/topaz.toml``
+       on the extracted detector and pump. The planted layout fault
+       ``pfd_reset_detour`` must fail ``reset_width``.
 
 Review of the first loop
 ------------------------
@@ -207,6 +210,64 @@ Review of the first loop
        setting lost.
      - RTL case ``ratio_write_in_lock`` and model case ``ratio_write``, which
        require lost low and exactly one calibration.
+
+Review of the logic, the model and the remaining plan
+-----------------------------------------------------
+
+The third review read the landed logic, model and corners with reruns of its
+own, and then the plan for the layout, the flow and the repairs. The rows
+below are those that the drawn detector and pump answer. The Kvco at lock,
+the detector's in-loop zero, the time step of the loop bench and the noise
+budget are answered in the datasheet's sections of those names where they
+are built, and signoff/pending lists what is not.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - The detector's output pulse was 493 ps at slow on the schematic, 7 ps
+       inside the 500 ps of reset_width, and drawing adds capacitance to the
+       reset loop that sets it.
+     - major
+     - The reset loop was shortened on the schematic before drawing (wider
+       series pair, faster restore of b, stronger edges of set and set_b),
+       and the drawing keeps the loop's nets on the shortest rows between the
+       two halves.
+     - Row ``reset_width`` (``signoff/pfd.toml``) on the extracted detector
+       at every corner. Rows of pfd_range, pfd_wrap and the detector gain
+       rows of bench model on the extracted detector.
+   * - The loop, model and pfd_gain benches started the detector with
+       ``.ic`` on its inner nodes by their schematic names, which a flat
+       extracted netlist does not have, so every row of benches loop and
+       model would fail once the detector is drawn.
+     - critical
+     - The benches take the detector's inner node names from the netlist
+       that signoff hands them, in either form, and fail on any other.
+     - Unit tests on a schematic, a flat and a garbled netlist
+       (``tests/test_inner_nodes.py``). Benches loop and model on the
+       extracted detector in every ``signoff run``.
+   * - The guard fault patched the detector's schematic, which is no longer
+       simulated once the detector is drawn, so it would go blind.
+     - major
+     - The guard fault was moved into the layout script as the guard rppd
+       drawn 8 µm long. LVS compares the rppd's length and failed on it, so
+       that slip is already guarded and is not the layout fault. The layout
+       fault is the common reset drawn past the end of one half, which DRC
+       and LVS pass and which adds about 20 fF to the reset loop.
+     - Planted fault ``pfd_reset_detour`` (``signoff/pfd.toml``, build
+       ``make layout``), which must fail ``reset_width``.
+   * - The reset margin was to be found after drawing, with the widths of an
+       older detector in the plan.
+     - major
+     - The reset loop was shortened and rerun at the three corners on the
+       schematic before the detector was drawn, then drawn and run again on
+       the extracted netlist.
+     - Row ``reset_width`` on the extracted detector, and the design failures
+       of the detector's layout.
 
 CI time
 -------

@@ -455,10 +455,12 @@ CHANNELS = [
     ["dump", "xbuf.tn", "sn", "nd", "xbuf.ol", "xbuf.tnw", "nsd2", "nsd1", "nsd0", "nsd4", "nsd", "vss"],
     ["vss", "vdd", "icp0", "icp1", "icp2", ("preset", "xbuf.nm"), ("bin", "dnb"), "presetb", ("bfb", "dn"),
      ("up", "go"), ("upb", "gdd")],
-    # vctrl runs between dump and vdd, away from the switch drives
+    # vctrl runs last, away from the switch drives, with vdd between it and dump,
+    # because the buffer holds dump with a lag and a coupling between the two
+    # showed as a negative conductance on vctrl above a few MHz
     ["vss", ("icp0b", "gd", "xgdd.mid"), ("icp2b", "xbuf.x"), ("bfb", "gdd"), ("icp1b", "xgu.mid"),
      ("presetb", "xbuf.tn"), ("mid", "go", "xbuf.pm"), ("gu", "xgo.mid"), "sn", ("bin", "xbuf.nm"), "xgd.mid",
-     "sp", "dump", ("vctrl", "xbuf.tp"), "vdd"],
+     "sp", "dump", "vdd", ("vctrl", "xbuf.tp")],
     [("preset", "xbuf.x"), ("bfb", "icp0", "dn"), ("bin", "dnb"), ("presetb", "xbuf.pm"), "icp1", "gu", "icp2",
      "up", "upb", "gd", "vdd", "iref"],
     ["psd", "psu0", "psnb", "psu4", "psu1", "psu2", "xbuf.tpw", "iref", "nd", "sp", "xbuf.tp", "vdd"],

@@ -166,6 +166,22 @@ def test_fit_filter_from_an_ngspice_file():
     assert result["c2_f"] == pytest.approx(1e-12, rel=1e-4)
 
 
+def test_fit_filter_takes_the_buffered_dump_coupling():
+    # 50 fF to a node that follows vctrl through a 10 ns lag, as the pump's
+    # buffer holds its dump node; it reads as a negative conductance near 16 MHz
+    hertz = np.logspace(4, np.log10(1.6e7), 18)
+    omega = 2j * np.pi * hertz
+    plain = admittance(hertz, 20e3, 20e-12, 1e-12)
+    measured = plain + omega * 50e-15 * (omega * 10e-9) / (1 + omega * 10e-9)
+    assert np.max(np.abs(measured - plain) / np.abs(measured)) > 0.02
+    result = blocks.fit_filter(hertz, measured)
+    assert result["r_ohm"] == pytest.approx(20e3, rel=1e-4)
+    assert result["c1_f"] == pytest.approx(20e-12, rel=1e-4)
+    assert result["c2_f"] == pytest.approx(1e-12, rel=1e-3)
+    assert result["dump_coupling_f"] == pytest.approx(50e-15, rel=1e-2)
+    assert result["buffer_lag_s"] == pytest.approx(10e-9, rel=1e-2)
+
+
 def test_fit_filter_refuses_a_plain_resistor():
     hertz = np.logspace(4, 7.5, 18)
     with pytest.raises(MeasurementError):
