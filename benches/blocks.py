@@ -23,6 +23,8 @@ CODES = 8
 REFERENCE_HZ = 50e6
 WINDOW_MARGIN = 0.30
 TUNING_POINTS = 5
+LOCK_RATIOS = range(7, 12)
+LOCAL_STEP_V = 0.025
 
 # the slowest band at the slowest corner runs near 250 MHz at 0.30 V, so every
 # tuning window holds enough edges down to 200 MHz
@@ -258,6 +260,54 @@ def tuning(runner, bands=range(BANDS), points=None, name="tuning"):
         except KeyError:
             raise MeasurementError(f"{name}, band {band}: no v(vco_div) column") from None
     return points, curves
+
+
+# oscillator gain at the lock points
+
+def predicted_band(volts, hertz_by_band, preset_v, target_hz):
+    """Band that the search keeps: of the highest band at or below the target at the
+    preset voltage and the one above it, the one nearer the target there."""
+    at_preset = [float(np.interp(preset_v, volts, curve)) for curve in hertz_by_band]
+    below = [band for band, hertz in enumerate(at_preset) if hertz <= target_hz]
+    band = below[-1] if below else 0
+    if band + 1 < len(at_preset) and abs(at_preset[band + 1] - target_hz) < abs(at_preset[band] - target_hz):
+        band += 1
+    return band
+
+
+def lock_voltage(volts, curve, target_hz):
+    """Control voltage at which a curve reaches target_hz, by linear interpolation."""
+    curve = np.asarray(curve, dtype=float)
+    if not curve[0] <= target_hz <= curve[-1]:
+        raise MeasurementError(f"{target_hz / 1e6:.1f} MHz is outside the band's "
+                               f"{curve[0] / 1e6:.1f} to {curve[-1] / 1e6:.1f} MHz")
+    return float(np.interp(target_hz, curve, volts))
+
+
+def local_plan(volts, curves, preset_v, vdd, ratios=LOCK_RATIOS, reference_hz=REFERENCE_HZ):
+    """(band, points) a lock point, with lock points of one band closer than a step merged."""
+    plan = {}
+    for ratio in ratios:
+        target = ratio * reference_hz
+        band = predicted_band(volts, [curves[band] for band in range(BANDS)], preset_v, target)
+        centre = lock_voltage(volts, curves[band], target)
+        centre = min(max(centre, WINDOW_MARGIN + LOCAL_STEP_V), vdd - LOCAL_STEP_V)
+        if any(abs(centre - other) < LOCAL_STEP_V for other in plan.get(band, [])):
+            continue
+        plan.setdefault(band, []).append(centre)
+    return [(band, np.round(centre + LOCAL_STEP_V * np.arange(-1, 2), 6))
+            for band in sorted(plan) for centre in sorted(plan[band])]
+
+
+def local_gain(runner, volts, curves, preset_v):
+    """Each predicted band at points LOCAL_STEP_V apart around its lock voltage, as vco.local entries."""
+    entries = []
+    for band, points in local_plan(volts, curves, preset_v, runner.vdd):
+        name = f"local_band{band}_{points[1] * 1e3:.0f}mv"
+        _, measured = tuning(runner, [band], points, name)
+        entries.append({"band": band, "vctrl_v": [float(v) for v in points],
+                        "frequency_hz": [float(f) for f in measured[band]]})
+    return entries
 
 
 # pump currents and the preset voltage
@@ -653,10 +703,11 @@ def divider_delay(runner, hertz, band=DIVIDER_BAND, name="divider"):
 
 # every block at one corner
 
-def measure(runner, codes, tuning_result=None):
+def measure(runner, codes, tuning_result=None, local=False):
     """The values of a parameter file, from every block at the runner's corner.
 
     tuning_result, the points and curves of tuning(), is measured here when not given.
+    With local set, each band that a ratio will use is also measured around its lock voltage.
     """
     entries = detector(runner, codes)
     volts, curves = tuning(runner) if tuning_result is None else tuning_result
@@ -665,7 +716,10 @@ def measure(runner, codes, tuning_result=None):
     filter_values = loop_filter(runner)
     middle = float(np.interp(runner.vdd / 2, volts, curves[DIVIDER_BAND]))
     delay = divider_delay(runner, middle)
-    return parameters(runner, (volts, curves), pump_values, entries, filter_values, delay, preset_volts)
+    values = parameters(runner, (volts, curves), pump_values, entries, filter_values, delay, preset_volts)
+    if local:
+        values["vco"]["local"] = local_gain(runner, volts, curves, preset_volts)
+    return values
 
 
 # parameter file

@@ -4,16 +4,20 @@ import sys
 from pathlib import Path
 
 import blocks
+import phase_noise
 import transfer
 from edges import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import loop_gain  # noqa: E402
+import noise_budget  # noqa: E402
 import params as model_params  # noqa: E402
 import run_model  # noqa: E402
 
 HEADLINE = run_model.HEADLINE
+# jitter is judged at the slow corner alone, and the budget costs a few CPU-minutes
+NOISE_CORNERS = ("slow",)
 
 
 def cpu_seconds():
@@ -24,7 +28,7 @@ def cpu_seconds():
 def main():
     runner = blocks.Runner()
     codes = blocks.table_codes()
-    values = blocks.measure(runner, codes)
+    values = blocks.measure(runner, codes, local=True)
     path = runner.folder / "model_parameters.json"
     blocks.write_parameters(path, values)
     ngspice_cpu = cpu_seconds()
@@ -51,6 +55,19 @@ def main():
     print(f"preset_vctrl_v = {values['preset']['vctrl_v']:.4f}")
     print(f"band0_low_mhz = {values['vco']['frequency_hz'][0][0] / 1e6:.2f}")
     print(f"band7_vdd_mhz = {values['vco']['frequency_hz'][7][-1] / 1e6:.2f}")
+    for ratio, row in result["per_ratio"].items():
+        if not row["kvco_local"]:
+            print(f"model bench: band {row['band']} at N = {ratio} has no points near its lock voltage "
+                  f"{row['vctrl_v']:.3f} V", file=sys.stderr)
+            return 1
+
+    if runner.corner in NOISE_CORNERS:
+        params = model_params.load(path)
+        detector_codes = [entry["code"] for entry in values["detector"]]
+        before = cpu_seconds()
+        budget = phase_noise.run(runner, params, result["per_ratio"], detector_codes)
+        print("\n".join(phase_noise.figure_lines(budget)))
+        print(f"noise_cpu_s = {cpu_seconds() - before:.1f}")
     print(f"ngspice_cpu_s = {ngspice_cpu:.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
@@ -65,6 +82,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (blocks.SimulationError, MeasurementError, run_model.ModelError, model_params.ParameterError,
-            loop_gain.LoopError, OSError) as error:
+            loop_gain.LoopError, noise_budget.NoiseError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -13,6 +13,7 @@ import params as model_params  # noqa: E402
 
 SLOPE_SPAN_S = 10e-12
 SEARCH_SPAN_S = 100e-12
+LOCAL_REACH_V = 0.01
 
 
 class LoopError(ValueError):
@@ -42,9 +43,16 @@ def slope_at(offset_s, charge_c, centre_s, span_s=SLOPE_SPAN_S):
     """Least-squares slope of charge against offset within centre_s +- span_s (a current)."""
     offset = np.asarray(offset_s, dtype=float)
     charge = np.asarray(charge_c, dtype=float)
-    inside = np.abs(offset - centre_s) <= span_s * (1 + 1e-9)
+    distance = np.abs(offset - centre_s)
+    inside = distance <= span_s * (1 + 1e-9)
     if np.count_nonzero(inside) < 3:
-        raise LoopError(f"fewer than 3 samples within {span_s * 1e12:.0f} ps of the locked offset")
+        # A zero just outside the fine table takes its three nearest samples, which must
+        # still lie within twice the span.
+        nearest = np.argsort(distance, kind="stable")[:3]
+        if len(nearest) < 3 or distance[nearest].max() > 2 * span_s * (1 + 1e-9):
+            raise LoopError(f"fewer than 3 samples within {2 * span_s * 1e12:.0f} ps of the locked offset")
+        inside = np.zeros(len(offset), dtype=bool)
+        inside[nearest] = True
     slope, _ = np.polyfit(offset[inside], charge[inside], 1)
     return float(slope)
 
@@ -60,7 +68,11 @@ def detector_gain(params, code):
 
 
 def lock_point(params, band, target_hz):
-    """vctrl where the band reaches target_hz, and Kvco (Hz/V) of the table there."""
+    """vctrl where the band reaches target_hz, and Kvco (Hz/V) there.
+
+    Kvco is the slope at the lock voltage of a quadratic through the band's local points
+    when they lie around it, else the slope of the table's segment.
+    """
     vctrl = params["vco"]["vctrl_v"]
     frequency = params["vco"]["frequency_hz"][band]
     if not frequency[0] <= target_hz <= frequency[-1]:
@@ -72,8 +84,24 @@ def lock_point(params, band, target_hz):
             # on a knot the two segments are averaged
             if target_hz == frequency[index] and index + 1 < len(vctrl):
                 kvco = 0.5 * (kvco + (frequency[index + 1] - frequency[index]) / (vctrl[index + 1] - vctrl[index]))
-            return point, kvco
-    raise AssertionError("unreachable")
+            break
+    local = local_slope(params, band, point)
+    return point, kvco if local is None else local
+
+
+def local_slope(params, band, point):
+    """Slope (Hz/V) at point of a quadratic through the band's local points, or None
+    when the band has none within LOCAL_REACH_V of point."""
+    around = [entry for entry in params["vco"].get("local", {}).get(band, [])
+              if entry[0][0] - LOCAL_REACH_V <= point <= entry[0][-1] + LOCAL_REACH_V]
+    if not around:
+        return None
+    volts, hertz = np.asarray(around[0][0], dtype=float), np.asarray(around[0][1], dtype=float)
+    curve = np.polyfit(volts - point, hertz, min(2, len(volts) - 1))
+    slope = float(curve[-2])
+    if slope <= 0:
+        raise LoopError(f"band {band}: local Kvco at {point:.3f} V is not positive")
+    return slope
 
 
 def open_loop(frequency_hz, kpd_a_per_rad, kvco_hz_per_v, ratio, r_ohm, c1_f, c2_f, reference_hz):
@@ -120,6 +148,7 @@ def analyse(params, ratio, band, code):
                                         loop_filter["c1_f"], loop_filter["c2_f"], params["reference_hz"])
     return {
         "ratio": ratio, "band": band, "icp": code, "vctrl_v": vctrl, "kvco_hz_per_v": kvco,
+        "kvco_local": local_slope(params, band, vctrl) is not None,
         "locked_offset_s": offset, "slope_a": slope, "measured": entry["measured"],
         "bw_hz": crossing, "pm_deg": margin,
     }

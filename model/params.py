@@ -12,6 +12,8 @@ DETECTOR_POINTS = 4000
 VCO_POINTS = 64
 FINE_SPAN_S = 50e-12
 FINE_STEP_S = 5e-12
+LOCAL_SPAN_V = 0.05
+LOCAL_MIN_POINTS = 3
 
 
 class ParameterError(ValueError):
@@ -82,7 +84,8 @@ def check(raw):
         if values[0] <= 0:
             raise ParameterError(f"vco.frequency_hz[{band}] must be positive")
         frequency.append(values)
-    params["vco"] = {"vctrl_v": vctrl, "frequency_hz": frequency}
+    local = _local_points(vco)
+    params["vco"] = merge_local(vctrl, frequency, local)
 
     # pump
     pump = _field(raw, "pump", "")
@@ -141,6 +144,57 @@ def check(raw):
     if not 0 < params["preset"]["vctrl_v"] < vdd:
         raise ParameterError("preset.vctrl_v out of range")
     return params
+
+
+def _local_points(vco):
+    """Points measured near a lock voltage, as {band: [(volts, hertz), ...]}, one pair a lock voltage."""
+    local = {}
+    entries = vco.get("local", [])
+    if not isinstance(entries, list):
+        raise ParameterError("vco.local is not a list")
+    for index, entry in enumerate(entries):
+        where = f"vco.local[{index}]"
+        band = _number(_field(entry, "band", where + "."), where + ".band")
+        if band != int(band) or not 0 <= band < BANDS:
+            raise ParameterError(f"{where}.band is not a band from 0 to {BANDS - 1}")
+        volts = _numbers(_field(entry, "vctrl_v", where + "."), where + ".vctrl_v")
+        hertz = _numbers(_field(entry, "frequency_hz", where + "."), where + ".frequency_hz", len(volts))
+        if len(volts) < LOCAL_MIN_POINTS:
+            raise ParameterError(f"{where} needs {LOCAL_MIN_POINTS} or more points")
+        _ascending(volts, where + ".vctrl_v")
+        _ascending(hertz, where + ".frequency_hz")
+        if volts[-1] - volts[0] > 2 * LOCAL_SPAN_V:
+            raise ParameterError(f"{where} spans more than {2 * LOCAL_SPAN_V * 1e3:.0f} mV")
+        for other, _ in local.get(int(band), []):
+            if volts[0] <= other[-1] and other[0] <= volts[-1]:
+                raise ParameterError(f"{where} overlaps another entry of band {int(band)}")
+        local.setdefault(int(band), []).append((volts, hertz))
+    return local
+
+
+def merge_local(vctrl, frequency, local):
+    """One control-voltage grid for every band, with the local points added.
+
+    A band with local points drops its own coarse points inside their span and takes its
+    value at every other band's voltage by linear interpolation between its own points, so
+    a band without local points keeps exactly its coarse curve.
+    """
+    grid = sorted(set(round(value, 6) for value in vctrl) |
+                  set(round(value, 6) for entries in local.values() for volts, _ in entries for value in volts))
+    if len(grid) > VCO_POINTS:
+        raise ParameterError(f"vco table with its local points exceeds {VCO_POINTS} points")
+    table = []
+    for band, row in enumerate(frequency):
+        kept = list(zip(vctrl, row))
+        for volts, hertz in local.get(band, []):
+            low, high = volts[0] - 1e-3, volts[-1] + 1e-3
+            kept = [(v, f) for v, f in kept if not low <= v <= high] + list(zip(volts, hertz))
+        kept.sort()
+        volts, hertz = [v for v, _ in kept], [f for _, f in kept]
+        if any(b <= a for a, b in zip(hertz, hertz[1:])):
+            raise ParameterError(f"band {band}: local points do not rise with the coarse curve")
+        table.append([interpolate(value, volts, hertz) for value in grid])
+    return {"vctrl_v": grid, "frequency_hz": table, "local": local}
 
 
 def interpolate(x, xs, ys):

@@ -154,7 +154,8 @@ def summarise(params, records):
         gain = loop_gain.analyse(params, ratio, band, icp)
         per_ratio[ratio] = {"band": band, "icp": icp, "bw_mhz": gain["bw_hz"] / 1e6, "pm_deg": gain["pm_deg"],
                             "lock_time_us": lock_time * 1e6, "kvco_mhz_per_v": gain["kvco_hz_per_v"] / 1e6,
-                            "slope_ua": gain["slope_a"] * 1e6, "measured": gain["measured"]}
+                            "slope_ua": gain["slope_a"] * 1e6, "measured": gain["measured"],
+                            "kvco_local": gain["kvco_local"], "vctrl_v": gain["vctrl_v"]}
         clk_out_max = max(clk_out_max, figure(record, "clk_out_max_hz"))
     result = {"failed_cases": len(failed), "failed": failed, "cases": len(records), "per_ratio": per_ratio}
     if len(per_ratio) == len(RATIOS):
