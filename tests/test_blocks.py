@@ -301,3 +301,15 @@ def test_bad_parameters_raise(tmp_path, change):
     with pytest.raises(MeasurementError):
         blocks.write_parameters(tmp_path / "parameters.json", values)
     assert not (tmp_path / "parameters.json").exists()
+
+
+def test_predicted_band_takes_the_nearer_of_two():
+    volts = [0.3, 0.6, 0.9]
+    curves = [[300e6 + 40e6 * band + 100e6 * (v - 0.6) for v in volts] for band in range(8)]
+    # at the preset voltage bands sit at 300, 340, 380 ... MHz
+    assert blocks.predicted_band(volts, curves, 0.6, 350e6) == 1
+    assert blocks.predicted_band(volts, curves, 0.6, 365e6) == 2
+    assert blocks.predicted_band(volts, curves, 0.6, 200e6) == 0
+    plan = blocks.local_plan(volts, {band: curves[band] for band in range(8)}, 0.6, 1.2, ratios=[7, 8])
+    assert [band for band, _ in plan] == [1, 2]
+    assert plan[0][1] == pytest.approx([0.675, 0.7, 0.725], abs=1e-6)

@@ -172,3 +172,61 @@ def test_tables_written(tmp_path):
     assert len(detector) == 4 * 8
     assert [float(value) for value in detector[1].split()] == pytest.approx([0.6, 40e-6, 40e-6])
     assert int(detector[4]) == len(params["detector"][4]["offset_s"])
+
+
+def curved_params(local=True):
+    # f = f0 + a (v - 0.6) + b (v - 0.6)^2 + c (v - 0.6)^3 on the five-point table
+    raw = linear_params()
+
+    def curve(volts, band):
+        x = volts - 0.6
+        return 420e6 + band * 60e6 + 120e6 * x + 90e6 * x ** 2 + 60e6 * x ** 3
+
+    raw["vco"]["frequency_hz"] = [[curve(v, band) for v in raw["vco"]["vctrl_v"]] for band in range(8)]
+    target = 9 * REFERENCE_HZ
+    roots = np.roots([60e6, 90e6, 120e6, 420e6 - target])
+    lock = float(next(root.real for root in roots if abs(root.imag) < 1e-9)) + 0.6
+    if local:
+        centre = round(lock + 0.004, 3)
+        points = [centre - 0.025, centre, centre + 0.025]
+        raw["vco"]["local"] = [{"band": 0, "vctrl_v": points, "frequency_hz": [curve(v, 0) for v in points]}]
+    slope = 120e6 + 2 * 90e6 * (lock - 0.6) + 3 * 60e6 * (lock - 0.6) ** 2
+    return raw, lock, slope
+
+
+def test_local_kvco_is_the_slope_at_lock():
+    raw, lock, slope = curved_params()
+    result = loop_gain.analyse(model_params.check(raw), 9, 0, 4)
+    assert result["kvco_local"]
+    assert result["vctrl_v"] == pytest.approx(lock, abs=1e-4)
+    assert result["kvco_hz_per_v"] == pytest.approx(slope, rel=0.005)
+
+    coarse, _, _ = curved_params(local=False)
+    segment = loop_gain.analyse(model_params.check(coarse), 9, 0, 4)
+    assert not segment["kvco_local"]
+    assert abs(segment["kvco_hz_per_v"] / slope - 1) > 0.05
+
+
+def test_local_points_leave_other_bands_alone():
+    raw, _, _ = curved_params()
+    params = model_params.check(raw)
+    coarse = raw["vco"]["vctrl_v"]
+    for band in range(1, 8):
+        for volts in (0.45, 0.62, 0.8):
+            assert model_params.interpolate(volts, params["vco"]["vctrl_v"], params["vco"]["frequency_hz"][band]) == \
+                pytest.approx(model_params.interpolate(volts, coarse, raw["vco"]["frequency_hz"][band]), rel=1e-12)
+    assert len(params["vco"]["vctrl_v"]) == 8
+
+
+@pytest.mark.parametrize("edit", [
+    lambda entry: entry["frequency_hz"].reverse(),
+    lambda entry: entry["vctrl_v"].pop(),
+    lambda entry: entry.__setitem__("band", 9),
+    lambda entry: entry.__setitem__("vctrl_v", [0.3, 0.6, 0.9]),
+    lambda entry: entry["frequency_hz"].__setitem__(1, float("nan")),
+])
+def test_bad_local_points_raise(edit):
+    raw, _, _ = curved_params()
+    edit(raw["vco"]["local"][0])
+    with pytest.raises(model_params.ParameterError):
+        model_params.check(raw)
