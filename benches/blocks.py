@@ -25,6 +25,7 @@ WINDOW_MARGIN = 0.30
 TUNING_POINTS = 5
 LOCK_RATIOS = range(7, 12)
 LOCAL_STEP_V = 0.025
+LOCAL_ATTEMPTS = 3
 
 # the slowest band at the slowest corner runs near 250 MHz at 0.30 V, so every
 # tuning window holds enough edges down to 200 MHz
@@ -146,13 +147,14 @@ def staircase(points, stair):
     return " ".join(pairs)
 
 
-def tuning_deck(runner, bands, points, name="tuning"):
-    body = [
+def oscillator_lines(tune):
+    """The oscillator with the loads of the top level, vctrl driven by tune through 5 kohm."""
+    return [
         "xbias vdd 0 iref_cp iref_vco bias",
         "xcp_diode iref_cp iref_cp vdd vdd sg13_lv_pmos w=4u l=2u",
         "",
-        "* control voltage staircase through a source resistance",
-        f"vtune tune 0 pwl({staircase(points, TUNING_STAIR)})",
+        "* control voltage through a source resistance",
+        f"vtune tune 0 {tune}",
         "rtune tune vctrl 5k",
         f"cw_vctrl vctrl 0 {VCTRL_WIRE:.3e}",
         "vband0 band0 0 0",
@@ -182,6 +184,10 @@ def tuning_deck(runner, bands, points, name="tuning"):
         ".ic v(xvco.ring1)=0",
         ".options method=trap",
     ]
+
+
+def tuning_deck(runner, bands, points, name="tuning", first_step=FIRST_BAND_STEP):
+    body = oscillator_lines(f"pwl({staircase(points, TUNING_STAIR)})")
     stop = len(points) * TUNING_STAIR
     control = [
         "op",
@@ -189,7 +195,7 @@ def tuning_deck(runner, bands, points, name="tuning"):
         'set supply = "$&supply"',
         "let half = supply/2",
         'set half = "$&half"',
-        f"let step = {FIRST_BAND_STEP:.6e}",
+        f"let step = {first_step:.6e}",
     ]
     for band in bands:
         levels = ["$supply" if bit else "0" for bit in bits(band, 3)]
@@ -242,11 +248,11 @@ def stair_frequencies(time, signal, threshold, points, stair=TUNING_STAIR, settl
     return np.array(hertz)
 
 
-def tuning(runner, bands=range(BANDS), points=None, name="tuning"):
+def tuning(runner, bands=range(BANDS), points=None, name="tuning", first_step=FIRST_BAND_STEP):
     """Divider-input frequency of each band at each control voltage, every band in one run."""
     points = tuning_points(runner.vdd) if points is None else np.asarray(points, dtype=float)
     (runner.folder / f"{name}_steps.txt").unlink(missing_ok=True)
-    runner.simulate(tuning_deck(runner, list(bands), points, name))
+    runner.simulate(tuning_deck(runner, list(bands), points, name, first_step))
     steps = read_steps(runner.folder / f"{name}_steps.txt")
     curves = {}
     for band in bands:
@@ -285,28 +291,73 @@ def lock_voltage(volts, curve, target_hz):
 
 
 def local_plan(volts, curves, preset_v, vdd, ratios=LOCK_RATIOS, reference_hz=REFERENCE_HZ):
-    """(band, points) a lock point, with lock points of one band closer than a step merged."""
+    """(band, points, target) a lock point, with lock points of one band closer than a step merged."""
     plan = {}
     for ratio in ratios:
         target = ratio * reference_hz
         band = predicted_band(volts, [curves[band] for band in range(BANDS)], preset_v, target)
         centre = lock_voltage(volts, curves[band], target)
         centre = min(max(centre, WINDOW_MARGIN + LOCAL_STEP_V), vdd - LOCAL_STEP_V)
-        if any(abs(centre - other) < LOCAL_STEP_V for other in plan.get(band, [])):
+        if any(abs(centre - other) < LOCAL_STEP_V for other, _ in plan.get(band, [])):
             continue
-        plan.setdefault(band, []).append(centre)
-    return [(band, np.round(centre + LOCAL_STEP_V * np.arange(-1, 2), 6))
-            for band in sorted(plan) for centre in sorted(plan[band])]
+        plan.setdefault(band, []).append((centre, target))
+    return [(band, np.round(centre + LOCAL_STEP_V * np.arange(-1, 2), 6), target)
+            for band in sorted(plan) for centre, target in sorted(plan[band])]
+
+
+def local_deck(runner, band, points, step, name):
+    """The tuning deck's oscillator, one transient a point, each from its own operating point."""
+    body = oscillator_lines(f"{points[0]:.6f}")
+    stop = TUNING_STAIR
+    control = [f"alter vband{index} dc = {'$supply' if bit else '0'}" for index, bit in enumerate(bits(band, 3))]
+    control = ["op", "let supply = v(vdd)", 'set supply = "$&supply"', *control]
+    for index, volts in enumerate(points):
+        control += [f"alter vtune dc = {volts:.6f}",
+                    f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
+                    f"wrdata {name}_point{index}.txt v(vco_div)"]
+    return runner.write(name, f"oscillator gain around a lock point, band {band}", body, control)
+
+
+def local_points(runner, band, points, step, name):
+    runner.simulate(local_deck(runner, band, points, step, name))
+    hertz = []
+    for index, volts in enumerate(points):
+        waves = edges.read_waveforms(runner.folder / f"{name}_point{index}.txt")
+        try:
+            hertz.append(stair_frequencies(waves["time"], waves["v(vco_div)"], runner.vdd / 2, [volts], step=step)[0])
+        except KeyError:
+            raise MeasurementError(f"{name}: no v(vco_div) column") from None
+    return np.array(hertz)
 
 
 def local_gain(runner, volts, curves, preset_v):
-    """Each predicted band at points LOCAL_STEP_V apart around its lock voltage, as vco.local entries."""
+    """Each predicted band at points LOCAL_STEP_V apart around its lock voltage, as vco.local entries.
+
+    The staircase of the tuning run reads about 1 % low after a rising step, because the
+    ring settles for longer than its stair. Each local point therefore starts from its
+    own operating point, and a lock point that falls outside the three is measured again
+    around the voltage that they give.
+    """
+    steps = read_steps(runner.folder / "tuning_steps.txt")
     entries = []
-    for band, points in local_plan(volts, curves, preset_v, runner.vdd):
-        name = f"local_band{band}_{points[1] * 1e3:.0f}mv"
-        _, measured = tuning(runner, [band], points, name)
+    for band, points, target in local_plan(volts, curves, preset_v, runner.vdd):
+        if band not in steps:
+            raise MeasurementError(f"no time step of band {band} in the tuning run")
+        for attempt in range(LOCAL_ATTEMPTS):
+            name = f"local_band{band}_{points[1] * 1e3:.0f}mv"
+            hertz = local_points(runner, band, points, steps[band], name)
+            if np.any(np.diff(hertz) <= 0):
+                raise MeasurementError(f"{name}: frequency does not rise with vctrl")
+            if hertz[0] <= target <= hertz[-1]:
+                break
+            slope = (hertz[-1] - hertz[0]) / (points[-1] - points[0])
+            centre = min(max(points[1] + (target - hertz[1]) / slope, WINDOW_MARGIN), runner.vdd - LOCAL_STEP_V)
+            points = np.round(centre + LOCAL_STEP_V * np.arange(-1, 2), 6)
+        else:
+            raise MeasurementError(f"band {band}: {target / 1e6:.1f} MHz lies outside the local points "
+                                   f"after {LOCAL_ATTEMPTS} attempts")
         entries.append({"band": band, "vctrl_v": [float(v) for v in points],
-                        "frequency_hz": [float(f) for f in measured[band]]})
+                        "frequency_hz": [float(f) for f in hertz]})
     return entries
 
 

@@ -311,5 +311,6 @@ def test_predicted_band_takes_the_nearer_of_two():
     assert blocks.predicted_band(volts, curves, 0.6, 365e6) == 2
     assert blocks.predicted_band(volts, curves, 0.6, 200e6) == 0
     plan = blocks.local_plan(volts, {band: curves[band] for band in range(8)}, 0.6, 1.2, ratios=[7, 8])
-    assert [band for band, _ in plan] == [1, 2]
+    assert [band for band, _, _ in plan] == [1, 2]
+    assert [target for _, _, target in plan] == [350e6, 400e6]
     assert plan[0][1] == pytest.approx([0.675, 0.7, 0.725], abs=1e-6)
