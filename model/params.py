@@ -175,7 +175,7 @@ def _local_points(vco):
 def merge_local(vctrl, frequency, local):
     """One control-voltage grid for every band, with the local points added.
 
-    A band with local points drops its own coarse points inside their span and takes its
+    A band with local points drops its own coarse points within LOCAL_SPAN_V of them and takes its
     value at every other band's voltage by linear interpolation between its own points, so
     a band without local points keeps exactly its coarse curve.
     """
@@ -186,8 +186,10 @@ def merge_local(vctrl, frequency, local):
     table = []
     for band, row in enumerate(frequency):
         kept = list(zip(vctrl, row))
+        # coarse points near the local ones are dropped, because the staircase that
+        # measured them reads about 1 % low after a rising step
         for volts, hertz in local.get(band, []):
-            low, high = volts[0] - 1e-3, volts[-1] + 1e-3
+            low, high = volts[0] - LOCAL_SPAN_V, volts[-1] + LOCAL_SPAN_V
             kept = [(v, f) for v, f in kept if not low <= v <= high] + list(zip(volts, hertz))
         kept.sort()
         volts, hertz = [v for v, _ in kept], [f for _, f in kept]
