@@ -26,6 +26,8 @@ TUNING_POINTS = 5
 LOCK_RATIOS = range(7, 12)
 LOCAL_STEP_V = 0.025
 LOCAL_ATTEMPTS = 3
+# a little over one count of the 64-cycle comparison
+BAND_CLOSE = 0.02
 
 # the slowest band at the slowest corner runs near 250 MHz at 0.30 V, so every
 # tuning window holds enough edges down to 200 MHz
@@ -270,15 +272,20 @@ def tuning(runner, bands=range(BANDS), points=None, name="tuning", first_step=FI
 
 # oscillator gain at the lock points
 
-def predicted_band(volts, hertz_by_band, preset_v, target_hz):
-    """Band that the search keeps: of the highest band at or below the target at the
-    preset voltage and the one above it, the one nearer the target there."""
+def predicted_bands(volts, hertz_by_band, preset_v, target_hz, close=BAND_CLOSE):
+    """Bands that the search may keep: of the highest band at or below the target at the
+    preset voltage and the one above it, the one nearer the target there, and the other
+    as well when the two are within close of the target of each other in distance."""
     at_preset = [float(np.interp(preset_v, volts, curve)) for curve in hertz_by_band]
     below = [band for band, hertz in enumerate(at_preset) if hertz <= target_hz]
     band = below[-1] if below else 0
-    if band + 1 < len(at_preset) and abs(at_preset[band + 1] - target_hz) < abs(at_preset[band] - target_hz):
-        band += 1
-    return band
+    if band + 1 >= len(at_preset):
+        return [band]
+    distance = [abs(at_preset[band] - target_hz), abs(at_preset[band + 1] - target_hz)]
+    nearer = band if distance[0] <= distance[1] else band + 1
+    if abs(distance[0] - distance[1]) < close * target_hz:
+        return [nearer, band + 1 if nearer == band else band]
+    return [nearer]
 
 
 def lock_voltage(volts, curve, target_hz):
@@ -295,12 +302,15 @@ def local_plan(volts, curves, preset_v, vdd, ratios=LOCK_RATIOS, reference_hz=RE
     plan = {}
     for ratio in ratios:
         target = ratio * reference_hz
-        band = predicted_band(volts, [curves[band] for band in range(BANDS)], preset_v, target)
-        centre = lock_voltage(volts, curves[band], target)
-        centre = min(max(centre, WINDOW_MARGIN + LOCAL_STEP_V), vdd - LOCAL_STEP_V)
-        if any(abs(centre - other) < LOCAL_STEP_V for other, _ in plan.get(band, [])):
-            continue
-        plan.setdefault(band, []).append((centre, target))
+        for band in predicted_bands(volts, [curves[band] for band in range(BANDS)], preset_v, target):
+            try:
+                centre = lock_voltage(volts, curves[band], target)
+            except MeasurementError:
+                continue
+            centre = min(max(centre, WINDOW_MARGIN + LOCAL_STEP_V), vdd - LOCAL_STEP_V)
+            if any(abs(centre - other) < LOCAL_STEP_V for other, _ in plan.get(band, [])):
+                continue
+            plan.setdefault(band, []).append((centre, target))
     return [(band, np.round(centre + LOCAL_STEP_V * np.arange(-1, 2), 6), target)
             for band in sorted(plan) for centre, target in sorted(plan[band])]
 

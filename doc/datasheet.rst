@@ -15,7 +15,8 @@ transistors, the control logic topaz_ctrl with its RTL testbench, and a
 real-number model of the loop around topaz_ctrl whose parameters come from
 the blocks at each corner. Lock time, bandwidth and phase margin are model
 figures. topaz_ctrl is also placed and routed by the kit's stock OpenROAD
-flow. The noise budget and the analog layout are not built yet. Every figure
+flow. Jitter is an estimate of the noise budget in bench model (see Noise). The
+analog layout is not built yet. Every figure
 below is from the schematic, with estimated wire loads, unless it says model
 or routed.
 
@@ -446,8 +447,13 @@ from R, C1 and C2, and the divider adds its measured delay. An assertion
 fails a case if locked is high while the phase error exceeds 1 ns.
 
 Bench model measures every one of these at its corner on the schematic
-netlists. Every band is measured at five control voltages from 0.30 V to vdd,
-and the pump's currents for every code at 0.30 V, vdd/2 and vdd - 0.30 V. The
+netlists. Every band is measured at five control voltages from 0.30 V to vdd.
+Each band that an N will use is measured again at three points 25 mV apart
+around its lock voltage, each from its own operating point, and these points
+replace the band's coarse points within 50 mV in the model's table. Kvco at
+lock is the slope at the lock voltage of the quadratic through them. The
+pump's currents are measured for every code at 0.30 V, vdd/2 and
+vdd - 0.30 V. The
 detector transfer is taken at vdd/2 every 5 ps within ±50 ps with a time step
 under 1 ps there, and at ±0.2, 0.5, 1, 5 and 16 ns. R, C1 and C2 come from
 the filter node's admittance up to 16 MHz, and the bench also measures the

@@ -569,6 +569,28 @@ by about 0.5 fC. The loop's own conditions thus account for about 20 of the
 transistors and -317 ps in the model at tt, so the model with this transfer
 near zero would still miss the row by far.
 
+With the drawn pump the detector's zero at the slow corner moved to about
+-55 ps at code 2, just outside the ±50 ps fine table, so bench model stopped
+with fewer than three samples within 10 ps of the locked offset (signoff sim
+model, slow, pump extracted). The slope at the locked offset now takes the
+three nearest samples when fewer than three lie within 10 ps, provided they
+lie within 20 ps. At slow these are the -50, -45 and -40 ps points, which give
+33.0 µA against 29.1 µA over the whole fine table, because the -50 ps point
+still carries the excess charge of the cycle before it. A fine table that
+reaches the in-loop zero would remove that error and has not been built.
+
+The first local points around each lock voltage were three stairs of the
+tuning deck 25 mV apart. They read band 1 at 353.7 MHz at 0.726 V, where the
+tuning run read 349.4 MHz at 0.720 V, so the lock of N = 7 fell to 0.690 V,
+outside the local points, and the table's segment through them gave a Kvco of
+165 MHz/V (signoff sim model, slow). The cause is the staircase: after a
+rising step of 0.21 V the ring is still about 1 % slow at the end of its
+stair, and a flat run at 0.72 V from its own operating point gives 353.0 MHz
+(hand run of the tuning deck, slow, band 1). Each local point now starts from
+its own operating point, the three are measured again around the voltage that
+they give when the lock falls outside them, and the coarse points of that
+band within 50 mV of them are dropped from the model's table.
+
 Extracted netlists
 ------------------
 
