@@ -25,12 +25,13 @@ def main():
 
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     for source, curve in curves.items():
-        style = {"color": "black", "linewidth": 2} if source == "total" else {"linewidth": 1}
+        style = {"color": "black", "linewidth": 1.5, "linestyle": "--"} if source == "total" else {"linewidth": 1}
         label = f"{source} ({worst['jitter_ps'][source]:.2f} ps)"
         axes.semilogx(frequency, curve, label=label, **style)
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("phase noise (dBc/Hz)")
-    axes.set_title(f"Locked loop, slow, N = {worst['ratio']}, estimate from simulated noise (schematic)", fontsize=9)
+    axes.set_title(f"Locked loop, slow, N = {worst['ratio']}, estimate from simulated noise\n"
+                   "(bench model, pump extracted, other blocks schematic)", fontsize=9)
     axes.set_ylim(bottom=max(min(min(curve) for curve in curves.values()), -180))
     axes.grid(alpha=0.3, which="both")
     axes.legend(fontsize=7)

@@ -535,6 +535,99 @@ schematic), and the design failures explain the difference. Over ten
 mismatch samples at tt pfd_gain gives 1.090 to 1.098 (``make
 pfd_gain_mismatch``, code 2, schematic, outside CI for its 50 CPU-minutes).
 
+Noise
+-----
+
+ngspice devices are silent in a transient, so jitter is an estimate from
+simulated sensitivities and device noise, never the jitter of a noiseless
+run. Bench model builds it at the slow corner for N = 7 and N = 11, at the
+band, pump code and lock voltage of each N's lock case, and reports the worse
+N. Each source is carried to the output through its exact closed-loop
+transfer, with the detector's measured slope at the locked offset and Kvco at
+lock, and integrated from 10 kHz to 25 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 50 36
+
+   * - Source
+     - Noise at its input
+     - Transfer to the output phase
+   * - Ring
+     - Impulse sensitivity function of ring1 from 24 kicks of 10 fC spread over
+       one cycle, each read from the buffer's edges against a run without
+       kicks. Each device of the stage by .noise at 24 bias points of the
+       cycle, fitted as white plus flicker. White noise is weighted by the
+       square of the ISF, flicker by the square of its mean (Gamma_rms and
+       Gamma_dc), and five stages are added
+     - 1/(1 + G)
+   * - Ring bias
+     - .noise of the current into bias_n and bias_p with both held, times the
+       oscillator's gain from a 1 µA step into each node in the same transient
+     - 1/(1 + G)
+   * - Pump
+     - .noise of the pump's current into a held vctrl with up and dn on, for
+       the share of the cycle that both are on at lock (their least width in
+       the detector transfer run), and idle for the rest
+     - N/Kpd · G/(1 + G)
+   * - Loop resistor
+     - 4kTR in series with R
+     - through C2 against R and C1 to vctrl, then 2π·Kvco/s · 1/(1 + G)
+   * - Reference
+     - crystal oscillator with a flat -150 dBc/Hz floor (an assumption)
+     - N · G/(1 + G)
+   * - Divider
+     - flat -150 dBc/Hz at div_out, about 0.7 ps rms a cycle, several times
+       the kT/C jitter of its few gates
+     - N · G/(1 + G)
+
+The figures below are from one run (signoff sim model, slow, pump extracted,
+other blocks schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 10 10 10 10 10 12 18
+
+   * - N
+     - Ring
+     - Ring bias
+     - Pump
+     - Resistor
+     - Reference
+     - Divider
+     - Total
+     - Free-running VCO at 1 MHz
+   * - 7
+     - 2.99 ps
+     - 27.79 ps
+     - 0.90 ps
+     - 1.19 ps
+     - 0.30 ps
+     - 0.30 ps
+     - 28.0 ps
+     - -86.8 dBc/Hz
+   * - 11
+     - 2.46 ps
+     - 20.51 ps
+     - 0.90 ps
+     - 1.19 ps
+     - 0.30 ps
+     - 0.30 ps
+     - 20.7 ps
+     - -85.5 dBc/Hz
+
+The loop misses the specification's 12 ps at the slow corner, and the miss
+comes from the ring's bias alone. The ring by itself reaches about -110 dBc/Hz
+at 1 MHz from 350 MHz, better than the -101 dBc/Hz that the loop budget
+assumed, but the band mirror and the ring's bias devices sit after the unit
+current's filter and add their white and flicker noise to every stage at
+once (see the design failures). Both at N = 7 and at N = 11 the total would
+stay above 12 ps with every other source removed. The pump is on for 2.3 %
+of each cycle. doc/plots/phase_noise_slow.png shows each source at the
+output for the worse N, drawn from the run's noise_budget.json by
+``python3 benches/plot_noise.py`` (a path to another noise_budget.json may
+be given).
+
 Control logic
 -------------
 
@@ -765,9 +858,8 @@ The layout is not drawn yet. The sum of W·L over every device is
 Not yet measured
 ----------------
 
-Jitter waits for the noise budget and will be an estimate from simulated
-sensitivities and device noise, because ngspice devices are silent in a
-transient. The model's agreement with the transistor loop once the phase
+Jitter at the slow corner is an estimate of 28.0 ps against 12 ps, set by
+the ring's bias noise (see Noise). The model's agreement with the transistor loop once the phase
 error is under 100 ps misses its 20 % by far after four recorded attempts
 (see the design failures).
 Static phase error and spur after extraction wait for the drawn detector and

@@ -40,8 +40,9 @@ First review
      - critical
      - The ring's unit current passes an RC filter with a corner of 30 kHz or
        lower, bypassed while preset is high. Band legs switch at their drains.
-     - Filter corner in the VCO netlist. The noise budget with bias noise as
-       its own source and row ``jitter`` are pending (``noise_budget``).
+     - Filter corner in the VCO netlist. The noise budget carries the ring's
+       bias as its own source, and row ``jitter`` (bench model, slow) is unmet
+       at 28.0 ps, 27.8 ps of it from the bias after the filter.
    * - Bias currents follow mobility, so Icp·R moves by 3:1 over corners and
        the bands open gaps at the slow corner.
      - critical
@@ -57,8 +58,8 @@ First review
      - major
      - VCO noise target tightened to -97 dBc/Hz at 1 MHz from 550 MHz. Every
        share is integrated through the exact transfer.
-     - Pending (``noise_budget``): a unit test of the noise script against a
-       closed form, then row ``jitter``.
+     - tests/test_noise_budget.py holds the integration to π·a/(2·fc), one-sided,
+       and row ``jitter`` (bench model, slow, N = 7 and 11) stands unmet.
    * - The divider was rated at the fast corner and fails at the slow corner
        once an overshoot takes vctrl to vdd.
      - major

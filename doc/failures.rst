@@ -193,6 +193,19 @@ fast as band 4, whose run had too coarse a step (47.9 steps a cycle, signoff
 sim vco on a patched copy, tt, schematic), so a band faster than its
 estimate now runs again with a step from its own period.
 
+The first noise budget gives 28.0 ps of integrated jitter at N = 7 and
+20.7 ps at N = 11 at the slow corner, against 12 ps, and 27.8 and 20.5 ps of
+it come from the ring's bias (signoff sim model, slow, pump extracted, other
+blocks schematic). The ring's own stages reach about -110 dBc/Hz at 1 MHz,
+but the unit current's RC filter sits ahead of the band mirror, so the
+noise of the mirror legs, their switches and the ring's bias devices xbn,
+xbc and xbp reaches bias_n and bias_p unfiltered. Into a held bias_n that
+noise is 1.2e-11 A/√Hz at 1 MHz and 1.2e-10 A/√Hz at 10 kHz, and 1 µA into
+bias_n moves the ring by 4.5 MHz at N = 7, which gives -87 dBc/Hz at 1 MHz.
+This stands unmet. A fix must filter or quieten the ring's bias after the
+band mirror, for example with an RC on bias_n and bias_p or longer mirror
+devices, and has not been designed or simulated.
+
 Detector, charge pump and filter
 --------------------------------
 
