@@ -23,6 +23,11 @@ CODES = 8
 REFERENCE_HZ = 50e6
 WINDOW_MARGIN = 0.30
 TUNING_POINTS = 5
+LOCK_RATIOS = range(7, 12)
+LOCAL_STEP_V = 0.025
+LOCAL_ATTEMPTS = 3
+# a little over one count of the 64-cycle comparison
+BAND_CLOSE = 0.02
 
 # the slowest band at the slowest corner runs near 250 MHz at 0.30 V, so every
 # tuning window holds enough edges down to 200 MHz
@@ -144,13 +149,14 @@ def staircase(points, stair):
     return " ".join(pairs)
 
 
-def tuning_deck(runner, bands, points, name="tuning"):
-    body = [
+def oscillator_lines(tune):
+    """The oscillator with the loads of the top level, vctrl driven by tune through 5 kohm."""
+    return [
         "xbias vdd 0 iref_cp iref_vco bias",
         "xcp_diode iref_cp iref_cp vdd vdd sg13_lv_pmos w=4u l=2u",
         "",
-        "* control voltage staircase through a source resistance",
-        f"vtune tune 0 pwl({staircase(points, TUNING_STAIR)})",
+        "* control voltage through a source resistance",
+        f"vtune tune 0 {tune}",
         "rtune tune vctrl 5k",
         f"cw_vctrl vctrl 0 {VCTRL_WIRE:.3e}",
         "vband0 band0 0 0",
@@ -180,6 +186,10 @@ def tuning_deck(runner, bands, points, name="tuning"):
         ".ic v(xvco.ring1)=0",
         ".options method=trap",
     ]
+
+
+def tuning_deck(runner, bands, points, name="tuning", first_step=FIRST_BAND_STEP):
+    body = oscillator_lines(f"pwl({staircase(points, TUNING_STAIR)})")
     stop = len(points) * TUNING_STAIR
     control = [
         "op",
@@ -187,7 +197,7 @@ def tuning_deck(runner, bands, points, name="tuning"):
         'set supply = "$&supply"',
         "let half = supply/2",
         'set half = "$&half"',
-        f"let step = {FIRST_BAND_STEP:.6e}",
+        f"let step = {first_step:.6e}",
     ]
     for band in bands:
         levels = ["$supply" if bit else "0" for bit in bits(band, 3)]
@@ -240,11 +250,11 @@ def stair_frequencies(time, signal, threshold, points, stair=TUNING_STAIR, settl
     return np.array(hertz)
 
 
-def tuning(runner, bands=range(BANDS), points=None, name="tuning"):
+def tuning(runner, bands=range(BANDS), points=None, name="tuning", first_step=FIRST_BAND_STEP):
     """Divider-input frequency of each band at each control voltage, every band in one run."""
     points = tuning_points(runner.vdd) if points is None else np.asarray(points, dtype=float)
     (runner.folder / f"{name}_steps.txt").unlink(missing_ok=True)
-    runner.simulate(tuning_deck(runner, list(bands), points, name))
+    runner.simulate(tuning_deck(runner, list(bands), points, name, first_step))
     steps = read_steps(runner.folder / f"{name}_steps.txt")
     curves = {}
     for band in bands:
@@ -258,6 +268,107 @@ def tuning(runner, bands=range(BANDS), points=None, name="tuning"):
         except KeyError:
             raise MeasurementError(f"{name}, band {band}: no v(vco_div) column") from None
     return points, curves
+
+
+# oscillator gain at the lock points
+
+def predicted_bands(volts, hertz_by_band, preset_v, target_hz, close=BAND_CLOSE):
+    """Bands that the search may keep: of the highest band at or below the target at the
+    preset voltage and the one above it, the one nearer the target there, and the other
+    as well when the two are within close of the target of each other in distance."""
+    at_preset = [float(np.interp(preset_v, volts, curve)) for curve in hertz_by_band]
+    below = [band for band, hertz in enumerate(at_preset) if hertz <= target_hz]
+    band = below[-1] if below else 0
+    if band + 1 >= len(at_preset):
+        return [band]
+    distance = [abs(at_preset[band] - target_hz), abs(at_preset[band + 1] - target_hz)]
+    nearer = band if distance[0] <= distance[1] else band + 1
+    if abs(distance[0] - distance[1]) < close * target_hz:
+        return [nearer, band + 1 if nearer == band else band]
+    return [nearer]
+
+
+def lock_voltage(volts, curve, target_hz):
+    """Control voltage at which a curve reaches target_hz, by linear interpolation."""
+    curve = np.asarray(curve, dtype=float)
+    if not curve[0] <= target_hz <= curve[-1]:
+        raise MeasurementError(f"{target_hz / 1e6:.1f} MHz is outside the band's "
+                               f"{curve[0] / 1e6:.1f} to {curve[-1] / 1e6:.1f} MHz")
+    return float(np.interp(target_hz, curve, volts))
+
+
+def local_plan(volts, curves, preset_v, vdd, ratios=LOCK_RATIOS, reference_hz=REFERENCE_HZ):
+    """(band, points, target) a lock point, with lock points of one band closer than a step merged."""
+    plan = {}
+    for ratio in ratios:
+        target = ratio * reference_hz
+        for band in predicted_bands(volts, [curves[band] for band in range(BANDS)], preset_v, target):
+            try:
+                centre = lock_voltage(volts, curves[band], target)
+            except MeasurementError:
+                continue
+            centre = min(max(centre, WINDOW_MARGIN + LOCAL_STEP_V), vdd - LOCAL_STEP_V)
+            if any(abs(centre - other) < LOCAL_STEP_V for other, _ in plan.get(band, [])):
+                continue
+            plan.setdefault(band, []).append((centre, target))
+    return [(band, np.round(centre + LOCAL_STEP_V * np.arange(-1, 2), 6), target)
+            for band in sorted(plan) for centre, target in sorted(plan[band])]
+
+
+def local_deck(runner, band, points, step, name):
+    """The tuning deck's oscillator, one transient a point, each from its own operating point."""
+    body = oscillator_lines(f"{points[0]:.6f}")
+    stop = TUNING_STAIR
+    control = [f"alter vband{index} dc = {'$supply' if bit else '0'}" for index, bit in enumerate(bits(band, 3))]
+    control = ["op", "let supply = v(vdd)", 'set supply = "$&supply"', *control]
+    for index, volts in enumerate(points):
+        control += [f"alter vtune dc = {volts:.6f}",
+                    f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
+                    f"wrdata {name}_point{index}.txt v(vco_div)"]
+    return runner.write(name, f"oscillator gain around a lock point, band {band}", body, control)
+
+
+def local_points(runner, band, points, step, name):
+    runner.simulate(local_deck(runner, band, points, step, name))
+    hertz = []
+    for index, volts in enumerate(points):
+        waves = edges.read_waveforms(runner.folder / f"{name}_point{index}.txt")
+        try:
+            hertz.append(stair_frequencies(waves["time"], waves["v(vco_div)"], runner.vdd / 2, [volts], step=step)[0])
+        except KeyError:
+            raise MeasurementError(f"{name}: no v(vco_div) column") from None
+    return np.array(hertz)
+
+
+def local_gain(runner, volts, curves, preset_v):
+    """Each predicted band at points LOCAL_STEP_V apart around its lock voltage, as vco.local entries.
+
+    The staircase of the tuning run reads about 1 % low after a rising step, because the
+    ring settles for longer than its stair. Each local point therefore starts from its
+    own operating point, and a lock point that falls outside the three is measured again
+    around the voltage that they give.
+    """
+    steps = read_steps(runner.folder / "tuning_steps.txt")
+    entries = []
+    for band, points, target in local_plan(volts, curves, preset_v, runner.vdd):
+        if band not in steps:
+            raise MeasurementError(f"no time step of band {band} in the tuning run")
+        for attempt in range(LOCAL_ATTEMPTS):
+            name = f"local_band{band}_{points[1] * 1e3:.0f}mv"
+            hertz = local_points(runner, band, points, steps[band], name)
+            if np.any(np.diff(hertz) <= 0):
+                raise MeasurementError(f"{name}: frequency does not rise with vctrl")
+            if hertz[0] <= target <= hertz[-1]:
+                break
+            slope = (hertz[-1] - hertz[0]) / (points[-1] - points[0])
+            centre = min(max(points[1] + (target - hertz[1]) / slope, WINDOW_MARGIN), runner.vdd - LOCAL_STEP_V)
+            points = np.round(centre + LOCAL_STEP_V * np.arange(-1, 2), 6)
+        else:
+            raise MeasurementError(f"band {band}: {target / 1e6:.1f} MHz lies outside the local points "
+                                   f"after {LOCAL_ATTEMPTS} attempts")
+        entries.append({"band": band, "vctrl_v": [float(v) for v in points],
+                        "frequency_hz": [float(f) for f in hertz]})
+    return entries
 
 
 # pump currents and the preset voltage
@@ -658,10 +769,11 @@ def divider_delay(runner, hertz, band=DIVIDER_BAND, name="divider"):
 
 # every block at one corner
 
-def measure(runner, codes, tuning_result=None):
+def measure(runner, codes, tuning_result=None, local=False):
     """The values of a parameter file, from every block at the runner's corner.
 
     tuning_result, the points and curves of tuning(), is measured here when not given.
+    With local set, each band that a ratio will use is also measured around its lock voltage.
     """
     entries = detector(runner, codes)
     volts, curves = tuning(runner) if tuning_result is None else tuning_result
@@ -670,7 +782,10 @@ def measure(runner, codes, tuning_result=None):
     filter_values = loop_filter(runner)
     middle = float(np.interp(runner.vdd / 2, volts, curves[DIVIDER_BAND]))
     delay = divider_delay(runner, middle)
-    return parameters(runner, (volts, curves), pump_values, entries, filter_values, delay, preset_volts)
+    values = parameters(runner, (volts, curves), pump_values, entries, filter_values, delay, preset_volts)
+    if local:
+        values["vco"]["local"] = local_gain(runner, volts, curves, preset_volts)
+    return values
 
 
 # parameter file

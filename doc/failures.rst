@@ -193,6 +193,19 @@ fast as band 4, whose run had too coarse a step (47.9 steps a cycle, signoff
 sim vco on a patched copy, tt, schematic), so a band faster than its
 estimate now runs again with a step from its own period.
 
+The first noise budget gives 28.0 ps of integrated jitter at N = 7 and
+20.7 ps at N = 11 at the slow corner, against 12 ps, and 27.8 and 20.5 ps of
+it come from the ring's bias (signoff sim model, slow, pump extracted, other
+blocks schematic). The ring's own stages reach about -110 dBc/Hz at 1 MHz,
+but the unit current's RC filter sits ahead of the band mirror, so the
+noise of the mirror legs, their switches and the ring's bias devices xbn,
+xbc and xbp reaches bias_n and bias_p unfiltered. Into a held bias_n that
+noise is 1.2e-11 A/√Hz at 1 MHz and 1.2e-10 A/√Hz at 10 kHz, and 1 µA into
+bias_n moves the ring by 4.5 MHz at N = 7, which gives -87 dBc/Hz at 1 MHz.
+This stands unmet. A fix must filter or quieten the ring's bias after the
+band mirror, for example with an RC on bias_n and bias_p or longer mirror
+devices, and has not been designed or simulated.
+
 Detector, charge pump and filter
 --------------------------------
 
@@ -697,6 +710,27 @@ extracted, on a copy with the patch applied). Its first form left no well tie
 near the PMOS in the middle and no ptap near the moved NMOS, and failed LU.a
 and LU.b, so an ntap is left in the middle and a ptap goes with the moved
 reset.
+With the drawn pump the detector's zero at the slow corner moved to about
+-55 ps at code 2, just outside the ±50 ps fine table, so bench model stopped
+with fewer than three samples within 10 ps of the locked offset (signoff sim
+model, slow, pump extracted). The slope at the locked offset now takes the
+three nearest samples when fewer than three lie within 10 ps, provided they
+lie within 20 ps. At slow these are the -50, -45 and -40 ps points, which give
+33.0 µA against 29.1 µA over the whole fine table, because the -50 ps point
+still carries the excess charge of the cycle before it. A fine table that
+reaches the in-loop zero would remove that error and has not been built.
+
+The first local points around each lock voltage were three stairs of the
+tuning deck 25 mV apart. They read band 1 at 353.7 MHz at 0.726 V, where the
+tuning run read 349.4 MHz at 0.720 V, so the lock of N = 7 fell to 0.690 V,
+outside the local points, and the table's segment through them gave a Kvco of
+165 MHz/V (signoff sim model, slow). The cause is the staircase: after a
+rising step of 0.21 V the ring is still about 1 % slow at the end of its
+stair, and a flat run at 0.72 V from its own operating point gives 353.0 MHz
+(hand run of the tuning deck, slow, band 1). Each local point now starts from
+its own operating point, the three are measured again around the voltage that
+they give when the lock falls outside them, and the coarse points of that
+band within 50 mV of them are dropped from the model's table.
 
 Extracted netlists
 ------------------
