@@ -17,7 +17,7 @@ MODEL_FIGURES = {"model.lock_time_us", "model.bw_min_mhz", "model.bw_max_mhz", "
 # comparisons of the model with the transistor loop
 COMPARISON_FIGURES = {"loop.step_error_pct", "loop.small_step_error_pct"}
 # benches that simulate no netlist, and what they run instead
-SOURCE_BENCHES = {"logic": "RTL"}
+SOURCE_BENCHES = {"logic": "RTL", "flow": "routed"}
 UNITS = {"us": "µs", "deg": "°", "ohm": "Ω"}
 
 # rows of the specification, in the order of the README
@@ -81,6 +81,7 @@ class Row:
     min: float = None
     max: float = None
     values: list = field(default_factory=list)
+    drawn: list = field(default_factory=list)
 
     @property
     def bench(self):
@@ -122,8 +123,14 @@ class Line:
 
 
 def read_config(config, root="."):
-    """The [[spec]] rows by name and the corner names of a configuration and the files it includes."""
+    """The [[spec]] rows by name and the corner names of a configuration and the files it includes.
+
+    A row whose bench simulates a cell with a layout keeps the names of those cells
+    in drawn, because signoff's values name the netlist of such a run schematic
+    whenever any of its cells is one.
+    """
     rows, corners, todo = {}, [], [Path(root) / config]
+    bench_cells, layouts = {}, {}
     while todo:
         path = todo.pop(0)
         try:
@@ -133,11 +140,22 @@ def read_config(config, root="."):
         included = data.get("include", [])
         todo += [Path(root) / name for name in ([included] if isinstance(included, str) else included)]
         corners += [entry["name"] for entry in data.get("corner", []) if "name" in entry]
+        for entry in data.get("bench", []):
+            cells = entry.get("cell", [])
+            bench_cells[entry.get("name")] = [cells] if isinstance(cells, str) else list(cells)
+        library = data.get("library", {})
+        for cell in library.get("cells", []):
+            if library.get("layout"):
+                layouts.setdefault(cell, True)
+        for entry in data.get("cell", []):
+            layouts[entry.get("name")] = bool(entry.get("layout"))
         for entry in data.get("spec", []):
             try:
                 rows[entry["name"]] = Row(entry["name"], entry["figure"], entry.get("unit", ""), entry.get("min"), entry.get("max"))
             except KeyError as error:
                 raise ValueError(f"{path}: a [[spec]] row without {error}") from None
+    for row in rows.values():
+        row.drawn = [cell for cell in bench_cells.get(row.bench, []) if layouts.get(cell)]
     return rows, corners
 
 
@@ -169,6 +187,8 @@ def read_values(path, rows):
             raise ValueError(f"{path}, line {number}: no row {name} in the configuration")
         if not math.isfinite(value) or not where or not netlist:
             raise ValueError(f"{path}, line {number}: incomplete line")
+        if netlist == "schematic" and rows[name].drawn:
+            netlist = "extracted"
         rows[name].values.append((value, where, netlist))
 
 
@@ -253,6 +273,9 @@ def run_name(config, rows, corners):
     ran = {where.split()[0] for where, _, _ in measured}
     corners = [corner for corner in corners if corner in ran] + sorted(ran - set(corners))
     netlists = sorted({netlist for _, netlist, row in measured if row.figure not in MODEL_FIGURES and row.bench not in SOURCE_BENCHES})
+    drawn = sorted({cell for row in rows.values() for cell in row.drawn if row.values})
+    if drawn and "extracted" in netlists:
+        netlists = [f"{' and '.join(drawn)} extracted" if netlist == "extracted" else netlist for netlist in netlists]
     samples = {where.split("sample ")[1] for where, _, _ in measured if "sample " in where}
     text = f"signoff run {config}, {' and '.join(netlists)} netlists, corners {', '.join(corners[:-1])} and {corners[-1]}" \
         if len(corners) > 1 else f"signoff run {config}, {' and '.join(netlists)} netlists, corner {corners[0]}"

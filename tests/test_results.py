@@ -128,3 +128,20 @@ def test_model_bench_block_figures_are_schematic():
 def test_model_comparison_names_both():
     agreement = results.Row("model_agreement", "loop.step_error_pct", "%", None, 20, [(14.8, "slow", "schematic")])
     assert results.Line("agreement", [agreement]).source == "model, schematic"
+
+
+def test_drawn_cells_make_a_run_extracted(tmp_path):
+    config = tmp_path / "drawn.toml"
+    config.write_text('[library]\ncells = ["pfd", "bias"]\n\n[[cell]]\nname = "pfd"\nlayout = "build/gds/pfd.gds"\n\n'
+                      '[[bench]]\nname = "spe"\ncell = ["pfd", "bias"]\n\n[[bench]]\nname = "bias_ref"\ncell = "bias"\n\n'
+                      '[[spec]]\nname = "static_phase_error"\nfigure = "spe.spe_ps"\nmin = -200\nmax = 200\n\n'
+                      '[[spec]]\nname = "bias_tracking"\nfigure = "bias_ref.iref_ratio"\nmin = 0.95\n')
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nstatic_phase_error,tt,-12.5,ps,schematic\n"
+                      "bias_tracking,tt,1.0,,schematic\n")
+    rows, corners = results.read_config(config.name, tmp_path)
+    results.read_values(values, rows)
+    assert rows["static_phase_error"].values == [(-12.5, "tt", "extracted")]
+    assert rows["bias_tracking"].values == [(1.0, "tt", "schematic")]
+    assert results.run_name("drawn.toml", rows, ["tt"]) == \
+        "signoff run drawn.toml, pfd extracted and schematic netlists, corner tt"
