@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_DIR := build/signoff/topaz.sim.loop/spec/loop/tt
 VCO_DIR := build/signoff/topaz.sim.vco/spec/vco/tt
 
-.PHONY: all layout loop tuning bringup divider_search pfd_gain_mismatch area results unit signoff test clean crossings
+.PHONY: all layout layout_plots loop tuning bringup divider_search pfd_gain_mismatch area results unit signoff test clean crossings
 
 
 all: test
@@ -18,6 +18,13 @@ DRAWN := pfd charge_pump
 layout:
 	@mkdir -p build/gds
 	for block in $(DRAWN); do $(KLAYOUT_PYTHON) layout/$$block.py build/gds/$$block.gds || exit 1; done
+
+# pictures of the drawn blocks for the datasheet
+layout_plots:
+	@mkdir -p build/gds
+	for block in $(DRAWN); do \
+		$(KLAYOUT_PYTHON) layout/$$block.py build/gds/$$block.gds --png doc/plots/layout_$$block.png || exit 1; \
+	done
 
 # python packages of the benches and tests, once per change of the list
 build/requirements.stamp: requirements.txt
