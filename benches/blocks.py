@@ -26,8 +26,6 @@ TUNING_POINTS = 5
 LOCK_RATIOS = range(7, 12)
 LOCAL_STEP_V = 0.025
 LOCAL_ATTEMPTS = 3
-# a little over one count of the 64-cycle comparison
-BAND_CLOSE = 0.02
 
 # the slowest band at the slowest corner runs near 250 MHz at 0.30 V, so every
 # tuning window holds enough edges down to 200 MHz
@@ -272,20 +270,21 @@ def tuning(runner, bands=range(BANDS), points=None, name="tuning", first_step=FI
 
 # oscillator gain at the lock points
 
-def predicted_bands(volts, hertz_by_band, preset_v, target_hz, close=BAND_CLOSE):
-    """Bands that the search may keep: of the highest band at or below the target at the
-    preset voltage and the one above it, the one nearer the target there, and the other
-    as well when the two are within close of the target of each other in distance."""
+def predicted_bands(volts, hertz_by_band, preset_v, target_hz):
+    """Bands that the search may keep: the highest band at or below the target at the
+    preset voltage and the one above it, the one nearer the target there first.
+
+    Both are kept because the logic decides between them by counts of 64 cycles on the
+    transistor oscillator, which the coarse table predicts only to about 1 %.
+    """
     at_preset = [float(np.interp(preset_v, volts, curve)) for curve in hertz_by_band]
     below = [band for band, hertz in enumerate(at_preset) if hertz <= target_hz]
     band = below[-1] if below else 0
     if band + 1 >= len(at_preset):
         return [band]
-    distance = [abs(at_preset[band] - target_hz), abs(at_preset[band + 1] - target_hz)]
-    nearer = band if distance[0] <= distance[1] else band + 1
-    if abs(distance[0] - distance[1]) < close * target_hz:
-        return [nearer, band + 1 if nearer == band else band]
-    return [nearer]
+    if abs(at_preset[band] - target_hz) <= abs(at_preset[band + 1] - target_hz):
+        return [band, band + 1]
+    return [band + 1, band]
 
 
 def lock_voltage(volts, curve, target_hz):

@@ -10,15 +10,16 @@ starved ring oscillator and a programmable TSPC divider. A V/R reference sets
 every current, so Icp·R and the ring current follow vdd and an rppd ratio
 rather than mobility.
 
-This release holds the seven analog blocks as schematics, the whole loop on
-transistors, the control logic topaz_ctrl with its RTL testbench, and a
-real-number model of the loop around topaz_ctrl whose parameters come from
-the blocks at each corner. Lock time, bandwidth and phase margin are model
-figures. topaz_ctrl is also placed and routed by the kit's stock OpenROAD
-flow. Jitter is an estimate of the noise budget in bench model (see Noise). The
-analog layout is not built yet. Every figure
-below is from the schematic, with estimated wire loads, unless it says model
-or routed.
+This release holds the seven analog blocks as schematics, with the detector
+and the charge pump also drawn, the whole loop on transistors, the control
+logic topaz_ctrl with its RTL testbench, and a real-number model of the loop
+around topaz_ctrl whose parameters come from the blocks at each corner. Lock
+time, bandwidth and phase margin are model figures, and jitter is an
+estimate of the noise budget in bench model (see Noise). topaz_ctrl is also
+placed and routed by the kit's stock OpenROAD flow. Every bench that uses the
+detector or the pump simulates their extracted netlists, with the other
+blocks from their schematics and estimated wire loads. Each figure below
+says whether it is model, schematic, extracted or routed.
 
 Ports
 -----
@@ -103,7 +104,9 @@ and fast (ff, 1.26 V, -40 °C, best-case passives). Mismatch runs use ten
 samples at tt. The table is written by ``make results`` (benches/results.py)
 from the values of a whole sign-off run, which it names, and each figure is
 the worst over the corners and samples of its rows. The table now here is
-from the clean-clone CI run of this release, held to 2 cores.
+from the clean-clone CI run of this release, held to 2 cores. "extracted"
+marks a bench that simulates the drawn detector or pump from their layout,
+with the other blocks from their schematics.
 
 .. results start
 
@@ -356,16 +359,116 @@ From ``signoff run signoff/topaz.toml, schematic netlists, corners tt, slow and 
 
 .. results end
 
-The pump's largest up and down current difference over every code and the
-window is met on the schematic in ``signoff/charge_pump.toml`` (bench
-pump_match), and the detector's output width at zero offset in
-``signoff/pfd.toml`` (bench pfd_width) on the drawn detector. The latter is
-422.2 ps at the slow corner, 297.6 ps at tt and 212.2 ps at fast against its
-100 to 500 ps (signoff run signoff/pfd.toml, extracted), and 315.7, 226.2
-and 164.1 ps on the schematic without wire loads (signoff sim pfd_width
---schematic, each corner). On the drawn detector pfd_gain gives a slope ratio
-of 1.121, 1.147 and 1.122 at tt, slow and fast, and static phase error spans
--39.9 to 26.1 ps at tt (signoff sim pfd_gain and spe, extracted).
+Drawn blocks
+------------
+
+The detector and the pump are drawn by layout/pfd.py and
+layout/charge_pump.py, short klayout.db scripts that place the kit's PCells
+and wire them on named channel rows (``make layout`` writes build/gds/). The
+two halves of the detector are mirrored about the common reset, which sits
+between them so that the reset loop's nets stay short. In the pump the
+source and sink units lie in rows with dummies at the ends and are paired
+about the centre, each unit above or below its own switch, and vctrl runs
+on its own track away from the switch drives. Each drawn block has a
+configuration of kind analog with DRC, LVS, extraction and one row on the
+block alone, and every bench of ``signoff/topaz.toml`` that uses either block
+simulates its extracted netlist (capacitance only), with the other blocks
+from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 20 20 20
+
+   * - Block
+     - Row
+     - tt
+     - slow
+     - fast
+   * - pfd
+     - reset_width, 100 to 500 ps
+     - @@rw_tt ps
+     - @@rw_slow ps
+     - @@rw_fast ps
+   * - charge_pump
+     - current_match, ≤ 10 %
+     - @@cm_tt %
+     - @@cm_slow %
+     - @@cm_fast %
+
+Both configurations pass DRC and LVS. The drawn detector carries
+@@pfd_wiring fF of wiring capacitance and the pump @@cp_wiring fF (same run,
+``CELL.wiring_fF``). On the schematic without wire loads the detector's width
+is 226.2, 315.7 and 164.1 ps at tt, slow and fast (signoff sim pfd_width,
+schematic), so the drawn reset loop adds about a third at each corner, most
+of it on b and set, which cost about 6.5 ps per fF at slow.
+
+The table below compares the benches that the drawing moves most. The
+schematic column is one run of each bench on the present schematics without
+wire loads (signoff sim spe, spur and loop at each corner, and spe with ten
+mismatch samples). The extracted column is from the clean-clone CI run of
+this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - Corner
+     - Schematic
+     - Extracted
+   * - Static phase error, range over codes and vctrl
+     - tt
+     - -32.8 to 18.8 ps
+     - @@spe_tt
+   * - 
+     - slow
+     - -30.5 to 30.9 ps
+     - @@spe_slow
+   * - 
+     - fast
+     - -40.5 to 11.1 ps
+     - @@spe_fast
+   * - Static phase error, mismatch
+     - tt, 10 samples
+     - -59.9 to 36.9 ps
+     - @@spe_mc
+   * - Reference spur, worst over codes and vctrl
+     - tt
+     - -88.3 dBc
+     - @@spur_tt
+   * - 
+     - slow
+     - -89.7 dBc
+     - @@spur_slow
+   * - 
+     - fast
+     - -84.7 dBc
+     - @@spur_fast
+   * - Lock error of the transistor loop
+     - tt
+     - 42.9 ps
+     - @@lock_tt
+   * - 
+     - slow
+     - 50.4 ps
+     - @@lock_slow
+   * - 
+     - fast
+     - 15.8 ps
+     - @@lock_fast
+
+@@moved
+
+The drawn detector occupies @@pfd_area µm² and the drawn pump
+@@cp_area µm² (``CELL.area_um2``), against a sum of W·L of 310 and 3,612 µm²
+(``make area``). The pump's area is set by its two MIM capacitors of 28 and
+36 µm and its folded 389 µm rppd divider beside the matched arrays.
+
+.. image:: plots/layout_pfd.png
+   :width: 100 %
+
+.. image:: plots/layout_charge_pump.png
+   :width: 60 %
 
 Closed loop
 -----------
@@ -857,16 +960,41 @@ cycles at tt and slow.
 Area
 ----
 
-The layout is not drawn yet. The sum of W·L over every device is
-28,807 µm², of which cap_cmim is 23,007 µm² and the loop filter alone
-13,888 µm² (``make area``, schematic netlists). The drawn area will be larger by the spacing and routing.
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 44
 
-Not yet measured
-----------------
+   * - Part
+     - Area
+     - From
+   * - pfd, drawn
+     - @@pfd_area µm²
+     - ``pfd.area_um2``, clean-clone CI run of this release
+   * - charge_pump, drawn
+     - @@cp_area µm²
+     - ``charge_pump.area_um2``, same run
+   * - loop_filter, vco, bias, divider and output_buffer
+     - 24,886 µm²
+     - sum of W·L (``make area``, schematic netlists), of which the filter's
+       cap_cmim is 13,888 µm²
+   * - topaz_ctrl, routed
+     - 55,661 µm² die, 39,438 µm² core
+     - stock OpenROAD flow (bench flow), 1,214 cells without fill
 
-Jitter at the slow corner is an estimate of 28.0 ps against 12 ps, set by
-the ring's bias noise (see Noise). The model's agreement with the transistor loop once the phase
-error is under 100 ps misses its 20 % by far after four recorded attempts
-(see the design failures).
-Static phase error and spur after extraction wait for the drawn detector and
-pump. signoff/pending lists each of these with its reason.
+The blocks that are not drawn yet will be larger than their W·L by the
+spacing and routing, by 3.6 to 8.4 times if they fare like the pump and the
+detector.
+
+Open rows
+---------
+
+Jitter at the slow corner is an estimate of @@jitter ps against the 12 ps of
+the specification (bench model, slow, clean-clone CI run of this release,
+pfd and charge_pump extracted). Nearly all of it is the ring's bias noise:
+the band mirror and the ring's bias devices sit after the unit current's RC
+filter, so their noise reaches bias_n and bias_p unfiltered (see Noise). The
+row stays open until that path is filtered. The model's agreement with the
+transistor loop once the phase error is under 100 ps misses its 20 % by far
+(@@small_step at tt, slow and fast in the same run) after four recorded
+attempts (see the design failures). signoff/pending lists both rows with
+their reasons.

@@ -495,6 +495,26 @@ charge_pump). spe then read -13.7 to +22.2 ps at tt (-3.6 ps at code 2 and
 sim spe, schematic). At 0.3 V the extracted pump still sits 10 to 30 ps above
 the schematic at tt and fast, with no drive coupling left to explain it.
 
+With the drawn pump and detector the filter fit of benches loop and model
+missed the admittance at vctrl by 2.01 % at tt, over their 2 % check, and
+both benches stopped there (signoff run topaz, tt, extracted), where the
+schematic had read 0.92 %. The difference from the schematic's admittance
+was a capacitance that grew from 3 fF at 1 MHz to 14 fF at 16 MHz, with a
+negative conductance rising as the square of the frequency. That is the
+capacitance from vctrl to the dump node, which the pump's buffer holds at
+vctrl with a lag of a few ns: the drawn preset gate's source and drain
+fingers and the tracks beside them put 16 fF between the two nets (signoff
+extract charge_pump). A vdd track now runs between the dump and vctrl tracks,
+which takes it to 14.5 fF, and the rest lies in the fingers of the preset
+gate. The fit now takes a capacitance to a node that follows vctrl through a
+first-order lag, beside R, C1 and C2. It misses by 0.05, 0.39 and 0.01 % at
+tt, slow and fast on the same records, and finds 47 to 53 fF with lags of
+6 to 18 ns, against 22 to 24 fF on the schematic records, where it also
+misses by 0.23 % or less (refits of the filter records of the same run and of
+the previous release's clean-clone CI run). With the coupling taken apart, R
+falls by up to 0.9 % and C2 by up to 2.6 %, closer to the drawn 20 kΩ and
+1 pF.
+
 Closed loop
 -----------
 

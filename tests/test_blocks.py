@@ -319,16 +319,17 @@ def test_bad_parameters_raise(tmp_path, change):
     assert not (tmp_path / "parameters.json").exists()
 
 
-def test_predicted_bands_take_the_nearer_and_a_close_second():
+def test_predicted_bands_take_both_of_the_last_comparison():
     volts = [0.3, 0.6, 0.9]
     curves = [[300e6 + 40e6 * band + 100e6 * (v - 0.6) for v in volts] for band in range(8)]
     # at the preset voltage bands sit at 300, 340, 380 ... MHz
-    assert blocks.predicted_bands(volts, curves, 0.6, 342e6) == [1]
-    assert blocks.predicted_bands(volts, curves, 0.6, 378e6) == [2]
+    assert blocks.predicted_bands(volts, curves, 0.6, 342e6) == [1, 2]
+    assert blocks.predicted_bands(volts, curves, 0.6, 378e6) == [2, 1]
     assert blocks.predicted_bands(volts, curves, 0.6, 358e6) == [1, 2]
     assert blocks.predicted_bands(volts, curves, 0.6, 362e6) == [2, 1]
-    assert blocks.predicted_bands(volts, curves, 0.6, 200e6) == [0]
+    assert blocks.predicted_bands(volts, curves, 0.6, 200e6) == [0, 1]
+    assert blocks.predicted_bands(volts, curves, 0.6, 900e6) == [7]
     plan = blocks.local_plan(volts, {band: curves[band] for band in range(8)}, 0.6, 1.2, ratios=[7, 7.2])
-    assert [band for band, _, _ in plan] == [1, 1, 2]
-    assert [target for _, _, target in plan] == [350e6, 360e6, 360e6]
+    assert [band for band, _, _ in plan] == [1, 1, 2, 2]
+    assert [target for _, _, target in plan] == [350e6, 360e6, 350e6, 360e6]
     assert plan[0][1] == pytest.approx([0.675, 0.7, 0.725], abs=1e-6)

@@ -9,10 +9,12 @@ SG13G2 and closes that paper's open problems. A dump buffer removes the
 pump's bootstrapping, the single-band VCO becomes an eight-band starved ring
 that covers every corner, and every current comes from a V/R reference, so
 Icp·R follows vdd and an rppd ratio rather than mobility. This release holds
-the analog blocks as schematics, the whole loop on transistors, the control
-logic topaz_ctrl, routed by the kit's stock OpenROAD flow, and a
-real-number model of the loop around it. The noise budget and the layout come
-next, and signoff/pending lists them.
+the analog blocks as schematics with the detector and the charge pump also
+drawn, so that every bench that uses them simulates their extracted
+netlists, the whole loop on transistors, the control logic topaz_ctrl,
+routed by the kit's stock OpenROAD flow, and a real-number model of the loop
+around it with a noise budget. Jitter from that budget misses its row, and
+signoff/pending lists it with every other open item.
 
 ```
              +-----+  up,upb  +-------------+  vctrl  +------------+ out_buf +---------------+
@@ -34,9 +36,10 @@ The table below is written by `make results` (benches/results.py) from
 spec/values.csv of a whole `signoff run signoff/topaz.toml` and names that
 run. Each figure is the worst over the corners tt, slow and fast, and the
 mismatch run where the row has one. The table now here is from the
-clean-clone CI run of this release, held to 2 cores. Rows without a figure wait for the noise
-budget, the flow or the layout, and stand in signoff/pending with every other
-open item.
+clean-clone CI run of this release, held to 2 cores. "extracted" marks a
+bench that simulates the drawn detector or pump from their layout, with the
+other blocks from their schematics. A missed row stands in signoff/pending
+with its reason.
 
 <!-- results start -->
 
@@ -73,8 +76,10 @@ doc/datasheet.rst, and doc/design_review.rst names the test of each case.
 
 ## Use
 
-The project needs ngspice 45, Icarus Verilog 13, the IHP SG13G2 PDK under
-`$PDK_ROOT`, Python 3 and `signoff`, the sign-off command that judges every row of the
+The project needs ngspice 45, Icarus Verilog 13, Verilator, Yosys, the
+OpenROAD flow scripts under `$FLOW_HOME`, KLayout's Python module (the
+`$PYTHON_EXE` of the kit's tools, or `pip install klayout`), Magic and
+Netgen, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 and `signoff`, the sign-off command that judges every row of the
 specification. Only a run whose last line reads `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that every failure is on the pending list,
 signoff/pending. On a fresh machine two commands do the rest, and each
@@ -82,7 +87,7 @@ installs the Python packages of requirements.txt first:
 
 ```
 make loop     # the whole transistor loop locking at tt beside the model, about 15 minutes, plot in doc/plots/
-make test     # unit tests, lint of the logic, signoff run on every configuration in signoff/, then the pending list
+make test     # unit tests, lint, the layouts, signoff run on every configuration in signoff/, then the pending list
 ```
 
 `.ci/run` installs what CI needs and runs `make test`. Other targets:
@@ -92,7 +97,9 @@ blocks' short benches at the crossings of process, supply, temperature and
 passives, outside CI), `make results` (the results tables from the last whole
 run), `make bringup` (the loop with any block on a behavioural stand-in),
 `make pfd_gain_mismatch` (the detector's gain near zero over ten mismatch
-samples, outside CI), `make divider_search` and `make area`.
+samples, outside CI), `make layout` (the GDS of the drawn blocks in
+build/gds/), `make layout_plots` (their pictures), `make divider_search` and
+`make area`.
 
 ## Files
 
@@ -100,8 +107,10 @@ samples, outside CI), `make divider_search` and `make area`.
 |---|---|
 | circuits/ | one subcircuit a file, pll.spice connects them |
 | rtl/ | topaz_ctrl and its Gray counter and phase window, synthesisable SystemVerilog |
-| model/ | real-number models of the blocks around topaz_ctrl, their self-checking bench and the loop-gain analysis |
-| benches/ | ngspice decks, the command benches (loop, model, pfd_gain, logic) and their measurement code |
+| model/ | real-number models of the blocks around topaz_ctrl, their self-checking bench, the loop-gain analysis and the noise budget |
+| layout/ | klayout.db scripts of the drawn pfd and charge_pump, and the kit's layers and rules |
+| flow/ | the OpenROAD flow configuration of topaz_ctrl, its SDC and the script that runs it |
+| benches/ | ngspice decks, the command benches (loop, model, pfd_gain, logic, flow) and their measurement code |
 | signoff/ | topaz.toml (kind models), pfd.toml and charge_pump.toml (kind analog), the locked limits, pending |
 | tests/ | unit tests of the measurement code, their cases/, logic/ with the RTL bench and reset test, and faults/ with the planted test bugs |
 | doc/ | datasheet, design review, design failures, plots/ |
