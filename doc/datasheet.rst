@@ -386,17 +386,17 @@ from their schematics.
      - fast
    * - pfd
      - reset_width, 100 to 500 ps
-     - @@rw_tt ps
-     - @@rw_slow ps
-     - @@rw_fast ps
+     - 297.7 ps
+     - 422.3 ps
+     - 212.2 ps
    * - charge_pump
      - current_match, ≤ 10 %
-     - @@cm_tt %
-     - @@cm_slow %
-     - @@cm_fast %
+     - 5.11 %
+     - 4.01 %
+     - 7.13 %
 
 Both configurations pass DRC and LVS. The drawn detector carries
-@@pfd_wiring fF of wiring capacitance and the pump @@cp_wiring fF (same run,
+263 fF of wiring capacitance and the pump 843 fF (same run,
 ``CELL.wiring_fF``). On the schematic without wire loads the detector's width
 is 226.2, 315.7 and 164.1 ps at tt, slow and fast (signoff sim pfd_width,
 schematic), so the drawn reset loop adds about a third at each corner, most
@@ -419,48 +419,62 @@ this release.
    * - Static phase error, range over codes and vctrl
      - tt
      - -32.8 to 18.8 ps
-     - @@spe_tt
+     - -13.9 to 15.2 ps
    * - 
      - slow
      - -30.5 to 30.9 ps
-     - @@spe_slow
+     - -18.6 to 27.3 ps
    * - 
      - fast
      - -40.5 to 11.1 ps
-     - @@spe_fast
+     - -19.0 to 7.2 ps
    * - Static phase error, mismatch
      - tt, 10 samples
      - -59.9 to 36.9 ps
-     - @@spe_mc
+     - -40.5 to 38.2 ps
    * - Reference spur, worst over codes and vctrl
      - tt
      - -88.3 dBc
-     - @@spur_tt
+     - -79.7 dBc
    * - 
      - slow
      - -89.7 dBc
-     - @@spur_slow
+     - -81.6 dBc
    * - 
      - fast
      - -84.7 dBc
-     - @@spur_fast
+     - -79.0 dBc
    * - Lock error of the transistor loop
      - tt
      - 42.9 ps
-     - @@lock_tt
+     - 24.4 ps
    * - 
      - slow
      - 50.4 ps
-     - @@lock_slow
+     - 40.6 ps
    * - 
      - fast
      - 15.8 ps
-     - @@lock_fast
+     - 24.8 ps
 
-@@moved
+Static phase error moved toward zero at every corner, by 12 to 22 ps at its
+negative end and about 4 ps at its positive end, and its mismatch spread
+narrowed from 97 to 79 ps. The reference spur rose by 6 to 9 dB and keeps
+more than 45 dB to its -32 dBc. The drawn pump couples its switch drives and
+switch nodes onto vctrl (1.2 fF from gdd, 1.8 fF from sp and 1.7 fF from sn,
+signoff extract charge_pump), the filter fit finds about 50 fF from vctrl to
+the buffered dump node against 22 fF on the schematic, and the drawn
+detector's outputs rise later by the wiring of its reset loop. These change
+the charge that each cycle leaves at a given offset, and they are the likely
+cause of both moves, which no run here has taken apart. The loop's lock
+error is the largest ref-to-div_out offset over the last 20 cycles, so it
+follows the settled offset. It fell by 18 ps at tt and 10 ps at slow and
+rose by 9 ps at fast, and the loop resolves that offset only to about the
+36 ps time step of the loop bench, whose convergence is not yet recorded, so
+these moves lie within that resolution.
 
-The drawn detector occupies @@pfd_area µm² and the drawn pump
-@@cp_area µm² (``CELL.area_um2``), against a sum of W·L of 310 and 3,612 µm²
+The drawn detector occupies 2,602 µm² and the drawn pump
+13,155 µm² (``CELL.area_um2``), against a sum of W·L of 310 and 3,612 µm²
 (``make area``). The pump's area is set by its two MIM capacitors of 28 and
 36 µm and its folded 389 µm rppd divider beside the matched arrays.
 
@@ -968,10 +982,10 @@ Area
      - Area
      - From
    * - pfd, drawn
-     - @@pfd_area µm²
+     - 2,602 µm²
      - ``pfd.area_um2``, clean-clone CI run of this release
    * - charge_pump, drawn
-     - @@cp_area µm²
+     - 13,155 µm²
      - ``charge_pump.area_um2``, same run
    * - loop_filter, vco, bias, divider and output_buffer
      - 24,886 µm²
