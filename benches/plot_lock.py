@@ -36,7 +36,7 @@ def main(folder, output):
     lower.set_ylabel("vctrl (V)")
     lower.set_xlabel("time (us)")
     lower.grid(True, linewidth=0.3)
-    figure.suptitle(f"Closed loop at {folder.name}, N = 11, reference 2 ns late (schematic and model)", fontsize=10)
+    figure.suptitle(f"Closed loop at {folder.name}, N = 11, reference 2 ns late (extracted pfd and pump, model)", fontsize=10)
     figure.tight_layout()
 
     output.parent.mkdir(parents=True, exist_ok=True)

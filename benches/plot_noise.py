@@ -31,7 +31,7 @@ def main():
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("phase noise (dBc/Hz)")
     axes.set_title(f"Locked loop, slow, N = {worst['ratio']}, estimate from simulated noise\n"
-                   "(bench model, pump extracted, other blocks schematic)", fontsize=9)
+                   "(bench model, detector and pump extracted, other blocks schematic)", fontsize=9)
     axes.set_ylim(bottom=max(min(min(curve) for curve in curves.values()), -180))
     axes.grid(alpha=0.3, which="both")
     axes.legend(fontsize=7)

@@ -491,17 +491,17 @@ The loop bench runs N = 11. It measures every band of the oscillator alone,
 picks band and pump code as the sequencer will, measures the band in use
 again inside the whole loop, starts the transistor loop with vctrl at the
 lock voltage that curve predicts and the reference 2 ns late, and runs
-1.5 µs at 50 steps a VCO cycle. By 1.1 µs the error after the step is within
-90 ps of zero at every corner (clean-clone CI run of this release, bench
-loop, schematic), so the last 20 reference cycles, from which the
+1.5 µs at 50 steps a VCO cycle. From 1.1 µs the error after the step is within
+41 ps of zero at every corner (clean-clone CI run of this release, bench
+loop, extracted detector and pump), so the last 20 reference cycles, from which the
 lock error is taken, lie on the slow tail of the settling, and the shorter run
 keeps the whole sign-off within the CPU budget of the design review.
 Reference and divider edges are paired in order, as the detector pairs them,
 so a slipped cycle would show as a full period. The model then runs from the same start, with parameters
 that the loop bench measures itself at that corner, and the two records of
 phase error per reference cycle are compared. The table is from the
-clean-clone CI run of this release (bench loop, schematic, and model for the
-comparison).
+clean-clone CI run of this release (bench loop, extracted detector and pump
+with the other blocks schematic, and model for the comparison).
 
 .. list-table::
    :header-rows: 1
@@ -519,37 +519,35 @@ comparison).
      - 4
      - 2
      - 206 MHz/V
-     - 56.9 ps
-     - 3.11 mW
-     - 8.3 %
-     - 137 %
+     - 24.4 ps
+     - 3.12 mW
+     - 9.3 %
+     - 154 %
    * - slow
      - 6
      - 2
      - 183 MHz/V
-     - 81.8 ps
-     - 2.68 mW
-     - 14.8 %
-     - 235 %
+     - 40.6 ps
+     - 2.69 mW
+     - 15.9 %
+     - 229 %
    * - fast
      - 3
      - 2
      - 241 MHz/V
-     - 26.0 ps
-     - 3.74 mW
-     - 3.8 %
-     - 76 %
+     - 24.8 ps
+     - 3.76 mW
+     - 4.7 %
+     - 94 %
 
-The 2 ns step undershoots by a few hundred picoseconds and the transistor
-loop then settles about 50 ps off zero at tt and slow, drifting slowly
-toward zero, so the lock error at slow reads 82 ps over the cycles from
-1.1 µs where the 2.0 µs run of the previous release's CI read 50 ps over
-those from 1.6 µs
-(doc/plots/lock_transient_tt.png, same run, tt, with the model's record). The model settles to within a few picoseconds, which is most of the
-second comparison's miss. The oscillator in the loop runs 0.3 to 0.7 % slower
-than alone at the same vctrl (same run, ``in_loop_shift_pct``), which the
-loop bench's second measurement of the band in use takes into account (see
-the design failures).
+The 2 ns step undershoots by 150 to 250 ps, and the transistor loop then
+settles 10 to 16 ps off zero in the last cycle of the run, drifting slowly
+toward zero (doc/plots/lock_transient_tt.png, same run, tt, with the model's
+record). The model undershoots to 300 to 320 ps and ends 3 to 14 ps off
+zero, and its deeper undershoot is most of the second comparison's miss. The
+oscillator in the loop runs 0.25 to 0.66 % slower than alone at the same
+vctrl (same run, ``in_loop_shift_pct``), which the loop bench's second
+measurement of the band in use takes into account (see the design failures).
 
 In some runs of the spe and pfd_range decks the operating point converged
 only by ngspice's transient fallback, which signoff notes. Both decks set the
@@ -585,7 +583,7 @@ the band and code that the logic picks, from the detector's slope within
 is the later of the rise of locked and the time after which the phase error
 stays within 200 ps, counted from reset with the band search. The table is
 from the clean-clone CI run of this release (bench model, model, with block
-figures from the schematic).
+figures from the extracted detector and pump and the other schematics).
 
 .. list-table::
    :header-rows: 1
@@ -599,34 +597,68 @@ figures from the schematic).
      - Detector slope ratio
      - Highest clk_out while calibrating
    * - tt
-     - 1.91 to 1.97 MHz
-     - 58.1°
+     - 1.80 to 2.14 MHz
+     - 57.4°
      - 10.15 µs
      - 0
-     - 1.031
+     - 1.159
      - 639 MHz
    * - slow
-     - 1.32 to 1.75 MHz
-     - 58.8°
-     - 10.15 µs
+     - 1.82 to 2.08 MHz
+     - 56.8°
+     - 10.05 µs
      - 0
-     - 1.005
-     - 577 MHz
+     - 1.083
+     - 580 MHz
    * - fast
-     - 2.15 to 2.37 MHz
-     - 56.6°
-     - 10.01 µs
+     - 2.01 to 2.62 MHz
+     - 55.6°
+     - 10.09 µs
      - 0
-     - 1.029
+     - 1.165
      - 629 MHz
 
-The least bandwidth is at N = 7 at the slow corner, where band 1 runs with
-the least Kvco (100 MHz/V). The lock time is set mostly by the logic's
-sequence of preset, search, b and b + 1 comparison and six qualifying
-windows of 32 cycles, which the RTL testbench alone puts at 9.4 to 9.8 µs. The planted fault
+The bandwidth and margin of each N, with the band that the logic keeps and
+Kvco at its lock point, are below (same run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 18 18
+
+   * - N
+     - tt
+     - slow
+     - fast
+   * - 7
+     - band 0, 119 MHz/V, 1.80 MHz, 58.9°
+     - band 1, 127 MHz/V, 1.84 MHz, 58.4°
+     - band 0, 170 MHz/V, 2.62 MHz, 55.6°
+   * - 8
+     - band 1, 158 MHz/V, 2.06 MHz, 57.8°
+     - band 2, 143 MHz/V, 1.82 MHz, 58.6°
+     - band 0, 145 MHz/V, 2.01 MHz, 57.9°
+   * - 9
+     - band 2, 184 MHz/V, 2.12 MHz, 57.5°
+     - band 4, 188 MHz/V, 2.08 MHz, 56.8°
+     - band 1, 188 MHz/V, 2.30 MHz, 57.0°
+   * - 10
+     - band 3, 206 MHz/V, 2.14 MHz, 57.4°
+     - band 5, 196 MHz/V, 1.98 MHz, 57.6°
+     - band 2, 229 MHz/V, 2.50 MHz, 56.1°
+   * - 11
+     - band 4, 224 MHz/V, 2.12 MHz, 57.5°
+     - band 6, 199 MHz/V, 1.84 MHz, 58.4°
+     - band 3, 257 MHz/V, 2.53 MHz, 56.0°
+
+With Kvco taken at the lock point the least bandwidth is 1.80 MHz, at N = 7
+at tt, where the five-point segment slope had put N = 7 at the slow corner at
+1.32 MHz. The lock time is set mostly by the logic's sequence of preset,
+search, b and b + 1 comparison and six qualifying windows of 32 cycles, which
+the RTL testbench alone puts at 9.4 to 9.8 µs. The planted fault
 filter_c2_c1_cell draws c2 with the c1 cell, about 5 pF, and the model then
 gives 31° of phase margin at the slow corner (signoff sim model, slow, on the
-patched copy), so phase_margin fails at every corner under it.
+patched copy, previous release), so phase_margin fails at every corner under
+it.
 
 Oscillator gain and pump table
 ------------------------------
@@ -636,11 +668,9 @@ Kvco at vdd/2 is 0.38 to 0.44 times the frequency per volt at tt, against the
 tuning span of about 29 % of band 0's frequency to keep 30 % overlap (see the
 design failures). The pump table must therefore use lower codes than the
 budget assumed. It holds code 2 (30 µA) at every N and band, where the budget
-expected code 4, and with it the model gives 1.32 to 2.37 MHz and at least
-56.6° over every N and corner (see Model). The architecture's aim of 1.5 MHz
-at the slow corner is missed at N = 7 (1.32 MHz) and would need code 3 in
-band 1, which by the ratio of the pump currents would put N = 7 at tt near
-2.3 MHz (not simulated).
+expected code 4, and with it the model gives 1.80 to 2.62 MHz and at least
+55.6° over every N and corner (see Model), so the architecture's aim of
+1.5 MHz at the slow corner is met at every N with Kvco at lock.
 
 The first detector and pump delivered about 5 times Icp of charge per
 second of offset within ±20 ps of zero, which would have set the locked
@@ -648,13 +678,14 @@ loop's bandwidth several times above its design. The pump's switches are now
 driven by one gate each from the detector outputs, both detector halves are
 cleared by one reset formed from both output drives, and the dump node holds
 1.2 pF (doc/failures.rst). The slope within ±50 ps over the slope beyond
-0.5 ns is 1.031 at tt, 1.005 at slow and 1.029 at fast at code 2 and vdd/2
-(clean-clone CI run of this release, bench model, schematic), within the
-project's 0.8 to 1.25. The run of pfd_gain, which holds fewer coarse points
-before its far ones, gives 1.174 at tt, 1.207 at slow and 1.172 at fast with
-the shortened reset loop (signoff sim pfd_gain, each corner, schematic), and
-the design failures explain the difference. The figures of the model bench
-above predate that change. Over ten mismatch samples at tt, before it,
+0.5 ns is 1.159 at tt, 1.083 at slow and 1.165 at fast at code 2 and vdd/2
+(clean-clone CI run of this release, bench model, extracted detector and
+pump), within the project's 0.8 to 1.25. It rose from 1.031, 1.005 and 1.029
+in the previous release with the shortened reset loop. The run of pfd_gain,
+which holds fewer coarse points before its far ones, gives 1.121 at tt,
+1.147 at slow and 1.122 at fast on the drawn detector (signoff sim pfd_gain,
+each corner, extracted), and the design failures explain the difference.
+Over ten mismatch samples at tt, before the reset loop was shortened,
 pfd_gain gave 1.090 to 1.098 (``make pfd_gain_mismatch``, code 2, schematic,
 outside CI for its 50 CPU-minutes), and that run was not repeated.
 
@@ -704,8 +735,8 @@ lock, and integrated from 10 kHz to 25 MHz.
        the kT/C jitter of its few gates
      - N · G/(1 + G)
 
-The figures below are from one run (signoff sim model, slow, pump extracted,
-other blocks schematic).
+The figures below are from the clean-clone CI run of this release (bench
+model, slow, extracted detector and pump, other blocks schematic).
 
 .. list-table::
    :header-rows: 1
@@ -721,31 +752,31 @@ other blocks schematic).
      - Total
      - Free-running VCO at 1 MHz
    * - 7
-     - 2.99 ps
-     - 27.79 ps
-     - 0.90 ps
-     - 1.19 ps
-     - 0.30 ps
-     - 0.30 ps
-     - 28.0 ps
+     - 3.09 ps
+     - 29.06 ps
+     - 0.85 ps
+     - 1.23 ps
+     - 0.29 ps
+     - 0.29 ps
+     - 29.3 ps
      - -86.8 dBc/Hz
    * - 11
-     - 2.46 ps
-     - 20.51 ps
-     - 0.90 ps
-     - 1.19 ps
-     - 0.30 ps
-     - 0.30 ps
-     - 20.7 ps
+     - 2.55 ps
+     - 21.42 ps
+     - 0.85 ps
+     - 1.23 ps
+     - 0.29 ps
+     - 0.29 ps
+     - 21.6 ps
      - -85.5 dBc/Hz
 
 The loop misses the specification's 12 ps at the slow corner, and the miss
-comes from the ring's bias alone. The ring by itself reaches about -110 dBc/Hz
+comes from the ring's bias alone. The ring by itself reaches about -107 dBc/Hz
 at 1 MHz from 350 MHz, better than the -101 dBc/Hz that the loop budget
 assumed, but the band mirror and the ring's bias devices sit after the unit
 current's filter and add their white and flicker noise to every stage at
 once (see the design failures). Both at N = 7 and at N = 11 the total would
-stay above 12 ps with every other source removed. The pump is on for 2.3 %
+stay above 12 ps with every other source removed. The pump is on for 2.0 %
 of each cycle. doc/plots/phase_noise_slow.png shows each source at the
 output for the worse N, drawn from the run's noise_budget.json by
 ``python3 benches/plot_noise.py`` (a path to another noise_budget.json may
@@ -1002,13 +1033,13 @@ detector.
 Open rows
 ---------
 
-Jitter at the slow corner is an estimate of @@jitter ps against the 12 ps of
+Jitter at the slow corner is an estimate of 29.3 ps against the 12 ps of
 the specification (bench model, slow, clean-clone CI run of this release,
 pfd and charge_pump extracted). Nearly all of it is the ring's bias noise:
 the band mirror and the ring's bias devices sit after the unit current's RC
 filter, so their noise reaches bias_n and bias_p unfiltered (see Noise). The
 row stays open until that path is filtered. The model's agreement with the
 transistor loop once the phase error is under 100 ps misses its 20 % by far
-(@@small_step at tt, slow and fast in the same run) after four recorded
+(153.8, 229.2 and 93.8 % at tt, slow and fast in the same run) after four recorded
 attempts (see the design failures). signoff/pending lists both rows with
 their reasons.
