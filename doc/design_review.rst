@@ -42,7 +42,7 @@ First review
        lower, bypassed while preset is high. Band legs switch at their drains.
      - Filter corner in the VCO netlist. The noise budget carries the ring's
        bias as its own source, and row ``jitter`` (bench model, slow) is unmet
-       at 28.0 ps, 27.8 ps of it from the bias after the filter.
+       at 29.3 ps, 29.1 ps of it from the bias after the filter.
    * - Bias currents follow mobility, so Icp·R moves by 3:1 over corners and
        the bands open gaps at the slow corner.
      - critical
@@ -217,10 +217,10 @@ Review of the logic, the model and the remaining plan
 
 The third review read the landed logic, model and corners with reruns of its
 own, and then the plan for the layout, the flow and the repairs. The rows
-below are those that the drawn detector and pump answer. The Kvco at lock,
-the detector's in-loop zero, the time step of the loop bench and the noise
-budget are answered in the datasheet's sections of those names where they
-are built, and signoff/pending lists what is not.
+below are those that this release answers. The detector's in-loop zero and
+the time step of the loop bench are not answered yet, and the noise budget
+shows row ``jitter`` unmet (see the first review's rows on bias noise and
+the jitter budget).
 
 .. list-table::
    :header-rows: 1
@@ -251,6 +251,16 @@ are built, and signoff/pending lists what is not.
      - Unit tests on a schematic, a flat and a garbled netlist
        (``tests/test_inner_nodes.py``). Benches loop and model on the
        extracted detector in every ``signoff run``.
+   * - Kvco at the lock point came from the segment of a five-point table,
+       20 % low for N = 7 at the slow corner and 7 % high for N = 8 at tt, in
+       the bandwidth and margin rows and in the model's table.
+     - major
+     - Bench model measures both bands of the search's last comparison at
+       every N at three points 25 mV apart around the lock voltage, and Kvco
+       at lock is the slope there, in the rows and in the model's table.
+     - Unit test of the gain code on a curved table with a known local slope
+       (``tests/test_loop_gain.py``). Rows ``bandwidth_low``,
+       ``bandwidth_high`` and ``phase_margin`` at every N and corner.
    * - The guard fault patched the detector's schematic, which is no longer
        simulated once the detector is drawn, so it would go blind.
      - major
