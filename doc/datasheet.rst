@@ -824,7 +824,7 @@ starts (9.4 to 9.8 µs, bench logic).
 
 clk_out is not gated, so it is valid only while locked is high. During the
 search the ring runs up to a band step above the target. The model reached
-577 to 639 MHz over the corners while calibrating (clean-clone CI run of this
+580 to 639 MHz over the corners while calibrating (clean-clone CI run of this
 release, bench model, model) and 543 to 648 MHz at the crossings. The
 synthesised logic takes 12,969 µm² of kit cells with 134 flip-flops
 (``make lint``, typical library).
@@ -909,9 +909,11 @@ Each block's short bench and bench model ran once at the crossings of
 process, supply, temperature and passives that the specification's ranges
 allow (``make crossings`` with the benches vco, duty, divider_speed,
 bias_ref, pump_codes, preset_settle, pfd_wrap and model, schematic, outside
-CI). Every row held at every crossing. The make target still reports the
-model runs as missed, because jitter has no figure until the noise budget
-exists. preset_settle runs its own -40, 25 and 125 °C at each crossing, and
+CI). Every row held at every crossing. These runs are from the previous
+release, before the detector's reset loop was shortened and before the
+detector and pump were drawn, and were not repeated for this one. The make
+target reported the model runs as missed, because jitter had no figure
+then. preset_settle runs its own -40, 25 and 125 °C at each crossing, and
 the table gives its worst. The duty and divider figures ran on their decks
 before the CPU cut described in the design review, which moved the duty
 error by less than 0.02 points and the divider's high time by about 0.003
