@@ -110,7 +110,7 @@ with the other blocks from their schematics.
 
 .. results start
 
-From ``signoff run signoff/topaz.toml, schematic netlists, corners tt, slow and fast, 10 mismatch samples``. Each result is the worst over the corners and samples of its rows.
+From ``signoff run signoff/topaz.toml, charge_pump and pfd extracted and schematic netlists, corners tt, slow and fast, 10 mismatch samples``. Each result is the worst over the corners and samples of its rows.
 
 .. list-table::
    :header-rows: 1
@@ -142,34 +142,34 @@ From ``signoff run signoff/topaz.toml, schematic netlists, corners tt, slow and 
      - schematic
    * - Lock error, transistor loop at tt
      - ≤ 200 ps
-     - 56.9 ps
+     - 24.4 ps
      - tt
      - loop
-     - schematic
+     - extracted
    * - Lock error, transistor loop at every corner
      - ≤ 200 ps
-     - 81.8 ps
+     - 40.6 ps
      - slow
      - loop
-     - schematic
+     - extracted
    * - Power at 550 MHz
      - ≤ 20 mW
-     - 3.11 mW
+     - 3.12 mW
      - tt
      - loop
-     - schematic
+     - extracted
    * - Static phase error
      - ±200 ps
-     - -49.5 ps
-     - fast
+     - 27.3 ps
+     - slow
      - spe
-     - schematic
+     - extracted
    * - Static phase error, mismatch
      - ±200 ps
-     - -78.4 ps
-     - tt, sample 2
+     - -40.5 ps
+     - tt, sample 4
      - spe
-     - schematic
+     - extracted
    * - Duty cycle error
      - ≤ 5 %
      - 1.5 %
@@ -184,10 +184,10 @@ From ``signoff run signoff/topaz.toml, schematic netlists, corners tt, slow and 
      - schematic
    * - Reference spur
      - ≤ -32 dBc
-     - -81.7 dBc
+     - -79.0 dBc
      - fast
      - spur
-     - schematic
+     - extracted
    * - Lock time
      - ≤ 15 µs
      - 10.2 µs
@@ -196,28 +196,28 @@ From ``signoff run signoff/topaz.toml, schematic netlists, corners tt, slow and 
      - model
    * - Bandwidth
      - 1.2 to 3 MHz
-     - 1.31 MHz
-     - slow
+     - 2.62 MHz
+     - fast
      - model
      - model
    * - Phase margin
      - ≥ 50°
-     - 56.6°
+     - 55.6°
      - fast
      - model
      - model
    * - Jitter, 10 kHz to 25 MHz
      - ≤ 12 ps
-     - not built
-     - 
+     - 29.3 ps, missed
+     - slow
      - model
-     - 
+     - model
    * - Model against transistor loop
      - ≤ 20 %
-     - 14.8 %
+     - 15.9 %
      - slow
      - loop
-     - model, schematic
+     - extracted, model
    * - Self-checking loop bench
      - ≤ 0
      - 0
@@ -232,22 +232,22 @@ From ``signoff run signoff/topaz.toml, schematic netlists, corners tt, slow and 
      - RTL
    * - Flow slack
      - ≥ 0 ns
-     - not built
-     - 
+     - 0.067 ns
+     - tt
      - flow
-     - 
+     - routed
    * - Flow violations
      - ≤ 0
-     - not built
-     - 
+     - 0
+     - tt
      - flow
-     - 
+     - routed
    * - Model against transistor loop once the phase error is under 100 ps
      - ≤ 20 %
-     - 234.6 %, missed
+     - 229.2 %, missed
      - slow
      - loop
-     - model, schematic
+     - extracted, model
    * - Divider exact at 1.2 times band 7, N = 7 and 11
      - ≥ 1
      - 1
@@ -268,76 +268,76 @@ From ``signoff run signoff/topaz.toml, schematic netlists, corners tt, slow and 
      - schematic
    * - Detector and pump slope within ±50 ps over slope beyond 0.5 ns
      - 0.8 to 1.25
-     - 1.01
-     - slow
+     - 1.17
+     - fast
      - model
-     - schematic
+     - extracted
    * - Pump code steps against (4 + code)/4 times code 0
      - ≤ 4.5 %
-     - 0.955 %
+     - 0.948 %
      - slow
      - pump_codes
-     - schematic
+     - extracted
    * - vctrl 32 cycles after preset, from 1.1 V
      - ±20 mV
-     - 6.31 mV
+     - 6.67 mV
      - fast, 125 °C
      - preset_settle
-     - schematic
+     - extracted
    * - Preset switch resistance
      - ≤ 2500 Ω
-     - 838.9 Ω
+     - 1382 Ω
      - slow, -40 °C
      - preset_settle
-     - schematic
+     - extracted
    * - Detector runs with other than one up and one dn pulse
      - ≤ 0
      - 0
      - tt
      - spe
-     - schematic
+     - extracted
    * - Detector cases of wrong sign, -1.5π to 1.5π
      - ≤ 0
      - 0
      - tt
      - pfd_range
-     - schematic
+     - extracted
    * - Detector cases of wrong sign near 2π
      - ≤ 0
      - 0
      - tt
      - pfd_wrap
-     - schematic
+     - extracted
    * - Detector cycles of wrong sign at ±7 % frequency
      - ≤ 0
      - 0
      - tt
      - pfd_range
-     - schematic
+     - extracted
    * - Detector skipped cycles, -1.5π to 1.5π
      - ≤ 0
      - 0
      - tt
      - pfd_range
-     - schematic
+     - extracted
    * - Detector skipped cycles near 2π
      - ≤ 0
      - 0
      - tt
      - pfd_wrap
-     - schematic
+     - extracted
    * - Detector double pulses, -1.5π to 1.5π
      - ≤ 0
      - 0
      - tt
      - pfd_range
-     - schematic
+     - extracted
    * - Detector double pulses near 2π
      - ≤ 0
      - 0
      - tt
      - pfd_wrap
-     - schematic
+     - extracted
    * - iref against 5 µA · (vdd/1.2 V) · (R at tt/R)
      - 0.95 to 1.05
      - 0.99

@@ -43,30 +43,30 @@ with its reason.
 
 <!-- results start -->
 
-From `signoff run signoff/topaz.toml, schematic netlists, corners tt, slow and fast, 10 mismatch samples`. Each result is the worst over the corners and samples of its rows.
+From `signoff run signoff/topaz.toml, charge_pump and pfd extracted and schematic netlists, corners tt, slow and fast, 10 mismatch samples`. Each result is the worst over the corners and samples of its rows.
 
 | Row | Specification | Result | Worst at | Bench | From |
 |---|---|---|---|---|---|
 | Lowest frequency of band 0 | ≤ 350 MHz | 309.6 MHz | fast | vco | schematic |
 | Highest frequency of band 7 | ≥ 550 MHz | 633.3 MHz | slow | vco | schematic |
 | Least band overlap | ≥ 10 % | 27.3 % | slow | vco | schematic |
-| Lock error, transistor loop at tt | ≤ 200 ps | 56.9 ps | tt | loop | schematic |
-| Lock error, transistor loop at every corner | ≤ 200 ps | 81.8 ps | slow | loop | schematic |
-| Power at 550 MHz | ≤ 20 mW | 3.11 mW | tt | loop | schematic |
-| Static phase error | ±200 ps | -49.5 ps | fast | spe | schematic |
-| Static phase error, mismatch | ±200 ps | -78.4 ps | tt, sample 2 | spe | schematic |
+| Lock error, transistor loop at tt | ≤ 200 ps | 24.4 ps | tt | loop | extracted |
+| Lock error, transistor loop at every corner | ≤ 200 ps | 40.6 ps | slow | loop | extracted |
+| Power at 550 MHz | ≤ 20 mW | 3.12 mW | tt | loop | extracted |
+| Static phase error | ±200 ps | 27.3 ps | slow | spe | extracted |
+| Static phase error, mismatch | ±200 ps | -40.5 ps | tt, sample 4 | spe | extracted |
 | Duty cycle error | ≤ 5 % | 1.5 % | slow | duty | schematic |
 | Duty cycle error, mismatch | ≤ 5 % | 1.31 % | tt, sample 9 | duty | schematic |
-| Reference spur | ≤ -32 dBc | -81.7 dBc | fast | spur | schematic |
+| Reference spur | ≤ -32 dBc | -79.0 dBc | fast | spur | extracted |
 | Lock time | ≤ 15 µs | 10.2 µs | tt | model | model |
-| Bandwidth | 1.2 to 3 MHz | 1.31 MHz | slow | model | model |
-| Phase margin | ≥ 50° | 56.6° | fast | model | model |
-| Jitter, 10 kHz to 25 MHz | ≤ 12 ps | not built |  | model |  |
-| Model against transistor loop | ≤ 20 % | 14.8 % | slow | loop | model, schematic |
+| Bandwidth | 1.2 to 3 MHz | 2.62 MHz | fast | model | model |
+| Phase margin | ≥ 50° | 55.6° | fast | model | model |
+| Jitter, 10 kHz to 25 MHz | ≤ 12 ps | 29.3 ps, missed | slow | model | model |
+| Model against transistor loop | ≤ 20 % | 15.9 % | slow | loop | extracted, model |
 | Self-checking loop bench | ≤ 0 | 0 | tt | model | model |
 | Logic bench and reset test | ≤ 0 | 0 | tt | logic | RTL |
-| Flow slack | ≥ 0 ns | not built |  | flow |  |
-| Flow violations | ≤ 0 | not built |  | flow |  |
+| Flow slack | ≥ 0 ns | 0.067 ns | tt | flow | routed |
+| Flow violations | ≤ 0 | 0 | tt | flow | routed |
 
 <!-- results end -->
 
