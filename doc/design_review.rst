@@ -283,28 +283,23 @@ the jitter budget).
 CI time
 -------
 
-A whole sign-off run must fit about 180 CPU-minutes, so that CI finishes
-within its 120 minutes on a 2-core machine. CPU time on this machine grows
-with the number of busy cores. The loop bench's in-loop staircase at tt took
-56 CPU-seconds with one other run beside it and 86 to 94 with seven, and its
-closed-loop transient of 2.0 µs at tt took 556 CPU-seconds with one to three
-other runs beside it, against 1351 in the previous release's CI run on 8 busy
-cores (signoff sim loop, tt, schematic, previous release's code, and seven
-hand copies of its in-loop deck run at once). The previous release's 280 CPU-minutes, summed from a run that kept all 8 cores
-busy, therefore overstated what 2 cores need.
+A clean-clone ``.ci/run`` held to 2 cores by ``taskset`` must finish within
+80 minutes on the machine that measures it, so that a 2-core machine up to
+1.5 times slower still lands within CI's 120 minutes. signoff then runs two
+benches at a time, as it does on a 2-core machine. CPU time on these machines
+grows with the number of busy cores, and the same commit has run 1.5 to 2
+times slower on another machine of the same kind.
 
-This release's run was held to 2 cores by ``taskset -c 0,1`` around
-``.ci/run`` on a clean clone with an empty HOME, so signoff ran two benches
-at a time, as it does on a 2-core machine. It exited 0 in 78 minutes of wall
-time and 139 CPU-minutes (user and system time of the whole ``.ci/run``),
-with every configuration in SIGNOFF OPEN and every planted fault caught. The
-table sums each bench from the ngspice runs' elapsed times and the command
-benches' ``cpu_s``, 138 minutes in all. The previous release's column is its
-clean-clone CI run on 8 cores, with that load in its figures. A second
-clean-clone run of this release on all 8 cores, with nothing else running,
-exited 0 in 36 minutes of wall time and 173 CPU-minutes, with spec/values.csv
-identical to the 2-core run's. The loop bench, at 20 to 21 CPU-minutes a
-corner there, sets that wall time, which stays above CI's aim of 30 minutes.
+This release's run, on a clean clone with an empty HOME and nothing else
+running on the machine, took more than 80 minutes: configurations
+charge_pump and pfd ended in SIGNOFF PASS within the first 3 minutes, with
+the layout fault caught, and the spec phase of topaz took 69 minutes and
+ended in SIGNOFF OPEN with every failure on signoff/pending. Its fault phase
+was still running 85 minutes after the start, when this page was written,
+and the fault runs that had finished by then are in the table. The previous release's code, run the same way on the
+same machine, exited 0 in 53.7 minutes and 95 CPU-minutes. The table sums
+each bench from the ngspice runs' elapsed times and the command benches'
+``cpu_s``.
 
 .. list-table::
    :header-rows: 1
@@ -312,72 +307,79 @@ corner there, sets that wall time, which stays above CI's aim of 30 minutes.
 
    * - Bench
      - Runs
-     - Previous release, 8 cores, CPU-minutes
-     - This release, 2 cores, CPU-minutes
-   * - loop, with the model comparison, 1.5 µs in this release
+     - Previous release, CPU-minutes
+     - This release, CPU-minutes
+   * - loop, with the model comparison
      - 3
-     - 106.9
-     - 49.0
-   * - spe
-     - 13
-     - 35.8
-     - 16.2
+     - 31.6
+     - 55.2
    * - model
      - 3
-     - 34.7
-     - 18.6
+     - 12.6
+     - 29.2
    * - fault filter_c2_c1_cell, bench model
-     - 3
-     - 30.6
-     - 17.7
+     - 1
+     - 13.2
+     - 9.4
+   * - spe
+     - 13
+     - 12.1
+     - 19.7
    * - spur
      - 3
-     - 16.7
-     - 9.1
-   * - duty
-     - 13
-     - 9.8
-     - 4.8
+     - 5.3
+     - 8.4
+   * - flow
+     - 1
+     - 
+     - 4.5
    * - pfd_range
      - 3
-     - 8.2
-     - 4.0
+     - 2.6
+     - 5.6
    * - pfd_wrap
      - 3
-     - 7.5
-     - 3.7
+     - 2.3
+     - 4.1
+   * - duty
+     - 13
+     - 3.4
+     - 3.9
    * - vco
      - 3
-     - 7.1
-     - 2.9
+     - 2.6
+     - 3.2
    * - divider_speed
      - 3
-     - 4.3
-     - 2.5
+     - 1.5
+     - 1.9
    * - bias_ref, pump_codes, preset_settle and logic
      - 22
-     - 3.9
-     - 1.9
-   * - faults vco_band2_switch_inverted, pfd_guard_short and
-       gray_count_bit_order
-     - 7
-     - 13.3
-     - 6.9
-   * - configurations pfd and charge_pump
-     - 6
-     - 1.6
-     - 1.0
+     - 1.3
+     - 2.1
+   * - faults vco_band2_switch_inverted and gray_count_bit_order, and pfd_guard_short in the previous release
+     - 4
+     - 5.1
+     - 3.2
+   * - configurations pfd and charge_pump, with the fault pfd_reset_detour
+     - 9
+     - 0.8
+     - 2.0
    * - Total
      - 
-     - 280
-     - 138
+     - 94.4
+     - 152.4
 
-The loop bench took 971, 919 and 1053 CPU-seconds at tt, slow and fast, of
-which the closed-loop transient of 1.5 µs took 529, 493 and 597
-(``loop_cpu_s``). It is the only run over 10 minutes, and stays within the
-30 minutes a corner for which the specification keeps the whole transistor
-loop in CI, under its own guard of 60 minutes. Its 2.0 µs run of the
-previous release would have added about 9 CPU-minutes. Bench model took 363
-to 383 CPU-seconds a corner, of which ngspice took 323 to 344, and its fault
-reruns it at every corner. The longest mismatch run of spe took 85 seconds,
-and each spur run 164 to 197.
+The run misses the 80 minutes. The extracted netlists of the detector and
+pump carry about 1,100 fF of wiring in some 800 capacitors, which made each
+bench that simulates them 25 to 50 % slower than on the schematics (loop,
+spe, spur, pfd_range and pfd_wrap). Bench model also measures the local
+oscillator gain of both bands of the search's last comparison at every N,
+about one CPU-minute a corner, and runs the noise budget at the slow corner,
+about 1.5 CPU-minutes, and the fault filter_c2_c1_cell reruns all of it at
+every corner. The flow adds 3.6 CPU-minutes on one core. Savings must come
+from duplicated work, never from a dropped case, corner or sample: the
+loop bench measures every band, the pump, the filter and the detector again
+for its model comparison, which bench model measures at the same corner, and
+the filter fault could be aimed at a model row judged at one corner once
+row jitter is met.
