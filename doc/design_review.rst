@@ -291,14 +291,11 @@ grows with the number of busy cores, and the same commit has run 1.5 to 2
 times slower on another machine of the same kind.
 
 This release's run, on a clean clone with an empty HOME and nothing else
-running on the machine, took more than 80 minutes: configurations
-charge_pump and pfd ended in SIGNOFF PASS within the first 3 minutes, with
-the layout fault caught, and the spec phase of topaz took 69 minutes and
-ended in SIGNOFF OPEN with every failure on signoff/pending. Its fault phase
-was still running 96 minutes after the start, when this page was written,
-and the fault runs that had finished by then are in the table. By then
-filter_c2_c1_cell had given a phase margin of 29.1° and 31.2° at slow and tt
-(bench model on the patched copy), under the 50° of phase_margin. The previous release's code, run the same way on the
+running on the machine, exited 0 in 97.2 minutes of wall time, over the 80
+minutes. charge_pump and pfd ended in SIGNOFF PASS with the layout fault
+caught, and topaz in SIGNOFF OPEN with every failure on signoff/pending and
+every planted fault caught (3 of 3, 26 minutes for its fault phase).
+The previous release's code, run the same way on the
 same machine, exited 0 in 53.7 minutes and 95 CPU-minutes. The table sums
 each bench from the ngspice runs' elapsed times and the command benches'
 ``cpu_s``.
