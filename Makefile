@@ -86,9 +86,10 @@ lint:
 		tee -o build/lint/stat.txt stat -liberty $(LIBERTY)"
 	@grep -A1 "Chip area" build/lint/stat.txt
 
-# results tables of README.md and doc/datasheet.rst from the last signoff run
+# results tables of README.md and doc/datasheet.rst from the last whole run
+# of every configuration
 results:
-	$(PYTHON) benches/results.py --run build/signoff/topaz/spec
+	$(PYTHON) benches/results.py --run build/signoff --config $(CONFIG) $(filter-out $(CONFIG),$(CONFIGS))
 
 CROSSINGS_BENCHES ?= vco duty divider_speed bias_ref
 

@@ -8,6 +8,7 @@ import re
 import sys
 import tomllib
 from dataclasses import dataclass, field
+from fnmatch import fnmatchcase
 from pathlib import Path
 
 # figures of the real-number model; the model bench's other figures are block
@@ -33,14 +34,18 @@ SPECIFICATION = [
     ("Duty cycle error", ["duty_cycle"]),
     ("Duty cycle error, mismatch", ["duty_cycle_mismatch"]),
     ("Reference spur", ["reference_spur"]),
+    ("Detector up and dn pulse width at zero offset", ["reset_width"]),
+    ("Pump up and down current difference", ["current_match"]),
     ("Lock time", ["lock_time"]),
     ("Bandwidth", ["bandwidth_low", "bandwidth_high"]),
     ("Phase margin", ["phase_margin"]),
     ("Jitter, 10 kHz to 25 MHz", ["jitter"]),
+    ("Jitter, 10 kHz to 25 MHz", ["jitter_stretch"]),
     ("Model against transistor loop", ["model_agreement"]),
     ("Self-checking loop bench", ["self_check"]),
     ("Logic bench and reset test", ["logic_bench", "logic_reset"]),
-    ("Flow slack", ["flow_setup_slack", "flow_hold_slack"]),
+    ("Flow setup slack", ["flow_setup_slack"]),
+    ("Flow hold slack", ["flow_hold_slack"]),
     ("Flow violations", ["flow_violations"]),
 ]
 
@@ -82,6 +87,8 @@ class Row:
     max: float = None
     values: list = field(default_factory=list)
     drawn: list = field(default_factory=list)
+    config: str = ""
+    stretch: bool = False
 
     @property
     def bench(self):
@@ -106,7 +113,11 @@ class Line:
 
     @property
     def benches(self):
-        return list(dict.fromkeys(row.bench for row in self.rows))
+        return list(dict.fromkeys(f"{row.bench} ({row.config})" for row in self.rows))
+
+    @property
+    def stretch(self):
+        return all(row.stretch for row in self.rows)
 
     @property
     def source(self):
@@ -123,22 +134,26 @@ class Line:
 
 
 def read_config(config, root="."):
-    """The [[spec]] rows by name and the corner names of a configuration and the files it includes.
+    """The name of a configuration, its [[spec]] rows by name and its corner names, with the files it includes.
 
-    A row whose bench simulates a cell with a layout keeps the names of those cells
-    in drawn, because signoff's values name the netlist of such a run schematic
-    whenever any of its cells is one.
+    The name is the configuration's own, else its file's, as signoff names the run's
+    folder and the keys of the pending list. A row whose bench simulates a cell with a
+    layout keeps the names of those cells in drawn, because signoff's values name the
+    netlist of such a run schematic whenever any of its cells is one.
     """
     rows, corners, todo = {}, [], [Path(root) / config]
     bench_cells, layouts = {}, {}
+    name = None
     while todo:
         path = todo.pop(0)
         try:
             data = tomllib.loads(path.read_text())
         except (OSError, tomllib.TOMLDecodeError) as error:
             raise ValueError(f"{path}: {error}") from None
+        if name is None:
+            name = data.get("name", Path(config).stem)
         included = data.get("include", [])
-        todo += [Path(root) / name for name in ([included] if isinstance(included, str) else included)]
+        todo += [Path(root) / file for file in ([included] if isinstance(included, str) else included)]
         corners += [entry["name"] for entry in data.get("corner", []) if "name" in entry]
         for entry in data.get("bench", []):
             cells = entry.get("cell", [])
@@ -151,22 +166,28 @@ def read_config(config, root="."):
             layouts[entry.get("name")] = bool(entry.get("layout"))
         for entry in data.get("spec", []):
             try:
-                rows[entry["name"]] = Row(entry["name"], entry["figure"], entry.get("unit", ""), entry.get("min"), entry.get("max"))
+                rows[entry["name"]] = Row(entry["name"], entry["figure"], entry.get("unit", ""), entry.get("min"), entry.get("max"),
+                                          stretch=bool(entry.get("stretch")))
             except KeyError as error:
                 raise ValueError(f"{path}: a [[spec]] row without {error}") from None
     for row in rows.values():
         row.drawn = [cell for cell in bench_cells.get(row.bench, []) if layouts.get(cell)]
-    return rows, corners
+        row.config = name
+    return name, rows, corners
 
 
 def read_pending(path):
-    """Rows of the specification on the pending list, as {row: reason}."""
+    """Rows of the specification on the pending list, as {(configuration, row): reason}; either may hold *."""
     pending = {}
     for line in Path(path).read_text().splitlines():
-        match = re.match(r"(\S+):spec:(\S+)\s+(.*)", line)
+        match = re.match(r"([^\s:]+):spec:(\S+)\s+(.*)", line)
         if match:
-            pending[match[2]] = match[3]
+            pending[match[1], match[2]] = match[3]
     return pending
+
+
+def is_pending(row, pending):
+    return any(fnmatchcase(row.config, config) and fnmatchcase(row.name, name) for config, name in pending)
 
 
 def read_values(path, rows):
@@ -187,19 +208,30 @@ def read_values(path, rows):
             raise ValueError(f"{path}, line {number}: no row {name} in the configuration")
         if not math.isfinite(value) or not where or not netlist:
             raise ValueError(f"{path}, line {number}: incomplete line")
-        if netlist == "schematic" and rows[name].drawn:
+        if netlist == "layout" or netlist == "schematic" and rows[name].drawn:
             netlist = "extracted"
         rows[name].values.append((value, where, netlist))
 
 
+def merge(runs):
+    """The rows of several configurations by name; a name may stand in one only."""
+    rows = {}
+    for own in runs:
+        for name, row in own.items():
+            if name in rows:
+                raise ValueError(f"row {name} in both {rows[name].config} and {row.config}")
+            rows[name] = row
+    return rows
+
+
 def lines_of(table, rows, pending):
-    """The table's lines; a row with no value must be on the pending list."""
+    """The table's lines; a row with no value must be on the pending list under its own configuration."""
     lines = []
     for label, names in table:
         missing = [name for name in names if name not in rows]
         if missing:
-            raise ValueError(f"no row {', '.join(missing)} in the configuration")
-        unmeasured = [name for name in names if not rows[name].values and name not in pending]
+            raise ValueError(f"no row {', '.join(missing)} in any configuration")
+        unmeasured = [f"{rows[name].config}:{name}" for name in names if not rows[name].values and not is_pending(rows[name], pending)]
         if unmeasured:
             raise ValueError(f"row {', '.join(unmeasured)} has no value in the run and is not pending")
         lines.append(Line(label, [rows[name] for name in names]))
@@ -254,13 +286,14 @@ def place(where):
 
 
 def cells(line):
+    label = f"{line.label} (stretch row)" if line.stretch else line.label
     if not line.measured:
-        return [line.label, limit(line), "not built", "", ", ".join(line.benches), ""]
+        return [label, limit(line), "not built", "", ", ".join(line.benches), ""]
     value, where, row = line.worst
     result = with_unit(number(value), row.unit)
     if row.margin(value) < 0:
-        result += ", missed"
-    return [line.label, limit(line), result, place(where), ", ".join(line.benches), line.source]
+        result += ", stretch not met" if row.stretch else ", missed"
+    return [label, limit(line), result, place(where), ", ".join(line.benches), line.source]
 
 
 HEADER = ["Row", "Specification", "Result", "Worst at", "Bench", "From"]
@@ -269,32 +302,43 @@ HEADER = ["Row", "Specification", "Result", "Worst at", "Bench", "From"]
 def run_name(config, rows, corners):
     measured = [(where, netlist, row) for row in rows.values() for _, where, netlist in row.values]
     if not measured:
-        raise ValueError("the run has no value")
+        raise ValueError(f"{config}: the run has no value")
     ran = {where.split()[0] for where, _, _ in measured}
     corners = [corner for corner in corners if corner in ran] + sorted(ran - set(corners))
     netlists = sorted({netlist for _, netlist, row in measured if row.figure not in MODEL_FIGURES and row.bench not in SOURCE_BENCHES})
     drawn = sorted({cell for row in rows.values() for cell in row.drawn if row.values})
     if drawn and "extracted" in netlists:
         netlists = [f"{' and '.join(drawn)} extracted" if netlist == "extracted" else netlist for netlist in netlists]
+    noun = "netlist" if netlists == [f"{cell} extracted" for cell in drawn] and len(drawn) == 1 else "netlists"
     samples = {where.split("sample ")[1] for where, _, _ in measured if "sample " in where}
-    text = f"signoff run {config}, {' and '.join(netlists)} netlists, corners {', '.join(corners[:-1])} and {corners[-1]}" \
-        if len(corners) > 1 else f"signoff run {config}, {' and '.join(netlists)} netlists, corner {corners[0]}"
+    text = f"signoff run {config}, {' and '.join(netlists)} {noun}, corners {', '.join(corners[:-1])} and {corners[-1]}" \
+        if len(corners) > 1 else f"signoff run {config}, {' and '.join(netlists)} {noun}, corner {corners[0]}"
     if samples:
         text += f", {len(samples)} mismatch samples"
     return text
 
 
-def markdown(lines, name):
-    text = [f"From `{name}`. Each result is the worst over the corners and samples of its rows.", ""]
+def preamble(lines):
+    text = "Each result is the worst over the corners and samples of its rows, in the run of the configuration named beside its bench."
+    if any(line.stretch for line in lines):
+        text += " A stretch row gates nothing, so a result outside it reads \"stretch not met\" and is no failure."
+    return text
+
+
+def markdown(lines, names):
+    text = [preamble(lines), ""]
+    text += [f"- {config}: `{name}`" for config, name in names]
+    text.append("")
     text.append("| " + " | ".join(HEADER) + " |")
     text.append("|" + "---|" * len(HEADER))
     text += ["| " + " | ".join(cells(line)) + " |" for line in lines]
     return text
 
 
-def restructured(lines, name):
-    text = [f"From ``{name}``. Each result is the worst over the corners and samples of its rows.", "",
-            ".. list-table::", "   :header-rows: 1", "   :widths: 34 16 16 14 10 10", ""]
+def restructured(lines, names):
+    text = [preamble(lines), ""]
+    text += [f"* {config}: ``{name}``" for config, name in names]
+    text += ["", ".. list-table::", "   :header-rows: 1", "   :widths: 30 14 16 14 16 10", ""]
     for row in [HEADER] + [cells(line) for line in lines]:
         text += [f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]]
     return text
@@ -316,20 +360,24 @@ def rewrite(path, table):
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--run", default="build/signoff/topaz/spec", help="folder of values.csv")
-    parser.add_argument("--root", default=".", help="the project's root, where the configuration's paths start")
-    parser.add_argument("--config", default="signoff/topaz.toml")
+    parser.add_argument("--run", default="build/signoff", help="folder of the whole run, with NAME/spec/values.csv for each configuration")
+    parser.add_argument("--root", default=".", help="the project's root, where the configurations' paths start")
+    parser.add_argument("--config", nargs="+", default=["signoff/topaz.toml", "signoff/pfd.toml", "signoff/charge_pump.toml"])
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--readme", default="README.md")
     parser.add_argument("--datasheet", default="doc/datasheet.rst")
     args = parser.parse_args(argv[1:])
     try:
-        rows, corners = read_config(args.config, args.root)
-        read_values(Path(args.run) / "values.csv", rows)
+        runs, names = [], []
+        for config in args.config:
+            name, rows, corners = read_config(config, args.root)
+            read_values(Path(args.run) / name / "spec" / "values.csv", rows)
+            runs.append(rows)
+            names.append((name, run_name(config, rows, corners)))
+        rows = merge(runs)
         pending = read_pending(args.pending)
-        name = run_name(args.config, rows, corners)
-        rewrite(args.readme, markdown(lines_of(SPECIFICATION, rows, pending), name))
-        rewrite(args.datasheet, restructured(lines_of(SPECIFICATION + OWN, rows, pending), name))
+        rewrite(args.readme, markdown(lines_of(SPECIFICATION, rows, pending), names))
+        rewrite(args.datasheet, restructured(lines_of(SPECIFICATION + OWN, rows, pending), names))
     except (OSError, ValueError) as error:
         raise SystemExit(f"results: {error}") from None
 

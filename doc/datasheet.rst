@@ -102,11 +102,14 @@ Results
 Corners are tt (1.2 V, 25 °C), slow (ss, 1.14 V, 125 °C, worst-case passives)
 and fast (ff, 1.26 V, -40 °C, best-case passives). Mismatch runs use ten
 samples at tt. The table is written by ``make results`` (benches/results.py)
-from the values of a whole sign-off run, which it names, and each figure is
-the worst over the corners and samples of its rows. The table now here is
-from the clean-clone CI run of this release, held to 2 cores. "extracted"
-marks a bench that simulates the drawn detector or pump from their layout,
-with the other blocks from their schematics.
+from the values that one whole sign-off run leaves for each configuration
+(topaz, pfd and charge_pump). It names the run of each, and the Bench column
+gives the configuration of every row in parentheses. Each figure is the worst
+over the corners and samples of its rows. The table now here is from the
+clean-clone CI run of this release, held to 2 cores. "extracted" marks a
+bench that simulates the drawn detector or pump from its layout. The topaz
+benches take the other blocks from their schematics, and pfd_width and
+pump_match simulate their drawn block alone.
 
 .. results start
 

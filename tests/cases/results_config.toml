@@ -1,4 +1,5 @@
 include = "signoff/topaz.limits.toml"
+name = "topaz"
 
 [library]
 cells = ["pfd", "charge_pump", "loop_filter", "vco", "divider", "bias", "output_buffer"]

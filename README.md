@@ -32,14 +32,16 @@ signoff/pending lists it with every other open item.
 
 ## Results
 
-The table below is written by `make results` (benches/results.py) from
-spec/values.csv of a whole `signoff run signoff/topaz.toml` and names that
-run. Each figure is the worst over the corners tt, slow and fast, and the
-mismatch run where the row has one. The table now here is from the
-clean-clone CI run of this release, held to 2 cores. "extracted" marks a
-bench that simulates the drawn detector or pump from their layout, with the
-other blocks from their schematics. A missed row stands in signoff/pending
-with its reason.
+The table below is written by `make results` (benches/results.py) from the
+spec/values.csv that one whole run leaves for each configuration in signoff/
+(topaz, pfd and charge_pump), and names the run of each. The Bench column
+gives the configuration of every row in parentheses. Each figure is the
+worst over the corners tt, slow and fast, and the mismatch run where the row
+has one. The table now here is from the clean-clone CI run of this release,
+held to 2 cores. "extracted" marks a bench that simulates the drawn detector
+or pump from its layout. The topaz benches take the other blocks from their
+schematics, and pfd_width and pump_match simulate their drawn block alone. A
+missed row stands in signoff/pending with its reason.
 
 <!-- results start -->
 
