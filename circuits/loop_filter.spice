@@ -16,9 +16,9 @@ xc1b vc1 vss cap_cmim w=57.7u l=57.7u
 xc1c vc1 vss cap_cmim w=57.7u l=57.7u
 xc1d vc1 vss cap_cmim w=57.7u l=57.7u
 
-* c2, 1.0 pf less the pump output (80 ff), the oscillator input (25 ff)
+* c2, 1.0 pf less the pump output (80 ff), the oscillator input (400 ff)
 * and the vctrl wire (25 ff)
-xc2 vctrl vss cap_cmim w=23.9u l=23.9u
+xc2 vctrl vss cap_cmim w=18u l=18u
 
 * wire loads
 cw_r1 r1 vss 1f

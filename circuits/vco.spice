@@ -1,11 +1,11 @@
 .subckt vco vdd vss vctrl band0 band1 band2 preset iref out_buf out_div
 
-* four rppd segments of w = 1 um, the unit of the bias reference resistor
+* four rppd segments of sixteen units of the bias reference resistor
 .subckt vco_rseg4 a b bn
-xr1 a s1 bn rppd w=1u l=10u
-xr2 s1 s2 bn rppd w=1u l=10u
-xr3 s2 s3 bn rppd w=1u l=10u
-xr4 s3 b bn rppd w=1u l=10u
+xr1 a s1 bn rppd w=1u l=10u m=16
+xr2 s1 s2 bn rppd w=1u l=10u m=16
+xr3 s2 s3 bn rppd w=1u l=10u m=16
+xr4 s3 b bn rppd w=1u l=10u m=16
 cw_s1 s1 bn 1f
 cw_s2 s2 bn 1f
 cw_s3 s3 bn 1f
@@ -25,20 +25,20 @@ xfn unit preset unit_filt vss sg13_lv_nmos w=1u l=0.13u       $ a few kohm again
 xfp unit preset_b unit_filt vdd sg13_lv_pmos w=2u l=0.13u     $ twice the nmos
 xpn preset_b preset vss vss sg13_lv_nmos w=0.5u l=0.13u       $ minimum inverter
 xpp preset_b preset vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmu sum unit_filt vss vss sg13_lv_nmos w=1u l=2u m=8  $ 2x xmd, 40 ua into the sum
+xmu sum unit_filt vss vss sg13_lv_nmos w=1u l=2u m=128  $ 32x xmd, 640 ua into the sum
 
 * tuning current
 * The tuning current joins the unit current ahead of the band mirror, so each
 * band's span scales with its frequency and kvco/n holds over n. An nmos and a
 * pmos degenerated pair cover the whole window, where one type alone is off
 * at one end.
-xtn sum vctrl tune_n vss sg13_lv_nmos w=2u l=1u       $ narrow, its gate drop keeps drain headroom at vdd - 0.3 v
-xrn1 tune_n rn1 vss vco_rseg4                          $ 20 segments, 52 kohm, sets the band span
+xtn sum vctrl tune_n vss sg13_lv_nmos w=2u l=1u m=16     $ narrow, its gate drop keeps drain headroom at vdd - 0.3 v
+xrn1 tune_n rn1 vss vco_rseg4                          $ 20 segments, 3.3 kohm, sets the band span
 xrn2 rn1 rn2 vss vco_rseg4
 xrn3 rn2 rn3 vss vco_rseg4
 xrn4 rn3 rn4 vss vco_rseg4
 xrn5 rn4 vss vss vco_rseg4
-xtp sum vctrl tune_p vdd sg13_lv_pmos w=4u l=1u       $ same for vctrl = 0.3 v
+xtp sum vctrl tune_p vdd sg13_lv_pmos w=4u l=1u m=16     $ same for vctrl = 0.3 v
 xrp1 vdd rp1 vss vco_rseg4                             $ as xrn
 xrp2 rp1 rp2 vss vco_rseg4
 xrp3 rp2 rp3 vss vco_rseg4
@@ -49,15 +49,15 @@ xrp5 rp4 tune_p vss vco_rseg4
 * Legs are switched at their drains, so a band change does not disturb sum
 * or the filtered gate. The base is 4.5 units and the band steps are 1, 2 and
 * 4 units, built from half-unit devices.
-xms sum sum vdd vdd sg13_lv_pmos w=7u l=1u m=4        $ 7 half units, puts band 0 near 320 mhz at fast
-xlb leg_base sum vdd vdd sg13_lv_pmos w=4u l=1u m=9   $ base of 4.5 units, long for flicker
-xl0 leg0 sum vdd vdd sg13_lv_pmos w=4u l=1u m=2       $ 1 unit
-xl1 leg1 sum vdd vdd sg13_lv_pmos w=4u l=1u m=4       $ 2 units
-xl2 leg2 sum vdd vdd sg13_lv_pmos w=4u l=1u m=8       $ 4 units
-xsb leg_base vss bias_n vdd sg13_lv_pmos w=2u l=0.13u m=9     $ always on, matches the band switches
-xs0 leg0 band0_b bias_n vdd sg13_lv_pmos w=2u l=0.13u m=2     $ pmos, an nmos switch lacks gate drive at slow
-xs1 leg1 band1_b bias_n vdd sg13_lv_pmos w=2u l=0.13u m=4
-xs2 leg2 band2_b bias_n vdd sg13_lv_pmos w=2u l=0.13u m=8
+xms sum sum vdd vdd sg13_lv_pmos w=7u l=1u m=60       $ 6.6 half units, puts band 0 near 310 mhz at fast
+xlb leg_base sum vdd vdd sg13_lv_pmos w=4u l=1u m=144 $ base of 4.5 units, long for flicker
+xl0 leg0 sum vdd vdd sg13_lv_pmos w=4u l=1u m=32      $ 1 unit
+xl1 leg1 sum vdd vdd sg13_lv_pmos w=4u l=1u m=64      $ 2 units
+xl2 leg2 sum vdd vdd sg13_lv_pmos w=4u l=1u m=128     $ 4 units
+xsb leg_base vss bias_n vdd sg13_lv_pmos w=2u l=0.13u m=144   $ always on, matches the band switches
+xs0 leg0 band0_b bias_n vdd sg13_lv_pmos w=2u l=0.13u m=32    $ pmos, an nmos switch lacks gate drive at slow
+xs1 leg1 band1_b bias_n vdd sg13_lv_pmos w=2u l=0.13u m=64
+xs2 leg2 band2_b bias_n vdd sg13_lv_pmos w=2u l=0.13u m=128
 xb0n band0_b band0 vss vss sg13_lv_nmos w=0.5u l=0.13u        $ minimum inverters
 xb0p band0_b band0 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xb1n band1_b band1 vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -66,9 +66,12 @@ xb2n band2_b band2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xb2p band2_b band2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * ring bias
-xbn bias_n bias_n vss vss sg13_lv_nmos w=3.5u l=0.26u         $ 1/16 of xn1
-xbc bias_p bias_n vss vss sg13_lv_nmos w=3.5u l=0.26u          $ matches xbn
-xbp bias_p bias_p vdd vdd sg13_lv_pmos w=10.5u l=0.26u ng=2   $ 1/16 of xp1
+* The bias devices match a ring stage's, and the chain from xmu on runs at
+* 16 times the current it once did, because their noise reaches all five
+* stages at once.
+xbn bias_n bias_n vss vss sg13_lv_nmos w=56u l=0.26u ng=8      $ same as xn1
+xbc bias_p bias_n vss vss sg13_lv_nmos w=56u l=0.26u ng=8      $ matches xbn
+xbp bias_p bias_p vdd vdd sg13_lv_pmos w=168u l=0.26u ng=24    $ same as xp1
 
 * ring
 * Starving devices at 2x lmin for flicker. Inverters at lmin, because at 2x
@@ -125,7 +128,7 @@ cw_preset_b preset_b vss 1f
 cw_iref iref vss 2f
 cw_unit unit vss 2f
 cw_unit_filt unit_filt vss 3f
-cw_sum sum vss 5f
+cw_sum sum vss 20f
 cw_tune_n tune_n vss 1f
 cw_tune_p tune_p vss 1f
 cw_rn1 rn1 vss 1f
@@ -136,12 +139,12 @@ cw_rp1 rp1 vss 1f
 cw_rp2 rp2 vss 1f
 cw_rp3 rp3 vss 1f
 cw_rp4 rp4 vss 1f
-cw_leg_base leg_base vss 1f
-cw_leg0 leg0 vss 1f
-cw_leg1 leg1 vss 1f
-cw_leg2 leg2 vss 1f
-cw_bias_n bias_n vss 15f
-cw_bias_p bias_p vss 15f
+cw_leg_base leg_base vss 4f
+cw_leg0 leg0 vss 4f
+cw_leg1 leg1 vss 4f
+cw_leg2 leg2 vss 4f
+cw_bias_n bias_n vss 30f
+cw_bias_p bias_p vss 30f
 cw_top1 top1 vss 2f
 cw_top2 top2 vss 2f
 cw_top3 top3 vss 2f

@@ -202,9 +202,39 @@ noise of the mirror legs, their switches and the ring's bias devices xbn,
 xbc and xbp reaches bias_n and bias_p unfiltered. Into a held bias_n that
 noise is 1.2e-11 A/√Hz at 1 MHz and 1.2e-10 A/√Hz at 10 kHz, and 1 µA into
 bias_n moves the ring by 4.5 MHz at N = 7, which gives -87 dBc/Hz at 1 MHz.
-This stands unmet. A fix must filter or quieten the ring's bias after the
-band mirror, for example with an RC on bias_n and bias_p or longer mirror
-devices, and has not been designed or simulated.
+
+A filter after the band mirror cannot serve, because the tuning current
+reaches the ring through the same mirror and bias_n. Its pole would sit in
+the loop near the bandwidth, and 64 % of the bias jitter lies below 2 MHz
+and 91 % below 5 MHz. By device (.noise of the budget's held-bias deck at
+N = 7, slow, each device's own output vector), xbn gave 54 % of the noise
+into bias_n at 1 MHz, xms 22 %, xlb 12 % and xmu 8 %, and xbp and xbc gave
+55 % and 45 % of that into bias_p, mostly flicker up to a few MHz. xbn, xbc
+and xbp were 1/16 of a ring device, 0.9 µm² of gate for xbn. The whole chain
+after the unit filter (xmu, the tuning pair and its resistors, xms, the legs
+and their switches) now runs at 16 times its current from 16 times the
+devices, and xbn, xbc and xbp are the size of a ring device, so every
+relative current noise falls by 16 at the same ring current. The budget
+then gives 8.0 ps at N = 7 and 6.2 ps at N = 11, 7.4 ps of it from the bias
+(signoff sim model, slow, detector and pump extracted, other blocks
+schematic), and the locked loop takes 8.1 mW at 550 MHz at tt against
+3.1 mW before (signoff sim loop, tt).
+
+The first scaled chain drew the tuning pair as one device 16 times as wide
+and its resistors as 16 µm segments. Each band's span fell by about 22 %
+(band 0 spanned 63.6 MHz at tt against 81.7 MHz before), and bandwidth_low
+read 1.14 MHz at slow (signoff sim vco and model). They are now 16 copies
+of the old devices and 1 µm segments (m = 16), which gives 78.8 MHz. Bias
+devices the size of the ring's own, with 7 µm fingers in place of the old
+3.5 µm finger, also put every band about 7 % lower, which moved N = 7 and
+N = 8 one band up at slow and left 51.6° of phase margin. xms is now 15/16
+of its scaled size, and the bands are back within 2 % of the old ones.
+
+The scaled tuning pair loads vctrl with about 400 fF of gate in place of
+25 fF, which raised c2 from 0.91 to 1.26 pF and cut the least phase margin
+at fast from 55.6° to 50.7° (signoff sim model, fast). c2's own cell is
+now 18 µm square in place of 23.9 µm, so that c2 with the pump, the
+oscillator and the wire stays near 1 pF.
 
 Detector, charge pump and filter
 --------------------------------
