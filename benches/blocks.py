@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 import scipy.optimize
 
+import deck_memo
 import edges
 import inner_nodes
 import transfer
@@ -114,19 +115,27 @@ def log_fault(text):
     return found[0].strip() if found else None
 
 
-def simulate(deck):
-    """Run one deck in its own folder, and return its CPU seconds; a failed run raises."""
-    deck = Path(deck)
+def ngspice(deck):
     log = deck.with_suffix(".log")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
     fault = log_fault(log.read_text(errors="replace"))
     if done.returncode != 0 or fault:
         raise SimulationError(f"{deck.name}: {fault or f'ngspice exit {done.returncode}'}; see {log}")
-    print(f"{deck.name}: {cpu:.1f} s CPU", file=sys.stderr)
+
+
+def simulate(deck, memo=None):
+    """Run one deck in its own folder, or take the same deck's outputs from the deck memo,
+    and return the CPU seconds spent here; a failed run raises."""
+    deck = Path(deck)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    ran_in = deck_memo.run(deck, ngspice, memo)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    if ran_in:
+        print(f"{deck.name}: outputs from the deck memo, run in {ran_in}", file=sys.stderr)
+    else:
+        print(f"{deck.name}: {cpu:.1f} s CPU", file=sys.stderr)
     return cpu
 
 

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
+import deck_memo
 import inner_nodes
 import wrdata
 from edges import MeasurementError
@@ -237,7 +238,7 @@ def deck(folder, header, netlist, vdd, code, offsets_s, vctrl_v, hold=1, settle=
     return path, windows, fine, reset, folder / output
 
 
-def simulate(path):
+def ngspice(path):
     log = path.with_suffix(".log")
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=out, stderr=subprocess.STDOUT)
@@ -246,6 +247,11 @@ def simulate(path):
                       r"|Unable to open.*|no such vector.*|IC on non-existent node.*", text)
     if done.returncode != 0 or fault:
         raise MeasurementError(f"{path.name}: {fault[0].strip() if fault else f'ngspice exit {done.returncode}'}; see {log}")
+
+
+def simulate(path, memo=None):
+    """Run the deck, or take the same deck's outputs from the deck memo; a failed run raises."""
+    deck_memo.run(path, ngspice, memo)
 
 
 def read_columns(path, names):
