@@ -76,10 +76,16 @@ def key(deck):
             kept = "\n".join(line for line in content.splitlines() if not line.startswith("*"))
             digest.update(b"\0" + normalised(kept, folder).encode())
             pending.append((content, path.parent))
-    spiceinit = folder / ".spiceinit"
-    if spiceinit.is_file():
+    for spiceinit in init_files(folder):
         digest.update(b"\0.spiceinit\0" + spiceinit.read_bytes())
     return digest.hexdigest()
+
+
+def init_files(folder):
+    """The .spiceinit files that ngspice reads for a deck run in folder: the user's, then the folder's."""
+    user = os.environ.get("SPICE_USERINIT_DIR") or os.environ.get("HOME")
+    found = [Path(user) / ".spiceinit"] if user else []
+    return [path for path in [*found, folder / ".spiceinit"] if path.is_file()]
 
 
 def listing(folder, leave_out):

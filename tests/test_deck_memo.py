@@ -140,6 +140,21 @@ def test_changed_contents_run_again(phase, change):
     assert stub.folders == [first, second]
 
 
+def test_changed_init_file_runs_again(phase, monkeypatch):
+    first = bench_folder(phase, "model", kit_of(phase))
+    second = bench_folder(phase, "loop", kit_of(phase))
+    init = phase.parent / "spice"
+    init.mkdir()
+    (init / ".spiceinit").write_text("set num_threads=1\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(init))
+    memo = phase / deck_memo.FOLDER
+    stub = Stub()
+    deck_memo.run(write_deck(first), stub, memo)
+    (init / ".spiceinit").write_text("set num_threads=1\nset numdgt=10\n")
+    deck_memo.run(write_deck(second), stub, memo)
+    assert stub.folders == [first, second]
+
+
 def test_another_corner_runs_again(phase):
     first = bench_folder(phase, "model", kit_of(phase))
     second = bench_folder(phase, "model", kit_of(phase), "slow")
