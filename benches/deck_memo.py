@@ -12,11 +12,20 @@ RUN_FOLDER = "$RUN_FOLDER"
 
 
 def default_folder():
-    """The memo folder of the signoff phase that holds this bench's folder, or None outside signoff."""
+    """The memo folder of the signoff run that holds this bench's folder, or None outside signoff.
+
+    It lies in build/signoff/NAME, which signoff empties at the start of every run, so the
+    spec phase and the fault runs of one signoff run share it and no two signoff runs do.
+    A fault's patched cell changes the key of every deck that reaches it.
+    """
     run = os.environ.get("SIGNOFF_DIR")
     if not run:
         return None
-    return Path(run).resolve().parent.parent / FOLDER
+    folder = Path(run).resolve()
+    for parent in folder.parents:
+        if parent.parent.name == "signoff":
+            return parent / FOLDER
+    return folder.parent.parent / FOLDER
 
 
 def named_files(text):
@@ -51,31 +60,104 @@ def normalised(text, folder):
     return text
 
 
-def key(deck):
+def logical_lines(text):
+    """Lines of a SPICE text with their + continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits(text):
+    """The top-level .subckt blocks of a netlist as {name: text}, and its other lines but comments."""
+    blocks, others, current, name, depth = {}, [], [], None, 0
+    for line in logical_lines(text):
+        words = line.split()
+        directive = words[0].lower() if words else ""
+        if directive == ".subckt" and len(words) > 1:
+            if depth == 0:
+                name, current = words[1].lower(), []
+            depth += 1
+        if depth:
+            current.append(line)
+        elif words and not line.startswith("*"):
+            others.append(line)
+        if directive == ".ends" and depth:
+            depth -= 1
+            if depth == 0:
+                blocks[name] = "\n".join(current)
+    if depth:
+        raise ValueError("a .subckt without its .ends")
+    return blocks, others
+
+
+def instantiated(text):
+    """Names of the subcircuits that a text's x lines call."""
+    names = set()
+    for line in logical_lines(text):
+        words = line.split()
+        if words and words[0][0] in "xX":
+            plain = [word for word in words[1:] if "=" not in word]
+            if plain:
+                names.add(plain[-1].lower())
+    return names
+
+
+def reached(netlist, callers):
+    """The netlist's lines outside subcircuits, and every subcircuit that the callers reach."""
+    blocks, others = subcircuits(netlist)
+    todo, kept = sorted(instantiated(callers)), {}
+    while todo:
+        name = todo.pop()
+        if name in kept or name not in blocks:
+            continue
+        kept[name] = blocks[name]
+        todo += sorted(instantiated(blocks[name]))
+    return "\n".join(others + [kept[name] for name in sorted(kept)])
+
+
+def key(deck, netlist=None):
     """Hash of the deck's text and of every file that it includes, at any depth, or None when one is missing.
 
+    Of the netlist ($SIGNOFF_NETLIST unless given) only the subcircuits that the deck
+    reaches count, so that a fault in one cell leaves the decks of the others shared.
     signoff writes the bench's name into the netlist's first comment line, so comment
     lines of the included files stay out of the hash.
     """
     deck = Path(deck)
     folder = deck.parent
+    netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
+    netlist = Path(netlist).resolve() if netlist else None
     text = deck.read_text(errors="replace")
-    digest = hashlib.sha256(normalised(text, folder).encode())
-    seen = set()
-    pending = [(text, folder)]
+    files, seen, pending = [], set(), [(text, folder)]
     while pending:
-        text, base = pending.pop(0)
-        for name in named_files(text):
+        content, base = pending.pop(0)
+        for name in named_files(content):
             path = resolve(name, base, folder)
             if path is None:
                 return None
+            path = path.resolve()
             if path in seen:
                 continue
             seen.add(path)
             content = path.read_text(errors="replace")
-            kept = "\n".join(line for line in content.splitlines() if not line.startswith("*"))
-            digest.update(b"\0" + normalised(kept, folder).encode())
+            files.append((path, content))
             pending.append((content, path.parent))
+
+    callers = "\n".join([text] + [content for path, content in files if path != netlist])
+    digest = hashlib.sha256(normalised(text, folder).encode())
+    for path, content in files:
+        if path == netlist:
+            try:
+                kept = reached(content, callers)
+            except ValueError:
+                return None
+        else:
+            kept = "\n".join(line for line in content.splitlines() if not line.startswith("*"))
+        digest.update(b"\0" + normalised(kept, folder).encode())
     for spiceinit in init_files(folder):
         digest.update(b"\0.spiceinit\0" + spiceinit.read_bytes())
     return digest.hexdigest()
@@ -121,14 +203,11 @@ def store(entry, deck, names):
     os.replace(part, entry / MARKER)
 
 
-def describe(folder, phase):
+def describe(folder, root):
     try:
-        parts = folder.relative_to(phase).parts
+        return f"{'/'.join(folder.relative_to(root).parts)} ({folder})"
     except ValueError:
         return str(folder)
-    if len(parts) < 2:
-        return str(folder)
-    return f"bench {parts[0]} at {'/'.join(parts[1:])} ({folder})"
 
 
 def fetch(entry, record, deck):
@@ -139,7 +218,7 @@ def fetch(entry, record, deck):
         os.replace(part, folder / name)
     source = describe(Path(record["folder"]), entry.parent.parent)
     deck.with_suffix(".log").write_text(
-        f"{deck.name} did not run here. The same deck, with the same included files, ran in the folder of "
+        f"{deck.name} did not run here. The same deck, with the same included files, ran in "
         f"{source}.\n"
         f"Its output files were copied here from the deck memo {entry}, which keeps its ngspice log "
         f"{record['log']}.\n")

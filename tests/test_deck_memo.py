@@ -96,7 +96,7 @@ def test_copied_log_names_the_other_bench_and_holds_no_cpu(phase):
     deck_memo.run(write_deck(first), Stub(), memo)
     deck_memo.run(write_deck(second), Stub(), memo)
     log = (second / "pump.log").read_text()
-    assert "bench model at tt" in log
+    assert "spec/model/tt" in log
     assert "Total elapsed time" not in log
     assert "Total elapsed time" in (first / "pump.log").read_text()
     entry, = [path for path in memo.iterdir() if path.is_dir()]
@@ -300,3 +300,74 @@ def test_transfer_run_failure_raises_and_stores_nothing(phase, fake_ngspice):
     transfer.simulate(write_deck(bench_folder(phase, "model", kit_of(phase))), memo)
     transfer.simulate(write_deck(bench_folder(phase, "loop", kit_of(phase))), memo)
     assert len(fake_ngspice.read_text().splitlines()) == 2
+
+
+# the memo of a whole signoff run
+
+@pytest.mark.parametrize("run", ["spec/loop/tt", "faults/filter_c2_c1_cell/run/spec/model/slow"])
+def test_spec_and_fault_runs_share_one_memo(tmp_path, monkeypatch, run):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "build" / "signoff" / "topaz" / run))
+    assert deck_memo.default_folder() == tmp_path.resolve() / "build" / "signoff" / "topaz" / deck_memo.FOLDER
+
+
+# only the cells that a deck reaches
+
+CELLS = """* The cells of bench {bench}
+.param corner_scale=1
+.subckt mirror in out vss
+m1 out in vss vss nmos w={mirror}
+.ends mirror
+.subckt pump vdd vss out
+x1 vdd out vss
++ mirror
+r1 vdd out 1k
+.ends pump
+.subckt filter vctrl vss
+c2 vctrl vss {filter}
+.ends filter
+"""
+
+
+def cells_folder(phase, bench, mirror="1u", filter="1p", scale="1"):
+    folder = bench_folder(phase, bench, kit_of(phase))
+    text = CELLS.format(bench=bench, mirror=mirror, filter=filter).replace("corner_scale=1", f"corner_scale={scale}")
+    (folder / "cells.spice").write_text(text + "* end\n")
+    return folder
+
+
+def run_with_netlist(folder, stub, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(folder / "cells.spice"))
+    return deck_memo.run(write_deck(folder), stub, folder.parent.parent / deck_memo.FOLDER)
+
+
+def test_a_cell_the_deck_does_not_reach_leaves_it_shared(phase, monkeypatch):
+    stub = Stub()
+    run_with_netlist(cells_folder(phase, "model"), stub, monkeypatch)
+    assert run_with_netlist(cells_folder(phase, "loop", filter="5p"), stub, monkeypatch) is not None
+    assert len(stub.folders) == 1
+
+
+@pytest.mark.parametrize("change", [{"mirror": "2u"}, {"scale": "2"}])
+def test_a_reached_cell_or_a_top_line_runs_again(phase, monkeypatch, change):
+    stub = Stub()
+    run_with_netlist(cells_folder(phase, "model"), stub, monkeypatch)
+    assert run_with_netlist(cells_folder(phase, "loop", **change), stub, monkeypatch) is None
+    assert len(stub.folders) == 2
+
+
+def test_a_netlist_without_its_ends_runs_without_the_memo(phase, monkeypatch):
+    folder = cells_folder(phase, "model")
+    (folder / "cells.spice").write_text(".subckt pump vdd vss out\nr1 vdd out 1k\n")
+    stub = Stub()
+    run_with_netlist(folder, stub, monkeypatch)
+    run_with_netlist(folder, stub, monkeypatch)
+    assert len(stub.folders) == 2
+    assert not (phase / deck_memo.FOLDER).exists()
+
+
+def test_reached_cells_follow_calls_and_continuations():
+    blocks, others = deck_memo.subcircuits(CELLS.format(bench="b", mirror="1u", filter="1p"))
+    assert sorted(blocks) == ["filter", "mirror", "pump"]
+    assert others == [".param corner_scale=1"]
+    kept = deck_memo.reached(CELLS.format(bench="b", mirror="1u", filter="1p"), "xpump vdd 0 out pump m=2")
+    assert ".subckt mirror" in kept and ".subckt pump" in kept and "filter" not in kept
