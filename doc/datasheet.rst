@@ -88,7 +88,10 @@ only and are not compared with the ones below.
    * - Oscillator
      - One band
      - Five-stage starved ring with three binary band legs and a V-to-I on
-       vctrl ahead of the band mirror, covering 350 to 550 MHz at every corner
+       vctrl ahead of the band mirror, covering 350 to 550 MHz at every corner.
+       The mirror chain after the unit filter carries 16 times the ring
+       bias current, and the ring's bias devices match a stage's, because
+       their noise reaches all five stages at once and sets the jitter.
    * - Bias
      - Not part of the loop
      - Beta multiplier driving a V/R reference, iref = k·vdd/R
@@ -113,11 +116,15 @@ pump_match simulate their drawn block alone.
 
 .. results start
 
-From ``signoff run signoff/topaz.toml, charge_pump and pfd extracted and schematic netlists, corners tt, slow and fast, 10 mismatch samples``. Each result is the worst over the corners and samples of its rows.
+Each result is the worst over the corners and samples of its rows, in the run of the configuration named beside its bench. A stretch row gates nothing, so a result outside it reads "stretch not met" and is no failure.
+
+* topaz: ``signoff run signoff/topaz.toml, charge_pump and pfd extracted and schematic netlists, corners tt, slow and fast, 10 mismatch samples``
+* charge_pump: ``signoff run signoff/charge_pump.toml, charge_pump extracted netlist, corners tt, slow and fast``
+* pfd: ``signoff run signoff/pfd.toml, pfd extracted netlist, corners tt, slow and fast``
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 16 16 14 10 10
+   :widths: 30 14 16 14 16 10
 
    * - Row
      - Specification
@@ -127,237 +134,261 @@ From ``signoff run signoff/topaz.toml, charge_pump and pfd extracted and schemat
      - From
    * - Lowest frequency of band 0
      - ≤ 350 MHz
-     - 309.6 MHz
+     - 304.7 MHz
      - fast
-     - vco
+     - vco (topaz)
      - schematic
    * - Highest frequency of band 7
      - ≥ 550 MHz
-     - 633.3 MHz
+     - 641.8 MHz
      - slow
-     - vco
+     - vco (topaz)
      - schematic
    * - Least band overlap
      - ≥ 10 %
-     - 27.3 %
+     - 27.6 %
      - slow
-     - vco
+     - vco (topaz)
      - schematic
    * - Lock error, transistor loop at tt
      - ≤ 200 ps
-     - 24.4 ps
+     - 25.5 ps
      - tt
-     - loop
+     - loop (topaz)
      - extracted
    * - Lock error, transistor loop at every corner
      - ≤ 200 ps
-     - 40.6 ps
+     - 44.7 ps
      - slow
-     - loop
+     - loop (topaz)
      - extracted
    * - Power at 550 MHz
      - ≤ 20 mW
-     - 3.12 mW
+     - 8.1 mW
      - tt
-     - loop
+     - loop (topaz)
      - extracted
    * - Static phase error
      - ±200 ps
-     - 27.3 ps
+     - 25.4 ps
      - slow
-     - spe
+     - spe (topaz)
      - extracted
    * - Static phase error, mismatch
      - ±200 ps
-     - -40.5 ps
+     - -43.5 ps
      - tt, sample 4
-     - spe
+     - spe (topaz)
      - extracted
    * - Duty cycle error
      - ≤ 5 %
-     - 1.5 %
+     - 2.41 %
      - slow
-     - duty
+     - duty (topaz)
      - schematic
    * - Duty cycle error, mismatch
      - ≤ 5 %
-     - 1.31 %
-     - tt, sample 9
-     - duty
+     - 2.19 %
+     - tt, sample 3
+     - duty (topaz)
      - schematic
    * - Reference spur
      - ≤ -32 dBc
-     - -79.0 dBc
+     - -76.9 dBc
+     - tt
+     - spur (topaz)
+     - extracted
+   * - Detector up and dn pulse width at zero offset
+     - 100 to 500 ps
+     - 422.3 ps
+     - slow
+     - pfd_width (pfd)
+     - extracted
+   * - Pump up and down current difference
+     - ≤ 10 %
+     - 7.13 %
      - fast
-     - spur
+     - pump_match (charge_pump)
      - extracted
    * - Lock time
      - ≤ 15 µs
      - 10.2 µs
-     - tt
-     - model
+     - slow
+     - model (topaz)
      - model
    * - Bandwidth
      - 1.2 to 3 MHz
-     - 2.62 MHz
+     - 2.64 MHz
      - fast
-     - model
+     - model (topaz)
      - model
    * - Phase margin
      - ≥ 50°
-     - 55.6°
+     - 55.3°
      - fast
-     - model
+     - model (topaz)
      - model
    * - Jitter, 10 kHz to 25 MHz
      - ≤ 12 ps
-     - 29.3 ps, missed
+     - 8.01 ps
      - slow
+     - model (topaz)
      - model
+   * - Jitter, 10 kHz to 25 MHz (stretch row)
+     - ≤ 10 ps
+     - 8.01 ps
+     - slow
+     - model (topaz)
      - model
    * - Model against transistor loop
      - ≤ 20 %
-     - 15.9 %
+     - 10.8 %
      - slow
-     - loop
+     - loop (topaz)
      - extracted, model
    * - Self-checking loop bench
      - ≤ 0
      - 0
      - tt
-     - model
+     - model (topaz)
      - model
    * - Logic bench and reset test
      - ≤ 0
      - 0
      - tt
-     - logic
+     - logic (topaz)
      - RTL
-   * - Flow slack
+   * - Flow setup slack
+     - ≥ 0 ns
+     - 2.43 ns
+     - tt
+     - flow (topaz)
+     - routed
+   * - Flow hold slack
      - ≥ 0 ns
      - 0.067 ns
      - tt
-     - flow
+     - flow (topaz)
      - routed
    * - Flow violations
      - ≤ 0
      - 0
      - tt
-     - flow
+     - flow (topaz)
      - routed
    * - Model against transistor loop once the phase error is under 100 ps
      - ≤ 20 %
-     - 229.2 %, missed
+     - 161.4 %, missed
      - slow
-     - loop
+     - loop (topaz)
      - extracted, model
    * - Divider exact at 1.2 times band 7, N = 7 and 11
      - ≥ 1
      - 1
      - tt
-     - divider_speed
+     - divider_speed (topaz)
      - schematic
    * - Divider output high time, N = 7 and 11
      - ≥ 2 cycles
      - 3.03 cycles
-     - fast
-     - divider_speed
+     - tt
+     - divider_speed (topaz)
      - schematic
    * - Divider dynamic nodes hold at 200 MHz
      - ≥ 1
      - 1
      - tt
-     - divider_speed
+     - divider_speed (topaz)
      - schematic
    * - Detector and pump slope within ±50 ps over slope beyond 0.5 ns
      - 0.8 to 1.25
      - 1.17
      - fast
-     - model
+     - model (topaz)
      - extracted
    * - Pump code steps against (4 + code)/4 times code 0
      - ≤ 4.5 %
      - 0.948 %
      - slow
-     - pump_codes
+     - pump_codes (topaz)
      - extracted
    * - vctrl 32 cycles after preset, from 1.1 V
      - ±20 mV
-     - 6.67 mV
+     - 6.66 mV
      - fast, 125 °C
-     - preset_settle
+     - preset_settle (topaz)
      - extracted
    * - Preset switch resistance
      - ≤ 2500 Ω
-     - 1382 Ω
+     - 1383 Ω
      - slow, -40 °C
-     - preset_settle
+     - preset_settle (topaz)
      - extracted
    * - Detector runs with other than one up and one dn pulse
      - ≤ 0
      - 0
      - tt
-     - spe
+     - spe (topaz)
      - extracted
    * - Detector cases of wrong sign, -1.5π to 1.5π
      - ≤ 0
      - 0
      - tt
-     - pfd_range
+     - pfd_range (topaz)
      - extracted
    * - Detector cases of wrong sign near 2π
      - ≤ 0
      - 0
      - tt
-     - pfd_wrap
+     - pfd_wrap (topaz)
      - extracted
    * - Detector cycles of wrong sign at ±7 % frequency
      - ≤ 0
      - 0
      - tt
-     - pfd_range
+     - pfd_range (topaz)
      - extracted
    * - Detector skipped cycles, -1.5π to 1.5π
      - ≤ 0
      - 0
      - tt
-     - pfd_range
+     - pfd_range (topaz)
      - extracted
    * - Detector skipped cycles near 2π
      - ≤ 0
      - 0
      - tt
-     - pfd_wrap
+     - pfd_wrap (topaz)
      - extracted
    * - Detector double pulses, -1.5π to 1.5π
      - ≤ 0
      - 0
      - tt
-     - pfd_range
+     - pfd_range (topaz)
      - extracted
    * - Detector double pulses near 2π
      - ≤ 0
      - 0
      - tt
-     - pfd_wrap
+     - pfd_wrap (topaz)
      - extracted
    * - iref against 5 µA · (vdd/1.2 V) · (R at tt/R)
      - 0.95 to 1.05
      - 0.99
      - slow, -40 °C
-     - bias_ref
+     - bias_ref (topaz)
      - schematic
    * - Bias start-up on a 1 µs ramp
      - ≤ 640 ns
      - 453.8 ns
      - slow, -40 °C
-     - bias_ref
+     - bias_ref (topaz)
      - schematic
    * - Bias start-up after a supply step
      - ≤ 640 ns
      - 597.9 ns
      - slow, -40 °C
-     - bias_ref
+     - bias_ref (topaz)
      - schematic
 
 .. results end
@@ -495,13 +526,13 @@ picks band and pump code as the sequencer will, measures the band in use
 again inside the whole loop, starts the transistor loop with vctrl at the
 lock voltage that curve predicts and the reference 2 ns late, and runs
 1.5 µs at 50 steps a VCO cycle. From 1.1 µs the error after the step is within
-41 ps of zero at every corner (clean-clone CI run of this release, bench
+45 ps of zero at every corner (clean-clone CI run of this release, bench
 loop, extracted detector and pump), so the last 20 reference cycles, from which the
 lock error is taken, lie on the slow tail of the settling, and the shorter run
 keeps the whole sign-off within the CPU budget of the design review.
 Reference and divider edges are paired in order, as the detector pairs them,
 so a slipped cycle would show as a full period. The model then runs from the same start, with parameters
-that the loop bench measures itself at that corner, and the two records of
+from the same block decks as bench model at that corner, and the two records of
 phase error per reference cycle are compared. The table is from the
 clean-clone CI run of this release (bench loop, extracted detector and pump
 with the other blocks schematic, and model for the comparison).
@@ -521,34 +552,34 @@ with the other blocks schematic, and model for the comparison).
    * - tt
      - 4
      - 2
-     - 206 MHz/V
-     - 24.4 ps
-     - 3.12 mW
-     - 9.3 %
-     - 154 %
+     - 212 MHz/V
+     - 25.5 ps
+     - 8.10 mW
+     - 8.4 %
+     - 138 %
    * - slow
      - 6
      - 2
-     - 183 MHz/V
-     - 40.6 ps
-     - 2.69 mW
-     - 15.9 %
-     - 229 %
+     - 194 MHz/V
+     - 44.7 ps
+     - 7.24 mW
+     - 10.8 %
+     - 161 %
    * - fast
      - 3
      - 2
-     - 241 MHz/V
-     - 24.8 ps
-     - 3.76 mW
-     - 4.7 %
-     - 94 %
+     - 246 MHz/V
+     - 17.8 ps
+     - 9.36 mW
+     - 4.1 %
+     - 83 %
 
-The 2 ns step undershoots by 150 to 250 ps, and the transistor loop then
-settles 10 to 16 ps off zero in the last cycle of the run, drifting slowly
+The 2 ns step undershoots by 165 to 240 ps, and the transistor loop then
+settles 14 to 18 ps off zero in the last cycle of the run, drifting slowly
 toward zero (doc/plots/lock_transient_tt.png, same run, tt, with the model's
-record). The model undershoots to 300 to 320 ps and ends 3 to 14 ps off
+record). The model undershoots to 290 to 320 ps and ends 1 to 12 ps off
 zero, and its deeper undershoot is most of the second comparison's miss. The
-oscillator in the loop runs 0.25 to 0.66 % slower than alone at the same
+oscillator in the loop runs 0.63 to 0.86 % slower than alone at the same
 vctrl (same run, ``in_loop_shift_pct``), which the loop bench's second
 measurement of the band in use takes into account (see the design failures).
 
@@ -600,26 +631,26 @@ figures from the extracted detector and pump and the other schematics).
      - Detector slope ratio
      - Highest clk_out while calibrating
    * - tt
-     - 1.80 to 2.14 MHz
-     - 57.4°
-     - 10.15 µs
+     - 2.03 to 2.47 MHz
+     - 55.9°
+     - 9.99 µs
      - 0
-     - 1.159
-     - 639 MHz
+     - 1.160
+     - 644 MHz
    * - slow
-     - 1.82 to 2.08 MHz
-     - 56.8°
-     - 10.05 µs
+     - 1.83 to 2.11 MHz
+     - 57.5°
+     - 10.23 µs
      - 0
-     - 1.083
-     - 580 MHz
+     - 1.090
+     - 586 MHz
    * - fast
-     - 2.01 to 2.62 MHz
-     - 55.6°
-     - 10.09 µs
+     - 2.27 to 2.64 MHz
+     - 55.3°
+     - 9.93 µs
      - 0
-     - 1.165
-     - 629 MHz
+     - 1.170
+     - 630 MHz
 
 The bandwidth and margin of each N, with the band that the logic keeps and
 Kvco at its lock point, are below (same run).
@@ -633,35 +664,36 @@ Kvco at its lock point, are below (same run).
      - slow
      - fast
    * - 7
-     - band 0, 119 MHz/V, 1.80 MHz, 58.9°
-     - band 1, 127 MHz/V, 1.84 MHz, 58.4°
-     - band 0, 170 MHz/V, 2.62 MHz, 55.6°
+     - band 1, 175 MHz/V, 2.47 MHz, 55.9°
+     - band 1, 132 MHz/V, 1.88 MHz, 59.0°
+     - band 0, 173 MHz/V, 2.57 MHz, 55.7°
    * - 8
-     - band 1, 158 MHz/V, 2.06 MHz, 57.8°
-     - band 2, 143 MHz/V, 1.82 MHz, 58.6°
-     - band 0, 145 MHz/V, 2.01 MHz, 57.9°
+     - band 1, 160 MHz/V, 2.03 MHz, 58.3°
+     - band 2, 147 MHz/V, 1.83 MHz, 59.2°
+     - band 1, 205 MHz/V, 2.64 MHz, 55.3°
    * - 9
-     - band 2, 184 MHz/V, 2.12 MHz, 57.5°
-     - band 4, 188 MHz/V, 2.08 MHz, 56.8°
-     - band 1, 188 MHz/V, 2.30 MHz, 57.0°
+     - band 2, 188 MHz/V, 2.12 MHz, 57.9°
+     - band 4, 194 MHz/V, 2.11 MHz, 57.5°
+     - band 1, 194 MHz/V, 2.27 MHz, 57.0°
    * - 10
-     - band 3, 206 MHz/V, 2.14 MHz, 57.4°
-     - band 5, 196 MHz/V, 1.98 MHz, 57.6°
-     - band 2, 229 MHz/V, 2.50 MHz, 56.1°
+     - band 3, 213 MHz/V, 2.16 MHz, 57.7°
+     - band 5, 204 MHz/V, 2.01 MHz, 58.1°
+     - band 2, 235 MHz/V, 2.46 MHz, 56.2°
    * - 11
-     - band 4, 224 MHz/V, 2.12 MHz, 57.5°
-     - band 6, 199 MHz/V, 1.84 MHz, 58.4°
-     - band 3, 257 MHz/V, 2.53 MHz, 56.0°
+     - band 4, 234 MHz/V, 2.15 MHz, 57.7°
+     - band 6, 209 MHz/V, 1.90 MHz, 58.8°
+     - band 3, 263 MHz/V, 2.49 MHz, 56.0°
 
-With Kvco taken at the lock point the least bandwidth is 1.80 MHz, at N = 7
-at tt, where the five-point segment slope had put N = 7 at the slow corner at
-1.32 MHz. The lock time is set mostly by the logic's sequence of preset,
+With Kvco taken at the lock point the least bandwidth is 1.83 MHz, at N = 8
+at slow, and the most 2.64 MHz, at N = 8 at fast. The five-point segment
+slope had put N = 7 at the slow corner at 1.32 MHz in an earlier release. The lock time is set mostly by the logic's sequence of preset,
 search, b and b + 1 comparison and six qualifying windows of 32 cycles, which
 the RTL testbench alone puts at 9.4 to 9.8 µs. The planted fault
 filter_c2_c1_cell draws c2 with the c1 cell, about 5 pF, and the model then
-gives 31° of phase margin at the slow corner (signoff sim model, slow, on the
-patched copy, previous release), so phase_margin fails at every corner under
-it.
+gives 27.8° of phase margin at the slow corner (signoff sim model, slow, on
+the patched copy of this release), so phase_margin fails at every corner
+under it. Jitter under it reads 12.3 ps, a hair over its row, so the fault
+stays aimed at phase_margin.
 
 Oscillator gain and pump table
 ------------------------------
@@ -671,8 +703,8 @@ Kvco at vdd/2 is 0.38 to 0.44 times the frequency per volt at tt, against the
 tuning span of about 29 % of band 0's frequency to keep 30 % overlap (see the
 design failures). The pump table must therefore use lower codes than the
 budget assumed. It holds code 2 (30 µA) at every N and band, where the budget
-expected code 4, and with it the model gives 1.80 to 2.62 MHz and at least
-55.6° over every N and corner (see Model), so the architecture's aim of
+expected code 4, and with it the model gives 1.83 to 2.64 MHz and at least
+55.3° over every N and corner (see Model), so the architecture's aim of
 1.5 MHz at the slow corner is met at every N with Kvco at lock.
 
 The first detector and pump delivered about 5 times Icp of charge per
@@ -681,10 +713,10 @@ loop's bandwidth several times above its design. The pump's switches are now
 driven by one gate each from the detector outputs, both detector halves are
 cleared by one reset formed from both output drives, and the dump node holds
 1.2 pF (doc/failures.rst). The slope within ±50 ps over the slope beyond
-0.5 ns is 1.159 at tt, 1.083 at slow and 1.165 at fast at code 2 and vdd/2
+0.5 ns is 1.160 at tt, 1.090 at slow and 1.170 at fast at code 2 and vdd/2
 (clean-clone CI run of this release, bench model, extracted detector and
-pump), within the project's 0.8 to 1.25. It rose from 1.031, 1.005 and 1.029
-in the previous release with the shortened reset loop. The run of pfd_gain,
+pump), within the project's 0.8 to 1.25. It was 1.031, 1.005 and 1.029
+before the reset loop was shortened. The run of pfd_gain,
 which holds fewer coarse points before its far ones, gives 1.121 at tt,
 1.147 at slow and 1.122 at fast on the drawn detector (signoff sim pfd_gain,
 each corner, extracted), and the design failures explain the difference.
@@ -720,7 +752,7 @@ lock, and integrated from 10 kHz to 25 MHz.
      - 1/(1 + G)
    * - Ring bias
      - .noise of the current into bias_n and bias_p with both held, times the
-       oscillator's gain from a 1 µA step into each node in the same transient
+       oscillator's gain from a 16 µA step into each node in the same transient
      - 1/(1 + G)
    * - Pump
      - .noise of the pump's current into a held vctrl with up and dn on, for
@@ -755,34 +787,34 @@ model, slow, extracted detector and pump, other blocks schematic).
      - Total
      - Free-running VCO at 1 MHz
    * - 7
-     - 3.09 ps
-     - 29.06 ps
-     - 0.85 ps
-     - 1.23 ps
+     - 2.66 ps
+     - 7.39 ps
+     - 0.88 ps
+     - 1.27 ps
      - 0.29 ps
      - 0.29 ps
-     - 29.3 ps
-     - -86.8 dBc/Hz
+     - 8.01 ps
+     - -98.2 dBc/Hz
    * - 11
-     - 2.55 ps
-     - 21.42 ps
-     - 0.85 ps
-     - 1.23 ps
+     - 1.51 ps
+     - 5.79 ps
+     - 0.88 ps
+     - 1.28 ps
      - 0.29 ps
      - 0.29 ps
-     - 21.6 ps
-     - -85.5 dBc/Hz
+     - 6.19 ps
+     - -96.7 dBc/Hz
 
-The loop misses the specification's 12 ps at the slow corner, and the miss
-comes from the ring's bias alone. The ring by itself reaches about -107 dBc/Hz
-at 1 MHz from 350 MHz, better than the -101 dBc/Hz that the loop budget
-assumed, but the band mirror and the ring's bias devices sit after the unit
-current's filter and add their white and flicker noise to every stage at
-once (see the design failures). Both at N = 7 and at N = 11 the total would
-stay above 12 ps with every other source removed. The pump is on for 2.0 %
-of each cycle. doc/plots/phase_noise_slow.png shows each source at the
-output for the worse N, drawn from the run's noise_budget.json by
-``python3 benches/plot_noise.py`` (a path to another noise_budget.json may
+The loop meets the specification's 12 ps at the slow corner with 8.0 ps, and
+the stretch row's 10 ps too. The ring's bias still sets most of it. Its
+noise reaches all five stages at once, so the mirror chain after the unit
+filter carries 16 times the ring bias current and the bias devices match a
+ring stage's, which cut that share from 29.1 to 7.4 ps at N = 7 (see the
+design failures). A filter there cannot serve, because the tuning current
+takes the same path and its pole would sit near the loop bandwidth. The pump
+is on for 2.0 % of each cycle. doc/plots/phase_noise_slow.png shows each
+source at the output for the worse N, drawn from the run's noise_budget.json
+by ``python3 benches/plot_noise.py`` (a path to another noise_budget.json may
 be given).
 
 Control logic
@@ -912,9 +944,10 @@ Each block's short bench and bench model ran once at the crossings of
 process, supply, temperature and passives that the specification's ranges
 allow (``make crossings`` with the benches vco, duty, divider_speed,
 bias_ref, pump_codes, preset_settle, pfd_wrap and model, schematic, outside
-CI). Every row held at every crossing. These runs are from the previous
-release, before the detector's reset loop was shortened and before the
-detector and pump were drawn, and were not repeated for this one. The make
+CI). Every row held at every crossing. These runs are from two releases
+ago, before the detector's reset loop was shortened, before the detector
+and pump were drawn and before the oscillator's bias chain was scaled up
+for jitter, and were not repeated for this one. The make
 target reported the model runs as missed, because jitter had no figure
 then. preset_settle runs its own -40, 25 and 125 °C at each crossing, and
 the table gives its worst. The duty and divider figures ran on their decks
@@ -1024,9 +1057,9 @@ Area
      - 13,155 µm²
      - ``charge_pump.area_um2``, same run
    * - loop_filter, vco, bias, divider and output_buffer
-     - 24,886 µm²
+     - 32,899 µm²
      - sum of W·L (``make area``, schematic netlists), of which the filter's
-       cap_cmim is 13,888 µm²
+       cap_cmim is 13,641 µm² and the oscillator's 15,571 µm²
    * - topaz_ctrl, routed
      - 55,661 µm² die, 39,438 µm² core
      - stock OpenROAD flow (bench flow), 1,214 cells without fill
@@ -1038,13 +1071,10 @@ detector.
 Open rows
 ---------
 
-Jitter at the slow corner is an estimate of 29.3 ps against the 12 ps of
-the specification (bench model, slow, clean-clone CI run of this release,
-pfd and charge_pump extracted). Nearly all of it is the ring's bias noise:
-the band mirror and the ring's bias devices sit after the unit current's RC
-filter, so their noise reaches bias_n and bias_p unfiltered (see Noise). The
-row stays open until that path is filtered. The model's agreement with the
-transistor loop once the phase error is under 100 ps misses its 20 % by far
-(153.8, 229.2 and 93.8 % at tt, slow and fast in the same run) after four recorded
-attempts (see the design failures). signoff/pending lists both rows with
-their reasons.
+The model's agreement with the transistor loop once the phase error is
+under 100 ps misses its 20 % by far (137.6, 161.4 and 82.6 % at tt, slow
+and fast in the clean-clone CI run of this release, bench loop, extracted
+detector and pump) after four recorded attempts (see the design failures).
+signoff/pending lists it with its reason. The loop bench's time step and
+the detector's zero inside the loop, which the design review names as its
+causes, are not answered in this release.

@@ -41,8 +41,11 @@ First review
      - The ring's unit current passes an RC filter with a corner of 30 kHz or
        lower, bypassed while preset is high. Band legs switch at their drains.
      - Filter corner in the VCO netlist. The noise budget carries the ring's
-       bias as its own source, and row ``jitter`` (bench model, slow) is unmet
-       at 29.3 ps, 29.1 ps of it from the bias after the filter.
+       bias as its own source. Row ``jitter`` (bench model, slow) read
+       29.3 ps, 29.1 ps of it from the mirror chain after the filter, so that
+       chain now runs at 16 times its current with bias devices the size of
+       a ring stage's (design failures), and the row is met at 8.0 ps
+       (clean-clone CI run of this release).
    * - Bias currents follow mobility, so Icp·R moves by 3:1 over corners and
        the bands open gaps at the slow corner.
      - critical
@@ -59,7 +62,7 @@ First review
      - VCO noise target tightened to -97 dBc/Hz at 1 MHz from 550 MHz. Every
        share is integrated through the exact transfer.
      - tests/test_noise_budget.py holds the integration to π·a/(2·fc), one-sided,
-       and row ``jitter`` (bench model, slow, N = 7 and 11) stands unmet.
+       and row ``jitter`` (bench model, slow, N = 7 and 11).
    * - The divider was rated at the fast corner and fails at the slow corner
        once an overshoot takes vctrl to vdd.
      - major
@@ -218,9 +221,7 @@ Review of the logic, the model and the remaining plan
 The third review read the landed logic, model and corners with reruns of its
 own, and then the plan for the layout, the flow and the repairs. The rows
 below are those that this release answers. The detector's in-loop zero and
-the time step of the loop bench are not answered yet, and the noise budget
-shows row ``jitter`` unmet (see the first review's rows on bias noise and
-the jitter budget).
+the time step of the loop bench are not answered yet.
 
 .. list-table::
    :header-rows: 1
@@ -279,6 +280,22 @@ the jitter budget).
        the extracted netlist.
      - Row ``reset_width`` on the extracted detector, and the design failures
        of the detector's layout.
+   * - Benches loop and model simulated the same detector transfer, tuning,
+       pump, preset and filter decks at every corner, and the CI run held to
+       2 cores took 97 minutes against its 80.
+     - major
+     - A deck memo (benches/deck_memo.py) runs each such deck once in a
+       signoff run. Its key is the deck's text without its run folder, the
+       corner header and every included file, and of the netlist only the
+       cells that the deck reaches, so a fault's run can share a deck with the
+       spec phase only where the fault's cell is not in it. A second bench
+       waits on a lock and copies the outputs, and its log names the folder
+       where the deck ran. This departs from the plan's rule that benches
+       share no results, and only byte-identical decks are shared.
+     - Unit tests (``tests/test_deck_memo.py``) and the CI time row below.
+       Every figure of benches model and loop at tt was the same with and
+       without the memo, with byte-identical parameter files (signoff sim
+       model and loop at tt, on the circuits of the previous release).
 
 CI time
 -------
@@ -290,15 +307,15 @@ benches at a time, as it does on a 2-core machine. CPU time on these machines
 grows with the number of busy cores, and the same commit has run 1.5 to 2
 times slower on another machine of the same kind.
 
-This release's run, on a clean clone with an empty HOME and nothing else
-running on the machine, exited 0 in 97.2 minutes of wall time, over the 80
+This release's run, on a clean clone of aecfb86 with an empty HOME, held
+to 2 cores and with nothing else running on the machine, exited 0 in 75.1
+minutes of wall time and 129.4 CPU-minutes (user and system), within the 80
 minutes. charge_pump and pfd ended in SIGNOFF PASS with the layout fault
-caught, and topaz in SIGNOFF OPEN with every failure on signoff/pending and
-every planted fault caught (3 of 3, 26 minutes for its fault phase).
-The previous release's code, run the same way on the
-same machine, exited 0 in 53.7 minutes and 95 CPU-minutes. The table sums
-each bench from the ngspice runs' elapsed times and the command benches'
-``cpu_s``.
+caught, and topaz in SIGNOFF OPEN with its one failure, small_step_agreement,
+on signoff/pending. Its spec phase took 50.2 minutes and its fault phase
+23.5 minutes, with every planted fault caught (3 of 3). The previous
+release's run took 97.2 minutes. The table sums each bench from the ngspice
+runs' elapsed times and the command benches' ``cpu_s``.
 
 .. list-table::
    :header-rows: 1
@@ -310,75 +327,63 @@ each bench from the ngspice runs' elapsed times and the command benches'
      - This release, CPU-minutes
    * - loop, with the model comparison
      - 3
-     - 31.6
      - 55.2
+     - 44.2
    * - model
      - 3
-     - 12.6
      - 29.2
+     - 9.7
    * - fault filter_c2_c1_cell, bench model
-     - 1
-     - 13.2
+     - 3
      - 9.4
+     - 23.6
    * - spe
      - 13
-     - 12.1
      - 19.7
+     - 17.9
    * - spur
      - 3
-     - 5.3
      - 8.4
+     - 6.7
    * - flow
      - 1
-     - 
      - 4.5
-   * - pfd_range
-     - 3
-     - 2.6
-     - 5.6
-   * - pfd_wrap
-     - 3
-     - 2.3
-     - 4.1
-   * - duty
-     - 13
-     - 3.4
      - 3.9
-   * - vco
-     - 3
-     - 2.6
-     - 3.2
-   * - divider_speed
-     - 3
-     - 1.5
-     - 1.9
+   * - pfd_range and pfd_wrap
+     - 6
+     - 9.7
+     - 7.2
+   * - duty, vco and divider_speed
+     - 19
+     - 9.0
+     - 8.3
    * - bias_ref, pump_codes, preset_settle and logic
      - 22
-     - 1.3
      - 2.1
-   * - faults vco_band2_switch_inverted and gray_count_bit_order, and pfd_guard_short in the previous release
+     - 1.6
+   * - faults vco_band2_switch_inverted and gray_count_bit_order
      - 4
-     - 5.1
      - 3.2
+     - 2.8
    * - configurations pfd and charge_pump, with the fault pfd_reset_detour
      - 9
-     - 0.8
      - 2.0
+     - 1.5
    * - Total
      - 
-     - 94.4
      - 152.4
+     - 127.6
 
-The run misses the 80 minutes. The extracted netlists of the detector and
-pump carry about 1,100 fF of wiring in some 800 capacitors, which made each
-bench that simulates them 25 to 50 % slower than on the schematics (loop,
-spe, spur, pfd_range and pfd_wrap). Bench model also measures the local
-oscillator gain of both bands of the search's last comparison at every N,
-about one CPU-minute a corner, and runs the noise budget at the slow corner,
-about 1.5 CPU-minutes, and the fault filter_c2_c1_cell reruns all of it at
-every corner. The flow adds 3.6 CPU-minutes on one core. Savings must come
-from duplicated work, never from a dropped case, corner or sample: the
-loop bench measures every band, the pump, the filter and the detector again
-for its model comparison, which bench model measures at the same corner, and
-the filter fault could be aimed at a model row judged at one corner once
-row jitter is met.
+The deck memo made the saving: the detector transfer, the tuning of every
+band, the pump, the preset and the filter now run once a corner for benches
+loop and model together (loop ran first at each corner here, so the shared
+decks are counted under loop). The previous release's row for the filter
+fault counted one corner of its three. The fault's runs shared no deck with
+the spec phase, although their decks' text, corner header and reached cells
+matched the spec phase's. The keys differed for every deck, and the likely
+cause, the init file that signoff hands a fault run, which runs in a copy of
+the project, is not yet checked. That fault's bench model must rerun the
+detector transfer anyway, because its deck holds the filter, so the most
+that sharing could save there is about 8 CPU-minutes. The margin is 5
+minutes, so the next release's repairs to the loop bench's time step must
+come with savings of their own.

@@ -13,8 +13,9 @@ the analog blocks as schematics with the detector and the charge pump also
 drawn, so that every bench that uses them simulates their extracted
 netlists, the whole loop on transistors, the control logic topaz_ctrl,
 routed by the kit's stock OpenROAD flow, and a real-number model of the loop
-around it with a noise budget. Jitter from that budget misses its row, and
-signoff/pending lists it with every other open item.
+around it with a noise budget. signoff/pending lists every open item, of
+which one row stands unmet: the model's agreement with the transistor loop
+once the phase error is under 100 ps.
 
 ```
              +-----+  up,upb  +-------------+  vctrl  +------------+ out_buf +---------------+
@@ -45,32 +46,46 @@ missed row stands in signoff/pending with its reason.
 
 <!-- results start -->
 
-From `signoff run signoff/topaz.toml, charge_pump and pfd extracted and schematic netlists, corners tt, slow and fast, 10 mismatch samples`. Each result is the worst over the corners and samples of its rows.
+Each result is the worst over the corners and samples of its rows, in the run of the configuration named beside its bench. A stretch row gates nothing, so a result outside it reads "stretch not met" and is no failure.
+
+- topaz: `signoff run signoff/topaz.toml, charge_pump and pfd extracted and schematic netlists, corners tt, slow and fast, 10 mismatch samples`
+- charge_pump: `signoff run signoff/charge_pump.toml, charge_pump extracted netlist, corners tt, slow and fast`
+- pfd: `signoff run signoff/pfd.toml, pfd extracted netlist, corners tt, slow and fast`
 
 | Row | Specification | Result | Worst at | Bench | From |
 |---|---|---|---|---|---|
-| Lowest frequency of band 0 | ≤ 350 MHz | 309.6 MHz | fast | vco | schematic |
-| Highest frequency of band 7 | ≥ 550 MHz | 633.3 MHz | slow | vco | schematic |
-| Least band overlap | ≥ 10 % | 27.3 % | slow | vco | schematic |
-| Lock error, transistor loop at tt | ≤ 200 ps | 24.4 ps | tt | loop | extracted |
-| Lock error, transistor loop at every corner | ≤ 200 ps | 40.6 ps | slow | loop | extracted |
-| Power at 550 MHz | ≤ 20 mW | 3.12 mW | tt | loop | extracted |
-| Static phase error | ±200 ps | 27.3 ps | slow | spe | extracted |
-| Static phase error, mismatch | ±200 ps | -40.5 ps | tt, sample 4 | spe | extracted |
-| Duty cycle error | ≤ 5 % | 1.5 % | slow | duty | schematic |
-| Duty cycle error, mismatch | ≤ 5 % | 1.31 % | tt, sample 9 | duty | schematic |
-| Reference spur | ≤ -32 dBc | -79.0 dBc | fast | spur | extracted |
-| Lock time | ≤ 15 µs | 10.2 µs | tt | model | model |
-| Bandwidth | 1.2 to 3 MHz | 2.62 MHz | fast | model | model |
-| Phase margin | ≥ 50° | 55.6° | fast | model | model |
-| Jitter, 10 kHz to 25 MHz | ≤ 12 ps | 29.3 ps, missed | slow | model | model |
-| Model against transistor loop | ≤ 20 % | 15.9 % | slow | loop | extracted, model |
-| Self-checking loop bench | ≤ 0 | 0 | tt | model | model |
-| Logic bench and reset test | ≤ 0 | 0 | tt | logic | RTL |
-| Flow slack | ≥ 0 ns | 0.067 ns | tt | flow | routed |
-| Flow violations | ≤ 0 | 0 | tt | flow | routed |
+| Lowest frequency of band 0 | ≤ 350 MHz | 304.7 MHz | fast | vco (topaz) | schematic |
+| Highest frequency of band 7 | ≥ 550 MHz | 641.8 MHz | slow | vco (topaz) | schematic |
+| Least band overlap | ≥ 10 % | 27.6 % | slow | vco (topaz) | schematic |
+| Lock error, transistor loop at tt | ≤ 200 ps | 25.5 ps | tt | loop (topaz) | extracted |
+| Lock error, transistor loop at every corner | ≤ 200 ps | 44.7 ps | slow | loop (topaz) | extracted |
+| Power at 550 MHz | ≤ 20 mW | 8.1 mW | tt | loop (topaz) | extracted |
+| Static phase error | ±200 ps | 25.4 ps | slow | spe (topaz) | extracted |
+| Static phase error, mismatch | ±200 ps | -43.5 ps | tt, sample 4 | spe (topaz) | extracted |
+| Duty cycle error | ≤ 5 % | 2.41 % | slow | duty (topaz) | schematic |
+| Duty cycle error, mismatch | ≤ 5 % | 2.19 % | tt, sample 3 | duty (topaz) | schematic |
+| Reference spur | ≤ -32 dBc | -76.9 dBc | tt | spur (topaz) | extracted |
+| Detector up and dn pulse width at zero offset | 100 to 500 ps | 422.3 ps | slow | pfd_width (pfd) | extracted |
+| Pump up and down current difference | ≤ 10 % | 7.13 % | fast | pump_match (charge_pump) | extracted |
+| Lock time | ≤ 15 µs | 10.2 µs | slow | model (topaz) | model |
+| Bandwidth | 1.2 to 3 MHz | 2.64 MHz | fast | model (topaz) | model |
+| Phase margin | ≥ 50° | 55.3° | fast | model (topaz) | model |
+| Jitter, 10 kHz to 25 MHz | ≤ 12 ps | 8.01 ps | slow | model (topaz) | model |
+| Jitter, 10 kHz to 25 MHz (stretch row) | ≤ 10 ps | 8.01 ps | slow | model (topaz) | model |
+| Model against transistor loop | ≤ 20 % | 10.8 % | slow | loop (topaz) | extracted, model |
+| Self-checking loop bench | ≤ 0 | 0 | tt | model (topaz) | model |
+| Logic bench and reset test | ≤ 0 | 0 | tt | logic (topaz) | RTL |
+| Flow setup slack | ≥ 0 ns | 2.43 ns | tt | flow (topaz) | routed |
+| Flow hold slack | ≥ 0 ns | 0.067 ns | tt | flow (topaz) | routed |
+| Flow violations | ≤ 0 | 0 | tt | flow (topaz) | routed |
 
 <!-- results end -->
+
+`signoff run --release` was tried on a clean clone of aecfb86 (6 cores, empty
+HOME): charge_pump and pfd end in SIGNOFF PASS, and topaz ends in SIGNOFF
+FAIL, because the release bars admit no open row and small_step_agreement
+(161.4 % at slow against 20 %) stands on signoff/pending. Its planted faults
+were all caught. No release can be cut until that row is met.
 
 The project's own rows from the design review (divider speed, pump codes,
 preset, detector range and gain, bias, model agreement near lock) are in
