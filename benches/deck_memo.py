@@ -6,6 +6,8 @@ import shlex
 import shutil
 from pathlib import Path
 
+import inner_nodes
+
 FOLDER = "deck_memo"
 MARKER = "complete.json"
 RUN_FOLDER = "$RUN_FOLDER"
@@ -60,49 +62,31 @@ def normalised(text, folder):
     return text
 
 
-def logical_lines(text):
-    """Lines of a SPICE text with their + continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
 def subcircuits(text):
-    """The top-level .subckt blocks of a netlist as {name: text}, and its other lines but comments."""
+    """The top-level .subckt blocks of a netlist as {name: statements}, and its other statements."""
     blocks, others, current, name, depth = {}, [], [], None, 0
-    for line in logical_lines(text):
-        words = line.split()
-        directive = words[0].lower() if words else ""
-        if directive == ".subckt" and len(words) > 1:
+    for words in inner_nodes.statements(text):
+        if words[0] == ".subckt" and len(words) > 1:
             if depth == 0:
-                name, current = words[1].lower(), []
+                name, current = words[1], []
             depth += 1
-        if depth:
-            current.append(line)
-        elif words and not line.startswith("*"):
-            others.append(line)
-        if directive == ".ends" and depth:
+        (current if depth else others).append(" ".join(words))
+        if words[0] == ".ends" and depth:
             depth -= 1
             if depth == 0:
                 blocks[name] = "\n".join(current)
     if depth:
-        raise ValueError("a .subckt without its .ends")
+        raise inner_nodes.NetlistError("a .subckt without its .ends")
     return blocks, others
 
 
 def instantiated(text):
     """Names of the subcircuits that a text's x lines call."""
     names = set()
-    for line in logical_lines(text):
-        words = line.split()
-        if words and words[0][0] in "xX":
-            plain = [word for word in words[1:] if "=" not in word]
-            if plain:
-                names.add(plain[-1].lower())
+    for words in inner_nodes.statements(text):
+        plain = inner_nodes.positional(words)
+        if words[0].startswith("x") and len(plain) > 1:
+            names.add(plain[-1])
     return names
 
 
@@ -153,7 +137,7 @@ def key(deck, netlist=None):
         if path == netlist:
             try:
                 kept = reached(content, callers)
-            except ValueError:
+            except inner_nodes.NetlistError:
                 return None
         else:
             kept = "\n".join(line for line in content.splitlines() if not line.startswith("*"))

@@ -371,3 +371,9 @@ def test_reached_cells_follow_calls_and_continuations():
     assert others == [".param corner_scale=1"]
     kept = deck_memo.reached(CELLS.format(bench="b", mirror="1u", filter="1p"), "xpump vdd 0 out pump m=2")
     assert ".subckt mirror" in kept and ".subckt pump" in kept and "filter" not in kept
+
+
+def test_a_call_with_a_trailing_comment_still_reaches_its_cell():
+    netlist = CELLS.format(bench="b", mirror="1u", filter="1p").replace("+ mirror", "+ mirror $ the bias copy")
+    kept = deck_memo.reached(netlist, "Xpump vdd 0 out PUMP m = 2 ; scaled")
+    assert ".subckt mirror" in kept and ".subckt pump" in kept and "filter" not in kept
