@@ -801,6 +801,26 @@ exactly, a near slope of 30.482 µA, a far slope of 27.899 µA and a ratio of
 1.0926 (pfd_gain by hand, tt, flattened schematic, against signoff sim
 pfd_gain, tt, schematic).
 
+Deck memo
+---------
+
+The first deck memo found the cells that a deck reaches with a reader of its
+own, which took the last word of an x line as the cell. A call with a
+trailing $ or ; comment then named a word of the comment, so a cell reached
+only through such a call stayed out of the key, and a fault in it could have
+left a deck shared with the spec phase. No call of the present netlists
+reaches a top-level cell that way, and the keys of the CI run's decks were
+the same before and after (key of every model, loop and filter-fault deck at
+tt, by hand). The memo now reads statements with the benches' own netlist
+reader, which drops comments, joins continuations and lower-cases, and a
+unit test holds a commented call.
+
+In the clean-clone CI run of this release the filter fault's runs shared no
+deck with the spec phase, although their deck text, corner header and
+reached cells matched. The cause, most likely the init file of the project
+copy that a fault runs in, is not yet checked (see the design review's CI
+section).
+
 Logic flow
 ----------
 
