@@ -809,9 +809,10 @@ own, which took the last word of an x line as the cell. A call with a
 trailing $ or ; comment then named a word of the comment, so a cell reached
 only through such a call stayed out of the key, and a fault in it could have
 left a deck shared with the spec phase. No call of the present netlists
-reaches a top-level cell that way, and the keys of the CI run's decks were
-the same before and after (key of every model, loop and filter-fault deck at
-tt, by hand). The memo now reads statements with the benches' own netlist
+reaches a top-level cell that way. With the new reader, bench model's and
+bench loop's tt decks of the CI run still share every key but the divider's,
+and the filter fault's decks share theirs wherever the deck holds no filter
+(keys computed by hand on that run's decks). The memo now reads statements with the benches' own netlist
 reader, which drops comments, joins continuations and lower-cases, and a
 unit test holds a commented call.
 
