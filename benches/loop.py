@@ -24,10 +24,20 @@ REFERENCE_HZ = 50e6
 TARGET_HZ = RATIO * REFERENCE_HZ
 PHASE_STEP = 2e-9
 SMALL_STEP = 100e-12
-# By 1.1 us the error after the step is within 90 ps of zero at every corner,
+# The ring starts from the operating point and runs up to 1.3 MHz off its own
+# curve for about 40 ns (design failures, the loop's own start), so the divider
+# is held in reset until 50 ns in the closed-loop runs, and the loop starts from a
+# ring that has settled.
+LOOP_RELEASE = 50e-9
+TUNING_RELEASE = 5e-9
+# By 1.1 us after the step the error is within 90 ps of zero at every corner,
 # and the last 20 cycles from there give the lock error.
-DURATION = 1.5e-6
-STEPS_PER_CYCLE = 50
+DURATION = LOOP_RELEASE + 1.5e-6
+# 100 steps of a 550 MHz cycle (18.2 ps). Halving it moves the settled offset by
+# about 1 ps and the lock voltage by about 1.6 mV, as the ring runs 0.07 % faster
+# at the finer step; 12.1 ps would hold the lock voltage within 1 mV but does not
+# fit the CI time (design review, Loop bench time step).
+STEPS_PER_CYCLE = 100
 LOCK_CYCLES = 20
 BANDS = 8
 TUNING_STAIR = 40e-9
@@ -35,8 +45,13 @@ TUNING_SETTLE = 12e-9
 # five edges in the 28 ns after settling hold down to 180 MHz, below the
 # slowest band at the slowest corner
 TUNING_CYCLES = 4
-FIRST_EDGE_RUN = 45e-9
-FIRST_EDGE_REFERENCE = 40e-9
+# in-loop points around the lock voltage, each from its own operating point: the
+# first 2 ns of the step move vctrl by up to about 45 mV
+LOCAL_STEP_V = 0.025
+LOCAL_POINTS = 5
+LOCAL_ATTEMPTS = 3
+FIRST_EDGE_REFERENCE = LOOP_RELEASE + 35e-9
+FIRST_EDGE_RUN = FIRST_EDGE_REFERENCE + 5e-9
 FILTER_NODE = "xpll.xfilter.vc1"
 DETECTOR = "xpll.xpfd"
 
@@ -82,7 +97,7 @@ class Bench:
         self.hysteresis = 0.1 * self.vdd
         self.cpu = {}
 
-    def deck(self, name, band, icp, ref_delay, body, control):
+    def deck(self, name, band, icp, ref_delay, body, control, release=TUNING_RELEASE):
         settings = [RATIO >> bit & 1 for bit in range(4)] + [band >> bit & 1 for bit in range(3)] + [icp >> bit & 1 for bit in range(3)]
         ties = " ".join("vdd" if bit else "0" for bit in settings)
         lines = [
@@ -99,8 +114,8 @@ class Bench:
             "xmp ref pulse vdd_ref vdd_ref sg13_lv_pmos w=2u l=0.13u",
             "xmn ref pulse 0 0 sg13_lv_nmos w=1u l=0.13u",
             "",
-            "* divider reset held over the first oscillator edges and released at 5 ns",
-            "vreset_pulse reset_pulse 0 pwl(0 0 4.95n 0 5.05n {vdd})",
+            f"* divider reset held over the first oscillator edges and released at {release * 1e9:g} ns",
+            f"vreset_pulse reset_pulse 0 pwl(0 0 {release - 50e-12:.6e} 0 {release + 50e-12:.6e} {{vdd}})",
             "xmp_reset div_reset reset_pulse vdd_ref vdd_ref sg13_lv_pmos w=1u l=0.13u",
             "xmn_reset div_reset reset_pulse 0 0 sg13_lv_nmos w=0.5u l=0.13u",
             "",
@@ -146,18 +161,46 @@ class Bench:
 
     # oscillator in the loop
 
-    def tuning(self, name, band, points):
-        """Oscillator frequency at each of the points, with vctrl forced to a staircase in one run."""
-        body = [f"vforce xpll.vctrl 0 pwl({blocks.staircase(points, TUNING_STAIR)})"]
-        stop = len(points) * TUNING_STAIR
-        control = [f"tran {self.step:.6e} {stop:.6e} 0 {self.step:.6e}", f"wrdata {name}_waves.txt v(xpll.vco_div)"]
-        self.simulate(self.deck(name, band, 4, 2 * stop, body, control))
-        waves = edges.read_waveforms(self.folder / f"{name}_waves.txt")
-        try:
-            return blocks.stair_frequencies(waves["time"], waves["v(xpll.vco_div)"], self.threshold, points,
-                                            stair=TUNING_STAIR, settle=TUNING_SETTLE, cycles=TUNING_CYCLES)
-        except MeasurementError as error:
-            raise MeasurementError(f"{name}: {error}") from None
+    def local_tuning(self, name, band, points):
+        """Oscillator frequency at each point in the whole loop, one transient a point from its own operating point.
+
+        A staircase reads low after a rising step, because the ring settles for longer than
+        its stair, so the lock voltage and the gain at lock come from these points.
+        """
+        body = [f"vforce xpll.vctrl 0 dc {points[0]:.6f}"]
+        control = []
+        for index, volts in enumerate(points):
+            control += [f"alter vforce dc = {volts:.6f}",
+                        f"tran {self.step:.6e} {TUNING_STAIR:.6e} 0 {self.step:.6e}",
+                        f"wrdata {name}_point{index}.txt v(xpll.vco_div)"]
+        self.simulate(self.deck(name, band, 4, 2 * TUNING_STAIR, body, control))
+        hertz = []
+        for index, volts in enumerate(points):
+            waves = edges.read_waveforms(self.folder / f"{name}_point{index}.txt")
+            if "v(xpll.vco_div)" not in waves:
+                raise MeasurementError(f"{name}: no v(xpll.vco_div) column at point {index}")
+            try:
+                hertz += list(blocks.stair_frequencies(waves["time"], waves["v(xpll.vco_div)"], self.threshold, [volts],
+                                                       stair=TUNING_STAIR, settle=TUNING_SETTLE, cycles=TUNING_CYCLES))
+            except MeasurementError as error:
+                raise MeasurementError(f"{name}: {error}") from None
+        return np.array(hertz)
+
+    def lock_point(self, band, estimate):
+        """In-loop points LOCAL_STEP_V apart, centred on the estimate, that hold the target,
+        measured again around the voltage that they give when it falls outside them."""
+        middle = LOCAL_POINTS // 2
+        for attempt in range(LOCAL_ATTEMPTS):
+            points = np.round(estimate + LOCAL_STEP_V * (np.arange(LOCAL_POINTS) - middle), 6)
+            hertz = self.local_tuning(f"local{attempt}", band, points)
+            if np.any(np.diff(hertz) <= 0):
+                raise MeasurementError(f"local{attempt}: frequency does not rise with vctrl")
+            if hertz[0] <= TARGET_HZ <= hertz[-1]:
+                return points, hertz
+            slope = (hertz[-1] - hertz[0]) / (points[-1] - points[0])
+            estimate = points[middle] + (TARGET_HZ - hertz[middle]) / slope
+        raise MeasurementError(f"band {band}: {TARGET_HZ / 1e6:.1f} MHz lies outside the in-loop points "
+                               f"after {LOCAL_ATTEMPTS} attempts")
 
     # loop
 
@@ -168,7 +211,7 @@ class Bench:
                 inner_nodes.armed_detector(self.netlist, DETECTOR, halves=("xref",))]
         control = [f"tran {self.step:.6e} {stop:.6e} 0 {self.step:.6e}",
                    f"wrdata {name}_waves.txt v(ref) v(div_out) v(xpll.vctrl) i(vsupply)"]
-        self.simulate(self.deck(name, band, icp, ref_delay, body, control))
+        self.simulate(self.deck(name, band, icp, ref_delay, body, control, release=LOOP_RELEASE))
         return edges.read_waveforms(self.folder / f"{name}_waves.txt")
 
 
@@ -181,17 +224,26 @@ def main():
     band = search_band(lambda band: float(np.interp(bench.vdd / 2, volts, curves[band])), TARGET_HZ)
     icp = blocks.pump_table()[RATIO][band]
 
-    # The oscillator runs 0.3 to 0.7 % slower in the loop than alone at the same
-    # vctrl, which would start the loop off its target. The band in use is
-    # measured again in the whole loop, and the lock voltage and the model take
-    # that curve.
+    # The oscillator runs 0.6 to 1 % slower in the whole loop than alone at the
+    # same vctrl, and its curve bends between the five points 0.225 V apart, so the
+    # lock voltage and the gain at lock come from points near lock measured in the
+    # whole loop, and the loop starts from that voltage. The model takes those
+    # points near lock, and elsewhere the curve alone scaled by the ratio that they
+    # give at lock; the transistor loop and the model then start at the same
+    # frequency (design review, finding on Kvco at the lock point).
     alone = curves[band]
+    estimate, _ = lock_voltage(volts, alone, TARGET_HZ)
+    local_volts, local_hertz = bench.lock_point(band, estimate)
+    predicted, gain = lock_voltage(local_volts, local_hertz, TARGET_HZ)
+    shift = TARGET_HZ / float(np.interp(predicted, volts, alone))
     curves = dict(curves)
-    curves[band] = bench.tuning("in_loop", band, volts)
-    predicted, gain = lock_voltage(volts, curves[band], TARGET_HZ)
+    curves[band] = alone * shift
     (bench.folder / "tuning.txt").write_text(
-        "# vctrl_v frequency_mhz frequency_alone_mhz\n" + "".join(
-            f"{point:.4f} {hertz / 1e6:.3f} {single / 1e6:.3f}\n" for point, hertz, single in zip(volts, curves[band], alone)))
+        "# vctrl_v frequency_alone_mhz frequency_scaled_mhz\n" + "".join(
+            f"{point:.4f} {single / 1e6:.3f} {hertz / 1e6:.3f}\n" for point, single, hertz in zip(volts, alone, curves[band])))
+    (bench.folder / "local.txt").write_text(
+        "# vctrl_v frequency_mhz, in the whole loop, each point from its own operating point\n" + "".join(
+            f"{point:.4f} {hertz / 1e6:.3f}\n" for point, hertz in zip(local_volts, local_hertz)))
 
     # first divider edge, and the delay of the reference inverter
     waves = bench.closed_loop("first_edge", band, icp, predicted, FIRST_EDGE_REFERENCE, FIRST_EDGE_RUN)
@@ -230,7 +282,8 @@ def main():
     print(f"band = {band}")
     print(f"icp = {icp}")
     print(f"kvco_mhz_per_v = {gain / 1e6:.2f}")
-    print(f"in_loop_shift_pct = {100 * (np.interp(predicted, volts, curves[band]) / np.interp(predicted, volts, alone) - 1):.3f}")
+    print(f"in_loop_shift_pct = {100 * (shift - 1):.3f}")
+    print(f"vctrl_alone_v = {estimate:.4f}")
     print(f"vctrl_predicted_v = {predicted:.4f}")
     print(f"vctrl_final_v = {final:.4f}")
     print(f"step_ps = {offsets[0] * 1e12:.1f}")
@@ -238,7 +291,10 @@ def main():
 
     # model from the blocks at this corner, started as the transistor loop
     parameters = bench.folder / "model_parameters.json"
-    blocks.write_parameters(parameters, blocks.measure(runner, [icp], (volts, curves)))
+    values = blocks.measure(runner, [icp], (volts, curves))
+    values["vco"]["local"] = [{"band": band, "vctrl_v": [float(v) for v in local_volts],
+                               "frequency_hz": [float(f) for f in local_hertz]}]
+    blocks.write_parameters(parameters, values)
     record = run_model.step_response(parameters, bench.folder / "model", RATIO, band, icp, predicted, PHASE_STEP, DURATION)
     # the model's offsets are t_div - t_ref, the opposite sign of this bench's
     modelled = -np.asarray(record["offset_s"], dtype=float)
@@ -248,6 +304,13 @@ def main():
         "# cycle transistor_ps model_ps\n" + "".join(f"{index} {offsets[index] * 1e12:.2f} {modelled[index] * 1e12:.2f}\n"
                                                       for index in range(count)))
 
+    # the detector's zero in the loop against the one that the model takes from the
+    # transfer deck: both records still carry the tail of the step, so their
+    # difference over the last cycles is compared, never one record's last cycle
+    difference = edges.last(offsets[:count] - modelled[:count], LOCK_CYCLES)
+    print(f"settled_ps = {np.mean(edges.last(offsets, LOCK_CYCLES)) * 1e12:.2f}")
+    print(f"model_settled_ps = {np.mean(edges.last(modelled[:count], LOCK_CYCLES)) * 1e12:.2f}")
+    print(f"settled_difference_ps = {np.mean(difference) * 1e12:.2f}")
     print(f"step_error_pct = {step_error * 100:.2f}")
     print(f"small_step_error_pct = {small_step_error * 100:.2f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -168,8 +168,9 @@ Review of the first loop
        for every code of the pump table, and ``make pfd_gain_mismatch`` for
        the mismatch run outside CI. Rows ``bandwidth_high`` and
        ``phase_margin`` from the measured slope at the locked offset. The
-       planted fault ``filter_c2_c1_cell`` (c2 drawn with the c1 cell) must
-       fail ``phase_margin``.
+       planted fault ``filter_c2_c1_cell`` (c2 drawn with the c1 cell) moves
+       ``phase_margin`` to 27.8° at slow and must fail ``jitter``, which is
+       judged at slow alone, so that it reruns bench model once.
    * - CI ran over its time, and spur and pfd_range runs reached signoff's
        30-minute time-out on a loaded machine.
      - major

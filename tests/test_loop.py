@@ -81,3 +81,62 @@ def test_bench_needs_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(loop.SimulationError):
         loop.Bench()
+
+
+# points near lock and the loop's start
+
+@pytest.fixture
+def bench(monkeypatch, tmp_path):
+    for name, value in (("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"), ("SIGNOFF_DIR", str(tmp_path)),
+                        ("SIGNOFF_VDD", "1.2")):
+        monkeypatch.setenv(name, value)
+    return loop.Bench()
+
+
+def curved(volts):
+    """A ring whose gain rises with vctrl: 550 MHz at 0.6 V, 230 MHz/V there."""
+    volts = np.asarray(volts, dtype=float)
+    return 550e6 + 230e6 * (volts - 0.6) + 400e6 * (volts - 0.6) ** 2
+
+
+def test_lock_point_reads_the_target_between_points_near_the_estimate(bench, monkeypatch):
+    asked = []
+    monkeypatch.setattr(bench, "local_tuning", lambda name, band, points: asked.append(points) or curved(points))
+    points, hertz = bench.lock_point(3, 0.61)
+    assert len(asked) == 1 and len(points) == loop.LOCAL_POINTS
+    assert points[loop.LOCAL_POINTS // 2] == pytest.approx(0.61)
+    assert np.diff(points) == pytest.approx(loop.LOCAL_STEP_V)
+    at_lock, gain = loop.lock_voltage(points, hertz, loop.TARGET_HZ)
+    assert at_lock == pytest.approx(0.6, abs=0.5e-3)
+    # the local slope, not that of a 0.225 V segment (230 against 320 MHz/V)
+    assert gain == pytest.approx(230e6, rel=0.05)
+
+
+def test_lock_point_measures_again_around_the_voltage_that_the_points_give(bench, monkeypatch):
+    asked = []
+    monkeypatch.setattr(bench, "local_tuning", lambda name, band, points: asked.append(points) or curved(points))
+    points, hertz = bench.lock_point(3, 0.80)      # target 0.2 V below the first points
+    assert len(asked) == 2
+    assert hertz[0] <= loop.TARGET_HZ <= hertz[-1]
+    assert asked[1][loop.LOCAL_POINTS // 2] < 0.65
+
+
+def test_lock_point_fails_when_the_target_stays_outside(bench, monkeypatch):
+    monkeypatch.setattr(bench, "local_tuning", lambda name, band, points: curved(points) + 100e6)
+    with pytest.raises(MeasurementError):
+        bench.lock_point(3, 0.6)
+
+
+def test_lock_point_refuses_a_falling_curve(bench, monkeypatch):
+    monkeypatch.setattr(bench, "local_tuning", lambda name, band, points: 1.2e9 - curved(points))
+    with pytest.raises(MeasurementError):
+        bench.lock_point(3, 0.6)
+
+
+def test_closed_loop_decks_hold_the_divider_until_the_ring_has_settled(bench):
+    tuning = bench.deck("a", 4, 2, 1e-6, [], []).read_text()
+    closed = bench.deck("b", 4, 2, 1e-6, [], [], release=loop.LOOP_RELEASE).read_text()
+    assert "pwl(0 0 4.950000e-09 0 5.050000e-09 {vdd})" in tuning
+    assert "pwl(0 0 4.995000e-08 0 5.005000e-08 {vdd})" in closed
+    assert loop.FIRST_EDGE_REFERENCE > loop.LOOP_RELEASE + 1 / loop.REFERENCE_HZ
+    assert loop.DURATION == pytest.approx(loop.LOOP_RELEASE + 1.5e-6)
