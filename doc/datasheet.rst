@@ -152,19 +152,19 @@ Each result is the worst over the corners and samples of its rows, in the run of
      - schematic
    * - Lock error, transistor loop at tt
      - ≤ 200 ps
-     - 25.5 ps
+     - 30.2 ps
      - tt
      - loop (topaz)
      - extracted
    * - Lock error, transistor loop at every corner
      - ≤ 200 ps
-     - 44.7 ps
+     - 50.4 ps
      - slow
      - loop (topaz)
      - extracted
    * - Power at 550 MHz
      - ≤ 20 mW
-     - 8.1 mW
+     - 8.08 mW
      - tt
      - loop (topaz)
      - extracted
@@ -242,7 +242,7 @@ Each result is the worst over the corners and samples of its rows, in the run of
      - model
    * - Model against transistor loop
      - ≤ 20 %
-     - 10.8 %
+     - 5.3 %
      - slow
      - loop (topaz)
      - extracted, model
@@ -278,8 +278,8 @@ Each result is the worst over the corners and samples of its rows, in the run of
      - routed
    * - Model against transistor loop once the phase error is under 100 ps
      - ≤ 20 %
-     - 161.4 %, missed
-     - slow
+     - 44.4 %, missed
+     - fast
      - loop (topaz)
      - extracted, model
    * - Divider exact at 1.2 times band 7, N = 7 and 11
@@ -504,8 +504,9 @@ cause of both moves, which no run here has taken apart. The loop's lock
 error is the largest ref-to-div_out offset over the last 20 cycles, so it
 follows the settled offset. It fell by 18 ps at tt and 10 ps at slow and
 rose by 9 ps at fast, and the loop resolves that offset only to about the
-36 ps time step of the loop bench, whose convergence is not yet recorded, so
-these moves lie within that resolution.
+36 ps time step of the loop bench of that release, so these moves lay
+within that resolution. At this release's 18.2 ps the lock error reads 30.2,
+50.4 and 21.3 ps (Closed loop).
 
 The drawn detector occupies 2,602 µm² and the drawn pump
 13,155 µm² (``CELL.area_um2``), against a sum of W·L of 310 and 3,612 µm²
@@ -522,17 +523,20 @@ Closed loop
 -----------
 
 The loop bench runs N = 11. It measures every band of the oscillator alone,
-picks band and pump code as the sequencer will, measures the band in use
-again inside the whole loop, starts the transistor loop with vctrl at the
-lock voltage that curve predicts and the reference 2 ns late, and runs
-1.5 µs at 50 steps a VCO cycle. From 1.1 µs the error after the step is within
-45 ps of zero at every corner (clean-clone CI run of this release, bench
-loop, extracted detector and pump), so the last 20 reference cycles, from which the
-lock error is taken, lie on the slow tail of the settling, and the shorter run
-keeps the whole sign-off within the CPU budget of the design review.
-Reference and divider edges are paired in order, as the detector pairs them,
-so a slipped cycle would show as a full period. The model then runs from the same start, with parameters
-from the same block decks as bench model at that corner, and the two records of
+picks band and pump code as the sequencer will, and measures five points
+25 mV apart around the lock voltage inside the whole loop, each from its own
+operating point. The lock voltage and Kvco at lock come from those points,
+and the transistor loop starts there with the divider held in reset until
+50 ns, so that the ring has settled, and the reference 2 ns after the first
+divider edge. It runs 1.5 µs from the release at 100 steps a VCO cycle
+(18.2 ps, chosen from the convergence record in the design review). From
+1.1 µs the error after the step is within 90 ps of zero at every corner, so
+the last 20 reference cycles, from which the lock error is taken, lie on the
+slow tail of the settling. Reference and divider edges are paired in order,
+as the detector pairs them, so a slipped cycle would show as a full period.
+The model then runs from the same start, with the in-loop points near lock
+and, elsewhere, the band's curve alone scaled to them, and parameters from
+the same block decks as bench model at that corner, and the two records of
 phase error per reference cycle are compared. The table is from the
 clean-clone CI run of this release (bench loop, extracted detector and pump
 with the other blocks schematic, and model for the comparison).
@@ -552,36 +556,76 @@ with the other blocks schematic, and model for the comparison).
    * - tt
      - 4
      - 2
-     - 212 MHz/V
-     - 25.5 ps
-     - 8.10 mW
-     - 8.4 %
-     - 138 %
+     - 233 MHz/V
+     - 30.2 ps
+     - 8.08 mW
+     - 2.9 %
+     - 33.6 %
    * - slow
      - 6
      - 2
-     - 194 MHz/V
-     - 44.7 ps
-     - 7.24 mW
-     - 10.8 %
-     - 161 %
+     - 209 MHz/V
+     - 50.4 ps
+     - 7.22 mW
+     - 5.3 %
+     - 28.2 %
    * - fast
      - 3
      - 2
-     - 246 MHz/V
-     - 17.8 ps
-     - 9.36 mW
-     - 4.1 %
-     - 83 %
+     - 264 MHz/V
+     - 21.3 ps
+     - 9.34 mW
+     - 2.2 %
+     - 44.4 %
 
-The 2 ns step undershoots by 165 to 240 ps, and the transistor loop then
-settles 14 to 18 ps off zero in the last cycle of the run, drifting slowly
-toward zero (doc/plots/lock_transient_tt.png, same run, tt, with the model's
-record). The model undershoots to 290 to 320 ps and ends 1 to 12 ps off
-zero, and its deeper undershoot is most of the second comparison's miss. The
-oscillator in the loop runs 0.63 to 0.86 % slower than alone at the same
-vctrl (same run, ``in_loop_shift_pct``), which the loop bench's second
-measurement of the band in use takes into account (see the design failures).
+The in-loop points predict the voltage at which the loop settles within
+0.1 mV at every corner (0.6381, 0.5806 and 0.5859 V predicted against
+0.6382, 0.5807 and 0.5859 V over the last 20 cycles at tt, slow and fast,
+same run). The 2 ns step undershoots to -313, -303 and -333 ps on
+transistors and to -298, -279 and -312 ps in the model (doc/plots/
+lock_transient_tt.png, tt, with the model's record). The first cycle after
+the step sets most of the remaining difference, and the design failures
+give what is known of it. The lock error rose from 25.5, 44.7 and 17.8 ps in
+the previous release to 30.2, 50.4 and 21.3 ps, because the finer step
+resolves the settled offset better (design review, Loop bench time step),
+and stays far within its 200 ps.
+
+The detector's zero inside the loop against the one that the model takes
+from the transfer deck shows in the mean difference of the two records over
+the last 20 cycles, which both still carry about 7 ps of the step's tail.
+The spe deck's figure at code 2 and vdd/2, the nearest of its three points
+to the lock voltage, is beside it. The spe deck is not run at the lock
+voltage itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - Corner
+     - Transistor loop, last 20 cycles
+     - Model, last 20 cycles
+     - Difference
+     - spe deck, code 2, vdd/2
+   * - tt
+     - -21.3 ps
+     - -12.6 ps
+     - -8.8 ps
+     - -8.9 ps
+   * - slow
+     - -36.6 ps
+     - -21.2 ps
+     - -15.4 ps
+     - -12.0 ps
+   * - fast
+     - -16.6 ps
+     - -4.0 ps
+     - -12.6 ps
+     - -11.8 ps
+
+The difference is within 10 ps at tt and 2.6 and 5.4 ps beyond it at fast
+and slow (clean-clone CI run of this release, bench loop, and bench spe for
+the last column, whose sign convention is the deck's own). The cause is not
+found yet, and the transfer and spe decks are unchanged in this release.
 
 In some runs of the spe and pfd_range decks the operating point converged
 only by ngspice's transient fallback, which signoff notes. Both decks set the
@@ -1074,9 +1118,13 @@ Open rows
 ---------
 
 The model's agreement with the transistor loop once the phase error is
-under 100 ps misses its 20 % by far (137.6, 161.4 and 82.6 % at tt, slow
-and fast in the clean-clone CI run of this release, bench loop, extracted
-detector and pump) after four recorded attempts (see the design failures).
-signoff/pending lists it with its reason. The loop bench's time step and
-the detector's zero inside the loop, which the design review names as its
-causes, are not answered in this release.
+under 100 ps misses its 20 % (33.6, 28.2 and 44.4 % at tt, slow and fast in
+the clean-clone CI run of this release, bench loop, extracted detector and
+pump) after five recorded attempts (see the design failures), down from
+137.6, 161.4 and 82.6 % in the previous release now that the loop and the
+model start at the same frequency. signoff/pending lists it with its reason.
+Three parts of the plan's repairs are open beside it: the detector's zero in
+the transfer and spe decks is 8.8 to 15.4 ps from the loop's (Closed loop),
+the loop bench's lock voltage converges to 1.5 to 2.1 mV at its step rather
+than 1 mV, and the pump table keeps code 2 at N = 7 and 8 at fast, where the
+bandwidth is 2.57 and 2.64 MHz against the plan's 2.5 (design review).

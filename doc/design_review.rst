@@ -221,8 +221,8 @@ Review of the logic, the model and the remaining plan
 
 The third review read the landed logic, model and corners with reruns of its
 own, and then the plan for the layout, the flow and the repairs. The rows
-below are those that this release answers. The detector's in-loop zero and
-the time step of the loop bench are not answered yet.
+below are those that this release answers, each with what is still open.
+The detector's in-loop zero is measured but not yet reproduced by the decks.
 
 .. list-table::
    :header-rows: 1
@@ -263,6 +263,61 @@ the time step of the loop bench are not answered yet.
      - Unit test of the gain code on a curved table with a known local slope
        (``tests/test_loop_gain.py``). Rows ``bandwidth_low``,
        ``bandwidth_high`` and ``phase_margin`` at every N and corner.
+   * - The same five-point curve started the loop bench's transistor loop
+       5.9 mV above the voltage at which it settled at tt, 1.3 MHz off its
+       target, while the model started on it.
+     - major
+     - The loop bench measures five points 25 mV apart around the lock
+       voltage in the whole loop, each from its own operating point; the
+       lock voltage, Kvco at lock and the model's start come from them, and
+       the closed-loop runs hold the divider in reset until the ring has
+       settled (design failures, Model, fifth attempt).
+     - Unit tests of the search for points that hold the target and of the
+       decks' divider release (``tests/test_loop.py``). ``vctrl_predicted_v``
+       against ``vctrl_final_v`` of bench loop at every corner, and rows
+       ``model_agreement`` and ``small_step_agreement``.
+   * - The detector's zero differs inside the loop: the transfer deck crosses
+       zero near -8 ps at tt and the detector inside the loop near -30 ps.
+     - major
+     - Not yet repaired. With the loop's own start the transistor loop and
+       the model, which takes its detector from the transfer deck, settle
+       8.8 ps apart at tt, judged on the mean difference of their records
+       over the last 20 cycles (bench loop's ``settled_difference_ps``). The
+       cause of the difference is not found, and the decks are unchanged.
+     - ``settled_difference_ps`` of bench loop at every corner, in the
+       datasheet beside the spe figure; row ``small_step_agreement``.
+   * - The CI time does not close with the repairs as written: a pump table
+       that centres every N on 2 MHz adds detector transfers at every corner.
+     - major
+     - The pump table stays at code 2 everywhere. With the local Kvco it
+       keeps every N and corner within 1.5 to 2.5 MHz and 55° except N = 7
+       and 8 at fast (2.57 and 2.64 MHz, 55.7° and 55.3°), which stay within
+       the 3 MHz of ``bandwidth_high``. A code-1 entry for them would add a
+       detector transfer of about 240 CPU-seconds at every corner and in the
+       fault run, which the CI time below has no room for, so that part is
+       open. The filter fault is aimed at ``jitter``, judged at slow alone,
+       and reruns bench model once instead of three times.
+     - The CI time row below; the datasheet's table of bandwidth and margin
+       at every N and corner.
+   * - The settled offset still holds the tail of the step, up to 7 ps at
+       1.5 µs.
+     - minor
+     - The detector's zero is compared through the difference of the
+       transistor and model records over the last 20 cycles, never through
+       one record's last cycle.
+     - ``settled_difference_ps`` of bench loop at every corner.
+   * - The loop's figures near lock depend on the time step: 96 % of the
+       loop bench's steps were its fixed 36.4 ps.
+     - major
+     - The step was chosen from a convergence record (Loop bench time step,
+       below). The loop bench now runs at 18.2 ps, where the settled offset
+       is within 1.1 ps of its value at 6.1 ps at every corner; the lock
+       voltage is still 1.5 to 2.1 mV from it, over the 1 mV asked, which
+       12.1 ps would meet at 2.7 times the CPU of 36.4 ps, beyond the CI
+       time.
+     - The convergence record below; rows ``lock_typical``,
+       ``lock_corners`` and ``small_step_agreement`` from the 18.2 ps
+       bench.
    * - The guard fault patched the detector's schematic, which is no longer
        simulated once the detector is drawn, so it would go blind.
      - major
@@ -298,6 +353,112 @@ the time step of the loop bench are not answered yet.
        without the memo, with byte-identical parameter files (signoff sim
        model and loop at tt, on the circuits of the previous release).
 
+Loop bench time step
+--------------------
+
+Each run below is the loop bench's closed loop at N = 11 and code 2 with a
+uniform step, its lock voltage and curve measured at the same step, a 2 ns
+step and 1.5 µs of run (hand runs of the loop bench's decks on this
+release's circuits, schematic, one thread each on a loaded 8-core machine,
+with the five-point start of the previous release and the divider released
+at 5 ns). The settled offset is the mean reference-minus-divider offset of
+the last 20 cycles, the lock voltage the mean vctrl over them, and CPU that of
+the closed-loop transient alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 20 20 18
+
+   * - Corner
+     - Step
+     - Settled offset
+     - Lock voltage
+     - CPU
+   * - tt
+     - 36.4 ps
+     - -20.13 ps
+     - 0.64464 V
+     - 448 s
+   * - 
+     - 18.2 ps
+     - -17.39 ps
+     - 0.63810 V
+     - 736 s
+   * - 
+     - 12.1 ps
+     - -16.67 ps
+     - 0.63693 V
+     - 1199 s
+   * - 
+     - 9.1 ps
+     - -16.43 ps
+     - 0.63653 V
+     - 1283 s
+   * - 
+     - 6.1 ps
+     - -16.30 ps
+     - 0.63625 V
+     - 2057 s
+   * - slow
+     - 36.4 ps
+     - -29.92 ps
+     - 0.58814 V
+     - 524 s
+   * - 
+     - 18.2 ps
+     - -27.22 ps
+     - 0.58065 V
+     - 744 s
+   * - 
+     - 12.1 ps
+     - -27.02 ps
+     - 0.57938 V
+     - 1159 s
+   * - 
+     - 6.1 ps
+     - -27.33 ps
+     - 0.57860 V
+     - 2137 s
+   * - fast
+     - 36.4 ps
+     - -15.77 ps
+     - 0.59052 V
+     - 590 s
+   * - 
+     - 18.2 ps
+     - -15.60 ps
+     - 0.58585 V
+     - 758 s
+   * - 
+     - 12.1 ps
+     - -15.69 ps
+     - 0.58492 V
+     - 1228 s
+   * - 
+     - 6.1 ps
+     - -15.08 ps
+     - 0.58438 V
+     - 2269 s
+
+Halving 36.4 ps moves the settled offset by 2.7 ps and the lock voltage by
+6.5 mV at tt. From 18.2 ps down to 6.1 ps the settled offset moves by at most
+1.1 ps at every corner, within the 2 ps asked. The lock voltage moves by 1.5
+to 2.1 mV from 18.2 to 6.1 ps and by 0.5 to 0.8 mV from 12.1 to 6.1 ps, so
+only 12.1 ps meets the 1 mV asked. The lock voltage follows the ring's own
+frequency at the step: the oscillator alone at band 4, tt, reads 557.58,
+559.16, 559.46, 559.56 and 559.65 MHz at 36.4, 18.2, 12.1, 9.1 and 4.5 ps (hand
+runs of the tuning deck), 0.09 % slow at 18.2 ps and 0.04 % at 12.1 ps,
+against the 0.05 % asked. The loop's lock voltage and the model's start are
+measured at the same step, so the model starts where the transistor loop
+does at either step, and small_step_error_pct read 33.6 % at 18.2 ps and
+32.7 % at 12.1 ps at tt (signoff sim loop, tt, this release). A 2 ps step
+from 0.3 ns before to 2 ns after every reference edge, held by a gated sine
+and cosine on capacitors, with 12.1 ps elsewhere, gave -16.24 ps and
+0.63679 V at tt, within 0.2 ps and 0.3 mV of 9.1 ps, at 1862 CPU-seconds,
+more than the uniform 9.1 ps took, so fine steps at the edges alone save
+nothing here. The bench runs at 18.2 ps, and the lock
+voltage's 1 mV stays open until the CI time has room for 12.1 ps.
+
 CI time
 -------
 
@@ -308,15 +469,15 @@ benches at a time, as it does on a 2-core machine. CPU time on these machines
 grows with the number of busy cores, and the same commit has run 1.5 to 2
 times slower on another machine of the same kind.
 
-This release's run, on a clean clone of aecfb86 with an empty HOME, held
-to 2 cores and with nothing else running on the machine, exited 0 in 75.1
-minutes of wall time and 129.4 CPU-minutes (user and system), within the 80
+This release's run, on a clean clone of ed5d135 with an empty HOME, held
+to 2 cores and with nothing else running on those cores, exited 0 in 70.0
+minutes of wall time and 134.4 CPU-minutes (user and system), within the 80
 minutes. charge_pump and pfd ended in SIGNOFF PASS with the layout fault
 caught, and topaz in SIGNOFF OPEN with its one failure, small_step_agreement,
-on signoff/pending. Its spec phase took 50.2 minutes and its fault phase
-23.5 minutes, with every planted fault caught (3 of 3). The previous
-release's run took 97.2 minutes. The table sums each bench from the ngspice
-runs' elapsed times and the command benches' ``cpu_s``.
+on signoff/pending. Its spec phase took 60.6 minutes and its fault phase 7.9
+minutes, with every planted fault caught (3 of 3). The previous release's
+run took 75.1 minutes. The table sums each bench from the ngspice runs'
+elapsed times and the command benches' ``cpu_s``.
 
 .. list-table::
    :header-rows: 1
@@ -328,63 +489,61 @@ runs' elapsed times and the command benches' ``cpu_s``.
      - This release, CPU-minutes
    * - loop, with the model comparison
      - 3
-     - 55.2
      - 44.2
+     - 63.8
    * - model
      - 3
-     - 29.2
      - 9.7
+     - 11.2
    * - fault filter_c2_c1_cell, bench model
-     - 3
-     - 9.4
+     - 3, now 1
      - 23.6
+     - 7.8
    * - spe
      - 13
-     - 19.7
+     - 17.9
      - 17.9
    * - spur
      - 3
-     - 8.4
      - 6.7
+     - 6.9
    * - flow
      - 1
-     - 4.5
      - 3.9
+     - 3.6
    * - pfd_range and pfd_wrap
      - 6
-     - 9.7
      - 7.2
+     - 7.4
    * - duty, vco and divider_speed
      - 19
-     - 9.0
      - 8.3
+     - 7.9
    * - bias_ref, pump_codes, preset_settle and logic
      - 22
-     - 2.1
      - 1.6
+     - 1.7
    * - faults vco_band2_switch_inverted and gray_count_bit_order
      - 4
-     - 3.2
      - 2.8
+     - 2.9
    * - configurations pfd and charge_pump, with the fault pfd_reset_detour
      - 9
-     - 2.0
+     - 1.5
      - 1.5
    * - Total
      - 
-     - 152.4
      - 127.6
+     - 132.7
 
-The deck memo made the saving: the detector transfer, the tuning of every
-band, the pump, the preset and the filter now run once a corner for benches
-loop and model together (loop ran first at each corner here, so the shared
-decks are counted under loop). The previous release's row for the filter
-fault counted one corner of its three. The fault's runs shared no deck with
-the spec phase, although their decks' text, corner header and reached cells
-matched the spec phase's. The keys differed for every deck, and the likely
-cause, the init file that signoff hands a fault run, which runs in a copy of
-the project, is not yet checked. That fault's bench model must rerun the
-detector transfer anyway, because its deck holds the filter, so the most
-that sharing could save there is about 8 CPU-minutes. The margin is 5
-minutes, so the next release's repairs to the loop bench's time step must
-come with savings of their own.
+The loop bench's step went from 36.4 to 18.2 ps, and its closed-loop
+transient from 534 to 808 CPU-seconds at tt; the in-loop points near lock
+replaced the in-loop staircase at about the same cost. The filter fault is
+now aimed at ``jitter``, which is judged at slow alone, so it reruns bench
+model at one corner instead of three; its runs had taken 23.5 minutes of
+wall time in series. The fault's runs still share no deck with the spec
+phase (the likely cause, the init file of the copied project, is not yet
+checked); its detector transfer holds the filter and must rerun anyway. The
+margin is now 10 minutes. The 12.1 ps step that would hold the lock voltage
+within 1 mV (Loop bench time step) would add about 1,800 CPU-seconds and
+a code-1 entry in the pump table about 960, which together do not fit.

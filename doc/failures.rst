@@ -692,6 +692,42 @@ by about 0.5 fC. The loop's own conditions thus account for about 20 of the
 transistors and -317 ps in the model at tt, so the model with this transfer
 near zero would still miss the row by far.
 
+A fifth attempt gave the model the loop's own start. The loop bench took its
+lock voltage from five stairs of a staircase in the whole loop. A staircase
+reads low after each rising step, and the curve bends between points 0.225 V
+apart, so the transistor loop started 5.9 mV above the voltage at which it
+settled at tt (0.6506 against 0.6446 V, 36 ps step), about 1.3 MHz off its
+target, while the model started on it (hand run of the loop bench's decks,
+tt, schematic, on this release's oscillator). The loop bench now measures five
+points 25 mV apart around the lock voltage in the whole loop, each from its
+own operating point, and takes the lock voltage and Kvco at lock from them.
+They predict the voltage at which the loop settles within 0.1 mV (0.6381
+against 0.6382 V at tt, signoff sim loop, tt, 18.2 ps step), and Kvco at lock
+reads 233 MHz/V where the five-point segment gave 212. The model takes those
+points, and elsewhere the band's curve alone scaled to them at lock, which
+also removes the in-loop staircase. The ring, started from its operating
+point, also ran up to 1.3 MHz above its own curve during the first divider
+cycle, so the closed-loop runs now hold the divider in reset until 50 ns.
+
+With both, step_error_pct fell from 8.3 to 2.9 % and small_step_error_pct
+from 138 to 33.6 % at tt (signoff sim loop, tt, 18.2 ps step; 32.7 % at a
+12.1 ps step), still over its 20 %. The records now part in the first cycle
+after the step: the model moves 309 ps and the transistor loop 255 ps. During
+the 2 ns dn pulse vctrl falls 58 mV, and over the next divider cycles the
+ring runs 1.46, 0.47 and 0.12 MHz above its own curve at each cycle's mean
+vctrl, and within 0.1 MHz from the fourth cycle on, while vctrl still ramps
+by about 6 mV a cycle (same run, edges of div_out against the in-loop
+points). The oscillator thus lags a fast, large fall of vctrl but follows the
+slow ramp; a small-signal lag of the tuning path would show in the ramp as
+well. The likely cause is the slew of the tuning node sum, which carries the
+gates of xms and every leg, but that was not tested. The 54 ps of the first
+cycle at tt, carried through the undershoot, are most of the 34 ps that set
+the row there (28 and 44 ps at slow and fast in the clean-clone CI run of
+this release).
+The next step is the oscillator alone under a vctrl step of the pump's size,
+and that response in the model. The row stays unmet after five attempts, with
+the figures of every corner in signoff/pending.
+
 Detector layout
 ---------------
 

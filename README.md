@@ -57,9 +57,9 @@ Each result is the worst over the corners and samples of its rows, in the run of
 | Lowest frequency of band 0 | ≤ 350 MHz | 304.7 MHz | fast | vco (topaz) | schematic |
 | Highest frequency of band 7 | ≥ 550 MHz | 641.8 MHz | slow | vco (topaz) | schematic |
 | Least band overlap | ≥ 10 % | 27.6 % | slow | vco (topaz) | schematic |
-| Lock error, transistor loop at tt | ≤ 200 ps | 25.5 ps | tt | loop (topaz) | extracted |
-| Lock error, transistor loop at every corner | ≤ 200 ps | 44.7 ps | slow | loop (topaz) | extracted |
-| Power at 550 MHz | ≤ 20 mW | 8.1 mW | tt | loop (topaz) | extracted |
+| Lock error, transistor loop at tt | ≤ 200 ps | 30.2 ps | tt | loop (topaz) | extracted |
+| Lock error, transistor loop at every corner | ≤ 200 ps | 50.4 ps | slow | loop (topaz) | extracted |
+| Power at 550 MHz | ≤ 20 mW | 8.08 mW | tt | loop (topaz) | extracted |
 | Static phase error | ±200 ps | 25.4 ps | slow | spe (topaz) | extracted |
 | Static phase error, mismatch | ±200 ps | -43.5 ps | tt, sample 4 | spe (topaz) | extracted |
 | Duty cycle error | ≤ 5 % | 2.41 % | slow | duty (topaz) | schematic |
@@ -72,7 +72,7 @@ Each result is the worst over the corners and samples of its rows, in the run of
 | Phase margin | ≥ 50° | 55.3° | fast | model (topaz) | model |
 | Jitter, 10 kHz to 25 MHz | ≤ 12 ps | 8.01 ps | slow | model (topaz) | model |
 | Jitter, 10 kHz to 25 MHz (stretch row) | ≤ 10 ps | 8.01 ps | slow | model (topaz) | model |
-| Model against transistor loop | ≤ 20 % | 10.8 % | slow | loop (topaz) | extracted, model |
+| Model against transistor loop | ≤ 20 % | 5.3 % | slow | loop (topaz) | extracted, model |
 | Self-checking loop bench | ≤ 0 | 0 | tt | model (topaz) | model |
 | Logic bench and reset test | ≤ 0 | 0 | tt | logic (topaz) | RTL |
 | Flow setup slack | ≥ 0 ns | 2.43 ns | tt | flow (topaz) | routed |
