@@ -10,7 +10,6 @@ from pathlib import Path
 import numpy as np
 import scipy.optimize
 
-import deck_memo
 import edges
 import inner_nodes
 import transfer
@@ -36,6 +35,8 @@ TUNING_CYCLES = 3
 TUNING_STAIR = TUNING_SETTLE + (TUNING_CYCLES + 1) / SLOWEST_HZ
 STEPS_PER_CYCLE = 50
 BAND_STEP_MARGIN = 1.25
+# a band that the search compares runs at most half again its target at vdd/2
+PROBE_SPAN = 1.5
 FIRST_BAND_STEP = 1 / (BAND_STEP_MARGIN * STEPS_PER_CYCLE * 480e6)
 
 DIVIDER_RATIO = 11
@@ -124,18 +125,14 @@ def ngspice(deck):
         raise SimulationError(f"{deck.name}: {fault or f'ngspice exit {done.returncode}'}; see {log}")
 
 
-def simulate(deck, memo=None):
-    """Run one deck in its own folder, or take the same deck's outputs from the deck memo,
-    and return the CPU seconds spent here; a failed run raises."""
+def simulate(deck):
+    """Run one deck in its own folder and return the CPU seconds it took; a failed run raises."""
     deck = Path(deck)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    ran_in = deck_memo.run(deck, ngspice, memo)
+    ngspice(deck)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
-    if ran_in:
-        print(f"{deck.name}: outputs from the deck memo, run in {ran_in}", file=sys.stderr)
-    else:
-        print(f"{deck.name}: {cpu:.1f} s CPU", file=sys.stderr)
+    print(f"{deck.name}: {cpu:.1f} s CPU", file=sys.stderr)
     return cpu
 
 
@@ -277,6 +274,14 @@ def tuning(runner, bands=range(BANDS), points=None, name="tuning", first_step=FI
     return points, curves
 
 
+def band_frequency(runner, band, volts, fastest_hz, name):
+    """Divider-input frequency of one band at one control voltage, from its own operating point,
+    at a step sized for fastest_hz."""
+    first_step = 1 / (BAND_STEP_MARGIN * STEPS_PER_CYCLE * fastest_hz)
+    _, curves = tuning(runner, [band], [volts], name, first_step)
+    return float(curves[band][0])
+
+
 # oscillator gain at the lock points
 
 def predicted_bands(volts, hertz_by_band, preset_v, target_hz):
@@ -389,7 +394,7 @@ DRIVE = [
 ]
 
 
-def pump_deck(runner, points, name="pump"):
+def pump_deck(runner, points, name="pump", codes=range(CODES)):
     body = [
         "xbias vdd 0 iref iref_vco bias",
         "xvco_in iref_vco iref_vco vdd vdd sg13_lv_pmos w=4u l=2u",
@@ -419,7 +424,7 @@ def pump_deck(runner, points, name="pump"):
         'set supply = "$&supply"',
         f"echo vctrl {' '.join(f'{volts:.6f}' for volts in points)} > {name}_table.txt",
     ]
-    for code in range(CODES):
+    for code in codes:
         control.append(f"* code {code}")
         for index, bit in enumerate(bits(code, 3)):
             control.append(f"alter vicp{index}_n dc = {'0' if bit else '$supply'}")
@@ -433,11 +438,12 @@ def pump_deck(runner, points, name="pump"):
             "let current = -vhold#branch",
             f"echo {code} dn $&current >> {name}_table.txt",
         ]
-    return runner.write(name, "pump currents of every code", body, control)
+    return runner.write(name, f"pump currents of codes {' '.join(str(code) for code in codes)}", body, control)
 
 
-def read_pump_table(path, points):
-    """Up and down currents as [point][code] arrays, from rows of code, side and one current a point."""
+def read_pump_table(path, points, codes=range(CODES)):
+    """Up and down currents as [point][code] arrays, a column for each of codes in their order,
+    from rows of code, side and one current a point."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such file")
@@ -450,7 +456,8 @@ def read_pump_table(path, points):
         raise MeasurementError(f"{path}:1: unreadable vctrl line") from None
     if len(volts) != len(points) or not np.allclose(volts, points, atol=1e-5):
         raise MeasurementError(f"{path}: vctrl points {volts} where {list(points)} were asked")
-    currents = {"up": np.full((len(points), CODES), np.nan), "dn": np.full((len(points), CODES), np.nan)}
+    columns = {code: column for column, code in enumerate(codes)}
+    currents = {"up": np.full((len(points), len(columns)), np.nan), "dn": np.full((len(points), len(columns)), np.nan)}
     for number, line in enumerate(lines[1:], start=2):
         words = line.split()
         try:
@@ -460,9 +467,9 @@ def read_pump_table(path, points):
             values = [float(word) for word in words[2:]]
         except ValueError:
             raise MeasurementError(f"{path}:{number}: unreadable line {line!r}") from None
-        if not 0 <= code < CODES:
-            raise MeasurementError(f"{path}:{number}: code {code} out of range")
-        currents[words[1]][:, code] = values
+        if code not in columns:
+            raise MeasurementError(f"{path}:{number}: code {code} was not asked for")
+        currents[words[1]][:, columns[code]] = values
     up, down = currents["up"], currents["dn"]
     if not (np.all(np.isfinite(up)) and np.all(np.isfinite(down))):
         raise MeasurementError(f"{path}: a code or point is missing")
@@ -471,10 +478,11 @@ def read_pump_table(path, points):
     return up, down
 
 
-def pump(runner, name="pump"):
+def pump(runner, name="pump", codes=range(CODES)):
     points = [WINDOW_MARGIN, runner.vdd / 2, runner.vdd - WINDOW_MARGIN]
-    runner.simulate(pump_deck(runner, points, name))
-    up, down = read_pump_table(runner.folder / f"{name}_table.txt", points)
+    codes = list(codes)
+    runner.simulate(pump_deck(runner, points, name, codes))
+    up, down = read_pump_table(runner.folder / f"{name}_table.txt", points, codes)
     return {"vctrl_v": points, "up_a": up.tolist(), "dn_a": down.tolist()}
 
 
@@ -523,6 +531,15 @@ def preset(runner, name="preset"):
 def detector_offsets():
     """Every 5 ps within 50 ps, and a coarse table out to nearly 2 pi either side."""
     return np.concatenate([-DETECTOR_COARSE[::-1], DETECTOR_FINE, DETECTOR_COARSE])
+
+
+def reach_offsets(reach_s):
+    """Every 5 ps within 50 ps, and the coarse points out to the first at or beyond reach_s either side."""
+    beyond = np.nonzero(DETECTOR_COARSE >= reach_s * (1 - 1e-9))[0]
+    if len(beyond) == 0:
+        raise MeasurementError(f"no coarse detector offset reaches {reach_s * 1e9:g} ns")
+    coarse = DETECTOR_COARSE[:beyond[0] + 1]
+    return np.concatenate([-coarse[::-1], DETECTOR_FINE, coarse])
 
 
 def pump_table(path=PUMP_TABLE):
@@ -576,9 +593,9 @@ def planned_transfer(folder, header, netlist, vdd, code, offsets, name):
     return charges
 
 
-def detector(runner, codes, name="detector"):
-    """Detector entries of the parameter file at vdd/2, one a code."""
-    offsets = detector_offsets()
+def detector(runner, codes, name="detector", offsets=None):
+    """Detector entries of the parameter file at vdd/2, one a code, over detector_offsets() unless given."""
+    offsets = detector_offsets() if offsets is None else np.asarray(offsets, dtype=float)
     entries = []
     for code in codes:
         charges = planned_transfer(runner.folder, runner.header, runner.netlist, runner.vdd, code, offsets,
@@ -817,6 +834,28 @@ def parameters(runner, tuning_result, pump_result, detector, filter_result, dela
     }
 
 
+def step_parameters(runner, band, code, tuning_result, pump_result, detector, filter_result, delay, reach_s):
+    """A parameter file of scope step: one band, one pump code, the detector out to reach_s and no
+    preset voltage, which serves the model's step response with band and code held and nothing else."""
+    volts, curves = tuning_result
+    if sorted(curves) != [band]:
+        raise MeasurementError(f"bands {sorted(curves)} measured, band {band} alone needed")
+    return {
+        "corner": runner.corner,
+        "vdd_v": runner.vdd,
+        "temp_c": runner.temp,
+        "reference_hz": REFERENCE_HZ,
+        "scope": "step",
+        "step": {"band": int(band), "code": int(code), "reach_s": float(reach_s)},
+        "vco": {"vctrl_v": [float(v) for v in volts], "bands": [int(band)],
+                "frequency_hz": [[float(f) for f in curves[band]]]},
+        "pump": dict(pump_result, codes=[int(code)]),
+        "detector": detector,
+        "filter": filter_result,
+        "divider": {"delay_s": float(delay)},
+    }
+
+
 def write_parameters(path, values):
     check_parameters(values)
     Path(path).write_text(json.dumps(values, indent=1) + "\n")
@@ -825,26 +864,35 @@ def write_parameters(path, values):
 def check_parameters(values):
     """Shape and sign of a parameter file; a wrong one raises before the model reads it."""
     try:
+        scope = values.get("scope", "model")
         vco, pump_values, filter_values = values["vco"], values["pump"], values["filter"]
         volts = np.asarray(vco["vctrl_v"], dtype=float)
         hertz = np.asarray(vco["frequency_hz"], dtype=float)
         up, down = np.asarray(pump_values["up_a"], dtype=float), np.asarray(pump_values["dn_a"], dtype=float)
         vdd = float(values["vdd_v"])
-        delay, preset = float(values["divider"]["delay_s"]), float(values["preset"]["vctrl_v"])
+        delay = float(values["divider"]["delay_s"])
+        preset = float(values["preset"]["vctrl_v"]) if scope == "model" else None
+        reach = float(values["step"]["reach_s"]) if scope == "step" else None
         detector = values["detector"]
         filter_parts = [float(filter_values[key]) for key in ("r_ohm", "c1_f", "c2_f")]
-    except (KeyError, TypeError, ValueError) as error:
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
         raise MeasurementError(f"parameter file: missing or malformed {error}") from None
+    if scope not in ("model", "step"):
+        raise MeasurementError(f"parameter file: unknown scope {scope!r}")
+    bands, codes = (BANDS, CODES) if scope == "model" else (1, 1)
     if len(volts) < 5 or np.any(np.diff(volts) <= 0) or volts[0] > WINDOW_MARGIN + 1e-9 or abs(volts[-1] - vdd) > 1e-6:
         raise MeasurementError("parameter file: vco.vctrl_v needs 5 or more ascending points from 0.30 V to vdd")
-    if hertz.shape != (BANDS, len(volts)) or not np.all(hertz > 0):
+    if hertz.shape != (bands, len(volts)) or not np.all(hertz > 0):
         raise MeasurementError("parameter file: vco.frequency_hz needs a positive value a band and point")
-    if up.shape != (3, CODES) or down.shape != (3, CODES) or np.any(up <= 0) or np.any(down <= 0):
-        raise MeasurementError("parameter file: pump currents need 3 points of 8 positive codes")
-    if not all(part > 0 for part in filter_parts) or not delay > 0 or not 0 < preset < vdd:
+    if up.shape != (3, codes) or down.shape != (3, codes) or np.any(up <= 0) or np.any(down <= 0):
+        raise MeasurementError(f"parameter file: pump currents need 3 points of {codes} positive codes")
+    if not all(part > 0 for part in filter_parts) or not delay > 0 or not (preset is None or 0 < preset < vdd):
         raise MeasurementError("parameter file: filter, divider delay or preset voltage out of range")
     if not detector:
         raise MeasurementError("parameter file: no detector entry")
+    period = 1 / float(values["reference_hz"])
+    # a model file's table reaches 0.75 of 2 pi, a step file's the step
+    reach = 0.75 * period if reach is None else reach
     for entry in detector:
         try:
             offsets = np.asarray(entry["offset_s"], dtype=float)
@@ -854,9 +902,9 @@ def check_parameters(values):
             raise MeasurementError(f"parameter file: detector entry missing or malformed {error}") from None
         if offsets.shape != charges.shape or len(offsets) < 2 or np.any(np.diff(offsets) <= 0):
             raise MeasurementError("parameter file: detector offsets must ascend, one charge each")
-        period = 1 / float(values["reference_hz"])
-        if offsets[0] > -0.75 * period or offsets[-1] < 0.75 * period or max(-offsets[0], offsets[-1]) > period:
-            raise MeasurementError("parameter file: detector table does not reach 0.75 of 2 pi either side, or passes 2 pi")
+        if offsets[0] > -reach or offsets[-1] < reach or max(-offsets[0], offsets[-1]) > period:
+            raise MeasurementError(f"parameter file: detector table does not reach {reach * 1e9:g} ns either side, "
+                                   f"or passes 2 pi")
         fine = offsets[np.abs(offsets) <= 50e-12]
         if len(fine) < 21 or np.max(np.diff(fine)) > 5e-12 + 1e-15:
             raise MeasurementError("parameter file: detector table coarser than 5 ps within 50 ps")

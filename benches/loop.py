@@ -219,10 +219,21 @@ def main():
     bench = Bench()
     runner = blocks.Runner(bench.folder, bench.header, bench.netlist, bench.vdd)
 
-    # band and pump code as the sequencer picks them
-    volts, curves = blocks.tuning(runner)
-    band = search_band(lambda band: float(np.interp(bench.vdd / 2, volts, curves[band])), TARGET_HZ)
+    # band and pump code as the sequencer picks them, from the bands that its search
+    # compares, each alone at vdd/2; a probe's step is sized for half again the target,
+    # above which no compared band lies
+    probes = {}
+
+    def at_half(probed):
+        if probed not in probes:
+            probes[probed] = blocks.band_frequency(runner, probed, bench.vdd / 2, blocks.PROBE_SPAN * TARGET_HZ,
+                                                   f"probe_band{probed}")
+        return probes[probed]
+
+    band = search_band(at_half, TARGET_HZ)
     icp = blocks.pump_table()[RATIO][band]
+    volts, curves = blocks.tuning(runner, [band], first_step=1 / (blocks.BAND_STEP_MARGIN * blocks.STEPS_PER_CYCLE
+                                                                  * blocks.PROBE_SPAN * probes[band]))
 
     # The oscillator runs 0.6 to 1 % slower in the whole loop than alone at the
     # same vctrl, and its curve bends between the five points 0.225 V apart, so the
@@ -236,8 +247,7 @@ def main():
     local_volts, local_hertz = bench.lock_point(band, estimate)
     predicted, gain = lock_voltage(local_volts, local_hertz, TARGET_HZ)
     shift = TARGET_HZ / float(np.interp(predicted, volts, alone))
-    curves = dict(curves)
-    curves[band] = alone * shift
+    curves = {band: alone * shift}
     (bench.folder / "tuning.txt").write_text(
         "# vctrl_v frequency_alone_mhz frequency_scaled_mhz\n" + "".join(
             f"{point:.4f} {single / 1e6:.3f} {hertz / 1e6:.3f}\n" for point, single, hertz in zip(volts, alone, curves[band])))
@@ -287,11 +297,20 @@ def main():
     print(f"vctrl_predicted_v = {predicted:.4f}")
     print(f"vctrl_final_v = {final:.4f}")
     print(f"step_ps = {offsets[0] * 1e12:.1f}")
+    for probed, hertz in sorted(probes.items()):
+        print(f"band{probed}_half_mhz = {hertz / 1e6:.2f}")
     print(f"loop_cpu_s = {bench.cpu['loop']:.1f}")
 
-    # model from the blocks at this corner, started as the transistor loop
+    # The model's step response holds band and code, so its parameter file is of scope
+    # step: the band in use, the code in use, the detector out to the step and the
+    # filter and divider at that band and code, all measured here.
     parameters = bench.folder / "model_parameters.json"
-    values = blocks.measure(runner, [icp], (volts, curves))
+    entries = blocks.detector(runner, [icp], offsets=blocks.reach_offsets(PHASE_STEP))
+    pump_values = blocks.pump(runner, codes=[icp])
+    filter_values = blocks.loop_filter(runner, band, icp)
+    delay = blocks.divider_delay(runner, probes[band], band)
+    values = blocks.step_parameters(runner, band, icp, (volts, curves), pump_values, entries, filter_values, delay,
+                                    PHASE_STEP)
     values["vco"]["local"] = [{"band": band, "vctrl_v": [float(v) for v in local_volts],
                                "frequency_hz": [float(f) for f in local_hertz]}]
     blocks.write_parameters(parameters, values)

@@ -4,7 +4,6 @@ from pathlib import Path
 
 import numpy as np
 
-import deck_memo
 import inner_nodes
 import wrdata
 from edges import MeasurementError
@@ -23,6 +22,7 @@ FINE_AFTER_S = 0.75e-9
 RESET_AFTER_S = 1.3e-9
 GRID_HZ = 150e9
 RESET_GRID_HZ = 30e9
+FAR_GRID_HZ = 10e9
 GATE_EDGE_S = 20e-12
 WINDOW_LEAD_S = 1e-9
 NEAR_ZERO_S = 50e-12
@@ -134,6 +134,24 @@ def near_offsets(offsets_s, fine_within):
     return near
 
 
+def grid_lines(name, spans, hertz):
+    """A gated sine and cosine on capacitors that hold the step near a tenth of 1/hertz within the spans."""
+    if len(spans) == 0:
+        return []
+    return [*pwl(f"vgate_{name}", f"gate_{name}", gate_points(spans)),
+            f"b{name}_sin {name}_sin 0 v=v(gate_{name})*sin({2 * np.pi * hertz:.6e}*time)",
+            f"b{name}_cos {name}_cos 0 v=v(gate_{name})*cos({2 * np.pi * hertz:.6e}*time)",
+            f"c{name}_sin {name}_sin 0 1p",
+            f"c{name}_cos {name}_cos 0 1p"]
+
+
+def near_cycles(reference_s, divided_s, fine_within):
+    """Masks of the cycles whose offset lies within fine_within, measured or held, and of the others."""
+    offsets = np.asarray(divided_s, dtype=float) - np.asarray(reference_s, dtype=float)
+    near = np.ones(len(offsets), dtype=bool) if fine_within is None else np.abs(offsets) <= fine_within * (1 + 1e-9)
+    return near, ~near
+
+
 def deck(folder, header, netlist, vdd, code, offsets_s, vctrl_v, hold=1, settle=1, name="transfer", fine_within=None):
     """Write the deck and return its path, the cycle windows, the fine and reset spans and the output file.
 
@@ -145,6 +163,9 @@ def deck(folder, header, netlist, vdd, code, offsets_s, vctrl_v, hold=1, settle=
     finer = measured[near_offsets(offsets_s, fine_within)]
     fine = fine_spans(reference[finer], divided[finer])
     reset = reset_spans(reference, divided)
+    near, far = near_cycles(reference, divided, fine_within)
+    near_reset = reset_spans(reference[near], divided[near])
+    far_reset = reset_spans(reference[far], divided[far]) if np.any(far) else np.empty((0, 2))
     lead = np.minimum(reference, divided)
     starts = lead - WINDOW_LEAD_S
     windows = np.stack([starts, starts + REFERENCE_PERIOD_S], axis=1)[measured]
@@ -206,17 +227,20 @@ def deck(folder, header, netlist, vdd, code, offsets_s, vctrl_v, hold=1, settle=
         "* A sine and a cosine, each on a capacitor of its own and gated on around the edges,",
         "* hold the time step under 1 ps there through their truncation error. A breakpoint",
         "* at every picosecond would cost four times the points, because ngspice cuts the",
-        "* step after each one. A slower pair holds the step near 5 ps through the reset.",
+        "* step after each one. A slower pair holds the step near 5 ps through the reset of",
+        "* the cycles within the fine offsets, and a third near 15 ps through the reset of the",
+        "* others, whose charge is a few hundred times a near point's step.",
         *pwl("vgate", "gate", gate_points(fine)),
         f"bgrid_sin grid_sin 0 v=v(gate)*sin({2 * np.pi * GRID_HZ:.6e}*time)",
         f"bgrid_cos grid_cos 0 v=v(gate)*cos({2 * np.pi * GRID_HZ:.6e}*time)",
         "cgrid_sin grid_sin 0 1p",
         "cgrid_cos grid_cos 0 1p",
-        *pwl("vgate_reset", "gate_reset", gate_points(reset)),
+        *pwl("vgate_reset", "gate_reset", gate_points(near_reset)),
         f"breset_sin reset_sin 0 v=v(gate_reset)*sin({2 * np.pi * RESET_GRID_HZ:.6e}*time)",
         f"breset_cos reset_cos 0 v=v(gate_reset)*cos({2 * np.pi * RESET_GRID_HZ:.6e}*time)",
         "creset_sin reset_sin 0 1p",
         "creset_cos reset_cos 0 1p",
+        *grid_lines("far", far_reset, FAR_GRID_HZ),
         "",
         "* detector idle and armed, filter at the control voltage under test",
         inner_nodes.armed_detector(netlist, "xpfd"),
@@ -249,9 +273,9 @@ def ngspice(path):
         raise MeasurementError(f"{path.name}: {fault[0].strip() if fault else f'ngspice exit {done.returncode}'}; see {log}")
 
 
-def simulate(path, memo=None):
-    """Run the deck, or take the same deck's outputs from the deck memo; a failed run raises."""
-    deck_memo.run(path, ngspice, memo)
+def simulate(path):
+    """Run the deck in its own folder; a failed run raises."""
+    ngspice(path)
 
 
 def read_columns(path, names):

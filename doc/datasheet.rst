@@ -522,10 +522,11 @@ The drawn detector occupies 2,602 µm² and the drawn pump
 Closed loop
 -----------
 
-The loop bench runs N = 11. It measures every band of the oscillator alone,
-picks band and pump code as the sequencer will, and measures five points
-25 mV apart around the lock voltage inside the whole loop, each from its own
-operating point. The lock voltage and Kvco at lock come from those points,
+The loop bench runs N = 11. It picks band and pump code as the sequencer
+will, from the bands that the search compares, each measured on the
+oscillator alone at vdd/2. It then measures the band in use alone at five
+control voltages from 0.30 V to vdd, and five points 25 mV apart around the
+lock voltage inside the whole loop, each from its own operating point. The lock voltage and Kvco at lock come from those points,
 and the transistor loop starts there with the divider held in reset until
 50 ns, so that the ring has settled, and the reference 2 ns after the first
 divider edge. It runs 1.5 µs from the release at 100 steps a VCO cycle
@@ -535,9 +536,13 @@ the last 20 reference cycles, from which the lock error is taken, lie on the
 slow tail of the settling. Reference and divider edges are paired in order,
 as the detector pairs them, so a slipped cycle would show as a full period.
 The model then runs from the same start, with the in-loop points near lock
-and, elsewhere, the band's curve alone scaled to them, and parameters from
-the same block decks as bench model at that corner, and the two records of
-phase error per reference cycle are compared. The table is from the
+and, elsewhere, the band's curve alone scaled to them, and the two records of
+phase error per reference cycle are compared. The bench measures the other
+parameters of that run itself, at the band and code in use: the pump's
+currents, the detector transfer over the offsets of the model bench out to
+±5 ns, which the 2 ns step stays within, the filter and the divider's delay.
+Its parameter file holds only these, so the model accepts it for the step
+response alone. The table is from the
 clean-clone CI run of this release (bench loop, extracted detector and pump
 with the other blocks schematic, and model for the comparison).
 

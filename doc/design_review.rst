@@ -340,18 +340,18 @@ The detector's in-loop zero is measured but not yet reproduced by the decks.
        pump, preset and filter decks at every corner, and the CI run held to
        2 cores took 97 minutes against its 80.
      - major
-     - A deck memo (benches/deck_memo.py) runs each such deck once in a
-       signoff run. Its key is the deck's text without its run folder, the
-       corner header and every included file, and of the netlist only the
-       cells that the deck reaches, so a fault's run can share a deck with the
-       spec phase only where the fault's cell is not in it. A second bench
-       waits on a lock and copies the outputs, and its log names the folder
-       where the deck ran. This departs from the plan's rule that benches
-       share no results, and only byte-identical decks are shared.
-     - Unit tests (``tests/test_deck_memo.py``) and the CI time row below.
-       Every figure of benches model and loop at tt was the same with and
-       without the memo, with byte-identical parameter files (signoff sim
-       model and loop at tt, on the circuits of the previous release).
+     - Each bench measures only what its own figures use, and no bench reads
+       what another bench, a fault's run or an earlier run wrote. The loop
+       bench measures the bands that the search compares at vdd/2 alone, the
+       band in use over the window, and the pump, detector, filter and
+       divider at its own band and code, with the detector out to ±5 ns
+       only. Its parameter file is of scope step, which the model accepts for
+       the step response alone. The detector transfer's cycles outside
+       ±50 ps take a step near 10 ps through their reset in place of 4 ps.
+       The deck memo that shared these decks between the benches was
+       removed.
+     - Unit tests of the step file (``tests/test_run_model.py``,
+       ``tests/test_blocks.py``), and the CI time row below.
 
 Loop bench time step
 --------------------
@@ -541,9 +541,7 @@ transient from 534 to 808 CPU-seconds at tt; the in-loop points near lock
 replaced the in-loop staircase at about the same cost. The filter fault is
 now aimed at ``jitter``, which is judged at slow alone, so it reruns bench
 model at one corner instead of three; its runs had taken 23.5 minutes of
-wall time in series. The fault's runs still share no deck with the spec
-phase (the likely cause, the init file of the copied project, is not yet
-checked); its detector transfer holds the filter and must rerun anyway. The
-margin is now 10 minutes. The 12.1 ps step that would hold the lock voltage
+wall time in series. The fault's detector transfer holds the filter and
+must rerun anyway. The margin is now 10 minutes. The 12.1 ps step that would hold the lock voltage
 within 1 mV (Loop bench time step) would add about 1,800 CPU-seconds and
 a code-1 entry in the pump table about 960, which together do not fit.

@@ -848,15 +848,15 @@ left a deck shared with the spec phase. No call of the present netlists
 reaches a top-level cell that way. With the new reader, bench model's and
 bench loop's tt decks of the CI run still share every key but the divider's,
 and the filter fault's decks share theirs wherever the deck holds no filter
-(keys computed by hand on that run's decks). The memo now reads statements with the benches' own netlist
-reader, which drops comments, joins continuations and lower-cases, and a
-unit test holds a commented call.
+(keys computed by hand on that run's decks). The memo was then changed to
+read statements with the benches' own netlist reader, which drops comments,
+joins continuations and lower-cases.
 
-In the clean-clone CI run of this release the filter fault's runs shared no
+In the clean-clone CI run of that release the filter fault's runs shared no
 deck with the spec phase, although their deck text, corner header and
-reached cells matched. The cause, most likely the init file of the project
-copy that a fault runs in, is not yet checked (see the design review's CI
-section).
+reached cells matched, and the cause was not found. A key that misses one
+dependency can hide a fault, so the memo was removed. Every bench now runs
+its own decks, and the CI time is held by measuring less.
 
 Logic flow
 ----------

@@ -1,5 +1,11 @@
 """Reads and checks a model parameter file, and writes the tables that the
-SystemVerilog models read with $fscanf (one text file a block, see write_tables)."""
+SystemVerilog models read with $fscanf (one text file a block, see write_tables).
+
+A file of scope "model" holds every band and pump code and serves every case. A
+file of scope "step" holds one band and one code, no preset voltage, and a
+detector table that reaches the phase step, and serves the step response alone:
+the other rows of the tables are written as zeros, which that case never reads.
+"""
 
 import json
 import math
@@ -14,6 +20,7 @@ FINE_SPAN_S = 50e-12
 FINE_STEP_S = 5e-12
 LOCAL_SPAN_V = 0.05
 LOCAL_MIN_POINTS = 3
+SCOPES = ("model", "step")
 
 
 class ParameterError(ValueError):
@@ -56,6 +63,23 @@ def load(path):
     return check(raw)
 
 
+def _index(value, count, where):
+    value = _number(value, where)
+    if value != int(value) or not 0 <= value < count:
+        raise ParameterError(f"{where} is not a whole number from 0 to {count - 1}")
+    return int(value)
+
+
+def _held(section, key, count, default, where):
+    """The bands or codes that a section holds: every one for a model file, the listed ones for a step file."""
+    if default is None:
+        return list(range(count))
+    listed = _field(section, key, where)
+    if not isinstance(listed, list) or [_index(value, count, f"{where}{key}") for value in listed] != [default]:
+        raise ParameterError(f"{where}{key} must be [{default}], the step's own")
+    return [default]
+
+
 def check(raw):
     params = {"corner": _field(raw, "corner", "")}
     if not isinstance(params["corner"], str):
@@ -65,6 +89,22 @@ def check(raw):
     vdd = params["vdd_v"]
     if vdd <= 0 or params["reference_hz"] <= 0:
         raise ParameterError("vdd_v and reference_hz must be positive")
+    period = 1.0 / params["reference_hz"]
+
+    # scope
+    scope = raw.get("scope", "model") if isinstance(raw, dict) else None
+    if scope not in SCOPES:
+        raise ParameterError(f"scope must be one of {', '.join(SCOPES)}")
+    params["scope"] = scope
+    step_band = step_code = None
+    if scope == "step":
+        step = _field(raw, "step", "")
+        step_band = _index(_field(step, "band", "step."), BANDS, "step.band")
+        step_code = _index(_field(step, "code", "step."), CODES, "step.code")
+        reach = _number(_field(step, "reach_s", "step."), "step.reach_s")
+        if not 0 < reach < period:
+            raise ParameterError("step.reach_s must lie between 0 and 2 pi")
+        params["step"] = {"band": step_band, "code": step_code, "reach_s": reach}
 
     # oscillator
     vco = _field(raw, "vco", "")
@@ -74,44 +114,47 @@ def check(raw):
     _ascending(vctrl, "vco.vctrl_v")
     if vctrl[0] > 0.30 + 1e-9 or vctrl[-1] < vdd - 1e-9:
         raise ParameterError("vco.vctrl_v must run from 0.30 V or lower to vdd")
+    bands = _held(vco, "bands", BANDS, step_band, "vco.")
     table = _field(vco, "frequency_hz", "vco.")
-    if not isinstance(table, list) or len(table) != BANDS:
-        raise ParameterError(f"vco.frequency_hz needs {BANDS} bands")
-    frequency = []
-    for band, row in enumerate(table):
+    if not isinstance(table, list) or len(table) != len(bands):
+        raise ParameterError(f"vco.frequency_hz needs {len(bands)} bands")
+    frequency = [None] * BANDS
+    for band, row in zip(bands, table):
         values = _numbers(row, f"vco.frequency_hz[{band}]", len(vctrl))
         _ascending(values, f"vco.frequency_hz[{band}]")
         if values[0] <= 0:
             raise ParameterError(f"vco.frequency_hz[{band}] must be positive")
-        frequency.append(values)
+        frequency[band] = values
     local = _local_points(vco)
+    if any(band not in bands for band in local):
+        raise ParameterError("vco.local holds a band that vco.frequency_hz does not")
     params["vco"] = merge_local(vctrl, frequency, local)
 
     # pump
     pump = _field(raw, "pump", "")
     pump_vctrl = _numbers(_field(pump, "vctrl_v", "pump."), "pump.vctrl_v", PUMP_POINTS)
     _ascending(pump_vctrl, "pump.vctrl_v")
+    codes = _held(pump, "codes", CODES, step_code, "pump.")
     params["pump"] = {"vctrl_v": pump_vctrl}
     for side in ("up_a", "dn_a"):
         rows = _field(pump, side, "pump.")
         if not isinstance(rows, list) or len(rows) != PUMP_POINTS:
             raise ParameterError(f"pump.{side} needs {PUMP_POINTS} rows")
-        values = [_numbers(row, f"pump.{side}[{index}]", CODES) for index, row in enumerate(rows)]
+        values = [_numbers(row, f"pump.{side}[{index}]", len(codes)) for index, row in enumerate(rows)]
         if any(value <= 0 for row in values for value in row):
             raise ParameterError(f"pump.{side} must be positive")
-        params["pump"][side] = values
+        params["pump"][side] = [[dict(zip(codes, row)).get(code) for code in range(CODES)] for row in values]
 
     # detector and pump transfer
     entries = _field(raw, "detector", "")
     if not isinstance(entries, list) or not entries:
         raise ParameterError("detector needs at least one entry")
     detector = {}
-    period = 1.0 / params["reference_hz"]
     for index, entry in enumerate(entries):
         where = f"detector[{index}]"
         code = _number(_field(entry, "code", where + "."), where + ".code")
-        if code != int(code) or not 0 <= code < CODES or int(code) in detector:
-            raise ParameterError(f"{where}.code is not a new code from 0 to 7")
+        if code != int(code) or int(code) not in codes or int(code) in detector:
+            raise ParameterError(f"{where}.code is not a new code of the pump's")
         offset = _numbers(_field(entry, "offset_s", where + "."), where + ".offset_s")
         charge = _numbers(_field(entry, "charge_c", where + "."), where + ".charge_c", len(offset))
         _ascending(offset, where + ".offset_s")
@@ -122,11 +165,15 @@ def check(raw):
         if fine[0] > -FINE_SPAN_S + FINE_STEP_S + 1e-15 or fine[-1] < FINE_SPAN_S - FINE_STEP_S - 1e-15 \
                 or any(gap > FINE_STEP_S * 1.001 for gap in gaps):
             raise ParameterError(f"{where}.offset_s is coarser than 5 ps within +-50 ps")
+        if scope == "step" and min(-offset[0], offset[-1]) < params["step"]["reach_s"] * (1 - 1e-9):
+            raise ParameterError(f"{where}.offset_s does not reach the step's {params['step']['reach_s'] * 1e9:g} ns")
         detector[int(code)] = {
             "vctrl_v": _number(_field(entry, "vctrl_v", where + "."), where + ".vctrl_v"),
             "offset_s": offset,
             "charge_c": charge,
         }
+    if scope == "step" and step_code not in detector:
+        raise ParameterError(f"no detector entry of the step's code {step_code}")
     params["detector"] = detector
 
     # filter, divider, preset
@@ -139,6 +186,10 @@ def check(raw):
     params["divider"] = {"delay_s": _number(_field(divider, "delay_s", "divider."), "divider.delay_s")}
     if not 0 <= params["divider"]["delay_s"] < period / 4:
         raise ParameterError("divider.delay_s out of range")
+    if scope == "step":
+        if "preset" in raw:
+            raise ParameterError("a step file holds no preset voltage, since the step holds preset low")
+        return params
     preset = _field(raw, "preset", "")
     params["preset"] = {"vctrl_v": _number(_field(preset, "vctrl_v", "preset."), "preset.vctrl_v")}
     if not 0 < params["preset"]["vctrl_v"] < vdd:
@@ -185,6 +236,9 @@ def merge_local(vctrl, frequency, local):
         raise ParameterError(f"vco table with its local points exceeds {VCO_POINTS} points")
     table = []
     for band, row in enumerate(frequency):
+        if row is None:
+            table.append(None)
+            continue
         kept = list(zip(vctrl, row))
         # coarse points near the local ones are dropped, because the staircase that
         # measured them reads about 1 % low after a rising step
@@ -221,10 +275,13 @@ def mean_current(params, code, vctrl):
 
 def detector_entry(params, code):
     """Transfer of one pump code. An unmeasured code takes the nearest measured
-    entry scaled by the ratio of the mean up and dn currents at vdd/2."""
+    entry scaled by the ratio of the mean up and dn currents at vdd/2, and a code
+    that a step file does not hold gives None."""
     detector = params["detector"]
     if code in detector:
         return dict(detector[code], code=code, measured=True)
+    if params["scope"] == "step":
+        return None
     nearest = min(detector, key=lambda measured: (abs(measured - code), measured))
     half = params["vdd_v"] / 2
     scale = mean_current(params, code, half) / mean_current(params, nearest, half)
@@ -242,11 +299,17 @@ def _line(values):
     return " ".join(f"{value:.9e}" for value in values) + "\n"
 
 
+def _row(values, count):
+    """A table row, zeros for a band or code that a step file does not hold."""
+    return _line([0.0] * count if values is None else values)
+
+
 def write_tables(params, directory):
     """Writes vco.txt, pump.txt, detector.txt and loop.txt into directory.
     Each is plain numbers in the fixed order that the matching model reads.
     detector.txt holds every code, with the pump currents at the vctrl of its
-    transfer, so the model can scale the charge to the present currents."""
+    transfer, so the model can scale the charge to the present currents. A step
+    file's absent bands, codes and preset voltage are written as zeros."""
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
     vco = params["vco"]
@@ -254,18 +317,22 @@ def write_tables(params, directory):
         out.write(f"{len(vco['vctrl_v'])}\n")
         out.write(_line(vco["vctrl_v"]))
         for row in vco["frequency_hz"]:
-            out.write(_line(row))
+            out.write(_row(row, len(vco["vctrl_v"])))
 
     pump = params["pump"]
     with open(directory / "pump.txt", "w") as out:
         out.write(_line(pump["vctrl_v"]))
         for side in ("up_a", "dn_a"):
             for row in pump[side]:
-                out.write(_line(row))
+                out.write(_line([0.0 if value is None else value for value in row]))
 
+    period = 1.0 / params["reference_hz"]
     with open(directory / "detector.txt", "w") as out:
         for code in range(CODES):
             entry = detector_entry(params, code)
+            if entry is None:
+                out.write("2\n" + _line([0.0] * 3) + _line([-period, period]) + _line([0.0, 0.0]))
+                continue
             if len(entry["offset_s"]) > DETECTOR_POINTS:
                 raise ParameterError(f"detector table of code {code} exceeds {DETECTOR_POINTS} points")
             out.write(f"{len(entry['offset_s'])}\n")
@@ -279,5 +346,5 @@ def write_tables(params, directory):
     with open(directory / "loop.txt", "w") as out:
         out.write(_line([params["vdd_v"], params["reference_hz"], params["filter"]["r_ohm"],
                          params["filter"]["c1_f"], params["filter"]["c2_f"],
-                         params["divider"]["delay_s"], params["preset"]["vctrl_v"]]))
+                         params["divider"]["delay_s"], params.get("preset", {}).get("vctrl_v", 0.0)]))
     return directory

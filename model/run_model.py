@@ -176,6 +176,8 @@ def worst(per_ratio):
 
 def run(params_path, workdir):
     params, tables, binary = prepare(params_path, workdir)
+    if params["scope"] != "model":
+        raise ModelError(f"{params_path}: a file of scope {params['scope']} serves the step response alone")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     cases = case_list(params)
     with ThreadPoolExecutor(WORKERS) as pool:
@@ -191,6 +193,13 @@ def step_response(params_path, workdir, ratio, band, icp, vctrl_start_v, phase_s
     preset low), vctrl started at vctrl_start_v and the reference phase_step_s after
     the first div_out edge. Pairs are as the detector forms them, in order."""
     params, tables, binary = prepare(params_path, workdir)
+    held = params.get("step")
+    if held is not None and (held["band"], held["code"]) != (band, icp):
+        raise ModelError(f"{params_path}: a step file of band {held['band']} and code {held['code']} "
+                         f"cannot run band {band} and code {icp}")
+    if held is not None and phase_step_s > held["reach_s"] * (1 + 1e-9):
+        raise ModelError(f"{params_path}: the detector table reaches {held['reach_s'] * 1e9:g} ns, "
+                         f"short of the {phase_step_s * 1e9:g} ns step")
     cycles = int(math.ceil(duration_s * params["reference_hz"]))
     record = run_case(binary, tables, "step", [
         "+case=step", f"+ratio={ratio}", f"+band={band}", f"+icp={icp}",

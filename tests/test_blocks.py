@@ -99,6 +99,18 @@ def test_read_pump_table_bad_input(name):
         blocks.read_pump_table(CASES / name, [0.3, 0.6, 0.9])
 
 
+def test_read_pump_table_of_one_code():
+    up, down = blocks.read_pump_table(CASES / "blocks_pump_code2.txt", [0.3, 0.6, 0.9], [2])
+    assert up.shape == (3, 1)
+    assert up[2, 0] == pytest.approx(30.6e-6)
+    assert down[2, 0] == pytest.approx(29.4e-6)
+    # a row of a code that was not asked for, and a code asked for without rows
+    with pytest.raises(MeasurementError):
+        blocks.read_pump_table(CASES / "blocks_pump_known.txt", [0.3, 0.6, 0.9], [2])
+    with pytest.raises(MeasurementError):
+        blocks.read_pump_table(CASES / "blocks_pump_code2.txt", [0.3, 0.6, 0.9], [3])
+
+
 def test_read_pump_table_other_points(tmp_path):
     with pytest.raises(MeasurementError):
         blocks.read_pump_table(CASES / "blocks_pump_known.txt", [0.3, 0.57, 0.84])
@@ -237,6 +249,18 @@ def test_detector_offsets():
     assert offsets[0] < -0.75 * 20e-9 and offsets[-1] > 0.75 * 20e-9
 
 
+def test_reach_offsets_end_at_the_first_point_past_the_step():
+    offsets = blocks.reach_offsets(2e-9)
+    assert offsets[0] == pytest.approx(-5e-9) and offsets[-1] == pytest.approx(5e-9)
+    assert np.all(np.diff(offsets) > 0)
+    coarse = offsets[np.abs(offsets) > 50e-12]
+    assert np.allclose(np.sort(np.abs(coarse)), np.repeat([0.2e-9, 0.5e-9, 1e-9, 5e-9], 2))
+    assert np.allclose(offsets[np.abs(offsets) <= 50e-12], np.arange(-10, 11) * 5e-12)
+    assert blocks.reach_offsets(1e-9)[-1] == pytest.approx(1e-9)
+    with pytest.raises(MeasurementError):
+        blocks.reach_offsets(17e-9)
+
+
 def test_pump_table_rows_and_band_order():
     table = blocks.pump_table(CASES / "blocks_pump_table.sv")
     assert sorted(table) == [7, 8, 9, 10, 11]
@@ -317,6 +341,47 @@ def test_bad_parameters_raise(tmp_path, change):
     with pytest.raises(MeasurementError):
         blocks.write_parameters(tmp_path / "parameters.json", values)
     assert not (tmp_path / "parameters.json").exists()
+
+
+def valid_step():
+    volts = np.linspace(0.3, 1.2, 5)
+    pump = {"vctrl_v": [0.3, 0.6, 0.9], "up_a": [[30e-6]] * 3, "dn_a": [[30e-6]] * 3}
+    offsets = blocks.reach_offsets(2e-9)
+    detector = [{"code": 2, "vctrl_v": 0.6, "offset_s": offsets.tolist(), "charge_c": (30e-6 * offsets).tolist()}]
+    filter_values = {"r_ohm": 20e3, "c1_f": 20e-12, "c2_f": 1e-12}
+    return blocks.step_parameters(Corner(), 4, 2, (volts, {4: 500e6 * (1 + 0.3 * (volts - 0.3))}), pump, detector,
+                                  filter_values, 400e-12, 2e-9)
+
+
+def test_step_parameters_round_trip(tmp_path):
+    path = tmp_path / "parameters.json"
+    blocks.write_parameters(path, valid_step())
+    read = json.loads(path.read_text())
+    assert read["scope"] == "step" and read["step"] == {"band": 4, "code": 2, "reach_s": 2e-9}
+    assert read["vco"]["bands"] == [4] and len(read["vco"]["frequency_hz"]) == 1
+    assert read["pump"]["codes"] == [2]
+    assert "preset" not in read
+
+
+def test_step_parameters_need_the_band_alone():
+    volts = np.linspace(0.3, 1.2, 5)
+    with pytest.raises(MeasurementError):
+        blocks.step_parameters(Corner(), 4, 2, (volts, {3: volts * 1e8, 4: volts * 1e8}), {}, [], {}, 4e-10, 2e-9)
+
+
+@pytest.mark.parametrize("change", [
+    lambda values: values["vco"].update(frequency_hz=values["vco"]["frequency_hz"] * 2),
+    lambda values: values["pump"].update(up_a=[[30e-6, 35e-6]] * 3),
+    lambda values: values["detector"][0].update(offset_s=values["detector"][0]["offset_s"][1:-1],
+                                                charge_c=values["detector"][0]["charge_c"][1:-1]),
+    lambda values: values["step"].pop("reach_s"),
+    lambda values: values.update(scope="steps"),
+])
+def test_bad_step_parameters_raise(tmp_path, change):
+    values = copy.deepcopy(valid_step())
+    change(values)
+    with pytest.raises(MeasurementError):
+        blocks.write_parameters(tmp_path / "parameters.json", values)
 
 
 def test_predicted_bands_take_both_of_the_last_comparison():

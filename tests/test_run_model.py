@@ -1,3 +1,5 @@
+import copy
+import json
 import sys
 from pathlib import Path
 
@@ -89,6 +91,61 @@ def test_step_response(tmp_path):
     assert all(abs(value) < 10e-12 for value in offsets[-20:])
     times = record["time_s"]
     assert times[1] - times[0] == pytest.approx(20e-9, rel=1e-6)
+
+
+def step_file(tmp_path, band=5, code=2, change=None):
+    """The hand-made file cut to one band and code, the scope of the loop bench's own file."""
+    raw = json.loads(HAND_MADE.read_text())
+    step = copy.deepcopy(raw)
+    step.update(scope="step", step={"band": band, "code": code, "reach_s": 2e-9})
+    step["vco"].update(bands=[band], frequency_hz=[raw["vco"]["frequency_hz"][band]])
+    step["pump"]["codes"] = [code]
+    for side in ("up_a", "dn_a"):
+        step["pump"][side] = [[row[code]] for row in raw["pump"][side]]
+    step["detector"] = [entry for entry in raw["detector"] if entry["code"] == code]
+    del step["preset"]
+    if change:
+        change(step)
+    path = tmp_path / "step.json"
+    path.write_text(json.dumps(step))
+    return path
+
+
+def test_step_file_gives_the_same_response(tmp_path):
+    params = model_params.load(HAND_MADE)
+    vctrl, _ = loop_gain.lock_point(params, 5, 550e6)
+    whole = run_model.step_response(HAND_MADE, tmp_path / "whole", 11, 5, 2, vctrl, 2e-9, 1e-6)
+    cut = run_model.step_response(step_file(tmp_path), tmp_path / "cut", 11, 5, 2, vctrl, 2e-9, 1e-6)
+    assert cut == whole
+    tables = tmp_path / "cut" / "tables"
+    rows = (tables / "vco.txt").read_text().splitlines()
+    assert set(rows[2].split()) == {"0.000000000e+00"} and set(rows[7].split()) != {"0.000000000e+00"}
+
+
+def test_step_file_serves_its_own_step_alone(tmp_path):
+    path = step_file(tmp_path)
+    with pytest.raises(run_model.ModelError):
+        run_model.run(path, tmp_path / "cases")
+    for band, icp, step in ((4, 2, 2e-9), (5, 3, 2e-9), (5, 2, 3e-9)):
+        with pytest.raises(run_model.ModelError):
+            run_model.step_response(path, tmp_path / "other", 11, band, icp, 0.7, step, 1e-6)
+
+
+@pytest.mark.parametrize("change", [
+    lambda step: step["vco"].update(bands=[4]),
+    lambda step: step["vco"].update(frequency_hz=step["vco"]["frequency_hz"] * 2),
+    lambda step: step["pump"].update(codes=[2, 3]),
+    lambda step: step.update(detector=[dict(step["detector"][0], **{
+        key: [value for offset, value in zip(step["detector"][0]["offset_s"], step["detector"][0][key])
+              if abs(offset) < 1.9e-9] for key in ("offset_s", "charge_c")})]),
+    lambda step: step["step"].update(code=5),
+    lambda step: step.update(preset={"vctrl_v": 0.6}),
+    lambda step: step.pop("step"),
+    lambda step: step.update(scope="loop"),
+])
+def test_bad_step_file_raises(tmp_path, change):
+    with pytest.raises(model_params.ParameterError):
+        model_params.load(step_file(tmp_path, change=change))
 
 
 @pytest.mark.parametrize("vctrl", [0.30, 1.2])
