@@ -39,6 +39,16 @@ def test_staircase_holds_each_point_for_a_stair():
     assert values == pytest.approx([0, 0.3, 30e-9, 0.3, 30.1e-9, 0.6, 60e-9, 0.6])
 
 
+def test_one_point_tuning_deck_at_the_given_step(tmp_path):
+    runner = blocks.Runner(tmp_path, "header.spice", "cells.spice", 1.2)
+    step = 1 / (blocks.BAND_STEP_MARGIN * blocks.STEPS_PER_CYCLE * 1.5 * 550e6)
+    text = blocks.tuning_deck(runner, [5], [0.6], "probe_band5", step).read_text()
+    assert f"let step = {step:.6e}" in text
+    assert f"pwl(0.000000e+00 0.600000 {blocks.TUNING_STAIR:.6e} 0.600000)" in text
+    assert "alter vband0 dc = $supply" in text and "alter vband1 dc = 0" in text and "alter vband2 dc = $supply" in text
+    assert text.count("tran $step") == 1
+
+
 def test_tuning_windows_hold_the_slowest_band():
     # the slowest band at the slowest corner is near 250 MHz at 0.30 V
     period = 1 / 200e6

@@ -268,3 +268,41 @@ def test_fine_step_only_within_the_near_offsets(tmp_path):
 def test_no_offset_within_the_fine_span_fails(tmp_path):
     with pytest.raises(MeasurementError):
         transfer.deck(tmp_path, "header.spice", CASES / "detector_schematic.spice", 1.2, 2, [-1e-9, 1e-9], 0.6, settle=0, fine_within=50e-12)
+
+
+def test_near_cycles_held_or_measured():
+    reference = np.array([4e-9, 24e-9, 44e-9, 64e-9])
+    for sign in (1, -1):
+        divided = reference + sign * np.array([1e-9, 50e-12, 10e-12, 0.2e-9])
+        near, far = transfer.near_cycles(reference, divided, 50e-12)
+        assert list(near) == [False, True, True, False] and list(far) == [True, False, False, True]
+    near, far = transfer.near_cycles(reference, reference + 1e-9, None)
+    assert near.all() and not far.any()
+
+
+def grid_spans(text, name):
+    """Start and stop of each gated span of a grid pair, from the gate source's points."""
+    found = re.search(rf"^vgate_{name} gate_{name} 0 pwl\((.*?)\+ \)", text, re.S | re.M)
+    values = [float(word) for line in found[1].splitlines() for word in line.lstrip("+ ").split()]
+    times, levels = values[0::2], values[1::2]
+    return [(times[index], times[index + 1]) for index in range(len(levels) - 1)
+            if levels[index] == 1.0 and levels[index + 1] == 1.0]
+
+
+def test_far_cycles_get_the_coarser_reset_grid(tmp_path):
+    offsets = [-1e-9, 20e-12, 1e-9]
+    path, windows, fine, reset, output = transfer.deck(tmp_path, "header.spice", CASES / "detector_schematic.spice", 1.2, 2,
+                                                       offsets, 0.6, settle=0, fine_within=50e-12)
+    reference, divided, measured = transfer.cycle_edges(offsets, 1, 0)
+    text = path.read_text()
+    far = grid_spans(text, "far")
+    assert len(far) == 2
+    for cycle, is_far in ((0, True), (1, False), (2, True)):
+        assert transfer.inside(reference[cycle], far) == is_far
+        assert transfer.inside(divided[cycle], far) == is_far
+    assert f"sin({2 * np.pi * transfer.FAR_GRID_HZ:.6e}*time)" in text
+
+    # with every cycle near there is no far grid
+    path, *_ = transfer.deck(tmp_path, "header.spice", CASES / "detector_schematic.spice", 1.2, 2, [20e-12], 0.6,
+                             settle=0, fine_within=50e-12)
+    assert "gate_far" not in path.read_text()
