@@ -228,7 +228,7 @@ def deck(folder, header, netlist, vdd, code, offsets_s, vctrl_v, hold=1, settle=
         "* hold the time step under 1 ps there through their truncation error. A breakpoint",
         "* at every picosecond would cost four times the points, because ngspice cuts the",
         "* step after each one. A slower pair holds the step near 5 ps through the reset of",
-        "* the cycles within the fine offsets, and a third near 15 ps through the reset of the",
+        "* the cycles within the fine offsets, and a third near 12 ps through the reset of the",
         "* others, whose charge is a few hundred times a near point's step.",
         *pwl("vgate", "gate", gate_points(fine)),
         f"bgrid_sin grid_sin 0 v=v(gate)*sin({2 * np.pi * GRID_HZ:.6e}*time)",

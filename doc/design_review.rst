@@ -347,7 +347,7 @@ The detector's in-loop zero is measured but not yet reproduced by the decks.
        divider at its own band and code, with the detector out to ±5 ns
        only. Its parameter file is of scope step, which the model accepts for
        the step response alone. The detector transfer's cycles outside
-       ±50 ps take a step near 10 ps through their reset in place of 4 ps.
+       ±50 ps take a step near 12 ps through their reset in place of 4 ps.
        The deck memo that shared these decks between the benches was
        removed.
      - Unit tests of the step file (``tests/test_run_model.py``,
