@@ -533,15 +533,6 @@ def detector_offsets():
     return np.concatenate([-DETECTOR_COARSE[::-1], DETECTOR_FINE, DETECTOR_COARSE])
 
 
-def reach_offsets(reach_s):
-    """Every 5 ps within 50 ps, and the coarse points out to the first at or beyond reach_s either side."""
-    beyond = np.nonzero(DETECTOR_COARSE >= reach_s * (1 - 1e-9))[0]
-    if len(beyond) == 0:
-        raise MeasurementError(f"no coarse detector offset reaches {reach_s * 1e9:g} ns")
-    coarse = DETECTOR_COARSE[:beyond[0] + 1]
-    return np.concatenate([-coarse[::-1], DETECTOR_FINE, coarse])
-
-
 def pump_table(path=PUMP_TABLE):
     """The logic's pump table as {N: [code of band 0, ..., code of band 7]}.
 

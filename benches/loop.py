@@ -302,10 +302,12 @@ def main():
     print(f"loop_cpu_s = {bench.cpu['loop']:.1f}")
 
     # The model's step response holds band and code, so its parameter file is of scope
-    # step: the band in use, the code in use, the detector out to the step and the
-    # filter and divider at that band and code, all measured here.
+    # step: the band in use, the code in use, and the detector, filter and divider at
+    # that band and code, all measured here. The detector keeps the whole table,
+    # because its coarse cycles set the control voltage at which the near ones are
+    # measured (design failures, Benches that stand alone).
     parameters = bench.folder / "model_parameters.json"
-    entries = blocks.detector(runner, [icp], offsets=blocks.reach_offsets(PHASE_STEP))
+    entries = blocks.detector(runner, [icp])
     pump_values = blocks.pump(runner, codes=[icp])
     filter_values = blocks.loop_filter(runner, band, icp)
     delay = blocks.divider_delay(runner, probes[band], band)

@@ -539,8 +539,8 @@ The model then runs from the same start, with the in-loop points near lock
 and, elsewhere, the band's curve alone scaled to them, and the two records of
 phase error per reference cycle are compared. The bench measures the other
 parameters of that run itself, at the band and code in use: the pump's
-currents, the detector transfer over the offsets of the model bench out to
-±5 ns, which the 2 ns step stays within, the filter and the divider's delay.
+currents, the detector transfer over the same offsets as bench model, the
+filter and the divider's delay.
 Its parameter file holds only these, so the model accepts it for the step
 response alone. The table is from the
 clean-clone CI run of this release (bench loop, extracted detector and pump

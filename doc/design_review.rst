@@ -169,8 +169,9 @@ Review of the first loop
        the mismatch run outside CI. Rows ``bandwidth_high`` and
        ``phase_margin`` from the measured slope at the locked offset. The
        planted fault ``filter_c2_c1_cell`` (c2 drawn with the c1 cell) moves
-       ``phase_margin`` to 27.8° at slow and must fail ``jitter``, which is
-       judged at slow alone, so that it reruns bench model once.
+       ``phase_margin`` to FAULT_PM at slow and must fail ``phase_margin_slow``,
+       a row of the project's own that is judged at slow alone, so that it
+       reruns bench model once.
    * - CI ran over its time, and spur and pfd_range runs reached signoff's
        30-minute time-out on a loaded machine.
      - major
@@ -295,8 +296,8 @@ The detector's in-loop zero is measured but not yet reproduced by the decks.
        the 3 MHz of ``bandwidth_high``. A code-1 entry for them would add a
        detector transfer of about 240 CPU-seconds at every corner and in the
        fault run, which the CI time below has no room for, so that part is
-       open. The filter fault is aimed at ``jitter``, judged at slow alone,
-       and reruns bench model once instead of three times.
+       open. The filter fault is aimed at ``phase_margin_slow``, judged at
+       slow alone, and reruns bench model once instead of three times.
      - The CI time row below; the datasheet's table of bandwidth and margin
        at every N and corner.
    * - The settled offset still holds the tail of the step, up to 7 ps at
@@ -344,14 +345,24 @@ The detector's in-loop zero is measured but not yet reproduced by the decks.
        what another bench, a fault's run or an earlier run wrote. The loop
        bench measures the bands that the search compares at vdd/2 alone, the
        band in use over the window, and the pump, detector, filter and
-       divider at its own band and code, with the detector out to ±5 ns
-       only. Its parameter file is of scope step, which the model accepts for
+       divider at its own band and code. Its parameter file is of scope step, which the model accepts for
        the step response alone. The detector transfer's cycles outside
        ±50 ps take a step near 12 ps through their reset in place of 4 ps.
        The deck memo that shared these decks between the benches was
        removed.
      - Unit tests of the step file (``tests/test_run_model.py``,
        ``tests/test_blocks.py``), and the CI time row below.
+   * - The filter fault was caught by 2 % of its row: under it ``jitter``
+       read 12.28 ps against 12 at slow, so any honest cut of the noise
+       would leave it uncaught.
+     - major
+     - The fault is aimed at the row that it moves most, the least phase
+       margin, through ``phase_margin_slow``, a row of the project's own with
+       the locked limit of ``phase_margin`` at the slow corner alone. Under
+       the fault it reads FAULT_PM against at least 50° (signoff sim model,
+       slow, on a patched copy of this release, extracted detector and pump,
+       model).
+     - The fault phase, which must fail ``phase_margin_slow``.
 
 Loop bench time step
 --------------------

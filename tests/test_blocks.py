@@ -259,18 +259,6 @@ def test_detector_offsets():
     assert offsets[0] < -0.75 * 20e-9 and offsets[-1] > 0.75 * 20e-9
 
 
-def test_reach_offsets_end_at_the_first_point_past_the_step():
-    offsets = blocks.reach_offsets(2e-9)
-    assert offsets[0] == pytest.approx(-5e-9) and offsets[-1] == pytest.approx(5e-9)
-    assert np.all(np.diff(offsets) > 0)
-    coarse = offsets[np.abs(offsets) > 50e-12]
-    assert np.allclose(np.sort(np.abs(coarse)), np.repeat([0.2e-9, 0.5e-9, 1e-9, 5e-9], 2))
-    assert np.allclose(offsets[np.abs(offsets) <= 50e-12], np.arange(-10, 11) * 5e-12)
-    assert blocks.reach_offsets(1e-9)[-1] == pytest.approx(1e-9)
-    with pytest.raises(MeasurementError):
-        blocks.reach_offsets(17e-9)
-
-
 def test_pump_table_rows_and_band_order():
     table = blocks.pump_table(CASES / "blocks_pump_table.sv")
     assert sorted(table) == [7, 8, 9, 10, 11]
@@ -356,7 +344,7 @@ def test_bad_parameters_raise(tmp_path, change):
 def valid_step():
     volts = np.linspace(0.3, 1.2, 5)
     pump = {"vctrl_v": [0.3, 0.6, 0.9], "up_a": [[30e-6]] * 3, "dn_a": [[30e-6]] * 3}
-    offsets = blocks.reach_offsets(2e-9)
+    offsets = blocks.detector_offsets()
     detector = [{"code": 2, "vctrl_v": 0.6, "offset_s": offsets.tolist(), "charge_c": (30e-6 * offsets).tolist()}]
     filter_values = {"r_ohm": 20e3, "c1_f": 20e-12, "c2_f": 1e-12}
     return blocks.step_parameters(Corner(), 4, 2, (volts, {4: 500e6 * (1 + 0.3 * (volts - 0.3))}), pump, detector,
@@ -382,8 +370,8 @@ def test_step_parameters_need_the_band_alone():
 @pytest.mark.parametrize("change", [
     lambda values: values["vco"].update(frequency_hz=values["vco"]["frequency_hz"] * 2),
     lambda values: values["pump"].update(up_a=[[30e-6, 35e-6]] * 3),
-    lambda values: values["detector"][0].update(offset_s=values["detector"][0]["offset_s"][1:-1],
-                                                charge_c=values["detector"][0]["charge_c"][1:-1]),
+    lambda values: values["detector"][0].update(offset_s=values["detector"][0]["offset_s"][3:-3],
+                                                charge_c=values["detector"][0]["charge_c"][3:-3]),
     lambda values: values["step"].pop("reach_s"),
     lambda values: values.update(scope="steps"),
 ])
