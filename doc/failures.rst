@@ -866,10 +866,10 @@ transfer only out to ±5 ns, the first coarse point beyond its 2 ns step. Its
 model then settled 6.3 ps nearer zero at slow than with the whole table
 (-14.9 against -21.2 ps over the last 20 cycles), and small_step_error_pct
 rose from 28.2 to 40.9 %, with the transistor loop's own figures unchanged
-(signoff sim loop, slow, against the clean-clone CI run of the previous
-commit, extracted detector and pump). The filter, the divider's delay and the
-band's curve measured at the band in use gave the same figures as those of
-band 4 (hand runs of the model on that run's records). The cause is the
+(signoff sim loop, slow, against the clean-clone CI run of this release,
+extracted detector and pump). The filter and the divider's delay measured at
+band 6 or at band 4, and band 6's curve at either time step, gave the same
+figures (hand runs of the model on that run's records). The cause is the
 transfer deck's filter: its coarse cycles run in ascending order before the
 near ones and pump about -1.44 pC into C1 and C2 with the whole table, so the
 points within ±50 ps are measured about 68 mV below vdd/2 at tt, and about
