@@ -739,12 +739,13 @@ slope had put N = 7 at the slow corner at 1.32 MHz in an earlier release. The lo
 search, b and b + 1 comparison and six qualifying windows of 32 cycles, which
 the RTL testbench alone puts at 9.4 to 9.8 µs. The planted fault
 filter_c2_c1_cell draws c2 with the c1 cell, about 5 pF, and the model then
-gives 27.8° of phase margin, 12.28 ps of jitter and a detector slope ratio
-of 1.35 at the slow corner (signoff sim model, slow, on the patched copy of
-this release's circuits), so phase_margin, jitter and pfd_gain_high fail
-there. The fault is aimed at jitter, 2 % over its 12 ps, because that row is
-judged at the slow corner alone, so the fault reruns bench model once
-instead of three times (16 CPU-minutes less, design review, CI time).
+gives a least phase margin of 27.8° (27.8 to 29.9° over N = 7 to 11),
+12.28 ps of jitter and a detector slope ratio of 1.35 at the slow corner
+(signoff sim model, slow, on a patched copy of this release, extracted
+detector and pump, model). The fault is aimed at the least phase margin, the
+row that it moves most, through phase_margin_slow, a row of the project's own
+with the locked limit of phase_margin at the slow corner alone, so the fault
+reruns bench model once instead of three times. It fails that row by 22°.
 
 Oscillator gain and pump table
 ------------------------------

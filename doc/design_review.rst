@@ -169,7 +169,7 @@ Review of the first loop
        the mismatch run outside CI. Rows ``bandwidth_high`` and
        ``phase_margin`` from the measured slope at the locked offset. The
        planted fault ``filter_c2_c1_cell`` (c2 drawn with the c1 cell) moves
-       ``phase_margin`` to FAULT_PM at slow and must fail ``phase_margin_slow``,
+       ``phase_margin`` to 27.8° at slow and must fail ``phase_margin_slow``,
        a row of the project's own that is judged at slow alone, so that it
        reruns bench model once.
    * - CI ran over its time, and spur and pfd_range runs reached signoff's
@@ -359,7 +359,7 @@ The detector's in-loop zero is measured but not yet reproduced by the decks.
      - The fault is aimed at the row that it moves most, the least phase
        margin, through ``phase_margin_slow``, a row of the project's own with
        the locked limit of ``phase_margin`` at the slow corner alone. Under
-       the fault it reads FAULT_PM against at least 50° (signoff sim model,
+       the fault it reads 27.8° against at least 50° (signoff sim model,
        slow, on a patched copy of this release, extracted detector and pump,
        model).
      - The fault phase, which must fail ``phase_margin_slow``.
