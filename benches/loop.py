@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import os
 import re
 import resource
@@ -19,10 +20,27 @@ import loop_gain  # noqa: E402
 import params as model_params  # noqa: E402
 import run_model  # noqa: E402
 
-RATIO = 11
 REFERENCE_HZ = 50e6
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(prog="loop.py", description="whole transistor loop and its model at one ratio")
+    parser.add_argument("--ratio", type=int, default=11, help="feedback ratio N, 7 to 11")
+    parser.add_argument("--start-ns", type=float, default=2.0,
+                        help="reference delay at the start against the first divider edge, in ns")
+    options = parser.parse_args(argv)
+    if not 7 <= options.ratio <= 11:
+        parser.error(f"--ratio {options.ratio} lies outside 7 to 11")
+    if not 0 < options.start_ns < 1e9 / REFERENCE_HZ:
+        parser.error(f"--start-ns {options.start_ns:g} lies outside one reference period")
+    return options
+
+
+# the bench's own command line, and the CI case when imported
+OPTIONS = arguments(sys.argv[1:] if __name__ == "__main__" else [])
+RATIO = OPTIONS.ratio
 TARGET_HZ = RATIO * REFERENCE_HZ
-PHASE_STEP = 2e-9
+PHASE_STEP = OPTIONS.start_ns * 1e-9
 SMALL_STEP = 100e-12
 # The ring starts from the operating point and runs up to 1.3 MHz off its own
 # curve for about 40 ns (design failures, the loop's own start), so the divider
@@ -119,7 +137,7 @@ class Bench:
             "xmp_reset div_reset reset_pulse vdd_ref vdd_ref sg13_lv_pmos w=1u l=0.13u",
             "xmn_reset div_reset reset_pulse 0 0 sg13_lv_nmos w=0.5u l=0.13u",
             "",
-            "* N = 11, preset low",
+            f"* N = {RATIO}, preset low",
             f"xpll vdd 0 ref {ties} 0 div_reset clk_out div_out pll",
             "cload clk_out 0 100f",
             *body,
