@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_DIR := build/signoff/topaz.sim.loop/spec/loop/tt
 VCO_DIR := build/signoff/topaz.sim.vco/spec/vco/tt
 
-.PHONY: all layout layout_plots loop tuning bringup divider_search pfd_gain_mismatch area results unit signoff test clean crossings
+.PHONY: all layout layout_plots loop loop_ratios tuning bringup divider_search pfd_gain_mismatch area results unit signoff test clean crossings
 
 
 all: test
@@ -32,13 +32,23 @@ build/requirements.stamp: requirements.txt
 	mkdir -p build && touch $@
 
 # closed loop on transistors at the typical corner
-# signoff sim exits 1 while a row of bench loop is missed, as
-# small_step_agreement is (signoff/pending), so its status is reported and the
-# plot needs the run's own records
+# signoff sim neither reads signoff/pending nor writes report.json, so its row
+# verdicts are read from what it prints, and the target fails on a missed or
+# unmeasured row that the list does not hold open; the plot is drawn from the
+# run's records whenever they exist
+LOOP_LOG := build/loop.log
+
 loop: build/requirements.stamp layout
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt --samples 0 || \
-		echo "make loop: signoff sim reports a row of bench loop unmet or without a figure; see its lines above"
-	$(PYTHON) benches/plot_lock.py $(LOOP_DIR) doc/plots/lock_transient_tt.png
+	@rm -f $(LOOP_LOG) $(LOOP_LOG).status
+	{ $(SIGNOFF) sim $(CONFIG) loop --corner tt --samples 0; echo $$? > $(LOOP_LOG).status; } 2>&1 | tee $(LOOP_LOG)
+	@status=0; \
+	if [ -f $(LOOP_DIR)/phase_error.txt ] && [ -f $(LOOP_DIR)/vctrl.txt ] && [ -f $(LOOP_DIR)/step_response.txt ]; then \
+		$(PYTHON) benches/plot_lock.py $(LOOP_DIR) doc/plots/lock_transient_tt.png || status=1; \
+	else \
+		echo "make loop: the run left no records, so no lock plot"; \
+	fi; \
+	$(PYTHON) benches/open_rows.py --log $(LOOP_LOG) --status $$(cat $(LOOP_LOG).status) --pending signoff/pending || status=1; \
+	exit $$status
 
 tuning: build/requirements.stamp layout
 	$(SIGNOFF) sim $(CONFIG) vco --corner tt --samples 0
@@ -119,6 +129,30 @@ crossings: build/requirements.stamp
 	echo; \
 	if [ -n "$$failed" ]; then echo "crossings: failed or missed a row:$$failed"; exit 1; fi; \
 	echo "crossings: every run finished and met its rows"
+
+LOOP_RATIOS ?= 7 8 9 10 11
+LOOP_JOBS ?= 2
+
+# the loop bench at every ratio at tt, outside CI, each run in a folder of its
+# own; the target fails only after the summary
+loop_ratios: build/requirements.stamp layout
+	@mkdir -p build/loop_ratios
+	@printf '%s\n' $(LOOP_RATIOS) | xargs -P $(LOOP_JOBS) -I{} sh -c '\
+		run=build/loop_ratios/n{}; rm -rf $$run $$run.log $$run.status; echo "loop_ratios: N = {} started"; \
+		$(SIGNOFF) sim $(CONFIG) loop --corner tt --samples 0 -j 1 -D loop_ratio={} --out $$run > $$run.log 2>&1; \
+		echo $$? > $$run.status; echo "loop_ratios: N = {} finished"'
+	@failed=""; \
+	for ratio in $(LOOP_RATIOS); do \
+		run=build/loop_ratios/n$$ratio; \
+		echo; echo "## N = $$ratio"; \
+		grep "^loop tt" $$run.log || echo "no figures, see $$run.log"; \
+		grep "^row " $$run.log || true; \
+		$(PYTHON) benches/open_rows.py --log $$run.log --status $$(cat $$run.status 2>/dev/null || echo 1) \
+			--pending signoff/pending || failed="$$failed $$ratio"; \
+	done; \
+	echo; \
+	if [ -n "$$failed" ]; then echo "loop_ratios: failed or missed a row at N =$$failed"; exit 1; fi; \
+	echo "loop_ratios: every run finished and met its rows or holds them open"
 
 unit: build/requirements.stamp
 	$(PYTHON) -m pytest -q tests

@@ -12,7 +12,9 @@ def read(path, scale="time"):
     path = Path(path)
     if not path.is_file():
         raise WaveformError(f"{path}: no such file")
-    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    numbered = [(number, line) for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1)
+                if line.strip()]
+    lines = [line for _, line in numbered]
     if len(lines) < 3:
         raise WaveformError(f"{path}: fewer than two rows of data")
     names = lines[0].split()
@@ -21,20 +23,30 @@ def read(path, scale="time"):
     if len(set(names)) != len(names):
         raise WaveformError(f"{path}: a column name repeats")
 
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
+    rows, numbers = [], []
+    for number, line in numbered[1:]:
         words = line.split()
         if len(words) != len(names):
             raise WaveformError(f"{path}:{number}: {len(words)} fields where the header has {len(names)}")
         try:
             rows.append([float(word) for word in words])
+            numbers.append(number)
         except ValueError:
             raise WaveformError(f"{path}:{number}: not a number in {line.strip()!r}") from None
     table = np.array(rows)
     if not np.all(np.isfinite(table)):
         raise WaveformError(f"{path}: a value is not finite")
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise WaveformError(f"{path}: {scale} does not increase")
+
+    # Two rows at one printed time are two simulator points that the printed digits
+    # could not tell apart, so they are refused rather than merged or reordered.
+    stalled = np.flatnonzero(np.diff(table[:, 0]) <= 0)
+    if len(stalled):
+        row = stalled[0] + 1
+        if table[row, 0] == table[row - 1, 0]:
+            raise WaveformError(f"{path}:{numbers[row]}: {scale} {float(table[row, 0])!r} repeats the row before "
+                                f"({len(stalled)} such rows), too few digits printed to tell the points apart")
+        raise WaveformError(f"{path}:{numbers[row]}: {scale} falls back from {float(table[row - 1, 0])!r} "
+                            f"to {float(table[row, 0])!r}")
     return {name: table[:, index] for index, name in enumerate(names)}
 
 

@@ -221,5 +221,18 @@ def test_bad_wrdata_raises(name):
 def test_time_must_increase(tmp_path):
     path = tmp_path / "waves.txt"
     path.write_text(" time v(a)\n 0 0\n 2e-9 1\n 1e-9 0\n")
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasurementError, match=r"waves.txt:4: time falls back from 2e-09 to 1e-09"):
         edges.read_waveforms(path)
+
+
+def test_repeated_time_fails_naming_line_and_time():
+    # two points 0.01 fs apart near a source corner, printed with ten digits
+    with pytest.raises(MeasurementError, match=r"wrdata_repeated_time.txt:5: time 1.05e-07 repeats the row before \(1 such"):
+        edges.read_waveforms(CASES / "wrdata_repeated_time.txt")
+
+
+def test_points_apart_by_a_hundredth_of_a_femtosecond_read_at_seventeen_digits():
+    waves = edges.read_waveforms(CASES / "wrdata_fine_time.txt")
+    assert len(waves["time"]) == 6
+    assert waves["time"][3] - waves["time"][2] == pytest.approx(1e-17, rel=1e-3)
+    assert waves["v(ref)"][3] == pytest.approx(1.1999998)
