@@ -56,6 +56,8 @@ DURATION = LOOP_RELEASE + 1.5e-6
 # at the finer step; 12.1 ps would hold the lock voltage within 1 mV but does not
 # fit the CI time (design review, Loop bench time step).
 STEPS_PER_CYCLE = 100
+# ramp of the reference pulse and of the divider reset, rounded to whole steps
+EDGE = 100e-12
 LOCK_CYCLES = 20
 BANDS = 8
 TUNING_STAIR = 40e-9
@@ -110,7 +112,9 @@ class Bench:
             self.vdd = float(os.environ["SIGNOFF_VDD"])
         except KeyError as missing:
             raise SimulationError(f"{missing} is not set, so the bench must run under signoff") from None
-        self.step = 1 / (TARGET_HZ * STEPS_PER_CYCLE)
+        # the decks print the step with seven digits and ngspice steps by what it
+        # reads, so the source corners below are placed on that value
+        self.step = float(f"{1 / (TARGET_HZ * STEPS_PER_CYCLE):.6e}")
         self.threshold = self.vdd / 2
         self.hysteresis = 0.1 * self.vdd
         self.cpu = {}
@@ -118,6 +122,15 @@ class Bench:
     def deck(self, name, band, icp, ref_delay, body, control, release=TUNING_RELEASE):
         settings = [RATIO >> bit & 1 for bit in range(4)] + [band >> bit & 1 for bit in range(3)] + [icp >> bit & 1 for bit in range(3)]
         ties = " ".join("vdd" if bit else "0" for bit in settings)
+
+        # Every corner of the reference and of the reset lies a whole number of steps
+        # from the reference delay. After a corner ngspice grows its step from a tenth
+        # and runs at full steps from 1.5 steps on, so it never comes within a fraction
+        # of a step of the next corner. Corners on the grid that it was on gave steps of
+        # 1e-17 s, or stopped the run, at other ratios.
+        edge = max(1, round(EDGE / self.step)) * self.step
+        high = round(0.5 / REFERENCE_HZ / self.step) * self.step - edge
+        ramp = ref_delay + round((release - edge / 2 - ref_delay) / self.step) * self.step
         lines = [
             f"topaz-loop loop bench: {name}",
             f'.include "{self.header}"',
@@ -128,12 +141,12 @@ class Bench:
             "vref_supply vdd_ref 0 {vdd}",
             "",
             "* reference inverter, which rises about 50 ps after the pulse delay",
-            f"vpulse pulse 0 pulse({{vdd}} 0 {ref_delay:.6e} 100p 100p {0.5 / REFERENCE_HZ - 100e-12:.6e} {1 / REFERENCE_HZ:.6e})",
+            f"vpulse pulse 0 pulse({{vdd}} 0 {ref_delay:.16e} {edge:.16e} {edge:.16e} {high:.16e} {1 / REFERENCE_HZ:.16e})",
             "xmp ref pulse vdd_ref vdd_ref sg13_lv_pmos w=2u l=0.13u",
             "xmn ref pulse 0 0 sg13_lv_nmos w=1u l=0.13u",
             "",
-            f"* divider reset held over the first oscillator edges and released at {release * 1e9:g} ns",
-            f"vreset_pulse reset_pulse 0 pwl(0 0 {release - 50e-12:.6e} 0 {release + 50e-12:.6e} {{vdd}})",
+            f"* divider reset held over the first oscillator edges and released near {release * 1e9:g} ns",
+            f"vreset_pulse reset_pulse 0 pwl(0 0 {ramp:.16e} 0 {ramp + edge:.16e} {{vdd}})",
             "xmp_reset div_reset reset_pulse vdd_ref vdd_ref sg13_lv_pmos w=1u l=0.13u",
             "xmn_reset div_reset reset_pulse 0 0 sg13_lv_nmos w=0.5u l=0.13u",
             "",
@@ -150,6 +163,8 @@ class Bench:
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",
+            # 17 digits tell every simulator time apart, where 10 repeated some
+            "set numdgt=16",
             *control,
             "rusage everything",
             ".endc",

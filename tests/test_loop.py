@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -133,10 +134,53 @@ def test_lock_point_refuses_a_falling_curve(bench, monkeypatch):
         bench.lock_point(3, 0.6)
 
 
+def sources(deck):
+    """Reference pulse parameters and reset corners of a deck, in seconds."""
+    pulse = re.search(r"pulse\(\{vdd\} 0 (\S+) (\S+) (\S+) (\S+) (\S+)\)", deck)
+    ramp = re.search(r"pwl\(0 0 (\S+) 0 (\S+) \{vdd\}\)", deck)
+    return [float(value) for value in pulse.groups()], [float(value) for value in ramp.groups()]
+
+
 def test_closed_loop_decks_hold_the_divider_until_the_ring_has_settled(bench):
-    tuning = bench.deck("a", 4, 2, 1e-6, [], []).read_text()
-    closed = bench.deck("b", 4, 2, 1e-6, [], [], release=loop.LOOP_RELEASE).read_text()
-    assert "pwl(0 0 4.950000e-09 0 5.050000e-09 {vdd})" in tuning
-    assert "pwl(0 0 4.995000e-08 0 5.005000e-08 {vdd})" in closed
+    _, tuning = sources(bench.deck("a", 4, 2, 1e-6, [], []).read_text())
+    _, closed = sources(bench.deck("b", 4, 2, 1e-6, [], [], release=loop.LOOP_RELEASE).read_text())
+    assert np.mean(tuning) == pytest.approx(5e-9, abs=bench.step / 2)
+    assert np.mean(closed) == pytest.approx(50e-9, abs=bench.step / 2)
     assert loop.FIRST_EDGE_REFERENCE > loop.LOOP_RELEASE + 1 / loop.REFERENCE_HZ
     assert loop.DURATION == pytest.approx(loop.LOOP_RELEASE + 1.5e-6)
+
+
+@pytest.mark.parametrize("ratio", [7, 8, 9, 10, 11])
+@pytest.mark.parametrize("delay", [85e-9, 123.456789e-9])
+def test_every_source_corner_lies_whole_steps_from_the_reference_delay(monkeypatch, bench, ratio, delay):
+    monkeypatch.setattr(loop, "RATIO", ratio)
+    monkeypatch.setattr(loop, "TARGET_HZ", ratio * loop.REFERENCE_HZ)
+    bench = loop.Bench()
+    deck = bench.deck("b", 4, 2, delay, [], [f"tran {bench.step:.6e} 1e-6 0 {bench.step:.6e}"],
+                      release=loop.LOOP_RELEASE).read_text()
+    (start, rise, fall, high, period), ramp = sources(deck)
+    assert start == delay
+    assert period == 1 / loop.REFERENCE_HZ
+    assert f"tran {bench.step:.6e}" in deck and float(f"{bench.step:.6e}") == bench.step
+    assert rise == fall == pytest.approx(100e-12, abs=bench.step / 2)
+    assert ramp[1] - ramp[0] == pytest.approx(rise, rel=1e-9)
+    # the period stays exact, so its last interval may miss whole steps by 1e-15 s
+    for interval in (rise, high, fall, period - rise - high - fall, *(corner - start for corner in ramp)):
+        steps = interval / bench.step
+        assert round(steps) != 0 and abs(steps - round(steps)) < 1e-3
+    assert start + rise + high == pytest.approx(start + period / 2, abs=bench.step / 2)
+
+
+def test_reset_leaves_the_grid_that_stopped_the_first_edge_run(monkeypatch, bench):
+    # at N = 10 the reset ramp ran from 49.95 ns, half a step off the 20 ps grid
+    # of the 85 ns reference corner, and ngspice met that corner 3.5e-21 s short
+    monkeypatch.setattr(loop, "RATIO", 10)
+    monkeypatch.setattr(loop, "TARGET_HZ", 500e6)
+    bench = loop.Bench()
+    _, ramp = sources(bench.deck("b", 4, 2, 85e-9, [], [], release=loop.LOOP_RELEASE).read_text())
+    assert abs(ramp[0] - 49.95e-9) == pytest.approx(10e-12, abs=1e-18)
+    assert ramp[1] - ramp[0] == pytest.approx(100e-12, abs=1e-18)
+
+
+def test_decks_print_every_time_apart(bench):
+    assert "set numdgt=16" in bench.deck("a", 4, 2, 1e-6, [], []).read_text()
