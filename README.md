@@ -107,11 +107,16 @@ make loop     # the whole transistor loop locking at tt beside the model, about 
 make test     # unit tests, lint, the layouts, signoff run on every configuration in signoff/, then the pending list
 ```
 
+`make loop` fails when a row of bench loop is missed or has no figure and
+signoff/pending does not hold it open, and draws the plot whenever the run
+left its records.
+
 `.ci/run` installs what CI needs and runs `make test`. Other targets:
 `make tuning` (tuning curves at tt), `make lint` (Verilator lint and a Yosys
 synthesis of topaz_ctrl that must leave no latch), `make crossings` (the
 blocks' short benches at the crossings of process, supply, temperature and
-passives, outside CI), `make results` (the results tables from the last whole
+passives, outside CI), `make loop_ratios` (the loop bench at N = 7 to 11 at
+tt, outside CI), `make results` (the results tables from the last whole
 run), `make bringup` (the loop with any block on a behavioural stand-in),
 `make pfd_gain_mismatch` (the detector's gain near zero over ten mismatch
 samples, outside CI), `make layout` (the GDS of the drawn blocks in
