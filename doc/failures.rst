@@ -557,6 +557,38 @@ detector at a mid-rail balance that resolved to set, so the run began with
 an up pulse that no reference edge had started; the bench starts both of its
 dynamic nodes at vdd, as preset leaves them.
 
+The loop bench stopped on its own time grid at ratios other than 11. Its step
+is 100 steps of the target's cycle, so it divides the 20 ns reference period
+at every ratio. After each source corner ngspice takes steps of 0.1, 0.2, 0.4
+and 0.8 of its step limit and then full steps, so its points lie 1.5 steps
+plus whole steps after the corner. At N = 10 and slow (a 20 ps step) the
+divider's reset ramp began at 49.95 ns, 2497.5 steps from zero, so the points
+after it fell on whole multiples of 20 ps, as did the reference pulse's first
+corner at 85 ns. ngspice arrived a rounding error short of that corner, and
+the first-edge run ended with "Timestep too small" at 85 ns and a step of
+2.5e-23 s (signoff sim loop -D loop_ratio=10, slow, commit 6f46dce, detector
+and pump extracted). At N = 9 (22.2 ps) the 100 ps ramps of the reference
+pulse are 4.5 steps long, so the points after a ramp's first corner reach its
+second exactly, on both edges of every reference cycle. With an 18 ns start
+at tt the rounding left 1050 intervals under 1 fs in the record, all at the
+ends of the two ramps, the shortest 1e-17 s, and the 10 digits printed by
+signoff's ngspice settings wrote 165 rows with the time of the row before.
+The bench then stopped on "time does not increase" after a complete
+transient of 1383 CPU-seconds (same command with -D loop_ratio=9
+-D loop_start_ns=18, tt). N = 11, the CI case, has 5.5-step ramps, the same
+hazard, and has not failed so far.
+
+Every corner of the reference pulse and of the reset ramp now lies a whole
+number of steps from the reference delay, with both ramps and the pulse's
+high time rounded to whole steps (3 to 6 steps, 86 to 114 ps), so ngspice
+arrives half a step before each corner. The corners are placed on the step as
+the decks print it, the decks print 17 digits (numdgt = 16), and the waves
+reader refuses a record whose time repeats or falls, naming the row. The
+failing N = 10 first-edge deck, with only its reset ramp moved to 49.94 ns,
+then ran to its end with no interval under 1 fs and its points half a step
+before every corner (hand run, slow). The reruns of both cases and the loop
+at every ratio are in the datasheet (Closed loop, Other ratios).
+
 Reference spur
 --------------
 
