@@ -580,7 +580,7 @@ hazard, and has not failed so far.
 
 Every corner of the reference pulse and of the reset ramp now lies a whole
 number of steps from the reference delay, with both ramps and the pulse's
-high time rounded to whole steps (3 to 6 steps, 86 to 114 ps), so ngspice
+high time rounded to whole steps (3 to 5 steps, 86 to 111 ps), so ngspice
 arrives half a step before each corner. The corners are placed on the step as
 the decks print it, the decks print 17 digits (numdgt = 16), and the waves
 reader refuses a record whose time repeats or falls, naming the row. The
