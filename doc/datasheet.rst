@@ -522,14 +522,16 @@ The drawn detector occupies 2,602 µm² and the drawn pump
 Closed loop
 -----------
 
-The loop bench runs N = 11. It measures every band of the oscillator alone,
+The loop bench runs N = 11 in CI. It measures every band of the oscillator alone,
 picks band and pump code as the sequencer will, and measures five points
 25 mV apart around the lock voltage inside the whole loop, each from its own
 operating point. The lock voltage and Kvco at lock come from those points,
 and the transistor loop starts there with the divider held in reset until
 50 ns, so that the ring has settled, and the reference 2 ns after the first
 divider edge. It runs 1.5 µs from the release at 100 steps a VCO cycle
-(18.2 ps, chosen from the convergence record in the design review). From
+(18.2 ps, chosen from the convergence record in the design review), with
+every corner of the reference pulse and of the divider's reset a whole number
+of steps from the reference delay (design failures, Closed loop). From
 1.1 µs the error after the step is within 90 ps of zero at every corner, so
 the last 20 reference cycles, from which the lock error is taken, lie on the
 slow tail of the settling. Reference and divider edges are paired in order,
@@ -631,6 +633,109 @@ In some runs of the spe and pfd_range decks the operating point converged
 only by ngspice's transient fallback, which signoff notes. Both decks set the
 detector's dynamic nodes and the filter with .ic and judge the second
 reference cycle, so the first cycle absorbs what the operating point left.
+
+Other ratios
+~~~~~~~~~~~~
+
+The ratio and the start of the loop bench are the entries ``loop_ratio`` and
+``loop_start_ns`` of ``[vars]`` in the topaz configuration, 11 and 2 ns by
+default, so another case runs as ``signoff sim signoff/topaz.toml loop
+--corner tt --samples 0 -D loop_ratio=9 -D loop_start_ns=18``. The step stays
+100 steps of the target's cycle (18.2 to 28.6 ps). ``make loop_ratios`` runs
+the bench at N = 7 to 11 at tt outside CI, each run in a folder of its own,
+prints a summary and fails once every run has ended if a run failed or a row
+not held open in the pending list was missed. The table is from that target
+with the bench and configuration of commit af8fd7b (bench loop, detector and
+pump extracted, the other blocks schematic). N = 7 and 8 ran in one
+invocation and N = 9 to 11 in a second with ``LOOP_JOBS=3``, on two cores.
+The settled offset is the mean reference-minus-divider offset over the last
+20 cycles, and loop CPU is that of the whole-loop transient alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 6 6 11 10 12 12 13 12
+
+   * - N
+     - Band
+     - Code
+     - Lock error
+     - Power
+     - Model difference, share of the 2 ns step
+     - Model difference once under 100 ps, share of 100 ps
+     - Settled offset
+     - Loop CPU
+   * - 7
+     - 1
+     - 2
+     - 44.7 ps
+     - 5.42 mW
+     - time-out
+     - time-out
+     - time-out
+     - 1042 s
+   * - 8
+     - 1
+     - 2
+     - 33.0 ps
+     - 6.11 mW
+     - time-out
+     - time-out
+     - time-out
+     - 1170 s
+   * - 9
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+   * - 10
+     - 3
+     - 2
+     - 27.5 ps
+     - 7.40 mW
+     - time-out
+     - time-out
+     - time-out
+     - 1716 s
+   * - 11
+     - 4
+     - 2
+     - 29.7 ps
+     - 8.08 mW
+     - time-out
+     - time-out
+     - time-out
+     - 1819 s
+
+Every run of the table shared the two cores with up to six other loop runs,
+so a run had as little as two sevenths of a core, and CPU times are higher
+than in CI (808 CPU-seconds for the N = 11 transient at tt in the
+clean-clone CI run). Every run that reached its transient ran it to the end,
+and the waves reader accepted its record, so no run stopped on the time
+grid. Every run then met the bench's 60-minute time-out in the model
+comparison, so signoff recorded no figure and the rows read not measured.
+The lock error, power and loop CPU above are the bench's own printed figures
+from those runs. N = 9 was stopped by hand in its first-edge run to let
+N = 10 and 11 reach the end of their transients within the time-out. At
+N = 11 the figures agree with the CI run (29.7 against 30.2 ps, 8.08 mW,
+band 4, code 2, lock voltage 0.6381 V predicted and 0.6382 V settled in
+both), and every loop locked far within the 200 ps of the lock error rows.
+
+The two failing cases of the design failures were run again on the mended
+bench (signoff sim loop with the same -D entries, the bench and
+configuration of commit af8fd7b). At N = 10 and slow the first-edge run, which
+had stopped at 85 ns, ran to its end in 87.6 CPU-seconds with no interval
+under 1 fs in its record and its points half a step before every source
+corner. That run was then stopped by hand in its closed loop to free the
+cores. At N = 9, tt and an 18 ns start the closed loop ran 24.4
+CPU-minutes and met the bench's 60-minute time-out before it wrote its
+record. Its deck, cut to 300 ns (hand run of the mended loop deck, tt, one
+thread), wrote 13,652 rows with no interval under 1 fs, the shortest 0.22 ps,
+and the waves reader accepted them, where the old grid's record held 175
+intervals under 1 fs in its first 300 ns.
 
 Model
 -----
