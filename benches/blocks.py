@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 import scipy.optimize
+import scipy.signal
 
 import deck_memo
 import edges
@@ -377,6 +378,160 @@ def local_gain(runner, volts, curves, preset_v):
         entries.append({"band": band, "vctrl_v": [float(v) for v in points],
                         "frequency_hz": [float(f) for f in hertz]})
     return entries
+
+
+# oscillator response to a pump pulse
+
+# The pump's pulse of the loop's 2 ns step, down first and then up, from the
+# lock point. The ring runs on its curve from the operating point, so a few
+# nanoseconds of settling serve.
+RESPONSE_PULSE = 2e-9
+RESPONSE_DOWN = 15e-9
+RESPONSE_UP = 85e-9
+RESPONSE_STOP = 155e-9
+RESPONSE_SETTLE = 4e-9
+RESPONSE_GRID = 10e-12
+RESPONSE_MIN_SWING_V = 0.02
+RESPONSE_FIT_TOLERANCE = 0.05
+RESPONSE_SHARE = (0.0, 2.0)
+RESPONSE_POLE_S = (10e-12, 50e-9)
+
+
+def pulse_source(name, at, width, high):
+    """A PWL source that sits at 0 or vdd and holds the other level from at for width."""
+    low, peak = ("{vdd}", "0") if high else ("0", "{vdd}")
+    return (f"v{name} {name} 0 pwl(0 {low} {at:.6e} {low} {at + 50e-12:.6e} {peak} "
+            f"{at + width:.6e} {peak} {at + width + 50e-12:.6e} {low})")
+
+
+def response_deck(runner, band, code, volts, hertz, name="response"):
+    """The oscillator with the loads of the top level, its vctrl on the pump and the loop filter,
+    under a dn pulse and then an up pulse of the loop's phase step."""
+    body = [
+        "xbias vdd 0 iref_cp iref_vco bias",
+        "",
+        "* pump inputs through inverters, each source holds the complement",
+        *DRIVE,
+        pulse_source("up_n", RESPONSE_UP, RESPONSE_PULSE, high=True), "xdup up_n up vdd 0 drive",
+        pulse_source("upb_n", RESPONSE_UP, RESPONSE_PULSE, high=False), "xdupb upb_n upb vdd 0 drive",
+        pulse_source("dn_n", RESPONSE_DOWN, RESPONSE_PULSE, high=True), "xddn dn_n dn vdd 0 drive",
+        pulse_source("dnb_n", RESPONSE_DOWN, RESPONSE_PULSE, high=False), "xddnb dnb_n dnb vdd 0 drive",
+        *(f"vicp{index} icp{index} 0 {'{vdd}' if bit else '0'}" for index, bit in enumerate(bits(code, 3))),
+        *(f"vband{index} band{index} 0 {'{vdd}' if bit else '0'}" for index, bit in enumerate(bits(band, 3))),
+        "vpreset preset 0 0",
+        "cw_up up 0 2f",
+        "cw_upb upb 0 2f",
+        "cw_dn dn 0 2f",
+        "cw_dnb dnb 0 2f",
+        "xpump vdd 0 up upb dn dnb vctrl icp0 icp1 icp2 preset iref_cp charge_pump",
+        "xfilter vctrl 0 loop_filter",
+        f"cw_vctrl vctrl 0 {VCTRL_WIRE:.3e}",
+        "xvco vdd 0 vctrl band0 band1 band2 preset iref_vco vco_buf vco_div vco",
+        "",
+        "* output buffer with its pin load, and the divider's clock buffer, as in the tuning deck",
+        "xbuffer vdd 0 vco_buf clk_out output_buffer",
+        "cload clk_out 0 100f",
+        "cw_vco_buf vco_buf 0 2f",
+        "cw_clk_out clk_out 0 5f",
+        "cw_vco_div vco_div 0 3f",
+        "xdiv_p1 div_ckb vco_div vdd vdd sg13_lv_pmos w=1u l=0.13u",
+        "xdiv_n1 div_ckb vco_div 0 0 sg13_lv_nmos w=0.5u l=0.13u",
+        "xdiv_p2 div_ck div_ckb vdd vdd sg13_lv_pmos w=4u l=0.13u",
+        "xdiv_n2 div_ck div_ckb 0 0 sg13_lv_nmos w=2u l=0.13u",
+        "cw_div_clk vco_div 0 1f",
+        "cw_div_ckb div_ckb 0 1f",
+        "cw_div_ck div_ck 0 5f",
+        "",
+        f".ic v(xvco.ring1)=0 v(vctrl)={volts:.6f} v(xfilter.vc1)={volts:.6f}",
+        ".options method=trap",
+    ]
+    step = 1 / (BAND_STEP_MARGIN * STEPS_PER_CYCLE * hertz)
+    control = [f"tran {step:.6e} {RESPONSE_STOP:.6e} 0 {step:.6e}",
+               f"wrdata {name}_waves.txt v(vctrl) v(vco_div)"]
+    return runner.write(name, f"oscillator response to a pump pulse, band {band}", body, control)
+
+
+def lagged(signal, pole, spacing):
+    """signal through a single pole, exact for a signal held over each grid step, starting settled."""
+    weight = 1 - math.exp(-spacing / pole)
+    signal = np.asarray(signal, dtype=float)
+    out, _ = scipy.signal.lfilter([weight], [1, weight - 1], signal, zi=[(1 - weight) * signal[0]])
+    return out
+
+
+def period_means(grid, signal, starts, stops):
+    total = np.concatenate([[0.0], np.cumsum(0.5 * (signal[1:] + signal[:-1]) * np.diff(grid))])
+    return (np.interp(stops, grid, total) - np.interp(starts, grid, total)) / (stops - starts)
+
+
+def fit_response(time, vctrl, divided, threshold, settle=RESPONSE_SETTLE, first=RESPONSE_DOWN):
+    """Share and pole of the ring's answer to a move of vctrl, from one record.
+
+    The ring is taken to run at f0 + K (vctrl + share (lag - vctrl)) relative to its start,
+    with lag vctrl through one pole. Each ring period's mean frequency is fitted over the
+    whole record with f0 and K solved for at each share and pole.
+    """
+    time, vctrl = np.asarray(time, dtype=float), np.asarray(vctrl, dtype=float)
+    if time.shape != vctrl.shape or len(time) < 2 or not np.all(np.isfinite(vctrl)):
+        raise MeasurementError("the response record's time and vctrl differ in shape or are not finite")
+    found = edges.rising_edges(time, divided, threshold, 0.2 * threshold)
+    found = found[found >= settle]
+    starts, stops = found[:-1], found[1:]
+    baseline = stops <= first
+    if np.count_nonzero(baseline) < 3 or len(starts) < 30:
+        raise MeasurementError(f"{len(starts)} ring periods after {settle * 1e9:g} ns, "
+                               f"{np.count_nonzero(baseline)} before the first pulse; 30 and 3 needed")
+    hertz = 1 / (stops - starts)
+    grid = np.arange(settle, stops[-1] + RESPONSE_GRID, RESPONSE_GRID)
+    moved = np.interp(grid, time, vctrl)
+    moved -= np.mean(moved[grid <= first])
+    swing = float(np.max(np.abs(moved)))
+    if swing < RESPONSE_MIN_SWING_V:
+        raise MeasurementError(f"vctrl moves by {swing * 1e3:.1f} mV in the response record, "
+                               f"{RESPONSE_MIN_SWING_V * 1e3:.0f} mV or more needed")
+
+    def solve(share, pole):
+        effective = moved + share * (lagged(moved, pole, RESPONSE_GRID) - moved)
+        columns = np.stack([np.ones_like(starts), period_means(grid, effective, starts, stops)], axis=1)
+        coefficients, *_ = np.linalg.lstsq(columns, hertz, rcond=None)
+        return coefficients, hertz - columns @ coefficients
+
+    def residual(values):
+        return solve(values[0], math.exp(values[1]))[1]
+
+    # coarse search for the start, then a bounded least-squares fit
+    low, high = (math.log(bound) for bound in RESPONSE_POLE_S)
+    shares = np.linspace(*RESPONSE_SHARE, 11)
+    poles = np.linspace(low, high, 25)
+    start = min(((share, pole) for share in shares for pole in poles),
+                key=lambda values: float(np.sum(residual(values) ** 2)))
+    fitted = scipy.optimize.least_squares(residual, start, bounds=([RESPONSE_SHARE[0], low], [RESPONSE_SHARE[1], high]))
+    share, pole = float(fitted.x[0]), math.exp(fitted.x[1])
+    (_, gain), error = solve(share, pole)
+    if not gain > 0:
+        raise MeasurementError("the ring's frequency does not rise with vctrl in the response record")
+    if share > 1e-3 and not (RESPONSE_POLE_S[0] * 1.01 < pole < RESPONSE_POLE_S[1] / 1.01):
+        raise MeasurementError(f"the response's pole {pole * 1e9:.3g} ns lies at a bound of the fit")
+    if not RESPONSE_SHARE[0] <= share < RESPONSE_SHARE[1] - 1e-3:
+        raise MeasurementError(f"the response's share {share:.3f} lies at a bound of the fit")
+    deviation = gain * swing
+    misfit = float(np.sqrt(np.mean(error ** 2)) / deviation)
+    if misfit > RESPONSE_FIT_TOLERANCE:
+        raise MeasurementError(f"the ring's response fits no pole and share: {misfit * 100:.1f} % of its swing")
+    return {"share": share, "pole_s": pole, "gain_hz_per_v": float(gain), "misfit": misfit}
+
+
+def tuning_response(runner, band, code, volts, hertz, name="response"):
+    """Share and pole of the ring's answer to the pump's pulse, at one band, code and lock voltage."""
+    runner.simulate(response_deck(runner, band, code, volts, hertz, name))
+    waves = edges.read_waveforms(runner.folder / f"{name}_waves.txt")
+    for column in ("v(vctrl)", "v(vco_div)"):
+        if column not in waves:
+            raise MeasurementError(f"{name}: no {column} column")
+    try:
+        return fit_response(waves["time"], waves["v(vctrl)"], waves["v(vco_div)"], runner.vdd / 2)
+    except MeasurementError as error:
+        raise MeasurementError(f"{name}: {error}") from None
 
 
 # pump currents and the preset voltage
@@ -833,8 +988,11 @@ def check_parameters(values):
         delay, preset = float(values["divider"]["delay_s"]), float(values["preset"]["vctrl_v"])
         detector = values["detector"]
         filter_parts = [float(filter_values[key]) for key in ("r_ohm", "c1_f", "c2_f")]
+        share, pole = float(vco["response"]["share"]), float(vco["response"]["pole_s"])
     except (KeyError, TypeError, ValueError) as error:
         raise MeasurementError(f"parameter file: missing or malformed {error}") from None
+    if not (RESPONSE_SHARE[0] <= share <= RESPONSE_SHARE[1] and RESPONSE_POLE_S[0] <= pole <= RESPONSE_POLE_S[1]):
+        raise MeasurementError("parameter file: vco.response share or pole out of range")
     if len(volts) < 5 or np.any(np.diff(volts) <= 0) or volts[0] > WINDOW_MARGIN + 1e-9 or abs(volts[-1] - vdd) > 1e-6:
         raise MeasurementError("parameter file: vco.vctrl_v needs 5 or more ascending points from 0.30 V to vdd")
     if hertz.shape != (BANDS, len(volts)) or not np.all(hertz > 0):

@@ -292,6 +292,7 @@ def main():
     # model from the blocks at this corner, started as the transistor loop
     parameters = bench.folder / "model_parameters.json"
     values = blocks.measure(runner, [icp], (volts, curves))
+    values["vco"]["response"] = blocks.tuning_response(runner, band, icp, predicted, TARGET_HZ)
     values["vco"]["local"] = [{"band": band, "vctrl_v": [float(v) for v in local_volts],
                                "frequency_hz": [float(f) for f in local_hertz]}]
     blocks.write_parameters(parameters, values)
@@ -311,6 +312,9 @@ def main():
     print(f"settled_ps = {np.mean(edges.last(offsets, LOCK_CYCLES)) * 1e12:.2f}")
     print(f"model_settled_ps = {np.mean(edges.last(modelled[:count], LOCK_CYCLES)) * 1e12:.2f}")
     print(f"settled_difference_ps = {np.mean(difference) * 1e12:.2f}")
+    print(f"response_share = {values['vco']['response']['share']:.3f}")
+    print(f"response_pole_ns = {values['vco']['response']['pole_s'] * 1e9:.3f}")
+    print(f"response_cpu_s = {runner.cpu['response']:.1f}")
     print(f"step_error_pct = {step_error * 100:.2f}")
     print(f"small_step_error_pct = {small_step_error * 100:.2f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

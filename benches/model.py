@@ -3,6 +3,8 @@ import resource
 import sys
 from pathlib import Path
 
+import numpy as np
+
 import blocks
 import phase_noise
 import transfer
@@ -29,6 +31,9 @@ def main():
     runner = blocks.Runner()
     codes = blocks.table_codes()
     values = blocks.measure(runner, codes, local=True)
+    middle = float(np.interp(runner.vdd / 2, values["vco"]["vctrl_v"], values["vco"]["frequency_hz"][blocks.DIVIDER_BAND]))
+    code = blocks.pump_table()[blocks.DIVIDER_RATIO][blocks.DIVIDER_BAND]
+    values["vco"]["response"] = blocks.tuning_response(runner, blocks.DIVIDER_BAND, code, runner.vdd / 2, middle)
     path = runner.folder / "model_parameters.json"
     blocks.write_parameters(path, values)
     ngspice_cpu = cpu_seconds()
@@ -53,6 +58,9 @@ def main():
     print(f"filter_c2_pf = {values['filter']['c2_f'] * 1e12:.4f}")
     print(f"divider_delay_ps = {values['divider']['delay_s'] * 1e12:.1f}")
     print(f"preset_vctrl_v = {values['preset']['vctrl_v']:.4f}")
+    print(f"response_share = {values['vco']['response']['share']:.3f}")
+    print(f"response_pole_ns = {values['vco']['response']['pole_s'] * 1e9:.3f}")
+    print(f"response_cpu_s = {runner.cpu['response']:.1f}")
     print(f"band0_low_mhz = {values['vco']['frequency_hz'][0][0] / 1e6:.2f}")
     print(f"band7_vdd_mhz = {values['vco']['frequency_hz'][7][-1] / 1e6:.2f}")
     for ratio, row in result["per_ratio"].items():

@@ -14,6 +14,8 @@ FINE_SPAN_S = 50e-12
 FINE_STEP_S = 5e-12
 LOCAL_SPAN_V = 0.05
 LOCAL_MIN_POINTS = 3
+RESPONSE_SHARE = (0.0, 2.0)
+RESPONSE_POLE_S = (0.0, 50e-9)
 
 
 class ParameterError(ValueError):
@@ -86,6 +88,7 @@ def check(raw):
         frequency.append(values)
     local = _local_points(vco)
     params["vco"] = merge_local(vctrl, frequency, local)
+    params["vco"]["response"] = _response(vco)
 
     # pump
     pump = _field(raw, "pump", "")
@@ -172,6 +175,18 @@ def _local_points(vco):
     return local
 
 
+def _response(vco):
+    """Share of a tuning move that reaches the ring through the pole of its tuning mirror, and that pole."""
+    response = _field(vco, "response", "vco.")
+    share = _number(_field(response, "share", "vco.response."), "vco.response.share")
+    pole = _number(_field(response, "pole_s", "vco.response."), "vco.response.pole_s")
+    if not RESPONSE_SHARE[0] <= share <= RESPONSE_SHARE[1]:
+        raise ParameterError(f"vco.response.share {share} is outside {RESPONSE_SHARE[0]} to {RESPONSE_SHARE[1]}")
+    if not RESPONSE_POLE_S[0] < pole <= RESPONSE_POLE_S[1]:
+        raise ParameterError(f"vco.response.pole_s {pole} is not above 0 and at most {RESPONSE_POLE_S[1]:g} s")
+    return {"share": share, "pole_s": pole}
+
+
 def merge_local(vctrl, frequency, local):
     """One control-voltage grid for every band, with the local points added.
 
@@ -255,6 +270,7 @@ def write_tables(params, directory):
         out.write(_line(vco["vctrl_v"]))
         for row in vco["frequency_hz"]:
             out.write(_line(row))
+        out.write(_line([vco["response"]["share"], vco["response"]["pole_s"]]))
 
     pump = params["pump"]
     with open(directory / "pump.txt", "w") as out:

@@ -284,7 +284,9 @@ def valid():
     offsets = blocks.detector_offsets()
     detector = [{"code": 2, "vctrl_v": 0.6, "offset_s": offsets.tolist(), "charge_c": (30e-6 * offsets).tolist()}]
     filter_values = {"r_ohm": 20e3, "c1_f": 20e-12, "c2_f": 1e-12}
-    return blocks.parameters(Corner(), (volts, curves), pump, detector, filter_values, 400e-12, 0.6)
+    values = blocks.parameters(Corner(), (volts, curves), pump, detector, filter_values, 400e-12, 0.6)
+    values["vco"]["response"] = {"share": 1.2, "pole_s": 2.6e-9}
+    return values
 
 
 def test_parameters_round_trip(tmp_path):
@@ -310,6 +312,8 @@ def test_parameters_need_every_band():
     lambda values: values["detector"].clear(),
     lambda values: values["filter"].pop("c2_f"),
     lambda values: values["preset"].update(vctrl_v=1.5),
+    lambda values: values["vco"].pop("response"),
+    lambda values: values["vco"]["response"].update(pole_s=0.2e-6),
 ])
 def test_bad_parameters_raise(tmp_path, change):
     values = copy.deepcopy(valid())

@@ -28,7 +28,7 @@ def linear_params(icp_a=40e-6, kvco_hz_per_v=13.7e6 * 9, code=4):
     offset = offsets()
     raw = {
         "corner": "tt", "vdd_v": 1.2, "temp_c": 25, "reference_hz": REFERENCE_HZ,
-        "vco": {"vctrl_v": vctrl, "frequency_hz": frequency},
+        "vco": {"vctrl_v": vctrl, "frequency_hz": frequency, "response": {"share": 0.0, "pole_s": 1e-9}},
         "pump": {"vctrl_v": [0.3, 0.6, 0.9], "up_a": current, "dn_a": copy.deepcopy(current)},
         "detector": [{"code": code, "vctrl_v": 0.6, "offset_s": offset,
                       "charge_c": [icp_a * value for value in offset]}],
@@ -145,6 +145,10 @@ def test_garbled_and_missing_files_raise(tmp_path):
     lambda raw: raw["vco"]["frequency_hz"][3].__setitem__(2, float("nan")),
     lambda raw: raw["filter"].__setitem__("r_ohm", float("inf")),
     lambda raw: raw["filter"].__setitem__("r_ohm", "20k"),
+    lambda raw: raw["vco"].pop("response"),
+    lambda raw: raw["vco"]["response"].__setitem__("share", 2.5),
+    lambda raw: raw["vco"]["response"].__setitem__("pole_s", -1e-9),
+    lambda raw: raw["vco"]["response"].pop("pole_s"),
 ])
 def test_bad_fields_raise(edit):
     raw = linear_params()
@@ -167,7 +171,8 @@ def test_tables_written(tmp_path):
     params = model_params.check(linear_params())
     model_params.write_tables(params, tmp_path)
     lines = (tmp_path / "vco.txt").read_text().splitlines()
-    assert int(lines[0]) == 5 and len(lines) == 10
+    assert int(lines[0]) == 5 and len(lines) == 11
+    assert [float(value) for value in lines[-1].split()] == pytest.approx([0.0, 1e-9])
     detector = (tmp_path / "detector.txt").read_text().splitlines()
     assert len(detector) == 4 * 8
     assert [float(value) for value in detector[1].split()] == pytest.approx([0.6, 40e-6, 40e-6])
