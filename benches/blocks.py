@@ -521,17 +521,21 @@ def fit_response(time, vctrl, divided, threshold, settle=RESPONSE_SETTLE, first=
     return {"share": share, "pole_s": pole, "gain_hz_per_v": float(gain), "misfit": misfit}
 
 
+def read_response(path, vdd):
+    waves = edges.read_waveforms(path)
+    for column in ("v(vctrl)", "v(vco_div)"):
+        if column not in waves:
+            raise MeasurementError(f"{path}: no {column} column")
+    try:
+        return fit_response(waves["time"], waves["v(vctrl)"], waves["v(vco_div)"], vdd / 2)
+    except MeasurementError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+
+
 def tuning_response(runner, band, code, volts, hertz, name="response"):
     """Share and pole of the ring's answer to the pump's pulse, at one band, code and lock voltage."""
     runner.simulate(response_deck(runner, band, code, volts, hertz, name))
-    waves = edges.read_waveforms(runner.folder / f"{name}_waves.txt")
-    for column in ("v(vctrl)", "v(vco_div)"):
-        if column not in waves:
-            raise MeasurementError(f"{name}: no {column} column")
-    try:
-        return fit_response(waves["time"], waves["v(vctrl)"], waves["v(vco_div)"], runner.vdd / 2)
-    except MeasurementError as error:
-        raise MeasurementError(f"{name}: {error}") from None
+    return read_response(runner.folder / f"{name}_waves.txt", runner.vdd)
 
 
 # pump currents and the preset voltage

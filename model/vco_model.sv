@@ -110,6 +110,8 @@ module vco_model (
     end
     held_vctrl = vctrl;
     held_band = band;
+    // vctrl's first value can arrive after this model's initial block
+    if (now_s == 0.0) lag = vctrl;
     frequency_hz = frequency_at(effective(0.0), band);
     boundary = (phase < 0.5) ? 0.5 : 1.0;
 
