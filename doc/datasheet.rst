@@ -637,8 +637,9 @@ Model
 
 The model in model/ runs the synthesisable topaz_ctrl in Icarus around
 real-number models of the analog blocks. The oscillator is a table of
-frequency against vctrl for each band, the pump holds its up and down
-currents for each code, the detector and pump are their measured charge per
+frequency against vctrl for each band, which the ring follows partly at once
+and partly through the pole of its tuning mirror, the pump holds its up and
+down currents for each code, the detector and pump are their measured charge per
 reference cycle against offset, the filter is updated exactly between events
 from R, C1 and C2, and the divider adds its measured delay. An assertion
 fails a case if locked is high while the phase error exceeds 1 ns.
@@ -654,7 +655,9 @@ vdd - 0.30 V. The
 detector transfer is taken at vdd/2 every 5 ps within ±50 ps with a time step
 under 1 ps there, and at ±0.2, 0.5, 1, 5 and 16 ns. R, C1 and C2 come from
 the filter node's admittance up to 16 MHz, and the bench also measures the
-divider's delay and the voltage that preset holds. The bench then runs the
+divider's delay and the voltage that preset holds. The share and pole of the
+ring's answer to vctrl come from the oscillator on the pump and the filter
+under a 2 ns dn pulse and a 2 ns up pulse, band 4 at vdd/2. The bench then runs the
 140 self-checking cases and takes bandwidth and phase margin for each N at
 the band and code that the logic picks, from the detector's slope within
 ±50 ps, Kvco at the lock point and the half-period sampling delay. Lock time

@@ -724,9 +724,57 @@ gates of xms and every leg, but that was not tested. The 54 ps of the first
 cycle at tt, carried through the undershoot, are most of the 34 ps that set
 the row there (28 and 44 ps at slow and fast in the clean-clone CI run of
 this release).
-The next step is the oscillator alone under a vctrl step of the pump's size,
-and that response in the model. The row stays unmet after five attempts, with
-the figures of every corner in signoff/pending.
+The oscillator was then run alone on the pump and the loop filter: the bias,
+the top level's loads and the divider's clock buffer, code 2, vctrl started at
+the loop's lock voltage, a 2 ns dn pulse and 140 ns later a 2 ns up pulse
+(hand runs, band 4 at 0.638 V at tt, band 6 at 0.581 V at slow and band 3 at
+0.586 V at fast, schematic, 18.2 ps step). vctrl falls 53 mV at tt. The V-to-I
+follows it at once: the sources of xtn and xtp (tune_n and tune_p) move 0.69
+and 0.54 times vctrl with a fitted pole of 0.1 ns or less. The node sum, the
+gate of xms and of every band leg, moves -0.057 times vctrl through a pole of
+2.5 ns at tt, 3.0 ns at slow and 2.0 ns at fast, because it carries about
+1,900 µm² of PMOS gate (xms and the 368 leg devices). The starving gates
+bias_n and bias_p follow sum within their ripple. The ring's frequency fits
+f0 + K (v + s (lag - v)), where lag is vctrl through one pole, within 0.4 % of
+its swing, with s = 1.21, 1.24 and 1.20 and a pole of 2.62, 3.27 and 2.23 ns
+at tt, slow and fast. A share above one stands for a further delay behind the
+pole of sum, since bias_n and bias_p fit 3.0 ns where sum fits 2.5 ns at tt.
+Over the 20 ns from the dn pulse
+the ring runs 36, 37 and 38 ps ahead of its static curve, and it gives back
+24, 21 and 26 ps over the next 20 ns. The pole is not a fault. At the loop's
+1.8 MHz it costs about 2° of phase margin, which the model's loop gain does
+not include.
+
+A sixth attempt gave the model's oscillator that response. The response deck
+runs the same circuit for 155 ns with the pulses at 15 and 85 ns, at the
+bench's own corner, band, code and control voltage (bench loop: the band and
+code in use at the predicted lock voltage; bench model: band 4 at vdd/2 with
+the code of N = 11), and fits the share and the pole to the ring's period by
+period frequency. It costs 58 and 56 CPU-seconds at tt and slow in bench loop
+on a loaded machine (40 s alone). The model's ring then runs on its table at
+vctrl + share (lag - vctrl). With it, small_step_error_pct read 15.3 % at tt
+and 42.6 % at slow, step_error_pct 0.9 and 4.1 %, and settled_difference_ps
+-9.0 and -15.8 ps (signoff sim loop, each corner, detector and pump
+extracted, the rest schematic, model for the comparison).
+
+In the first cycle after the step the model now moves 273 ps at tt against
+255 ps on transistors (18 ps more, where it was 54), and 205 against 181 ps at
+slow. Over the next four cycles at slow the model gains another 57 ps. It
+leads the transistor record by up to 81 ps at cycle 5 and still by 43 ps at
+cycle 8, where the transistor error first falls under 100 ps, and that sets the
+42.6 %. The cause is the detector table beyond 0.2 ns, not the oscillator. Its
+coarse points are measured in ascending order, so the -1 ns point follows the
+-5 ns one and the -5 ns point the -16 ns one. At slow the table holds 29.2 fC
+at -1 ns and, by interpolation, 51.4 fC at -2 ns, where the pump's dn current
+is 25.5 µA. The transfer deck started near zero and then stepped
+to -2 ns, as the loop's step does, gives 44.3 fC at -2 ns and 25.3 fC at -1 ns
+in the cycle after it (hand run of the transfer deck, code 2, vctrl 0.581 V,
+slow, extracted detector and pump of the loop run). The transistor loop's own
+record agrees: vctrl falls 43 mV at slow and 50 mV at tt during the first
+pulse (1 ns samples), about 44 and 49 fC on C2, where the table's charge would give 50 and
+59 mV. The row stays unmet after six attempts. The next step is a detector
+table whose coarse points are each taken after cycles near zero, so that the
+dump node starts from the state that the loop leaves it in.
 
 Detector layout
 ---------------
