@@ -762,19 +762,38 @@ In the first cycle after the step the model now moves 273 ps at tt against
 slow. Over the next four cycles at slow the model gains another 57 ps. It
 leads the transistor record by up to 81 ps at cycle 5 and still by 43 ps at
 cycle 8, where the transistor error first falls under 100 ps, and that sets the
-42.6 %. The cause is the detector table beyond 0.2 ns, not the oscillator. Its
-coarse points are measured in ascending order, so the -1 ns point follows the
--5 ns one and the -5 ns point the -16 ns one. At slow the table holds 29.2 fC
-at -1 ns and, by interpolation, 51.4 fC at -2 ns, where the pump's dn current
-is 25.5 µA. The transfer deck started near zero and then stepped
-to -2 ns, as the loop's step does, gives 44.3 fC at -2 ns and 25.3 fC at -1 ns
-in the cycle after it (hand run of the transfer deck, code 2, vctrl 0.581 V,
-slow, extracted detector and pump of the loop run). The transistor loop's own
-record agrees: vctrl falls 43 mV at slow and 50 mV at tt during the first
-pulse (1 ns samples), about 44 and 49 fC on C2, where the table's charge would give 50 and
-59 mV. The row stays unmet after six attempts. The next step is a detector
-table whose coarse points are each taken after cycles near zero, so that the
-dump node starts from the state that the loop leaves it in.
+42.6 %. What remains lies in the detector and pump beyond 0.2 ns, not in the
+oscillator. The table's coarse points are measured in ascending order, so the
+-1 ns point follows the -5 ns one and the -5 ns point the -16 ns one. At slow
+it holds 29.2 fC at -1 ns and, by interpolation, 51.4 fC at -2 ns, where the
+pump's dn current is 25.5 µA. The transistor loop's first pulse moves vctrl by
+43 mV at slow and 50 mV at tt (1 ns samples), about 44 and 49 fC on C2, where
+the table's charge would give 50 and 59 mV. The transfer deck run with each
+coarse point after three cycles at -30 ps gives 44.9 fC at -2 ns, 22.8 fC at
+-1 ns and 11.7 fC at -0.5 ns (hand run, code 2, vctrl 0.581 V, slow, extracted
+detector and pump of the loop run). With those coarse points in the slow run's
+parameters, the model's first cycle matches the transistor loop's within 1 ps,
+but the model then falls behind by up to 122 ps and the row reads 120 % (model
+rerun on that run's parameters and transistor record). So a pulse after a
+settled cycle gives less charge than the table, and the pulses that follow it
+give more than a settled one. A cycle's charge depends on the pulses before
+it, through the dump node, which the pump's buffer holds at vctrl with a lag
+of 9 ns at tt and 18 ns at slow (filter fit of the same runs), and no static
+table of charge against offset holds that. The row stays unmet after six
+attempts. The next step is a state for the dump node in the model's pump,
+measured by a block deck of the pump and filter under the loop's sequence of
+pulses.
+
+The transfer deck leaves the oscillator off vctrl, whose 0.4 pF of input is
+part of C2 in the loop, so the ripple on vctrl is larger in the deck. With the
+oscillator on vctrl, running in band 6 with its loads, the deck's zero moved
+from -13.5 to -11.8 ps of divider minus reference (hand runs of the transfer
+deck at -40 to 0 ps, code 2, vctrl 0.581 V, slow, extracted detector and pump
+of the loop run). That is small and of the wrong sign against the 15.8 ps by
+which the transistor loop settles further from zero than the model at slow, so
+the oscillator's load is not what the deck lacks against the loop (design
+review, The detector's zero differs inside the loop). The divider's own output
+edge and the dump node's state over a cycle were not tested.
 
 Detector layout
 ---------------
