@@ -752,14 +752,16 @@ code in use at the predicted lock voltage; bench model: band 4 at vdd/2 with
 the code of N = 11), and fits the share and the pole to the ring's period by
 period frequency. It costs 58 and 56 CPU-seconds at tt and slow in bench loop
 on a loaded machine (40 s alone). The model's ring then runs on its table at
-vctrl + share (lag - vctrl). With it, small_step_error_pct read 15.3 % at tt
-and 42.6 % at slow, step_error_pct 0.9 and 4.1 %, and settled_difference_ps
--9.0 and -15.8 ps (signoff sim loop, each corner, detector and pump
-extracted, the rest schematic, model for the comparison).
+vctrl + share (lag - vctrl). With it, small_step_error_pct read 15.3, 42.6 and
+30.2 % at tt, slow and fast, where it was 33.6, 28.2 and 44.4 %,
+step_error_pct 0.9, 4.1 and 1.5 %, and settled_difference_ps -9.0, -15.8 and
+-12.6 ps (signoff sim loop, each corner, detector and pump extracted, the rest
+schematic, model for the comparison). The fitted share and pole read 1.23 and
+2.59 ns, 1.23 and 3.27 ns, and 1.19 and 2.24 ns.
 
 In the first cycle after the step the model now moves 273 ps at tt against
-255 ps on transistors (18 ps more, where it was 54), and 205 against 181 ps at
-slow. Over the next four cycles at slow the model gains another 57 ps. It
+255 ps on transistors (18 ps more, where it was 54), 205 against 181 ps at
+slow and 358 against 348 ps at fast. Over the next four cycles at slow the model gains another 57 ps. It
 leads the transistor record by up to 81 ps at cycle 5 and still by 43 ps at
 cycle 8, where the transistor error first falls under 100 ps, and that sets the
 42.6 %. What remains lies in the detector and pump beyond 0.2 ns, not in the
@@ -774,7 +776,8 @@ coarse point after three cycles at -30 ps gives 44.9 fC at -2 ns, 22.8 fC at
 detector and pump of the loop run). With those coarse points in the slow run's
 parameters, the model's first cycle matches the transistor loop's within 1 ps,
 but the model then falls behind by up to 122 ps and the row reads 120 % (model
-rerun on that run's parameters and transistor record). So a pulse after a
+rerun on that run's parameters and transistor record). At tt the same gives
+53.4 fC at -2 ns, a first cycle within 1 ps and 97 %. So a pulse after a
 settled cycle gives less charge than the table, and the pulses that follow it
 give more than a settled one. A cycle's charge depends on the pulses before
 it, through the dump node, which the pump's buffer holds at vctrl with a lag
