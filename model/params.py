@@ -21,6 +21,8 @@ FINE_STEP_S = 5e-12
 LOCAL_SPAN_V = 0.05
 LOCAL_MIN_POINTS = 3
 SCOPES = ("model", "step")
+RESPONSE_SHARE = (0.0, 2.0)
+RESPONSE_POLE_S = (0.0, 50e-9)
 
 
 class ParameterError(ValueError):
@@ -129,6 +131,7 @@ def check(raw):
     if any(band not in bands for band in local):
         raise ParameterError("vco.local holds a band that vco.frequency_hz does not")
     params["vco"] = merge_local(vctrl, frequency, local)
+    params["vco"]["response"] = _response(vco)
 
     # pump
     pump = _field(raw, "pump", "")
@@ -214,13 +217,26 @@ def _local_points(vco):
             raise ParameterError(f"{where} needs {LOCAL_MIN_POINTS} or more points")
         _ascending(volts, where + ".vctrl_v")
         _ascending(hertz, where + ".frequency_hz")
-        if volts[-1] - volts[0] > 2 * LOCAL_SPAN_V:
+        # points are written to 1 uV, so a span of exactly 100 mV can read a hair over it
+        if volts[-1] - volts[0] > 2 * LOCAL_SPAN_V + 1e-6:
             raise ParameterError(f"{where} spans more than {2 * LOCAL_SPAN_V * 1e3:.0f} mV")
         for other, _ in local.get(int(band), []):
             if volts[0] <= other[-1] and other[0] <= volts[-1]:
                 raise ParameterError(f"{where} overlaps another entry of band {int(band)}")
         local.setdefault(int(band), []).append((volts, hertz))
     return local
+
+
+def _response(vco):
+    """Share of a tuning move that reaches the ring through the pole of its tuning mirror, and that pole."""
+    response = _field(vco, "response", "vco.")
+    share = _number(_field(response, "share", "vco.response."), "vco.response.share")
+    pole = _number(_field(response, "pole_s", "vco.response."), "vco.response.pole_s")
+    if not RESPONSE_SHARE[0] <= share <= RESPONSE_SHARE[1]:
+        raise ParameterError(f"vco.response.share {share} is outside {RESPONSE_SHARE[0]} to {RESPONSE_SHARE[1]}")
+    if not RESPONSE_POLE_S[0] < pole <= RESPONSE_POLE_S[1]:
+        raise ParameterError(f"vco.response.pole_s {pole} is not above 0 and at most {RESPONSE_POLE_S[1]:g} s")
+    return {"share": share, "pole_s": pole}
 
 
 def merge_local(vctrl, frequency, local):
@@ -318,6 +334,7 @@ def write_tables(params, directory):
         out.write(_line(vco["vctrl_v"]))
         for row in vco["frequency_hz"]:
             out.write(_row(row, len(vco["vctrl_v"])))
+        out.write(_line([vco["response"]["share"], vco["response"]["pole_s"]]))
 
     pump = params["pump"]
     with open(directory / "pump.txt", "w") as out:
