@@ -91,7 +91,7 @@ lint:
 results:
 	$(PYTHON) benches/results.py --run build/signoff --config $(CONFIG) $(filter-out $(CONFIG),$(CONFIGS))
 
-CROSSINGS_BENCHES ?= vco duty divider_speed bias_ref
+CROSSINGS_BENCHES ?= vco duty divider_speed bias_ref pump_dump
 
 # each bench once at each crossing of benches/crossings.toml, outside CI
 # signoff sim empties its output folder, so every run gets a folder of its

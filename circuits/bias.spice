@@ -53,7 +53,7 @@ xm9 pgr ld vdd vdd sg13_lv_pmos w=10u l=4u            $ matches xm8
 xcc pgr x cap_cmim w=40u l=40u                        $ 2.4 pf miller, about 60 deg margin
 
 * reference
-xm10 x pgr vdd vdd sg13_lv_pmos w=10u l=4u m=4        $ weak inversion, high pgr for the amplifier
+xm10 x pgr vdd vdd sg13_lv_pmos w=10u l=4u ng=2 m=4   $ weak inversion, high pgr for the amplifier
 xrr1 x r1 vss bias_rseg4                              $ 24 segments, 63 kohm at tt
 xrr2 r1 r2 vss bias_rseg4
 xrr3 r2 r3 vss bias_rseg4
@@ -65,7 +65,7 @@ xrr6 r5 vss vss bias_rseg4
 * the sinks are cascoded and the master's drain is held at theirs, because
 * the consumers' inputs move from 0.41 to 0.66 v over the corners while a
 * plain sink gains 21 to 32 % per volt
-xm11 ngc pgr vdd vdd sg13_lv_pmos w=10.5u l=4u m=4    $ 5 % over xm10, so that half of it is 5 ua at tt
+xm11 ngc pgr vdd vdd sg13_lv_pmos w=10.5u l=4u ng=2 m=4  $ 5 % over xm10, so that half of it is 5 ua at tt
 xrc1 ngc rc1 vss rppd w=1u l=10u                      $ six segments, cascode gate 0.16 v above ng
 xrc2 rc1 rc2 vss rppd w=1u l=10u
 xrc3 rc2 rc3 vss rppd w=1u l=10u

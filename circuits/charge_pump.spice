@@ -60,8 +60,8 @@ xdo sn go vctrl vss sg13_lv_nmos w=3u l=0.13u           $ keeps the sink in satu
 xdd sn gdd dump vss sg13_lv_nmos w=3u l=0.13u           $ matches xdo
 
 * preset gate
-xpgn dump preset vctrl vss sg13_lv_nmos w=20u l=0.13u   $ under 1.2 kohm at mid-rail, ss and -40 c
-xpgp dump presetb vctrl vdd sg13_lv_pmos w=40u l=0.13u
+xpgn dump preset vctrl vss sg13_lv_nmos w=20u l=0.13u ng=4   $ under 1.2 kohm at mid-rail, ss and -40 c
+xpgp dump presetb vctrl vdd sg13_lv_pmos w=40u l=0.13u ng=8
 
 * half-supply divider
 xrm1 vdd mid vss rppd w=1u l=389u                       $ 100 kohm a side, 6 ua
@@ -81,7 +81,7 @@ xfvp vctrl presetb bfb vdd sg13_lv_pmos w=1u l=0.13u
 
 * dump buffer
 xbuf bin bfb dump iref nd vdd vss charge_pump_buffer
-xcd dump vss cap_cmim w=28u l=28u                       $ 1.2 pf, holds the dump node through a one-sided pulse
+xcd dump vss cap_cmim w=56u l=56u                       $ 4.7 pf, slows the dump node's rise until the buffer answers
 
 
 .ends charge_pump
@@ -94,8 +94,8 @@ xtn tn nbias tnw vss sg13_lv_nmos w=4u l=6u m=4         $ four sink units, 20 ua
 xtnw tnw vdd vss vss sg13_lv_nmos w=1u l=0.13u m=4      $ same drop as the sink units
 xn1 pm inn tn vss sg13_lv_nmos w=4u l=0.5u              $ weak inversion for gm
 xn2 x inp tn vss sg13_lv_nmos w=4u l=0.5u               $ matches xn1
-xpm1 pm pm vdd vdd sg13_lv_pmos w=4u l=1u               $ density of xo, so pm sits at x
-xpm2 x pm vdd vdd sg13_lv_pmos w=4u l=1u                $ matches xpm1
+xpm1 pm pm vdd vdd sg13_lv_pmos w=4u l=0.5u             $ density of xo, so pm sits at x
+xpm2 x pm vdd vdd sg13_lv_pmos w=4u l=0.5u              $ matches xpm1
 
 * pmos pair
 xtpw tpw vss vdd vdd sg13_lv_pmos w=2u l=0.13u m=4      $ same drop as the source units
@@ -106,9 +106,9 @@ xnm1 nm nm vss vss sg13_lv_nmos w=2u l=1u               $ short, keeps x in rang
 xnm2 x nm vss vss sg13_lv_nmos w=2u l=1u                $ matches xnm1
 
 * output stage
-xo out x vdd vdd sg13_lv_pmos w=12u l=1u                $ sets x near pm for low systematic offset
-xol out nbias ol vss sg13_lv_nmos w=4u l=6u m=6         $ six sink units, 30 ua
-xolw ol vdd vss vss sg13_lv_nmos w=1u l=0.13u m=6       $ same drop as the sink units
+xo out x vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4         $ x near pm and nm, which centres the offset over the window
+xol out nbias ol vss sg13_lv_nmos w=4u l=6u m=16        $ 16 sink units, 80 ua, over code 7's 55 ua at every corner
+xolw ol vdd vss vss sg13_lv_nmos w=1u l=0.13u m=16      $ same drop as the sink units
 xrz out z vss rppd w=1u l=30u                           $ 7.8 kohm, zero under the output pole
 xcc z x cap_cmim w=36u l=36u                            $ 1.9 pf miller, stable up to 1.5 pf of load
 

@@ -344,8 +344,10 @@ SOURCES = {
 # Each group is placed in pairs about the array centre; the second sink row
 # mirrors the first through the shared gate channel, so the singles (nd, nd0,
 # nd1) also share one centroid. Dummies close both ends of every row.
-SINK_ROW_A = ["dummy", "ol", "tn", "nd2", "nd4", "nd", "ol", "nd1", "nd4", "nd2", "tn", "ol", "dummy"]
-SINK_ROW_B = ["dummy", "ol", "tn", "nd2", "nd4", "nd1", "ol", "nd0", "nd4", "nd2", "tn", "ol", "dummy"]
+SINK_ROW_A = ["dummy", "ol", "ol", "tn", "ol", "nd2", "nd4", "nd", "ol", "ol", "nd1", "nd4", "nd2", "ol", "tn", "ol",
+              "ol", "dummy"]
+SINK_ROW_B = ["dummy", "ol", "ol", "tn", "ol", "nd2", "nd4", "nd1", "ol", "ol", "nd0", "nd4", "nd2", "ol", "tn", "ol",
+              "ol", "dummy"]
 SOURCE_ROW = ["dummy", "tp", "pu2", "pu4", "tp", "pu1", "pu2", "pu4", "pnb", "pd", "pu0", "pu4", "pu2", "pu1",
               "tp", "pu4", "pu2", "tp", "dummy"]
 
@@ -436,8 +438,8 @@ def logic_rows(d, x0):
     pair([("nmos", 4, 0.5, "xbuf.tn", "bfb", "xbuf.pm"), ("nmos", 4, 0.5, "xbuf.tn", "bin", "xbuf.x")],
          [("pmos", 8, 0.5, "xbuf.tp", "bfb", "xbuf.nm", 2), ("pmos", 8, 0.5, "xbuf.tp", "bin", "xbuf.x", 2)])
     pair([("nmos", 2, 1, "xbuf.nm", "xbuf.nm", "vss"), ("nmos", 2, 1, "vss", "xbuf.nm", "xbuf.x")],
-         [("pmos", 4, 1, "vdd", "xbuf.pm", "xbuf.pm"), ("pmos", 4, 1, "vdd", "xbuf.pm", "xbuf.x")])
-    pair([], [("pmos", 12, 1, "vdd", "xbuf.x", "dump", 3)])
+         [("pmos", 4, 0.5, "vdd", "xbuf.pm", "xbuf.pm"), ("pmos", 4, 0.5, "vdd", "xbuf.pm", "xbuf.x")])
+    pair([], [("pmos", 24, 0.5, "vdd", "xbuf.x", "dump", 4)])
 
     x = max(n.cursor, p.cursor)
     n.tap("vss", at=x + 0.2)
@@ -492,7 +494,7 @@ def draw(path):
     passives.resistor(30.42, 11, "mid", "vss")
     passives.resistor(13.91, 1, "dump", "xbuf.z")
     passives.capacitor(36, "xbuf.z", "xbuf.x")
-    passives.capacitor(28, "dump", "vss")
+    passives.capacitor(56, "dump", "vss")
 
     rows = [switches_a, units_a, units_b, switches_b, logic_n, logic_p, sources, source_switches, passives]
     channels = [Channel(order, TIES.get(index)) for index, order in enumerate(CHANNELS)]
