@@ -81,7 +81,8 @@ xfvp vctrl presetb bfb vdd sg13_lv_pmos w=1u l=0.13u
 
 * dump buffer
 xbuf bin bfb dump iref nd vdd vss charge_pump_buffer
-xcd dump vss cap_cmim w=56u l=56u                       $ 4.7 pf, slows the dump node's rise until the buffer answers
+xcd1 dump vss cap_cmim w=60u l=60u                      $ 11 pf with xcd2, slows the dump node's rise until the buffer answers
+xcd2 dump vss cap_cmim w=60u l=60u                      $ two halves, each under the kit's largest mim
 
 
 .ends charge_pump
@@ -94,23 +95,38 @@ xtn tn nbias tnw vss sg13_lv_nmos w=4u l=6u m=4         $ four sink units, 20 ua
 xtnw tnw vdd vss vss sg13_lv_nmos w=1u l=0.13u m=4      $ same drop as the sink units
 xn1 pm inn tn vss sg13_lv_nmos w=4u l=0.5u              $ weak inversion for gm
 xn2 x inp tn vss sg13_lv_nmos w=4u l=0.5u               $ matches xn1
-xpm1 pm pm vdd vdd sg13_lv_pmos w=4u l=0.5u             $ density of xo, so pm sits at x
-xpm2 x pm vdd vdd sg13_lv_pmos w=4u l=0.5u              $ matches xpm1
+xpm1 pm pm vdd vdd sg13_lv_pmos w=4u l=1u               $ long, for the offset at the top of the window
+xpm2 x pm vdd vdd sg13_lv_pmos w=4u l=1u                $ matches xpm1
 
 * pmos pair
 xtpw tpw vss vdd vdd sg13_lv_pmos w=2u l=0.13u m=4      $ same drop as the source units
 xtp tp pbias tpw vdd sg13_lv_pmos w=4u l=2u m=4         $ four source units, 20 ua
 xp1 nm inn tp vdd sg13_lv_pmos w=8u l=0.5u              $ weak inversion for gm
 xp2 x inp tp vdd sg13_lv_pmos w=8u l=0.5u               $ matches xp1
-xnm1 nm nm vss vss sg13_lv_nmos w=2u l=1u               $ short, keeps x in range at vctrl = 0.3 v
-xnm2 x nm vss vss sg13_lv_nmos w=2u l=1u                $ matches xnm1
+xnm1 nm nm vss vss sg13_lv_nmos w=2u l=2u               $ long, for the offset at the foot of the window
+xnm2 x nm vss vss sg13_lv_nmos w=2u l=2u                $ matches xnm1
+
+* level shift from x to the output gate
+* x must sit near vdd less a pmos vsg, where both input pairs keep their
+* drains in saturation, while the output gate sits one nmos vgs up. The stack
+* xbp, xrb, xbn sets a current whose drop across xlr is exactly that
+* difference, and xlc carries the signal past xlr.
+xbp bp bp vdd vdd sg13_lv_pmos w=2.5u l=2u              $ sets x one vsg below vdd
+xrb bp bn vss rppd w=1u l=154u                          $ 40 kohm, about 10 ua
+xbn bn bn vss vss sg13_lv_nmos w=9u l=1u                $ density of xn
+xls x bp vdd vdd sg13_lv_pmos w=2.7u l=2u               $ 8 % over xbp, which centres the offset over the window
+xlr x g vss rppd w=1u l=154u                            $ matches xrb
+xlk g bn vss vss sg13_lv_nmos w=9u l=1u                 $ matches xbn
+xlc x g cap_cmim w=36u l=36u                            $ 1.9 pf, ten times the gate of xn
 
 * output stage
-xo out x vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4         $ x near pm and nm, which centres the offset over the window
-xol out nbias ol vss sg13_lv_nmos w=4u l=6u m=16        $ 16 sink units, 80 ua, over code 7's 55 ua at every corner
-xolw ol vdd vss vss sg13_lv_nmos w=1u l=0.13u m=16      $ same drop as the sink units
+* The dump node takes a step of up to 58 ua at every one-sided pulse, and its
+* error is about that step over the output's transconductance, so the sink is
+* a wide nmos near weak inversion against a fixed source.
+xn out g vss vss sg13_lv_nmos w=72u l=0.25u ng=8        $ near weak inversion at 200 ua for gm
+xps out pbias vdd vdd sg13_lv_pmos w=160u l=2u ng=16    $ 40 source units, 200 ua, over code 7 at every corner
 xrz out z vss rppd w=1u l=30u                           $ 7.8 kohm, zero under the output pole
-xcc z x cap_cmim w=36u l=36u                            $ 1.9 pf miller, stable up to 1.5 pf of load
+xcc z x cap_cmim w=36u l=36u                            $ 1.9 pf miller
 
 
 .ends charge_pump_buffer

@@ -329,7 +329,6 @@ SINKS = {
     "nd1": (4, "nsd1", "sn", "icp1"),
     "nd2": (4, "nsd2", "sn", "icp2"),
     "tn": (4, "xbuf.tnw", "xbuf.tn", "vdd"),
-    "ol": (4, "xbuf.ol", "dump", "vdd"),
 }
 SOURCES = {
     "pd": ("psd", "iref", "vss"),
@@ -344,10 +343,8 @@ SOURCES = {
 # Each group is placed in pairs about the array centre; the second sink row
 # mirrors the first through the shared gate channel, so the singles (nd, nd0,
 # nd1) also share one centroid. Dummies close both ends of every row.
-SINK_ROW_A = ["dummy", "ol", "ol", "tn", "ol", "nd2", "nd4", "nd", "ol", "ol", "nd1", "nd4", "nd2", "ol", "tn", "ol",
-              "ol", "dummy"]
-SINK_ROW_B = ["dummy", "ol", "ol", "tn", "ol", "nd2", "nd4", "nd1", "ol", "ol", "nd0", "nd4", "nd2", "ol", "tn", "ol",
-              "ol", "dummy"]
+SINK_ROW_A = ["dummy", "tn", "nd2", "nd4", "nd", "nd1", "nd4", "nd2", "tn", "dummy"]
+SINK_ROW_B = ["dummy", "tn", "nd2", "nd4", "nd1", "nd0", "nd4", "nd2", "tn", "dummy"]
 SOURCE_ROW = ["dummy", "tp", "pu2", "pu4", "tp", "pu1", "pu2", "pu4", "pnb", "pd", "pu0", "pu4", "pu2", "pu1",
               "tp", "pu4", "pu2", "tp", "dummy"]
 
@@ -437,9 +434,13 @@ def logic_rows(d, x0):
     # buffer pairs, each side by side
     pair([("nmos", 4, 0.5, "xbuf.tn", "bfb", "xbuf.pm"), ("nmos", 4, 0.5, "xbuf.tn", "bin", "xbuf.x")],
          [("pmos", 8, 0.5, "xbuf.tp", "bfb", "xbuf.nm", 2), ("pmos", 8, 0.5, "xbuf.tp", "bin", "xbuf.x", 2)])
-    pair([("nmos", 2, 1, "xbuf.nm", "xbuf.nm", "vss"), ("nmos", 2, 1, "vss", "xbuf.nm", "xbuf.x")],
-         [("pmos", 4, 0.5, "vdd", "xbuf.pm", "xbuf.pm"), ("pmos", 4, 0.5, "vdd", "xbuf.pm", "xbuf.x")])
-    pair([], [("pmos", 24, 0.5, "vdd", "xbuf.x", "dump", 4)])
+    pair([("nmos", 2, 2, "xbuf.nm", "xbuf.nm", "vss"), ("nmos", 2, 2, "vss", "xbuf.nm", "xbuf.x")],
+         [("pmos", 4, 1, "vdd", "xbuf.pm", "xbuf.pm"), ("pmos", 4, 1, "vdd", "xbuf.pm", "xbuf.x")])
+
+    # level shift and output stage
+    pair([("nmos", 9, 1, "xbuf.bn", "xbuf.bn", "vss"), ("nmos", 9, 1, "vss", "xbuf.bn", "xbuf.g")],
+         [("pmos", 2.5, 2, "vdd", "xbuf.bp", "xbuf.bp"), ("pmos", 2.7, 2, "vdd", "xbuf.bp", "xbuf.x")])
+    pair([("nmos", 72, 0.25, "vss", "xbuf.g", "dump", 8)], [("pmos", 160, 2, "vdd", "iref", "dump", 16)])
 
     x = max(n.cursor, p.cursor)
     n.tap("vss", at=x + 0.2)
@@ -456,17 +457,17 @@ CHANNELS = [
     ["vss", "nd"],
     ["dump", "xbuf.tn", "sn", "nd", "xbuf.ol", "xbuf.tnw", "nsd2", "nsd1", "nsd0", "nsd4", "nsd", "vss"],
     ["vss", "vdd", "icp0", "icp1", "icp2", ("preset", "xbuf.nm"), ("bin", "dnb"), "presetb", ("bfb", "dn"),
-     ("up", "go"), ("upb", "gdd")],
+     ("up", "go"), ("upb", "gdd"), "xbuf.bn", "xbuf.g"],
     # vctrl runs last, away from the switch drives, with vdd between it and dump,
     # because the buffer holds dump with a lag and a coupling between the two
     # showed as a negative conductance on vctrl above a few MHz
     ["vss", ("icp0b", "gd", "xgdd.mid"), ("icp2b", "xbuf.x"), ("bfb", "gdd"), ("icp1b", "xgu.mid"),
      ("presetb", "xbuf.tn"), ("mid", "go", "xbuf.pm"), ("gu", "xgo.mid"), "sn", ("bin", "xbuf.nm"), "xgd.mid",
-     "sp", "dump", "vdd", ("vctrl", "xbuf.tp")],
+     "sp", "xbuf.bn", "xbuf.bp", "xbuf.g", "dump", "vdd", ("vctrl", "xbuf.tp")],
     [("preset", "xbuf.x"), ("bfb", "icp0", "dn"), ("bin", "dnb"), ("presetb", "xbuf.pm"), "icp1", "gu", "icp2",
-     "up", "upb", "gd", "vdd", "iref"],
+     "up", "upb", "gd", "xbuf.bp", "vdd", "iref"],
     ["psd", "psu0", "psnb", "psu4", "psu1", "psu2", "xbuf.tpw", "iref", "nd", "sp", "xbuf.tp", "vdd"],
-    ["vss", "vdd", "icp0b", ("mid", "xbuf.x"), "icp1b", "icp2b", "dump", "xbuf.z"],
+    ["vss", "vdd", "icp0b", ("mid", "xbuf.x"), "icp1b", "icp2b", "dump", "xbuf.z", "xbuf.bp", "xbuf.bn", "xbuf.g"],
 ]
 
 TIES = {0: "ptap", 2: "ptap", 4: "ptap", 6: "ntap", 7: "ntap"}
@@ -493,8 +494,12 @@ def draw(path):
     passives.resistor(30.42, 11, "vdd", "mid")
     passives.resistor(30.42, 11, "mid", "vss")
     passives.resistor(13.91, 1, "dump", "xbuf.z")
+    passives.resistor(23.85, 5, "xbuf.bp", "xbuf.bn")
+    passives.resistor(23.85, 5, "xbuf.x", "xbuf.g")
     passives.capacitor(36, "xbuf.z", "xbuf.x")
-    passives.capacitor(56, "dump", "vss")
+    passives.capacitor(36, "xbuf.x", "xbuf.g")
+    passives.capacitor(60, "dump", "vss")
+    passives.capacitor(60, "dump", "vss")
 
     rows = [switches_a, units_a, units_b, switches_b, logic_n, logic_p, sources, source_switches, passives]
     channels = [Channel(order, TIES.get(index)) for index, order in enumerate(CHANNELS)]
