@@ -425,14 +425,16 @@ from their schematics.
      - 212.2 ps
    * - charge_pump
      - current_match, ≤ 10 %
-     - 5.11 %
-     - 4.01 %
-     - 7.13 %
+     - 5.12 %
+     - 4.00 %
+     - 7.14 %
 
 Both configurations pass DRC and LVS. The drawn detector carries
-263 fF of wiring capacitance and the pump 843 fF (same run,
-``CELL.wiring_fF``). On the schematic without wire loads the detector's width
-is 226.2, 315.7 and 164.1 ps at tt, slow and fast (signoff sim pfd_width,
+263 fF of wiring capacitance (same run, ``pfd.wiring_fF``) and the pump
+992 fF (``charge_pump.wiring_fF``). The pump's figures are from signoff run
+charge_pump at 1f5b559, with the dump buffer of this release. On the
+schematic without wire loads the detector's width is 226.2, 315.7 and
+164.1 ps at tt, slow and fast (signoff sim pfd_width,
 schematic), so the drawn reset loop adds about a third at each corner, most
 of it on b and set, which cost about 6.5 ps per fF at slow.
 
@@ -508,16 +510,91 @@ rose by 9 ps at fast, and the loop resolves that offset only to about the
 within that resolution. At this release's 18.2 ps the lock error reads 30.2,
 50.4 and 21.3 ps (Closed loop).
 
-The drawn detector occupies 2,602 µm² and the drawn pump
-13,155 µm² (``CELL.area_um2``), against a sum of W·L of 310 and 3,612 µm²
-(``make area``). The pump's area is set by its two MIM capacitors of 28 and
-36 µm and its folded 389 µm rppd divider beside the matched arrays.
+The drawn detector occupies 2,602 µm² (``pfd.area_um2``, clean-clone CI run
+of this release) and the drawn pump 40,635 µm² (``charge_pump.area_um2``,
+signoff run charge_pump at 1f5b559), against a sum of W·L of 310 and
+11,845 µm² (``make area``). The pump's area is its bounding box, set by the
+dump buffer's four MIM capacitors (two of 60 µm and two of 36 µm), which
+stand in one row beside the matched arrays and leave most of the box empty.
 
 .. image:: plots/layout_pfd.png
    :width: 100 %
 
 .. image:: plots/layout_charge_pump.png
    :width: 60 %
+
+Dump buffer
+-----------
+
+While a side of the pump is idle its current flows into the dump node, which
+a unity-gain buffer holds at vctrl so that the idle drains sp and sn stay at
+vctrl. With both sides idle the two currents cancel on the dump node, but
+during a one-sided pulse the idle side's current, up to 58 µA at code 7,
+lands on it as a step. The buffer has complementary input pairs of 20 µA
+each summing into one node x, and an NMOS output xn (72u/0.25u in eight
+fingers) near weak inversion against a fixed 200 µA source xps, which sinks
+and sources well over code 7's current at every corner. x must sit one PMOS
+vsg below vdd, where both pairs keep their drains in saturation, while the
+output gate g sits one NMOS vgs above vss. A resistor xlr between them
+carries a current set by a stack of a PMOS diode, a matched rppd and an NMOS
+diode, so its drop is vdd less those two gate voltages over the corners, and
+a 1.9 pF capacitor carries the signal past it. The source into xlr is 8 %
+over its diode, which centres the offset over the window. A 1.9 pF Miller
+capacitor with a 7.8 kΩ zero compensates the loop, and the dump node holds
+11 pF in two MIM capacitors. The buffer draws about 250 µA against 70 µA
+before.
+
+The row ``pump_dump`` (bench pump_dump) holds vctrl at 0.30 V, vdd/2 and
+vdd - 0.30 V, drives the pump's inputs through inverters with 100 ps source
+edges, and reads the dump node against vctrl through a 10 ns up pulse and a
+10 ns dn pulse and the 5 ns after each, at every code. Shorter pulses give
+less (at tt and code 7, 8.4, 11.4, 12.7 and 12.9 mV for 1, 2, 3 and 5 ns
+against 13.6 mV for 10 ns, hand runs of the same deck, schematic). Each
+corner costs 41 to 61 CPU-seconds, about 2.5 CPU-minutes for the three
+corners of CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Corner
+     - Class-A buffer, 2a9fbec
+     - This buffer
+   * - tt
+     - 323.6 mV
+     - 14.4 mV
+   * - slow
+     - 275.2 mV
+     - 17.9 mV
+   * - fast
+     - 365.8 mV
+     - 16.1 mV
+   * - ss, 1.14 V, -40 °C, wcs
+     - 272.9 mV
+     - 15.9 mV
+   * - ff, 1.14 V, 125 °C, bcs
+     - not run
+     - 72.0 mV, missed
+   * - ss, 1.14 V, 125 °C, bcs
+     - not run
+     - 18.0 mV
+   * - ff, 1.26 V, -40 °C, wcs
+     - not run
+     - 16.1 mV
+
+The left column is signoff sim pump_dump on a copy of 2a9fbec with this
+bench added, the right column signoff sim pump_dump at 1f5b559 for the
+corners and ``make crossings`` at 1f5b559 for the crossings, all on the
+extracted pump. At ff, 1.14 V and 125 °C the buffer sits 53 mV below vctrl
+at vdd - 0.30 V at every code, so the row is missed at that crossing. There
+x sits at 0.51 V, too low for the drains of the NMOS input pair at the top of
+the window. A denser shift stack that raised x moved the offset only to
+-34 mV and raised it at the foot of the window at every other corner (hand
+runs, schematic), because with one summing node the two pairs share no range
+of x at that crossing. The class-A buffer of 2a9fbec held 2.7 mV there when
+idle but reached 115 mV during its pulses at code 0 (hand run, schematic). A
+folded input stage, whose summing node carries neither pair's drains, would
+remove the conflict, and the design failures record it.
 
 Closed loop
 -----------
@@ -757,8 +834,9 @@ The first detector and pump delivered about 5 times Icp of charge per
 second of offset within ±20 ps of zero, which would have set the locked
 loop's bandwidth several times above its design. The pump's switches are now
 driven by one gate each from the detector outputs, both detector halves are
-cleared by one reset formed from both output drives, and the dump node holds
-1.2 pF (doc/failures.rst). The slope within ±50 ps over the slope beyond
+cleared by one reset formed from both output drives, and the dump node then
+held 1.2 pF (design failures). It now holds 11 pF behind a stronger buffer
+(Dump buffer). The slope within ±50 ps over the slope beyond
 0.5 ns is 1.160 at tt, 1.090 at slow and 1.170 at fast at code 2 and vdd/2
 (clean-clone CI run of this release, bench model, extracted detector and
 pump), within the project's 0.8 to 1.25. It was 1.031, 1.005 and 1.029
@@ -1100,8 +1178,8 @@ Area
      - 2,602 µm²
      - ``pfd.area_um2``, clean-clone CI run of this release
    * - charge_pump, drawn
-     - 13,155 µm²
-     - ``charge_pump.area_um2``, same run
+     - 40,635 µm²
+     - ``charge_pump.area_um2``, signoff run charge_pump at 1f5b559
    * - loop_filter, vco, bias, divider and output_buffer
      - 32,899 µm²
      - sum of W·L (``make area``, schematic netlists), of which the filter's
@@ -1111,7 +1189,7 @@ Area
      - stock OpenROAD flow (bench flow), 1,214 cells without fill
 
 The blocks that are not drawn yet will be larger than their W·L by the
-spacing and routing, by 3.6 to 8.4 times if they fare like the pump and the
+spacing and routing, by 3.4 to 8.4 times if they fare like the pump and the
 detector.
 
 Open rows

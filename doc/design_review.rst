@@ -353,6 +353,48 @@ The detector's in-loop zero is measured but not yet reproduced by the decks.
        without the memo, with byte-identical parameter files (signoff sim
        model and loop at tt, on the circuits of the previous release).
 
+Review of the drawn blocks, the flow and the noise budget
+--------------------------------------------------------
+
+The fourth review read the drawn detector and pump, the routed logic and the
+noise budget with short runs of its own. The rows below are those that this
+release answers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - The dump buffer's class-A output sank 30 µA against up to 58 µA of
+       up current, so with dn on alone at code 2, ss, 1.14 V and -40 °C the
+       dump node sat at 0.80 V against vctrl at 0.57 V.
+     - major
+     - An NMOS output near weak inversion against a 200 µA source, behind a
+       level shift that tracks the input pairs, and an 11 pF dump capacitor
+       (design failures, Detector, charge pump and filter).
+     - Row ``pump_dump`` (bench pump_dump): the largest difference of the
+       dump node from vctrl through 10 ns one-sided pulses, every code, at
+       0.30 V, vdd/2 and vdd - 0.30 V, 20 mV or less at every corner and at
+       the crossings (``make crossings``).
+   * - The ring's range margin rested on estimated wire loads, and the
+       crossings had not been rerun since the bias chain and the drawn
+       blocks changed.
+     - major
+     - ``make crossings`` rerun on this release's netlists, with the dump
+       bench added to its list.
+     - The datasheet's Crossings section. The ring's redesign from a drawn
+       stage belongs to the oscillator's layout.
+   * - Pump and bias devices were single fingers wider than the kit model's
+       10 µm a finger.
+     - minor
+     - The schematics carry the fingers that the layout draws, and xm10 and
+       xm11 have two each.
+     - ``tests/test_finger_width.py`` reads every circuit and fails on a MOS
+       finger wider than 10 µm.
+
 Loop bench time step
 --------------------
 
@@ -547,3 +589,10 @@ checked); its detector transfer holds the filter and must rerun anyway. The
 margin is now 10 minutes. The 12.1 ps step that would hold the lock voltage
 within 1 mV (Loop bench time step) would add about 1,800 CPU-seconds and
 a code-1 entry in the pump table about 960, which together do not fit.
+
+Bench pump_dump, new in this release, takes 41, 49 and 61 CPU-seconds at tt,
+slow and fast (ngspice's elapsed time at one thread, signoff sim pump_dump
+at 1f5b559), 2.5 CPU-minutes in all, and was not part of the CI run above.
+On 2 cores that is about 1.3 minutes of wall time against the 10 minutes of
+margin. Its 24 transients of 40 ns each, one for every code and control
+voltage, carry both pulses, and the step may grow to 0.25 ns between edges.

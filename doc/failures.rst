@@ -433,6 +433,60 @@ at tt, slow and fast, and static phase error spans -34.4 to 23.3 ps at tt,
 against -40.5 to 27.1 ps before (signoff sim pfd_range, pfd_wrap and spe,
 schematic).
 
+The dump buffer could not hold the dump node through a one-sided pulse.
+While dn is on alone the up current is steered into the dump node, and the
+buffer's class-A output sank only its six sink units, 30 µA, against 20 to
+58 µA of up current. With dn on alone at code 7 and ss, 1.14 V and -40 °C,
+the dump node settled 757 mV above vctrl at 0.30 V (operating point by hand,
+schematic). The bench pump_dump holds vctrl and reads the dump node through
+10 ns one-sided up and dn pulses at every code. It gave 323.6 mV at tt,
+275.2 mV at slow, 365.8 mV at fast and 272.9 mV at ss, 1.14 V, -40 °C with
+wcs passives, against its 20 mV (signoff sim pump_dump on a copy of 2a9fbec,
+each corner and the crossing cold_slow, extracted pump).
+
+A first repair gave the class-A output 16 sink units, 80 µA, a 24u/0.5u
+source and a 4.7 pF dump capacitor. The settled state was then within 7 mV,
+but pump_dump still read 54.5 mV at tt and 47.1 mV at cold_slow (signoff sim
+pump_dump, ccac18a, extracted pump), because the error is dynamic. The dump
+node rises at the step over its capacitance for about 2 ns until the buffer
+answers, and then by about the step over the output's transconductance. A
+PMOS output in strong inversion, which the input pairs need to hold x in
+range, gives about 1 mS, and four times the capacitance still left 33 mV
+(hand run, tt, code 7, schematic).
+
+The output is now a wide NMOS near weak inversion (xn, 72u/0.25u) against a
+fixed source of 200 µA (xps), which gives several mS. Its gate sits one NMOS
+vgs up while x must sit one PMOS vsg below vdd, where both input pairs keep
+their drains in saturation at the window ends. A source follower between the
+two put x at 0.85 V at ss and -40 °C and the offset at 39 mV (hand run,
+schematic). A resistor xlr carrying a current that a stack of a PMOS diode,
+a matched rppd and an NMOS diode sets, bypassed by 1.9 pF, now drops exactly
+vdd less both gate voltages, so x tracks the input pairs over the corners.
+The source into xlr is 8 % over its diode, which centres the offset over the
+window. The dump capacitor is 11 pF in two halves, because the kit's MIM
+stops at 5,625 µm². The settled state at code 7 and cold_slow is within
+6.7 mV. The drawn pump now occupies 40,635 µm² against 13,155 µm²
+(signoff run charge_pump), of which the dump capacitor is 7,200 µm².
+
+pump_dump now reads 14.4, 17.9 and 16.1 mV at tt, slow and fast (signoff
+sim pump_dump, 1f5b559, extracted pump), and 15.9, 18.0 and 16.1 mV at the
+crossings cold_slow, slow_bcs and fast_wcs (make crossings, 1f5b559,
+extracted pump). It misses at hot_fast_low, ff with 1.14 V and 125 °C, with
+72.0 mV, because the buffer sits 53 mV below vctrl at vdd - 0.30 V even at
+code 0. There x sits at 0.51 V, too low for the drains of the NMOS input
+pair, and with one summing node for both pairs no level of x serves the top
+and the foot of the window at that crossing. This stands unmet. A folded
+input stage would remove it.
+
+Four devices were single fingers wider than the 10 µm a finger over which
+the kit's sg13_lv models hold: xpgn 20 µm, xpgp 40 µm and xo 12 µm in the
+pump, and xm11 10.5 µm in the bias, the 5 % copy behind every current. The
+layout drew the pump's three with 4, 8 and 3 fingers, so only the schematic
+figures and the circuit faults on those blocks came from a model outside its
+range. The schematics now carry the drawn fingers, xm10 and xm11 have two
+each, and a unit test reads every circuit and fails on a MOS finger wider
+than 10 µm (tests/test_finger_width.py).
+
 Divider and output buffer
 -------------------------
 
