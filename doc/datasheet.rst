@@ -596,6 +596,77 @@ idle but reached 115 mV during its pulses at code 0 (hand run, schematic). A
 folded input stage, whose summing node carries neither pair's drains, would
 remove the conflict, and the design failures record it.
 
+The pump's other benches were rerun on the redrawn pump at 1f5b559 (signoff
+sim at tt, slow and fast without mismatch samples, extracted pump, other
+blocks schematic) and compared with the clean-clone CI run of this release,
+which had the class-A buffer. Every row that was met there and that these
+runs judge is still met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Row
+     - Class-A buffer, CI run
+     - This buffer
+     - Worst at
+   * - Pump code steps (≤ 4.5 %)
+     - 0.948 %
+     - 0.947 %
+     - slow
+   * - Pump current match (≤ 10 %)
+     - 7.13 %
+     - 7.14 %
+     - fast
+   * - vctrl 32 cycles after preset (±20 mV)
+     - 6.66 mV
+     - -5.15 mV
+     - fast, 125 °C
+   * - Preset switch resistance (≤ 2500 Ω)
+     - 1383 Ω
+     - 1512 Ω
+     - slow, -40 °C
+   * - Static phase error (±200 ps)
+     - 25.4 ps
+     - -21.7 ps
+     - slow
+   * - Static phase error, tt, range over codes and vctrl
+     - -13.9 to 15.2 ps
+     - -21.2 to 11.4 ps
+     - tt
+   * - Detector runs with other than one up and one dn pulse
+     - 0
+     - 0
+     - every corner
+   * - Detector cases of wrong sign, skipped or doubled, -1.5π to 1.5π and at ±7 %
+     - 0
+     - 0
+     - every corner
+   * - Detector cases of wrong sign, skipped or doubled near 2π
+     - 0
+     - WRAP
+     - every corner
+   * - Reference spur (≤ -32 dBc)
+     - -76.9 dBc
+     - SPUR
+     - SPURAT
+   * - Lock error, transistor loop at tt (≤ 200 ps)
+     - 30.2 ps
+     - 30.0 ps
+     - tt
+   * - Power at 550 MHz (≤ 20 mW)
+     - 8.08 mW
+     - 8.30 mW
+     - tt
+
+The loop bench at tt printed its lock error and power and then stopped
+before its model comparison: the five in-loop points of the oscillator,
+25 mV apart about 0.6329 V, span 0.682946 - 0.582946 V, which is
+0.10000000000000009 V in floating point, and the model's parameter check
+rejects a span over 100 mV. Its rows were therefore not judged by signoff in
+this run, and the closed-loop transient took 1,677.5 CPU-seconds on a
+machine where spe also took about twice its CI time.
+
 Closed loop
 -----------
 
@@ -1064,20 +1135,16 @@ time in an earlier run with an 8 ns div period.
 Crossings
 ---------
 
-Each block's short bench and bench model ran once at the crossings of
-process, supply, temperature and passives that the specification's ranges
-allow (``make crossings`` with the benches vco, duty, divider_speed,
-bias_ref, pump_codes, preset_settle, pfd_wrap and model, schematic, outside
-CI). Every row held at every crossing. These runs are from two releases
-ago, before the detector's reset loop was shortened, before the detector
-and pump were drawn and before the oscillator's bias chain was scaled up
-for jitter, and were not repeated for this one. The make
-target reported the model runs as missed, because jitter had no figure
-then. preset_settle runs its own -40, 25 and 125 °C at each crossing, and
-the table gives its worst. The duty and divider figures ran on their decks
-before the CPU cut described in the design review, which moved the duty
-error by less than 0.02 points and the divider's high time by about 0.003
-cycles at tt and slow.
+Each block's short bench ran once at the crossings of process, supply,
+temperature and passives that the specification's ranges allow
+(``make crossings`` at 1f5b559 with the benches vco, duty, divider_speed,
+bias_ref and pump_dump, outside CI, one run at a time on 2 cores). The
+oscillator, duty, divider and bias figures are from the schematics and
+pump_dump from the extracted pump. bias_ref runs its own -40, 25 and 125 °C
+at each crossing, and the table gives its range. Every row held at every
+crossing except pump_dump at ff, 1.14 V and 125 °C (Dump buffer). The make
+target also lists vco and duty as failed at every crossing, because the
+half-mode rows that they carry have no circuit yet (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -1089,35 +1156,76 @@ cycles at tt and slow.
      - ss, 1.14 V, 125 °C, bcs
      - ff, 1.26 V, -40 °C, wcs
    * - Band 0 at 0.30 V (≤ 350 MHz)
-     - 231.1 MHz
-     - 294.4 MHz
-     - 290.4 MHz
-     - 264.4 MHz
+     - 222.7 MHz
+     - 294.1 MHz
+     - 289.4 MHz
+     - 258.8 MHz
    * - Band 7 at vdd - 0.30 V (≥ 550 MHz)
-     - 596.5 MHz
-     - 807.6 MHz
-     - 707.7 MHz
-     - 791.3 MHz
+     - 597.2 MHz
+     - 820.1 MHz
+     - 717.8 MHz
+     - 795.1 MHz
    * - Least band overlap (≥ 10 %)
-     - 28.0 %
-     - 27.4 %
-     - 25.4 %
-     - 42.3 %
+     - 28.4 %
+     - 28.7 %
+     - 25.6 %
+     - 43.1 %
    * - Duty cycle error (≤ 5 %)
-     - 1.59 %
-     - 1.32 %
-     - 1.48 %
-     - 0.27 %
+     - 1.14 %
+     - 2.07 %
+     - 2.38 %
+     - 1.15 %
    * - Divider exact at 1.2 times band 7, N = 7 and 11
      - divides
      - divides
      - divides
      - divides
+   * - Divider output high time, N = 7 (≥ 2 cycles)
+     - 3.03 cycles
+     - 3.04 cycles
+     - 3.04 cycles
+     - 3.03 cycles
    * - iref ratio (0.95 to 1.05)
-     - 0.990 to 0.993
-     - 0.993 to 1.001
-     - 0.988 to 0.989
-     - 0.996 to 1.005
+     - 0.989 to 0.992
+     - 0.992 to 1.000
+     - 0.987 to 0.988
+     - 0.995 to 1.004
+   * - Bias start-up on a 1 µs ramp (≤ 640 ns)
+     - 444.2 ns
+     - 313.6 ns
+     - 435.0 ns
+     - 356.1 ns
+   * - Bias start-up after a supply step (≤ 640 ns)
+     - 588.4 ns
+     - 425.6 ns
+     - 591.6 ns
+     - 466.5 ns
+   * - Dump node against vctrl, pump_dump (≤ 20 mV)
+     - 15.9 mV
+     - 72.0 mV, missed
+     - 18.0 mV
+     - 16.1 mV
+
+Band 7 reaches 597.2 MHz at ss with -40 °C, 8.6 % above 550 MHz, against
+596.5 MHz two releases ago. The ring still carries estimated wire loads, so
+this margin holds only until a drawn ring stage gives the real ones.
+
+The rows below are from two releases ago (``make crossings`` with pump_codes,
+preset_settle, pfd_wrap and model as well, schematic), before the detector's
+reset loop was shortened, before the detector and pump were drawn, before
+the oscillator's bias chain was scaled up for jitter and before the dump
+buffer of this release. They were not repeated. preset_settle gave its worst
+over -40, 25 and 125 °C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - ss, 1.14 V, -40 °C, wcs
+     - ff, 1.14 V, 125 °C, bcs
+     - ss, 1.14 V, 125 °C, bcs
+     - ff, 1.26 V, -40 °C, wcs
    * - Pump code steps (≤ 4.5 %)
      - 0.89 %
      - 1.11 %
