@@ -87,7 +87,7 @@ xcd2 dump vss cap_cmim w=60u l=60u                      $ two halves, each under
 
 .ends charge_pump
 
-* two-stage buffer: complementary input pairs into x, pmos common source out
+* two-stage buffer: complementary input pairs into x, nmos common source out
 .subckt charge_pump_buffer inp inn out pbias nbias vdd vss
 
 * nmos pair
@@ -108,9 +108,9 @@ xnm2 x nm vss vss sg13_lv_nmos w=2u l=2u                $ matches xnm1
 
 * level shift from x to the output gate
 * x must sit near vdd less a pmos vsg, where both input pairs keep their
-* drains in saturation, while the output gate sits one nmos vgs up. The stack
-* xbp, xrb, xbn sets a current whose drop across xlr is exactly that
-* difference, and xlc carries the signal past xlr.
+* drains in saturation, while the output gate sits one nmos vgs above vss.
+* The stack xbp, xrb, xbn sets a current whose drop across xlr is exactly
+* that difference, and xlc carries the signal past xlr.
 xbp bp bp vdd vdd sg13_lv_pmos w=2.5u l=2u              $ sets x one vsg below vdd
 xrb bp bn vss rppd w=1u l=154u                          $ 40 kohm, about 10 ua
 xbn bn bn vss vss sg13_lv_nmos w=9u l=1u                $ density of xn
