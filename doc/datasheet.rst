@@ -644,12 +644,12 @@ runs judge is still met.
      - every corner
    * - Detector cases of wrong sign, skipped or doubled near 2π
      - 0
-     - WRAP
+     - 0
      - every corner
    * - Reference spur (≤ -32 dBc)
      - -76.9 dBc
-     - SPUR
-     - SPURAT
+     - -74.7 dBc
+     - fast
    * - Lock error, transistor loop at tt (≤ 200 ps)
      - 30.2 ps
      - 30.0 ps
@@ -665,7 +665,10 @@ before its model comparison: the five in-loop points of the oscillator,
 0.10000000000000009 V in floating point, and the model's parameter check
 rejects a span over 100 mV. Its rows were therefore not judged by signoff in
 this run, and the closed-loop transient took 1,677.5 CPU-seconds on a
-machine where spe also took about twice its CI time.
+machine where spe also took about twice its CI time. signoff run of the pfd
+and charge_pump configurations at 86739e2 ended in SIGNOFF PASS, with the
+detector's reset width unchanged (297.7, 422.3 and 212.2 ps) and its layout
+fault caught.
 
 Closed loop
 -----------
