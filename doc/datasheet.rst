@@ -665,10 +665,10 @@ before its model comparison: the five in-loop points of the oscillator,
 0.10000000000000009 V in floating point, and the model's parameter check
 rejects a span over 100 mV. Its rows were therefore not judged by signoff in
 this run, and the closed-loop transient took 1,677.5 CPU-seconds on a
-machine where spe also took about twice its CI time. signoff run of the pfd
-and charge_pump configurations at 86739e2 ended in SIGNOFF PASS, with the
-detector's reset width unchanged (297.7, 422.3 and 212.2 ps) and its layout
-fault caught.
+machine where spe also took about twice its CI time. signoff run
+charge_pump at 1f5b559 and signoff run pfd at 86739e2 ended in SIGNOFF PASS,
+with the detector's reset width unchanged (297.7, 422.3 and 212.2 ps) and its
+layout fault caught.
 
 Closed loop
 -----------
