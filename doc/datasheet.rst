@@ -582,19 +582,20 @@ corners of CI.
      - not run
      - 16.1 mV
 
-The left column is signoff sim pump_dump on a copy of 2a9fbec with this
-bench added, the right column signoff sim pump_dump at 1f5b559 for the
-corners and ``make crossings`` at 1f5b559 for the crossings, all on the
-extracted pump. At ff, 1.14 V and 125 °C the buffer sits 53 mV below vctrl
-at vdd - 0.30 V at every code, so the row is missed at that crossing. There
-x sits at 0.51 V, too low for the drains of the NMOS input pair at the top of
-the window. A denser shift stack that raised x moved the offset only to
--34 mV and raised it at the foot of the window at every other corner (hand
-runs, schematic), because with one summing node the two pairs share no range
-of x at that crossing. The class-A buffer of 2a9fbec held 2.7 mV there when
-idle but reached 115 mV during its pulses at code 0 (hand run, schematic). A
-folded input stage, whose summing node carries neither pair's drains, would
-remove the conflict, and the design failures record it.
+The left column is signoff sim pump_dump on a copy of 2a9fbec with this bench
+added (its first form, which ran 45 ns with the same windows), the right
+column signoff sim pump_dump at 1f5b559 for the corners and ``make crossings``
+at 1f5b559 for the crossings, all on the extracted pump. At ff, 1.14 V and 125
+°C the buffer sits 53 mV below vctrl at vdd - 0.30 V at every code, so the row
+is missed at that crossing. There x sits at 0.51 V, too low for the drains of
+the NMOS input pair at the top of the window. Longer NMOS diodes in the shift
+stack raised x and moved the offset only to -34 mV and raised it at the foot
+of the window at every other corner (hand runs, schematic), because with one
+summing node the two pairs share no range of x at that crossing. The class-A
+buffer of 2a9fbec held 2.7 mV there when idle but reached 115 mV during its
+pulses at code 0 (hand run, schematic). A folded input stage, whose summing
+node carries neither pair's drains, would remove the conflict, and the design
+failures record it.
 
 The pump's other benches were rerun on the redrawn pump at 1f5b559 (signoff
 sim at tt, slow and fast without mismatch samples, extracted pump, other
