@@ -651,6 +651,18 @@ runs judge is still met.
      - -76.9 dBc
      - -74.7 dBc
      - fast
+   * - iref ratio, bias with xm10 and xm11 in two fingers (0.95 to 1.05)
+     - 0.99
+     - 0.989
+     - slow, -40 °C
+   * - Bias start-up on a 1 µs ramp (≤ 640 ns)
+     - 453.8 ns
+     - 444.2 ns
+     - slow, -40 °C
+   * - Bias start-up after a supply step (≤ 640 ns)
+     - 597.9 ns
+     - 588.4 ns
+     - slow, -40 °C
    * - Lock error, transistor loop at tt (≤ 200 ps)
      - 30.2 ps
      - 30.0 ps
