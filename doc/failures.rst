@@ -444,10 +444,10 @@ schematic). The bench pump_dump holds vctrl and reads the dump node through
 wcs passives, against its 20 mV (signoff sim pump_dump on a copy of 2a9fbec,
 each corner and the crossing cold_slow, extracted pump).
 
-A first repair gave the class-A output 16 sink units, 80 µA, a 24u/0.5u
+A first repair gave the class-A output 16 sink units, 80 µA, a 32u/0.5u
 source and a 4.7 pF dump capacitor. The settled state was then within 7 mV,
 but pump_dump still read 54.5 mV at tt and 47.1 mV at cold_slow (signoff sim
-pump_dump, ccac18a, extracted pump), because the error is dynamic. The dump
+pump_dump on that drawing, extracted pump), because the error is dynamic. The dump
 node rises at the step over its capacitance for about 2 ns until the buffer
 answers, and then by about the step over the output's transconductance. A
 PMOS output in strong inversion, which the input pairs need to hold x in
