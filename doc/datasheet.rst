@@ -598,8 +598,8 @@ node carries neither pair's drains, would remove the conflict, and the design
 failures record it.
 
 The pump's other benches were rerun on the redrawn pump at 1f5b559 (signoff
-sim at tt, slow and fast without mismatch samples, extracted pump, other
-blocks schematic) and compared with the clean-clone CI run of this release,
+sim at tt, slow and fast without mismatch samples, and spe once at tt with
+its ten samples, extracted pump, other blocks schematic) and compared with the clean-clone CI run of this release,
 which had the class-A buffer. Every row that was met there and that these
 runs judge is still met.
 
@@ -634,6 +634,10 @@ runs judge is still met.
    * - Static phase error, tt, range over codes and vctrl
      - -13.9 to 15.2 ps
      - -21.2 to 11.4 ps
+     - tt
+   * - Static phase error, mismatch, range over 10 samples, codes and vctrl
+     - -40.5 to 38.2 ps
+     - -30.1 to 23.0 ps
      - tt
    * - Detector runs with other than one up and one dn pulse
      - 0
