@@ -635,9 +635,9 @@ runs judge is still met.
      - -13.9 to 15.2 ps
      - -21.2 to 11.4 ps
      - tt
-   * - Static phase error, mismatch, range over 10 samples, codes and vctrl
-     - -40.5 to 38.2 ps
-     - -30.1 to 23.0 ps
+   * - Static phase error, mismatch, 10 samples (±200 ps)
+     - -43.5 ps
+     - -30.1 ps (range to 23.0 ps)
      - tt
    * - Detector runs with other than one up and one dn pulse
      - 0
