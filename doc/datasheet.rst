@@ -425,14 +425,16 @@ from their schematics.
      - 212.2 ps
    * - charge_pump
      - current_match, ≤ 10 %
-     - 5.11 %
-     - 4.01 %
-     - 7.13 %
+     - 5.12 %
+     - 4.00 %
+     - 7.14 %
 
 Both configurations pass DRC and LVS. The drawn detector carries
-263 fF of wiring capacitance and the pump 843 fF (same run,
-``CELL.wiring_fF``). On the schematic without wire loads the detector's width
-is 226.2, 315.7 and 164.1 ps at tt, slow and fast (signoff sim pfd_width,
+263 fF of wiring capacitance (same run, ``pfd.wiring_fF``) and the pump
+992 fF (``charge_pump.wiring_fF``). The pump's figures are from signoff run
+charge_pump at 1f5b559, with the dump buffer of this release. On the
+schematic without wire loads the detector's width is 226.2, 315.7 and
+164.1 ps at tt, slow and fast (signoff sim pfd_width,
 schematic), so the drawn reset loop adds about a third at each corner, most
 of it on b and set, which cost about 6.5 ps per fF at slow.
 
@@ -508,16 +510,182 @@ rose by 9 ps at fast, and the loop resolves that offset only to about the
 within that resolution. At this release's 18.2 ps the lock error reads 30.2,
 50.4 and 21.3 ps (Closed loop).
 
-The drawn detector occupies 2,602 µm² and the drawn pump
-13,155 µm² (``CELL.area_um2``), against a sum of W·L of 310 and 3,612 µm²
-(``make area``). The pump's area is set by its two MIM capacitors of 28 and
-36 µm and its folded 389 µm rppd divider beside the matched arrays.
+The drawn detector occupies 2,602 µm² (``pfd.area_um2``, clean-clone CI run
+of this release) and the drawn pump 40,635 µm² (``charge_pump.area_um2``,
+signoff run charge_pump at 1f5b559), against a sum of W·L of 310 and
+11,845 µm² (``make area``). The pump's area is its bounding box, set by the
+dump buffer's four MIM capacitors (two of 60 µm and two of 36 µm), which
+stand in one row beside the matched arrays and leave most of the box empty.
 
 .. image:: plots/layout_pfd.png
    :width: 100 %
 
 .. image:: plots/layout_charge_pump.png
    :width: 60 %
+
+Dump buffer
+-----------
+
+While a side of the pump is idle its current flows into the dump node, which
+a unity-gain buffer holds at vctrl so that the idle drains sp and sn stay at
+vctrl. With both sides idle the two currents cancel on the dump node, but
+during a one-sided pulse the idle side's current, up to 58 µA at code 7,
+lands on it as a step. The buffer has complementary input pairs of 20 µA
+each summing into one node x, and an NMOS output xn (72u/0.25u in eight
+fingers) near weak inversion against a fixed 200 µA source xps, which sinks
+and sources well over code 7's current at every corner. x must sit one PMOS
+vsg below vdd, where both pairs keep their drains in saturation, while the
+output gate g sits one NMOS vgs above vss. A resistor xlr between them
+carries a current set by a stack of a PMOS diode, a matched rppd and an NMOS
+diode, so its drop is vdd less those two gate voltages over the corners, and
+a 1.9 pF capacitor carries the signal past it. The source into xlr is 8 %
+over its diode, which centres the offset over the window. A 1.9 pF Miller
+capacitor with a 7.8 kΩ zero compensates the loop, and the dump node holds
+11 pF in two MIM capacitors. The buffer draws about 250 µA against 70 µA
+before.
+
+The row ``pump_dump`` (bench pump_dump) holds vctrl at 0.30 V, vdd/2 and
+vdd - 0.30 V, drives the pump's inputs through inverters with 100 ps source
+edges, and reads the dump node against vctrl through a 10 ns up pulse and a
+10 ns dn pulse and the 5 ns after each, at every code. Shorter pulses give
+less (at tt and code 7, 8.4, 11.4, 12.7 and 12.9 mV for 1, 2, 3 and 5 ns
+against 13.6 mV for 10 ns, hand runs of the same deck, schematic). Each
+corner costs 41 to 61 CPU-seconds, about 2.5 CPU-minutes for the three
+corners of CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Corner
+     - Class-A buffer, 2a9fbec
+     - This buffer
+   * - tt
+     - 323.6 mV
+     - 14.4 mV
+   * - slow
+     - 275.2 mV
+     - 17.9 mV
+   * - fast
+     - 365.8 mV
+     - 16.1 mV
+   * - ss, 1.14 V, -40 °C, wcs
+     - 272.9 mV
+     - 15.9 mV
+   * - ff, 1.14 V, 125 °C, bcs
+     - not run
+     - 72.0 mV, missed
+   * - ss, 1.14 V, 125 °C, bcs
+     - not run
+     - 18.0 mV
+   * - ff, 1.26 V, -40 °C, wcs
+     - not run
+     - 16.1 mV
+
+The left column is signoff sim pump_dump on a copy of 2a9fbec with this bench
+added (its first form, which ran 45 ns with the same windows), the right
+column signoff sim pump_dump at 1f5b559 for the corners and ``make crossings``
+at 1f5b559 for the crossings, all on the extracted pump. At ff, 1.14 V and 125
+°C the buffer sits 53 mV below vctrl at vdd - 0.30 V at every code, so the row
+is missed at that crossing. There x sits at 0.51 V, too low for the drains of
+the NMOS input pair at the top of the window. Longer NMOS diodes in the shift
+stack raised x and moved the offset only to -34 mV and raised it at the foot
+of the window at every other corner (hand runs, schematic), because with one
+summing node the two pairs share no range of x at that crossing. The class-A
+buffer of 2a9fbec held 2.7 mV there when idle but reached 115 mV during its
+pulses at code 0 (hand run, schematic). A folded input stage, whose summing
+node carries neither pair's drains, would remove the conflict, and the design
+failures record it.
+
+The pump's other benches were rerun on the redrawn pump at 1f5b559 (signoff
+sim at tt, slow and fast without mismatch samples, and spe once at tt with
+its ten samples, extracted pump, other blocks schematic) and compared with the clean-clone CI run of this release,
+which had the class-A buffer. Every row that was met there and that these
+runs judge is still met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Row
+     - Class-A buffer, CI run
+     - This buffer
+     - Worst at
+   * - Pump code steps (≤ 4.5 %)
+     - 0.948 %
+     - 0.947 %
+     - slow
+   * - Pump current match (≤ 10 %)
+     - 7.13 %
+     - 7.14 %
+     - fast
+   * - vctrl 32 cycles after preset (±20 mV)
+     - 6.66 mV
+     - -5.15 mV
+     - fast, 125 °C
+   * - Preset switch resistance (≤ 2500 Ω)
+     - 1383 Ω
+     - 1512 Ω
+     - slow, -40 °C
+   * - Static phase error (±200 ps)
+     - 25.4 ps
+     - -21.7 ps
+     - slow
+   * - Static phase error, tt, range over codes and vctrl
+     - -13.9 to 15.2 ps
+     - -21.2 to 11.4 ps
+     - tt
+   * - Static phase error, mismatch, 10 samples (±200 ps)
+     - -43.5 ps
+     - -30.1 ps (range to 23.0 ps)
+     - tt
+   * - Detector runs with other than one up and one dn pulse
+     - 0
+     - 0
+     - every corner
+   * - Detector cases of wrong sign, skipped or doubled, -1.5π to 1.5π and at ±7 %
+     - 0
+     - 0
+     - every corner
+   * - Detector cases of wrong sign, skipped or doubled near 2π
+     - 0
+     - 0
+     - every corner
+   * - Reference spur (≤ -32 dBc)
+     - -76.9 dBc
+     - -74.7 dBc
+     - fast
+   * - iref ratio, bias with xm10 and xm11 in two fingers (0.95 to 1.05)
+     - 0.99
+     - 0.989
+     - slow, -40 °C
+   * - Bias start-up on a 1 µs ramp (≤ 640 ns)
+     - 453.8 ns
+     - 444.2 ns
+     - slow, -40 °C
+   * - Bias start-up after a supply step (≤ 640 ns)
+     - 597.9 ns
+     - 588.4 ns
+     - slow, -40 °C
+   * - Lock error, transistor loop at tt (≤ 200 ps)
+     - 30.2 ps
+     - 30.0 ps
+     - tt
+   * - Power at 550 MHz (≤ 20 mW)
+     - 8.08 mW
+     - 8.30 mW
+     - tt
+
+The loop bench at tt printed its lock error and power and then stopped
+before its model comparison: the five in-loop points of the oscillator,
+25 mV apart about 0.6329 V, span 0.682946 - 0.582946 V, which is
+0.10000000000000009 V in floating point, and the model's parameter check
+rejects a span over 100 mV. Its rows were therefore not judged by signoff in
+this run, and the closed-loop transient took 1,677.5 CPU-seconds on a
+machine where spe also took about twice its CI time. signoff run
+charge_pump at 1f5b559 and signoff run pfd at 86739e2 ended in SIGNOFF PASS,
+with the detector's reset width unchanged (297.7, 422.3 and 212.2 ps) and its
+layout fault caught.
 
 Closed loop
 -----------
@@ -871,8 +1039,9 @@ The first detector and pump delivered about 5 times Icp of charge per
 second of offset within ±20 ps of zero, which would have set the locked
 loop's bandwidth several times above its design. The pump's switches are now
 driven by one gate each from the detector outputs, both detector halves are
-cleared by one reset formed from both output drives, and the dump node holds
-1.2 pF (doc/failures.rst). The slope within ±50 ps over the slope beyond
+cleared by one reset formed from both output drives, and the dump node then
+held 1.2 pF (design failures). It now holds 11 pF behind a stronger buffer
+(Dump buffer). The slope within ±50 ps over the slope beyond
 0.5 ns is 1.160 at tt, 1.090 at slow and 1.170 at fast at code 2 and vdd/2
 (clean-clone CI run of this release, bench model, extracted detector and
 pump), within the project's 0.8 to 1.25. It was 1.031, 1.005 and 1.029
@@ -1100,20 +1269,16 @@ time in an earlier run with an 8 ns div period.
 Crossings
 ---------
 
-Each block's short bench and bench model ran once at the crossings of
-process, supply, temperature and passives that the specification's ranges
-allow (``make crossings`` with the benches vco, duty, divider_speed,
-bias_ref, pump_codes, preset_settle, pfd_wrap and model, schematic, outside
-CI). Every row held at every crossing. These runs are from two releases
-ago, before the detector's reset loop was shortened, before the detector
-and pump were drawn and before the oscillator's bias chain was scaled up
-for jitter, and were not repeated for this one. The make
-target reported the model runs as missed, because jitter had no figure
-then. preset_settle runs its own -40, 25 and 125 °C at each crossing, and
-the table gives its worst. The duty and divider figures ran on their decks
-before the CPU cut described in the design review, which moved the duty
-error by less than 0.02 points and the divider's high time by about 0.003
-cycles at tt and slow.
+Each block's short bench ran once at the crossings of process, supply,
+temperature and passives that the specification's ranges allow
+(``make crossings`` at 1f5b559 with the benches vco, duty, divider_speed,
+bias_ref and pump_dump, outside CI, one run at a time on 2 cores). The
+oscillator, duty, divider and bias figures are from the schematics and
+pump_dump from the extracted pump. bias_ref runs its own -40, 25 and 125 °C
+at each crossing, and the table gives its range. Every row held at every
+crossing except pump_dump at ff, 1.14 V and 125 °C (Dump buffer). The make
+target also lists vco and duty as failed at every crossing, because the
+half-mode rows that they carry have no circuit yet (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -1125,35 +1290,76 @@ cycles at tt and slow.
      - ss, 1.14 V, 125 °C, bcs
      - ff, 1.26 V, -40 °C, wcs
    * - Band 0 at 0.30 V (≤ 350 MHz)
-     - 231.1 MHz
-     - 294.4 MHz
-     - 290.4 MHz
-     - 264.4 MHz
+     - 222.7 MHz
+     - 294.1 MHz
+     - 289.4 MHz
+     - 258.8 MHz
    * - Band 7 at vdd - 0.30 V (≥ 550 MHz)
-     - 596.5 MHz
-     - 807.6 MHz
-     - 707.7 MHz
-     - 791.3 MHz
+     - 597.2 MHz
+     - 820.1 MHz
+     - 717.8 MHz
+     - 795.1 MHz
    * - Least band overlap (≥ 10 %)
-     - 28.0 %
-     - 27.4 %
-     - 25.4 %
-     - 42.3 %
+     - 28.4 %
+     - 28.7 %
+     - 25.6 %
+     - 43.1 %
    * - Duty cycle error (≤ 5 %)
-     - 1.59 %
-     - 1.32 %
-     - 1.48 %
-     - 0.27 %
+     - 1.14 %
+     - 2.07 %
+     - 2.38 %
+     - 1.15 %
    * - Divider exact at 1.2 times band 7, N = 7 and 11
      - divides
      - divides
      - divides
      - divides
+   * - Divider output high time, N = 7 (≥ 2 cycles)
+     - 3.03 cycles
+     - 3.04 cycles
+     - 3.04 cycles
+     - 3.03 cycles
    * - iref ratio (0.95 to 1.05)
-     - 0.990 to 0.993
-     - 0.993 to 1.001
-     - 0.988 to 0.989
-     - 0.996 to 1.005
+     - 0.989 to 0.992
+     - 0.992 to 1.000
+     - 0.987 to 0.988
+     - 0.995 to 1.004
+   * - Bias start-up on a 1 µs ramp (≤ 640 ns)
+     - 444.2 ns
+     - 313.6 ns
+     - 435.0 ns
+     - 356.1 ns
+   * - Bias start-up after a supply step (≤ 640 ns)
+     - 588.4 ns
+     - 425.6 ns
+     - 591.6 ns
+     - 466.5 ns
+   * - Dump node against vctrl, pump_dump (≤ 20 mV)
+     - 15.9 mV
+     - 72.0 mV, missed
+     - 18.0 mV
+     - 16.1 mV
+
+Band 7 reaches 597.2 MHz at ss with -40 °C, 8.6 % above 550 MHz, against
+596.5 MHz two releases ago. The ring still carries estimated wire loads, so
+this margin holds only until a drawn ring stage gives the real ones.
+
+The rows below are from two releases ago (``make crossings`` with pump_codes,
+preset_settle, pfd_wrap and model as well, schematic), before the detector's
+reset loop was shortened, before the detector and pump were drawn, before
+the oscillator's bias chain was scaled up for jitter and before the dump
+buffer of this release. They were not repeated. preset_settle gave its worst
+over -40, 25 and 125 °C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - ss, 1.14 V, -40 °C, wcs
+     - ff, 1.14 V, 125 °C, bcs
+     - ss, 1.14 V, 125 °C, bcs
+     - ff, 1.26 V, -40 °C, wcs
    * - Pump code steps (≤ 4.5 %)
      - 0.89 %
      - 1.11 %
@@ -1214,8 +1420,8 @@ Area
      - 2,602 µm²
      - ``pfd.area_um2``, clean-clone CI run of this release
    * - charge_pump, drawn
-     - 13,155 µm²
-     - ``charge_pump.area_um2``, same run
+     - 40,635 µm²
+     - ``charge_pump.area_um2``, signoff run charge_pump at 1f5b559
    * - loop_filter, vco, bias, divider and output_buffer
      - 32,899 µm²
      - sum of W·L (``make area``, schematic netlists), of which the filter's
@@ -1225,7 +1431,7 @@ Area
      - stock OpenROAD flow (bench flow), 1,214 cells without fill
 
 The blocks that are not drawn yet will be larger than their W·L by the
-spacing and routing, by 3.6 to 8.4 times if they fare like the pump and the
+spacing and routing, by 3.4 to 8.4 times if they fare like the pump and the
 detector.
 
 Open rows
