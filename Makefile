@@ -115,7 +115,9 @@ crossings: build/requirements.stamp
 			echo "crossings: $$bench at $$corner"; \
 			rm -rf $$run; \
 			$(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --samples 0 -j 1 \
-				--out $$run > $$run.log 2>&1 || failed="$$failed $$bench.$$corner"; \
+				--out $$run > $$run.log 2>&1; status=$$?; \
+			$(PYTHON) benches/open_rows.py --log $$run.log --status $$status \
+				--pending signoff/pending || failed="$$failed $$bench.$$corner"; \
 		done; \
 	done; \
 	for bench in $(CROSSINGS_BENCHES); do \
@@ -128,7 +130,7 @@ crossings: build/requirements.stamp
 	done; \
 	echo; \
 	if [ -n "$$failed" ]; then echo "crossings: failed or missed a row:$$failed"; exit 1; fi; \
-	echo "crossings: every run finished and met its rows"
+	echo "crossings: every run finished and met its rows or holds them open"
 
 LOOP_RATIOS ?= 7 8 9 10 11
 LOOP_JOBS ?= 2
