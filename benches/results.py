@@ -59,6 +59,8 @@ OWN = [
     ("Pump code steps against (4 + code)/4 times code 0", ["pump_code_steps"]),
     ("vctrl 32 cycles after preset, from 1.1 V", ["preset_settle"]),
     ("Preset switch resistance", ["preset_switch"]),
+    ("Dump node against vctrl through 10 ns one-sided pulses", ["pump_dump"]),
+    ("Least phase margin at the slow corner", ["phase_margin_slow"]),
     ("Detector runs with other than one up and one dn pulse", ["spe_pulses", "spe_pulses_mismatch"]),
     ("Detector cases of wrong sign, -1.5π to 1.5π", ["pfd_wrong_sign"]),
     ("Detector cases of wrong sign near 2π", ["pfd_wrong_sign_wrap"]),

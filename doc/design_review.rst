@@ -341,35 +341,20 @@ The detector's in-loop zero is measured but not yet reproduced by the decks.
        pump, preset and filter decks at every corner, and the CI run held to
        2 cores took 97 minutes against its 80.
      - major
-     - Each bench measures only what its own figures use, and no bench reads
-       what another bench, a fault's run or an earlier run wrote. The loop
-       bench measures the bands that the search compares at vdd/2 alone, the
-       band in use over the window, and the pump, detector, filter and
-       divider at its own band and code. Its parameter file is of scope step, which the model accepts for
-       the step response alone. The detector transfer's cycles outside
-       ±50 ps take a step near 12 ps through their reset in place of 4 ps.
-       The deck memo that shared these decks between the benches was
-       removed.
-     - Unit tests of the step file (``tests/test_run_model.py``,
-       ``tests/test_blocks.py``), and the CI time row below.
-   * - The filter fault was caught by 2 % of its row: under it ``jitter``
-       read 12.28 ps against 12 at slow, so any honest cut of the noise
-       would leave it uncaught.
-     - major
-     - The fault is aimed at the row that it moves most, the least phase
-       margin, through ``phase_margin_slow``, a row of the project's own with
-       the locked limit of ``phase_margin`` at the slow corner alone. Under
-       the fault it reads 27.8° against at least 50° (signoff sim model,
-       slow, on a patched copy of this release, extracted detector and pump,
-       model).
-     - The fault phase, which must fail ``phase_margin_slow``.
+     - A deck memo ran each such deck once in a signoff run, keyed on the
+       deck's text, its included files and the netlist cells that it
+       reaches. That broke the rule that benches share no results, and the
+       memo was removed in the next release (fourth review below), where
+       each bench measures less instead.
+     - The CI time row below.
 
 Review of the drawn blocks, the flow and the noise budget
 --------------------------------------------------------
 
 The fourth review read the drawn detector and pump, the routed logic and the
 noise budget with short runs of its own. The rows below are those that this
-release answers.
+release answers or leaves open. The faults of the logic and its flow wait for
+the logic's next change, which adds the half mode's register bit.
 
 .. list-table::
    :header-rows: 1
@@ -389,7 +374,10 @@ release answers.
      - Row ``pump_dump`` (bench pump_dump): the largest difference of the
        dump node from vctrl through 10 ns one-sided pulses, every code, at
        0.30 V, vdd/2 and vdd - 0.30 V, 20 mV or less at every corner and at
-       the crossings (``make crossings``).
+       the crossings (``make crossings``). It is met at tt, slow and fast
+       and at three crossings, and misses at ff, 1.14 V and 125 °C with
+       72.0 mV, an offset of the buffer's input stage that a folded stage
+       would remove (``pump_dump_crossing`` in ``signoff/pending``).
    * - The ring's range margin rested on estimated wire loads, and the
        crossings had not been rerun since the bias chain and the drawn
        blocks changed.
@@ -405,6 +393,75 @@ release answers.
        xm11 have two each.
      - ``tests/test_finger_width.py`` reads every circuit and fails on a MOS
        finger wider than 10 µm.
+   * - The phase window's ten delay cells are marked do-not-touch before
+       the floorplan, so the global connection skips them and 20 supply
+       pins of the routed design have no net, while the flow's report,
+       which skips supply nets, reads 0 violations.
+     - major
+     - Not repaired in this release. The pins are to be connected after the
+       power grid is built, and bench flow is to count unconnected supply
+       pins among its violations.
+     - ``flow_supply_pins`` in ``signoff/pending``. Row ``flow_violations``
+       must then fail on a routed design with one supply pin left open.
+   * - The phase window is neither constrained nor modelled as built: as
+       routed it spans -1.02 to +1.24 ns at fast and -2.34 to +2.86 ns at
+       slow, while the RTL bench and the model take the typical ±1.95 ns.
+     - major
+     - Not repaired in this release. Minimum and maximum delays are to be
+       set on each delay line and on the early and late clock arrivals, and
+       the model and the RTL bench are to take each corner's window.
+     - ``phase_window_constraints`` in ``signoff/pending``. The window at
+       slow and fast printed by bench flow, and the window cases of the RTL
+       bench at both ends.
+   * - A band that tops out 0.02 % short of the target drifts through the
+       3.9 ns window in about 975 cycles, far longer than the 192-cycle
+       qualification, so locked rises with vctrl at the rail.
+     - major
+     - Not repaired in this release. Lock is to qualify on an inner window
+       of about ±0.5 ns while loss keeps the outer one.
+     - ``lock_inner_window`` in ``signoff/pending``. The 0.02 % case in the
+       RTL bench and in the model's cases.
+   * - Benches shared results through a deck memo, keyed on a deck's text
+       and the netlist cells that it reaches, and its first reader of cell
+       calls took a word of a trailing comment as the called cell, so a
+       fault's run could have been served the unpatched figure.
+     - major
+     - The memo was removed. Each bench measures only what its own figures
+       use: the loop bench measures the bands that the search compares at
+       vdd/2, the band in use, its in-loop points, its own code's pump
+       currents and detector transfer, and its filter and divider delay, in
+       a parameter file of scope step that the model accepts for the step
+       response alone. The detector transfer's cycles outside ±50 ps take a
+       step near 12 ps through their reset.
+     - Unit tests of the step file (``tests/test_blocks.py``,
+       ``tests/test_run_model.py``). The CI time row below, with every
+       planted fault caught.
+   * - The filter fault was caught by 2 % of its row: under it ``jitter``
+       read 12.28 ps against 12 at slow, so any honest cut of the noise
+       would leave it uncaught.
+     - major
+     - The fault is aimed at the row that it moves most, the least phase
+       margin, through ``phase_margin_slow``, a row of the project's own with
+       the locked limit of ``phase_margin`` at the slow corner alone. Under
+       the fault it reads 27.8° against at least 50° (signoff sim model,
+       slow, on a patched copy of this release, extracted detector and pump,
+       model).
+     - The fault phase, which must fail ``phase_margin_slow``.
+   * - The loop bench stops on its own time grid at other ratios: at
+       N = 10 and slow the first-edge run ends in "Timestep too small" at
+       85 ns, and at N = 9 and tt with an 18 ns start the waves repeat their
+       time, because the step divides the reference period and ngspice
+       prints 10 digits.
+     - major
+     - The source ramps and the reference's high time are whole steps, every
+       source corner lies a whole number of steps from the reference delay,
+       so ngspice reaches each corner half a step early, and the bench prints
+       17 digits. The waves reader names a repeated or falling time. The
+       bench takes the ratio and the start on its command line.
+     - Unit tests of the reader on a record with a repeated time
+       (``tests/test_edges.py``). ``make loop_ratios`` at N = 7 to 11 at tt
+       and the two failing cases rerun, in the datasheet (Closed loop,
+       Other ratios).
 
 Loop bench time step
 --------------------
