@@ -124,6 +124,7 @@ def test_whole_run_of_the_project(tmp_path):
     assert "| Lock time | ≤ 15 µs | not built |  | model (topaz) |  |" in text
     assert "   * - Preset switch resistance\n     - ≤ 2500 Ω\n     - 840 Ω\n     - slow, -40 °C" in datasheet
     assert "   * - Detector skipped cycles near 2π\n     - ≤ 0\n     - 0\n     - tt" in datasheet
+    assert "   * - Dump node against vctrl through 10 ns one-sided pulses\n     - ≤ 20 mV\n     - 17.9 mV\n     - slow" in datasheet
 
 
 def test_block_rows_from_their_own_runs(tmp_path):

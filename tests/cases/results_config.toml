@@ -182,6 +182,23 @@ cell = "charge_pump"
 at = {temp = [-40, 25, 125]}
 
 [[spec]]
+name = "pump_dump"
+about = "largest difference of the dump node from vctrl through one-sided pulses of 10 ns"
+figure = "pump_dump.dump_error_mv"
+max = 20
+unit = "mV"
+cell = "charge_pump"
+
+[[spec]]
+name = "phase_margin_slow"
+about = "least phase margin over N = 7 to 11 at the slow corner"
+figure = "model.pm_min_deg"
+min = 50
+unit = "deg"
+corners = ["slow"]
+reason = "the filter fault's row"
+
+[[spec]]
 name = "spe_pulses"
 about = "static phase error runs with other than one up and one dn pulse in the measured cycle"
 figure = "spe.pulse_errors"
