@@ -817,16 +817,19 @@ default, so another case runs as ``signoff sim signoff/topaz.toml loop
 100 steps of the target's cycle (18.2 to 28.6 ps). ``make loop_ratios`` runs
 the bench at N = 7 to 11 at tt outside CI, each run in a folder of its own,
 prints a summary and fails once every run has ended if a run failed or a row
-not held open in the pending list was missed. The table is from that target
-with the bench and configuration of commit af8fd7b (bench loop, detector and
-pump extracted, the other blocks schematic). N = 7 and 8 ran in one
-invocation and N = 9 to 11 in a second with ``LOOP_JOBS=3``, on two cores.
-The settled offset is the mean reference-minus-divider offset over the last
-20 cycles, and loop CPU is that of the whole-loop transient alone.
+not held open in the pending list was missed. The table is from that target on commits dd1ad5a (N = 7) and 60ddcb6
+(N = 8 to 11), whose benches and configuration are the same (bench loop, detector and pump extracted, the other blocks
+schematic, model for the comparison). N = 7 ran on its own core beside the
+clean-clone CI run of this release, and N = 8 to 11 in one invocation with
+``LOOP_JOBS=4`` on four cores beside the same run, so CPU times are those of
+a loaded machine (the N = 11 transient took 1484 CPU-seconds here and 1537
+in that CI run). The settled offset is the mean reference-minus-divider
+offset over the last 20 cycles, and loop CPU is that of the whole-loop
+transient alone.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 6 6 11 10 12 12 13 12
+   :widths: 5 5 5 9 9 11 12 10 12 9
 
    * - N
      - Band
@@ -836,79 +839,76 @@ The settled offset is the mean reference-minus-divider offset over the last
      - Model difference, share of the 2 ns step
      - Model difference once under 100 ps, share of 100 ps
      - Settled offset
+     - Transistor less model, last 20 cycles
      - Loop CPU
    * - 7
      - 1
      - 2
-     - 44.7 ps
-     - 5.42 mW
-     - time-out
-     - time-out
-     - time-out
-     - 1042 s
+     - 52.1 ps
+     - 5.64 mW
+     - 4.43 %
+     - 52.1 %
+     - -44.7 ps
+     - -27.3 ps
+     - 1087 s
    * - 8
      - 1
      - 2
-     - 33.0 ps
-     - 6.11 mW
-     - time-out
-     - time-out
-     - time-out
-     - 1170 s
+     - 29.1 ps
+     - 6.33 mW
+     - 3.93 %
+     - 47.1 %
+     - -21.0 ps
+     - -2.4 ps
+     - 1145 s
    * - 9
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
+     - 2
+     - 2
+     - 26.5 ps
+     - 6.97 mW
+     - 3.89 %
+     - 41.3 %
+     - -19.6 ps
+     - -1.2 ps
+     - 1275 s
    * - 10
      - 3
      - 2
-     - 27.5 ps
-     - 7.40 mW
-     - time-out
-     - time-out
-     - time-out
-     - 1716 s
+     - 26.6 ps
+     - 7.62 mW
+     - 3.97 %
+     - 39.2 %
+     - -19.6 ps
+     - -1.3 ps
+     - 1389 s
    * - 11
      - 4
      - 2
-     - 29.7 ps
-     - 8.08 mW
-     - time-out
-     - time-out
-     - time-out
-     - 1819 s
+     - 29.6 ps
+     - 8.30 mW
+     - 4.02 %
+     - 40.6 %
+     - -21.8 ps
+     - -3.4 ps
+     - 1484 s
 
-Every run of the table shared the two cores with up to six other loop runs,
-so a run had as little as two sevenths of a core, and CPU times are higher
-than in CI (808 CPU-seconds for the N = 11 transient at tt in the
-clean-clone CI run). Every run that reached its transient ran it to the end,
-and the waves reader accepted its record, so no run stopped on the time
-grid. Every run then met the bench's 60-minute time-out in the model
-comparison, so signoff recorded no figure and the rows read not measured.
-The lock error, power and loop CPU above are the bench's own printed figures
-from those runs. N = 9 was stopped by hand in its first-edge run to let
-N = 10 and 11 reach the end of their transients within the time-out. At
-N = 11 the figures agree with the CI run (29.7 against 30.2 ps, 8.08 mW,
-band 4, code 2, lock voltage 0.6381 V predicted and 0.6382 V settled in
-both), and every loop locked far within the 200 ps of the lock error rows.
+Every ratio locks far within the 200 ps of the lock error rows, and every
+row of bench loop is met at every ratio except ``small_step_agreement``,
+which is on the pending list. N = 11 gives the CI run's figures exactly.
+N = 7 settles 27 ps off the model, where N = 8 to 11 stay within 3.4 ps.
 
 The two failing cases of the design failures were run again on the mended
-bench (signoff sim loop with the same -D entries, the bench and
-configuration of commit af8fd7b). At N = 10 and slow the first-edge run, which
-had stopped at 85 ns, ran to its end in 87.6 CPU-seconds with no interval
-under 1 fs in its record and its points half a step before every source
-corner. That run was then stopped by hand in its closed loop to free the
-cores. At N = 9, tt and an 18 ns start the closed loop ran 24.4
-CPU-minutes and met the bench's 60-minute time-out before it wrote its
-record. Its deck, cut to 300 ns (hand run of the mended loop deck, tt, one
-thread), wrote 13,652 rows with no interval under 1 fs, the shortest 0.22 ps,
-and the waves reader accepted them, where the old grid's record held 175
-intervals under 1 fs in its first 300 ns.
+bench (signoff sim loop with the same -D entries, commit 60ddcb6, each on
+its own core beside the CI run). At N = 10 and slow the whole bench ran to its
+end: lock error 59.9 ps, 6.72 mW, band 5, code 2, model difference 4.93 %
+of the step and 77.1 % once under 100 ps, transistor less model -23.8 ps
+over the last 20 cycles, 1335 CPU-seconds of transient. At N = 9, tt and an
+18 ns start the closed loop ran to its end and its waves were read, so the
+grid holds there too. The bench then failed before its model comparison,
+because the loop's parameter file of scope step must hold a detector table
+that reaches the step, and the table ends at 16 ns. A start of 16 ns or
+less is therefore what the bench's model comparison serves, and the 18 ns
+case stands failed (design failures, Closed loop).
 
 Model
 -----

@@ -643,6 +643,16 @@ then ran to its end with no interval under 1 fs and its points half a step
 before every corner (hand run, slow). The reruns of both cases and the loop
 at every ratio are in the datasheet (Closed loop, Other ratios).
 
+On the mended grid the N = 9 run with an 18 ns start ran its closed loop to
+the end and its waves were read, but the bench then stopped before the model
+comparison with "detector table does not reach 18 ns either side". The
+parameter file of scope step must hold the detector's charge out to the step,
+and the transfer deck's table ends at 16 ns, 0.8 of the reference period,
+because its divider pulse is 3 ns wide (signoff sim loop -D loop_ratio=9
+-D loop_start_ns=18, tt, commit 60ddcb6, detector and pump extracted). The
+bench serves starts up to 16 ns; a larger start needs a table point nearer
+2 pi, which is not built.
+
 Reference spur
 --------------
 
@@ -872,6 +882,16 @@ table of charge against offset holds that. The row stays unmet after six
 attempts. The next step is a state for the dump node in the model's pump,
 measured by a block deck of the pump and filter under the loop's sequence of
 pulses.
+
+The runs above were made on the previous pump. On the redrawn pump, whose
+dump buffer now holds the dump node through one-sided pulses (Charge pump),
+the same bench reads 40.6, 61.8 and 15.0 % at tt, slow and fast, with
+step_error_pct 4.0, 4.5 and 2.8 % and transistor less model -3.4, -12.2 and
+-11.7 ps over the last 20 cycles (clean-clone CI run of this release, held to
+2 cores, bench loop, detector and pump extracted). The row is met at fast and
+worse at tt and slow than before the redraw, so the sixth attempt stands
+unmet. The dump node's state in the model's pump is still the next step, now
+with the new buffer's own lag to be measured.
 
 The transfer deck leaves the oscillator off vctrl, whose 0.4 pF of input is
 part of C2 in the loop, so the ripple on vctrl is larger in the deck. With the
