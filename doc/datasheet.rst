@@ -732,38 +732,38 @@ with the other blocks schematic, and model for the comparison).
      - 4
      - 2
      - 233 MHz/V
-     - 30.2 ps
-     - 8.08 mW
-     - 2.9 %
-     - 33.6 %
+     - 29.6 ps
+     - 8.30 mW
+     - 4.0 %
+     - 40.6 %
    * - slow
      - 6
      - 2
      - 209 MHz/V
-     - 50.4 ps
-     - 7.22 mW
-     - 5.3 %
-     - 28.2 %
+     - 51.2 ps
+     - 7.40 mW
+     - 4.5 %
+     - 61.8 %
    * - fast
      - 3
      - 2
      - 264 MHz/V
-     - 21.3 ps
-     - 9.34 mW
-     - 2.2 %
-     - 44.4 %
+     - 29.4 ps
+     - 9.61 mW
+     - 2.8 %
+     - 15.0 %
 
 The in-loop points predict the voltage at which the loop settles within
-0.1 mV at every corner (0.6381, 0.5806 and 0.5859 V predicted against
-0.6382, 0.5807 and 0.5859 V over the last 20 cycles at tt, slow and fast,
-same run). The 2 ns step undershoots to -313, -303 and -333 ps on
-transistors and to -298, -279 and -312 ps in the model (doc/plots/
-lock_transient_tt.png, tt, with the model's record). The first cycle after
-the step sets most of the remaining difference, and the design failures
-give what is known of it. The lock error rose from 25.5, 44.7 and 17.8 ps in
-the previous release to 30.2, 50.4 and 21.3 ps, because the finer step
-resolves the settled offset better (design review, Loop bench time step),
-and stays far within its 200 ps.
+0.1 mV at every corner (0.6395, 0.5816 and 0.5877 V predicted against
+0.6395, 0.5817 and 0.5878 V over the last 20 cycles at tt, slow and fast,
+same run). The model's ring now follows vctrl partly through the measured
+pole of its tuning mirror, which brought the first cycle after the step
+within 10 to 24 ps of the transistor loop on the previous pump. On the
+redrawn pump the agreement once under 100 ps is met at fast and missed at tt
+and slow, where the charge of the detector and pump beyond 0.2 ns depends on
+the pulses before it (design failures, Model). The lock error stays far
+within its 200 ps, and power rose by about 0.2 mW with the dump buffer's
+250 µA.
 
 The detector's zero inside the loop against the one that the model takes
 from the transfer deck shows in the mean difference of the two records over
@@ -782,25 +782,28 @@ voltage itself.
      - Difference
      - spe deck, code 2, vdd/2
    * - tt
-     - -21.3 ps
-     - -12.6 ps
-     - -8.8 ps
-     - -8.9 ps
+     - -21.8 ps
+     - -18.4 ps
+     - -3.4 ps
+     - -5.7 ps
    * - slow
-     - -36.6 ps
-     - -21.2 ps
-     - -15.4 ps
-     - -12.0 ps
+     - -37.9 ps
+     - -25.8 ps
+     - -12.2 ps
+     - -9.3 ps
    * - fast
-     - -16.6 ps
-     - -4.0 ps
-     - -12.6 ps
-     - -11.8 ps
+     - -25.3 ps
+     - -13.6 ps
+     - -11.7 ps
+     - -6.0 ps
 
-The difference is within 10 ps at tt and 2.6 and 5.4 ps beyond it at fast
+The difference is within 10 ps at tt and 1.7 and 2.2 ps beyond it at fast
 and slow (clean-clone CI run of this release, bench loop, and bench spe for
 the last column, whose sign convention is the deck's own). The cause is not
-found yet, and the transfer and spe decks are unchanged in this release.
+found yet. The oscillator's load on vctrl was tried in the transfer deck and
+moved its zero by 1.7 ps the wrong way (design failures, Model), and the
+transfer deck measures its near points below vdd/2, after its coarse cycles
+have pumped the filter (design failures, Benches that stand alone).
 
 In some runs of the spe and pfd_range decks the operating point converged
 only by ngspice's transient fallback, which signoff notes. Both decks set the
