@@ -119,8 +119,8 @@ pump_match simulate their drawn block alone.
 Each result is the worst over the corners and samples of its rows, in the run of the configuration named beside its bench. A stretch row gates nothing, so a result outside it reads "stretch not met" and is no failure.
 
 * topaz: ``signoff run signoff/topaz.toml, charge_pump and pfd extracted and schematic netlists, corners tt, slow and fast, 10 mismatch samples``
-* charge_pump: ``signoff run signoff/charge_pump.toml, charge_pump extracted netlist, corners tt, slow and fast``
 * pfd: ``signoff run signoff/pfd.toml, pfd extracted netlist, corners tt, slow and fast``
+* charge_pump: ``signoff run signoff/charge_pump.toml, charge_pump extracted netlist, corners tt, slow and fast``
 
 .. list-table::
    :header-rows: 1
@@ -134,13 +134,13 @@ Each result is the worst over the corners and samples of its rows, in the run of
      - From
    * - Lowest frequency of band 0
      - ≤ 350 MHz
-     - 304.7 MHz
+     - 304.3 MHz
      - fast
      - vco (topaz)
      - schematic
    * - Highest frequency of band 7
      - ≥ 550 MHz
-     - 641.8 MHz
+     - 641.6 MHz
      - slow
      - vco (topaz)
      - schematic
@@ -152,32 +152,32 @@ Each result is the worst over the corners and samples of its rows, in the run of
      - schematic
    * - Lock error, transistor loop at tt
      - ≤ 200 ps
-     - 30.2 ps
+     - 29.6 ps
      - tt
      - loop (topaz)
      - extracted
    * - Lock error, transistor loop at every corner
      - ≤ 200 ps
-     - 50.4 ps
+     - 51.2 ps
      - slow
      - loop (topaz)
      - extracted
    * - Power at 550 MHz
      - ≤ 20 mW
-     - 8.08 mW
+     - 8.3 mW
      - tt
      - loop (topaz)
      - extracted
    * - Static phase error
      - ±200 ps
-     - 25.4 ps
+     - -21.7 ps
      - slow
      - spe (topaz)
      - extracted
    * - Static phase error, mismatch
      - ±200 ps
-     - -43.5 ps
-     - tt, sample 4
+     - -30.1 ps
+     - tt, sample 1
      - spe (topaz)
      - extracted
    * - Duty cycle error
@@ -194,8 +194,8 @@ Each result is the worst over the corners and samples of its rows, in the run of
      - schematic
    * - Reference spur
      - ≤ -32 dBc
-     - -76.9 dBc
-     - tt
+     - -74.7 dBc
+     - fast
      - spur (topaz)
      - extracted
    * - Detector up and dn pulse width at zero offset
@@ -206,7 +206,7 @@ Each result is the worst over the corners and samples of its rows, in the run of
      - extracted
    * - Pump up and down current difference
      - ≤ 10 %
-     - 7.13 %
+     - 7.14 %
      - fast
      - pump_match (charge_pump)
      - extracted
@@ -218,31 +218,31 @@ Each result is the worst over the corners and samples of its rows, in the run of
      - model
    * - Bandwidth
      - 1.2 to 3 MHz
-     - 2.64 MHz
+     - 2.76 MHz
      - fast
      - model (topaz)
      - model
    * - Phase margin
      - ≥ 50°
-     - 55.3°
+     - 54.6°
      - fast
      - model (topaz)
      - model
    * - Jitter, 10 kHz to 25 MHz
      - ≤ 12 ps
-     - 8.01 ps
+     - 7.92 ps
      - slow
      - model (topaz)
      - model
    * - Jitter, 10 kHz to 25 MHz (stretch row)
      - ≤ 10 ps
-     - 8.01 ps
+     - 7.92 ps
      - slow
      - model (topaz)
      - model
    * - Model against transistor loop
      - ≤ 20 %
-     - 5.3 %
+     - 4.54 %
      - slow
      - loop (topaz)
      - extracted, model
@@ -278,8 +278,8 @@ Each result is the worst over the corners and samples of its rows, in the run of
      - routed
    * - Model against transistor loop once the phase error is under 100 ps
      - ≤ 20 %
-     - 44.4 %, missed
-     - fast
+     - 61.8 %, missed
+     - slow
      - loop (topaz)
      - extracted, model
    * - Divider exact at 1.2 times band 7, N = 7 and 11
@@ -291,7 +291,7 @@ Each result is the worst over the corners and samples of its rows, in the run of
    * - Divider output high time, N = 7 and 11
      - ≥ 2 cycles
      - 3.03 cycles
-     - tt
+     - fast
      - divider_speed (topaz)
      - schematic
    * - Divider dynamic nodes hold at 200 MHz
@@ -302,28 +302,40 @@ Each result is the worst over the corners and samples of its rows, in the run of
      - schematic
    * - Detector and pump slope within ±50 ps over slope beyond 0.5 ns
      - 0.8 to 1.25
-     - 1.17
-     - fast
+     - 1.18
+     - slow
      - model (topaz)
      - extracted
    * - Pump code steps against (4 + code)/4 times code 0
      - ≤ 4.5 %
-     - 0.948 %
+     - 0.947 %
      - slow
      - pump_codes (topaz)
      - extracted
    * - vctrl 32 cycles after preset, from 1.1 V
      - ±20 mV
-     - 6.66 mV
+     - -5.15 mV
      - fast, 125 °C
      - preset_settle (topaz)
      - extracted
    * - Preset switch resistance
      - ≤ 2500 Ω
-     - 1383 Ω
+     - 1512 Ω
      - slow, -40 °C
      - preset_settle (topaz)
      - extracted
+   * - Dump node against vctrl through 10 ns one-sided pulses
+     - ≤ 20 mV
+     - 17.9 mV
+     - slow
+     - pump_dump (topaz)
+     - extracted
+   * - Least phase margin at the slow corner
+     - ≥ 50°
+     - 57.6°
+     - slow
+     - model (topaz)
+     - model
    * - Detector runs with other than one up and one dn pulse
      - ≤ 0
      - 0
@@ -374,19 +386,19 @@ Each result is the worst over the corners and samples of its rows, in the run of
      - extracted
    * - iref against 5 µA · (vdd/1.2 V) · (R at tt/R)
      - 0.95 to 1.05
-     - 0.99
+     - 0.989
      - slow, -40 °C
      - bias_ref (topaz)
      - schematic
    * - Bias start-up on a 1 µs ramp
      - ≤ 640 ns
-     - 453.8 ns
+     - 444.2 ns
      - slow, -40 °C
      - bias_ref (topaz)
      - schematic
    * - Bias start-up after a supply step
      - ≤ 640 ns
-     - 597.9 ns
+     - 588.4 ns
      - slow, -40 °C
      - bias_ref (topaz)
      - schematic

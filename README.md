@@ -13,9 +13,11 @@ the analog blocks as schematics with the detector and the charge pump also
 drawn, so that every bench that uses them simulates their extracted
 netlists, the whole loop on transistors, the control logic topaz_ctrl,
 routed by the kit's stock OpenROAD flow, and a real-number model of the loop
-around it with a noise budget. signoff/pending lists every open item, of
-which one row stands unmet: the model's agreement with the transistor loop
-once the phase error is under 100 ps.
+around it with a noise budget. signoff/pending lists every open item. One
+row stands unmet, the model's agreement with the transistor loop once the
+phase error is under 100 ps, and the rows of half mode (a divide-by-2
+output path) and of the drawn oscillator and output path are locked but not
+built yet.
 
 ```
              +-----+  up,upb  +-------------+  vctrl  +------------+ out_buf +---------------+
@@ -49,30 +51,30 @@ missed row stands in signoff/pending with its reason.
 Each result is the worst over the corners and samples of its rows, in the run of the configuration named beside its bench. A stretch row gates nothing, so a result outside it reads "stretch not met" and is no failure.
 
 - topaz: `signoff run signoff/topaz.toml, charge_pump and pfd extracted and schematic netlists, corners tt, slow and fast, 10 mismatch samples`
-- charge_pump: `signoff run signoff/charge_pump.toml, charge_pump extracted netlist, corners tt, slow and fast`
 - pfd: `signoff run signoff/pfd.toml, pfd extracted netlist, corners tt, slow and fast`
+- charge_pump: `signoff run signoff/charge_pump.toml, charge_pump extracted netlist, corners tt, slow and fast`
 
 | Row | Specification | Result | Worst at | Bench | From |
 |---|---|---|---|---|---|
-| Lowest frequency of band 0 | ≤ 350 MHz | 304.7 MHz | fast | vco (topaz) | schematic |
-| Highest frequency of band 7 | ≥ 550 MHz | 641.8 MHz | slow | vco (topaz) | schematic |
+| Lowest frequency of band 0 | ≤ 350 MHz | 304.3 MHz | fast | vco (topaz) | schematic |
+| Highest frequency of band 7 | ≥ 550 MHz | 641.6 MHz | slow | vco (topaz) | schematic |
 | Least band overlap | ≥ 10 % | 27.6 % | slow | vco (topaz) | schematic |
-| Lock error, transistor loop at tt | ≤ 200 ps | 30.2 ps | tt | loop (topaz) | extracted |
-| Lock error, transistor loop at every corner | ≤ 200 ps | 50.4 ps | slow | loop (topaz) | extracted |
-| Power at 550 MHz | ≤ 20 mW | 8.08 mW | tt | loop (topaz) | extracted |
-| Static phase error | ±200 ps | 25.4 ps | slow | spe (topaz) | extracted |
-| Static phase error, mismatch | ±200 ps | -43.5 ps | tt, sample 4 | spe (topaz) | extracted |
+| Lock error, transistor loop at tt | ≤ 200 ps | 29.6 ps | tt | loop (topaz) | extracted |
+| Lock error, transistor loop at every corner | ≤ 200 ps | 51.2 ps | slow | loop (topaz) | extracted |
+| Power at 550 MHz | ≤ 20 mW | 8.3 mW | tt | loop (topaz) | extracted |
+| Static phase error | ±200 ps | -21.7 ps | slow | spe (topaz) | extracted |
+| Static phase error, mismatch | ±200 ps | -30.1 ps | tt, sample 1 | spe (topaz) | extracted |
 | Duty cycle error | ≤ 5 % | 2.41 % | slow | duty (topaz) | schematic |
 | Duty cycle error, mismatch | ≤ 5 % | 2.19 % | tt, sample 3 | duty (topaz) | schematic |
-| Reference spur | ≤ -32 dBc | -76.9 dBc | tt | spur (topaz) | extracted |
+| Reference spur | ≤ -32 dBc | -74.7 dBc | fast | spur (topaz) | extracted |
 | Detector up and dn pulse width at zero offset | 100 to 500 ps | 422.3 ps | slow | pfd_width (pfd) | extracted |
-| Pump up and down current difference | ≤ 10 % | 7.13 % | fast | pump_match (charge_pump) | extracted |
+| Pump up and down current difference | ≤ 10 % | 7.14 % | fast | pump_match (charge_pump) | extracted |
 | Lock time | ≤ 15 µs | 10.2 µs | slow | model (topaz) | model |
-| Bandwidth | 1.2 to 3 MHz | 2.64 MHz | fast | model (topaz) | model |
-| Phase margin | ≥ 50° | 55.3° | fast | model (topaz) | model |
-| Jitter, 10 kHz to 25 MHz | ≤ 12 ps | 8.01 ps | slow | model (topaz) | model |
-| Jitter, 10 kHz to 25 MHz (stretch row) | ≤ 10 ps | 8.01 ps | slow | model (topaz) | model |
-| Model against transistor loop | ≤ 20 % | 5.3 % | slow | loop (topaz) | extracted, model |
+| Bandwidth | 1.2 to 3 MHz | 2.76 MHz | fast | model (topaz) | model |
+| Phase margin | ≥ 50° | 54.6° | fast | model (topaz) | model |
+| Jitter, 10 kHz to 25 MHz | ≤ 12 ps | 7.92 ps | slow | model (topaz) | model |
+| Jitter, 10 kHz to 25 MHz (stretch row) | ≤ 10 ps | 7.92 ps | slow | model (topaz) | model |
+| Model against transistor loop | ≤ 20 % | 4.54 % | slow | loop (topaz) | extracted, model |
 | Self-checking loop bench | ≤ 0 | 0 | tt | model (topaz) | model |
 | Logic bench and reset test | ≤ 0 | 0 | tt | logic (topaz) | RTL |
 | Flow setup slack | ≥ 0 ns | 2.43 ns | tt | flow (topaz) | routed |
@@ -81,7 +83,7 @@ Each result is the worst over the corners and samples of its rows, in the run of
 
 <!-- results end -->
 
-`signoff run --release` was tried on a clean clone of aecfb86 (6 cores, empty
+`signoff run --release` was tried in an earlier release, on a clean clone of aecfb86 (6 cores, empty
 HOME): charge_pump and pfd end in SIGNOFF PASS, and topaz ends in SIGNOFF
 FAIL, because the release bars admit no open row and small_step_agreement
 (161.4 % at slow against 20 %) stands on signoff/pending. Its planted faults
@@ -103,7 +105,7 @@ signoff/pending. On a fresh machine two commands do the rest, and each
 installs the Python packages of requirements.txt first:
 
 ```
-make loop     # the whole transistor loop locking at tt beside the model, about 15 minutes, plot in doc/plots/
+make loop     # the whole transistor loop locking at tt beside the model, 30 to 40 minutes here, plot in doc/plots/
 make test     # unit tests, lint, the layouts, signoff run on every configuration in signoff/, then the pending list
 ```
 
