@@ -447,6 +447,21 @@ the logic's next change, which adds the half mode's register bit.
        slow, on a patched copy of this release, extracted detector and pump,
        model).
      - The fault phase, which must fail ``phase_margin_slow``.
+   * - The model's ring follows vctrl at once, while the transistor ring
+       lags a fast fall of vctrl: after the 2 ns pulse it runs 1.46, 0.47
+       and 0.12 MHz above its own curve at tt, slow and fast, and the model
+       moves 54 ps further in the first cycle at tt.
+     - major
+     - The lag is the pole of the tuning mirror's gate (about 1,900 µm² of
+       PMOS gate, 2.0 to 3.0 ns). Benches loop and model each measure the
+       ring's share and pole at their corner on the pump and filter, and
+       the model's ring follows vctrl partly through that pole. The first
+       cycle now agrees within 10 to 24 ps. ``small_step_agreement`` is met
+       at fast and missed at tt and slow (sixth attempt, design failures,
+       Model), because the detector and pump's charge beyond 0.2 ns
+       depends on the pulses before it.
+     - Unit tests of the response fit (``tests/test_response.py``). Row
+       ``small_step_agreement``, on the pending list.
    * - The loop bench stops on its own time grid at other ratios: at
        N = 10 and slow the first-edge run ends in "Timestep too small" at
        85 ns, and at N = 9 and tt with an 18 ns start the waves repeat their
@@ -579,15 +594,18 @@ benches at a time, as it does on a 2-core machine. CPU time on these machines
 grows with the number of busy cores, and the same commit has run 1.5 to 2
 times slower on another machine of the same kind.
 
-This release's run, on a clean clone of ed5d135 with an empty HOME, held
-to 2 cores and with nothing else running on those cores, exited 0 in 70.0
-minutes of wall time and 134.4 CPU-minutes (user and system), within the 80
-minutes. charge_pump and pfd ended in SIGNOFF PASS with the layout fault
-caught, and topaz in SIGNOFF OPEN with its one failure, small_step_agreement,
-on signoff/pending. Its spec phase took 60.6 minutes and its fault phase 7.9
-minutes, with every planted fault caught (3 of 3). The previous release's
-run took 75.1 minutes. The table sums each bench from the ngspice runs'
-elapsed times and the command benches' ``cpu_s``.
+This release's run, on a clean clone of dd1ad5a with an empty HOME and held
+to 2 cores, took WALL minutes of wall time, over the 80. Its first 33
+minutes shared the machine with four further loop runs on other cores (the
+ratio sweep of the datasheet), which were then stopped, and from 01:53 to
+its end it shared it with six more (make loop_ratios and the two grid cases,
+each pinned to a core of its own). CPU time on these machines grows with the
+number of busy cores, so its CPU figures are high: the same spe and spur
+decks as the previous release took 1.58 times their CPU-minutes there. Even
+divided by that factor the run comes to about 150 CPU-minutes, close to 80
+minutes on 2 cores, so the CI time rule is missed by this release and stays
+open until the loop and model benches measure less. FAULTS The table sums each bench from
+the ngspice runs' elapsed times and the command benches' ``cpu_s``.
 
 .. list-table::
    :header-rows: 1
@@ -599,66 +617,58 @@ elapsed times and the command benches' ``cpu_s``.
      - This release, CPU-minutes
    * - loop, with the model comparison
      - 3
-     - 44.2
      - 63.8
+     - 114.3
    * - model
      - 3
-     - 9.7
      - 11.2
-   * - fault filter_c2_c1_cell, bench model
-     - 3, now 1
-     - 23.6
-     - 7.8
+     - 42.4
    * - spe
      - 13
      - 17.9
-     - 17.9
+     - 28.2
    * - spur
      - 3
-     - 6.7
      - 6.9
+     - 10.9
    * - flow
      - 1
-     - 3.9
      - 3.6
+     - 6.4
    * - pfd_range and pfd_wrap
      - 6
-     - 7.2
      - 7.4
+     - 13.4
    * - duty, vco and divider_speed
      - 19
-     - 8.3
      - 7.9
+     - 11.9
    * - bias_ref, pump_codes, preset_settle and logic
      - 22
-     - 1.6
      - 1.7
-   * - faults vco_band2_switch_inverted and gray_count_bit_order
-     - 4
-     - 2.8
-     - 2.9
+     - 3.0
+   * - pump_dump (new)
+     - 3
+     - 
+     - 1.7
    * - configurations pfd and charge_pump, with the fault pfd_reset_detour
      - 9
      - 1.5
-     - 1.5
-   * - Total
+     - 3.9
+   * - Total of the spec phases
      - 
-     - 127.6
-     - 132.7
+     - 121.9
+     - 236.1
 
-The loop bench's step went from 36.4 to 18.2 ps, and its closed-loop
-transient from 534 to 808 CPU-seconds at tt; the in-loop points near lock
-replaced the in-loop staircase at about the same cost. The filter fault is
-now aimed at ``jitter``, which is judged at slow alone, so it reruns bench
-model at one corner instead of three; its runs had taken 23.5 minutes of
-wall time in series. The fault's detector transfer holds the filter and
-must rerun anyway. The margin is now 10 minutes. The 12.1 ps step that would hold the lock voltage
-within 1 mV (Loop bench time step) would add about 1,800 CPU-seconds and
-a code-1 entry in the pump table about 960, which together do not fit.
-
-Bench pump_dump, new in this release, takes 41, 49 and 61 CPU-seconds at tt,
-slow and fast (ngspice's elapsed time at one thread, signoff sim pump_dump
-at 1f5b559), 2.5 CPU-minutes in all, and was not part of the CI run above.
-On 2 cores that is about 1.3 minutes of wall time against the 10 minutes of
-margin. Its 24 transients of 40 ns each, one for every code and control
-voltage, carry both pulses, and the step may grow to 0.25 ns between edges.
+Without the memo, bench model runs its own tuning, detector transfer and
+block decks again (42.4 against 11.2 CPU-minutes). The loop bench measures
+less than before: the bands that the search compares at vdd/2 alone, the
+band in use, its own code's pump currents and its filter and divider at its
+band and code, and the detector transfer's far cycles take a step near
+12 ps through their reset, 17 % fewer iterations there. Each bench also
+runs the oscillator's response deck (52 to 70 CPU-seconds a corner here).
+The loop bench's closed-loop transient took 1483 to 1537 CPU-seconds a
+corner against 808 at tt in the previous record, so the loop alone is about
+75 of the 114 CPU-minutes. The savings left are the loop bench's first-edge
+run and in-loop points and the transfer deck's fine span, none of them
+measured yet, and a quiet 2-core run that measures this release again.
