@@ -396,7 +396,10 @@ RESPONSE_UP = 85e-9
 RESPONSE_STOP = 155e-9
 RESPONSE_SETTLE = 4e-9
 RESPONSE_GRID = 10e-12
-RESPONSE_MIN_SWING_V = 0.02
+# A filter with a larger c2 moves vctrl less under the same pulse (8.4 mV with c2
+# drawn in c1's cell, slow), and the fit still gives the share and pole within 1 %
+# there, so the record is refused only below 5 mV.
+RESPONSE_MIN_SWING_V = 0.005
 RESPONSE_FIT_TOLERANCE = 0.05
 RESPONSE_SHARE = (0.0, 2.0)
 RESPONSE_POLE_S = (10e-12, 50e-9)

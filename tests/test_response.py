@@ -30,10 +30,10 @@ def pump_vctrl(time, volts=0.638, swing=0.058, recover=20e-9, left=0.0038):
     return volts + moved
 
 
-def ring_record(share, pole, spacing=2e-12, stop=blocks.RESPONSE_STOP):
+def ring_record(share, pole, spacing=2e-12, stop=blocks.RESPONSE_STOP, swing=0.058):
     """A ring on f0 + K (v + share (lag - v)), integrated on its own fine grid, as a sine on vco_div."""
     time = np.arange(0, stop, spacing)
-    vctrl = pump_vctrl(time)
+    vctrl = pump_vctrl(time, swing=swing, left=0.0038 * swing / 0.058)
     lag = np.empty_like(vctrl)
     state = vctrl[0]
     decay = math.exp(-spacing / pole)
@@ -85,6 +85,17 @@ def test_read_response_bad_files(tmp_path):
     path.write_text("time v(vco_div)\n" + "".join(f"{t:.9e} {d:.9e}\n" for t, d in zip(time[::5], divided[::5])))
     with pytest.raises(MeasurementError):
         blocks.read_response(path, VDD)
+
+
+def test_fit_response_of_a_small_swing():
+    # c2 drawn in c1's cell moves vctrl by about 8 mV under the same pulse
+    time, vctrl, divided = ring_record(1.2, 2.6e-9, swing=0.009)
+    fitted = blocks.fit_response(time, vctrl, divided, VDD / 2)
+    assert fitted["share"] == pytest.approx(1.2, rel=0.05)
+    assert fitted["pole_s"] == pytest.approx(2.6e-9, rel=0.1)
+    time, vctrl, divided = ring_record(1.2, 2.6e-9, swing=0.003)
+    with pytest.raises(MeasurementError, match="moves by"):
+        blocks.fit_response(time, vctrl, divided, VDD / 2)
 
 
 def test_fit_response_refuses_a_record_without_a_step():
