@@ -595,7 +595,7 @@ grows with the number of busy cores, and the same commit has run 1.5 to 2
 times slower on another machine of the same kind.
 
 This release's run, on a clean clone of dd1ad5a with an empty HOME and held
-to 2 cores, took WALL minutes of wall time, over the 80. Its first 33
+to 2 cores, took 130 minutes of wall time and exited 2, over the 80. Its first 33
 minutes shared the machine with four further loop runs on other cores (the
 ratio sweep of the datasheet), which were then stopped, and from 01:53 to
 its end it shared it with six more (make loop_ratios and the two grid cases,
@@ -604,7 +604,16 @@ number of busy cores, so its CPU figures are high: the same spe and spur
 decks as the previous release took 1.58 times their CPU-minutes there. Even
 divided by that factor the run comes to about 150 CPU-minutes, close to 80
 minutes on 2 cores, so the CI time rule is missed by this release and stays
-open until the loop and model benches measure less. FAULTS The table sums each bench from
+open until the loop and model benches measure less. charge_pump and pfd
+ended in SIGNOFF PASS with the layout fault caught. topaz ended in SIGNOFF
+FAIL: a pending row of the half mode's stretch duty held nothing failing,
+and the filter fault's model run stopped in its response deck, whose vctrl
+moved 8.4 mV under the larger c2 against the reader's 20 mV, so the fault
+was not caught (faults vco_band2_switch_inverted and gray_count_bit_order
+were). Both are mended in the commits after that run (the reader now takes
+5 mV, and its fit on that run's own record gives 1.254 and 3.28 ns under the
+fault against 1.243 and 3.34 ns without it), which no whole run has yet
+repeated. The table sums each bench from
 the ngspice runs' elapsed times and the command benches' ``cpu_s``.
 
 .. list-table::
