@@ -893,6 +893,14 @@ worse at tt and slow than before the redraw, so the sixth attempt stands
 unmet. The dump node's state in the model's pump is still the next step, now
 with the new buffer's own lag to be measured.
 
+The response deck first refused a record in which vctrl moved by less than
+20 mV. Under the filter fault, whose c2 takes c1's cell, the same 2 ns pulse
+moved vctrl by only 8.4 mV at slow, so bench model stopped there and the
+fault was not caught (clean-clone CI run of this release, fault phase). The
+fit on that record gives a share of 1.254 and a pole of 3.28 ns against 1.243
+and 3.34 ns on the unpatched run, so the reader now refuses a record only
+below 5 mV, with a unit test on a synthetic 9 mV and 3 mV record.
+
 The transfer deck leaves the oscillator off vctrl, whose 0.4 pF of input is
 part of C2 in the loop, so the ripple on vctrl is larger in the deck. With the
 oscillator on vctrl, running in band 6 with its loads, the deck's zero moved
