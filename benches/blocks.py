@@ -154,6 +154,24 @@ def staircase(points, stair):
     return " ".join(pairs)
 
 
+# The divider's clock buffer stands for the whole divider as the load. The whole
+# divider would add half again to the cost of the longest run here.
+OSCILLATOR_LOADS = [
+    "xbuffer vdd 0 vco_buf clk_out output_buffer",
+    "cload clk_out 0 100f",
+    "cw_vco_buf vco_buf 0 2f",
+    "cw_clk_out clk_out 0 5f",
+    "cw_vco_div vco_div 0 3f",
+    "xdiv_p1 div_ckb vco_div vdd vdd sg13_lv_pmos w=1u l=0.13u",
+    "xdiv_n1 div_ckb vco_div 0 0 sg13_lv_nmos w=0.5u l=0.13u",
+    "xdiv_p2 div_ck div_ckb vdd vdd sg13_lv_pmos w=4u l=0.13u",
+    "xdiv_n2 div_ck div_ckb 0 0 sg13_lv_nmos w=2u l=0.13u",
+    "cw_div_clk vco_div 0 1f",
+    "cw_div_ckb div_ckb 0 1f",
+    "cw_div_ck div_ck 0 5f",
+]
+
+
 def oscillator_lines(tune):
     """The oscillator with the loads of the top level, vctrl driven by tune through 5 kohm."""
     return [
@@ -171,21 +189,7 @@ def oscillator_lines(tune):
         "xvco vdd 0 vctrl band0 band1 band2 preset iref_vco vco_buf vco_div vco",
         "",
         "* output buffer with its pin load, and the divider, both as in the top level",
-        "xbuffer vdd 0 vco_buf clk_out output_buffer",
-        "cload clk_out 0 100f",
-        "cw_vco_buf vco_buf 0 2f",
-        "cw_clk_out clk_out 0 5f",
-        "cw_vco_div vco_div 0 3f",
-        "",
-        "* The divider's clock buffer stands for the whole divider as the load. The",
-        "* whole divider would add half again to the cost of the longest run here.",
-        "xdiv_p1 div_ckb vco_div vdd vdd sg13_lv_pmos w=1u l=0.13u",
-        "xdiv_n1 div_ckb vco_div 0 0 sg13_lv_nmos w=0.5u l=0.13u",
-        "xdiv_p2 div_ck div_ckb vdd vdd sg13_lv_pmos w=4u l=0.13u",
-        "xdiv_n2 div_ck div_ckb 0 0 sg13_lv_nmos w=2u l=0.13u",
-        "cw_div_clk vco_div 0 1f",
-        "cw_div_ckb div_ckb 0 1f",
-        "cw_div_ck div_ck 0 5f",
+        *OSCILLATOR_LOADS,
         "",
         "* the operating point holds the ring at its metastable point",
         ".ic v(xvco.ring1)=0",
@@ -437,18 +441,7 @@ def response_deck(runner, band, code, volts, hertz, name="response"):
         "xvco vdd 0 vctrl band0 band1 band2 preset iref_vco vco_buf vco_div vco",
         "",
         "* output buffer with its pin load, and the divider's clock buffer, as in the tuning deck",
-        "xbuffer vdd 0 vco_buf clk_out output_buffer",
-        "cload clk_out 0 100f",
-        "cw_vco_buf vco_buf 0 2f",
-        "cw_clk_out clk_out 0 5f",
-        "cw_vco_div vco_div 0 3f",
-        "xdiv_p1 div_ckb vco_div vdd vdd sg13_lv_pmos w=1u l=0.13u",
-        "xdiv_n1 div_ckb vco_div 0 0 sg13_lv_nmos w=0.5u l=0.13u",
-        "xdiv_p2 div_ck div_ckb vdd vdd sg13_lv_pmos w=4u l=0.13u",
-        "xdiv_n2 div_ck div_ckb 0 0 sg13_lv_nmos w=2u l=0.13u",
-        "cw_div_clk vco_div 0 1f",
-        "cw_div_ckb div_ckb 0 1f",
-        "cw_div_ck div_ck 0 5f",
+        *OSCILLATOR_LOADS,
         "",
         f".ic v(xvco.ring1)=0 v(vctrl)={volts:.6f} v(xfilter.vc1)={volts:.6f}",
         ".options method=trap",
