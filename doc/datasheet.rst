@@ -1037,6 +1037,9 @@ detector and pump, model). The fault is aimed at the least phase margin, the
 row that it moves most, through phase_margin_slow, a row of the project's own
 with the locked limit of phase_margin at the slow corner alone, so the fault
 reruns bench model once instead of three times. It fails that row by 22°.
+In the fault phase of the clean-clone CI run of ee5e9dd, held to 2 cores,
+the patched model read 28.03° and 12.16 ps at slow, and the fault was
+caught.
 
 Oscillator gain and pump table
 ------------------------------

@@ -349,7 +349,7 @@ The detector's in-loop zero is measured but not yet reproduced by the decks.
      - The CI time row below.
 
 Review of the drawn blocks, the flow and the noise budget
---------------------------------------------------------
+---------------------------------------------------------
 
 The fourth review read the drawn detector and pump, the routed logic and the
 noise budget with short runs of its own. The rows below are those that this
@@ -590,31 +590,28 @@ CI time
 A clean-clone ``.ci/run`` held to 2 cores by ``taskset`` must finish within
 80 minutes on the machine that measures it, so that a 2-core machine up to
 1.5 times slower still lands within CI's 120 minutes. signoff then runs two
-benches at a time, as it does on a 2-core machine. CPU time on these machines
-grows with the number of busy cores, and the same commit has run 1.5 to 2
-times slower on another machine of the same kind.
+benches at a time, as it does on a 2-core machine. The same commit has run
+1.5 to 2 times slower on another machine of the same kind.
 
-This release's run, on a clean clone of dd1ad5a with an empty HOME and held
-to 2 cores, took 130 minutes of wall time and exited 2, over the 80. Its first 33
-minutes shared the machine with four further loop runs on other cores (the
-ratio sweep of the datasheet), which were then stopped, and from 01:53 to
-its end it shared it with six more (make loop_ratios and the two grid cases,
-each pinned to a core of its own). CPU time on these machines grows with the
-number of busy cores, so its CPU figures are high: the same spe and spur
-decks as the previous release took 1.58 times their CPU-minutes there. Even
-divided by that factor the run comes to about 150 CPU-minutes, close to 80
-minutes on 2 cores, so the CI time rule is missed by this release and stays
-open until the loop and model benches measure less. charge_pump and pfd
-ended in SIGNOFF PASS with the layout fault caught. topaz ended in SIGNOFF
-FAIL: a pending row of the half mode's stretch duty held nothing failing,
-and the filter fault's model run stopped in its response deck, whose vctrl
-moved 8.4 mV under the larger c2 against the reader's 20 mV, so the fault
-was not caught (faults vco_band2_switch_inverted and gray_count_bit_order
-were). Both are mended in the commits after that run (the reader now takes
-5 mV, and its fit on that run's own record gives 1.254 and 3.28 ns under the
-fault against 1.243 and 3.34 ns without it), which no whole run has yet
-repeated. The table sums each bench from
-the ngspice runs' elapsed times and the command benches' ``cpu_s``.
+This release's run was a clean clone of ee5e9dd with an empty HOME, held to
+2 cores, with nothing else running on the machine. It exited 0 after 159.9
+minutes of wall time and 310.1 CPU-minutes (user and system time of the
+whole ``.ci/run``). charge_pump and pfd ended in SIGNOFF PASS, with
+pfd_reset_detour caught. topaz ended in SIGNOFF OPEN, with every miss on
+signoff/pending; its spec phase took 141.7 minutes and its fault phase 14.5
+minutes, with all three faults caught. The filter fault read a least phase
+margin of 28.03° at slow against 50 (57.62° unpatched). So the CI time rule
+is missed by this release, by 80 minutes.
+
+An earlier run on a clean clone of dd1ad5a took 130 minutes and exited 2.
+That run shared the machine with other loop runs. Its CPU figures had been
+put down to that sharing, and this run does not bear that out. The same
+decks took as long or longer here with the machine quiet, for example 1,605
+against 1,537 CPU-seconds for the closed-loop transient at tt. The spec
+figures of both runs are identical. The commits between them change the response
+reader's guard, the pending list, docs, and one list of the oscillator's
+loads that leaves the decks' lines as they were. The table sums each bench from
+its ngspice runs' elapsed times and the command benches' ``cpu_s``.
 
 .. list-table::
    :header-rows: 1
@@ -622,62 +619,89 @@ the ngspice runs' elapsed times and the command benches' ``cpu_s``.
 
    * - Bench
      - Runs
-     - Previous release, CPU-minutes
-     - This release, CPU-minutes
+     - dd1ad5a, shared machine, CPU-minutes
+     - ee5e9dd, quiet machine, CPU-minutes
    * - loop, with the model comparison
      - 3
-     - 63.8
      - 114.3
+     - 130.3
    * - model
      - 3
-     - 11.2
      - 42.4
+     - 52.9
    * - spe
      - 13
-     - 17.9
      - 28.2
+     - 37.9
    * - spur
      - 3
-     - 6.9
      - 10.9
+     - 14.7
    * - flow
      - 1
-     - 3.6
      - 6.4
+     - 7.3
    * - pfd_range and pfd_wrap
      - 6
-     - 7.4
      - 13.4
+     - 16.9
    * - duty, vco and divider_speed
      - 19
-     - 7.9
      - 11.9
+     - 15.8
    * - bias_ref, pump_codes, preset_settle and logic
      - 22
-     - 1.7
      - 3.0
-   * - pump_dump (new)
+     - 3.8
+   * - pump_dump
      - 3
-     - 
      - 1.7
+     - 2.6
    * - configurations pfd and charge_pump, with the fault pfd_reset_detour
-     - 9
-     - 1.5
+     - 10
      - 3.9
+     - 4.3
    * - Total of the spec phases
      - 
-     - 121.9
      - 236.1
+     - 286.5
+   * - faults of topaz: filter_c2_c1_cell (bench model at slow),
+       vco_band2_switch_inverted (bench vco) and gray_count_bit_order
+     - 7
+     - crashed in its model run
+     - 20.9
 
-Without the memo, bench model runs its own tuning, detector transfer and
-block decks again (42.4 against 11.2 CPU-minutes). The loop bench measures
-less than before: the bands that the search compares at vdd/2 alone, the
-band in use, its own code's pump currents and its filter and divider at its
-band and code, and the detector transfer's far cycles take a step near
-12 ps through their reset, 17 % fewer iterations there. Each bench also
-runs the oscillator's response deck (52 to 70 CPU-seconds a corner here).
-The loop bench's closed-loop transient took 1483 to 1537 CPU-seconds a
-corner against 808 at tt in the previous record, so the loop alone is about
-75 of the 114 CPU-minutes. The savings left are the loop bench's first-edge
-run and in-loop points and the transfer deck's fine span, none of them
-measured yet, and a quiet 2-core run that measures this release again.
+Each corner's loop bench took 42.6, 42.4 and 45.4 CPU-minutes at tt, slow
+and fast. Its closed-loop transient took 26.7, 26.6 and 29.6 of them. The
+rest is the in-loop points (3.9 to 4.2), the first-edge run (1.6 to 1.7), the
+detector transfer (7.3 to 7.9) and the oscillator's response (1.1 to 1.4). Bench model took
+16.3, 18.8 and 17.8 CPU-minutes, the slow one with the noise budget (2.6).
+The run packed the two cores well: 310 CPU-minutes took 160 minutes.
+
+The rule cannot be met by measuring less. Without the loop bench at all, the
+rest of this run is 180 CPU-minutes, about 92 minutes on two cores. Rows
+lock_corners and model_agreement ask for the transistor loop at every corner.
+Bench model asks for its block decks at every corner, and the filter fault
+reruns it. The spe and duty rows take their ten mismatch samples. Two
+savings were looked at and left out. The first was measured, and the second
+is estimated from this run's figures:
+
+* A detector transfer table every 10 ps within ±50 ps, against 5 ps,
+  has 38 % fewer time points and needs 30 % less CPU at tt. Its charges
+  read 0.010 to 0.022 fC lower, because each cycle follows one 10 ps earlier,
+  and its zero moves by 0.34 ps (hand run of blocks.detector on this run's
+  tt netlist, extracted detector and pump). At 5 ps, each odd point lies
+  within 0.006 fC of the line through its neighbours at every corner. The
+  parameter file's check asks for 5 ps within ±50 ps, and a check is not
+  eased, so the table stays at 5 ps. The saving would have been about 16
+  CPU-minutes over the seven transfers of a run.
+* The specification's two runs, in place of a corner's whole loop that takes
+  over 30 minutes, would need a behavioural oscillator and divider, which
+  half mode builds. At slow and fast they would save about 35 to 45
+  CPU-minutes, which still leaves the run near 140 minutes.
+
+The architecture's last resort, slow and fast runs of a mode as a recorded
+make target, would drop corners from CI, which the project's rules forbid.
+It would also still leave the run near 115 minutes. The rule needs the CI
+time, or the set of runs in CI, to be set again. Until then this section
+records each release's run.

@@ -105,9 +105,13 @@ signoff/pending. On a fresh machine two commands do the rest, and each
 installs the Python packages of requirements.txt first:
 
 ```
-make loop     # the whole transistor loop locking at tt beside the model, 30 to 40 minutes here, plot in doc/plots/
+make loop     # the whole transistor loop locking at tt beside the model, about 45 minutes here, plot in doc/plots/
 make test     # unit tests, lint, the layouts, signoff run on every configuration in signoff/, then the pending list
 ```
+
+`make test` took 160 minutes on a clean clone held to 2 cores, twice the
+80 minutes that the project asks of it (design review, CI time, and
+`ci_time` in signoff/pending).
 
 `make loop` fails when a row of bench loop is missed or has no figure and
 signoff/pending does not hold it open, and draws the plot whenever the run
