@@ -1030,16 +1030,14 @@ slope had put N = 7 at the slow corner at 1.32 MHz in an earlier release. The lo
 search, b and b + 1 comparison and six qualifying windows of 32 cycles, which
 the RTL testbench alone puts at 9.4 to 9.8 µs. The planted fault
 filter_c2_c1_cell draws c2 with the c1 cell, about 5 pF, and the model then
-gives a least phase margin of 27.8° (27.8 to 29.9° over N = 7 to 11),
-12.28 ps of jitter and a detector slope ratio of 1.35 at the slow corner
-(signoff sim model, slow, on a patched copy of this release, extracted
-detector and pump, model). The fault is aimed at the least phase margin, the
-row that it moves most, through phase_margin_slow, a row of the project's own
-with the locked limit of phase_margin at the slow corner alone, so the fault
-reruns bench model once instead of three times. It fails that row by 22°.
-In the fault phase of the clean-clone CI run of ee5e9dd, held to 2 cores,
-the patched model read 28.03° and 12.16 ps at slow, and the fault was
-caught.
+gives a least phase margin of 28.03° (28.03 to 29.97° over N = 7 to 11),
+12.16 ps of jitter and a detector slope ratio of 1.54 at the slow corner,
+against 57.62°, 7.92 ps and 1.18 unpatched (fault phase and spec phase of the
+clean-clone CI run of ee5e9dd held to 2 cores, extracted detector and pump,
+model). The fault is aimed at the least phase margin, the row that it moves
+most, through phase_margin_slow, a row of the project's own with the locked
+limit of phase_margin at the slow corner alone, so the fault reruns bench
+model once instead of three times. It fails that row by 22°.
 
 Oscillator gain and pump table
 ------------------------------

@@ -608,10 +608,11 @@ That run shared the machine with other loop runs. Its CPU figures had been
 put down to that sharing, and this run does not bear that out. The same
 decks took as long or longer here with the machine quiet, for example 1,605
 against 1,537 CPU-seconds for the closed-loop transient at tt. The spec
-figures of both runs are identical. The commits between them change the response
-reader's guard, the pending list, docs, and one list of the oscillator's
-loads that leaves the decks' lines as they were. The table sums each bench from
-its ngspice runs' elapsed times and the command benches' ``cpu_s``.
+figures of both runs are identical. The commits between them change the
+response reader's guard, the pending list, docs, and one list of the
+oscillator's loads that leaves the decks' lines as they were. The table sums
+each bench from its ngspice runs' elapsed times and the command benches'
+``cpu_s``.
 
 .. list-table::
    :header-rows: 1
@@ -674,9 +675,14 @@ its ngspice runs' elapsed times and the command benches' ``cpu_s``.
 Each corner's loop bench took 42.6, 42.4 and 45.4 CPU-minutes at tt, slow
 and fast. Its closed-loop transient took 26.7, 26.6 and 29.6 of them. The
 rest is the in-loop points (3.9 to 4.2), the first-edge run (1.6 to 1.7), the
-detector transfer (7.3 to 7.9) and the oscillator's response (1.1 to 1.4). Bench model took
-16.3, 18.8 and 17.8 CPU-minutes, the slow one with the noise budget (2.6).
-The run packed the two cores well: 310 CPU-minutes took 160 minutes.
+detector transfer (7.3 to 7.9) and the oscillator's response (1.1 to 1.4).
+Bench model took 16.3, 18.8 and 17.8 CPU-minutes, the slow one with the noise
+budget (2.6). Without the memo it runs its own tuning, detector transfer and
+block decks again. The loop bench already measures less than before: the
+bands that the search compares at vdd/2 alone, the band in use, its own
+code's pump currents, filter and divider, and a detector transfer whose far
+cycles take a step near 12 ps through their reset. The run packed the two
+cores well: 310 CPU-minutes took 160 minutes.
 
 The rule cannot be met by measuring less. Without the loop bench at all, the
 rest of this run is 180 CPU-minutes, about 92 minutes on two cores. Rows
@@ -689,8 +695,10 @@ is estimated from this run's figures:
 * A detector transfer table every 10 ps within ±50 ps, against 5 ps,
   has 38 % fewer time points and needs 30 % less CPU at tt. Its charges
   read 0.010 to 0.022 fC lower, because each cycle follows one 10 ps earlier,
-  and its zero moves by 0.34 ps (hand run of blocks.detector on this run's
-  tt netlist, extracted detector and pump). At 5 ps, each odd point lies
+  and its zero moves by 0.34 ps (hand run of blocks.detector at tt on the
+  netlist of the dd1ad5a run, whose circuits this release keeps, extracted
+  detector and pump; 348 against 500 CPU-seconds beside the same two other
+  runs). At 5 ps, each odd point lies
   within 0.006 fC of the line through its neighbours at every corner. The
   parameter file's check asks for 5 ps within ±50 ps, and a check is not
   eased, so the table stays at 5 ps. The saving would have been about 16

@@ -105,11 +105,11 @@ signoff/pending. On a fresh machine two commands do the rest, and each
 installs the Python packages of requirements.txt first:
 
 ```
-make loop     # the whole transistor loop locking at tt beside the model, about 45 minutes here, plot in doc/plots/
+make loop     # the whole transistor loop locking at tt beside the model, about 45 minutes here (42.6 CPU-minutes in the 2-core CI run of ee5e9dd), plot in doc/plots/
 make test     # unit tests, lint, the layouts, signoff run on every configuration in signoff/, then the pending list
 ```
 
-`make test` took 160 minutes on a clean clone held to 2 cores, twice the
+`make test` took 160 minutes on a clean clone of ee5e9dd held to 2 cores, twice the
 80 minutes that the project asks of it (design review, CI time, and
 `ci_time` in signoff/pending).
 
