@@ -52,7 +52,7 @@ c1 vc1 vss 20p
 c2 vctrl vss 1p
 .ends
 
-.subckt vco_model vdd vss vctrl band0 band1 band2 preset iref out_buf out_div
+.subckt vco_model vdd vss vctrl band0 band1 band2 range preset iref out_buf out_div
 .func on(x) {0.5 + 0.5*tanh((x - vdd/2)/0.05)}
 * control in GHz for the oscillator table
 bfreq ghz vss v={f_band0*1e-9*band_step**(on(v(band0)) + 2*on(v(band1)) + 4*on(v(band2)))*exp(gain_share*(v(vctrl) - vdd/2))}
@@ -129,9 +129,9 @@ xfilter vctrl 0 loop_filter
 xfilter vctrl 0 loop_filter_model
 .endif
 .if (transistor_vco)
-xvco vdd 0 vctrl band0 band1 band2 preset iref_vco vco_buf vco_div vco
+xvco vdd 0 vctrl band0 band1 band2 0 preset iref_vco vco_buf vco_div vco
 .else
-xvco vdd 0 vctrl band0 band1 band2 preset iref_vco vco_buf vco_div vco_model
+xvco vdd 0 vctrl band0 band1 band2 0 preset iref_vco vco_buf vco_div vco_model
 .endif
 .if (transistor_divider)
 xdivider vdd 0 vco_div ratio0 ratio1 ratio2 ratio3 div_reset div divider

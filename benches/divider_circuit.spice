@@ -14,7 +14,7 @@ xcp_mirror iref_cp iref_cp vdd vdd sg13_lv_pmos w=2u l=2u
 vtune tune 0 {vdd}
 rtune tune vctrl 5k
 vpreset preset 0 0
-xvco vdd vss vctrl vdd vdd vdd preset iref_vco vco_buf vco_div vco
+xvco vdd vss vctrl vdd vdd vdd 0 preset iref_vco vco_buf vco_div vco
 xbuffer vdd vss vco_buf clk_out output_buffer
 cclk_out clk_out 0 100f
 cw_vco_buf vco_buf 0 2f

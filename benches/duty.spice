@@ -20,7 +20,7 @@ vband0 band0 0 0
 vband1 band1 0 0
 vband2 band2 0 0
 vpreset preset 0 0
-xvco vdd vss vctrl band0 band1 band2 preset iref_vco vco_buf vco_div vco
+xvco vdd vss vctrl band0 band1 band2 0 preset iref_vco vco_buf vco_div vco
 cw_vco_buf vco_buf 0 2f
 cw_vco_div vco_div 0 3f
 

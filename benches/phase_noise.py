@@ -60,7 +60,7 @@ def oscillator_body(band, vctrl_v):
         f"cw_vctrl vctrl 0 {blocks.VCTRL_WIRE:.3e}",
         *band_sources(band),
         "vpreset preset 0 0",
-        "xvco vdd 0 vctrl band0 band1 band2 preset iref_vco vco_buf vco_div vco",
+        "xvco vdd 0 vctrl band0 band1 band2 0 preset iref_vco vco_buf vco_div vco",
         "xbuffer vdd 0 vco_buf clk_out output_buffer",
         "cload clk_out 0 100f",
         "cw_vco_buf vco_buf 0 2f",

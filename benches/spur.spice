@@ -69,7 +69,7 @@ xlf vctrl vss loop_filter
 vband0 band0 0 {vdd}
 vband1 band1 0 {vdd}
 vband2 band2 0 {vdd}
-xvco vdd vss vctrl band0 band1 band2 vss iref_vco vco_buf vco_div vco
+xvco vdd vss vctrl band0 band1 band2 0 vss iref_vco vco_buf vco_div vco
 
 * output buffer first stage and divider clock buffer as the oscillator's loads
 xbufp buf_mid vco_buf vdd vdd sg13_lv_pmos w=2u l=0.13u

@@ -20,7 +20,7 @@ vband1 band1 0 0
 vband2 band2 0 0
 vpreset preset 0 0
 
-xvco vco_supply 0 vctrl band0 band1 band2 preset iref_vco out_buf out_div vco
+xvco vco_supply 0 vctrl band0 band1 band2 0 preset iref_vco out_buf out_div vco
 
 * output buffer first stage, and its second stage of 12u over 4u
 xbuf_p buf_mid out_buf vdd vdd sg13_lv_pmos w=2u l=0.13u

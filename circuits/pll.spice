@@ -1,12 +1,12 @@
 * topaz-loop top level
 
-.subckt pll vdd vss ref ratio0 ratio1 ratio2 ratio3 band0 band1 band2 icp0 icp1 icp2 preset div_reset clk_out div_out
+.subckt pll vdd vss ref ratio0 ratio1 ratio2 ratio3 band0 band1 band2 icp0 icp1 icp2 preset div_reset half clk_out div_out
 
 * blocks
 xpfd vdd vss ref div_out up upb dn dnb pfd
 xpump vdd vss up upb dn dnb vctrl icp0 icp1 icp2 preset iref_cp charge_pump
 xfilter vctrl vss loop_filter
-xvco vdd vss vctrl band0 band1 band2 preset iref_vco vco_buf vco_div vco
+xvco vdd vss vctrl band0 band1 band2 half preset iref_vco vco_buf vco_div vco
 xdivider vdd vss vco_div ratio0 ratio1 ratio2 ratio3 div_reset div_out divider
 xbias vdd vss iref_cp iref_vco bias
 xbuffer vdd vss vco_buf clk_out output_buffer
@@ -36,5 +36,6 @@ cw_icp1 icp1 vss 10f
 cw_icp2 icp2 vss 10f
 cw_preset preset vss 15f     $ to both pump and oscillator
 cw_div_reset div_reset vss 10f
+cw_half half vss 15f        $ to the oscillator and the output path
 
 .ends pll

@@ -1,4 +1,4 @@
-.subckt vco vdd vss vctrl band0 band1 band2 preset iref out_buf out_div
+.subckt vco vdd vss vctrl band0 band1 band2 range preset iref out_buf out_div
 
 * four rppd segments of sixteen units of the bias reference resistor
 .subckt vco_rseg4 a b bn
