@@ -172,8 +172,9 @@ OSCILLATOR_LOADS = [
 ]
 
 
-def oscillator_lines(tune):
-    """The oscillator with the loads of the top level, vctrl driven by tune through 5 kohm."""
+def oscillator_lines(tune, high_range=False):
+    """The oscillator with the loads of the top level, vctrl driven by tune through 5 kohm,
+    in its low range or, with high_range set, its high range."""
     return [
         "xbias vdd 0 iref_cp iref_vco bias",
         "xcp_diode iref_cp iref_cp vdd vdd sg13_lv_pmos w=4u l=2u",
@@ -186,7 +187,7 @@ def oscillator_lines(tune):
         "vband1 band1 0 0",
         "vband2 band2 0 0",
         "vpreset preset 0 0",
-        "xvco vdd 0 vctrl band0 band1 band2 0 preset iref_vco vco_buf vco_div vco",
+        f"xvco vdd 0 vctrl band0 band1 band2 {'vdd' if high_range else '0'} preset iref_vco vco_buf vco_div vco",
         "",
         "* output buffer with its pin load, and the divider, both as in the top level",
         *OSCILLATOR_LOADS,
@@ -197,8 +198,8 @@ def oscillator_lines(tune):
     ]
 
 
-def tuning_deck(runner, bands, points, name="tuning", first_step=FIRST_BAND_STEP):
-    body = oscillator_lines(f"pwl({staircase(points, TUNING_STAIR)})")
+def tuning_deck(runner, bands, points, name="tuning", first_step=FIRST_BAND_STEP, high_range=False):
+    body = oscillator_lines(f"pwl({staircase(points, TUNING_STAIR)})", high_range)
     stop = len(points) * TUNING_STAIR
     control = [
         "op",
@@ -259,11 +260,11 @@ def stair_frequencies(time, signal, threshold, points, stair=TUNING_STAIR, settl
     return np.array(hertz)
 
 
-def tuning(runner, bands=range(BANDS), points=None, name="tuning", first_step=FIRST_BAND_STEP):
+def tuning(runner, bands=range(BANDS), points=None, name="tuning", first_step=FIRST_BAND_STEP, high_range=False):
     """Divider-input frequency of each band at each control voltage, every band in one run."""
     points = tuning_points(runner.vdd) if points is None else np.asarray(points, dtype=float)
     (runner.folder / f"{name}_steps.txt").unlink(missing_ok=True)
-    runner.simulate(tuning_deck(runner, list(bands), points, name, first_step))
+    runner.simulate(tuning_deck(runner, list(bands), points, name, first_step, high_range))
     steps = read_steps(runner.folder / f"{name}_steps.txt")
     curves = {}
     for band in bands:
@@ -279,11 +280,11 @@ def tuning(runner, bands=range(BANDS), points=None, name="tuning", first_step=FI
     return points, curves
 
 
-def band_frequency(runner, band, volts, fastest_hz, name):
+def band_frequency(runner, band, volts, fastest_hz, name, high_range=False):
     """Divider-input frequency of one band at one control voltage, from its own operating point,
     at a step sized for fastest_hz."""
     first_step = 1 / (BAND_STEP_MARGIN * STEPS_PER_CYCLE * fastest_hz)
-    _, curves = tuning(runner, [band], [volts], name, first_step)
+    _, curves = tuning(runner, [band], [volts], name, first_step, high_range)
     return float(curves[band][0])
 
 
@@ -333,9 +334,9 @@ def local_plan(volts, curves, preset_v, vdd, ratios=LOCK_RATIOS, reference_hz=RE
             for band in sorted(plan) for centre, target in sorted(plan[band])]
 
 
-def local_deck(runner, band, points, step, name):
+def local_deck(runner, band, points, step, name, high_range=False):
     """The tuning deck's oscillator, one transient a point, each from its own operating point."""
-    body = oscillator_lines(f"{points[0]:.6f}")
+    body = oscillator_lines(f"{points[0]:.6f}", high_range)
     stop = TUNING_STAIR
     control = [f"alter vband{index} dc = {'$supply' if bit else '0'}" for index, bit in enumerate(bits(band, 3))]
     control = ["op", "let supply = v(vdd)", 'set supply = "$&supply"', *control]
@@ -346,8 +347,8 @@ def local_deck(runner, band, points, step, name):
     return runner.write(name, f"oscillator gain around a lock point, band {band}", body, control)
 
 
-def local_points(runner, band, points, step, name):
-    runner.simulate(local_deck(runner, band, points, step, name))
+def local_points(runner, band, points, step, name, high_range=False):
+    runner.simulate(local_deck(runner, band, points, step, name, high_range))
     hertz = []
     for index, volts in enumerate(points):
         waves = edges.read_waveforms(runner.folder / f"{name}_point{index}.txt")

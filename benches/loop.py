@@ -11,6 +11,7 @@ import numpy as np
 
 import blocks
 import edges
+import half_loop
 import inner_nodes
 from edges import MeasurementError
 
@@ -28,6 +29,9 @@ def arguments(argv):
     parser.add_argument("--ratio", type=int, default=11, help="feedback ratio N, 7 to 11")
     parser.add_argument("--start-ns", type=float, default=2.0,
                         help="reference delay at the start against the first divider edge, in ns")
+    parser.add_argument("--modes", nargs="+", choices=("direct", "half", "split"), default=["direct", "half"],
+                        help="direct: the whole transistor loop and the model; half: half mode's two runs; "
+                             "split: the same two runs in the direct mode, against its whole loop")
     options = parser.parse_args(argv)
     if not 7 <= options.ratio <= 11:
         parser.error(f"--ratio {options.ratio} lies outside 7 to 11")
@@ -119,8 +123,18 @@ class Bench:
         self.hysteresis = 0.1 * self.vdd
         self.cpu = {}
 
-    def deck(self, name, band, icp, ref_delay, body, control, release=TUNING_RELEASE):
-        settings = [RATIO >> bit & 1 for bit in range(4)] + [band >> bit & 1 for bit in range(3)] + [icp >> bit & 1 for bit in range(3)]
+    def reference_shape(self):
+        """Edge and high time of the reference pulse, each a whole number of steps."""
+        edge = max(1, round(EDGE / self.step)) * self.step
+        high = round(0.5 / REFERENCE_HZ / self.step) * self.step - edge
+        return edge, high
+
+    def deck(self, name, band, icp, ref_delay, body, control, release=TUNING_RELEASE, ratio=None, half=False,
+             reference=None):
+        """A deck of the whole loop; reference, when given, replaces the periodic pulse that drives
+        the reference inverter and must drive node pulse."""
+        ratio = RATIO if ratio is None else ratio
+        settings = [ratio >> bit & 1 for bit in range(4)] + [band >> bit & 1 for bit in range(3)] + [icp >> bit & 1 for bit in range(3)]
         ties = " ".join("vdd" if bit else "0" for bit in settings)
 
         # Every corner of the reference and of the reset lies a whole number of steps
@@ -128,8 +142,7 @@ class Bench:
         # and runs at full steps from 1.5 steps on, so it never comes within a fraction
         # of a step of the next corner. Corners on the grid that it was on gave steps of
         # 1e-17 s, or stopped the run, at other ratios.
-        edge = max(1, round(EDGE / self.step)) * self.step
-        high = round(0.5 / REFERENCE_HZ / self.step) * self.step - edge
+        edge, high = self.reference_shape()
         ramp = ref_delay + round((release - edge / 2 - ref_delay) / self.step) * self.step
         lines = [
             f"topaz-loop loop bench: {name}",
@@ -141,7 +154,7 @@ class Bench:
             "vref_supply vdd_ref 0 {vdd}",
             "",
             "* reference inverter, which rises about 50 ps after the pulse delay",
-            f"vpulse pulse 0 pulse({{vdd}} 0 {ref_delay:.16e} {edge:.16e} {edge:.16e} {high:.16e} {1 / REFERENCE_HZ:.16e})",
+            reference or f"vpulse pulse 0 pulse({{vdd}} 0 {ref_delay:.16e} {edge:.16e} {edge:.16e} {high:.16e} {1 / REFERENCE_HZ:.16e})",
             "xmp ref pulse vdd_ref vdd_ref sg13_lv_pmos w=2u l=0.13u",
             "xmn ref pulse 0 0 sg13_lv_nmos w=1u l=0.13u",
             "",
@@ -150,8 +163,8 @@ class Bench:
             "xmp_reset div_reset reset_pulse vdd_ref vdd_ref sg13_lv_pmos w=1u l=0.13u",
             "xmn_reset div_reset reset_pulse 0 0 sg13_lv_nmos w=0.5u l=0.13u",
             "",
-            f"* N = {RATIO}, preset low, direct mode",
-            f"xpll vdd 0 ref {ties} 0 div_reset 0 clk_out div_out pll",
+            f"* N = {ratio}, preset low, {'half' if half else 'direct'} mode",
+            f"xpll vdd 0 ref {ties} 0 div_reset {'vdd' if half else '0'} clk_out div_out pll",
             "cload clk_out 0 100f",
             *body,
             "",
@@ -251,7 +264,17 @@ class Bench:
 def main():
     bench = Bench()
     runner = blocks.Runner(bench.folder, bench.header, bench.netlist, bench.vdd)
+    if "direct" in OPTIONS.modes:
+        direct(bench, runner)
+    for mode in ("split", "half"):
+        if mode in OPTIONS.modes:
+            half_loop.HalfLoop(bench, runner, search_band, half=mode == "half").run()
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    return 0
 
+
+def direct(bench, runner):
     # band and pump code as the sequencer picks them, from the bands that its search
     # compares, each alone at vdd/2; a probe's step is sized for half again the target,
     # above which no compared band lies
@@ -371,9 +394,6 @@ def main():
     print(f"response_cpu_s = {runner.cpu['response']:.1f}")
     print(f"step_error_pct = {step_error * 100:.2f}")
     print(f"small_step_error_pct = {small_step_error * 100:.2f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
-    return 0
 
 
 if __name__ == "__main__":
