@@ -52,7 +52,7 @@ loop: build/requirements.stamp layout
 
 tuning: build/requirements.stamp layout
 	$(SIGNOFF) sim $(CONFIG) vco --corner tt --samples 0
-	$(PYTHON) benches/plot_tuning.py $(VCO_DIR) doc/plots/tuning_tt.png
+	$(PYTHON) benches/plot_tuning.py $(VCO_DIR)
 
 # closed loop with any block on a behavioural stand-in (parameters in the deck)
 bringup: build/requirements.stamp layout

@@ -33,6 +33,10 @@ class Curves:
     def kvco_mhz_per_v(self, band):
         return self.span(band) / (self.high[band].vctrl - self.low[band].vctrl)
 
+    def relative_kvco(self, band):
+        """Kvco over the band's frequency at vdd/2, in 1/V."""
+        return self.kvco_mhz_per_v(band) / self.mid[band].f_mhz
+
     def points(self):
         for band in BANDS:
             yield self.low[band]
@@ -137,3 +141,20 @@ def overlap_pct(result):
 def nearest(result, target_mhz):
     """The window point whose frequency is nearest the target."""
     return min(result.points(), key=lambda point: abs(point.f_mhz - target_mhz))
+
+
+def kvco_departure_pct(reference, other):
+    """Largest departure of other's Kvco/f from reference's over the bands, and its band."""
+    departures = [(100 * (other.relative_kvco(band) / reference.relative_kvco(band) - 1), band) for band in BANDS]
+    return max(departures, key=lambda item: abs(item[0]))
+
+
+def starved_ratio(result):
+    """Band 7's frequency per supply power over band 0's, both at vdd - 0.30 V.
+
+    A ring whose stages are starved runs at a frequency in proportion to its
+    current, so the ratio stays near 1; a ring limited by its inverters falls
+    below it.
+    """
+    top, bottom = result.high[7], result.high[0]
+    return (top.f_mhz / top.power_mw) / (bottom.f_mhz / bottom.power_mw)

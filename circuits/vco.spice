@@ -49,7 +49,7 @@ xrp5 rp4 tune_p vss vco_rseg4
 * Legs are switched at their drains, so a band change does not disturb sum
 * or the filtered gate. The base is 4.5 units and the band steps are 1, 2 and
 * 4 units, built from half-unit devices.
-xms sum sum vdd vdd sg13_lv_pmos w=7u l=1u m=60       $ 6.6 half units, puts band 0 near 310 mhz at fast
+xms sum sum vdd vdd sg13_lv_pmos w=7u l=1u m=64       $ 7 half units, puts band 0 near 315 mhz at fast
 xlb leg_base sum vdd vdd sg13_lv_pmos w=4u l=1u m=144 $ base of 4.5 units, long for flicker
 xl0 leg0 sum vdd vdd sg13_lv_pmos w=4u l=1u m=32      $ 1 unit
 xl1 leg1 sum vdd vdd sg13_lv_pmos w=4u l=1u m=64      $ 2 units
@@ -65,37 +65,65 @@ xb1p band1_b band1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xb2n band2_b band2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xb2p band2_b band2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 
+* high range legs
+* Copies of the legs, switched at their drains like the others, add to the
+* ring current while range is high, so unit and tuning current rise together.
+xhb high_base sum vdd vdd sg13_lv_pmos w=4u l=1u m=187    $ 1.3 times the base
+xh0 high0 sum vdd vdd sg13_lv_pmos w=4u l=1u m=56         $ 1.75 times each band leg
+xh1 high1 sum vdd vdd sg13_lv_pmos w=4u l=1u m=112
+xh2 high2 sum vdd vdd sg13_lv_pmos w=4u l=1u m=224
+xshb high_base range_b bias_n vdd sg13_lv_pmos w=2u l=0.13u m=187
+xsh0 high0 high0_b bias_n vdd sg13_lv_pmos w=2u l=0.13u m=56
+xsh1 high1 high1_b bias_n vdd sg13_lv_pmos w=2u l=0.13u m=112
+xsh2 high2 high2_b bias_n vdd sg13_lv_pmos w=2u l=0.13u m=224
+xrn range_b range vss vss sg13_lv_nmos w=0.5u l=0.13u          $ minimum inverter
+xrp range_b range vdd vdd sg13_lv_pmos w=1u l=0.13u
+xh0n high0_b range h0 vss sg13_lv_nmos w=1u l=0.13u            $ nand of range and band0
+xh0m h0 band0 vss vss sg13_lv_nmos w=1u l=0.13u
+xh0p high0_b range vdd vdd sg13_lv_pmos w=1u l=0.13u
+xh0q high0_b band0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xh1n high1_b range h1 vss sg13_lv_nmos w=1u l=0.13u
+xh1m h1 band1 vss vss sg13_lv_nmos w=1u l=0.13u
+xh1p high1_b range vdd vdd sg13_lv_pmos w=1u l=0.13u
+xh1q high1_b band1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xh2n high2_b range h2 vss sg13_lv_nmos w=1u l=0.13u
+xh2m h2 band2 vss vss sg13_lv_nmos w=1u l=0.13u
+xh2p high2_b range vdd vdd sg13_lv_pmos w=1u l=0.13u
+xh2q high2_b band2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+
 * ring bias
 * The bias devices match a ring stage's, and the chain from xmu on runs at
 * 16 times the current it once did, because their noise reaches all five
 * stages at once.
-xbn bias_n bias_n vss vss sg13_lv_nmos w=56u l=0.26u ng=8      $ same as xn1
-xbc bias_p bias_n vss vss sg13_lv_nmos w=56u l=0.26u ng=8      $ matches xbn
-xbp bias_p bias_p vdd vdd sg13_lv_pmos w=168u l=0.26u ng=24    $ same as xp1
+xbn bias_n bias_n vss vss sg13_lv_nmos w=112u l=0.26u ng=16      $ same as xn1
+xbc bias_p bias_n vss vss sg13_lv_nmos w=112u l=0.26u ng=16      $ matches xbn
+xbp bias_p bias_p vdd vdd sg13_lv_pmos w=336u l=0.26u ng=48    $ same as xp1
 
 * ring
 * Starving devices at 2x lmin for flicker. Inverters at lmin, because at 2x
-* lmin the slow corner compressed the upper bands.
-xp1 top1 bias_p vdd vdd sg13_lv_pmos w=168u l=0.26u ng=24     $ 3x xn1, 7 um fingers
+* lmin the slow corner compressed the upper bands. The starving devices are
+* twice the inverters' width, so they stay saturated at the high range's
+* current.
+xp1 top1 bias_p vdd vdd sg13_lv_pmos w=336u l=0.26u ng=48     $ 3x xn1, 7 um fingers
 xi1 ring1 out_buf top1 vdd sg13_lv_pmos w=168u l=0.13u ng=24  $ 3x xj1 for a centred threshold
 xj1 ring1 out_buf bot1 vss sg13_lv_nmos w=56u l=0.13u ng=8    $ sets the stage load, 2.7 mw at 550 mhz
-xn1 bot1 bias_n vss vss sg13_lv_nmos w=56u l=0.26u ng=8       $ 16x xbn
-xp2 top2 bias_p vdd vdd sg13_lv_pmos w=168u l=0.26u ng=24
+xn1 bot1 bias_n vss vss sg13_lv_nmos w=112u l=0.26u ng=16       $ same as xbn
+xp2 top2 bias_p vdd vdd sg13_lv_pmos w=336u l=0.26u ng=48
 xi2 ring2 ring1 top2 vdd sg13_lv_pmos w=168u l=0.13u ng=24
 xj2 ring2 ring1 bot2 vss sg13_lv_nmos w=56u l=0.13u ng=8
-xn2 bot2 bias_n vss vss sg13_lv_nmos w=56u l=0.26u ng=8
-xp3 top3 bias_p vdd vdd sg13_lv_pmos w=168u l=0.26u ng=24
+xn2 bot2 bias_n vss vss sg13_lv_nmos w=112u l=0.26u ng=16
+xp3 top3 bias_p vdd vdd sg13_lv_pmos w=336u l=0.26u ng=48
 xi3 ring3 ring2 top3 vdd sg13_lv_pmos w=168u l=0.13u ng=24
 xj3 ring3 ring2 bot3 vss sg13_lv_nmos w=56u l=0.13u ng=8
-xn3 bot3 bias_n vss vss sg13_lv_nmos w=56u l=0.26u ng=8
-xp4 top4 bias_p vdd vdd sg13_lv_pmos w=168u l=0.26u ng=24
+xn3 bot3 bias_n vss vss sg13_lv_nmos w=112u l=0.26u ng=16
+xp4 top4 bias_p vdd vdd sg13_lv_pmos w=336u l=0.26u ng=48
 xi4 ring4 ring3 top4 vdd sg13_lv_pmos w=168u l=0.13u ng=24
 xj4 ring4 ring3 bot4 vss sg13_lv_nmos w=56u l=0.13u ng=8
-xn4 bot4 bias_n vss vss sg13_lv_nmos w=56u l=0.26u ng=8
-xp5 top5 bias_p vdd vdd sg13_lv_pmos w=168u l=0.26u ng=24
+xn4 bot4 bias_n vss vss sg13_lv_nmos w=112u l=0.26u ng=16
+xp5 top5 bias_p vdd vdd sg13_lv_pmos w=336u l=0.26u ng=48
 xi5 out_buf ring4 top5 vdd sg13_lv_pmos w=168u l=0.13u ng=24
 xj5 out_buf ring4 bot5 vss sg13_lv_nmos w=56u l=0.13u ng=8
-xn5 bot5 bias_n vss vss sg13_lv_nmos w=56u l=0.26u ng=8
+xn5 bot5 bias_n vss vss sg13_lv_nmos w=112u l=0.26u ng=16
 
 * divider tap and dummy loads
 * Each stage output sees one inverter of the output buffer's first-stage size:
@@ -110,11 +138,11 @@ xd4p dummy4 ring4 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xd4n dummy4 ring4 vss vss sg13_lv_nmos w=1.25u l=0.13u
 
 * wire loads
-cw_ring1 ring1 vss 5f
-cw_ring2 ring2 vss 5f
-cw_ring3 ring3 vss 5f
-cw_ring4 ring4 vss 5f
-cw_out_buf out_buf vss 5f
+cw_ring1 ring1 vss 25f
+cw_ring2 ring2 vss 25f
+cw_ring3 ring3 vss 25f
+cw_ring4 ring4 vss 25f
+cw_out_buf out_buf vss 25f
 cw_out_div out_div vss 2f
 cw_vctrl vctrl vss 2f
 cw_band0 band0 vss 2f
@@ -145,16 +173,28 @@ cw_leg1 leg1 vss 4f
 cw_leg2 leg2 vss 4f
 cw_bias_n bias_n vss 30f
 cw_bias_p bias_p vss 30f
-cw_top1 top1 vss 2f
-cw_top2 top2 vss 2f
-cw_top3 top3 vss 2f
-cw_top4 top4 vss 2f
-cw_top5 top5 vss 2f
-cw_bot1 bot1 vss 2f
-cw_bot2 bot2 vss 2f
-cw_bot3 bot3 vss 2f
-cw_bot4 bot4 vss 2f
-cw_bot5 bot5 vss 2f
+cw_top1 top1 vss 5f
+cw_top2 top2 vss 5f
+cw_top3 top3 vss 5f
+cw_top4 top4 vss 5f
+cw_top5 top5 vss 5f
+cw_bot1 bot1 vss 5f
+cw_bot2 bot2 vss 5f
+cw_bot3 bot3 vss 5f
+cw_bot4 bot4 vss 5f
+cw_bot5 bot5 vss 5f
+cw_range range vss 2f
+cw_range_b range_b vss 1f
+cw_high0_b high0_b vss 1f
+cw_high1_b high1_b vss 1f
+cw_high2_b high2_b vss 1f
+cw_h0 h0 vss 1f
+cw_h1 h1 vss 1f
+cw_h2 h2 vss 1f
+cw_high_base high_base vss 4f
+cw_high0 high0 vss 4f
+cw_high1 high1 vss 4f
+cw_high2 high2 vss 4f
 cw_dummy1 dummy1 vss 1f
 cw_dummy2 dummy2 vss 1f
 cw_dummy4 dummy4 vss 1f

@@ -7,6 +7,7 @@ import vco_post
 
 CASES = Path(__file__).resolve().parent / "cases"
 KNOWN = CASES / "vco_table_known.txt"
+HALF = CASES / "vco_half_table_known.txt"
 
 # the band edges written into vco_table_known.txt
 LOW = [300, 340, 380, 420, 460, 500, 545, 575]
@@ -15,6 +16,19 @@ HIGH = [360, 400, 440, 500, 520, 560, 595, 635]
 
 def known():
     return bands.curves(*bands.read_table(KNOWN))
+
+
+def half():
+    return bands.curves(*bands.read_table(HALF))
+
+
+def post_figures(tmp_path, monkeypatch, capsys, tables):
+    for name, text in tables.items():
+        (tmp_path / name).write_text(text)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    status = vco_post.main()
+    lines = capsys.readouterr().out.splitlines()
+    return status, dict(line.split(" = ") for line in lines)
 
 
 def edited(tmp_path, change):
@@ -70,15 +84,83 @@ def test_power_at_nearest_point():
 
 
 def test_post_prints_figures(tmp_path, monkeypatch, capsys):
-    (tmp_path / "vco_table.txt").write_text(KNOWN.read_text())
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert vco_post.main() == 0
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    tables = {"vco_table.txt": KNOWN.read_text(), "vco_half_table.txt": HALF.read_text()}
+    status, figures = post_figures(tmp_path, monkeypatch, capsys, tables)
+    assert status == 0
     assert float(figures["f_low_mhz"]) == pytest.approx(300, abs=0.01)
     assert float(figures["f_high_mhz"]) == pytest.approx(635, abs=0.01)
     assert float(figures["overlap_pct"]) == pytest.approx(30, abs=0.01)
     assert float(figures["vco_power_mw"]) == pytest.approx(1.854, abs=0.001)
     assert float(figures["band7_vdd_mhz"]) == pytest.approx(700, abs=0.01)
+
+
+def test_post_prints_half_figures(tmp_path, monkeypatch, capsys):
+    tables = {"vco_table.txt": KNOWN.read_text(), "vco_half_table.txt": HALF.read_text()}
+    status, figures = post_figures(tmp_path, monkeypatch, capsys, tables)
+    assert status == 0
+    assert float(figures["half_f_low_mhz"]) == pytest.approx(600, abs=0.01)
+    assert float(figures["half_f_high_mhz"]) == pytest.approx(1270, abs=0.01)
+    assert float(figures["half_overlap_pct"]) == pytest.approx(100 * 16 / 96, abs=0.01)
+    assert float(figures["half_band4_high_mhz"]) == pytest.approx(1016, abs=0.01)
+    assert float(figures["half_band7_vdd_mhz"]) == pytest.approx(1400, abs=0.01)
+    assert float(figures["half_vco_power_mw"]) == pytest.approx(1.2 * 3.09, abs=0.001)
+    assert float(figures["half_vco_power_f_mhz"]) == pytest.approx(1090, abs=0.01)
+    assert float(figures["half_kvco_departure_pct"]) == pytest.approx(-20, abs=0.01)
+    assert int(figures["half_kvco_departure_band"]) == 4
+
+
+# high range: band 4 spans 96 MHz about 980 MHz, every other band is the low range doubled
+
+def test_half_band_edges():
+    result = half()
+    assert result.low[4].f_mhz == pytest.approx(920, rel=1e-6)
+    assert result.high[4].f_mhz == pytest.approx(1016, rel=1e-6)
+    for band in (0, 3, 7):
+        assert result.low[band].f_mhz == pytest.approx(2 * LOW[band], rel=1e-6)
+        assert result.high[band].f_mhz == pytest.approx(2 * HIGH[band], rel=1e-6)
+
+
+def test_relative_kvco():
+    # band 3 of the known table spans 80 MHz over 0.6 V about 460 MHz
+    assert known().relative_kvco(3) == pytest.approx(80 / 0.6 / 460, rel=1e-6)
+
+
+def test_kvco_departure_of_narrow_band():
+    assert bands.kvco_departure_pct(known(), half()) == pytest.approx((-20, 4), rel=1e-6)
+    assert bands.kvco_departure_pct(half(), known()) == pytest.approx((25, 4), rel=1e-6)
+
+
+def test_kvco_departure_largest_either_sign():
+    low = [300, 340, 380, 420, 460, 500, 540, 580]
+    high = [360, 400, 440, 480, 520, 560, 600, 640]
+    reference = synthetic(low, high)
+    wider = list(high)
+    wider[1] = 340 + 60 * 1.12
+    wider[6] = 540 + 60 * 0.95
+    departure, band = bands.kvco_departure_pct(reference, synthetic(low, wider))
+    assert band == 1
+    assert departure > 0
+    narrower = list(high)
+    narrower[1] = 340 + 60 * 1.05
+    narrower[6] = 540 + 60 * 0.88
+    departure, band = bands.kvco_departure_pct(reference, synthetic(low, narrower))
+    assert band == 6
+    assert departure < 0
+
+
+def test_starved_ratio():
+    # band 7 at 0.9 V: 635 MHz at 1.635 mA, band 0: 360 MHz at 1.36 mA
+    assert bands.starved_ratio(known()) == pytest.approx((635 / 1.635) / (360 / 1.36), rel=1e-6)
+    assert bands.starved_ratio(half()) == pytest.approx((1270 / 3.27) / (720 / 2.72), rel=1e-6)
+
+
+def test_starved_ratio_falls_when_band7_compresses():
+    result = known()
+    ratio = bands.starved_ratio(result)
+    result.high[7].f_mhz /= 2
+    assert bands.starved_ratio(result) == pytest.approx(ratio / 2, rel=1e-6)
+    result.high[0].f_mhz /= 4
+    assert bands.starved_ratio(result) == pytest.approx(2 * ratio, rel=1e-6)
 
 
 # worst and nearest picked in either order
@@ -197,8 +279,39 @@ def test_post_fails_without_table(tmp_path, monkeypatch):
     assert vco_post.main() == 1
 
 
+def test_post_fails_without_half_table(tmp_path, monkeypatch, capsys):
+    status, figures = post_figures(tmp_path, monkeypatch, capsys, {"vco_table.txt": KNOWN.read_text()})
+    assert status == 1
+    assert float(figures["f_low_mhz"]) == pytest.approx(300, abs=0.01)
+    assert not any(name.startswith("half_") for name in figures)
+
+
+def test_post_fails_without_low_table(tmp_path, monkeypatch, capsys):
+    status, figures = post_figures(tmp_path, monkeypatch, capsys, {"vco_half_table.txt": HALF.read_text()})
+    assert status == 1
+    assert float(figures["half_f_low_mhz"]) == pytest.approx(600, abs=0.01)
+    assert "half_kvco_departure_pct" not in figures
+
+
+def test_post_fails_on_garbled_half_table(tmp_path, monkeypatch, capsys):
+    garbled = HALF.read_text().replace("-2.600000e-03", "-2.6ooe-03")
+    tables = {"vco_table.txt": KNOWN.read_text(), "vco_half_table.txt": garbled}
+    status, figures = post_figures(tmp_path, monkeypatch, capsys, tables)
+    assert status == 1
+    assert "half_f_low_mhz" not in figures
+
+
 def test_post_fails_without_band7_at_vdd(tmp_path, monkeypatch):
     lines = [line for line in KNOWN.read_text().splitlines() if not line.startswith("7 1.2 ")]
     (tmp_path / "vco_table.txt").write_text("\n".join(lines) + "\n")
+    (tmp_path / "vco_half_table.txt").write_text(HALF.read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert vco_post.main() == 1
+
+
+def test_post_fails_without_half_band7_at_vdd(tmp_path, monkeypatch):
+    lines = [line for line in HALF.read_text().splitlines() if not line.startswith("7 1.2 ")]
+    (tmp_path / "vco_table.txt").write_text(KNOWN.read_text())
+    (tmp_path / "vco_half_table.txt").write_text("\n".join(lines) + "\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert vco_post.main() == 1
