@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_DIR := build/signoff/topaz.sim.loop/spec/loop/tt
 VCO_DIR := build/signoff/topaz.sim.vco/spec/vco/tt
 
-.PHONY: all layout layout_plots loop loop_ratios tuning bringup divider_search pfd_gain_mismatch area results unit signoff test clean crossings
+.PHONY: all layout layout_plots ring_loads loop loop_ratios tuning bringup divider_search pfd_gain_mismatch area results unit signoff test clean crossings
 
 
 all: test
@@ -25,6 +25,14 @@ layout_plots:
 	for block in $(DRAWN); do \
 		$(KLAYOUT_PYTHON) layout/$$block.py build/gds/$$block.gds --png doc/plots/layout_$$block.png || exit 1; \
 	done
+
+# one ring stage drawn alone (layout/vco.py, not yet in DRAWN), its capacitance-only extraction
+# with the stage's schematic written from circuits/vco.spice's sizes, and its wiring per net
+ring_loads:
+	@mkdir -p build/gds build/ring_loads
+	$(KLAYOUT_PYTHON) layout/vco.py build/gds/vco_stage.gds --netlist build/ring_loads/vco_stage.spice
+	$(SIGNOFF) extract layout/vco_stage.toml vco_stage
+	$(PYTHON) benches/ring_loads.py build/extracted/vco_stage.spice build/ring_loads/vco_stage.spice
 
 # python packages of the benches and tests, once per change of the list
 build/requirements.stamp: requirements.txt
