@@ -50,10 +50,11 @@ set half = "$&half"
 set vc_points = ( 0.3 "$&half" "$&vc_high" )
 
 * Each run counts out_div from rise 3 to rise 9, after start-up. A run
-* stops after 10 periods of the slowest point measured before it that is
-* known to be slower, so a band whose first point is slower than the band
-* before it finds no 9th rise and runs again to the full stop time. The step
-* comes from the period measured just before, and vco_post.py checks the
+* stops 9.5 periods of the slowest point measured before it that is known
+* to be slower after 1 ns, so a band whose first point is slower than the
+* band before it finds no 9th rise and runs again to the full stop time. The
+* step comes from the period measured just before, and a run with fewer than
+* 52 steps a cycle runs again with its own period. vco_post.py checks the
 * steps a cycle and the settling. The high range starts from guesses at
 * half the low range's periods.
 foreach range 0 1
@@ -70,7 +71,7 @@ foreach range 0 1
     set reference = 2.4e-9
     alter vrange dc = $vdd_now
   end
-  let full = 2e-9 + 10*$reference
+  let full = 1e-9 + 9.5*$reference
   set full = "$&full"
   echo "vdd $vdd_now" > $table
   echo "band vctrl t_first t_middle t_last i_vco step" >> $table
@@ -99,7 +100,7 @@ foreach range 0 1
 
     foreach vc $points
       let step = $short_period/50
-      let stop = 2e-9 + 10*$reference
+      let stop = 1e-9 + 9.5*$reference
       set step = "$&step"
       set stop = "$&stop"
       alter vtune dc = $vc
@@ -129,7 +130,7 @@ foreach range 0 1
         else
           meas tran i_vco avg i(vvco) from=t_first to=t_last
           let period = (t_last - t_first)/6
-          if period lt 55*$step
+          if period lt 52*$step
             if $attempt < 3
               let step = period/62.5
               set step = "$&step"

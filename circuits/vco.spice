@@ -25,7 +25,12 @@ xfn unit preset unit_filt vss sg13_lv_nmos w=1u l=0.13u       $ a few kohm again
 xfp unit preset_b unit_filt vdd sg13_lv_pmos w=2u l=0.13u     $ twice the nmos
 xpn preset_b preset vss vss sg13_lv_nmos w=0.5u l=0.13u       $ minimum inverter
 xpp preset_b preset vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmu sum unit_filt vss vss sg13_lv_nmos w=1u l=2u m=128  $ 32x xmd, 640 ua into the sum
+* The high range takes xmv's share of the unit current off the sum, so that
+* the tuning current's share, and with it each band's relative span, rises
+* by about a quarter against the ring's compression at twice the current.
+xmu sum unit_filt vss vss sg13_lv_nmos w=1u l=2u m=104  $ 26x xmd, 520 ua into the sum
+xmv unit_low unit_filt vss vss sg13_lv_nmos w=1u l=2u m=24  $ 120 ua more in the low range
+xsv sum range_b unit_low vss sg13_lv_nmos w=2u l=0.13u m=8
 
 * tuning current
 * The tuning current joins the unit current ahead of the band mirror, so each
@@ -67,15 +72,16 @@ xb2p band2_b band2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * high range legs
 * Copies of the legs, switched at their drains like the others, add to the
-* ring current while range is high, so unit and tuning current rise together.
-xhb high_base sum vdd vdd sg13_lv_pmos w=4u l=1u m=187    $ 1.3 times the base
-xh0 high0 sum vdd vdd sg13_lv_pmos w=4u l=1u m=56         $ 1.75 times each band leg
-xh1 high1 sum vdd vdd sg13_lv_pmos w=4u l=1u m=112
-xh2 high2 sum vdd vdd sg13_lv_pmos w=4u l=1u m=224
-xshb high_base range_b bias_n vdd sg13_lv_pmos w=2u l=0.13u m=187
-xsh0 high0 high0_b bias_n vdd sg13_lv_pmos w=2u l=0.13u m=56
-xsh1 high1 high1_b bias_n vdd sg13_lv_pmos w=2u l=0.13u m=112
-xsh2 high2 high2_b bias_n vdd sg13_lv_pmos w=2u l=0.13u m=224
+* ring current while range is high. The band steps get a larger share than
+* the base, because the ring compresses towards the top of the range.
+xhb high_base sum vdd vdd sg13_lv_pmos w=4u l=1u m=262    $ 1.82 times the base
+xh0 high0 sum vdd vdd sg13_lv_pmos w=4u l=1u m=92         $ 2.88 times each band leg
+xh1 high1 sum vdd vdd sg13_lv_pmos w=4u l=1u m=184
+xh2 high2 sum vdd vdd sg13_lv_pmos w=4u l=1u m=367
+xshb high_base range_b bias_n vdd sg13_lv_pmos w=2u l=0.13u m=262
+xsh0 high0 high0_b bias_n vdd sg13_lv_pmos w=2u l=0.13u m=92
+xsh1 high1 high1_b bias_n vdd sg13_lv_pmos w=2u l=0.13u m=184
+xsh2 high2 high2_b bias_n vdd sg13_lv_pmos w=2u l=0.13u m=367
 xrn range_b range vss vss sg13_lv_nmos w=0.5u l=0.13u          $ minimum inverter
 xrp range_b range vdd vdd sg13_lv_pmos w=1u l=0.13u
 xh0n high0_b range h0 vss sg13_lv_nmos w=1u l=0.13u            $ nand of range and band0
@@ -105,8 +111,8 @@ xbp bias_p bias_p vdd vdd sg13_lv_pmos w=336u l=0.26u ng=48    $ same as xp1
 * twice the inverters' width, so they stay saturated at the high range's
 * current.
 xp1 top1 bias_p vdd vdd sg13_lv_pmos w=336u l=0.26u ng=48     $ 3x xn1, 7 um fingers
-xi1 ring1 out_buf top1 vdd sg13_lv_pmos w=168u l=0.13u ng=24  $ 3x xj1 for a centred threshold
-xj1 ring1 out_buf bot1 vss sg13_lv_nmos w=56u l=0.13u ng=8    $ sets the stage load, 2.7 mw at 550 mhz
+xi1 ring1 out_buf top1 vdd sg13_lv_pmos w=168u l=0.13u ng=48  $ 3x xj1 for a centred threshold
+xj1 ring1 out_buf bot1 vss sg13_lv_nmos w=56u l=0.13u ng=16    $ sets the stage load, 2.7 mw at 550 mhz
 xn1 bot1 bias_n vss vss sg13_lv_nmos w=112u l=0.26u ng=16       $ same as xbn
 xp2 top2 bias_p vdd vdd sg13_lv_pmos w=336u l=0.26u ng=48
 xi2 ring2 ring1 top2 vdd sg13_lv_pmos w=168u l=0.13u ng=24
@@ -138,11 +144,11 @@ xd4p dummy4 ring4 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xd4n dummy4 ring4 vss vss sg13_lv_nmos w=1.25u l=0.13u
 
 * wire loads
-cw_ring1 ring1 vss 25f
-cw_ring2 ring2 vss 25f
-cw_ring3 ring3 vss 25f
-cw_ring4 ring4 vss 25f
-cw_out_buf out_buf vss 25f
+cw_ring1 ring1 vss 49f
+cw_ring2 ring2 vss 49f
+cw_ring3 ring3 vss 49f
+cw_ring4 ring4 vss 49f
+cw_out_buf out_buf vss 59f
 cw_out_div out_div vss 2f
 cw_vctrl vctrl vss 2f
 cw_band0 band0 vss 2f
@@ -156,6 +162,7 @@ cw_preset_b preset_b vss 1f
 cw_iref iref vss 2f
 cw_unit unit vss 2f
 cw_unit_filt unit_filt vss 3f
+cw_unit_low unit_low vss 1f
 cw_sum sum vss 20f
 cw_tune_n tune_n vss 1f
 cw_tune_p tune_p vss 1f
@@ -171,18 +178,18 @@ cw_leg_base leg_base vss 4f
 cw_leg0 leg0 vss 4f
 cw_leg1 leg1 vss 4f
 cw_leg2 leg2 vss 4f
-cw_bias_n bias_n vss 30f
-cw_bias_p bias_p vss 30f
-cw_top1 top1 vss 5f
-cw_top2 top2 vss 5f
-cw_top3 top3 vss 5f
-cw_top4 top4 vss 5f
-cw_top5 top5 vss 5f
-cw_bot1 bot1 vss 5f
-cw_bot2 bot2 vss 5f
-cw_bot3 bot3 vss 5f
-cw_bot4 bot4 vss 5f
-cw_bot5 bot5 vss 5f
+cw_bias_n bias_n vss 90f
+cw_bias_p bias_p vss 180f
+cw_top1 top1 vss 61f
+cw_top2 top2 vss 61f
+cw_top3 top3 vss 61f
+cw_top4 top4 vss 61f
+cw_top5 top5 vss 61f
+cw_bot1 bot1 vss 20f
+cw_bot2 bot2 vss 20f
+cw_bot3 bot3 vss 20f
+cw_bot4 bot4 vss 20f
+cw_bot5 bot5 vss 20f
 cw_range range vss 2f
 cw_range_b range_b vss 1f
 cw_high0_b high0_b vss 1f
