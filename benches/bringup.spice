@@ -79,10 +79,12 @@ icp iref_cp vss 5u
 ivco iref_vco vss 5u
 .ends
 
-.subckt output_buffer_model vdd vss in out
+.subckt output_buffer_model vdd vss in tap half out div_clk
 .func on(x) {0.5 + 0.5*tanh((x - vdd/2)/0.05)}
 bdrive drive vss v={v(vdd)*on(v(in))}
 rdrive drive out 500
+bdivider divider_drive vss v={v(vdd)*on(v(tap))}
+rdivider divider_drive div_clk 500
 .ends
 
 * supplies
@@ -134,9 +136,9 @@ xvco vdd 0 vctrl band0 band1 band2 0 preset iref_vco vco_buf vco_div vco
 xvco vdd 0 vctrl band0 band1 band2 0 preset iref_vco vco_buf vco_div vco_model
 .endif
 .if (transistor_divider)
-xdivider vdd 0 vco_div ratio0 ratio1 ratio2 ratio3 div_reset div divider
+xdivider vdd 0 div_clk ratio0 ratio1 ratio2 ratio3 div_reset div divider
 .else
-xdivider vdd 0 vco_div ratio0 ratio1 ratio2 ratio3 div_reset div divider_model n={ratio}
+xdivider vdd 0 div_clk ratio0 ratio1 ratio2 ratio3 div_reset div divider_model n={ratio}
 .endif
 .if (transistor_bias)
 xbias vdd 0 iref_cp iref_vco bias
@@ -144,9 +146,9 @@ xbias vdd 0 iref_cp iref_vco bias
 xbias vdd 0 iref_cp iref_vco bias_model
 .endif
 .if (transistor_output_buffer)
-xbuffer vdd 0 vco_buf clk_out output_buffer
+xbuffer vdd 0 vco_buf vco_div 0 clk_out div_clk output_buffer
 .else
-xbuffer vdd 0 vco_buf clk_out output_buffer_model
+xbuffer vdd 0 vco_buf vco_div 0 clk_out div_clk output_buffer_model
 .endif
 cload clk_out 0 100f
 

@@ -1,4 +1,4 @@
-duty: oscillator through the output buffer into 100 fF, every band at three control points
+duty: oscillator through the output path into 100 fF, direct and half mode, every band at three control points
 
 .include ../circuits/bias.spice
 .include ../circuits/vco.spice
@@ -20,17 +20,19 @@ vband0 band0 0 0
 vband1 band1 0 0
 vband2 band2 0 0
 vpreset preset 0 0
-xvco vdd vss vctrl band0 band1 band2 0 preset iref_vco vco_buf vco_div vco
+vhalf half 0 0
+xvco vdd vss vctrl band0 band1 band2 half preset iref_vco vco_buf vco_div vco
 cw_vco_buf vco_buf 0 2f
 cw_vco_div vco_div 0 3f
 
-* buffer on its own supply, for its power
-xbuffer buffer_vdd vss vco_buf clk_out output_buffer
+* output path on its own supply, for its power
+xbuffer buffer_vdd vss vco_buf vco_div half clk_out div_clk output_buffer
 cclk_out clk_out 0 100f
+cw_div_clk div_clk 0 3f
 
-* divider clock buffer as the load on the divider tap
-xloadp1 load_ckb vco_div vdd vdd sg13_lv_pmos w=1u l=0.13u
-xloadn1 load_ckb vco_div vss vss sg13_lv_nmos w=0.5u l=0.13u
+* divider clock buffer as the load on div_clk
+xloadp1 load_ckb div_clk vdd vdd sg13_lv_pmos w=1u l=0.13u
+xloadn1 load_ckb div_clk vss vss sg13_lv_nmos w=0.5u l=0.13u
 xloadp2 load_ck load_ckb vdd vdd sg13_lv_pmos w=4u l=0.13u
 xloadn2 load_ck load_ckb vss vss sg13_lv_nmos w=2u l=0.13u
 cload_ckb load_ckb 0 1f
@@ -47,12 +49,13 @@ cload_ck load_ck 0 30f
 * the band, the band mirror and ring bias left the duty cycle 0.15 to 0.35
 * points off three periods later, while a start from the operating point
 * settles within the two periods that duty_post.py skips. A point runs for 3.4
-* periods of the same point one band lower, which is slower, so one whole
-* period is left to measure. Band 0 takes the point before, and 5 ns for its
-* first point. The step is a 65th of that period and at most 30 ps, because
-* at a 50th and 40 ps the duty cycle at fast read up to 0.16 points high. At
-* tt and fast every duty cycle then lay within 0.06 points of a run at 100
-* steps a period.
+* ring periods of the same point one band lower, which is slower, so one whole
+* period is left to measure, and for twice that in the half mode, whose output
+* period is two ring periods. Band 0 takes the point before, and 5 ns for its
+* first point. The step is a 65th of that ring period and at most 30 ps,
+* because at a 50th and 40 ps the duty cycle at fast read up to 0.16 points
+* high. At tt and fast every duty cycle then lay within 0.06 points of a run
+* at 100 steps a period.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -60,50 +63,63 @@ let supply = @vdd[dc]
 set supply = "$&supply"
 let half = supply/2
 set half = "$&half"
-set period0 = 5n
-foreach band 0 1 2 3 4 5 6 7
 
-  * band bits
-  let bits = $band
-  let level = $supply*(bits % 2)
-  alter vband0 dc = $&level
-  let level = $supply*(floor(bits/2) % 2)
-  alter vband1 dc = $&level
-  let level = $supply*(floor(bits/4) % 2)
-  alter vband2 dc = $&level
+* mode 0 direct, mode 1 half with the ring in its high range
+foreach mode 0 1
+  let level = $supply*$mode
+  alter vhalf dc = $&level
+  if $mode = 0
+    set name = duty
+    set length = 3.4
+  else
+    set name = half
+    set length = 6.8
+  end
+  set period0 = 5n
+  foreach band 0 1 2 3 4 5 6 7
 
-  * point 0, 1, 2: vctrl at 0.30 V, vdd/2 and vdd - 0.30 V
-  foreach point 0 1 2
-    let level = 0.3 + $point*($supply/2 - 0.3)
-    alter vtune dc = $&level
+    * band bits
+    let bits = $band
+    let level = $supply*(bits % 2)
+    alter vband0 dc = $&level
+    let level = $supply*(floor(bits/2) % 2)
+    alter vband1 dc = $&level
+    let level = $supply*(floor(bits/4) % 2)
+    alter vband2 dc = $&level
 
-    * period bound and step
-    if $point = 0
-      let bound = $period0
-    end
-    if $point = 1
-      let bound = $period1
-    end
-    if $point = 2
-      let bound = $period2
-    end
-    let step = bound/65
-    if step > 30e-12
-      let step = 30e-12
-    end
-    let stop = 3.4*bound
-    tran $&step $&stop 0 $&step
-    wrdata duty_band{$band}_point{$point}.txt v(clk_out) v(vco_buf) v(vctrl) i(vbuffer) v(buffer_vdd)
+    * point 0, 1, 2: vctrl at 0.30 V, vdd/2 and vdd - 0.30 V
+    foreach point 0 1 2
+      let level = 0.3 + $point*($supply/2 - 0.3)
+      alter vtune dc = $&level
 
-    * bound for the next band, and for the next point of band 0
-    meas tran period trig v(clk_out) val=$half rise=3 targ v(clk_out) val=$half rise=4
-    set period{$point} = "$&period"
-    if $band = 0
+      * ring period bound and step
       if $point = 0
-        set period1 = "$&period"
+        let bound = $period0
       end
       if $point = 1
-        set period2 = "$&period"
+        let bound = $period1
+      end
+      if $point = 2
+        let bound = $period2
+      end
+      let step = bound/65
+      if step > 30e-12
+        let step = 30e-12
+      end
+      let stop = $length*bound
+      tran $&step $&stop 0 $&step
+      wrdata {$name}_band{$band}_point{$point}.txt v(clk_out) v(vco_buf) v(vctrl) i(vbuffer) v(buffer_vdd) v(div_clk)
+
+      * bound for the next band, and for the next point of band 0
+      meas tran period trig v(vco_buf) val=$half rise=3 targ v(vco_buf) val=$half rise=4
+      set period{$point} = "$&period"
+      if $band = 0
+        if $point = 0
+          set period1 = "$&period"
+        end
+        if $point = 1
+          set period2 = "$&period"
+        end
       end
     end
   end

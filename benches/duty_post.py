@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Duty cycle at the buffer output and the oscillator tap, from the files of benches/duty.spice."""
+"""Duty cycle at the output and the oscillator tap in both modes, from the files of benches/duty.spice."""
 
 import os
 import sys
@@ -10,23 +10,44 @@ import duty_cycle
 BANDS = range(8)
 POINTS = range(3)
 LOW, HIGH = 350e6, 550e6
-SKIP = 2
 PERIODS = 1
+# ring periods in an output period and output periods skipped, by the prefix of
+# the mode's files; either way the first two ring periods are skipped
+MODES = {"duty": (1, 2), "half": (2, 1)}
+RATIO_TOLERANCE = 0.01
 
 
-def measure(path):
+def measure(path, ratio, skip):
     table = duty_cycle.read_table(path)
     time = table["time"]
     supply = duty_cycle.column(table, "v(buffer_vdd)", path)
     level = supply.mean() / 2
     output = duty_cycle.column(table, "v(clk_out)", path)
-    frequency, duty = duty_cycle.duty_cycle(time, output, level, 0.0, PERIODS, SKIP)
+    frequency, duty = duty_cycle.duty_cycle(time, output, level, 0.0, PERIODS, skip)
+    rises, _ = duty_cycle.whole_periods(time, output, level, 0.0, PERIODS, skip)
     tap = duty_cycle.column(table, "v(vco_buf)", path)
-    _, tap_duty = duty_cycle.duty_cycle(time, tap, level, 0.0, PERIODS, SKIP)
-    rises, _ = duty_cycle.whole_periods(time, output, level, 0.0, PERIODS, SKIP)
+    ring, tap_duty = duty_cycle.duty_cycle(time, tap, level, 0.0, PERIODS, ratio * skip)
+    divider, _ = duty_cycle.duty_cycle(time, duty_cycle.column(table, "v(div_clk)", path), level, 0.0, PERIODS, skip)
+
+    # the output and the divider clock both run at the ring's frequency over the mode's ratio
+    if abs(ring / (ratio * frequency) - 1) > RATIO_TOLERANCE:
+        raise ValueError(f"ring at {ring / 1e6:.2f} MHz, output at {frequency / 1e6:.2f} MHz, "
+                         f"not divided by {ratio}")
+    if abs(divider / frequency - 1) > RATIO_TOLERANCE:
+        raise ValueError(f"divider clock at {divider / 1e6:.2f} MHz, output at {frequency / 1e6:.2f} MHz")
+
     power = duty_cycle.mean_power(time, duty_cycle.column(table, "i(vbuffer)", path), supply, rises[0], rises[-1])
     vctrl = duty_cycle.column(table, "v(vctrl)", path)[-1]
     return {"frequency": frequency, "duty": duty, "tap_duty": tap_duty, "power": power, "vctrl": vctrl}
+
+
+def judged_bands(results, mode):
+    bands = [band for band in BANDS
+             if duty_cycle.reaches((results[band, 0]["frequency"], results[band, 2]["frequency"]), LOW, HIGH)]
+    if not bands:
+        raise SystemExit(f"duty_post: no band reaches 350 to 550 MHz at the output in mode {mode}, "
+                         "so no duty cycle is judged")
+    return bands
 
 
 def main(argv):
@@ -37,33 +58,45 @@ def main(argv):
     else:
         raise SystemExit("duty_post: give the run folder, or run under signoff")
 
-    results = {}
-    for band in BANDS:
-        for point in POINTS:
-            path = folder / f"duty_band{band}_point{point}.txt"
-            try:
-                results[band, point] = measure(path)
-            except (OSError, ValueError) as error:
-                raise SystemExit(f"duty_post: {path}: {error}") from None
+    results = {mode: {} for mode in MODES}
+    for mode, (ratio, skip) in MODES.items():
+        for band in BANDS:
+            for point in POINTS:
+                path = folder / f"{mode}_band{band}_point{point}.txt"
+                try:
+                    results[mode][band, point] = measure(path, ratio, skip)
+                except (OSError, ValueError) as error:
+                    raise SystemExit(f"duty_post: {path}: {error}") from None
+    judged = {mode: judged_bands(results[mode], mode) for mode in MODES}
 
-    judged = [band for band in BANDS
-              if duty_cycle.reaches((results[band, 0]["frequency"], results[band, 2]["frequency"]), LOW, HIGH)]
-    if not judged:
-        raise SystemExit("duty_post: no band reaches 350 to 550 MHz, so no duty cycle is judged")
-
-    for (band, point), result in results.items():
-        mark = "" if band in judged else ", outside 350 to 550 MHz"
-        print(f"band {band} vctrl {result['vctrl']:.3f} V: {result['frequency'] / 1e6:.2f} MHz, "
+    # direct mode
+    direct = results["duty"]
+    for (band, point), result in direct.items():
+        mark = "" if band in judged["duty"] else ", outside 350 to 550 MHz"
+        print(f"direct band {band} vctrl {result['vctrl']:.3f} V: {result['frequency'] / 1e6:.2f} MHz, "
               f"output {result['duty']:.2f} %, tap {result['tap_duty']:.2f} %{mark}")
-    for band in judged:
+    for band in judged["duty"]:
         for point in POINTS:
-            print(f"duty_error_pct = {abs(results[band, point]['duty'] - 50):.4f}")
-    for band in judged:
+            print(f"duty_error_pct = {abs(direct[band, point]['duty'] - 50):.4f}")
+    for band in judged["duty"]:
         for point in POINTS:
-            print(f"tap_duty_error_pct = {abs(results[band, point]['tap_duty'] - 50):.4f}")
-    near = duty_cycle.nearest({key: result["frequency"] for key, result in results.items()}, HIGH)
-    print(f"buffer_power_mw = {results[near]['power'] * 1e3:.4f}")
-    print(f"buffer_power_at_mhz = {results[near]['frequency'] / 1e6:.2f}")
+            print(f"tap_duty_error_pct = {abs(direct[band, point]['tap_duty'] - 50):.4f}")
+    near = duty_cycle.nearest({key: result["frequency"] for key, result in direct.items()}, HIGH)
+    print(f"buffer_power_mw = {direct[near]['power'] * 1e3:.4f}")
+    print(f"buffer_power_at_mhz = {direct[near]['frequency'] / 1e6:.2f}")
+
+    # half mode
+    halved = results["half"]
+    for (band, point), result in halved.items():
+        mark = "" if band in judged["half"] else ", outside 350 to 550 MHz"
+        print(f"half band {band} vctrl {result['vctrl']:.3f} V: {result['frequency'] / 1e6:.2f} MHz, "
+              f"output {result['duty']:.2f} %, tap {result['tap_duty']:.2f} %{mark}")
+    for band in judged["half"]:
+        for point in POINTS:
+            print(f"half_duty_error_pct = {abs(halved[band, point]['duty'] - 50):.4f}")
+    near = duty_cycle.nearest({key: result["frequency"] for key, result in halved.items()}, HIGH)
+    print(f"half_buffer_power_mw = {halved[near]['power'] * 1e3:.4f}")
+    print(f"half_buffer_power_at_mhz = {halved[near]['frequency'] / 1e6:.2f}")
 
 
 if __name__ == "__main__":

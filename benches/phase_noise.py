@@ -61,13 +61,14 @@ def oscillator_body(band, vctrl_v):
         *band_sources(band),
         "vpreset preset 0 0",
         "xvco vdd 0 vctrl band0 band1 band2 0 preset iref_vco vco_buf vco_div vco",
-        "xbuffer vdd 0 vco_buf clk_out output_buffer",
+        "xbuffer vdd 0 vco_buf vco_div 0 clk_out div_clk output_buffer",
         "cload clk_out 0 100f",
         "cw_vco_buf vco_buf 0 2f",
         "cw_clk_out clk_out 0 5f",
         "cw_vco_div vco_div 0 3f",
-        "xdiv_p1 div_ckb vco_div vdd vdd sg13_lv_pmos w=1u l=0.13u",
-        "xdiv_n1 div_ckb vco_div 0 0 sg13_lv_nmos w=0.5u l=0.13u",
+        "cw_div_clk div_clk 0 3f",
+        "xdiv_p1 div_ckb div_clk vdd vdd sg13_lv_pmos w=1u l=0.13u",
+        "xdiv_n1 div_ckb div_clk 0 0 sg13_lv_nmos w=0.5u l=0.13u",
         "cw_div_ckb div_ckb 0 1f",
     ]
 

@@ -7,9 +7,9 @@ xpfd vdd vss ref div_out up upb dn dnb pfd
 xpump vdd vss up upb dn dnb vctrl icp0 icp1 icp2 preset iref_cp charge_pump
 xfilter vctrl vss loop_filter
 xvco vdd vss vctrl band0 band1 band2 half preset iref_vco vco_buf vco_div vco
-xdivider vdd vss vco_div ratio0 ratio1 ratio2 ratio3 div_reset div_out divider
+xdivider vdd vss div_clk ratio0 ratio1 ratio2 ratio3 div_reset div_out divider
 xbias vdd vss iref_cp iref_vco bias
-xbuffer vdd vss vco_buf clk_out output_buffer
+xbuffer vdd vss vco_buf vco_div half clk_out div_clk output_buffer
 
 * wire loads, 0.1 fF per um
 cw_ref ref vss 10f           $ 100 um from the logic
@@ -19,7 +19,8 @@ cw_upb upb vss 2f
 cw_dn dn vss 2f
 cw_dnb dnb vss 2f
 cw_vctrl vctrl vss 25f       $ pump, filter and oscillator input, as the filter counts it
-cw_vco_div vco_div vss 3f    $ divider next to the ring
+cw_vco_div vco_div vss 3f    $ output path next to the ring
+cw_div_clk div_clk vss 3f    $ divider next to the output path
 cw_vco_buf vco_buf vss 2f    $ buffer next to the ring
 cw_clk_out clk_out vss 5f    $ buffer to the pin
 cw_iref_cp iref_cp vss 10f   $ bias across the filter capacitor
