@@ -38,8 +38,9 @@ xloadn2 load_ck load_ckb vss vss sg13_lv_nmos w=2u l=0.13u
 cload_ckb load_ckb 0 1f
 cload_ck load_ck 0 30f
 
-* start the ring from a defined state rather than its balance point
-.ic v(vco_buf)=0
+* start the ring from a defined state rather than its balance point, and the
+* halver in the state whose first output edge falls
+.ic v(vco_buf)=0 v(xbuffer.q)=0
 
 * The plain Newton solve of the operating point fails here and costs 100
 * iterations before gmin stepping takes over, so gmin stepping starts at once.
@@ -50,12 +51,18 @@ cload_ck load_ck 0 30f
 * points off three periods later, while a start from the operating point
 * settles within the two periods that duty_post.py skips. A point runs for 3.4
 * ring periods of the same point one band lower, which is slower, so one whole
-* period is left to measure, and for twice that in the half mode, whose output
-* period is two ring periods. Band 0 takes the point before, and 5 ns for its
-* first point. The step is a 65th of that ring period and at most 30 ps,
-* because at a 50th and 40 ps the duty cycle at fast read up to 0.16 points
-* high. At tt and fast every duty cycle then lay within 0.06 points of a run
-* at 100 steps a period.
+* period is left to measure. The half mode skips only the first ring period,
+* because its first output edge falls at the first falling ring edge, and runs
+* for 4.4 such periods. Band 0 takes 5 ns for its first point and the first
+* point's period for its second. The step is a 65th of that ring period and at
+* most 30 ps, because at a 50th and 40 ps the duty cycle at fast read up to
+* 0.16 points high. At tt and fast every duty cycle then lay within 0.06
+* points of a run at 100 steps a period.
+*
+* Only the ends of the control window are run, and a mode stops at the first
+* band whose output lies above 550 MHz at vctrl = 0.3 V, because no later point
+* is judged. Within every band the duty cycle at vdd/2 lay between the two ends
+* in both modes at tt, slow and fast.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -71,54 +78,59 @@ foreach mode 0 1
   if $mode = 0
     set name = duty
     set length = 3.4
+    set ratio = 1
   else
     set name = half
-    set length = 6.8
+    set length = 4.4
+    set ratio = 2
   end
   set period0 = 5n
+  let above = 0
   foreach band 0 1 2 3 4 5 6 7
+    if above = 0
 
-    * band bits
-    let bits = $band
-    let level = $supply*(bits % 2)
-    alter vband0 dc = $&level
-    let level = $supply*(floor(bits/2) % 2)
-    alter vband1 dc = $&level
-    let level = $supply*(floor(bits/4) % 2)
-    alter vband2 dc = $&level
+      * band bits
+      let bits = $band
+      let level = $supply*(bits % 2)
+      alter vband0 dc = $&level
+      let level = $supply*(floor(bits/2) % 2)
+      alter vband1 dc = $&level
+      let level = $supply*(floor(bits/4) % 2)
+      alter vband2 dc = $&level
 
-    * point 0, 1, 2: vctrl at 0.30 V, vdd/2 and vdd - 0.30 V
-    foreach point 0 1 2
-      let level = 0.3 + $point*($supply/2 - 0.3)
-      alter vtune dc = $&level
+      * point 0 and 2: vctrl at 0.30 V and vdd - 0.30 V
+      foreach point 0 2
+        if above = 0
+          let level = 0.3 + $point*($supply/2 - 0.3)
+          alter vtune dc = $&level
 
-      * ring period bound and step
-      if $point = 0
-        let bound = $period0
-      end
-      if $point = 1
-        let bound = $period1
-      end
-      if $point = 2
-        let bound = $period2
-      end
-      let step = bound/65
-      if step > 30e-12
-        let step = 30e-12
-      end
-      let stop = $length*bound
-      tran $&step $&stop 0 $&step
-      wrdata {$name}_band{$band}_point{$point}.txt v(clk_out) v(vco_buf) v(vctrl) i(vbuffer) v(buffer_vdd) v(div_clk)
+          * ring period bound and step
+          if $point = 0
+            let bound = $period0
+          else
+            let bound = $period2
+          end
+          let step = bound/65
+          if step > 30e-12
+            let step = 30e-12
+          end
+          let stop = $length*bound
+          tran $&step $&stop 0 $&step
+          wrdata {$name}_band{$band}_point{$point}.txt v(clk_out) v(vco_buf) v(vctrl) i(vbuffer) v(buffer_vdd) v(div_clk)
 
-      * bound for the next band, and for the next point of band 0
-      meas tran period trig v(vco_buf) val=$half rise=3 targ v(vco_buf) val=$half rise=4
-      set period{$point} = "$&period"
-      if $band = 0
-        if $point = 0
-          set period1 = "$&period"
-        end
-        if $point = 1
-          set period2 = "$&period"
+          * bound for the next band, and for the second point of band 0
+          meas tran period trig v(vco_buf) val=$half rise=2 targ v(vco_buf) val=$half rise=3
+          set period{$point} = "$&period"
+          if $band = 0
+            if $point = 0
+              set period2 = "$&period"
+            end
+          end
+          if $point = 0
+            if 1/($ratio*period) > 550e6
+              let above = 1
+            end
+          end
         end
       end
     end

@@ -8,12 +8,13 @@ from pathlib import Path
 import duty_cycle
 
 BANDS = range(8)
-POINTS = range(3)
+POINTS = (0, 2)
 LOW, HIGH = 350e6, 550e6
 PERIODS = 1
 # ring periods in an output period and output periods skipped, by the prefix of
-# the mode's files; either way the first two ring periods are skipped
-MODES = {"duty": (1, 2), "half": (2, 1)}
+# the mode's files; the half mode's first output edge falls, so its first rise
+# already comes a ring period late
+MODES = {"duty": (1, 2), "half": (2, 0)}
 RATIO_TOLERANCE = 0.01
 
 
@@ -41,9 +42,29 @@ def measure(path, ratio, skip):
     return {"frequency": frequency, "duty": duty, "tap_duty": tap_duty, "power": power, "vctrl": vctrl}
 
 
+def measure_mode(folder, mode, ratio, skip):
+    """Every point of the mode. Points after the first band whose output lies above the window at its
+    first point may be missing, since the bench stops there."""
+    results = {}
+    above = False
+    for band in BANDS:
+        for point in POINTS:
+            path = folder / f"{mode}_band{band}_point{point}.txt"
+            if above and not path.exists():
+                continue
+            try:
+                results[band, point] = measure(path, ratio, skip)
+            except (OSError, ValueError) as error:
+                raise SystemExit(f"duty_post: {path}: {error}") from None
+            if point == POINTS[0] and results[band, point]["frequency"] > HIGH:
+                above = True
+    return results
+
+
 def judged_bands(results, mode):
-    bands = [band for band in BANDS
-             if duty_cycle.reaches((results[band, 0]["frequency"], results[band, 2]["frequency"]), LOW, HIGH)]
+    ends = {band: [results[band, point]["frequency"] for point in POINTS if (band, point) in results]
+            for band in BANDS}
+    bands = [band for band in BANDS if len(ends[band]) == len(POINTS) and duty_cycle.reaches(ends[band], LOW, HIGH)]
     if not bands:
         raise SystemExit(f"duty_post: no band reaches 350 to 550 MHz at the output in mode {mode}, "
                          "so no duty cycle is judged")
@@ -58,15 +79,7 @@ def main(argv):
     else:
         raise SystemExit("duty_post: give the run folder, or run under signoff")
 
-    results = {mode: {} for mode in MODES}
-    for mode, (ratio, skip) in MODES.items():
-        for band in BANDS:
-            for point in POINTS:
-                path = folder / f"{mode}_band{band}_point{point}.txt"
-                try:
-                    results[mode][band, point] = measure(path, ratio, skip)
-                except (OSError, ValueError) as error:
-                    raise SystemExit(f"duty_post: {path}: {error}") from None
+    results = {mode: measure_mode(folder, mode, ratio, skip) for mode, (ratio, skip) in MODES.items()}
     judged = {mode: judged_bands(results[mode], mode) for mode in MODES}
 
     # direct mode

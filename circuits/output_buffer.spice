@@ -41,8 +41,8 @@ xt4p s ck sk vdd sg13_lv_pmos w=1u l=0.13u
 * clk_out select, two tristate inverters
 xsdp1 sel_dp mid vdd vdd sg13_lv_pmos w=3.5u l=0.13u    $ direct
 xsdp2 sel half sel_dp vdd sg13_lv_pmos w=3.5u l=0.13u
-xsdn2 sel half_b sel_dn vss sg13_lv_nmos w=3.0u l=0.13u
-xsdn1 sel_dn mid vss vss sg13_lv_nmos w=3.0u l=0.13u
+xsdn2 sel half_b sel_dn vss sg13_lv_nmos w=2.2u l=0.13u
+xsdn1 sel_dn mid vss vss sg13_lv_nmos w=2.2u l=0.13u   $ wider than the halved side, centres the direct duty cycle
 xshp1 sel_hp q vdd vdd sg13_lv_pmos w=3.5u l=0.13u      $ halved
 xshp2 sel half_b sel_hp vdd sg13_lv_pmos w=3.5u l=0.13u
 xshn2 sel half sel_hn vss sg13_lv_nmos w=1.5u l=0.13u

@@ -23,13 +23,13 @@ def trapezoid(time, frequency, duty, swing, edge=50e-12, early_duty=None, early=
 
 def write_run(folder, duty=lambda band, point: 50.0, half_duty=lambda band, point: 50.0, vdd=1.2, stop=24e-9,
               early_duty=None, half_ratio=2, divider_ratio=1):
-    """Band b at point p runs at 295 + 50 b + 20 p MHz at the output in both modes, so bands 1 to 5 reach
-    350 to 550 MHz. The ring runs at half_ratio times the output in the half mode, the divider clock at
+    """Band b at point p (0 or 2) runs at 295 + 50 b + 20 p MHz at the output in both modes, so bands 1 to 5
+    reach 350 to 550 MHz and band 6 starts above. The ring runs at half_ratio times the output in the half mode, the divider clock at
     divider_ratio times it, and the half mode draws twice the direct mode's current."""
     time = np.arange(0, stop, 10e-12)
-    for mode, ratio, shape, skip in (("duty", 1, duty, 2), ("half", half_ratio, half_duty, 1)):
+    for mode, ratio, shape, skip in (("duty", 1, duty, 2), ("half", half_ratio, half_duty, 0)):
         for band in range(8):
-            for point in range(3):
+            for point in (0, 2):
                 frequency = (295 + 50 * band + 20 * point) * 1e6
                 output = trapezoid(time, frequency, shape(band, point), vdd, early_duty=early_duty, early=skip)
                 current = -1e-4 if mode == "duty" else -2e-4
@@ -46,14 +46,14 @@ def figures(text, name):
 
 
 def test_judges_only_bands_in_range(tmp_path, capsys):
-    write_run(tmp_path, lambda band, point: {(0, 1): 40.0, (3, 1): 44.0, (6, 2): 58.0}.get((band, point), 50.0))
+    write_run(tmp_path, lambda band, point: {(0, 0): 40.0, (3, 2): 44.0, (6, 2): 58.0}.get((band, point), 50.0))
     duty_post.main(["duty_post", str(tmp_path)])
     out = capsys.readouterr().out
     errors = figures(out, "duty_error_pct")
-    assert len(errors) == 15
+    assert len(errors) == 10
     assert max(errors) == pytest.approx(6.0, abs=0.05)
     assert sorted(errors)[-2] == pytest.approx(0.0, abs=0.05)
-    assert figures(out, "tap_duty_error_pct") == pytest.approx([0.5] * 15, abs=0.05)
+    assert figures(out, "tap_duty_error_pct") == pytest.approx([0.5] * 10, abs=0.05)
 
 
 def test_departure_below_and_above_fifty_alike(tmp_path, capsys):
@@ -68,8 +68,8 @@ def test_first_two_ring_periods_are_skipped(tmp_path, capsys):
     write_run(tmp_path, stop=3.6 / 295e6, early_duty=40.0)
     duty_post.main(["duty_post", str(tmp_path)])
     out = capsys.readouterr().out
-    assert figures(out, "duty_error_pct") == pytest.approx([0.0] * 15, abs=0.05)
-    assert figures(out, "half_duty_error_pct") == pytest.approx([0.0] * 15, abs=0.05)
+    assert figures(out, "duty_error_pct") == pytest.approx([0.0] * 10, abs=0.05)
+    assert figures(out, "half_duty_error_pct") == pytest.approx([0.0] * 10, abs=0.05)
 
 
 def test_run_without_a_period_after_the_skipped_fails(tmp_path):
@@ -110,13 +110,13 @@ def test_no_band_in_range_fails(tmp_path, monkeypatch):
 
 
 def test_half_mode_judged_alone(tmp_path, capsys):
-    write_run(tmp_path, half_duty=lambda band, point: {(0, 1): 45.0, (2, 0): 50.8, (4, 2): 49.4}.get((band, point), 50.0))
+    write_run(tmp_path, half_duty=lambda band, point: {(0, 0): 45.0, (2, 0): 50.8, (4, 2): 49.4}.get((band, point), 50.0))
     duty_post.main(["duty_post", str(tmp_path)])
     out = capsys.readouterr().out
     errors = figures(out, "half_duty_error_pct")
-    assert len(errors) == 15
+    assert len(errors) == 10
     assert sorted(errors)[-2:] == pytest.approx([0.6, 0.8], abs=0.02)
-    assert figures(out, "duty_error_pct") == pytest.approx([0.0] * 15, abs=0.05)
+    assert figures(out, "duty_error_pct") == pytest.approx([0.0] * 10, abs=0.05)
 
 
 def test_half_mode_worst_in_either_order(tmp_path, capsys):
@@ -145,3 +145,14 @@ def test_missing_half_point_fails(tmp_path):
     (tmp_path / "half_band6_point0.txt").unlink()
     with pytest.raises(SystemExit, match="half_band6_point0"):
         duty_post.main(["duty_post", str(tmp_path)])
+
+
+def test_bands_above_the_window_may_stop_the_run(tmp_path, capsys):
+    write_run(tmp_path)
+    for mode in ("duty", "half"):
+        for name in (f"{mode}_band6_point2.txt", f"{mode}_band7_point0.txt", f"{mode}_band7_point2.txt"):
+            (tmp_path / name).unlink()
+    duty_post.main(["duty_post", str(tmp_path)])
+    out = capsys.readouterr().out
+    assert len(figures(out, "duty_error_pct")) == 10
+    assert len(figures(out, "half_duty_error_pct")) == 10
