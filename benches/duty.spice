@@ -61,8 +61,8 @@ cload_ck load_ck 0 30f
 *
 * Only the ends of the control window are run, and a mode stops at the first
 * band whose output lies above 550 MHz at vctrl = 0.3 V, because no later point
-* is judged. Within every band the duty cycle at vdd/2 lay between the two ends
-* in both modes at tt, slow and fast.
+* is judged. In a run of every band at three points, the duty cycle at vdd/2
+* lay between the two ends in every band and in both modes (tt, 123ec1e).
 .control
 set wr_singlescale
 set wr_vecnames

@@ -531,6 +531,43 @@ band 3, vctrl = vdd/2, schematic). The second stage pulled the 100 fF up more
 slowly than down, and the first-stage threshold sat above vdd/2. With 2 µm
 over 1.25 µm and 12 µm over 4 µm the same point gives 50.0, 50.6 and 49.8 %.
 
+The halver's first clock took ckb from the gate of the clock and ck from an
+inverter behind it. The slave's pass gate then opened on its PMOS a gate
+delay before its NMOS, so the slave node rose early and fell late, by 12 ps
+at tt and 19 ps at slow. With the predriver at 3 µm over 1 µm, which fell
+slowly into the last stage, the output's rising delay from the clock exceeded
+the falling one by 23 ps at tt, 29 ps at slow and 11 ps at fast, and the
+half-mode duty cycle was 48.7 % at a 1.1 GHz clock at tt (scratch deck of the
+output path alone on a clock through two inverters, 100 fF, schematic). ckb
+now comes from the same gate node through an always-on pass gate, which
+matches the inverter's delay, the predriver is 2.4 µm over 1.2 µm and the
+last NMOS 5 µm. The difference of the two delays is then 3.1, 1.0 and
+-3.4 ps at tt, slow and fast, and the duty cycle lies within 49.7 to 50.3 %
+from 350 to 750 MHz at the output at every corner (same scratch deck).
+
+The direct select was first left with 3 µm NMOS devices from a sizing sweep.
+The direct-mode duty cycle then read 47.6 to 49.5 % at tt, worst at the
+highest frequency (signoff sim duty, tt, 123ec1e, schematic), because the
+select pulled sel down faster than up. At 2.2 µm the largest departure is
+0.86 % (same bench, 1b9ddf7).
+
+The first half-mode runs of the duty bench skipped two output periods like the
+direct mode, and band 0 at vdd - 0.3 V left only two whole periods, so the
+post failed (signoff sim duty, tt, 123ec1e). The halver wakes from the
+operating point in a state whose first output edge may rise or fall, and its
+first rise can come a ring period late. The deck now holds the flop's output
+low in the operating point, so the first output edge falls and the first rise
+comes at the second falling ring edge. One whole output period after it is
+measured, and the first ring period is skipped as before.
+
+Both modes at every band and three control points cost 109 CPU-seconds at tt
+against 28 for the direct mode alone before the output path grew, because
+the path's 42 new devices raise the cost of a time point by 40 % and a
+half-mode point runs twice as many ring periods (signoff sim duty, tt,
+123ec1e). The deck now runs the two ends of the control window only, stops
+at the first band above the window and starts the halver in a defined state,
+which takes it to 57 CPU-seconds, still twice the old time.
+
 Charge pump layout
 ------------------
 
