@@ -156,21 +156,25 @@ def staircase(points, stair):
 
 # The divider's clock buffer stands for the whole divider as the load. The whole
 # divider would add half again to the cost of the longest run here.
-OSCILLATOR_LOADS = [
-    "xbuffer vdd 0 vco_buf vco_div 0 clk_out div_clk output_buffer",
-    "cload clk_out 0 100f",
-    "cw_vco_buf vco_buf 0 2f",
-    "cw_clk_out clk_out 0 5f",
-    "cw_vco_div vco_div 0 3f",
-    "cw_div_clk div_clk 0 3f",
-    "xdiv_p1 div_ckb div_clk vdd vdd sg13_lv_pmos w=1u l=0.13u",
-    "xdiv_n1 div_ckb div_clk 0 0 sg13_lv_nmos w=0.5u l=0.13u",
-    "xdiv_p2 div_ck div_ckb vdd vdd sg13_lv_pmos w=4u l=0.13u",
-    "xdiv_n2 div_ck div_ckb 0 0 sg13_lv_nmos w=2u l=0.13u",
-    "cw_div_clk_in div_clk 0 1f",
-    "cw_div_ckb div_ckb 0 1f",
-    "cw_div_ck div_ck 0 5f",
-]
+def oscillator_loads(half=False):
+    return [
+        f"xbuffer vdd 0 vco_buf vco_div {'vdd' if half else '0'} clk_out div_clk output_buffer",
+        "cload clk_out 0 100f",
+        "cw_vco_buf vco_buf 0 2f",
+        "cw_clk_out clk_out 0 5f",
+        "cw_vco_div vco_div 0 3f",
+        "cw_div_clk div_clk 0 3f",
+        "xdiv_p1 div_ckb div_clk vdd vdd sg13_lv_pmos w=1u l=0.13u",
+        "xdiv_n1 div_ckb div_clk 0 0 sg13_lv_nmos w=0.5u l=0.13u",
+        "xdiv_p2 div_ck div_ckb vdd vdd sg13_lv_pmos w=4u l=0.13u",
+        "xdiv_n2 div_ck div_ckb 0 0 sg13_lv_nmos w=2u l=0.13u",
+        "cw_div_clk_in div_clk 0 1f",
+        "cw_div_ckb div_ckb 0 1f",
+        "cw_div_ck div_ck 0 5f",
+    ]
+
+
+OSCILLATOR_LOADS = oscillator_loads()
 
 
 def oscillator_lines(tune, high_range=False):
@@ -190,8 +194,8 @@ def oscillator_lines(tune, high_range=False):
         "vpreset preset 0 0",
         f"xvco vdd 0 vctrl band0 band1 band2 {'vdd' if high_range else '0'} preset iref_vco vco_buf vco_div vco",
         "",
-        "* output buffer with its pin load, and the divider, both as in the top level",
-        *OSCILLATOR_LOADS,
+        "* output path with its pin load, and the divider, both as in the top level",
+        *oscillator_loads(high_range),
         "",
         "* the operating point holds the ring at its metastable point",
         ".ic v(xvco.ring1)=0",

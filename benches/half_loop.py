@@ -28,7 +28,7 @@ INPUT_SPREAD = 0.2
 # 8 ns, so the divided phase starts between a falling and a rising edge
 FIRST_RING_EDGE = 8e-9
 SETTLE_DURATION = 1.5e-6
-SETTLE_STEP = 50e-12
+SETTLE_STEP = 100e-12
 FIRST_EDGE_WAIT = 4e-9
 
 # ten cycles on transistors: locked, then the reference 100 ps late from the
@@ -285,7 +285,7 @@ class HalfLoop:
             "vpreset preset 0 0",
             f"vac vctrl 0 dc {volts:.6f} ac 1",
             f"xvco vdd 0 vctrl band0 band1 band2 {'vdd' if self.half else '0'} preset iref_vco vco_buf vco_div vco",
-            *blocks.OSCILLATOR_LOADS,
+            *blocks.oscillator_loads(self.half),
             ".options method=trap",
         ]
         start, stop, count = INPUT_FREQUENCIES
