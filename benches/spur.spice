@@ -64,12 +64,13 @@ xcp_diode iref_cp iref_cp cp_switch vdd sg13_lv_pmos w=4u l=2u
 
 .endif
 
-* filter and oscillator in band 7
+* filter and oscillator in band 7 of the low range
 xlf vctrl vss loop_filter
 vband0 band0 0 {vdd}
 vband1 band1 0 {vdd}
 vband2 band2 0 {vdd}
-xvco vdd vss vctrl band0 band1 band2 0 vss iref_vco vco_buf vco_div vco
+vrange range 0 0
+xvco vdd vss vctrl band0 band1 band2 range vss iref_vco vco_buf vco_div vco
 
 * output buffer first stage and divider clock buffer as the oscillator's loads
 xbufp buf_mid vco_buf vdd vdd sg13_lv_pmos w=2u l=0.13u
@@ -197,10 +198,22 @@ set half = "$&value"
 let value = $vdd_now - 0.3
 set high = "$&value"
 set delta = 0.025
-echo "delta $delta" > gain_table.txt
-echo "band point vctrl t_first t_last periods" >> gain_table.txt
-set band_period = 6e-9
-set short_period = 2.5e-9
+
+* the low range, then the high range of half mode at twice the frequency
+foreach range 0 1
+if $range = 0
+  set table = gain_table.txt
+  set band_period = 6e-9
+  set short_period = 2.5e-9
+else
+  set table = gain_table_high.txt
+  set band_period = 3e-9
+  set short_period = 1.25e-9
+end
+let value = $range*$vdd_now
+alter vrange dc = $&value
+echo "delta $delta" > $table
+echo "band point vctrl t_first t_last periods" >> $table
 foreach band 0 1 2 3 4 5 6 7
   let value = ($band % 2)*$vdd_now
   alter vband0 dc = $&value
@@ -224,7 +237,7 @@ foreach band 0 1 2 3 4 5 6 7
       let t_last = 0
       meas tran t_first when v(vco_div)=$half rise=2
       meas tran t_last when v(vco_div)=$half rise=6
-      echo "$band $point $level $&t_first $&t_last 4" >> gain_table.txt
+      echo "$band $point $level $&t_first $&t_last 4" >> $table
       let value = (t_last - t_first)/4
       set short_period = "$&value"
       let value = 1.05*value
@@ -239,6 +252,7 @@ foreach band 0 1 2 3 4 5 6 7
     let value = $point + 1
     set point = "$&value"
   end
+end
 end
 rusage everything
 .endc

@@ -11,6 +11,16 @@ REFERENCE = 50e6
 C1, C2 = 20e-12, 1.0e-12
 POINTS = (0, 1, 2)
 BANDS = range(8)
+HALVER = 2
+
+
+def gain_runs(path):
+    """Gain of every band at every point from one range's table, and the half spacing."""
+    rows, delta = spectrum.read_gain_table(path)
+    gain_by_key = spectrum.gains(rows)
+    if sorted(gain_by_key) != [(band, point) for band in BANDS for point in POINTS]:
+        raise ValueError(f"{path.name}: every band at every point is needed")
+    return gain_by_key, delta
 
 
 def read_runs(path):
@@ -59,19 +69,24 @@ def main(argv):
     try:
         start, cycles, runs = read_runs(folder / "spur_runs.txt")
         points = {point: measure(folder, start, cycles, runs[point]) for point in POINTS}
-        rows, delta = spectrum.read_gain_table(folder / "gain_table.txt")
-        gain_by_key = spectrum.gains(rows)
-        if sorted(gain_by_key) != [(band, point) for band in BANDS for point in POINTS]:
-            raise ValueError("gain_table.txt: every band at every point is needed")
+        gain_by_key, delta = gain_runs(folder / "gain_table.txt")
+        half_gain_by_key, _ = gain_runs(folder / "gain_table_high.txt")
         kvco, (band, point) = spectrum.steepest(gain_by_key)
+        half_kvco, (half_band, half_point) = spectrum.steepest(half_gain_by_key)
         spurs = {point: {order: spectrum.spur_dbc(kvco, ripple, REFERENCE, order) for order, ripple in result[2].items()}
                  for point, result in points.items()}
+        # the halver halves the ring's phase, so the output sees half the ring's gain
+        half_spurs = {point: spectrum.spur_dbc(half_kvco / HALVER, result[2][1], REFERENCE)
+                      for point, result in points.items()}
     except (OSError, ValueError) as error:
         raise SystemExit(f"spur_post: {error}") from None
 
     for key in sorted(gain_by_key):
         print(f"band {key[0]} point {key[1]}: gain {gain_by_key[key] / 1e6:.1f} MHz/V")
+    for key in sorted(half_gain_by_key):
+        print(f"high range band {key[0]} point {key[1]}: gain {half_gain_by_key[key] / 1e6:.1f} MHz/V")
     print(f"largest gain in band {band} at point {point}, from runs {delta * 1e3:.0f} mV either side")
+    print(f"largest gain of the high range in band {half_band} at point {half_point}")
     for point, (offset, vctrl, ripple, slope) in points.items():
         print(f"vctrl {vctrl:.3f} V: locked offset {offset * 1e12:.2f} ps, charge slope {slope * 1e6:.1f} uA, "
               f"ripple {ripple[1] * 1e6:.2f} uV at 50 MHz and {ripple[2] * 1e6:.2f} uV at 100 MHz, "
@@ -80,6 +95,9 @@ def main(argv):
     print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
     for point in POINTS:
         print(f"spur_dbc = {spurs[point][1]:.3f}")
+    print(f"half_kvco_mhz_per_v = {half_kvco / 1e6:.2f}")
+    for point in POINTS:
+        print(f"half_spur_dbc = {half_spurs[point]:.3f}")
     for point in POINTS:
         print(f"spur2_dbc = {spurs[point][2]:.3f}")
     for point in POINTS:

@@ -241,6 +241,17 @@ def post_folder(folder, lock=12e-12):
             lines.append(f"{point} {level} {offset} spur_p{point}_{name}.txt")
     (folder / "spur_runs.txt").write_text("\n".join(lines) + "\n")
     (folder / "gain_table.txt").write_text((CASES / "spur_gain_known.txt").read_text())
+    (folder / "gain_table_high.txt").write_text(faster((CASES / "spur_gain_known.txt").read_text(), 2))
+
+
+def faster(table, factor):
+    """A gain table whose edge times are divided by factor, so every frequency and gain is factor times higher."""
+    lines = table.splitlines()
+    rows = []
+    for line in lines[2:]:
+        band, point, vctrl, first, last, periods = line.split()
+        rows.append(f"{band} {point} {vctrl} {float(first) / factor:.9e} {float(last) / factor:.9e} {periods}")
+    return "\n".join(lines[:2] + rows) + "\n"
 
 
 def figures(text):
@@ -262,6 +273,25 @@ def test_post_on_known_runs(tmp_path, capsys):
     assert found["spur_dbc"] == [pytest.approx(20 * math.log10(310e6 * ripple / 100e6), abs=0.03)] * 3
     assert found["locked_offset_ps"] == [pytest.approx(12, abs=0.01)] * 3
     assert found["spur2_dbc"][0] < found["spur_dbc"][0]
+    # twice the gain in the high range, halved again by the halver
+    assert found["half_kvco_mhz_per_v"] == [pytest.approx(620, rel=1e-6)]
+    assert found["half_spur_dbc"] == [pytest.approx(value, abs=2e-3) for value in found["spur_dbc"]]
+
+
+def test_post_half_spur_follows_the_high_range(tmp_path, capsys):
+    post_folder(tmp_path)
+    (tmp_path / "gain_table_high.txt").write_text(faster((CASES / "spur_gain_known.txt").read_text(), 4))
+    spur_post.main(["spur_post.py", str(tmp_path)])
+    found = figures(capsys.readouterr().out)
+    assert found["half_kvco_mhz_per_v"] == [pytest.approx(1240, rel=1e-6)]
+    assert found["half_spur_dbc"][0] == pytest.approx(found["spur_dbc"][0] + 20 * math.log10(2), abs=2e-3)
+
+
+def test_post_without_high_range_table_fails(tmp_path):
+    post_folder(tmp_path)
+    (tmp_path / "gain_table_high.txt").unlink()
+    with pytest.raises(SystemExit, match="gain_table_high"):
+        spur_post.main(["spur_post.py", str(tmp_path)])
 
 
 def test_post_without_gain_table_fails(tmp_path):
