@@ -73,15 +73,17 @@ xb2p band2_b band2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 * high range legs
 * Copies of the legs, switched at their drains like the others, add to the
 * ring current while range is high. The band steps get a larger share than
-* the base, because the ring compresses towards the top of the range.
-xhb high_base sum vdd vdd sg13_lv_pmos w=4u l=1u m=262    $ 1.82 times the base
-xh0 high0 sum vdd vdd sg13_lv_pmos w=4u l=1u m=92         $ 2.88 times each band leg
-xh1 high1 sum vdd vdd sg13_lv_pmos w=4u l=1u m=184
-xh2 high2 sum vdd vdd sg13_lv_pmos w=4u l=1u m=367
-xshb high_base range_b bias_n vdd sg13_lv_pmos w=2u l=0.13u m=262
-xsh0 high0 high0_b bias_n vdd sg13_lv_pmos w=2u l=0.13u m=92
-xsh1 high1 high1_b bias_n vdd sg13_lv_pmos w=2u l=0.13u m=184
-xsh2 high2 high2_b bias_n vdd sg13_lv_pmos w=2u l=0.13u m=367
+* the base, because the ring compresses towards the top of the range. The
+* copies are half as long as the legs, because their gates load sum in both
+* ranges and sum's pole lies in the loop.
+xhb high_base sum vdd vdd sg13_lv_pmos w=2u l=0.5u m=293    $ short for a small load on sum
+xh0 high0 sum vdd vdd sg13_lv_pmos w=2u l=0.5u m=103         $ same
+xh1 high1 sum vdd vdd sg13_lv_pmos w=2u l=0.5u m=206
+xh2 high2 sum vdd vdd sg13_lv_pmos w=2u l=0.5u m=411
+xshb high_base range_b bias_n vdd sg13_lv_pmos w=2u l=0.13u m=293
+xsh0 high0 high0_b bias_n vdd sg13_lv_pmos w=2u l=0.13u m=103
+xsh1 high1 high1_b bias_n vdd sg13_lv_pmos w=2u l=0.13u m=206
+xsh2 high2 high2_b bias_n vdd sg13_lv_pmos w=2u l=0.13u m=411
 xrn range_b range vss vss sg13_lv_nmos w=0.5u l=0.13u          $ minimum inverter
 xrp range_b range vdd vdd sg13_lv_pmos w=1u l=0.13u
 xh0n high0_b range h0 vss sg13_lv_nmos w=1u l=0.13u            $ nand of range and band0

@@ -236,6 +236,52 @@ at fast from 55.6° to 50.7° (signoff sim model, fast). c2's own cell is
 now 18 µm square in place of 23.9 µm, so that c2 with the pump, the
 oscillator and the wire stays near 1 pF.
 
+The first high range added copies of the band legs at 1.25 times the low
+range's, switched at their drains by range and the band bits. Band 7 at
+vdd - 0.30 V then ran at 1231 MHz at tt against 738 MHz in the low range, 1.67
+times for 2.25 times the current, and at 979 MHz at ss with -40 °C (hand
+transients, schematic, 25 fF of wire on each ring node). At that current
+bias_n stood at 0.77 V, so the starving devices needed most of the stage's
+voltage and left saturation. The starving devices and the bias devices that
+match them are now twice as wide, which put every band 10 to 18 % higher at
+the same current, and with copies of 1.3 times the base and 1.75 times each
+band leg the high range met its rows at every corner (signoff sim vco, tt,
+slow and fast, 16bdfe2, schematic).
+
+The drawn ring stage did not pass LVS with 16-finger starving devices beside
+8-finger inverters, because the stage's bot strap reached only the
+inverter's fingers (make ring_loads). The inverters now have the starving
+devices' finger count, 48 and 16, at the same widths, and the stage matches.
+Its wiring is 48.7 fF on each ring node, 59.3 fF on out_buf, 60.7 fF on each
+top node and 20.1 fF on each bot node, against the 5 and 2 fF estimates, and
+it took band 7's top in the high range from 1205 to 1152 MHz at slow (hand
+transients, schematic).
+
+With twice the current the ring compresses, so the high range's Kvco/f fell
+from 7 % below the low range's at band 0 to 24 % below at band 7 at tt, and
+to 30 % below at slow (signoff sim vco, 16bdfe2, schematic). The tuning
+current's share of the sum is the only thing that sets each band's relative
+span, so the high range now switches 120 µA of the 640 µA unit current off
+the sum and takes larger leg copies instead. The departure is then +11 to
+-11 % at tt and +9 to -18 % at slow, and band 7 is still the worst.
+
+Run for run, the vco bench repeated every vdd/2 point, because a span of
+16 % left 54 steps a cycle against the 55 that triggered a new run, and every
+run went on 1 ns and half a period past its ninth edge. With both ranges in
+the deck this took 206 CPU-seconds at tt against 82 for the low range alone
+(16bdfe2). A run now repeats below 52 steps a cycle, which the post's check of
+50 still covers, and stops 9.5 periods after 1 ns, which gives 165
+CPU-seconds at tt.
+
+The leg copies of the high range were first drawn like the legs, 4u/1u,
+and their gates tripled the load on sum in both ranges. In the low range the
+pole of the tuning mirror went from 2.1 to 3.3 ns to 11.1 ns at slow, the
+model's tuning staircase read 3 to 4 % low against its local points, and
+bench model stopped on band 3, whose local and coarse points no longer rose
+together (signoff sim model, slow, 2de83a7). The copies are now 2u/0.5u,
+a quarter of the gate area, with 12 % more of them for the shorter devices'
+lower current.
+
 Detector, charge pump and filter
 --------------------------------
 
