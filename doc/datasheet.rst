@@ -92,6 +92,8 @@ only and are not compared with the ones below.
        The mirror chain after the unit filter carries 16 times the ring
        bias current, and the ring's bias devices match a stage's, because
        their noise reaches all five stages at once and sets the jitter.
+       A high range for half mode runs the same eight bands at 700 to
+       1100 MHz from copies of the band legs (see Oscillator ranges).
    * - Bias
      - Not part of the loop
      - Beta multiplier driving a V/R reference, iref = k·vdd/R
@@ -1281,6 +1283,80 @@ the fast library. Of the cells, 134 are flip-flops, 59 are clock buffers and
 inverters, and 126 come from repair: 31 port buffers, 55 buffers for fanout
 and wire length and 40 hold delay cells. The same flow took 263 s of wall
 time in an earlier run with an 8 ns div period.
+
+Oscillator ranges
+-----------------
+
+The range input selects the ring's current. With range high, copies of the
+base and band legs are switched on at their drains, each only when its band
+bit is also high, and 120 µA of the 640 µA unit current leaves the sum node,
+so the tuning current's share of each band rises. The copies carry 1.8 times
+the base leg's current and 2.9 times each band leg's, because the ring
+compresses near the top of the high range. The starving devices are twice
+the inverters' width so that they stay saturated at that current. The ring
+carries the wiring of the drawn ring stage: 48.7 fF on each ring node,
+59.3 fF on out_buf, 60.7 fF on each top node and 20.1 fF on each bot node.
+
+The figures below are from bench vco at e505f6a, schematic, with the drawn
+stage's wiring. Band 0 is taken at vctrl = 0.30 V and band 7 at
+vdd - 0.30 V. The starved ratio is band 7's frequency per supply power over
+band 0's at vdd - 0.30 V. It reads slightly above 1 for a fully starved ring,
+because the sum and the tuning current are a larger share of band 0's power.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Low range, band 0 bottom (aim ≤ 315 MHz)
+     - 275.5 MHz
+     - 250.8 MHz
+     - 305.9 MHz
+   * - Low range, band 7 top (aim ≥ 605 MHz)
+     - 771.9 MHz
+     - 650.4 MHz
+     - 921.4 MHz
+   * - Low range, least overlap
+     - 36.6 %
+     - 28.1 %
+     - 42.6 %
+   * - High range, band 0 bottom (aim ≤ 636 MHz)
+     - 548.6 MHz
+     - 492.3 MHz
+     - 619.2 MHz
+   * - High range, band 7 top (aim ≥ 1210 MHz)
+     - 1560.9 MHz
+     - 1231.1 MHz
+     - 1950.5 MHz
+   * - High range, least overlap
+     - 31.9 %
+     - 22.2 %
+     - 38.5 %
+   * - High range, band 7 at vctrl = vdd
+     - 1615.3 MHz
+     - 1267.9 MHz
+     - 2026.8 MHz
+   * - High range Kvco/f against the low range's, worst band
+     - +14.0 % (band 0)
+     - -20.1 % (band 7)
+     - +16.3 % (band 0)
+   * - Starved ratio, low and high range
+     - 1.061, 0.844
+     - 1.034, 0.798
+     - 1.094, 0.887
+   * - Oscillator power near 550 MHz, low range, and near 1100 MHz, high range
+     - 7.83 mW, 15.88 mW
+     - 7.00 mW, 15.92 mW
+     - 8.77 mW, 17.35 mW
+
+The high range's Kvco/f falls from band 0 to band 7 by about a quarter of
+the low range's, because the ring compresses with current, so the pump
+table serves both modes at the middle bands only. The oscillator's power at
+1100 MHz in the high range is 15.9 mW at tt, about twice the low range's at
+550 MHz.
 
 Crossings
 ---------

@@ -270,7 +270,7 @@ Run for run, the vco bench repeated every vdd/2 point, because a span of
 run went on 1 ns and half a period past its ninth edge. With both ranges in
 the deck this took 206 CPU-seconds at tt against 82 for the low range alone
 (16bdfe2). A run now repeats below 52 steps a cycle, which the post's check of
-50 still covers, and stops 9.5 periods after 1 ns, which gives 165
+50 still covers, and stops 9.5 periods after 1 ns, which gives 139
 CPU-seconds at tt.
 
 The leg copies of the high range were first drawn like the legs, 4u/1u,
