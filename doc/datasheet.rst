@@ -53,6 +53,10 @@ Ports
    * - div_reset
      - in
      - synchronous divider reset, active high
+   * - half
+     - in
+     - half mode: oscillator in its high range, clk_out and the divider
+       clock from the halver (set by the testbench until the logic drives it)
    * - clk_out
      - out
      - core clock, 100 fF load

@@ -478,6 +478,53 @@ the logic's next change, which adds the half mode's register bit.
        and the two failing cases rerun, in the datasheet (Closed loop,
        Other ratios).
 
+Review of the modes
+-------------------
+
+The fifth review read the plan of half mode and the fractional mode against
+the schematic ring and the CI records. The rows below are those that half
+mode's circuits answer. The logic and model of half mode come next.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - The ring's range margin rested on wire estimates of 5 fF a ring node.
+       Band 7's top at ss and -40 °C was 7 to 9 % above 550 MHz, and about
+       35 fF of real wiring per node would take that margin.
+     - major
+     - One ring stage is drawn (layout/vco.py, cell vco_stage) and extracted
+       for capacitance alone (``make ring_loads``). The ring carries its
+       figures at the resized devices: 48.7 fF on each ring node, 59.3 fF on
+       out_buf, 60.7 fF on each top node and 20.1 fF on each bot node. With
+       them band 7 reaches 650.4 MHz at slow and 576.0 MHz at ss and -40 °C
+       in the low range, 4.7 % above 550 MHz against the 5 % aimed at.
+     - Rows ``range_high`` and ``half_range_high`` (bench vco) on the wired
+       schematic, and ``make crossings`` for bench vco at e505f6a (datasheet,
+       Oscillator ranges). The vco configuration's row on the drawn ring is
+       not built yet (signoff/pending, vco).
+   * - A starved ring's frequency rises at most in proportion to its current,
+       so a doubled current tops out at 1178 to 1200 MHz at ss and -40 °C
+       before extraction, and the high range's margin cannot be held by
+       doubling alone.
+     - major
+     - The high range switches on copies of the legs at 1.8 times the base
+       leg's current and 2.9 times each band leg's, takes 120 µA of the
+       640 µA unit current off the sum node so that the tuning share rises,
+       and the starving devices are twice the inverters' width so that they
+       stay saturated. Band 7 reaches 1231.1 MHz at slow and 1178.1 MHz at
+       ss and -40 °C. Kvco/f of the high range departs from the low range's
+       by +14 to -20 % at the corners, so the pump table may need a column
+       for the mode.
+     - Rows ``half_range_low``, ``half_range_high`` and
+       ``half_band_overlap`` (bench vco), and the starved ratio that bench
+       vco prints (band 7's frequency per supply power over band 0's, 0.80 to
+       0.89 in the high range).
+
 Loop bench time step
 --------------------
 
