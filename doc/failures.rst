@@ -566,7 +566,9 @@ the path's 42 new devices raise the cost of a time point by 40 % and a
 half-mode point runs twice as many ring periods (signoff sim duty, tt,
 123ec1e). The deck now runs the two ends of the control window only, stops
 at the first band above the window and starts the halver in a defined state,
-which takes it to 57 CPU-seconds, still twice the old time.
+which takes it to 57 CPU-seconds with the low-range ring and 52 with the
+high range of the resized ring (signoff sim duty, tt, 1b9ddf7 and 4be33ed).
+That is still 1.9 times the old time and stands unmet.
 
 Charge pump layout
 ------------------
