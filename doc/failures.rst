@@ -690,6 +690,27 @@ because its divider pulse is 3 ns wide (signoff sim loop -D loop_ratio=9
 bench serves starts up to 16 ns; a larger start needs a table point nearer
 2 pi, which is not built.
 
+The first run of ten reference cycles on transistors, started in lock, lost
+lock at once: dn was high from the operating point, before any divided edge,
+and the pump drew vctrl from 0.640 V to 0.25 V within two cycles, so the
+first counts read 10, 10 and 9 (loop bench, mode split, tt, commit dd6df56,
+detector and pump extracted). The operating point had left the divider half
+of the detector set. That run releases the divider at 10 ns, and the first
+divided edge comes 1 ns later, so nothing clears that half before the
+detector acts, where the direct loop's 50 ns hold had hidden it. The two-run
+decks now start both halves armed, and the same deck then held vctrl within
+3 mV over its first cycle (hand run, tt).
+
+The settling run's lock error depended on its step limit, because the
+behavioural divider's edge is a B-source of about 100 ps that a step can
+pass over: 90.3 ps at 200 ps, 38.1 ps at 100 ps and 45.4 ps at 50 ps, with
+the first cycles within 18 ps of each other at 100 and 50 ps (hand runs of
+the split settling deck, tt). A softer 1 ns edge through two inverters
+agreed between 100 and 50 ps in its lock error (41.6 and 40.6 ps), but the
+loop then answered its first cycle 2.4 times as strongly, which was not
+explained, so it was not taken. The run uses the sharp edge at 100 ps, which
+costs 134 CPU-seconds against 216 at 50 ps.
+
 Reference spur
 --------------
 

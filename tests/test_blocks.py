@@ -402,3 +402,14 @@ def test_predicted_bands_take_both_of_the_last_comparison():
     assert [band for band, _, _ in plan] == [1, 1, 2, 2]
     assert [target for _, _, target in plan] == [350e6, 360e6, 350e6, 360e6]
     assert plan[0][1] == pytest.approx([0.675, 0.7, 0.725], abs=1e-6)
+
+
+def test_high_range_ties_range_and_half_high_and_the_default_keeps_both_low(tmp_path):
+    runner = blocks.Runner(tmp_path, "header.spice", "cells.spice", 1.2)
+    low = blocks.tuning_deck(runner, [3], [0.6], "low").read_text()
+    high = blocks.tuning_deck(runner, [3], [0.6], "high", high_range=True).read_text()
+    assert "xvco vdd 0 vctrl band0 band1 band2 0 preset" in low
+    assert "xbuffer vdd 0 vco_buf vco_div 0 clk_out div_clk output_buffer" in low
+    assert "xvco vdd 0 vctrl band0 band1 band2 vdd preset" in high
+    assert "xbuffer vdd 0 vco_buf vco_div vdd clk_out div_clk output_buffer" in high
+    assert blocks.OSCILLATOR_LOADS == blocks.oscillator_loads()
