@@ -82,35 +82,24 @@ def main(argv):
     results = {mode: measure_mode(folder, mode, ratio, skip) for mode, (ratio, skip) in MODES.items()}
     judged = {mode: judged_bands(results[mode], mode) for mode in MODES}
 
-    # direct mode
-    direct = results["duty"]
-    for (band, point), result in direct.items():
-        mark = "" if band in judged["duty"] else ", outside 350 to 550 MHz"
-        print(f"direct band {band} vctrl {result['vctrl']:.3f} V: {result['frequency'] / 1e6:.2f} MHz, "
-              f"output {result['duty']:.2f} %, tap {result['tap_duty']:.2f} %{mark}")
-    for band in judged["duty"]:
-        for point in POINTS:
-            print(f"duty_error_pct = {abs(direct[band, point]['duty'] - 50):.4f}")
-    for band in judged["duty"]:
-        for point in POINTS:
-            print(f"tap_duty_error_pct = {abs(direct[band, point]['tap_duty'] - 50):.4f}")
-    near = duty_cycle.nearest({key: result["frequency"] for key, result in direct.items()}, HIGH)
-    print(f"buffer_power_mw = {direct[near]['power'] * 1e3:.4f}")
-    print(f"buffer_power_at_mhz = {direct[near]['frequency'] / 1e6:.2f}")
+    report(results["duty"], judged["duty"], "direct", "", tap=True)
+    report(results["half"], judged["half"], "half", "half_", tap=False)
 
-    # half mode
-    halved = results["half"]
-    for (band, point), result in halved.items():
-        mark = "" if band in judged["half"] else ", outside 350 to 550 MHz"
-        print(f"half band {band} vctrl {result['vctrl']:.3f} V: {result['frequency'] / 1e6:.2f} MHz, "
-              f"output {result['duty']:.2f} %, tap {result['tap_duty']:.2f} %{mark}")
-    for band in judged["half"]:
-        for point in POINTS:
-            print(f"half_duty_error_pct = {abs(halved[band, point]['duty'] - 50):.4f}")
-    near = duty_cycle.nearest({key: result["frequency"] for key, result in halved.items()}, HIGH)
-    print(f"half_buffer_power_mw = {halved[near]['power'] * 1e3:.4f}")
-    print(f"half_buffer_power_at_mhz = {halved[near]['frequency'] / 1e6:.2f}")
 
+def report(results, judged, label, prefix, tap):
+    """The mode's points, its duty errors over the judged bands and the buffer's power nearest 550 MHz."""
+    for (band, point), result in results.items():
+        mark = "" if band in judged else ", outside 350 to 550 MHz"
+        print(f"{label} band {band} vctrl {result['vctrl']:.3f} V: {result['frequency'] / 1e6:.2f} MHz, "
+              f"output {result['duty']:.2f} %, tap {result['tap_duty']:.2f} %{mark}")
+    columns = [("duty", "duty_error_pct")] + ([("tap_duty", "tap_duty_error_pct")] if tap else [])
+    for key, name in columns:
+        for band in judged:
+            for point in POINTS:
+                print(f"{prefix}{name} = {abs(results[band, point][key] - 50):.4f}")
+    near = duty_cycle.nearest({key: result["frequency"] for key, result in results.items()}, HIGH)
+    print(f"{prefix}buffer_power_mw = {results[near]['power'] * 1e3:.4f}")
+    print(f"{prefix}buffer_power_at_mhz = {results[near]['frequency'] / 1e6:.2f}")
 
 if __name__ == "__main__":
     main(sys.argv)
