@@ -501,7 +501,7 @@ mode's circuits answer. The logic and model of half mode come next.
        for capacitance alone (``make ring_loads``). The ring carries its
        figures at the resized devices: 48.7 fF on each ring node, 59.3 fF on
        out_buf, 60.7 fF on each top node and 20.1 fF on each bot node. With
-       them band 7 reaches 650.4 MHz at slow and 576.0 MHz at ss and -40 °C
+       them band 7 reaches 650.4 MHz at slow (bench vco at e505f6a, schematic) and 576.0 MHz at ss and -40 °C
        in the low range, 4.7 % above 550 MHz against the 5 % aimed at.
      - Rows ``range_high`` and ``half_range_high`` (bench vco) on the wired
        schematic, and ``make crossings`` for bench vco at e505f6a (datasheet,
@@ -516,7 +516,7 @@ mode's circuits answer. The logic and model of half mode come next.
        leg's current and 2.9 times each band leg's, takes 120 µA of the
        640 µA unit current off the sum node so that the tuning share rises,
        and the starving devices are twice the inverters' width so that they
-       stay saturated. Band 7 reaches 1231.1 MHz at slow and 1178.1 MHz at
+       stay saturated. Band 7 reaches 1231.1 MHz at slow (bench vco at e505f6a, schematic) and 1178.1 MHz at
        ss and -40 °C. Kvco/f of the high range departs from the low range's
        by +14 to -20 % at the corners, so the pump table may need a column
        for the mode.
