@@ -37,7 +37,7 @@ SPECIFICATION = [
     ("Detector up and dn pulse width at zero offset", ["reset_width"]),
     ("Pump up and down current difference", ["current_match"]),
     ("Lock time", ["lock_time"]),
-    ("Bandwidth", ["bandwidth_low", "bandwidth_high"]),
+    ("Bandwidth (unity-gain frequency of the open loop)", ["bandwidth_low", "bandwidth_high"]),
     ("Phase margin", ["phase_margin"]),
     ("Jitter, 10 kHz to 25 MHz", ["jitter"]),
     ("Jitter, 10 kHz to 25 MHz", ["jitter_stretch"]),

@@ -222,7 +222,7 @@ Each result is the worst over the corners and samples of its rows, in the run of
      - slow
      - model (topaz)
      - model
-   * - Bandwidth
+   * - Bandwidth (unity-gain frequency of the open loop)
      - 1.2 to 3 MHz
      - 2.76 MHz
      - fast
@@ -957,8 +957,9 @@ the filter node's admittance up to 16 MHz, and the bench also measures the
 divider's delay and the voltage that preset holds. The share and pole of the
 ring's answer to vctrl come from the oscillator on the pump and the filter
 under a 2 ns dn pulse and a 2 ns up pulse, band 4 at vdd/2. The bench then runs the
-140 self-checking cases and takes bandwidth and phase margin for each N at
-the band and code that the logic picks, from the detector's slope within
+140 self-checking cases and takes bandwidth and phase margin for each N
+(bandwidth is the unity-gain frequency of the open loop) at the band and
+code that the logic picks, from the detector's slope within
 ±50 ps, Kvco at the lock point and the half-period sampling delay. Lock time
 is the later of the rise of locked and the time after which the phase error
 stays within 200 ps, counted from reset with the band search. The table is
@@ -1182,6 +1183,12 @@ six windows of 32 cycles. cal_fail is set if locked has not risen 512 cycles
 after preset fell. In the RTL testbench with a behavioural loop, preset is
 high for 276 cycles and locked rises 472 to 488 cycles after calibration
 starts (9.4 to 9.8 µs, bench logic).
+
+The band is not tracked after calibration. A change of temperature after
+calibration moves the lock point, and a change across the temperature range
+can take it outside 0.30 V to vdd - 0.30 V, where lock is not assured. After
+such a change the loop must be calibrated again, by a write of N or with
+relock_on_loss set, and clk_out is not valid until locked rises again.
 
 .. list-table::
    :header-rows: 1

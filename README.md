@@ -70,7 +70,7 @@ Each result is the worst over the corners and samples of its rows, in the run of
 | Detector up and dn pulse width at zero offset | 100 to 500 ps | 422.3 ps | slow | pfd_width (pfd) | extracted |
 | Pump up and down current difference | ≤ 10 % | 7.14 % | fast | pump_match (charge_pump) | extracted |
 | Lock time | ≤ 15 µs | 10.2 µs | slow | model (topaz) | model |
-| Bandwidth | 1.2 to 3 MHz | 2.76 MHz | fast | model (topaz) | model |
+| Bandwidth (unity-gain frequency of the open loop) | 1.2 to 3 MHz | 2.76 MHz | fast | model (topaz) | model |
 | Phase margin | ≥ 50° | 54.6° | fast | model (topaz) | model |
 | Jitter, 10 kHz to 25 MHz | ≤ 12 ps | 7.92 ps | slow | model (topaz) | model |
 | Jitter, 10 kHz to 25 MHz (stretch row) | ≤ 10 ps | 7.92 ps | slow | model (topaz) | model |
