@@ -53,10 +53,12 @@ cload_ck load_ck 0 30f
 * ring periods of the same point one band lower, which is slower, so one whole
 * period is left to measure. The half mode skips only the first ring period,
 * because its first output edge falls at the first falling ring edge, and runs
-* for 4.4 such periods. Band 0 takes 5 ns for its first point and the first
-* point's period for its second. The step is a 65th of that ring period and at
-* most 30 ps, because at a 50th and 40 ps the duty cycle at fast read up to
-* 0.16 points high. At tt and fast every duty cycle then lay within 0.06
+* for 5.4 such periods. That is a ring period more than a whole output period
+* needs, so an output path slower by up to a ring period still leaves a whole
+* period and reads as a duty error rather than as no figure. Band 0 takes 5 ns
+* for its first point and the first point's period for its second. The step is
+* a 65th of that ring period and at most 30 ps, because at a 50th and 40 ps the
+* duty cycle at fast read up to 0.16 points high. At tt and fast every duty cycle then lay within 0.06
 * points of a run at 100 steps a period.
 *
 * Only the ends of the control window are run, and a mode stops at the first
@@ -81,7 +83,7 @@ foreach mode 0 1
     set ratio = 1
   else
     set name = half
-    set length = 4.4
+    set length = 5.4
     set ratio = 2
   end
   set period0 = 5n

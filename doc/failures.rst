@@ -616,6 +616,19 @@ which takes it to 57 CPU-seconds with the low-range ring and 52 with the
 high range of the resized ring (signoff sim duty, tt, 1b9ddf7 and 4be33ed).
 That is still 1.9 times the old time and stands unmet.
 
+The half-mode points ran for 4.4 ring periods of the next slower band, which
+left exactly one whole output period after the first at a normal path delay.
+With the halved select's PMOS and NMOS widths exchanged (the planted fault
+output_halved_select_widths), the output path's delay at slow grew to about
+0.65 ns, the second rise of clk_out at band 6 with vctrl = vdd - 0.3 V fell
+just past the end of the run, and the post stopped with "0 whole periods"
+instead of reading a duty error (signoff sim duty, slow, b1fe3ae with the
+patch, schematic). signoff counts such an error as no catch, so the fault was
+missed in CI although tt read 12.8 %. The half mode now runs 5.4 such
+periods. Under the patch the half-mode duty error then reads 5.0 to 12.8,
+7.7 to 15.9 and 3.9 to 9.0 % at tt, slow and fast, and without it at most
+0.19, 0.05 and 0.32 % (signoff sim duty at each corner, schematic).
+
 Charge pump layout
 ------------------
 
