@@ -17,6 +17,8 @@ MODEL_FIGURES = {"model.lock_time_us", "model.bw_min_mhz", "model.bw_max_mhz", "
                  "model.jitter_ps", "model.failed_cases"}
 # comparisons of the model with the transistor loop
 COMPARISON_FIGURES = {"loop.step_error_pct", "loop.small_step_error_pct"}
+# the settling run of half mode, with a behavioural ring, halver and divider
+BEHAVIOURAL_FIGURES = {"half_loop.half_lock_error_ps"}
 # benches that simulate no netlist, and what they run instead
 SOURCE_BENCHES = {"logic": "RTL", "flow": "routed"}
 UNITS = {"us": "µs", "deg": "°", "ohm": "Ω"}
@@ -47,6 +49,22 @@ SPECIFICATION = [
     ("Flow setup slack", ["flow_setup_slack"]),
     ("Flow hold slack", ["flow_hold_slack"]),
     ("Flow violations", ["flow_violations"]),
+    ("Half mode: lowest ring frequency of band 0, high range", ["half_range_low"]),
+    ("Half mode: highest ring frequency of band 7, high range", ["half_range_high"]),
+    ("Half mode: least band overlap, high range", ["half_band_overlap"]),
+    ("Half mode: duty cycle error", ["half_duty_cycle"]),
+    ("Half mode: duty cycle error, mismatch", ["half_duty_cycle_mismatch"]),
+    ("Half mode: duty cycle error", ["half_duty_cycle_stretch"]),
+    ("Half mode: reference spur", ["half_reference_spur"]),
+    ("Half mode: power at 550 MHz", ["half_power"]),
+    ("Half mode: lock error, settling run", ["half_lock"]),
+    ("Half mode: cycles with a wrong count, ten cycles on transistors", ["half_count"]),
+    ("Half mode: corrections of the wrong sign, ten cycles on transistors", ["half_sign"]),
+    ("Half mode: lock time", ["half_lock_time"]),
+    ("Half mode: bandwidth (unity-gain frequency of the open loop)", ["half_bandwidth_low", "half_bandwidth_high"]),
+    ("Half mode: phase margin", ["half_phase_margin"]),
+    ("Half mode: jitter, 10 kHz to 25 MHz", ["half_jitter"]),
+    ("Half mode: lock after a change of mode", ["half_mode_change"]),
 ]
 
 # rows of the design review, the project's own
@@ -130,6 +148,8 @@ class Line:
                     kinds.add("model")
                 elif row.figure in COMPARISON_FIGURES:
                     kinds |= {"model", netlist}
+                elif row.figure in BEHAVIOURAL_FIGURES:
+                    kinds |= {"behavioural oscillator", netlist}
                 else:
                     kinds.add(SOURCE_BENCHES.get(row.bench, netlist))
         return ", ".join(sorted(kinds))

@@ -122,6 +122,8 @@ def test_whole_run_of_the_project(tmp_path):
     assert "| Lowest frequency of band 0 | ≤ 350 MHz | 321.3 MHz | fast | vco (topaz) | schematic |" in text
     assert "| Static phase error, mismatch | ±200 ps | -27.9 ps | tt, sample 9 | spe (topaz) | schematic |" in text
     assert "| Lock time | ≤ 15 µs | not built |  | model (topaz) |  |" in text
+    assert "| Half mode: lock error, settling run | ≤ 200 ps | 81 ps | slow | half_loop (topaz) | behavioural oscillator, schematic |" in text
+    assert "| Half mode: lock time | ≤ 15 µs | not built |  | model (topaz) |  |" in text
     assert "   * - Preset switch resistance\n     - ≤ 2500 Ω\n     - 840 Ω\n     - slow, -40 °C" in datasheet
     assert "   * - Detector skipped cycles near 2π\n     - ≤ 0\n     - 0\n     - tt" in datasheet
     assert "   * - Dump node against vctrl through 10 ns one-sided pulses\n     - ≤ 20 mV\n     - 17.9 mV\n     - slow" in datasheet
