@@ -109,7 +109,8 @@ lint:
 results:
 	$(PYTHON) benches/results.py --run build/signoff --config $(CONFIG) $(filter-out $(CONFIG),$(CONFIGS))
 
-CROSSINGS_BENCHES ?= vco duty divider_speed bias_ref pump_dump
+CROSSINGS_BENCHES ?= vco duty divider_speed bias_ref pump_dump spe
+CROSSINGS_CORNERS ?= cold_slow hot_fast_low hot_fast_high slow_bcs fast_wcs
 
 # each bench once at each crossing of benches/crossings.toml, outside CI
 # signoff sim empties its output folder, so every run gets a folder of its
@@ -118,7 +119,7 @@ crossings: build/requirements.stamp
 	@mkdir -p build/crossings
 	@failed=""; \
 	for bench in $(CROSSINGS_BENCHES); do \
-		for corner in cold_slow hot_fast_low slow_bcs fast_wcs; do \
+		for corner in $(CROSSINGS_CORNERS); do \
 			run=build/crossings/$$bench.$$corner; \
 			echo "crossings: $$bench at $$corner"; \
 			rm -rf $$run; \
@@ -129,7 +130,7 @@ crossings: build/requirements.stamp
 		done; \
 	done; \
 	for bench in $(CROSSINGS_BENCHES); do \
-		for corner in cold_slow hot_fast_low slow_bcs fast_wcs; do \
+		for corner in $(CROSSINGS_CORNERS); do \
 			run=build/crossings/$$bench.$$corner; \
 			echo; echo "## $$bench at $$corner"; \
 			grep "^$$bench $$corner" $$run.log || echo "no figures, see $$run.log"; \
