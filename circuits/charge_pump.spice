@@ -87,47 +87,68 @@ xcd2 dump vss cap_cmim w=60u l=60u                      $ two halves, each under
 
 .ends charge_pump
 
-* two-stage buffer: complementary input pairs into x, nmos common source out
+* folded buffer: both input pairs fold into cascoded branches summed at x,
+* nmos common source out
 .subckt charge_pump_buffer inp inn out pbias nbias vdd vss
 
-* nmos pair
+* nmos pair, drains on the pmos branch sources
 xtn tn nbias tnw vss sg13_lv_nmos w=4u l=6u m=4         $ four sink units, 20 ua
 xtnw tnw vdd vss vss sg13_lv_nmos w=1u l=0.13u m=4      $ same drop as the sink units
-xn1 pm inn tn vss sg13_lv_nmos w=4u l=0.5u              $ weak inversion for gm
-xn2 x inp tn vss sg13_lv_nmos w=4u l=0.5u               $ matches xn1
-xpm1 pm pm vdd vdd sg13_lv_pmos w=4u l=1u               $ long, for the offset at the top of the window
-xpm2 x pm vdd vdd sg13_lv_pmos w=4u l=1u                $ matches xpm1
+xn1 a1 inn tn vss sg13_lv_nmos w=4u l=0.5u              $ weak inversion for gm
+xn2 a2 inp tn vss sg13_lv_nmos w=4u l=0.5u              $ matches xn1
 
-* pmos pair
+* pmos pair, drains on the nmos branch sources
 xtpw tpw vss vdd vdd sg13_lv_pmos w=2u l=0.13u m=4      $ same drop as the source units
 xtp tp pbias tpw vdd sg13_lv_pmos w=4u l=2u m=4         $ four source units, 20 ua
-xp1 nm inn tp vdd sg13_lv_pmos w=8u l=0.5u              $ weak inversion for gm
-xp2 x inp tp vdd sg13_lv_pmos w=8u l=0.5u               $ matches xp1
-xnm1 nm nm vss vss sg13_lv_nmos w=2u l=2u               $ long, for the offset at the foot of the window
-xnm2 x nm vss vss sg13_lv_nmos w=2u l=2u                $ matches xnm1
+xp1 b1 inn tp vdd sg13_lv_pmos w=8u l=0.5u              $ weak inversion for gm
+xp2 b2 inp tp vdd sg13_lv_pmos w=8u l=0.5u              $ matches xp1
+
+* folded branches
+* The pmos mirror takes its gate from c1 rather than the nmos sinks, because
+* a pmos vsg leaves the cascodes their drop at every corner while an nmos vgs
+* falls to 0.2 v at ff and 125 c.
+xf1 a1 c1 vdd vdd sg13_lv_pmos w=16u l=2u ng=4          $ 8 to 32 ua over the window and corners, long for matching
+xf2 a2 c1 vdd vdd sg13_lv_pmos w=16u l=2u ng=4          $ matches xf1
+xc1 c1 cp a1 vdd sg13_lv_pmos w=8u l=0.5u               $ wide for a low vdsat
+xc2 x cp a2 vdd sg13_lv_pmos w=8u l=0.5u                $ matches xc1
+xc3 c1 cn b1 vss sg13_lv_nmos w=4u l=0.5u               $ wide for a low vdsat
+xc4 x cn b2 vss sg13_lv_nmos w=4u l=0.5u                $ matches xc3
+xs1 b1 nbias vss vss sg13_lv_nmos w=16u l=6u ng=4       $ four sink units, 20 ua, over the pmos pair's half tail
+xs2 b2 nbias vss vss sg13_lv_nmos w=16u l=6u ng=4       $ matches xs1
+
+* cascode gates, each one unit through a diode and an rppd, so the branch
+* sources sit about 5 ua times the rppd from their rail and follow it with iref
+xgn cp nbias vss vss sg13_lv_nmos w=4u l=6u             $ one sink unit, 5 ua
+xdp cp cp rp vdd sg13_lv_pmos w=2u l=0.5u               $ a quarter of xc1 for its current density
+xrp vdd rp vss rppd w=1u l=200u                         $ 52 kohm, a1 and a2 about 0.26 v below vdd
+xgp cn pbias vdd vdd sg13_lv_pmos w=4u l=2u             $ one source unit, 5 ua
+xdn cn cn rn vss sg13_lv_nmos w=2u l=0.5u               $ half of xc3 for its current density
+xrn rn vss vss rppd w=1u l=230u                         $ 60 kohm, b1 and b2 about 0.3 v above vss
 
 * level shift from x to the output gate
-* x must sit near vdd less a pmos vsg, where both input pairs keep their
-* drains in saturation, while the output gate sits one nmos vgs above vss.
-* The stack xbp, xrb, xbn sets a current whose drop across xlr is exactly
-* that difference, and xlc carries the signal past xlr.
+* x sits one pmos vsg below vdd, inside the range of the folded branches,
+* while the output gate sits one nmos vgs above vss. The stack xbp, xrb, xbn
+* sets a current whose drop across xlr is exactly that difference, and xlc
+* carries the signal past xlr.
 xbp bp bp vdd vdd sg13_lv_pmos w=2.5u l=2u              $ sets x one vsg below vdd
-xrb bp bn vss rppd w=1u l=154u                          $ 40 kohm, about 10 ua
-xbn bn bn vss vss sg13_lv_nmos w=9u l=1u                $ density of xn
-xls x bp vdd vdd sg13_lv_pmos w=2.7u l=2u               $ 8 % over xbp, which centres the offset over the window
+xrb bp bn vss rppd w=1u l=154u                          $ 40 kohm, 4 to 10 ua over the corners
+xbn bn bn vss vss sg13_lv_nmos w=18u l=2u ng=2          $ 2 um for output resistance, xlk's drain sits at the output gate
+xls x bp vdd vdd sg13_lv_pmos w=2.65u l=2u              $ 6 % over xbp, which centres the offset over the corners
 xlr x g vss rppd w=1u l=154u                            $ matches xrb
-xlk g bn vss vss sg13_lv_nmos w=9u l=1u                 $ matches xbn
+xlk g bn vss vss sg13_lv_nmos w=18u l=2u ng=2           $ matches xbn
 xlc x g cap_cmim w=36u l=36u                            $ 1.9 pf, ten times the gate of xn
 
 * output stage
 * The dump node takes a step of up to 58 ua at every one-sided pulse, and its
 * error is about that step over the output's transconductance, so the sink is
-* a wide nmos near weak inversion against a fixed source.
+* a wide nmos near weak inversion against a fixed source. xcb returns the
+* output to the low-impedance source of xc4, which lowers the output
+* impedance well below 1/gm of xn while the outer loop catches up.
 xn out g vss vss sg13_lv_nmos w=72u l=0.25u ng=8        $ near weak inversion at 200 ua for gm
 xps out pbias vdd vdd sg13_lv_pmos w=160u l=2u ng=16    $ 40 source units, 200 ua, over code 7 at every corner
 xrz out z vss rppd w=1u l=30u                           $ 7.8 kohm, zero under the output pole
-xcc z x cap_cmim w=36u l=36u                            $ 1.9 pf miller
-
+xcc z x cap_cmim w=20u l=20u                            $ 0.6 pf miller, sets the outer loop with xcb
+xcb out b2 cap_cmim w=36u l=36u                         $ 1.9 pf to the cascode source
 
 .ends charge_pump_buffer
 
