@@ -432,14 +432,22 @@ def logic_rows(d, x0):
          [("pmos", 4, 0.13, "gd", "upb", "xgd.mid"), ("pmos", 4, 0.13, "xgd.mid", "preset", "vdd")])
 
     # buffer pairs, each side by side
-    pair([("nmos", 4, 0.5, "xbuf.tn", "bfb", "xbuf.pm"), ("nmos", 4, 0.5, "xbuf.tn", "bin", "xbuf.x")],
-         [("pmos", 8, 0.5, "xbuf.tp", "bfb", "xbuf.nm", 2), ("pmos", 8, 0.5, "xbuf.tp", "bin", "xbuf.x", 2)])
-    pair([("nmos", 2, 2, "xbuf.nm", "xbuf.nm", "vss"), ("nmos", 2, 2, "vss", "xbuf.nm", "xbuf.x")],
-         [("pmos", 4, 1, "vdd", "xbuf.pm", "xbuf.pm"), ("pmos", 4, 1, "vdd", "xbuf.pm", "xbuf.x")])
+    pair([("nmos", 4, 0.5, "xbuf.a1", "bfb", "xbuf.tn"), ("nmos", 4, 0.5, "xbuf.a2", "bin", "xbuf.tn")],
+         [("pmos", 8, 0.5, "xbuf.tp", "bfb", "xbuf.b1", 2), ("pmos", 8, 0.5, "xbuf.tp", "bin", "xbuf.b2", 2)])
+
+    # folded branches: cascodes, then the nmos sinks under the pmos mirror
+    pair([("nmos", 4, 0.5, "xbuf.b1", "xbuf.cn", "xbuf.c1"), ("nmos", 4, 0.5, "xbuf.b2", "xbuf.cn", "xbuf.x")],
+         [("pmos", 8, 0.5, "xbuf.a1", "xbuf.cp", "xbuf.c1", 2), ("pmos", 8, 0.5, "xbuf.a2", "xbuf.cp", "xbuf.x", 2)])
+    pair([("nmos", 16, 6, "vss", "nd", "xbuf.b1", 4), ("nmos", 16, 6, "vss", "nd", "xbuf.b2", 4)],
+         [("pmos", 16, 2, "vdd", "xbuf.c1", "xbuf.a1", 4), ("pmos", 16, 2, "vdd", "xbuf.c1", "xbuf.a2", 4)])
+
+    # cascode gates
+    pair([("nmos", 4, 6, "vss", "nd", "xbuf.cp"), ("nmos", 2, 0.5, "xbuf.rn", "xbuf.cn", "xbuf.cn")],
+         [("pmos", 4, 2, "vdd", "iref", "xbuf.cn"), ("pmos", 2, 0.5, "xbuf.rp", "xbuf.cp", "xbuf.cp")])
 
     # level shift and output stage
-    pair([("nmos", 9, 1, "xbuf.bn", "xbuf.bn", "vss"), ("nmos", 9, 1, "vss", "xbuf.bn", "xbuf.g")],
-         [("pmos", 2.5, 2, "vdd", "xbuf.bp", "xbuf.bp"), ("pmos", 2.7, 2, "vdd", "xbuf.bp", "xbuf.x")])
+    pair([("nmos", 18, 2, "xbuf.bn", "xbuf.bn", "vss", 2), ("nmos", 18, 2, "vss", "xbuf.bn", "xbuf.g", 2)],
+         [("pmos", 2.5, 2, "vdd", "xbuf.bp", "xbuf.bp"), ("pmos", 2.65, 2, "vdd", "xbuf.bp", "xbuf.x")])
     pair([("nmos", 72, 0.25, "vss", "xbuf.g", "dump", 8)], [("pmos", 160, 2, "vdd", "iref", "dump", 16)])
 
     x = max(n.cursor, p.cursor)
@@ -456,18 +464,20 @@ CHANNELS = [
     ["vss", "nsd", "nsd4", "nsd0", "nsd1", "nsd2", "xbuf.tnw", "xbuf.ol", "nd", "sn", "xbuf.tn", "dump"],
     ["vss", "nd"],
     ["dump", "xbuf.tn", "sn", "nd", "xbuf.ol", "xbuf.tnw", "nsd2", "nsd1", "nsd0", "nsd4", "nsd", "vss"],
-    ["vss", "vdd", "icp0", "icp1", "icp2", ("preset", "xbuf.nm"), ("bin", "dnb"), "presetb", ("bfb", "dn"),
-     ("up", "go"), ("upb", "gdd"), "xbuf.bn", "xbuf.g"],
+    ["vss", "vdd", "icp0", "icp1", "icp2", "preset", ("bin", "dnb"), "presetb", ("bfb", "dn"),
+     ("up", "go"), ("upb", "gdd"), "xbuf.bn", "xbuf.g", "xbuf.cn", "nd"],
     # vctrl runs last, away from the switch drives, with vdd between it and dump,
     # because the buffer holds dump with a lag and a coupling between the two
     # showed as a negative conductance on vctrl above a few MHz
     ["vss", ("icp0b", "gd", "xgdd.mid"), ("icp2b", "xbuf.x"), ("bfb", "gdd"), ("icp1b", "xgu.mid"),
-     ("presetb", "xbuf.tn"), ("mid", "go", "xbuf.pm"), ("gu", "xgo.mid"), "sn", ("bin", "xbuf.nm"), "xgd.mid",
-     "sp", "xbuf.bn", "xbuf.bp", "xbuf.g", "dump", "vdd", ("vctrl", "xbuf.tp")],
-    [("preset", "xbuf.x"), ("bfb", "icp0", "dn"), ("bin", "dnb"), ("presetb", "xbuf.pm"), "icp1", "gu", "icp2",
+     ("presetb", "xbuf.tn"), ("mid", "go", "xbuf.b1"), ("gu", "xgo.mid"), "sn", ("bin", "xbuf.b2"), "xgd.mid",
+     "sp", "xbuf.c1", "xbuf.cn", "xbuf.rn", "xbuf.cp", "xbuf.rp", "xbuf.a1", "xbuf.a2",
+     "xbuf.bn", "xbuf.bp", "xbuf.g", "dump", "vdd", ("vctrl", "xbuf.tp")],
+    [("preset", "xbuf.cp"), ("bfb", "icp0", "dn"), ("bin", "dnb"), ("presetb", "xbuf.c1"), "icp1", "gu", "icp2",
      "up", "upb", "gd", "xbuf.bp", "vdd", "iref"],
     ["psd", "psu0", "psnb", "psu4", "psu1", "psu2", "xbuf.tpw", "iref", "nd", "sp", "xbuf.tp", "vdd"],
-    ["vss", "vdd", "icp0b", ("mid", "xbuf.x"), "icp1b", "icp2b", "dump", "xbuf.z", "xbuf.bp", "xbuf.bn", "xbuf.g"],
+    ["vss", "vdd", "icp0b", ("mid", "xbuf.x"), "icp1b", "icp2b", "dump", "xbuf.z", "xbuf.bp", "xbuf.bn", "xbuf.g",
+     "xbuf.b2", "xbuf.rp", "xbuf.rn"],
 ]
 
 TIES = {0: "ptap", 2: "ptap", 4: "ptap", 6: "ntap", 7: "ntap"}
@@ -496,8 +506,11 @@ def draw(path):
     passives.resistor(13.91, 1, "dump", "xbuf.z")
     passives.resistor(23.85, 5, "xbuf.bp", "xbuf.bn")
     passives.resistor(23.85, 5, "xbuf.x", "xbuf.g")
-    passives.capacitor(36, "xbuf.z", "xbuf.x")
+    passives.resistor(23.095, 7, "vdd", "xbuf.rp")
+    passives.resistor(26.845, 7, "xbuf.rn", "vss")
+    passives.capacitor(20, "xbuf.z", "xbuf.x")
     passives.capacitor(36, "xbuf.x", "xbuf.g")
+    passives.capacitor(36, "dump", "xbuf.b2")
     passives.capacitor(60, "dump", "vss")
     passives.capacitor(60, "dump", "vss")
 
