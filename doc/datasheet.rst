@@ -449,8 +449,8 @@ from their schematics.
 
 Both configurations pass DRC and LVS. The drawn detector carries
 263 fF of wiring capacitance (same run, ``pfd.wiring_fF``) and the pump
-992 fF (``charge_pump.wiring_fF``). The pump's figures are from signoff run
-charge_pump at 1f5b559, with the dump buffer of this release. On the
+1,265 fF (``charge_pump.wiring_fF``). The pump's figures are from signoff run
+charge_pump at bcaa8eb, with the folded dump buffer. On the
 schematic without wire loads the detector's width is 226.2, 315.7 and
 164.1 ps at tt, slow and fast (signoff sim pfd_width,
 schematic), so the drawn reset loop adds about a third at each corner, most
@@ -460,7 +460,8 @@ The table below compares the benches that the drawing moves most. The
 schematic column is one run of each bench on the present schematics without
 wire loads (signoff sim spe, spur and loop at each corner, and spe with ten
 mismatch samples). The extracted column is from the clean-clone CI run of
-this release.
+this release, before the dump buffer was folded, and the folded buffer's
+extracted figures are under Dump buffer.
 
 .. list-table::
    :header-rows: 1
@@ -529,11 +530,12 @@ within that resolution. At this release's 18.2 ps the lock error reads 30.2,
 50.4 and 21.3 ps (Closed loop).
 
 The drawn detector occupies 2,602 µm² (``pfd.area_um2``, clean-clone CI run
-of this release) and the drawn pump 40,635 µm² (``charge_pump.area_um2``,
-signoff run charge_pump at 1f5b559), against a sum of W·L of 310 and
-11,845 µm² (``make area``). The pump's area is its bounding box, set by the
-dump buffer's four MIM capacitors (two of 60 µm and two of 36 µm), which
-stand in one row beside the matched arrays and leave most of the box empty.
+of this release) and the drawn pump 49,361 µm² (``charge_pump.area_um2``,
+signoff run charge_pump at bcaa8eb), against a sum of W·L of 310 and
+13,015 µm² (``make area``). The pump's area is its bounding box, set by the
+dump buffer's five MIM capacitors (two of 60 µm, two of 36 µm and one of
+20 µm), which stand in one row beside the matched arrays and leave most of
+the box empty.
 
 .. image:: plots/layout_pfd.png
    :width: 100 %
@@ -548,162 +550,174 @@ While a side of the pump is idle its current flows into the dump node, which
 a unity-gain buffer holds at vctrl so that the idle drains sp and sn stay at
 vctrl. With both sides idle the two currents cancel on the dump node, but
 during a one-sided pulse the idle side's current, up to 58 µA at code 7,
-lands on it as a step. The buffer has complementary input pairs of 20 µA
-each summing into one node x, and an NMOS output xn (72u/0.25u in eight
-fingers) near weak inversion against a fixed 200 µA source xps, which sinks
-and sources well over code 7's current at every corner. x must sit one PMOS
-vsg below vdd, where both pairs keep their drains in saturation, while the
-output gate g sits one NMOS vgs above vss. A resistor xlr between them
-carries a current set by a stack of a PMOS diode, a matched rppd and an NMOS
-diode, so its drop is vdd less those two gate voltages over the corners, and
-a 1.9 pF capacitor carries the signal past it. The source into xlr is 8 %
-over its diode, which centres the offset over the window. A 1.9 pF Miller
-capacitor with a 7.8 kΩ zero compensates the loop, and the dump node holds
-11 pF in two MIM capacitors. The buffer draws about 250 µA against 70 µA
-before.
+lands on it as a step.
+
+The buffer's input is rail to rail, an NMOS pair and a PMOS pair of 20 µA
+each, and both pairs fold into cascoded branches. The NMOS pair's drains sit
+on the sources of the PMOS cascodes xc1 and xc2, the PMOS pair's drains on
+the sources of the NMOS cascodes xc3 and xc4, and the branches sum at x,
+which carries neither pair's drains. x therefore needs only to stay inside
+the branches' range, about 0.3 V from either rail, while each pair keeps its
+drains near the far rail over the whole control window. The PMOS mirror xf1
+and xf2 takes its gate from the left branch, because a PMOS vsg leaves the
+mirror and its cascode their drop at every corner, where an NMOS vgs at ff
+and 125 °C does not. The NMOS sinks xs1 and xs2 are four units each. Each
+cascode gate is one unit through a diode and an rppd, which puts the branch
+sources about 0.26 V below vdd and 0.3 V above vss and moves them with iref.
+
+The output is an NMOS xn (72u/0.25u in eight fingers) near weak inversion
+against a fixed 200 µA source xps, which sinks and sources well over code
+7's current at every corner. x sits one PMOS vsg below vdd and the output
+gate g one NMOS vgs above vss. A resistor xlr between them carries a current
+set by a stack of a PMOS diode, a matched rppd and an NMOS diode, so its
+drop is vdd less those two gate voltages over the corners, and a 1.9 pF
+capacitor carries the signal past it. Any difference between the level
+shift's source xls and its sink xlk must come from x, so xls is 6 % over its
+diode, which centres the offset over the corners.
+
+A 0.6 pF Miller capacitor behind 7.8 kΩ from the output to x sets the loop's
+crossing. A 1.9 pF capacitor from the output to the source of xc4 returns a
+step at the dump node into the branch, where it moves x through x's own
+small capacitance, so the output impedance stays below 1/gm of xn until the
+loop answers. The dump node holds 11 pF in two MIM capacitors. The buffer
+draws 283 µA at tt and vdd/2 (operating point by hand, schematic, pump idle
+at code 2).
 
 The row ``pump_dump`` (bench pump_dump) holds vctrl at 0.30 V, vdd/2 and
 vdd - 0.30 V, drives the pump's inputs through inverters with 100 ps source
 edges, and reads the dump node against vctrl through a 10 ns up pulse and a
-10 ns dn pulse and the 5 ns after each, at every code. Shorter pulses give
-less (at tt and code 7, 8.4, 11.4, 12.7 and 12.9 mV for 1, 2, 3 and 5 ns
-against 13.6 mV for 10 ns, hand runs of the same deck, schematic). Each
-corner costs 41 to 61 CPU-seconds, about 2.5 CPU-minutes for the three
-corners of CI.
+10 ns dn pulse and the 5 ns after each, at every code. Each corner costs 33
+to 48 CPU-seconds. With the pump idle at code 2 the dump node sits -2.1 to
+2.4 mV from vctrl over the window at tt, slow, fast and the five crossings
+(operating points by hand, schematic).
+
+The loop's margin is read from the follower's own response in an ac run,
+T = v(dump)/v(vctrl), as 180° plus the phase of L = T/(1 - T) where L falls
+through a magnitude of 1. The table gives the least margin over codes 0 and
+7, the pump idle, dn on alone and up on alone, and vctrl at 0.30 V, vdd/2
+and vdd - 0.30 V (hand runs at bcaa8eb, the extracted netlist from signoff
+sim pump_dump at tt). The loop crosses at 5.2 to 9.8 MHz at slow and 13.8 to
+28.6 MHz at fast on the extracted pump.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 30 30
 
    * - Corner
-     - Class-A buffer, 2a9fbec
-     - This buffer
+     - Schematic
+     - Extracted
    * - tt
-     - 323.6 mV
-     - 14.4 mV
+     - 94.3°
+     - 91.7°
    * - slow
-     - 275.2 mV
-     - 17.9 mV
+     - 90.6°
+     - 90.4°
    * - fast
-     - 365.8 mV
-     - 16.1 mV
-   * - ss, 1.14 V, -40 °C, wcs
-     - 272.9 mV
-     - 15.9 mV
-   * - ff, 1.14 V, 125 °C, bcs
-     - not run
-     - 72.0 mV, missed
-   * - ss, 1.14 V, 125 °C, bcs
-     - not run
-     - 18.0 mV
+     - 94.7°
+     - 90.5°
    * - ff, 1.26 V, -40 °C, wcs
-     - not run
-     - 16.1 mV
+     - 97.9°
+     - 96.6°
 
-The left column is signoff sim pump_dump on a copy of 2a9fbec with this bench
-added (its first form, which ran 45 ns with the same windows), the right
-column signoff sim pump_dump at 1f5b559 for the corners and ``make crossings``
-at 1f5b559 for the crossings, all on the extracted pump. At ff, 1.14 V and 125
-°C the buffer sits 53 mV below vctrl at vdd - 0.30 V at every code, so the row
-is missed at that crossing. There x sits at 0.51 V, too low for the drains of
-the NMOS input pair at the top of the window. Longer NMOS diodes in the shift
-stack raised x and moved the offset only to -34 mV and raised it at the foot
-of the window at every other corner (hand runs, schematic), because with one
-summing node the two pairs share no range of x at that crossing. The class-A
-buffer of 2a9fbec held 2.7 mV there when idle but reached 115 mV during its
-pulses at code 0 (hand run, schematic). A folded input stage, whose summing
-node carries neither pair's drains, would remove the conflict, and the design
-failures record it.
-
-The pump's other benches were rerun on the redrawn pump at 1f5b559 (signoff
-sim at tt, slow and fast without mismatch samples, and spe once at tt with
-its ten samples, extracted pump, other blocks schematic) and compared with the clean-clone CI run of this release,
-which had the class-A buffer. Every row that was met there and that these
-runs judge is still met.
+The benches whose rows touch the pump gave the figures below on the
+extracted pump with the other blocks schematic (signoff sim at bcaa8eb, one
+bench at one corner, without mismatch samples, and spe once at tt with its
+ten samples). Every one of these rows is met.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 22 22
+   :widths: 40 20 20 20
 
    * - Row
-     - Class-A buffer, CI run
-     - This buffer
-     - Worst at
-   * - Pump code steps (≤ 4.5 %)
-     - 0.948 %
-     - 0.947 %
+     - tt
      - slow
-   * - Pump current match (≤ 10 %)
-     - 7.13 %
-     - 7.14 %
      - fast
-   * - vctrl 32 cycles after preset (±20 mV)
-     - 6.66 mV
-     - -5.15 mV
-     - fast, 125 °C
-   * - Preset switch resistance (≤ 2500 Ω)
-     - 1383 Ω
-     - 1512 Ω
-     - slow, -40 °C
-   * - Static phase error (±200 ps)
-     - 25.4 ps
-     - -21.7 ps
-     - slow
-   * - Static phase error, tt, range over codes and vctrl
-     - -13.9 to 15.2 ps
-     - -21.2 to 11.4 ps
-     - tt
-   * - Static phase error, mismatch, 10 samples (±200 ps)
-     - -43.5 ps
-     - -30.1 ps (range to 23.0 ps)
-     - tt
+   * - Pump code steps (≤ 4.5 %)
+     - 0.770 %
+     - 0.947 %
+     - 0.725 %
+   * - Pump current match (≤ 10 %, configuration charge_pump)
+     - 5.12 %
+     - 4.00 %
+     - 7.14 %
+   * - vctrl 32 cycles after preset, worst over -40, 25 and 125 °C (±20 mV)
+     - 0.61 mV
+     - 0.96 mV
+     - -0.97 mV
+   * - Preset switch resistance, worst over -40, 25 and 125 °C (≤ 2500 Ω)
+     - 226 Ω
+     - 1156 Ω
+     - 145 Ω
+   * - Dump node against vctrl, pump_dump (≤ 20 mV)
+     - 10.4 mV
+     - 10.5 mV
+     - 9.8 mV
+   * - Static phase error over codes 0, 2 and 7 and the window (±200 ps)
+     - -31.1 to 19.9 ps
+     - -42.4 to 17.1 ps
+     - -27.4 to 17.8 ps
+   * - Static phase error, ten mismatch samples (±200 ps)
+     - -69.5 to 48.0 ps
+     - not run
+     - not run
    * - Detector runs with other than one up and one dn pulse
      - 0
      - 0
-     - every corner
+     - 0
    * - Detector cases of wrong sign, skipped or doubled, -1.5π to 1.5π and at ±7 %
      - 0
      - 0
-     - every corner
+     - 0
    * - Detector cases of wrong sign, skipped or doubled near 2π
      - 0
      - 0
-     - every corner
+     - 0
    * - Reference spur (≤ -32 dBc)
-     - -76.9 dBc
-     - -74.7 dBc
-     - fast
-   * - iref ratio, bias with xm10 and xm11 in two fingers (0.95 to 1.05)
-     - 0.99
-     - 0.989
-     - slow, -40 °C
-   * - Bias start-up on a 1 µs ramp (≤ 640 ns)
-     - 453.8 ns
-     - 444.2 ns
-     - slow, -40 °C
-   * - Bias start-up after a supply step (≤ 640 ns)
-     - 597.9 ns
-     - 588.4 ns
-     - slow, -40 °C
-   * - Lock error, transistor loop at tt (≤ 200 ps)
-     - 30.2 ps
-     - 30.0 ps
-     - tt
-   * - Power at 550 MHz (≤ 20 mW)
-     - 8.08 mW
-     - 8.30 mW
-     - tt
+     - -76.5 dBc
+     - -78.1 dBc
+     - -75.2 dBc
+   * - Reference spur in half mode (≤ -32 dBc)
+     - -80.6 dBc
+     - -82.6 dBc
+     - -79.0 dBc
 
-The loop bench at tt printed its lock error and power and then stopped
-before its model comparison: the five in-loop points of the oscillator,
-25 mV apart about 0.6329 V, span 0.682946 - 0.582946 V, which is
-0.10000000000000009 V in floating point, and the model's parameter check
-rejects a span over 100 mV. Its rows were therefore not judged by signoff in
-this run, and the closed-loop transient took 1,677.5 CPU-seconds on a
-machine where spe also took about twice its CI time. signoff run
-charge_pump at 1f5b559 and signoff run pfd at 86739e2 ended in SIGNOFF PASS,
-with the detector's reset width unchanged (297.7, 422.3 and 212.2 ps) and its
-layout fault caught.
+Static phase error runs positive at 0.30 V and negative at vdd - 0.30 V at
+codes 0 and 2. The buffer's offset is within about 2 mV over the window, so
+that trend comes from the rest of the pump and the detector.
+
+At the crossings the same benches ran one at a time (signoff sim
+benches/crossings.toml at bcaa8eb, as ``make crossings`` runs them,
+extracted pump).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Crossing
+     - pump_dump (≤ 20 mV)
+     - Static phase error (±200 ps)
+   * - ss, 1.14 V, -40 °C, wcs
+     - 14.6 mV
+     - -20.6 to 25.8 ps
+   * - ff, 1.14 V, 125 °C, bcs
+     - 13.3 mV
+     - -40.8 to 5.1 ps
+   * - ff, 1.26 V, 125 °C, bcs
+     - 13.3 mV
+     - -39.5 to 6.8 ps
+   * - ss, 1.14 V, 125 °C, bcs
+     - 13.6 mV
+     - -42.6 to 22.6 ps
+   * - ff, 1.26 V, -40 °C, wcs
+     - 8.8 mV
+     - -28.8 to 20.3 ps
+
+The loop bench at tt on the extracted detector and pump (signoff sim loop at
+bcaa8eb, other blocks schematic) gave a lock error of 31.7 ps, 8.49 mW and a
+model difference of 1.74 % of the step, and its closed-loop transient took
+1,185.7 CPU-seconds. The model's agreement once the error is under 100 ps
+read 20.1 % against its 20 %, a row that signoff/pending holds open. signoff run charge_pump at bcaa8eb ended in SIGNOFF
+PASS.
 
 Closed loop
 -----------
@@ -780,8 +794,8 @@ within 10 to 24 ps of the transistor loop on the previous pump. On the
 redrawn pump the agreement once under 100 ps is met at fast and missed at tt
 and slow, where the charge of the detector and pump beyond 0.2 ns depends on
 the pulses before it (design failures, Model). The lock error stays far
-within its 200 ps, and power rose by about 0.2 mW with the dump buffer's
-250 µA.
+within its 200 ps. With the folded dump buffer, which draws 283 µA, the loop
+at tt gave 31.7 ps and 8.49 mW (Dump buffer).
 
 The detector's zero inside the loop against the one that the model takes
 from the transfer deck shows in the mean difference of the two records over
@@ -1417,14 +1431,16 @@ Crossings
 
 Each block's short bench ran once at the crossings of process, supply,
 temperature and passives that the specification's ranges allow
-(``make crossings`` at 1f5b559 with the benches vco, duty, divider_speed,
-bias_ref and pump_dump, outside CI, one run at a time on 2 cores). The
-oscillator, duty, divider and bias figures are from the schematics and
-pump_dump from the extracted pump. bias_ref runs its own -40, 25 and 125 °C
-at each crossing, and the table gives its range. Every row held at every
-crossing except pump_dump at ff, 1.14 V and 125 °C (Dump buffer). The make
-target also lists vco and duty as failed at every crossing, because the
-half-mode rows that they carry have no circuit yet (signoff/pending).
+(``make crossings`` at 1f5b559 with the benches vco, duty, divider_speed and
+bias_ref, outside CI, one run at a time on 2 cores). The oscillator, duty,
+divider and bias figures are from the schematics. pump_dump and spe, which
+the target also runs, are from signoff sim benches/crossings.toml at
+bcaa8eb on the extracted pump, at these crossings and at ff, 1.26 V and
+125 °C with bcs passives (Dump buffer). bias_ref runs its own -40, 25 and
+125 °C at each crossing, and the table gives its range. Every row held at
+every crossing. The make target also lists vco and duty as failed at every
+crossing, because the half-mode rows that they carry have no circuit yet
+(signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -1481,10 +1497,15 @@ half-mode rows that they carry have no circuit yet (signoff/pending).
      - 591.6 ns
      - 466.5 ns
    * - Dump node against vctrl, pump_dump (≤ 20 mV)
-     - 15.9 mV
-     - 72.0 mV, missed
-     - 18.0 mV
-     - 16.1 mV
+     - 14.6 mV
+     - 13.3 mV
+     - 13.6 mV
+     - 8.8 mV
+   * - Static phase error (±200 ps)
+     - -20.6 to 25.8 ps
+     - -40.8 to 5.1 ps
+     - -42.6 to 22.6 ps
+     - -28.8 to 20.3 ps
 
 Band 7 reaches 597.2 MHz at ss with -40 °C, 8.6 % above 550 MHz, against
 596.5 MHz two releases ago. The ring still carries estimated wire loads, so
@@ -1566,8 +1587,8 @@ Area
      - 2,602 µm²
      - ``pfd.area_um2``, clean-clone CI run of this release
    * - charge_pump, drawn
-     - 40,635 µm²
-     - ``charge_pump.area_um2``, signoff run charge_pump at 1f5b559
+     - 49,361 µm²
+     - ``charge_pump.area_um2``, signoff run charge_pump at bcaa8eb
    * - loop_filter, vco, bias, divider and output_buffer
      - 32,899 µm²
      - sum of W·L (``make area``, schematic netlists), of which the filter's

@@ -374,10 +374,13 @@ the logic's next change, which adds the half mode's register bit.
      - Row ``pump_dump`` (bench pump_dump): the largest difference of the
        dump node from vctrl through 10 ns one-sided pulses, every code, at
        0.30 V, vdd/2 and vdd - 0.30 V, 20 mV or less at every corner and at
-       the crossings (``make crossings``). It is met at tt, slow and fast
-       and at three crossings, and misses at ff, 1.14 V and 125 °C with
-       72.0 mV, an offset of the buffer's input stage that a folded stage
-       would remove (``pump_dump_crossing`` in ``signoff/pending``).
+       the crossings (``make crossings``).
+   * - At ff, 1.26 V and 125 °C dump sat 83 mV below vctrl and static
+       phase error read 319 ps.
+     - critical
+     - Folded input stage whose sum node carries neither pair's drains.
+     - ``static_phase_error`` and ``pump_dump`` at every crossing
+       (``make crossings``).
    * - The ring's range margin rested on estimated wire loads, and the
        crossings had not been rerun since the bias chain and the drawn
        blocks changed.

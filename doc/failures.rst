@@ -521,8 +521,68 @@ extracted pump). It misses at hot_fast_low, ff with 1.14 V and 125 °C, with
 72.0 mV, because the buffer sits 53 mV below vctrl at vdd - 0.30 V even at
 code 0. There x sits at 0.51 V, too low for the drains of the NMOS input
 pair, and with one summing node for both pairs no level of x serves the top
-and the foot of the window at that crossing. This stands unmet. A folded
-input stage would remove it.
+and the foot of the window at that crossing. The folded stage below removed
+it.
+
+The same offset set the static phase error at the crossings of ff with
+125 °C.
+With ff transistors, 125 °C and bcs passives, spe read 319.2 ps at code 0
+and 200.4 ps at code 2 with vctrl at 0.96 V and vdd at 1.26 V, and 194.6 and
+124.4 ps at 0.84 V with vdd at 1.14 V, while pump_dump read 103.3 and
+72.0 mV (signoff sim benches/crossings.toml, crossings hot_fast_high and
+hot_fast_low, df14d07, extracted pump). Each cycle the idle drains swing
+between the dump level and vctrl, which leaves about 6 fC at every code. The
+crossing at 1.26 V was added to ``make crossings``, which now runs spe and
+pump_dump at every crossing. The buffer's input pairs now fold into cascoded
+branches whose sum node x carries neither pair's drains, so x needs only to
+stay inside the branches' range. spe reads -39.5 to 6.8 ps and -40.8 to
+5.1 ps at the two crossings, and pump_dump 13.3 mV at both (the same
+commands at bcaa8eb, extracted pump).
+
+The first folded stage put the branch mirror on the NMOS side, with the
+PMOS sources fixed from iref. At ff, 1.26 V, 125 °C and the top of the
+window, where the mirror carries its least current, a 4u/2u mirror left
+the NMOS cascode above it 0.15 V of drop, while at the foot of the window
+the PMOS pair adds its tail and the mirror carries 30 µA. A 2u/2u mirror
+held its gate at 0.80 V at ff, 1.14 V, 125 °C and vctrl 0.30 V, the PMOS
+cascode on that side left saturation, and the buffer sat 5.7 mV below vctrl (operating point by hand,
+schematic). The mirror is now on the PMOS side, whose vsg leaves both
+devices their drop at every corner, and the NMOS sinks are fixed units.
+
+With the previous compensation, 1.9 pF of Miller capacitance behind 7.8 kΩ,
+the folded stage's higher gain held the loop gain near 5 dB from 10 to 50
+MHz above the resistor's zero. The loop then crossed at 132 MHz at the fast
+corner, code 7, dn on alone and vdd/2, with 27.5° of margin (loop-gain hand
+run, schematic). A smaller resistor gave 68 to 75° with the crossing at 17
+to 28 MHz.
+
+With the Miller capacitor alone the dump node's error through a one-sided
+pulse stayed near the step over the output's transconductance, 58 µA over
+about 4.5 mS at 125 °C, until the outer loop caught it. The pump_dump deck
+by hand read 17.8 to 20.1 mV at ff, 1.26 V, 125 °C for every Miller
+capacitor from 0.9 to 1.9 pF and zero resistor from 1.0 to 7.8 kΩ (code 7,
+schematic), too close to the 20 mV. A capacitor from the output to the
+source of the NMOS cascode xc4 now returns the step into the branch, where
+it moves x through x's own small capacitance, and the same deck reads
+12.2 mV there.
+
+That capacitor alone, with the Miller capacitor taken out or cut to
+0.04 pF, gave the loop negative margin at tt, fast and ff, 1.26 V, 125 °C
+(loop-gain hand runs, schematic). The local loop through xc4, x, the level
+shift and xn then has nothing to hold its crossing below the poles of the
+cascode node and the level shift, which an estimate from its elements puts
+near 400 MHz. The Miller capacitor stays at 0.6 pF behind 7.8 kΩ and
+sets the outer loop, with 1.9 pF on xc4.
+
+In the folded stage any difference between the level shift's source xls and
+its sink xlk must come from x, so it sets the offset. With the 9u/1u sink
+and xls 8 % over its diode, the two read 10.37 and 9.86 µA at ff, 1.26 V,
+125 °C and vdd - 0.30 V, and the buffer sat 3.5 mV below vctrl (operating
+point by hand, schematic). The stack's current moves 2.6 times over the
+corners while xn's does not, so xlk's drain at the output gate leaves its
+diode's level by up to 0.1 V. The NMOS devices of the stack are now 18u/2u
+in two fingers and xls is 6 % over its diode, which leaves -2.1 to 2.4 mV
+at code 2 over tt, slow, fast and the five crossings (same hand runs).
 
 Four devices were single fingers wider than the 10 µm a finger over which
 the kit's sg13_lv models hold: xpgn 20 µm, xpgp 40 µm and xo 12 µm in the
@@ -683,6 +743,12 @@ misses by 0.23 % or less (refits of the filter records of the same run and of
 the previous release's clean-clone CI run). With the coupling taken apart, R
 falls by up to 0.9 % and C2 by up to 2.6 %, closer to the drawn 20 kΩ and
 1 pF.
+
+The first drawing of the folded buffer stopped in the script: the NMOS
+pair's drains a1 and a2 stood under the PMOS pair's drains b1 and b2 in the
+logic rows, while the cascodes put b under a, and no one order of the
+channel's tracks serves both. The NMOS pair is now drawn with its drain
+strip first, so its sources stand under the PMOS pair's drains.
 
 Closed loop
 -----------
