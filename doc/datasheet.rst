@@ -1597,9 +1597,9 @@ Area
      - 49,361 µm²
      - ``charge_pump.area_um2``, signoff run charge_pump at bcaa8eb
    * - loop_filter, vco, bias, divider and output_buffer
-     - 32,899 µm²
+     - 34,579 µm²
      - sum of W·L (``make area``, schematic netlists), of which the filter's
-       cap_cmim is 13,641 µm² and the oscillator's 15,571 µm²
+       cap_cmim is 13,641 µm² and the oscillator is 17,243 µm²
    * - topaz_ctrl, routed
      - 55,661 µm² die, 39,438 µm² core
      - stock OpenROAD flow (bench flow), 1,214 cells without fill
