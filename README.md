@@ -13,11 +13,13 @@ the analog blocks as schematics with the detector and the charge pump also
 drawn, so that every bench that uses them simulates their extracted
 netlists, the whole loop on transistors, the control logic topaz_ctrl,
 routed by the kit's stock OpenROAD flow, and a real-number model of the loop
-around it with a noise budget. signoff/pending lists every open item. One
-row stands unmet, the model's agreement with the transistor loop once the
-phase error is under 100 ps, and the rows of half mode (a divide-by-2
-output path) and of the drawn oscillator and output path are locked but not
-built yet.
+around it with a noise budget. Half mode, a divide-by-2 output path for an
+exact duty cycle, has its circuits (a high range of the ring and an output
+path with a toggle halver) and its transistor benches. Half mode in the
+logic and the model, and the drawn oscillator and output path, are not
+built yet. signoff/pending lists every open item. One row stands unmet, the
+model's agreement with the transistor loop once the phase error is under
+100 ps.
 
 ```
              +-----+  up,upb  +-------------+  vctrl  +------------+ out_buf +---------------+
