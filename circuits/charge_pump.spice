@@ -80,7 +80,14 @@ xfvn vctrl preset bfb vss sg13_lv_nmos w=0.5u l=0.13u
 xfvp vctrl presetb bfb vdd sg13_lv_pmos w=1u l=0.13u
 
 * dump buffer
-xbuf bin bfb dump iref nd vdd vss charge_pump_buffer
+* The buffer's tail, sinks and cascode reference take their gate from a sink
+* reference of their own, so the buffer's swings during a long pulse stay off
+* nd, the gate of every pump sink.
+xsbn psbn vss vdd vdd sg13_lv_pmos w=2u l=0.13u         $ always on, same drop as a leg switch
+xpbn nb iref psbn vdd sg13_lv_pmos w=4u l=2u            $ unit source
+xnb nb nb nsbn vss sg13_lv_nmos w=4.06u l=6u            $ as xnd, the buffer's own sink diode
+xsnbn nsbn vdd vss vss sg13_lv_nmos w=1u l=0.13u        $ always on, same drop as a leg switch
+xbuf bin bfb dump iref nb vdd vss charge_pump_buffer
 xcd1 dump vss cap_cmim w=60u l=60u                      $ 11 pf with xcd2, slows the dump node's rise until the buffer answers
 xcd2 dump vss cap_cmim w=60u l=60u                      $ two halves, each under the kit's largest mim
 
@@ -92,8 +99,8 @@ xcd2 dump vss cap_cmim w=60u l=60u                      $ two halves, each under
 .subckt charge_pump_buffer inp inn out pbias nbias vdd vss
 
 * nmos pair, drains on the pmos branch sources
-xtn tn nbias tnw vss sg13_lv_nmos w=4u l=6u m=4         $ four sink units, 20 ua
-xtnw tnw vdd vss vss sg13_lv_nmos w=1u l=0.13u m=4      $ same drop as the sink units
+xtn tn nbias tnw vss sg13_lv_nmos w=16u l=6u ng=4       $ four sink units, 20 ua
+xtnw tnw vdd vss vss sg13_lv_nmos w=4u l=0.13u ng=4     $ same drop as the sink units
 xn1 a1 inn tn vss sg13_lv_nmos w=4u l=0.5u              $ weak inversion for gm
 xn2 a2 inp tn vss sg13_lv_nmos w=4u l=0.5u              $ matches xn1
 

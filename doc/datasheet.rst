@@ -449,8 +449,8 @@ from their schematics.
 
 Both configurations pass DRC and LVS. The drawn detector carries
 263 fF of wiring capacitance (same run, ``pfd.wiring_fF``) and the pump
-1,265 fF (``charge_pump.wiring_fF``). The pump's figures are from signoff run
-charge_pump at bcaa8eb, with the folded dump buffer. On the
+1,341 fF (``charge_pump.wiring_fF``). The pump's figures are from signoff run
+charge_pump on this release's drawing. On the
 schematic without wire loads the detector's width is 226.2, 315.7 and
 164.1 ps at tt, slow and fast (signoff sim pfd_width,
 schematic), so the drawn reset loop adds about a third at each corner, most
@@ -530,8 +530,8 @@ within that resolution. At this release's 18.2 ps the lock error reads 30.2,
 50.4 and 21.3 ps (Closed loop).
 
 The drawn detector occupies 2,602 µm² (``pfd.area_um2``, clean-clone CI run
-of this release) and the drawn pump 49,361 µm² (``charge_pump.area_um2``,
-signoff run charge_pump at bcaa8eb), against a sum of W·L of 310 and
+of this release) and the drawn pump 49,511 µm² (``charge_pump.area_um2``,
+signoff run charge_pump of this release's drawing), against a sum of W·L of 310 and
 13,015 µm² (``make area``). The pump's area is its bounding box, set by the
 dump buffer's five MIM capacitors (two of 60 µm, two of 36 µm and one of
 20 µm), which stand in one row beside the matched arrays and leave most of
@@ -564,6 +564,9 @@ mirror and its cascode their drop at every corner, where an NMOS vgs at ff
 and 125 °C does not. The NMOS sinks xs1 and xs2 are four units each. Each
 cascode gate is one unit through a diode and an rppd, which puts the branch
 sources about 0.26 V below vdd and 0.3 V above vss and moves them with iref.
+The NMOS tail, sinks and cascode reference take their gate from nb, a sink
+reference of the buffer's own, so the buffer's swings during a long pulse
+stay off nd, the gate of every sink unit of the pump.
 
 The output is an NMOS xn (72u/0.25u in eight fingers) near weak inversion
 against a fixed 200 µA source xps, which sinks and sources well over code
@@ -580,8 +583,8 @@ crossing. A 1.9 pF capacitor from the output to the source of xc4 returns a
 step at the dump node into the branch, where it moves x through x's own
 small capacitance, so the output impedance stays below 1/gm of xn until the
 loop answers. The dump node holds 11 pF in two MIM capacitors. The buffer
-draws 283 µA at tt and vdd/2 (operating point by hand, schematic, pump idle
-at code 2).
+with its sink reference draws 288 µA at tt and vdd/2 (operating point by
+hand, schematic, pump idle at code 2).
 
 The row ``pump_dump`` (bench pump_dump) holds vctrl at 0.30 V, vdd/2 and
 vdd - 0.30 V, drives the pump's inputs through inverters with 100 ps source
@@ -595,9 +598,13 @@ The loop's margin is read from the follower's own response in an ac run,
 T = v(dump)/v(vctrl), as 180° plus the phase of L = T/(1 - T) where L falls
 through a magnitude of 1. The table gives the least margin over codes 0 and
 7, the pump idle, dn on alone and up on alone, and vctrl at 0.30 V, vdd/2
-and vdd - 0.30 V (hand runs at bcaa8eb, the extracted netlist from signoff
-sim pump_dump at tt). The loop crosses at 5.2 to 9.8 MHz at slow and 13.8 to
-28.6 MHz at fast on the extracted pump.
+and vdd - 0.30 V (hand runs of this release's circuit, the extracted netlist
+from signoff sim pump_dump at tt). The loop crosses at 5.2 to 9.9 MHz at
+slow and 13.9 to 29.7 MHz at fast on the extracted pump. At the other four
+crossings the extracted pump keeps 86.5° at ff, 1.14 V, 125 °C, 87.2° at
+ff, 1.26 V, 125 °C, 84.2° at ss, 1.14 V, 125 °C with bcs passives and
+63.5° at ss, 1.14 V, -40 °C, where the least falls at vdd/2 (the same hand
+runs).
 
 .. list-table::
    :header-rows: 1
@@ -608,21 +615,21 @@ sim pump_dump at tt). The loop crosses at 5.2 to 9.8 MHz at slow and 13.8 to
      - Extracted
    * - tt
      - 94.3°
-     - 91.7°
+     - 91.2°
    * - slow
-     - 90.6°
-     - 90.4°
-   * - fast
-     - 94.7°
+     - 90.7°
      - 90.5°
+   * - fast
+     - 94.5°
+     - 89.0°
    * - ff, 1.26 V, -40 °C, wcs
      - 97.9°
-     - 96.6°
+     - 95.2°
 
 The benches whose rows touch the pump gave the figures below on the
-extracted pump with the other blocks schematic (signoff sim at bcaa8eb, one
-bench at one corner, without mismatch samples, and spe once at tt with its
-ten samples). Every one of these rows is met.
+extracted pump with the other blocks schematic (signoff sim on this
+release's circuits, one bench at one corner, without mismatch samples, and
+spe once at tt with its ten samples). Every one of these rows is met.
 
 .. list-table::
    :header-rows: 1
@@ -645,19 +652,19 @@ ten samples). Every one of these rows is met.
      - 0.96 mV
      - -0.97 mV
    * - Preset switch resistance, worst over -40, 25 and 125 °C (≤ 2500 Ω)
-     - 226 Ω
-     - 1156 Ω
-     - 145 Ω
+     - 244 Ω
+     - 1166 Ω
+     - 139 Ω
    * - Dump node against vctrl, pump_dump (≤ 20 mV)
-     - 10.4 mV
-     - 10.5 mV
-     - 9.8 mV
+     - 11.0 mV
+     - 10.9 mV
+     - 10.1 mV
    * - Static phase error over codes 0, 2 and 7 and the window (±200 ps)
-     - -31.1 to 19.9 ps
-     - -42.4 to 17.1 ps
-     - -27.4 to 17.8 ps
+     - -18.5 to 49.1 ps
+     - -22.8 to 35.1 ps
+     - -20.7 to 45.3 ps
    * - Static phase error, ten mismatch samples (±200 ps)
-     - -69.5 to 48.0 ps
+     - -58.0 to 80.8 ps
      - not run
      - not run
    * - Detector runs with other than one up and one dn pulse
@@ -673,21 +680,21 @@ ten samples). Every one of these rows is met.
      - 0
      - 0
    * - Reference spur (≤ -32 dBc)
-     - -76.5 dBc
-     - -78.1 dBc
-     - -75.2 dBc
+     - -75.4 dBc
+     - -76.8 dBc
+     - -74.4 dBc
    * - Reference spur in half mode (≤ -32 dBc)
-     - -80.6 dBc
-     - -82.6 dBc
-     - -79.0 dBc
+     - -79.6 dBc
+     - -81.4 dBc
+     - -78.2 dBc
 
-Static phase error runs positive at 0.30 V and negative at vdd - 0.30 V at
+Static phase error is most positive at 0.30 V and falls as vctrl rises at
 codes 0 and 2. The buffer's offset is within about 2 mV over the window, so
 that trend comes from the rest of the pump and the detector.
 
 At the crossings the same benches ran one at a time (signoff sim
-benches/crossings.toml at bcaa8eb, as ``make crossings`` runs them,
-extracted pump).
+benches/crossings.toml on this release's circuits, as ``make crossings``
+runs them, extracted pump).
 
 .. list-table::
    :header-rows: 1
@@ -697,27 +704,28 @@ extracted pump).
      - pump_dump (≤ 20 mV)
      - Static phase error (±200 ps)
    * - ss, 1.14 V, -40 °C, wcs
-     - 14.6 mV
-     - -20.6 to 25.8 ps
+     - 9.2 mV
+     - -0.3 to 48.0 ps
    * - ff, 1.14 V, 125 °C, bcs
-     - 13.3 mV
-     - -40.8 to 5.1 ps
+     - 13.8 mV
+     - -29.2 to 29.0 ps
    * - ff, 1.26 V, 125 °C, bcs
-     - 13.3 mV
-     - -39.5 to 6.8 ps
+     - 13.9 mV
+     - -29.9 to 29.9 ps
    * - ss, 1.14 V, 125 °C, bcs
-     - 13.6 mV
-     - -42.6 to 22.6 ps
+     - 14.4 mV
+     - -23.4 to 28.8 ps
    * - ff, 1.26 V, -40 °C, wcs
-     - 8.8 mV
-     - -28.8 to 20.3 ps
+     - 8.9 mV
+     - -22.5 to 53.7 ps
 
-The loop bench at tt on the extracted detector and pump (signoff sim loop at
-bcaa8eb, other blocks schematic) gave a lock error of 31.7 ps, 8.49 mW and a
-model difference of 1.74 % of the step, and its closed-loop transient took
-1,185.7 CPU-seconds. The model's agreement once the error is under 100 ps
-read 20.1 % against its 20 %, a row that signoff/pending holds open. signoff run charge_pump at bcaa8eb ended in SIGNOFF
-PASS.
+The loop bench at tt on the extracted detector and pump (signoff sim loop on
+this release's circuits, other blocks schematic) gave a lock error of
+53.0 ps, 8.50 mW and a model difference of 2.78 % of the step, and its
+closed-loop transient took 1,123.3 CPU-seconds. The model's agreement once
+the error is under 100 ps read 24.2 % against its 20 %, a row that
+signoff/pending holds open. signoff run charge_pump on this release's
+drawing ended in SIGNOFF PASS.
 
 Closed loop
 -----------
@@ -794,8 +802,8 @@ within 10 to 24 ps of the transistor loop on the previous pump. On the
 redrawn pump the agreement once under 100 ps is met at fast and missed at tt
 and slow, where the charge of the detector and pump beyond 0.2 ns depends on
 the pulses before it (design failures, Model). The lock error stays far
-within its 200 ps. With the folded dump buffer, which draws 283 µA, the loop
-at tt gave 31.7 ps and 8.49 mW (Dump buffer).
+within its 200 ps. With the folded dump buffer, which draws 288 µA with its
+sink reference, the loop at tt gave 53.0 ps and 8.50 mW (Dump buffer).
 
 The detector's zero inside the loop against the one that the model takes
 from the transfer deck shows in the mean difference of the two records over
@@ -1441,8 +1449,8 @@ temperature and passives that the specification's ranges allow
 (``make crossings`` at 1f5b559 with the benches vco, duty, divider_speed and
 bias_ref, outside CI, one run at a time on 2 cores). The oscillator, duty,
 divider and bias figures are from the schematics. pump_dump and spe, which
-the target also runs, are from signoff sim benches/crossings.toml at
-bcaa8eb on the extracted pump, at these crossings and at ff, 1.26 V and
+the target also runs, are from signoff sim benches/crossings.toml on this
+release's circuits with the extracted pump, at these crossings and at ff, 1.26 V and
 125 °C with bcs passives (Dump buffer). bias_ref runs its own -40, 25 and
 125 °C at each crossing, and the table gives its range. Every row held at
 every crossing. The make target also lists vco and duty as failed at every
@@ -1594,8 +1602,8 @@ Area
      - 2,602 µm²
      - ``pfd.area_um2``, clean-clone CI run of this release
    * - charge_pump, drawn
-     - 49,361 µm²
-     - ``charge_pump.area_um2``, signoff run charge_pump at bcaa8eb
+     - 49,511 µm²
+     - ``charge_pump.area_um2``, signoff run charge_pump of this release
    * - loop_filter, vco, bias, divider and output_buffer
      - 34,579 µm²
      - sum of W·L (``make area``, schematic netlists), of which the filter's

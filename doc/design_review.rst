@@ -381,6 +381,11 @@ the logic's next change, which adds the half mode's register bit.
      - Folded input stage whose sum node carries neither pair's drains.
      - ``static_phase_error`` and ``pump_dump`` at every crossing
        (``make crossings``).
+   * - The folded buffer's sinks shared nd with the pump's, so the
+       detector slope ratio read 1.244 to 1.259, over its 1.25.
+     - major
+     - A sink reference nb of the buffer's own.
+     - ``pfd_gain_high`` (bench model) at every corner.
    * - The ring's range margin rested on estimated wire loads, and the
        crossings had not been rerun since the bias chain and the drawn
        blocks changed.

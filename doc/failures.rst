@@ -584,6 +584,24 @@ diode's level by up to 0.1 V. The NMOS devices of the stack are now 18u/2u
 in two fingers and xls is 6 % over its diode, which leaves -2.1 to 2.4 mV
 at code 2 over tt, slow, fast and the five crossings (same hand runs).
 
+With the folded buffer the detector slope ratio read 1.2515 at tt, 1.2593 at
+slow and 1.2437 at fast, over the project's 1.25 (clean-clone CI run of
+644f48f, bench model, extracted detector and pump), against 1.123 at tt and
+1.179 at slow with the previous buffer (the model bench's detector transfer
+alone, run by hand at 6d43ad0, extracted). The buffer's tail, its sinks xs1 and xs2 and its
+cascode reference xgn took their gate from nd, the pump's sink reference and
+the gate of every sink unit. During a pulse of a few ns the buffer's drains
+swing, their coupling moved nd, and nd took a few hundred ns to recover, so
+the charge of the far points of the detector transfer moved against that of
+the near ones. The buffer's tail, sinks and cascode reference now take their
+gate from nb, a sink reference of their own, and the tail is one device of
+four fingers. The ratio reads 1.1569, 1.1063 and 1.1954 at tt, slow and fast
+(signoff sim model, each corner, extracted detector and pump). Every row
+that touches the pump holds at tt, slow and fast, and pump_dump and spe at
+the five crossings as well (Dump buffer in the datasheet). The static phase
+error at 0.30 V rose by about 30 ps, to 49.1 ps at most at tt, and the loop
+at tt now locks with 53.0 ps against 31.7 ps. The buffer draws 5 µA more.
+
 Four devices were single fingers wider than the 10 µm a finger over which
 the kit's sg13_lv models hold: xpgn 20 µm, xpgp 40 µm and xo 12 µm in the
 pump, and xm11 10.5 µm in the bias, the 5 % copy behind every current. The

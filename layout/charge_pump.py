@@ -328,7 +328,6 @@ SINKS = {
     "nd0": (4, "nsd0", "sn", "icp0"),
     "nd1": (4, "nsd1", "sn", "icp1"),
     "nd2": (4, "nsd2", "sn", "icp2"),
-    "tn": (4, "xbuf.tnw", "xbuf.tn", "vdd"),
 }
 SOURCES = {
     "pd": ("psd", "iref", "vss"),
@@ -337,15 +336,16 @@ SOURCES = {
     "pu1": ("psu1", "sp", "icp1b"),
     "pu2": ("psu2", "sp", "icp2b"),
     "pnb": ("psnb", "nd", "vss"),
+    "pbn": ("psbn", "nb", "vss"),
     "tp": ("xbuf.tpw", "xbuf.tp", "vss"),
 }
 
 # Each group is placed in pairs about the array centre; the second sink row
 # mirrors the first through the shared gate channel, so the singles (nd, nd0,
 # nd1) also share one centroid. Dummies close both ends of every row.
-SINK_ROW_A = ["dummy", "tn", "nd2", "nd4", "nd", "nd1", "nd4", "nd2", "tn", "dummy"]
-SINK_ROW_B = ["dummy", "tn", "nd2", "nd4", "nd1", "nd0", "nd4", "nd2", "tn", "dummy"]
-SOURCE_ROW = ["dummy", "tp", "pu2", "pu4", "tp", "pu1", "pu2", "pu4", "pnb", "pd", "pu0", "pu4", "pu2", "pu1",
+SINK_ROW_A = ["dummy", "nd2", "nd4", "nd", "nd1", "nd4", "nd2", "dummy"]
+SINK_ROW_B = ["dummy", "nd2", "nd4", "nd1", "nd0", "nd4", "nd2", "dummy"]
+SOURCE_ROW = ["dummy", "tp", "pu2", "pu4", "tp", "pu1", "pu2", "pu4", "pnb", "pd", "pbn", "pu0", "pu4", "pu2", "pu1",
               "tp", "pu4", "pu2", "tp", "dummy"]
 
 
@@ -438,11 +438,16 @@ def logic_rows(d, x0):
     # folded branches: cascodes, then the nmos sinks under the pmos mirror
     pair([("nmos", 4, 0.5, "xbuf.b1", "xbuf.cn", "xbuf.c1"), ("nmos", 4, 0.5, "xbuf.b2", "xbuf.cn", "xbuf.x")],
          [("pmos", 8, 0.5, "xbuf.a1", "xbuf.cp", "xbuf.c1", 2), ("pmos", 8, 0.5, "xbuf.a2", "xbuf.cp", "xbuf.x", 2)])
-    pair([("nmos", 16, 6, "vss", "nd", "xbuf.b1", 4), ("nmos", 16, 6, "vss", "nd", "xbuf.b2", 4)],
+    pair([("nmos", 16, 6, "vss", "nb", "xbuf.b1", 4), ("nmos", 16, 6, "vss", "nb", "xbuf.b2", 4)],
          [("pmos", 16, 2, "vdd", "xbuf.c1", "xbuf.a1", 4), ("pmos", 16, 2, "vdd", "xbuf.c1", "xbuf.a2", 4)])
 
+    # buffer tail and its own sink reference
+    pair([("nmos", 16, 6, "xbuf.tnw", "nb", "xbuf.tn", 4), ("nmos", 4, 0.13, "vss", "vdd", "xbuf.tnw", 4),
+          ("nmos", 4.06, 6, "nsbn", "nb", "nb"), ("nmos", 1, 0.13, "vss", "vdd", "nsbn")],
+         [])
+
     # cascode gates
-    pair([("nmos", 4, 6, "vss", "nd", "xbuf.cp"), ("nmos", 2, 0.5, "xbuf.rn", "xbuf.cn", "xbuf.cn")],
+    pair([("nmos", 4, 6, "vss", "nb", "xbuf.cp"), ("nmos", 2, 0.5, "xbuf.rn", "xbuf.cn", "xbuf.cn")],
          [("pmos", 4, 2, "vdd", "iref", "xbuf.cn"), ("pmos", 2, 0.5, "xbuf.rp", "xbuf.cp", "xbuf.cp")])
 
     # level shift and output stage
@@ -461,21 +466,21 @@ PROBED = ["dump"]
 
 CHANNELS = [
     ["vss", "vdd", "icp0", "icp1", "icp2"],
-    ["vss", "nsd", "nsd4", "nsd0", "nsd1", "nsd2", "xbuf.tnw", "xbuf.ol", "nd", "sn", "xbuf.tn", "dump"],
+    ["vss", "nd", "nsd", "nsd4", "nsd0", "nsd1", "nsd2", "sn"],
     ["vss", "nd"],
-    ["dump", "xbuf.tn", "sn", "nd", "xbuf.ol", "xbuf.tnw", "nsd2", "nsd1", "nsd0", "nsd4", "nsd", "vss"],
+    ["sn", "nsd2", "nsd1", "nsd0", "nsd4", "nsd", "nd", "vss"],
     ["vss", "vdd", "icp0", "icp1", "icp2", "preset", ("bin", "dnb"), "presetb", ("bfb", "dn"),
-     ("up", "go"), ("upb", "gdd"), "xbuf.bn", "xbuf.g", "xbuf.cn", "nd"],
+     ("up", "go"), ("upb", "gdd"), "xbuf.bn", "xbuf.g", "xbuf.cn", "nb"],
     # vctrl runs last, away from the switch drives, with vdd between it and dump,
     # because the buffer holds dump with a lag and a coupling between the two
     # showed as a negative conductance on vctrl above a few MHz
     ["vss", ("icp0b", "gd", "xgdd.mid"), ("icp2b", "xbuf.x"), ("bfb", "gdd"), ("icp1b", "xgu.mid"),
      ("presetb", "xbuf.tn"), ("mid", "go", "xbuf.b1"), ("gu", "xgo.mid"), "sn", ("bin", "xbuf.b2"), "xgd.mid",
      "sp", "xbuf.c1", "xbuf.cn", "xbuf.rn", "xbuf.cp", "xbuf.rp", "xbuf.a1", "xbuf.a2",
-     "xbuf.bn", "xbuf.bp", "xbuf.g", "dump", "vdd", ("vctrl", "xbuf.tp")],
+     "xbuf.bn", "xbuf.bp", "xbuf.g", "xbuf.tnw", "nsbn", "nb", "dump", "vdd", ("vctrl", "xbuf.tp")],
     [("preset", "xbuf.cp"), ("bfb", "icp0", "dn"), ("bin", "dnb"), ("presetb", "xbuf.c1"), "icp1", "gu", "icp2",
      "up", "upb", "gd", "xbuf.bp", "vdd", "iref"],
-    ["psd", "psu0", "psnb", "psu4", "psu1", "psu2", "xbuf.tpw", "iref", "nd", "sp", "xbuf.tp", "vdd"],
+    ["psd", "psu0", "psnb", "psbn", "psu4", "psu1", "psu2", "xbuf.tpw", "iref", "nd", "nb", "xbuf.tp", "sp", "vdd"],
     ["vss", "vdd", "icp0b", ("mid", "xbuf.x"), "icp1b", "icp2b", "dump", "xbuf.z", "xbuf.bp", "xbuf.bn", "xbuf.g",
      "xbuf.b2", "xbuf.rp", "xbuf.rn"],
 ]
@@ -534,7 +539,8 @@ def draw(path):
     # coupled onto it then reaches vctrl. The up drives sit 1 um apart and
     # clear of icp2, so their port and gate loads match those of the dn drives.
     trunks = Trunks(channels, {"vdd": [-3.0, 95.0], "vss": [-4.5, 96.5], "sp": [11.5],
-                               "gu": [24.0], "upb": [25.0], "gd": [26.0], "up": [27.0]})
+                               "gu": [24.0], "upb": [25.0], "gd": [26.0], "up": [27.0],
+                               "sn": [13.0], "nd": [35.0]})
     for channel in channels:
         channel.draw(d, trunks)
     trunks.draw(d)
