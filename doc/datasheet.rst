@@ -115,7 +115,7 @@ from the values that one whole sign-off run leaves for each configuration
 (topaz, pfd and charge_pump). It names the run of each, and the Bench column
 gives the configuration of every row in parentheses. Each figure is the worst
 over the corners and samples of its rows. The table now here is from the
-clean-clone CI run of this release, held to 2 cores. "extracted" marks a
+clean-clone CI run of this release on 8 cores. "extracted" marks a
 bench that simulates the drawn detector or pump from its layout. The topaz
 benches take the other blocks from their schematics, and pfd_width and
 pump_match simulate their drawn block alone.
@@ -125,8 +125,8 @@ pump_match simulate their drawn block alone.
 Each result is the worst over the corners and samples of its rows, in the run of the configuration named beside its bench. A stretch row gates nothing, so a result outside it reads "stretch not met" and is no failure.
 
 * topaz: ``signoff run signoff/topaz.toml, charge_pump and pfd extracted and schematic netlists, corners tt, slow and fast, 10 mismatch samples``
-* pfd: ``signoff run signoff/pfd.toml, pfd extracted netlist, corners tt, slow and fast``
 * charge_pump: ``signoff run signoff/charge_pump.toml, charge_pump extracted netlist, corners tt, slow and fast``
+* pfd: ``signoff run signoff/pfd.toml, pfd extracted netlist, corners tt, slow and fast``
 
 .. list-table::
    :header-rows: 1
@@ -140,67 +140,67 @@ Each result is the worst over the corners and samples of its rows, in the run of
      - From
    * - Lowest frequency of band 0
      - ≤ 350 MHz
-     - 304.3 MHz
+     - 305.9 MHz
      - fast
      - vco (topaz)
      - schematic
    * - Highest frequency of band 7
      - ≥ 550 MHz
-     - 641.6 MHz
+     - 650.4 MHz
      - slow
      - vco (topaz)
      - schematic
    * - Least band overlap
      - ≥ 10 %
-     - 27.6 %
+     - 28.1 %
      - slow
      - vco (topaz)
      - schematic
    * - Lock error, transistor loop at tt
      - ≤ 200 ps
-     - 29.6 ps
+     - 53.0 ps
      - tt
      - loop (topaz)
      - extracted
    * - Lock error, transistor loop at every corner
      - ≤ 200 ps
-     - 51.2 ps
+     - 81.8 ps
      - slow
      - loop (topaz)
      - extracted
    * - Power at 550 MHz
      - ≤ 20 mW
-     - 8.3 mW
+     - 8.5 mW
      - tt
      - loop (topaz)
      - extracted
    * - Static phase error
      - ±200 ps
-     - -21.7 ps
-     - slow
+     - 49.1 ps
+     - tt
      - spe (topaz)
      - extracted
    * - Static phase error, mismatch
      - ±200 ps
-     - -30.1 ps
+     - 80.8 ps
      - tt, sample 1
      - spe (topaz)
      - extracted
    * - Duty cycle error
      - ≤ 5 %
-     - 2.41 %
-     - slow
+     - 2.06 %
+     - tt
      - duty (topaz)
      - schematic
    * - Duty cycle error, mismatch
      - ≤ 5 %
-     - 2.19 %
-     - tt, sample 3
+     - 2.56 %
+     - tt, sample 7
      - duty (topaz)
      - schematic
    * - Reference spur
      - ≤ -32 dBc
-     - -74.7 dBc
+     - -74.4 dBc
      - fast
      - spur (topaz)
      - extracted
@@ -224,31 +224,31 @@ Each result is the worst over the corners and samples of its rows, in the run of
      - model
    * - Bandwidth (unity-gain frequency of the open loop)
      - 1.2 to 3 MHz
-     - 2.76 MHz
+     - 2.73 MHz
      - fast
      - model (topaz)
      - model
    * - Phase margin
      - ≥ 50°
-     - 54.6°
+     - 54.7°
      - fast
      - model (topaz)
      - model
    * - Jitter, 10 kHz to 25 MHz
      - ≤ 12 ps
-     - 7.92 ps
+     - 7.59 ps
      - slow
      - model (topaz)
      - model
    * - Jitter, 10 kHz to 25 MHz (stretch row)
      - ≤ 10 ps
-     - 7.92 ps
+     - 7.59 ps
      - slow
      - model (topaz)
      - model
    * - Model against transistor loop
      - ≤ 20 %
-     - 4.54 %
+     - 5.13 %
      - slow
      - loop (topaz)
      - extracted, model
@@ -282,9 +282,105 @@ Each result is the worst over the corners and samples of its rows, in the run of
      - tt
      - flow (topaz)
      - routed
+   * - Half mode: lowest ring frequency of band 0, high range
+     - ≤ 700 MHz
+     - 619.2 MHz
+     - fast
+     - vco (topaz)
+     - schematic
+   * - Half mode: highest ring frequency of band 7, high range
+     - ≥ 1100 MHz
+     - 1231 MHz
+     - slow
+     - vco (topaz)
+     - schematic
+   * - Half mode: least band overlap, high range
+     - ≥ 10 %
+     - 22.2 %
+     - slow
+     - vco (topaz)
+     - schematic
+   * - Half mode: duty cycle error
+     - ≤ 1 %
+     - 0.318 %
+     - fast
+     - duty (topaz)
+     - schematic
+   * - Half mode: duty cycle error, mismatch
+     - ≤ 1 %
+     - 0.882 %
+     - tt, sample 7
+     - duty (topaz)
+     - schematic
+   * - Half mode: duty cycle error (stretch row)
+     - ≤ 0.5 %
+     - 0.318 %
+     - fast
+     - duty (topaz)
+     - schematic
+   * - Half mode: reference spur
+     - ≤ -32 dBc
+     - -78.2 dBc
+     - fast
+     - spur (topaz)
+     - extracted
+   * - Half mode: power at 550 MHz
+     - ≤ 20 mW
+     - 16.9 mW
+     - tt
+     - half_loop (topaz)
+     - extracted
+   * - Half mode: lock error, settling run
+     - ≤ 200 ps
+     - 103.4 ps
+     - slow
+     - half_loop (topaz)
+     - behavioural oscillator, extracted
+   * - Half mode: cycles with a wrong count, ten cycles on transistors
+     - ≤ 0
+     - 0
+     - tt
+     - half_loop (topaz)
+     - extracted
+   * - Half mode: corrections of the wrong sign, ten cycles on transistors
+     - ≤ 0
+     - 0
+     - tt
+     - half_loop (topaz)
+     - extracted
+   * - Half mode: lock time
+     - ≤ 15 µs
+     - not built
+     - 
+     - model (topaz)
+     - 
+   * - Half mode: bandwidth (unity-gain frequency of the open loop)
+     - 1.2 to 3 MHz
+     - not built
+     - 
+     - model (topaz)
+     - 
+   * - Half mode: phase margin
+     - ≥ 50°
+     - not built
+     - 
+     - model (topaz)
+     - 
+   * - Half mode: jitter, 10 kHz to 25 MHz
+     - ≤ 12 ps
+     - not built
+     - 
+     - model (topaz)
+     - 
+   * - Half mode: lock after a change of mode
+     - ≤ 15 µs
+     - not built
+     - 
+     - model (topaz)
+     - 
    * - Model against transistor loop once the phase error is under 100 ps
      - ≤ 20 %
-     - 61.8 %, missed
+     - 76.7 %, missed
      - slow
      - loop (topaz)
      - extracted, model
@@ -297,7 +393,7 @@ Each result is the worst over the corners and samples of its rows, in the run of
    * - Divider output high time, N = 7 and 11
      - ≥ 2 cycles
      - 3.03 cycles
-     - fast
+     - tt
      - divider_speed (topaz)
      - schematic
    * - Divider dynamic nodes hold at 200 MHz
@@ -308,8 +404,8 @@ Each result is the worst over the corners and samples of its rows, in the run of
      - schematic
    * - Detector and pump slope within ±50 ps over slope beyond 0.5 ns
      - 0.8 to 1.25
-     - 1.18
-     - slow
+     - 1.2
+     - fast
      - model (topaz)
      - extracted
    * - Pump code steps against (4 + code)/4 times code 0
@@ -320,25 +416,25 @@ Each result is the worst over the corners and samples of its rows, in the run of
      - extracted
    * - vctrl 32 cycles after preset, from 1.1 V
      - ±20 mV
-     - -5.15 mV
+     - -0.972 mV
      - fast, 125 °C
      - preset_settle (topaz)
      - extracted
    * - Preset switch resistance
      - ≤ 2500 Ω
-     - 1512 Ω
+     - 1166 Ω
      - slow, -40 °C
      - preset_settle (topaz)
      - extracted
    * - Dump node against vctrl through 10 ns one-sided pulses
      - ≤ 20 mV
-     - 17.9 mV
-     - slow
+     - 11.0 mV
+     - tt
      - pump_dump (topaz)
      - extracted
    * - Least phase margin at the slow corner
      - ≥ 50°
-     - 57.6°
+     - 57.5°
      - slow
      - model (topaz)
      - model
@@ -460,7 +556,7 @@ The table below compares the benches that the drawing moves most. The
 schematic column is one run of each bench on the present schematics without
 wire loads (signoff sim spe, spur and loop at each corner, and spe with ten
 mismatch samples). The extracted column is from the clean-clone CI run of
-this release, before the dump buffer was folded, and the folded buffer's
+the release before the dump buffer was folded, and the folded buffer's
 extracted figures are under Dump buffer.
 
 .. list-table::
@@ -526,8 +622,8 @@ error is the largest ref-to-div_out offset over the last 20 cycles, so it
 follows the settled offset. It fell by 18 ps at tt and 10 ps at slow and
 rose by 9 ps at fast, and the loop resolves that offset only to about the
 36 ps time step of the loop bench of that release, so these moves lay
-within that resolution. At this release's 18.2 ps the lock error reads 30.2,
-50.4 and 21.3 ps (Closed loop).
+within that resolution. At this release's 18.2 ps, with the folded dump
+buffer, the lock error reads 53.0, 81.8 and 48.3 ps (Closed loop).
 
 The drawn detector occupies 2,602 µm² (``pfd.area_um2``, clean-clone CI run
 of this release) and the drawn pump 49,511 µm² (``charge_pump.area_um2``,
@@ -771,37 +867,37 @@ with the other blocks schematic, and model for the comparison).
    * - tt
      - 4
      - 2
-     - 233 MHz/V
-     - 29.6 ps
-     - 8.30 mW
-     - 4.0 %
-     - 40.6 %
+     - 235 MHz/V
+     - 53.0 ps
+     - 8.50 mW
+     - 2.8 %
+     - 24.2 %
    * - slow
      - 6
      - 2
-     - 209 MHz/V
-     - 51.2 ps
-     - 7.40 mW
-     - 4.5 %
-     - 61.8 %
+     - 219 MHz/V
+     - 81.8 ps
+     - 7.52 mW
+     - 5.1 %
+     - 76.7 %
    * - fast
      - 3
      - 2
-     - 264 MHz/V
-     - 29.4 ps
-     - 9.61 mW
-     - 2.8 %
-     - 15.0 %
+     - 265 MHz/V
+     - 48.3 ps
+     - 9.87 mW
+     - 1.2 %
+     - 23.9 %
 
 The in-loop points predict the voltage at which the loop settles within
-0.1 mV at every corner (0.6395, 0.5816 and 0.5877 V predicted against
-0.6395, 0.5817 and 0.5878 V over the last 20 cycles at tt, slow and fast,
+0.2 mV at every corner (0.6471, 0.5690 and 0.5946 V predicted against
+0.6472, 0.5692 and 0.5947 V over the last 20 cycles at tt, slow and fast,
 same run). The model's ring now follows vctrl partly through the measured
 pole of its tuning mirror, which brought the first cycle after the step
-within 10 to 24 ps of the transistor loop on the previous pump. On the
-redrawn pump the agreement once under 100 ps is met at fast and missed at tt
-and slow, where the charge of the detector and pump beyond 0.2 ns depends on
-the pulses before it (design failures, Model). The lock error stays far
+within 10 to 24 ps of the transistor loop on the previous pump. With the
+folded dump buffer the agreement once under 100 ps is missed at every
+corner, most at slow, where the charge of the detector and pump beyond
+0.2 ns depends on the pulses before it (design failures, Model). The lock error stays far
 within its 200 ps. With the folded dump buffer, which draws 288 µA with its
 sink reference, the loop at tt gave 53.0 ps and 8.50 mW (Dump buffer).
 
@@ -822,23 +918,23 @@ voltage itself.
      - Difference
      - spe deck, code 2, vdd/2
    * - tt
-     - -21.8 ps
-     - -18.4 ps
-     - -3.4 ps
-     - -5.7 ps
+     - -44.9 ps
+     - -47.3 ps
+     - 2.4 ps
+     - 20.1 ps
    * - slow
-     - -37.9 ps
-     - -25.8 ps
-     - -12.2 ps
-     - -9.3 ps
+     - -68.9 ps
+     - -58.5 ps
+     - -10.4 ps
+     - 21.8 ps
    * - fast
-     - -25.3 ps
-     - -13.6 ps
-     - -11.7 ps
-     - -6.0 ps
+     - -45.5 ps
+     - -37.8 ps
+     - -7.7 ps
+     - 15.0 ps
 
-The difference is within 10 ps at tt and 1.7 and 2.2 ps beyond it at fast
-and slow (clean-clone CI run of this release, bench loop, and bench spe for
+The difference is within 10 ps at tt and fast and 0.4 ps beyond it at slow
+(clean-clone CI run of this release, bench loop, and bench spe for
 the last column, whose sign convention is the deck's own). The cause is not
 found yet. The oscillator's load on vctrl was tried in the transfer deck and
 moved its zero by 1.7 ps the wrong way (design failures, Model), and the
@@ -863,7 +959,7 @@ prints a summary and fails once every run has ended if a run failed or a row
 not held open in the pending list was missed. The table is from that target on commits dd1ad5a (N = 7) and 60ddcb6
 (N = 8 to 11), whose benches and configuration are the same (bench loop, detector and pump extracted, the other blocks
 schematic, model for the comparison). N = 7 ran on its own core beside the
-clean-clone CI run of this release, and N = 8 to 11 in one invocation with
+clean-clone CI run of that release, and N = 8 to 11 in one invocation with
 ``LOOP_JOBS=4`` on four cores beside the same run, so CPU times are those of
 a loaded machine (the N = 11 transient took 1484 CPU-seconds here and 1537
 in that CI run). The settled offset is the mean reference-minus-divider
@@ -1000,26 +1096,26 @@ figures from the extracted detector and pump and the other schematics).
      - Detector slope ratio
      - Highest clk_out while calibrating
    * - tt
-     - 2.03 to 2.47 MHz
-     - 55.9°
-     - 9.99 µs
+     - 2.04 to 2.47 MHz
+     - 55.7°
+     - 10.09 µs
      - 0
-     - 1.160
-     - 644 MHz
+     - 1.157
+     - 640 MHz
    * - slow
-     - 1.83 to 2.11 MHz
+     - 1.81 to 2.07 MHz
      - 57.5°
-     - 10.23 µs
+     - 10.21 µs
      - 0
-     - 1.090
-     - 586 MHz
+     - 1.106
+     - 587 MHz
    * - fast
-     - 2.27 to 2.64 MHz
-     - 55.3°
+     - 2.40 to 2.73 MHz
+     - 54.7°
      - 9.93 µs
      - 0
-     - 1.170
-     - 630 MHz
+     - 1.195
+     - 625 MHz
 
 The bandwidth and margin of each N, with the band that the logic keeps and
 Kvco at its lock point, are below (same run).
@@ -1033,40 +1129,40 @@ Kvco at its lock point, are below (same run).
      - slow
      - fast
    * - 7
-     - band 1, 175 MHz/V, 2.47 MHz, 55.9°
-     - band 1, 132 MHz/V, 1.88 MHz, 59.0°
-     - band 0, 173 MHz/V, 2.57 MHz, 55.7°
+     - band 1, 174 MHz/V, 2.47 MHz, 55.7°
+     - band 1, 134 MHz/V, 1.90 MHz, 58.6°
+     - band 0, 172 MHz/V, 2.67 MHz, 55.1°
    * - 8
-     - band 1, 160 MHz/V, 2.03 MHz, 58.3°
-     - band 2, 147 MHz/V, 1.83 MHz, 59.2°
-     - band 1, 205 MHz/V, 2.64 MHz, 55.3°
+     - band 1, 159 MHz/V, 2.04 MHz, 58.1°
+     - band 2, 150 MHz/V, 1.87 MHz, 58.8°
+     - band 1, 204 MHz/V, 2.73 MHz, 54.7°
    * - 9
-     - band 2, 188 MHz/V, 2.12 MHz, 57.9°
-     - band 4, 194 MHz/V, 2.11 MHz, 57.5°
-     - band 1, 194 MHz/V, 2.27 MHz, 57.0°
+     - band 2, 190 MHz/V, 2.16 MHz, 57.5°
+     - band 3, 163 MHz/V, 1.81 MHz, 59.1°
+     - band 1, 197 MHz/V, 2.40 MHz, 56.3°
    * - 10
-     - band 3, 213 MHz/V, 2.16 MHz, 57.7°
-     - band 5, 204 MHz/V, 2.01 MHz, 58.1°
-     - band 2, 235 MHz/V, 2.46 MHz, 56.2°
+     - band 3, 214 MHz/V, 2.19 MHz, 57.4°
+     - band 5, 210 MHz/V, 2.07 MHz, 57.5°
+     - band 2, 233 MHz/V, 2.55 MHz, 55.6°
    * - 11
-     - band 4, 234 MHz/V, 2.15 MHz, 57.7°
-     - band 6, 209 MHz/V, 1.90 MHz, 58.8°
-     - band 3, 263 MHz/V, 2.49 MHz, 56.0°
+     - band 4, 236 MHz/V, 2.19 MHz, 57.3°
+     - band 6, 220 MHz/V, 1.98 MHz, 58.1°
+     - band 3, 264 MHz/V, 2.60 MHz, 55.4°
 
-With Kvco taken at the lock point the least bandwidth is 1.83 MHz, at N = 8
-at slow, and the most 2.64 MHz, at N = 8 at fast. The five-point segment
+With Kvco taken at the lock point the least bandwidth is 1.81 MHz, at N = 9
+at slow, and the most 2.73 MHz, at N = 8 at fast. The five-point segment
 slope had put N = 7 at the slow corner at 1.32 MHz in an earlier release. The lock time is set mostly by the logic's sequence of preset,
 search, b and b + 1 comparison and six qualifying windows of 32 cycles, which
 the RTL testbench alone puts at 9.4 to 9.8 µs. The planted fault
 filter_c2_c1_cell draws c2 with the c1 cell, about 5 pF, and the model then
-gives a least phase margin of 28.03° (28.03 to 29.97° over N = 7 to 11),
-12.16 ps of jitter and a detector slope ratio of 1.54 at the slow corner,
-against 57.62°, 7.92 ps and 1.18 unpatched (fault phase and spec phase of the
-clean-clone CI run of ee5e9dd held to 2 cores, extracted detector and pump,
+gives a least phase margin of 29.28° (29.28 to 31.21° over N = 7 to 11),
+11.97 ps of jitter and a detector slope ratio of 1.44 at the slow corner,
+against 57.52°, 7.60 ps and 1.106 unpatched (fault phase and spec phase of
+the clean-clone CI run of this release, extracted detector and pump,
 model). The fault is aimed at the least phase margin, the row that it moves
 most, through phase_margin_slow, a row of the project's own with the locked
 limit of phase_margin at the slow corner alone, so the fault reruns bench
-model once instead of three times. It fails that row by 22°.
+model once instead of three times. It fails that row by 21°.
 
 Oscillator gain and pump table
 ------------------------------
@@ -1076,8 +1172,8 @@ Kvco at vdd/2 is 0.38 to 0.44 times the frequency per volt at tt, against the
 tuning span of about 29 % of band 0's frequency to keep 30 % overlap (see the
 design failures). The pump table must therefore use lower codes than the
 budget assumed. It holds code 2 (30 µA) at every N and band, where the budget
-expected code 4, and with it the model gives 1.83 to 2.64 MHz and at least
-55.3° over every N and corner (see Model), so the architecture's aim of
+expected code 4, and with it the model gives 1.81 to 2.73 MHz and at least
+54.7° over every N and corner (see Model), so the architecture's aim of
 1.5 MHz at the slow corner is met at every N with Kvco at lock.
 
 The first detector and pump delivered about 5 times Icp of charge per
@@ -1087,7 +1183,7 @@ driven by one gate each from the detector outputs, both detector halves are
 cleared by one reset formed from both output drives, and the dump node then
 held 1.2 pF (design failures). It now holds 11 pF behind a stronger buffer
 (Dump buffer). The slope within ±50 ps over the slope beyond
-0.5 ns is 1.160 at tt, 1.090 at slow and 1.170 at fast at code 2 and vdd/2
+0.5 ns is 1.157 at tt, 1.106 at slow and 1.195 at fast at code 2 and vdd/2
 (clean-clone CI run of this release, bench model, extracted detector and
 pump), within the project's 0.8 to 1.25. It was 1.031, 1.005 and 1.029
 before the reset loop was shortened. The run of pfd_gain,
@@ -1161,25 +1257,25 @@ model, slow, extracted detector and pump, other blocks schematic).
      - Total
      - Free-running VCO at 1 MHz
    * - 7
-     - 2.66 ps
-     - 7.39 ps
-     - 0.88 ps
-     - 1.27 ps
-     - 0.29 ps
-     - 0.29 ps
-     - 8.01 ps
-     - -98.2 dBc/Hz
-   * - 11
-     - 1.51 ps
-     - 5.79 ps
-     - 0.88 ps
+     - 2.78 ps
+     - 6.89 ps
+     - 0.79 ps
      - 1.28 ps
      - 0.29 ps
      - 0.29 ps
-     - 6.19 ps
+     - 7.60 ps
+     - -98.7 dBc/Hz
+   * - 11
+     - 2.05 ps
+     - 5.56 ps
+     - 0.81 ps
+     - 1.32 ps
+     - 0.30 ps
+     - 0.30 ps
+     - 6.13 ps
      - -96.7 dBc/Hz
 
-The loop meets the specification's 12 ps at the slow corner with 8.0 ps, and
+The loop meets the specification's 12 ps at the slow corner with 7.6 ps, and
 the stretch row's 10 ps too. The ring's bias still sets most of it. Its
 noise reaches all five stages at once, so the mirror chain after the unit
 filter carries 16 times the ring bias current and the bias devices match a
@@ -1239,7 +1335,7 @@ relock_on_loss set, and clk_out is not valid until locked rises again.
 
 clk_out is not gated, so it is valid only while locked is high. During the
 search the ring runs up to a band step above the target. The model reached
-580 to 639 MHz over the corners while calibrating (clean-clone CI run of this
+587 to 640 MHz over the corners while calibrating (clean-clone CI run of this
 release, bench model, model) and 543 to 648 MHz at the crossings. The
 synthesised logic takes 12,969 µm² of kit cells with 134 flip-flops
 (``make lint``, typical library).
@@ -1620,13 +1716,14 @@ Open rows
 ---------
 
 The model's agreement with the transistor loop once the phase error is
-under 100 ps misses its 20 % (33.6, 28.2 and 44.4 % at tt, slow and fast in
+under 100 ps misses its 20 % (24.2, 76.7 and 23.9 % at tt, slow and fast in
 the clean-clone CI run of this release, bench loop, extracted detector and
-pump) after five recorded attempts (see the design failures), down from
-137.6, 161.4 and 82.6 % in the previous release now that the loop and the
-model start at the same frequency. signoff/pending lists it with its reason.
-Three parts of the plan's repairs are open beside it: the detector's zero in
-the transfer and spe decks is 8.8 to 15.4 ps from the loop's (Closed loop),
-the loop bench's lock voltage converges to 1.5 to 2.1 mV at its step rather
-than 1 mV, and the pump table keeps code 2 at N = 7 and 8 at fast, where the
-bandwidth is 2.57 and 2.64 MHz against the plan's 2.5 (design review).
+pump) after six recorded attempts (see the design failures).
+signoff/pending lists it with its reason, beside half mode's rows of the
+model and noise budget, which are not built, the drawing of the oscillator
+and of the output path, and three open faults of the design review. Three
+parts of the plan's repairs are open beside it: the model's settled offset
+is 2.4 to 10.4 ps from the loop's (Closed loop), the loop bench's lock
+voltage converges to 1.5 to 2.1 mV at its step rather than 1 mV, and the
+pump table keeps code 2 at fast, where the bandwidth is 2.55 to 2.73 MHz at
+N = 7, 8, 10 and 11 against the plan's 2.5 (design review).

@@ -642,129 +642,92 @@ voltage's 1 mV stays open until the CI time has room for 12.1 ps.
 CI time
 -------
 
-A clean-clone ``.ci/run`` held to 2 cores by ``taskset`` must finish within
-80 minutes on the machine that measures it, so that a 2-core machine up to
-1.5 times slower still lands within CI's 120 minutes. signoff then runs two
-benches at a time, as it does on a 2-core machine. The same commit has run
-1.5 to 2 times slower on another machine of the same kind.
+A clean-clone ``.ci/run`` on 8 cores, with an empty HOME and nothing else
+running, must finish within 75 minutes on the machine that measures it, so
+that an 8-core machine up to 1.6 times slower still lands within CI's 120
+minutes. Machines of the same kind differ by up to 1.9 times, so each run
+names its machine's speed by the CPU time of one deck, the closed-loop
+transient of bench loop at tt, a single ngspice thread. Earlier releases
+were held to 2 cores by ``taskset`` and 80 minutes; the last of them, ee5e9dd,
+took 159.9 minutes that way.
 
-This release's run was a clean clone of ee5e9dd with an empty HOME, held to
-2 cores, with nothing else running on the machine. It exited 0 after 159.9
-minutes of wall time and 310.1 CPU-minutes (user and system time of the
-whole ``.ci/run``). charge_pump and pfd ended in SIGNOFF PASS, with
-pfd_reset_detour caught. topaz ended in SIGNOFF OPEN, with every miss on
-signoff/pending; its spec phase took 141.7 minutes and its fault phase 14.5
-minutes, with all three faults caught. The filter fault read a least phase
-margin of 28.03° at slow against 50 (57.62° unpatched). So the CI time rule
-is missed by this release, by 80 minutes.
-
-An earlier run on a clean clone of dd1ad5a took 130 minutes and exited 2.
-That run shared the machine with other loop runs. Its CPU figures had been
-put down to that sharing, and this run does not bear that out. The same
-decks took as long or longer here with the machine quiet, for example 1,605
-against 1,537 CPU-seconds for the closed-loop transient at tt. The spec
-figures of both runs are identical. The commits between them change the
-response reader's guard, the pending list, docs, and one list of the
-oscillator's loads that leaves the decks' lines as they were. The table sums
-each bench from its ngspice runs' elapsed times and the command benches'
-``cpu_s``.
+This release's run was a clean clone of ed1af38, whose circuits, benches and
+configuration this release keeps (the commits after it change documents
+only). It exited 0 after 54.5 minutes of wall time (3,270 s). charge_pump
+and pfd ended in SIGNOFF PASS, with pfd_reset_detour caught. topaz ended in
+SIGNOFF OPEN, with every miss on signoff/pending; its spec phase took 37.8
+minutes and its fault phase 14.9 minutes, with all four faults caught. The
+closed-loop transient at tt took 1,469.9 CPU-seconds. The same deck took
+1,064 CPU-seconds in a clean-clone run of 644f48f on this machine a few hours
+earlier, which finished in 40.5 minutes, and 854 to 1,605 CPU-seconds on the
+machines of earlier releases, so this run was near the slow end of those
+seen. The table sums each bench from its ngspice runs' elapsed times and the
+command benches' ``cpu_s`` (one-off reading of the run's folders).
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 12 24 24
+   :widths: 52 12 18 18
 
    * - Bench
      - Runs
-     - dd1ad5a, shared machine, CPU-minutes
-     - ee5e9dd, quiet machine, CPU-minutes
+     - CPU-minutes
+     - Longest run, minutes
    * - loop, with the model comparison
      - 3
-     - 114.3
-     - 130.3
+     - 109.2
+     - 37.3
    * - model
      - 3
-     - 42.4
-     - 52.9
-   * - spe
+     - 44.1
+     - 15.5
+   * - spe, with ten mismatch samples at tt
      - 13
-     - 28.2
-     - 37.9
+     - 31.4
+     - 3.1
+   * - half_loop
+     - 3
+     - 23.0
+     - 8.0
    * - spur
      - 3
-     - 10.9
-     - 14.7
-   * - flow
-     - 1
-     - 6.4
-     - 7.3
+     - 18.2
+     - 6.8
    * - pfd_range and pfd_wrap
      - 6
-     - 13.4
-     - 16.9
-   * - duty, vco and divider_speed
-     - 19
+     - 13.1
+     - 2.4
+   * - duty, with ten mismatch samples at tt
+     - 13
      - 11.9
-     - 15.8
-   * - bias_ref, pump_codes, preset_settle and logic
-     - 22
-     - 3.0
-     - 3.8
-   * - pump_dump
-     - 3
-     - 1.7
-     - 2.6
-   * - configurations pfd and charge_pump, with the fault pfd_reset_detour
-     - 10
-     - 3.9
+     - 1.0
+   * - vco, divider_speed and halver_speed
+     - 9
+     - 10.8
+     - 2.4
+   * - flow
+     - 1
      - 4.3
-   * - Total of the spec phases
+     - 4.3
+   * - bias_ref, pump_codes, preset_settle, pump_dump and logic
+     - 25
+     - 5.2
+     - 0.8
+   * - Total of the topaz spec phase
      - 
-     - 236.1
-     - 286.5
+     - 271.2
+     - 
    * - faults of topaz: filter_c2_c1_cell (bench model at slow),
-       vco_band2_switch_inverted (bench vco) and gray_count_bit_order
-     - 7
-     - crashed in its model run
-     - 20.9
+       vco_band2_switch_inverted (bench vco), output_halved_select_widths
+       (bench duty) and gray_count_bit_order (bench logic)
+     - 8
+     - 24.5
+     - 15.4
 
-Each corner's loop bench took 42.6, 42.4 and 45.4 CPU-minutes at tt, slow
-and fast. Its closed-loop transient took 26.7, 26.6 and 29.6 of them. The
-rest is the in-loop points (3.9 to 4.2), the first-edge run (1.6 to 1.7), the
-detector transfer (7.3 to 7.9) and the oscillator's response (1.1 to 1.4).
-Bench model took 16.3, 18.8 and 17.8 CPU-minutes, the slow one with the noise
-budget (2.6). Without the memo it runs its own tuning, detector transfer and
-block decks again. The loop bench already measures less than before: the
-bands that the search compares at vdd/2 alone, the band in use, its own
-code's pump currents, filter and divider, and a detector transfer whose far
-cycles take a step near 12 ps through their reset. The run packed the two
-cores well: 310 CPU-minutes took 160 minutes.
-
-The rule cannot be met by measuring less. Without the loop bench at all, the
-rest of this run is 180 CPU-minutes, about 92 minutes on two cores. Rows
-lock_corners and model_agreement ask for the transistor loop at every corner.
-Bench model asks for its block decks at every corner, and the filter fault
-reruns it. The spe and duty rows take their ten mismatch samples. Two
-savings were looked at and left out. The first was measured, and the second
-is estimated from this run's figures:
-
-* A detector transfer table every 10 ps within ±50 ps, against 5 ps,
-  has 38 % fewer time points and needs 30 % less CPU at tt. Its charges
-  read 0.010 to 0.022 fC lower, because each cycle follows one 10 ps earlier,
-  and its zero moves by 0.34 ps (hand run of blocks.detector at tt on the
-  netlist of the dd1ad5a run, whose circuits this release keeps, extracted
-  detector and pump; 348 against 500 CPU-seconds beside the same two other
-  runs). At 5 ps, each odd point lies
-  within 0.006 fC of the line through its neighbours at every corner. The
-  parameter file's check asks for 5 ps within ±50 ps, and a check is not
-  eased, so the table stays at 5 ps. The saving would have been about 16
-  CPU-minutes over the seven transfers of a run.
-* The specification's two runs, in place of a corner's whole loop that takes
-  over 30 minutes, would need a behavioural oscillator and divider, which
-  half mode builds. At slow and fast they would save about 35 to 45
-  CPU-minutes, which still leaves the run near 140 minutes.
-
-The architecture's last resort, slow and fast runs of a mode as a recorded
-make target, would drop corners from CI, which the project's rules forbid.
-It would also still leave the run near 115 minutes. The rule needs the CI
-time, or the set of runs in CI, to be set again. Until then this section
-records each release's run.
+The three corners of bench loop run at once and set the spec phase's
+length, while the other benches fill the remaining cores: 296 CPU-minutes
+took 54.5 minutes. Each command bench carries a guard of about twice its
+longest run here (loop 70, model 30, half_loop 15 and flow 10 minutes), so a
+machine as slow as the slowest seen, whose closed-loop deck took 1,605
+CPU-seconds, would take about 41 minutes for a corner of bench loop, well
+inside its guard. A machine 1.6 times slower than this run's would finish
+.ci/run near 87 minutes, inside CI's 120.

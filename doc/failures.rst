@@ -1090,11 +1090,14 @@ The runs above were made on the previous pump. On the redrawn pump, whose
 dump buffer now holds the dump node through one-sided pulses (Charge pump),
 the same bench reads 40.6, 61.8 and 15.0 % at tt, slow and fast, with
 step_error_pct 4.0, 4.5 and 2.8 % and transistor less model -3.4, -12.2 and
--11.7 ps over the last 20 cycles (clean-clone CI run of this release, held to
+-11.7 ps over the last 20 cycles (clean-clone CI run of ee5e9dd, held to
 2 cores, bench loop, detector and pump extracted). The row is met at fast and
 worse at tt and slow than before the redraw, so the sixth attempt stands
 unmet. The dump node's state in the model's pump is still the next step, now
-with the new buffer's own lag to be measured.
+with the new buffer's own lag to be measured. With the folded dump buffer on
+its own sink reference the same bench reads 24.2, 76.7 and 23.9 % at tt, slow
+and fast, with step_error_pct 2.8, 5.1 and 1.2 % (clean-clone CI run of this
+release, 8 cores, bench loop, detector and pump extracted).
 
 The response deck first refused a record in which vctrl moved by less than
 20 mV. Under the filter fault, whose c2 takes c1's cell, the same 2 ns pulse

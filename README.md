@@ -42,8 +42,8 @@ spec/values.csv that one whole run leaves for each configuration in signoff/
 (topaz, pfd and charge_pump), and names the run of each. The Bench column
 gives the configuration of every row in parentheses. Each figure is the
 worst over the corners tt, slow and fast, and the mismatch run where the row
-has one. The table now here is from the clean-clone CI run of this release,
-held to 2 cores. "extracted" marks a bench that simulates the drawn detector
+has one. The table now here is from the clean-clone CI run of this release
+on 8 cores. "extracted" marks a bench that simulates the drawn detector
 or pump from its layout. The topaz benches take the other blocks from their
 schematics, and pfd_width and pump_match simulate their drawn block alone. A
 missed row stands in signoff/pending with its reason.
@@ -53,35 +53,51 @@ missed row stands in signoff/pending with its reason.
 Each result is the worst over the corners and samples of its rows, in the run of the configuration named beside its bench. A stretch row gates nothing, so a result outside it reads "stretch not met" and is no failure.
 
 - topaz: `signoff run signoff/topaz.toml, charge_pump and pfd extracted and schematic netlists, corners tt, slow and fast, 10 mismatch samples`
-- pfd: `signoff run signoff/pfd.toml, pfd extracted netlist, corners tt, slow and fast`
 - charge_pump: `signoff run signoff/charge_pump.toml, charge_pump extracted netlist, corners tt, slow and fast`
+- pfd: `signoff run signoff/pfd.toml, pfd extracted netlist, corners tt, slow and fast`
 
 | Row | Specification | Result | Worst at | Bench | From |
 |---|---|---|---|---|---|
-| Lowest frequency of band 0 | ≤ 350 MHz | 304.3 MHz | fast | vco (topaz) | schematic |
-| Highest frequency of band 7 | ≥ 550 MHz | 641.6 MHz | slow | vco (topaz) | schematic |
-| Least band overlap | ≥ 10 % | 27.6 % | slow | vco (topaz) | schematic |
-| Lock error, transistor loop at tt | ≤ 200 ps | 29.6 ps | tt | loop (topaz) | extracted |
-| Lock error, transistor loop at every corner | ≤ 200 ps | 51.2 ps | slow | loop (topaz) | extracted |
-| Power at 550 MHz | ≤ 20 mW | 8.3 mW | tt | loop (topaz) | extracted |
-| Static phase error | ±200 ps | -21.7 ps | slow | spe (topaz) | extracted |
-| Static phase error, mismatch | ±200 ps | -30.1 ps | tt, sample 1 | spe (topaz) | extracted |
-| Duty cycle error | ≤ 5 % | 2.41 % | slow | duty (topaz) | schematic |
-| Duty cycle error, mismatch | ≤ 5 % | 2.19 % | tt, sample 3 | duty (topaz) | schematic |
-| Reference spur | ≤ -32 dBc | -74.7 dBc | fast | spur (topaz) | extracted |
+| Lowest frequency of band 0 | ≤ 350 MHz | 305.9 MHz | fast | vco (topaz) | schematic |
+| Highest frequency of band 7 | ≥ 550 MHz | 650.4 MHz | slow | vco (topaz) | schematic |
+| Least band overlap | ≥ 10 % | 28.1 % | slow | vco (topaz) | schematic |
+| Lock error, transistor loop at tt | ≤ 200 ps | 53.0 ps | tt | loop (topaz) | extracted |
+| Lock error, transistor loop at every corner | ≤ 200 ps | 81.8 ps | slow | loop (topaz) | extracted |
+| Power at 550 MHz | ≤ 20 mW | 8.5 mW | tt | loop (topaz) | extracted |
+| Static phase error | ±200 ps | 49.1 ps | tt | spe (topaz) | extracted |
+| Static phase error, mismatch | ±200 ps | 80.8 ps | tt, sample 1 | spe (topaz) | extracted |
+| Duty cycle error | ≤ 5 % | 2.06 % | tt | duty (topaz) | schematic |
+| Duty cycle error, mismatch | ≤ 5 % | 2.56 % | tt, sample 7 | duty (topaz) | schematic |
+| Reference spur | ≤ -32 dBc | -74.4 dBc | fast | spur (topaz) | extracted |
 | Detector up and dn pulse width at zero offset | 100 to 500 ps | 422.3 ps | slow | pfd_width (pfd) | extracted |
 | Pump up and down current difference | ≤ 10 % | 7.14 % | fast | pump_match (charge_pump) | extracted |
 | Lock time | ≤ 15 µs | 10.2 µs | slow | model (topaz) | model |
-| Bandwidth (unity-gain frequency of the open loop) | 1.2 to 3 MHz | 2.76 MHz | fast | model (topaz) | model |
-| Phase margin | ≥ 50° | 54.6° | fast | model (topaz) | model |
-| Jitter, 10 kHz to 25 MHz | ≤ 12 ps | 7.92 ps | slow | model (topaz) | model |
-| Jitter, 10 kHz to 25 MHz (stretch row) | ≤ 10 ps | 7.92 ps | slow | model (topaz) | model |
-| Model against transistor loop | ≤ 20 % | 4.54 % | slow | loop (topaz) | extracted, model |
+| Bandwidth (unity-gain frequency of the open loop) | 1.2 to 3 MHz | 2.73 MHz | fast | model (topaz) | model |
+| Phase margin | ≥ 50° | 54.7° | fast | model (topaz) | model |
+| Jitter, 10 kHz to 25 MHz | ≤ 12 ps | 7.59 ps | slow | model (topaz) | model |
+| Jitter, 10 kHz to 25 MHz (stretch row) | ≤ 10 ps | 7.59 ps | slow | model (topaz) | model |
+| Model against transistor loop | ≤ 20 % | 5.13 % | slow | loop (topaz) | extracted, model |
 | Self-checking loop bench | ≤ 0 | 0 | tt | model (topaz) | model |
 | Logic bench and reset test | ≤ 0 | 0 | tt | logic (topaz) | RTL |
 | Flow setup slack | ≥ 0 ns | 2.43 ns | tt | flow (topaz) | routed |
 | Flow hold slack | ≥ 0 ns | 0.067 ns | tt | flow (topaz) | routed |
 | Flow violations | ≤ 0 | 0 | tt | flow (topaz) | routed |
+| Half mode: lowest ring frequency of band 0, high range | ≤ 700 MHz | 619.2 MHz | fast | vco (topaz) | schematic |
+| Half mode: highest ring frequency of band 7, high range | ≥ 1100 MHz | 1231 MHz | slow | vco (topaz) | schematic |
+| Half mode: least band overlap, high range | ≥ 10 % | 22.2 % | slow | vco (topaz) | schematic |
+| Half mode: duty cycle error | ≤ 1 % | 0.318 % | fast | duty (topaz) | schematic |
+| Half mode: duty cycle error, mismatch | ≤ 1 % | 0.882 % | tt, sample 7 | duty (topaz) | schematic |
+| Half mode: duty cycle error (stretch row) | ≤ 0.5 % | 0.318 % | fast | duty (topaz) | schematic |
+| Half mode: reference spur | ≤ -32 dBc | -78.2 dBc | fast | spur (topaz) | extracted |
+| Half mode: power at 550 MHz | ≤ 20 mW | 16.9 mW | tt | half_loop (topaz) | extracted |
+| Half mode: lock error, settling run | ≤ 200 ps | 103.4 ps | slow | half_loop (topaz) | behavioural oscillator, extracted |
+| Half mode: cycles with a wrong count, ten cycles on transistors | ≤ 0 | 0 | tt | half_loop (topaz) | extracted |
+| Half mode: corrections of the wrong sign, ten cycles on transistors | ≤ 0 | 0 | tt | half_loop (topaz) | extracted |
+| Half mode: lock time | ≤ 15 µs | not built |  | model (topaz) |  |
+| Half mode: bandwidth (unity-gain frequency of the open loop) | 1.2 to 3 MHz | not built |  | model (topaz) |  |
+| Half mode: phase margin | ≥ 50° | not built |  | model (topaz) |  |
+| Half mode: jitter, 10 kHz to 25 MHz | ≤ 12 ps | not built |  | model (topaz) |  |
+| Half mode: lock after a change of mode | ≤ 15 µs | not built |  | model (topaz) |  |
 
 <!-- results end -->
 
@@ -107,13 +123,14 @@ signoff/pending. On a fresh machine two commands do the rest, and each
 installs the Python packages of requirements.txt first:
 
 ```
-make loop     # the whole transistor loop locking at tt beside the model, about 45 minutes here (42.6 CPU-minutes in the 2-core CI run of ee5e9dd), plot in doc/plots/
+make loop     # the whole transistor loop locking at tt beside the model, about 30 to 40 minutes here (36.8 CPU-minutes in the CI run of this release), plot in doc/plots/
 make test     # unit tests, lint, the layouts, signoff run on every configuration in signoff/, then the pending list
 ```
 
-`make test` took 160 minutes on a clean clone of ee5e9dd held to 2 cores, twice the
-80 minutes that the project asks of it (design review, CI time, and
-`ci_time` in signoff/pending).
+`.ci/run`, which installs the packages and runs `make test`, took 54.5 minutes
+on a clean clone of this release on 8 cores
+with nothing else running, within the 75 minutes that the project asks of it
+on such a machine (design review, CI time).
 
 `make loop` fails when a row of bench loop is missed or has no figure and
 signoff/pending does not hold it open, and draws the plot whenever the run
