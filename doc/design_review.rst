@@ -661,7 +661,10 @@ closed-loop transient at tt took 1,469.9 CPU-seconds. The same deck took
 1,064 CPU-seconds in a clean-clone run of 644f48f on this machine a few hours
 earlier, which finished in 40.5 minutes, and 854 to 1,605 CPU-seconds on the
 machines of earlier releases, so this run was near the slow end of those
-seen. The table sums each bench from its ngspice runs' elapsed times and the
+seen. A second clean-clone run, of 9521026, which adds this section and the
+other documents' figures, exited 0 after 59.1 minutes with the same figures
+in every row and the closed-loop deck at 1,469.8 CPU-seconds; its spec phase
+took 40.8 minutes and its fault phase 16.4. The table sums each bench from its ngspice runs' elapsed times and the
 command benches' ``cpu_s`` (one-off reading of the run's folders).
 
 .. list-table::

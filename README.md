@@ -127,8 +127,8 @@ make loop     # the whole transistor loop locking at tt beside the model, about 
 make test     # unit tests, lint, the layouts, signoff run on every configuration in signoff/, then the pending list
 ```
 
-`.ci/run`, which installs the packages and runs `make test`, took 54.5 minutes
-on a clean clone of this release on 8 cores
+`.ci/run`, which installs the packages and runs `make test`, took 54.5 and
+59.1 minutes in two runs on clean clones of this release on 8 cores
 with nothing else running, within the 75 minutes that the project asks of it
 on such a machine (design review, CI time).
 
