@@ -679,8 +679,10 @@ crossing. A 1.9 pF capacitor from the output to the source of xc4 returns a
 step at the dump node into the branch, where it moves x through x's own
 small capacitance, so the output impedance stays below 1/gm of xn until the
 loop answers. The dump node holds 11 pF in two MIM capacitors. The buffer
-with its sink reference draws 288 µA at tt and vdd/2 (operating point by
-hand, schematic, pump idle at code 2).
+draws 283 µA at tt and vdd/2 (operating point by hand, schematic, pump idle
+at code 2), and its own sink reference 5.0 µA more (the pump's supply current
+with and without it in the hand ac runs, schematic, tt, vdd/2), 288 µA in
+all.
 
 The row ``pump_dump`` (bench pump_dump) holds vctrl at 0.30 V, vdd/2 and
 vdd - 0.30 V, drives the pump's inputs through inverters with 100 ps source
